@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""The one script behind varclk's command benches: `python3 benches/measure.py BENCH`.
+
+signoff runs it once a corner (see signoff/varclk.toml). Each bench lives in benches/bench_BENCH.py
+and exposes run(corner), which prints its figures as 'name = number' and raises BenchError when a
+simulation fails or can't be read; this script then exits non-zero, so the figure is never taken.
+"""
+import importlib
+import os
+import sys
+import traceback
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import common  # noqa: E402
+
+
+def main():
+    if len(sys.argv) != 2:
+        common.fail("usage: benches/measure.py BENCH")
+    name = sys.argv[1]
+    try:
+        mod = importlib.import_module("bench_" + name)
+    except ModuleNotFoundError as e:
+        common.fail(f"no bench {name}: {e}")
+    try:
+        mod.run(common.Corner())
+    except common.BenchError as e:
+        common.fail(str(e))
+    except Exception:
+        traceback.print_exc()
+        common.fail(f"bench {name} crashed")
+
+
+if __name__ == "__main__":
+    main()
