@@ -1,0 +1,156 @@
+"""Bench cp: the charge pump with the loop filter on vc (cells cp and lf).
+
+I_ref comes from an ideal current source into icp_ref (25 uA at tt; 0.8x at ss, 1.25x at ff, as rbias
+delivers it); its power is rbias's, not the pump's. vc is held by a voltage source, except in the
+preset runs. G = 32 and t = 0 unless said otherwise; the lf is attached with preset 0 (released).
+
+Figures:
+  icp_dev_pct    worst |I(vc)/I(0.225 V) - 1| of the UP and the DN current over vc 0.10..0.35 V (DC)
+  leak_na        worst |current into vc| with hold = 1 over vc 0.10..0.35 V, pump and filter (DC)
+  trim_lsb_pct   (DN at t = 31 - DN at t = -32) / 63, as % of the UP current (Icp), vc = 0.225 V
+  power_uw       average supply power, up and dn each pulsing 50 ps at 500 MHz, vc = 0.225 V
+  preset_err_mv  worst |v(vc) - target| of the presets 1, 2, 3 (vc released: pump in hold)
+and, for the loop (no rows): icp_ua (UP current at 0.225 V), dn_ua, updn_mismatch_pct (DN/UP - 1 at
+t = 0), the preset levels vlo_mv, vmid_mv, vhi_mv, and dump_offset_mv (dump - vc in hold at 0.225 V).
+"""
+import os
+
+import numpy as np
+
+import common
+
+IREF = {"tt": 25e-6, "ss": 20e-6, "ff": 31.25e-6}
+VMID = 0.225
+TARGETS = {1: 0.125, 2: 0.225, 3: 0.325}
+
+
+def sources(corner, up=0, dn=0, hold=0, g=32, t=0, preset=0, vc=VMID):
+    """Bench lines: supply, I_ref, control levels, the cp and lf instances; vc held unless None."""
+    v = corner.vdd
+    iref = IREF.get(corner.name)
+    if iref is None:
+        raise common.BenchError(f"no I_ref for corner {corner.name}")
+    tc = t & 63  # two's complement on 6 bits
+    lines = [common.supply(), f"Iref 0 icp_ref {iref:.6g}"]
+    for name, val in (("up", up), ("dn", dn), ("kick_up", 0), ("kick_dn", 0), ("hold", hold)):
+        lines.append(f"V{name} {name} 0 {v * val}")
+    for i in range(6):
+        lines.append(f"Vg{i} g{i} 0 {v * ((g >> i) & 1)}")
+        lines.append(f"Vt{i} t{i} 0 {v * ((tc >> i) & 1)}")
+    lines.append(f"Vp1 preset1 0 {v * ((preset >> 1) & 1)}")
+    lines.append(f"Vp0 preset0 0 {v * (preset & 1)}")
+    if vc is not None:
+        lines.append(f"Vvc vc 0 {vc}")
+    lines.append("Xcp up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss cp")
+    lines.append("Xlf vc preset1 preset0 vdd vss lf")
+    # The operating point: ngspice's gmin stepping meets the kit's unused thermal nodes and reports a
+    # singular matrix, so source stepping is used instead (gminsteps=0), and 1 Tohm from every node
+    # to ground (rshunt) keeps no node floating; on vc it adds at most 0.35 pA to the leakage measured.
+    lines.append(".options rshunt=1e12 gminsteps=0")
+    return "\n".join(lines) + "\n"
+
+
+def dc_sweep(corner, tag, **kw):
+    """Current into the circuit from the vc source (positive: the pump pushes current into vc)."""
+    body = sources(corner, **kw)
+    control = ("dc Vvc 0.1 0.35 0.025\n"
+               "let ivc = i(Vvc)\n"
+               "wrdata sweep.txt ivc")
+    d, _ = common.run(corner, tag, body, control)
+    v, i = common.read_wrdata(os.path.join(d, "sweep.txt"))
+    if len(v) != 11 or abs(v[0] - 0.1) > 1e-6 or abs(v[-1] - 0.35) > 1e-6:
+        raise common.BenchError(f"{tag}: the sweep did not cover 0.10..0.35 V")
+    return v, i
+
+
+def op_current(corner, tag, **kw):
+    body = sources(corner, **kw)
+    control = "op\nlet ivc = i(Vvc)\nlet vdump = v(xcp.dump)\nprint ivc vdump"
+    d, log = common.run(corner, tag, body, control)
+    m = common.measures(log)
+    if "ivc" not in m or "vdump" not in m:
+        raise common.BenchError(f"{tag}: no current printed")
+    return m["ivc"], m["vdump"]
+
+
+def preset_level(corner, code):
+    body = sources(corner, hold=1, preset=code, vc=None)
+    control = "op\nlet vvc = v(vc)\nprint vvc"
+    d, log = common.run(corner, f"preset{code}", body, control)
+    m = common.measures(log)
+    if "vvc" not in m:
+        raise common.BenchError(f"preset {code}: no level printed")
+    return m["vvc"]
+
+
+def power(corner):
+    """UP and DN pulses of 50 ps every 2 ns (zero skew, as at lock), average power of the last 5."""
+    v = corner.vdd
+    T, W, TR, N = 2e-9, 50e-12, 10e-12, 15
+    pts = ["0 0"]
+    for k in range(N):
+        t0 = 1e-9 + k * T
+        pts += [f"{t0:.5e} 0", f"{t0 + TR:.5e} {v}", f"{t0 + TR + W:.5e} {v}", f"{t0 + 2 * TR + W:.5e} 0"]
+    pwl = " ".join(pts)
+    body = sources(corner).replace(f"Vup up 0 0", f"Vup up 0 PWL({pwl})").replace(f"Vdn dn 0 0", f"Vdn dn 0 PWL({pwl})")
+    tstop = 1e-9 + N * T
+    body += ".options method=trap\n"
+    control = (f"tran 1p {tstop:.5e} 0 5p uic\n"
+               "let pdd = -v(vdd)*i(Vdd)\n"
+               "wrdata pw.txt pdd v(vc)")
+    d, _ = common.run(corner, "power", body, control, tstop=tstop)
+    t, p, _ = common.read_wrdata(os.path.join(d, "pw.txt"))
+    t1 = 1e-9 + (N - 5) * T
+    m = (t >= t1) & (t <= t1 + 5 * T)
+    if m.sum() < 10:
+        raise common.BenchError("power: too few points in the averaging window")
+    return np.trapezoid(p[m], t[m]) / (t[m][-1] - t[m][0])
+
+
+def run(corner):
+    jobs = [("up", lambda: dc_sweep(corner, "dc_up", up=1)),
+            ("dn", lambda: dc_sweep(corner, "dc_dn", dn=1)),
+            ("hold", lambda: dc_sweep(corner, "dc_hold", hold=1)),
+            ("icp", lambda: op_current(corner, "icp", up=1)),
+            ("dn0", lambda: op_current(corner, "dn0", dn=1)),
+            ("dnlo", lambda: op_current(corner, "dn_m32", dn=1, t=-32)),
+            ("dnhi", lambda: op_current(corner, "dn_p31", dn=1, t=31)),
+            ("dump", lambda: op_current(corner, "dump", hold=1)),
+            ("power", lambda: power(corner))] + \
+           [(f"preset{c}", (lambda c=c: preset_level(corner, c))) for c in (1, 2, 3)]
+    res = dict(zip([j[0] for j in jobs], common.pmap(lambda j: j[1](), jobs)))
+    out = {}
+    dev = 0.0
+    for key, sign in (("up", 1.0), ("dn", -1.0)):
+        v, i = res[key]
+        i = sign * i
+        imid = float(np.interp(VMID, v, i))
+        if imid <= 0:
+            raise common.BenchError(f"{key} current at vmid is {imid:.3g} A: wrong sign or none")
+        dev = max(dev, float(np.max(np.abs(i / imid - 1))) * 100)
+        common.note(f"{key} current over 0.10..0.35 V: " + " ".join(f"{x * 1e6:.3f}" for x in i) + " uA")
+    out["icp_dev_pct"] = dev
+    v, i = res["hold"]
+    out["leak_na"] = float(np.max(np.abs(i))) * 1e9
+    icp = res["icp"][0]
+    dn0, dnlo, dnhi = -res["dn0"][0], -res["dnlo"][0], -res["dnhi"][0]
+    if icp <= 0 or dn0 <= 0:
+        raise common.BenchError("no pump current at vmid")
+    out["trim_lsb_pct"] = (dnhi - dnlo) / 63 / icp * 100
+    out["icp_ua"] = icp * 1e6
+    out["dn_ua"] = dn0 * 1e6
+    out["updn_mismatch_pct"] = (dn0 / icp - 1) * 100
+    out["power_uw"] = res["power"] * 1e6
+    errs = []
+    for c, name in ((1, "vlo_mv"), (2, "vmid_mv"), (3, "vhi_mv")):
+        lv = res[f"preset{c}"]
+        out[name] = lv * 1e3
+        errs.append(abs(lv - TARGETS[c]) * 1e3)
+    out["preset_err_mv"] = max(errs)
+    dump = res["dump"][1]
+    if dump is None:
+        raise common.BenchError("dump level not printed")
+    out["dump_offset_mv"] = (dump - VMID) * 1e3
+    for name in ("icp_dev_pct", "leak_na", "trim_lsb_pct", "power_uw", "preset_err_mv", "icp_ua", "dn_ua",
+                 "updn_mismatch_pct", "vlo_mv", "vmid_mv", "vhi_mv", "dump_offset_mv"):
+        common.emit(name, out[name])

@@ -1,0 +1,55 @@
+"""The bench library's own arithmetic: edge crossings and the mismatch draw."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+import common
+
+
+def test_crossings_of_a_sine():
+    t = np.linspace(0, 1e-9, 20001)
+    v = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
+    up = common.crossings(t, v, 0.35, rising=True)
+    assert np.allclose(np.diff(up), 0.25e-9, rtol=1e-4)
+
+
+def test_sigma_of_one_fin_at_21nm():
+    # the architecture: sigma = avt/sqrt(nfin*0.0705um*L) is about 26 mV for one fin at 21 nm
+    assert common.sigma_mv(1.0, 1, 21e-9) == pytest.approx(26.0, abs=0.5)
+
+
+def _corner(tmp_path, netlist):
+    env = dict(CORNER="tt", VDD="0.7", TEMP="25", RSCALE="1", CSCALE="1", CWIRE="1.5e-16",
+               AVT_MV_UM="1.0", MISMATCH_SAMPLES="30", HEADER="/dev/null", NETLIST=str(netlist),
+               DIR=str(tmp_path / "run"))
+    for k, v in env.items():
+        os.environ["SIGNOFF_" + k] = v
+    return common.Corner()
+
+
+def test_mismatch_on_every_transistor_and_repeatable(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt inv a y vdd vss\n"
+                   "NM1 y a vdd vdd pmos_lvt l=21n nfin=4 ; reason\n"
+                   "NM2 y a vss vss nmos_lvt l=42n nfin=1 ; reason\n"
+                   "C1 y vss 1f\n.ends\n")
+    c = _corner(tmp_path, net)
+    a = open(common.mismatch_netlist(c, 7, str(tmp_path / "a.spice"))).read()
+    b = open(common.mismatch_netlist(c, 7, str(tmp_path / "b.spice"))).read()
+    d = open(common.mismatch_netlist(c, 8, str(tmp_path / "d.spice"))).read()
+    assert a == b and a != d
+    dev = [l for l in a.splitlines() if l.startswith("NM")]
+    assert len(dev) == 2 and all("delvtrand=" in l.split(";")[0] for l in dev)
+
+
+def test_mismatch_spread_follows_the_gate_area(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt x a vss\n" + "".join(
+        f"NM{i} a a vss vss nmos_lvt l=42n nfin=2 ; r\n" for i in range(400)) + ".ends\n")
+    c = _corner(tmp_path, net)
+    text = open(common.mismatch_netlist(c, 1, str(tmp_path / "m.spice"))).read()
+    dv = [float(l.split("delvtrand=")[1].split()[0]) for l in text.splitlines() if "delvtrand" in l]
+    want = common.sigma_mv(1.0, 2, 42e-9) * 1e-3
+    assert np.std(dv) == pytest.approx(want, rel=0.12)

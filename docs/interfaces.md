@@ -66,3 +66,50 @@ written here with the run that made it.
   edge produces, about T/4 after it, so the next window lands on the 8th ring edge.
 - **div_clk** (div8 → logic): the ring divided by 8.
 - **out** (obuf → pad): CLKOUT into the 150 fF pad load, which the top and the benches place.
+
+## Measured (first cut: div8, obuf)
+
+- **div8 takes tap1** on `clk` (rising edge counts; the tap's rise follows the mux output's rise).
+  Load on tap1: about 2.0 fF (0.15 fF wire included), from the charge an 8 ps clock edge draws at
+  tt (scratch run of netlist/div8.spice, ideal source). **obuf takes tap3**; its input is about
+  0.5 fF (same run).
+- **sel** is tap1's low phase of the count's 8th cycle, delayed by one gate: it rises a delay
+  after tap1 falls and falls a delay after tap1 rises, so its width is tap1's low time. Measured by
+  `signoff sim signoff/varclk.toml div8 --corner tt` (ideal clock, 8 ps edges, 2 fF on sel): tap1
+  fall to sel rise 13.9 ps, tap1 rise to sel fall 15.6 ps, width 0.503 to 0.511 T from 1.5 to
+  8 GHz. The same bench through a scratch copy of signoff's environment at ss: 19.9 / 21.3 ps; at
+  ff: 10.3 / 11.9 ps.
+- If no tap1 rise ends the window (REF stopped low while sel is high), a time-out (an RC of
+  250 kΩ·5 fF, both scaled by the corner) ends it: about 0.9 ns at tt (estimate from the RC, not
+  yet measured).
+- **align**: sel follows align at once (one gate); after align falls, sel falls one flop delay
+  plus one gate after the next tap1 rise; the count starts at that edge, so the first window opens
+  at the 8th tap1 fall after it. **rst_n** gates sel low at once and clears the count at the next
+  tap1 rise. **inj_en** is retimed by a flop on tap1's rise, so windows are never cut.
+- **div_clk** = the counter's last bit, ring/8 with 50 % duty, changing one flop delay after
+  tap1's rise.
+
+## Measured (first cut: vi, rbias, line)
+
+First cut of `xschem/vi.sch`, `rbias.sch`, `line.sch` (helper h1). Runs: frequencies from
+`signoff sim signoff/varclk.toml tuning --corner tt`; bias levels and delays from the same bench's
+`bias_table()` and `delays()` (benches/bench_tuning.py) at tt with signoff's tt header (the tuning
+bench now runs and logs both every time). icp_ref held at 0.3 V; fb and every tap loaded by a 2-fin
+inverter.
+
+- **I_line** (vi → rbias), tt: 180 µA at vc 0.10, 193 at 0.125, 259 at 0.225, 371 at 0.325, 392 at
+  0.35 V. vi's slope is not yet linear (rises with vc) and its power is over budget at ff: the
+  converter is being redesigned and I_line will come DOWN (plan: about half); the ratios below hold.
+- **I_ref** (rbias → icp_ref), tt: I_line/15.5: 12.4 µA at vc 0.125, 16.3 at 0.225, 22.6 at
+  0.325 V (into 0.3 V).
+- **vbn / vbp**, tt: vbn 0.270 → 0.301 V, vbp 0.437 → 0.402 V over vc 0.10 → 0.35 V (the line's
+  starving devices are wide: 32 fins NMOS, 48 fins PMOS at 42n; each stage is starved at I_line/8).
+- **Frequency**, tt, over the central range vc 0.125 / 0.325 V: band 0 4.86 / 7.49 GHz, band 7
+  2.29 / 3.82 GHz (all bands: 0 fastest … 7 slowest; adjacent bands overlap 70 to 92 %).
+- **Delays from ref's rising edge**, tt, sel = 1, band 3, vc 0.225 V (ring period there 245 ps):
+  mux output (n0) rises 18.8 ps; tap1 rises 49.4 ps; tap2 falls 71.6 ps; tap3 rises 99.0 ps;
+  tap4 falls 108.3 ps; fb falls 119.8 ps (five inversions: with sel = 1, ref's rising edge comes
+  out of fb as a falling edge; fb's rising edge, the one the mux would pass in place of ref's,
+  follows ref's falling edge). Tap spacing is uneven because the band loads sit on n1, n2, n3.
+- **fb** = inverter(NAND(n5, vdd)), the NAND a copy of the mux's ring gate NAND(n5, selb), so fb
+  rises one NAND + one inverter after n5 crosses the mux's threshold (a few ps: to be measured).
