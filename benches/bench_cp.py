@@ -4,14 +4,18 @@ I_ref comes from an ideal current source into icp_ref (25 uA at tt; 0.8x at ss, 
 delivers it); its power is rbias's, not the pump's. vc is held by a voltage source, except in the
 preset runs. G = 32 and t = 0 unless said otherwise; the lf is attached with preset 0 (released).
 
+Each level is the average of the last 5 ns of a plateau (vc held 25 ns at each of 0.10, 0.125 ..
+0.35 V; 60 ns for the first and for single states), in transients started with the supply on.
+
 Figures:
-  icp_dev_pct    worst |I(vc)/I(0.225 V) - 1| of the UP and the DN current over vc 0.10..0.35 V (DC)
-  leak_na        worst |current into vc| with hold = 1 over vc 0.10..0.35 V, pump and filter (DC)
+  icp_dev_pct    worst |I(vc)/I(0.225 V) - 1| of the UP and the DN current over vc 0.10..0.35 V
+  leak_na        worst |current into vc| with hold = 1 over vc 0.10..0.35 V, pump and filter
   trim_lsb_pct   (DN at t = 31 - DN at t = -32) / 63, as % of the UP current (Icp), vc = 0.225 V
   power_uw       average supply power, up and dn each pulsing 50 ps at 500 MHz, vc = 0.225 V
   preset_err_mv  worst |v(vc) - target| of the presets 1, 2, 3 (vc released: pump in hold)
 and, for the loop (no rows): icp_ua (UP current at 0.225 V), dn_ua, updn_mismatch_pct (DN/UP - 1 at
-t = 0), the preset levels vlo_mv, vmid_mv, vhi_mv, and dump_offset_mv (dump - vc in hold at 0.225 V).
+t = 0), the preset levels vlo_mv, vmid_mv, vhi_mv, dump_offset_mv (dump - vc in hold at 0.225 V) and
+lf_power_uw (the filter's ladder, on a supply of its own in this bench).
 """
 import os
 
@@ -31,7 +35,8 @@ def sources(corner, up=0, dn=0, hold=0, g=32, t=0, preset=0, vc=VMID):
     if iref is None:
         raise common.BenchError(f"no I_ref for corner {corner.name}")
     tc = t & 63  # two's complement on 6 bits
-    lines = [common.supply(), f"Iref 0 icp_ref {iref:.6g}"]
+    # the filter's ladder has a supply of its own (vddlf, same level), so power_uw is the pump's alone
+    lines = [common.supply(), f"Vddlf vddlf 0 {{vdd}}", f"Iref 0 icp_ref {iref:.6g}"]
     for name, val in (("up", up), ("dn", dn), ("kick_up", 0), ("kick_dn", 0), ("hold", hold)):
         lines.append(f"V{name} {name} 0 {v * val}")
     for i in range(6):
@@ -42,45 +47,71 @@ def sources(corner, up=0, dn=0, hold=0, g=32, t=0, preset=0, vc=VMID):
     if vc is not None:
         lines.append(f"Vvc vc 0 {vc}")
     lines.append("Xcp up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss cp")
-    lines.append("Xlf vc preset1 preset0 vdd vss lf")
-    # The operating point: ngspice's gmin stepping meets the kit's unused thermal nodes and reports a
-    # singular matrix, so source stepping is used instead (gminsteps=0), and 1 Tohm from every node
-    # to ground (rshunt) keeps no node floating; on vc it adds at most 0.35 pA to the leakage measured.
-    lines.append(".options rshunt=1e12 gminsteps=0")
+    lines.append("Xlf vc preset1 preset0 vddlf vss lf")
+    lines.append(".options method=trap")
     return "\n".join(lines) + "\n"
 
 
-def dc_sweep(corner, tag, **kw):
-    """Current into the circuit from the vc source (positive: the pump pushes current into vc)."""
-    body = sources(corner, **kw)
-    control = ("dc Vvc 0.1 0.35 0.025\n"
+# Every level is taken from a transient that starts with the supply on (uic) and holds each state long
+# enough to settle: ngspice's operating-point search on this circuit meets the kit's internal nodes and
+# stops on a singular matrix at some corners, which would void the run.
+LEVELS = [0.10 + 0.025 * k for k in range(11)]
+FIRST, STEP, RAMP, AVG = 60e-9, 25e-9, 1e-9, 5e-9
+
+
+def plateau_pwl(levels):
+    """vc held at each level for STEP (the first for FIRST), 1 ns ramps between."""
+    pts, t = [f"0 {levels[0]}"], FIRST
+    ends = [t]
+    for v in levels[1:]:
+        pts += [f"{t:.5e} {pts[-1].split()[1]}", f"{t + RAMP:.5e} {v}"]
+        t += STEP
+        ends.append(t)
+    return "PWL(" + " ".join(pts) + ")", ends
+
+
+def averages(t, y, ends):
+    out = []
+    for e in ends:
+        m = (t >= e - AVG) & (t <= e)
+        if m.sum() < 3:
+            raise common.BenchError("too few points to average a plateau")
+        out.append(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+    return np.array(out)
+
+
+def sweep(corner, tag, **kw):
+    """Current into the circuit from the vc source at each level (positive: the pump pushes into vc)."""
+    pwl, ends = plateau_pwl(LEVELS)
+    body = sources(corner, **kw).replace(f"Vvc vc 0 {VMID}", f"Vvc vc 0 {pwl}")
+    control = (f"tran 10p {ends[-1]:.5e} 0 100p uic\n"
                "let ivc = i(Vvc)\n"
                "wrdata sweep.txt ivc")
-    d, _ = common.run(corner, tag, body, control)
-    v, i = common.read_wrdata(os.path.join(d, "sweep.txt"))
-    if len(v) != 11 or abs(v[0] - 0.1) > 1e-6 or abs(v[-1] - 0.35) > 1e-6:
-        raise common.BenchError(f"{tag}: the sweep did not cover 0.10..0.35 V")
-    return v, i
+    d, _ = common.run(corner, tag, body, control, tstop=ends[-1])
+    t, i = common.read_wrdata(os.path.join(d, "sweep.txt"))
+    return np.array(LEVELS), averages(t, i, ends)
 
 
-def op_current(corner, tag, **kw):
-    body = sources(corner, **kw)
-    control = "op\nlet ivc = i(Vvc)\nlet vdump = v(xcp.dump)\nprint ivc vdump"
-    d, log = common.run(corner, tag, body, control)
-    m = common.measures(log)
-    if "ivc" not in m or "vdump" not in m:
-        raise common.BenchError(f"{tag}: no current printed")
-    return m["ivc"], m["vdump"]
+def held(corner, tag, vc=VMID, **kw):
+    """Current from the vc source and the dump level, settled in one state."""
+    body = sources(corner, vc=vc, **kw)
+    control = (f"tran 10p {FIRST:.5e} 0 100p uic\n"
+               "let ivc = i(Vvc)\n"
+               "wrdata held.txt ivc v(xcp.dump)")
+    d, _ = common.run(corner, tag, body, control, tstop=FIRST)
+    t, i, dump = common.read_wrdata(os.path.join(d, "held.txt"))
+    return averages(t, i, [FIRST])[0], averages(t, dump, [FIRST])[0]
 
 
 def preset_level(corner, code):
+    """vc released (pump in hold), preset code applied from zero: level after 10 ladder time constants."""
     body = sources(corner, hold=1, preset=code, vc=None)
-    control = "op\nlet vvc = v(vc)\nprint vvc"
-    d, log = common.run(corner, f"preset{code}", body, control)
-    m = common.measures(log)
-    if "vvc" not in m:
-        raise common.BenchError(f"preset {code}: no level printed")
-    return m["vvc"]
+    tstop = 200e-9
+    control = (f"tran 10p {tstop:.5e} 0 100p uic\n"
+               "wrdata lvl.txt v(vc)")
+    d, _ = common.run(corner, f"preset{code}", body, control, tstop=tstop)
+    t, v = common.read_wrdata(os.path.join(d, "lvl.txt"))
+    return averages(t, v, [tstop])[0]
 
 
 def power(corner):
@@ -94,28 +125,29 @@ def power(corner):
     pwl = " ".join(pts)
     body = sources(corner).replace(f"Vup up 0 0", f"Vup up 0 PWL({pwl})").replace(f"Vdn dn 0 0", f"Vdn dn 0 PWL({pwl})")
     tstop = 1e-9 + N * T
-    body += ".options method=trap\n"
     control = (f"tran 1p {tstop:.5e} 0 5p uic\n"
                "let pdd = -v(vdd)*i(Vdd)\n"
-               "wrdata pw.txt pdd v(vc)")
+               "let plf = -v(vddlf)*i(Vddlf)\n"
+               "wrdata pw.txt pdd plf")
     d, _ = common.run(corner, "power", body, control, tstop=tstop)
-    t, p, _ = common.read_wrdata(os.path.join(d, "pw.txt"))
+    t, p, plf = common.read_wrdata(os.path.join(d, "pw.txt"))
     t1 = 1e-9 + (N - 5) * T
     m = (t >= t1) & (t <= t1 + 5 * T)
     if m.sum() < 10:
         raise common.BenchError("power: too few points in the averaging window")
-    return np.trapezoid(p[m], t[m]) / (t[m][-1] - t[m][0])
+    span = t[m][-1] - t[m][0]
+    return np.trapezoid(p[m], t[m]) / span, np.trapezoid(plf[m], t[m]) / span
 
 
 def run(corner):
-    jobs = [("up", lambda: dc_sweep(corner, "dc_up", up=1)),
-            ("dn", lambda: dc_sweep(corner, "dc_dn", dn=1)),
-            ("hold", lambda: dc_sweep(corner, "dc_hold", hold=1)),
-            ("icp", lambda: op_current(corner, "icp", up=1)),
-            ("dn0", lambda: op_current(corner, "dn0", dn=1)),
-            ("dnlo", lambda: op_current(corner, "dn_m32", dn=1, t=-32)),
-            ("dnhi", lambda: op_current(corner, "dn_p31", dn=1, t=31)),
-            ("dump", lambda: op_current(corner, "dump", hold=1)),
+    jobs = [("up", lambda: sweep(corner, "sweep_up", up=1)),
+            ("dn", lambda: sweep(corner, "sweep_dn", dn=1)),
+            ("hold", lambda: sweep(corner, "sweep_hold", hold=1)),
+            ("icp", lambda: held(corner, "icp", up=1)),
+            ("dn0", lambda: held(corner, "dn0", dn=1)),
+            ("dnlo", lambda: held(corner, "dn_m32", dn=1, t=-32)),
+            ("dnhi", lambda: held(corner, "dn_p31", dn=1, t=31)),
+            ("dump", lambda: held(corner, "dump", hold=1)),
             ("power", lambda: power(corner))] + \
            [(f"preset{c}", (lambda c=c: preset_level(corner, c))) for c in (1, 2, 3)]
     res = dict(zip([j[0] for j in jobs], common.pmap(lambda j: j[1](), jobs)))
@@ -140,7 +172,8 @@ def run(corner):
     out["icp_ua"] = icp * 1e6
     out["dn_ua"] = dn0 * 1e6
     out["updn_mismatch_pct"] = (dn0 / icp - 1) * 100
-    out["power_uw"] = res["power"] * 1e6
+    out["power_uw"] = res["power"][0] * 1e6
+    out["lf_power_uw"] = res["power"][1] * 1e6
     errs = []
     for c, name in ((1, "vlo_mv"), (2, "vmid_mv"), (3, "vhi_mv")):
         lv = res[f"preset{c}"]
@@ -152,5 +185,5 @@ def run(corner):
         raise common.BenchError("dump level not printed")
     out["dump_offset_mv"] = (dump - VMID) * 1e3
     for name in ("icp_dev_pct", "leak_na", "trim_lsb_pct", "power_uw", "preset_err_mv", "icp_ua", "dn_ua",
-                 "updn_mismatch_pct", "vlo_mv", "vmid_mv", "vhi_mv", "dump_offset_mv"):
+                 "updn_mismatch_pct", "vlo_mv", "vmid_mv", "vhi_mv", "dump_offset_mv", "lf_power_uw"):
         common.emit(name, out[name])

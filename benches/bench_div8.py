@@ -9,8 +9,9 @@ the loop.
 
 A further run at 4.8 GHz checks the modes, logged and printed as mode_errors (no row yet): with
 inj_en low no window opens and div_clk still rises once every 8 clocks; align high forces sel high
-within T/4; after align falls, sel falls within T/4 of the next clock rise and the first window opens
-at the 8th clock fall after that rise; with the clock stopped low inside a window, sel falls
+within T/4; after align falls (once in the clock's high phase, once in its low phase), sel falls
+within T/4 of the first clock rise that follows a clock fall with align low, and the first window
+opens at the 8th clock fall after that rise; with the clock stopped low inside a window, sel falls
 within 2 ns (the time-out, DR8) and stays low.
 
 The clock stands for tap1 of the line: 0 to vdd, 8 ps edges (a tap buffer's edge at tt), or T/10
@@ -99,8 +100,9 @@ def modes(corner):
     t = 1e-9 / 4.8
     edge = 8e-12
     t_rst, t_inj = 3.25 * t, 27.25 * t           # in the clock's high phase
-    t_a1, t_a0 = 45.6 * t, 51.75 * t             # align high for about 6 clocks
-    t_stop = 76.25 * t                           # the clock stops low inside the window at 76 T
+    t_a1, t_a0 = 45.6 * t, 51.75 * t             # align high for about 6 clocks, falls: clock high
+    t_b1, t_b0 = 61.6 * t, 64.25 * t             # again, falling while the clock is low
+    t_stop = 81.25 * t                           # the clock stops low inside the window at 81 T
     tstop = t_stop + 3e-9
     rise = lambda t0: f"{t0:.6g} 0 {t0 + 10e-12:.6g} {{vdd}}"
     body = f"""{common.supply()}
@@ -108,7 +110,7 @@ Vck ck0 0 pulse(0 {{vdd}} {t/2:.6g} {edge:.4g} {edge:.4g} {t/2 - edge:.6g} {t:.6
 Bclk clk 0 V = v(ck0) * (time < {t_stop:.6g} ? 1 : 0)
 Vrst rst_n 0 pwl(0 0 {rise(t_rst)})
 Vinj inj_en 0 pwl(0 0 {rise(t_inj)})
-Valign align 0 pwl(0 0 {rise(t_a1)} {t_a0:.6g} {{vdd}} {t_a0 + 10e-12:.6g} 0)
+Valign align 0 pwl(0 0 {rise(t_a1)} {t_a0:.6g} {{vdd}} {t_a0 + 10e-12:.6g} 0 {rise(t_b1)} {t_b0:.6g} {{vdd}} {t_b0 + 10e-12:.6g} 0)
 Xd clk rst_n inj_en align sel div_clk vdd vss div8
 Csel sel 0 2f
 Cdiv div_clk 0 1f
@@ -130,21 +132,25 @@ Cdiv div_clk 0 1f
     gaps = [int(np.sum((cr > a) & (cr <= b))) for a, b in zip(dr[:-1], dr[1:]) if b < t_a1]
     if len(gaps) < 2 or any(g != 8 for g in gaps):
         bad.append(f"div_clk before align: clock rises between its rises {gaps}")
-    # align: sel high within T/4 and held until the first clock rise after align falls
-    if not np.all(sel[(tt > t_a1 + t / 4) & (tt < t_a0)] > half):
-        bad.append("sel did not follow align high")
-    if np.any((sf > t_a1 + t / 4) & (sf < t_a0)):
-        bad.append("sel fell while align was high")
-    r0 = cr[cr > t_a0][0]
-    rel = sf[sf > t_a0]
-    if len(rel) == 0 or not (r0 < rel[0] < r0 + t / 4):
-        bad.append("sel not released within T/4 of the first clock rise after align fell")
-    else:
-        common.note(f"4.8 GHz: align release {1e12 * (rel[0] - r0):.1f} ps after the clock rise")
-    f8 = cf[cf > r0][7]
-    first = sr[sr > r0]
-    if len(first) == 0 or abs(first[0] - f8) > t / 4:
-        bad.append("the first window after align did not open at the 8th clock fall")
+    # align: sel high within T/4 and held until the release: the first clock rise after a clock
+    # fall that saw align low; the first window then opens at the 8th clock fall after it
+    for n, (a1, a0) in enumerate([(t_a1, t_a0), (t_b1, t_b0)]):
+        if not np.all(sel[(tt > a1 + t / 4) & (tt < a0)] > half):
+            bad.append(f"align {n}: sel did not follow align high")
+        if np.any((sf > a1 + t / 4) & (sf < a0)):
+            bad.append(f"align {n}: sel fell while align was high")
+        f0 = cf[cf > a0][0]
+        r0 = cr[cr > f0][0]
+        rel = sf[sf > a0]
+        if len(rel) == 0 or not (r0 < rel[0] < r0 + t / 4):
+            bad.append(f"align {n}: sel not released within T/4 of the first clock rise after a "
+                       f"fall with align low")
+        else:
+            common.note(f"4.8 GHz: align {n} released {1e12 * (rel[0] - r0):.1f} ps after the clock rise")
+        f8 = cf[cf > r0][7]
+        first = sr[sr > r0]
+        if len(first) == 0 or abs(first[0] - f8) > t / 4:
+            bad.append(f"align {n}: the first window after the release did not open at the 8th clock fall")
     # clock stopped low inside a window: sel falls by the time-out within 2 ns and stays low
     w = sr[(sr > t_stop - t) & (sr < t_stop)]
     if len(w) != 1:

@@ -1,12 +1,13 @@
 """duty: the free-running line at about 4 GHz drives obuf into the 150 fF pad, under mismatch.
 
 The line's bias comes from vi and rbias at a fixed vc (icp_ref into 0.3 V, where the pump's diode
-holds it). sel starts high with ref low and falls at 0.1 ns, so the ring starts from the edge the mux
-then passes (as in the tuning bench). obuf takes tap4; tap1 carries 2 fF (div8's clock input), fb,
+holds it); each transient starts from their operating point, found alone (the mismatch copy for a
+seed), as .ic with uic (bench_align.bias_ic). sel starts high with ref low, so the line settles as a
+delay line, and falls at 0.3 ns: the ring starts from the edge the mux then passes. obuf takes tap4; tap1 carries 2 fF (div8's clock input), fb,
 tap2 and tap3 a 2-fin inverter each (the PFD's gate and spare loads), out the pad {150f*cscale}.
 
-1. Operating point (short runs, no mismatch): the frequency at vc = 0.225 V in bands 2, 3 and 4; the
-   band nearest 4 GHz is kept, one more run at vc 0.175 or 0.275 V in it, and vc is interpolated
+1. Operating point (short runs, no mismatch): the frequency at vc = 0.225 V in each of the 8 bands;
+   the band nearest 4 GHz is kept, one more run at vc 0.175 or 0.275 V in it, and vc is interpolated
    for 4 GHz (held inside the central range 0.125 to 0.325 V).
 2. Mismatch: for each of the corner's fixed seeds, common.mismatch_netlist (delvtrand on every
    transistor of vi, rbias, line and obuf) and one transient of T_RUN; duty of out at vdd/2 over the
@@ -21,11 +22,12 @@ import os
 
 import numpy as np
 
+import bench_align
 import common
 
-T_START = 0.1e-9          # sel falls: the ring starts
-T_SETTLE = 1.0e-9         # duty measured after this
-T_RUN = 3.0e-9
+T_START = 0.3e-9          # sel falls: the ring starts
+T_SETTLE = 1.2e-9         # duty measured after this
+T_RUN = 3.2e-9
 STEP = 1e-12
 VC_MID = 0.225
 CENTRAL = (0.125, 0.325)
@@ -37,7 +39,7 @@ def bits(band):
     return [(band >> k) & 1 for k in (2, 1, 0)]
 
 
-def body(band, vc):
+def body(band, vc, init):
     b2, b1, b0 = bits(band)
     return f"""{common.supply()}
 Vvc vc 0 {vc:.5f}
@@ -62,7 +64,8 @@ Nln o a vss vss nmos_lvt l=21n nfin=2
 Xlfb fb vdd vss duty_load
 Xlt2 tap2 vdd vss duty_load
 Xlt3 tap3 vdd vss duty_load
-.options method=trap rshunt=1e12
+.options method=trap
+{init}
 """
 
 
@@ -96,20 +99,27 @@ def edge_time(t, v, vdd, t0):
     return float(np.mean(out))
 
 
-def ring(corner, tag, band, vc, netlist=None, tstop=T_RUN, extra=""):
-    control = f"tran {STEP:.3g} {tstop:.4g}\nwrdata wave.txt v(out) v(tap4){extra}"
-    d, _ = common.run(corner, tag, body(band, vc), control, tstop=tstop, netlist=netlist)
+def ring(corner, tag, band, vc, netlist=None, tstop=T_RUN):
+    """One ring transient from vi's and rbias's operating point (bench_align.bias_ic: their op
+    alone, as .ic, then uic; the line and obuf start from 0 V with sel high and ref low)."""
+    init = bench_align.bias_ic(corner, vc, netlist, tag=f"{tag}_bias")
+    tstop = round(tstop * 1e12) * 1e-12
+    control = f"tran {STEP:.3g} {tstop:.6g} uic\nwrdata wave.txt v(out) v(tap4)"
+    d, _ = common.run(corner, tag, body(band, vc, init), control, tstop=tstop, netlist=netlist)
     return common.read_wrdata(os.path.join(d, "wave.txt"))
 
 
 def freq(corner, band, vc):
-    t, out, tap4 = ring(corner, f"op_b{band}_vc{vc:.3f}", band, vc, tstop=2.2e-9)
-    _, per, _ = duty_of(t, tap4, corner.vdd / 2, 0.6e-9)
-    return 1.0 / per
+    t, out, tap4 = ring(corner, f"op_b{band}_vc{vc:.3f}", band, vc, tstop=2.4e-9)
+    r = common.crossings(t, tap4, corner.vdd / 2, True)
+    r = r[r > 0.8e-9]
+    if len(r) < 3:
+        raise common.BenchError(f"band {band}, vc {vc}: fewer than 3 edges in 1.6 ns")
+    return (len(r) - 1) / (r[-1] - r[0])
 
 
 def operating_point(corner):
-    bands = [2, 3, 4]
+    bands = list(range(8))
     fs = common.pmap(lambda b: freq(corner, b, VC_MID), bands)
     for b, f in zip(bands, fs):
         common.note(f"band {b}, vc {VC_MID} V: {f / 1e9:.3f} GHz")
@@ -131,9 +141,11 @@ Vin in 0 pulse(0 {{vdd}} {per / 4:.5g} {edge:.4g} {edge:.4g} {per / 2 - edge:.5g
 Vob vddo 0 {{vdd}}
 Xob in out vddo vss obuf
 Cpad out 0 {{150f*cscale}}
-.options method=trap rshunt=1e12
+.options method=trap
 """
-    control = (f"tran 0.5p {tstop:.5g}\n"
+    # uic: the chain starts from 0 V and settles within the first period (no operating point, so
+    # no gmin stepping on a chain of wide devices)
+    control = (f"tran 0.5p {tstop:.5g} uic\n"
                f"meas tran iob avg i(Vob) from={4 * per:.5g} to={8 * per:.5g}\n"
                "print iob\nwrdata pwave.txt v(out)")
     d, log = common.run(corner, "power_4.8ghz", b, control, tstop=tstop)

@@ -8,12 +8,16 @@ At the corner it first finds its own operating point (benches share no results):
      a held DN gives Icp/C_loop, so g(32) = Kvco*(Icp/C_loop)/(N*f_ref^2) (architecture, Loop), and
      G = round(32*0.27/g(32)), within 1..63: the code that gives the plan's g = 0.27;
   3. the closed loop: trim t = 0, kick requests 0, presets released, rst_n = 1, inj_en = 1; vc
-     starts 10 mV above its lock value (an initial condition on vc); the bench holds the pump
-     (hold = 1) and pulses align as the logic's ALIGN state does, releases align at a REF falling
-     edge (sel then falls on the tap edge of the next REF rising edge) and hold at the REF falling
-     edge after (CLOSE). It runs until the last 20 reference cycles start at least 5 tau after
-     CLOSE, tau = T_ref/-ln(1 - g) from step 2, with a 1 ps maximum step (at least 200 steps a
-     ring cycle at 4 GHz).
+     starts 10 mV above its lock value: a preset-like start, the bench holding vc there through
+     100 ohm from power-up to CLOSE. The run starts from a supply ramp (no operating point: a ring
+     and dynamic TSPC flops have none worth solving); the bench holds the pump (hold = 1) and
+     pulses align as the logic's ALIGN state does, releases align at a REF falling edge (sel then
+     falls on the tap edge of the next REF rising edge), and releases hold and vc at the REF
+     falling edge after (CLOSE). It runs until the last 20 reference cycles start at least 5 tau after
+     CLOSE, tau = T_ref/-ln(1 - g) from step 2, in one run with a 1.25 ps maximum step (200 steps
+     a ring cycle at 4 GHz). One step size throughout: the ring's simulated period depends on the
+     step (0.15 % between 3 ps and 1 ps at tt), so a coarser start re-locked at the change of step
+     and was still settling in the cycles judged (docs/failures-loop.md).
 Figures over the last 20 reference cycles: phase_locked (1 when |REF - fb| < 10 ps at each REF
 rising edge), dj_pp_ps (peak-to-peak time-interval error of CLKOUT's rising edges against their
 best-fit ideal clock), power_mw (average power from the loop's vdd; REF and the static logic inputs
@@ -142,10 +146,8 @@ def free_running(corner, netlist, tag, points):
     for k, (band, vc) in enumerate(points):
         c = common.crossings(t, cols[1 + k], corner.vdd / 2)
         c = c[c >= FREE_FROM]
-        if len(c) < 5:
-            raise BenchError(f"{tag}: band {band} at vc {vc:.3f} V did not oscillate "
-                             f"({len(c)} rising edges of fb after {FREE_FROM * 1e9:.0f} ns)")
-        out.append((len(c) - 1) / (c[-1] - c[0]))
+        # fewer than three rising edges in 3 ns: below 1 GHz or stopped, no frequency to take
+        out.append((len(c) - 1) / (c[-1] - c[0]) if len(c) >= 3 else None)
     return out
 
 
@@ -156,6 +158,10 @@ def find_band_and_vc(corner, netlist):
     f = dict(zip(pts, res[0] + res[1]))
     best = None
     for b in range(8):
+        if f[(b, VLO)] is None or f[(b, VHI)] is None:
+            note(f"band {b}: fb made fewer than 3 rising edges from {FREE_FROM * 1e9:.0f} to "
+                 f"{FREE_T * 1e9:.0f} ns at vlo or vhi (below 1 GHz or stopped): not a candidate")
+            continue
         lo, hi = sorted((f[(b, VLO)], f[(b, VHI)]))
         note(f"band {b}: {f[(b, VLO)] / 1e9:.3f} GHz at vlo, {f[(b, VHI)] / 1e9:.3f} GHz at vhi")
         if lo <= F_RING <= hi:
@@ -176,6 +182,8 @@ def find_band_and_vc(corner, netlist):
     if len(set(round(v, 6) for v in vcs)) < 3:
         raise BenchError(f"the vc estimate {vc0:.4f} V leaves no room for three points in {VC_MIN}..{VC_MAX} V")
     fs = free_running(corner, netlist, "free_vc", [(band, v) for v in vcs])
+    if any(x is None for x in fs):
+        raise BenchError(f"band {band} did not oscillate at vc {vcs}")
     for v, fv in zip(vcs, fs):
         note(f"band {band}: {fv / 1e9:.4f} GHz at vc {v:.4f} V")
     p = np.polyfit(vcs, np.array(fs) - F_RING, 2)
@@ -232,9 +240,14 @@ def choose_g(kvco, s_up, s_dn):
     note(f"pump at G = {G_NOM}: Icp/C_loop {s_up / 1e6:.2f} V/us (UP), {s_dn / 1e6:.2f} V/us (DN); "
          f"g(32) = Kvco*Icp/(N*f_ref^2*C_loop) = {g32:.3f}")
     if not 1 <= code <= 63:
-        raise BenchError(f"G = {code} for g = {G_TARGET} lies outside 1..63 (g(32) = {g32:.3f})")
+        want = code
+        code = min(max(code, 1), 63)
+        note(f"the code for g = {G_TARGET} would be G = {want}, outside 1..63 (the logic would "
+             f"raise cal_err): the loop runs at the nearest code, G = {code}")
     g = g32 * code / G_NOM
-    note(f"G = round(32 * {G_TARGET} / {g32:.3f}) = {code}: g = {g:.3f}, "
+    if not 0 < g < 0.9:
+        raise BenchError(f"g = {g:.3f} at G = {code}: no first-order loop to run")
+    note(f"G = {code} (round(32 * {G_TARGET} / {g32:.3f}) within 1..63): g = {g:.3f}, "
          f"tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
     return code, g
 
@@ -244,10 +257,12 @@ def choose_g(kvco, s_up, s_dn):
 T_FIRST = 1e-9             # REF's first rising edge; REF falls 1 ns after each rising edge
 T_ALIGN_OFF = 4e-9         # align falls at a REF falling edge ...
 T_HOLD_OFF = 6e-9          # ... and hold at the next: the loop is closed from here (CLOSE)
-TMAX = 1e-12
+TMAX = 1.25e-12           # 200 steps a 4 GHz ring cycle, the whole run (see below)
+T_PWR = 0.2e-9            # the supply's ramp at power-up
 
 
 def loop_run(corner, netlist, band, vc_start, gcode, g, names):
+    """The closed loop from power-up to the end of the last 20 reference cycles, in one run."""
     tau = T_REF / -math.log(1 - g)
     k0 = math.ceil((T_HOLD_OFF + 5 * tau - T_FIRST) / T_REF - 1e-9)
     t_a = T_FIRST + k0 * T_REF                      # first of the last 20 REF rising edges
@@ -255,18 +270,24 @@ def loop_run(corner, netlist, band, vc_start, gcode, g, names):
     tstop = t_b + 0.1e-9
     note(f"closed loop from {T_HOLD_OFF * 1e9:.1f} ns; last {LAST} reference cycles "
          f"{t_a * 1e9:.1f} to {t_b * 1e9:.1f} ns ({(t_a - T_HOLD_OFF) / tau:.1f} tau after CLOSE); "
-         f"max step {TMAX * 1e12:.0f} ps")
+         f"max step {TMAX * 1e12:.2f} ps throughout")
     pins = ([level(x) for x in bits(band, 3)] + [level(x) for x in bits(gcode, 6)]
             + ["0"] * 6                                     # trim t = 0
             + ["hold", "0", "0", "0", "0", "hi", "hi", "align"])  # presets 0, kicks 0, rst_n, inj_en
-    body = [f".include {TOP}", common.supply(), "Vhi hi 0 {vdd}",
+    ramp = f"PWL(0 0 {T_PWR:.4g} {{vdd}}"
+    body = [f".include {TOP}",
+            # power-up: the supply and every logic-high input ramp from 0 (no operating point)
+            f"Vdd vdd 0 {ramp})", "Vss vss 0 0", f"Vhi hi 0 {ramp})",
             f"Vref ref 0 PULSE(0 {{vdd}} {T_FIRST:.4g} 10p 10p {T_REF / 2 - 10e-12:.4g} {T_REF:.4g})",
-            f"Valign align 0 PWL(0 {{vdd}} {T_ALIGN_OFF:.4g} {{vdd}} {T_ALIGN_OFF + 10e-12:.4g} 0)",
-            f"Vhold hold 0 PWL(0 {{vdd}} {T_HOLD_OFF:.4g} {{vdd}} {T_HOLD_OFF + 10e-12:.4g} 0)",
+            f"Valign align 0 {ramp} {T_ALIGN_OFF:.4g} {{vdd}} {T_ALIGN_OFF + 10e-12:.4g} 0)",
+            f"Vhold hold 0 {ramp} {T_HOLD_OFF:.4g} {{vdd}} {T_HOLD_OFF + 10e-12:.4g} 0)",
             "Xdut ref " + " ".join(pins) + " late inwin miss div_clk clkout vc vdd vss mdll",
+            # the start on vc: held at vc_start through 100 ohm until CLOSE, then released
+            f"Vforce force 0 PWL(0 1 {T_HOLD_OFF:.4g} 1 {T_HOLD_OFF + 10e-12:.4g} 0)",
+            f"Bforce vc vss I = v(force)*(v(vc,vss) - {vc_start:.6f})/100",
             f".ic v(vc)={vc_start:.6f}",
             ".options method=trap"]
-    control = (f"tran 1p {tstop:.6g} 0 {TMAX:.3g}\n"
+    control = (f"tran 1p {tstop:.6g} 0 {TMAX:.4g} uic\n"
                "wrdata lock.dat v(ref) v(xdut.fb) v(vc) v(clkout) i(Vdd) v(xdut.sel)")
     t0 = time.time()
     d, _ = common.run(corner, "loop", "\n".join(body), control, tstop=tstop, netlist=netlist,
@@ -328,7 +349,7 @@ def run(corner):
     gcode, g = choose_g(kvco, s_up, s_dn)
     vc_start = vc_lock + VC_OFFSET
     note(f"start: band {band}, G {gcode}, trim 0, vc {vc_start:.4f} V "
-         f"(an initial condition, {VC_OFFSET * 1e3:.0f} mV above the lock vc {vc_lock:.4f} V)")
+         f"(held by the bench until CLOSE, {VC_OFFSET * 1e3:.0f} mV above the lock vc {vc_lock:.4f} V)")
     note(f"operating point found in {time.time() - t_start:.0f} s")
     d, t_a, t_b = loop_run(corner, netlist, band, vc_start, gcode, g, names)
     phase_locked, dj, pmw, _ = judge(corner, d, t_a, t_b)

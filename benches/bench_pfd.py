@@ -2,8 +2,10 @@
 around REF's rising edge, fb a 4 GHz square wave whose rising edge sits at a chosen skew from REF's).
 
 Skew s is fb's edge minus ref's edge: s > 0 means ref came first (the ring is late, UP wider).
-One transient holds a sequence of REF cycles, each with its own skew (and a missing or stuck REF
-edge, two kick requests); two more sweep the skew in fine steps to find where inwin changes state.
+One transient (max step 0.5 ps) holds a sequence of REF cycles, each with its own skew, then a
+missing and a stuck-high REF edge and two kick requests. Others (max step 2 ps) sweep the skew one
+cycle a value: 4 ps steps on each side, then 0.5 ps steps across the 4 ps where inwin changed, and
+-3..3 ps for late. Every run starts from zero with the supply on (uic); its first cycle is a warm-up.
 
 Figures:
   reset_ps    overlap of up and dn (both above vdd/2) at zero skew
@@ -11,7 +13,8 @@ Figures:
   offset_ps   |UP width - DN width| at zero skew
   window_ps   skew at which inwin changes state, mean of the two sides
   power_uw    average supply power over three REF periods at zero skew (500 MHz)
-and, for the loop (no rows): late_ok (late right at +-1 ps), late_offset_ps (skew where late flips,
+and, for the loop (no rows): window_pos_ps, window_neg_ps (each side), gain_10ps (as gain_1ps at
++-10 ps), late_ok (late right at +-1 ps), late_offset_ps (skew where late flips,
 found within 0.25 ps), miss_ok (miss after a missing and after a stuck-high REF edge, and not
 after normal windows), kick_up_ps, kick_dn_ps (pump pulse widths of one kick request each).
 """
@@ -38,7 +41,9 @@ def ramp_pwl(events, v0):
         pts.append((t - TR / 2, lvl))
         pts.append((t + TR / 2, v))
         lvl = v
-    return " ".join(f"{t:.5e} {v}" for t, v in pts)
+    if len(pts) == 1:  # a constant: ngspice's PWL of one point stalls the time step at the end
+        return f"DC {v0}"
+    return "PWL(" + " ".join(f"{t:.5e} {v}" for t, v in pts) + ")"
 
 
 def stimulus(cycles, vdd):
@@ -69,13 +74,13 @@ def stimulus(cycles, vdd):
 
 def deck(corner, cycles, tmax):
     ref, sel, fb, r1, r0, edges = stimulus(cycles, corner.vdd)
-    tstop = T0 + len(cycles) * T
+    tstop = T0 + len(cycles) * T - T / 4  # ends in mid-period: a run ending on a sel edge stalled
     body = f"""{common.supply()}
-Vref ref 0 PWL({ref})
-Vsel sel 0 PWL({sel})
-Vfb fb 0 PWL({fb})
-Vr1 kick_req1 0 PWL({r1})
-Vr0 kick_req0 0 PWL({r0})
+Vref ref 0 {ref}
+Vsel sel 0 {sel}
+Vfb fb 0 {fb}
+Vr1 kick_req1 0 {r1}
+Vr0 kick_req0 0 {r0}
 Xpfd ref fb sel up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd
 * loads: the pump's inputs on up, dn and the kicks, the logic's on late, inwin, miss
 Cup up 0 1f
@@ -123,7 +128,7 @@ def main_run(corner):
     cyc = ([dict(skew=0.0)] * 4 + [dict(skew=1e-12), dict(skew=-1e-12), dict(skew=10e-12), dict(skew=-10e-12),
            dict(ref="low"), dict(), dict(ref="high"), dict()] +
            [dict(req1=1), dict(req1=1), dict(), dict(req0=1), dict(req0=1), dict(), dict()])
-    body, control, tstop, edges = deck(corner, cyc, 1e-12)
+    body, control, tstop, edges = deck(corner, cyc, 0.5e-12)  # fine max step: 1 ps skews resolved
     d, _ = common.run(corner, "main", body, control, tstop=tstop)
     t, up, dn, late, inwin, miss, kup, kdn, pdd = common.read_wrdata(os.path.join(d, "wave.txt"))
     h = corner.vdd / 2

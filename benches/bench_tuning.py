@@ -1,11 +1,18 @@
 """tuning: the converter, the replica bias and the line free-running, 8 bands x 11 control voltages.
 
-One transient a point: vc from an ideal source into vi, vi's iline into rbias, rbias's vbp/vbn into the
-line, icp_ref into 0.3 V (where the pump's NMOS diode holds it), fb and each tap loaded by a 2-fin
-inverter (the PFD's gate, div8, the output buffer). sel starts high with ref low, so the line settles
-as an open delay line, and falls at 0.1 ns: the ring starts from the edge the mux then passes. The
-first rising edge of fb after that is skipped; the frequency is the mean over at least
-N_PERIODS periods after them. trap, 1 ps steps (at least 80 steps a cycle at 12 GHz).
+First a dc sweep of vi + rbias over the control range (`bias_table`: I_line, I_ref, vbn, vbp are
+logged, and every node of vi and rbias is kept), then a delay run (`delays`: sel = 1, band 3,
+vc 0.225 V, ref at 500 MHz; delays from ref's rising edge to fb and the taps are logged), then one
+transient a point: vc from an ideal source into vi, vi's iline into rbias, rbias's vbp/vbn into
+the line, icp_ref into 0.3 V (where the pump's NMOS diode holds it), fb and each tap loaded by a
+2-fin inverter on its own supply (the PFD's gate, div8, the output buffer). Each transient starts
+(uic) from the dc node voltages of vi and rbias at its vc and the static state of the open line,
+because ngspice's own operating point of this circuit is not reliable. sel starts high with ref
+low and falls at T_START: the ring starts from the edge the mux then passes. The first
+SKIP_EDGES rising edges of fb after that are skipped; the frequency is the mean over N_PERIODS
+periods after them. trap, 1 ps steps (at least 100 steps a cycle at 10 GHz). Each band runs vc
+from the top down, each run sized from the one before; a run that saw too few periods is rerun
+longer, never used.
 
 Figures (the architecture's definitions; spans over the central 80 %, vc 0.125 to 0.325 V):
   f_low_ghz, f_high_ghz  ends of the gap-free union of band spans that holds 4 GHz
@@ -15,6 +22,7 @@ Figures (the architecture's definitions; spans over the central 80 %, vc 0.125 t
   vc_min_v, vc_max_v     the control range swept
 The f(vc) table goes to the log and to tuning_table.csv in the run folder (tools/plot_tuning.py).
 """
+import math
 import os
 
 import numpy as np
@@ -25,9 +33,9 @@ BANDS = list(range(8))
 VC = [round(0.100 + 0.025 * i, 3) for i in range(11)]
 CENTRAL = (0.125, 0.325)
 N_PERIODS = 4
-RAMP = 50e-12             # supplies and inputs rise from 0 over RAMP: the operating point is all zeros
-T_START = 0.8e-9          # sel falls here, after vi and rbias have settled (0.6 ns at ss)
-SKIP_EDGES = 1
+MARGIN = 0.6              # periods run past the last one needed
+T_START = 0.3e-9          # sel falls here: vi and rbias start at their dc point (uic) and settle by then
+SKIP_EDGES = 2
 STEP = 1e-12
 
 
@@ -40,38 +48,31 @@ LOADS = """.subckt tuning_load a vdd vss
 Nlp o a vdd vdd pmos_lvt l=21n nfin=2
 Nln o a vss vss nmos_lvt l=21n nfin=2
 .ends
-Xlfb fb vdd vss tuning_load
-Xlt1 tap1 vdd vss tuning_load
-Xlt2 tap2 vdd vss tuning_load
-Xlt3 tap3 vdd vss tuning_load
-Xlt4 tap4 vdd vss tuning_load
+* the loads have their own supply, so that the line's supply power is the line's
+Vload vload 0 {vdd}
+Xlfb fb vload vss tuning_load
+Xlt1 tap1 vload vss tuning_load
+Xlt2 tap2 vload vss tuning_load
+Xlt3 tap3 vload vss tuning_load
+Xlt4 tap4 vload vss tuning_load
 """
 
 
-def ramp(level):
-    """A source that rises from 0 to level over RAMP and stays (level: a number or '{vdd}')."""
-    return f"pwl(0 0 {RAMP:.3g} {level})"
+SEL_RING = f"pwl(0 {{vdd}} {T_START:.4g} {{vdd}} {T_START + 10e-12:.4g} 0)"
 
 
-SEL_RING = f"pwl(0 0 {RAMP:.3g} {{vdd}} {T_START:.4g} {{vdd}} {T_START + 10e-12:.4g} 0)"
-
-
-def line_body(band, bias, sel=SEL_RING, ref="0"):
-    """The line with its loads at a band; `bias` holds the lines that make vbp and vbn.
-
-    Every source starts at 0 and ramps up (ngspice's own operating point of vi's loops is not
-    reliable: see docs/failures.md); sel holds the line open until T_START, then the ring runs.
-    """
+def line_body(band, bias, ic, sel=SEL_RING, ref="0"):
+    """The line with its loads at a band; `bias` holds the lines that make vbp and vbn, `ic` the
+    .ic lines of the transient (run with uic). sel holds the line open until T_START."""
     b2, b1, b0 = bits(band)
-    lvl = lambda b: "{vdd}" if b else "0"
-    return f"""Vdd vdd 0 {ramp("{vdd}")}
-Vss vss 0 0
+    return f"""{common.supply()}
 {bias}
 Vsel sel 0 {sel}
 Vref ref 0 {ref}
-Vb2 band2 0 {ramp(lvl(b2))}
-Vb1 band1 0 {ramp(lvl(b1))}
-Vb0 band0 0 {ramp(lvl(b0))}
+Vb2 band2 0 {{{b2}*vdd}}
+Vb1 band1 0 {{{b1}*vdd}}
+Vb0 band0 0 {{{b0}*vdd}}
+{ic}
 Xline ref sel band2 band1 band0 vbp vbn fb tap1 tap2 tap3 tap4 vdd vss line
 {LOADS}
 .options method=trap klu
@@ -79,10 +80,10 @@ Xline ref sel band2 band1 band0 vbp vbn fb tap1 tap2 tap3 tap4 vdd vss line
 
 
 def vi_bias(vc):
-    return f"""Vvc vc 0 {ramp(vc)}
+    return f"""Vvc vc 0 {vc}
 Xvi vc iline vdd vss vi
 Xrb iline vbp vbn icp_ref vdd vss rbias
-Vicp icp_ref 0 {ramp(0.3)}"""
+Vicp icp_ref 0 0.3"""
 
 
 def est_ghz(corner, band, vc):
@@ -93,11 +94,18 @@ def est_ghz(corner, band, vc):
     return max(0.8, 0.8 * k * f0 / (1 + 0.2 * band))
 
 
+def whole_10ps(t):
+    """ngspice 45 can stop with 'timestep too small' at a tstop between two 1 ps steps."""
+    return math.ceil(t / 10e-12 - 1e-6) * 10e-12
+
+
 def ring_freq(corner, tag, body, f_est_ghz, extra_wr=""):
     """Run the ring, return (f in Hz, folder). Reruns longer when too few periods were seen."""
-    tstop = T_START + (SKIP_EDGES + N_PERIODS + 1.0) / (f_est_ghz * 1e9)
+    # the first rising edge of fb comes about one period after sel falls
+    tstop = T_START + (1 + SKIP_EDGES + N_PERIODS + MARGIN) / (f_est_ghz * 1e9)
     for attempt in range(3):
-        control = f"tran {STEP:.3g} {tstop:.5g}\nwrdata wave.txt v(fb){extra_wr}"
+        tstop = whole_10ps(tstop)
+        control = f"tran {STEP:.3g} {tstop:.5g} uic\nwrdata wave.txt v(fb){extra_wr}"
         d, _ = common.run(corner, tag, body, control, tstop=tstop)
         w = common.read_wrdata(os.path.join(d, "wave.txt"))
         t, fb = w[0], w[1]
@@ -105,20 +113,21 @@ def ring_freq(corner, tag, body, f_est_ghz, extra_wr=""):
         r = r[r > T_START][SKIP_EDGES:]
         if len(r) >= N_PERIODS + 1:
             return (len(r) - 1) / (r[-1] - r[0]), d, w
-        tstop *= 2.0
+        tstop = T_START + 1.5 * (tstop - T_START)
     raise common.BenchError(f"{tag}: fewer than {N_PERIODS} periods after {tstop:.3g} s: the ring "
                             f"does not oscillate")
 
 
 def band_sweep(args):
     """One band, vc from the top down: each run is sized from the frequency of the one before."""
-    corner, band = args
+    corner, band, ics = args
     out = []
     f_est = est_ghz(corner, band, VC[-1])
     for vc in reversed(VC):
-        f, _, _ = ring_freq(corner, f"b{band}_vc{vc:.3f}", line_body(band, vi_bias(vc)), f_est)
+        f, _, _ = ring_freq(corner, f"b{band}_vc{vc:.3f}",
+                            line_body(band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band)), f_est)
         out.append((band, vc, f / 1e9))
-        f_est = 0.85 * f / 1e9
+        f_est = 0.93 * f / 1e9      # the next vc is 25 mV lower: about 3 % slower
     return out[::-1]
 
 
@@ -178,27 +187,47 @@ Vil il iline 0
 Xrb iline vbp vbn icp_ref vdd vss rbias
 Vicp icp_ref 0 0.3
 """
+    nodes = " ".join(f"v({n})" for n in IC_NODES)
     control = ("dc Vvc 0.1 0.35 0.025\n"
-               "wrdata bias.txt i(Vil) i(Vicp) v(vbn) v(vbp) v(iline)")
+               "wrdata bias.txt i(Vil) i(Vicp) v(vbn) v(vbp) v(iline)\n"
+               f"wrdata nodes.txt {nodes}")
     d, _ = common.run(corner, "bias", body, control)
     vc, il, iref, vbn, vbp, vil = common.read_wrdata(os.path.join(d, "bias.txt"))
-    if len(vc) != 11:
-        raise common.BenchError("bias: the dc sweep did not give 11 points")
+    w = common.read_wrdata(os.path.join(d, "nodes.txt"))
+    if len(vc) != len(VC) or len(w) != len(IC_NODES) + 1:
+        raise common.BenchError("bias: the dc sweep did not give every point and node")
     common.note("vc_V  I_line_uA  I_ref_uA  vbn_V  vbp_V  v(iline)_V")
     for k in range(len(vc)):
         common.note(f"{vc[k]:.3f}  {il[k]*1e6:7.1f}  {iref[k]*1e6:6.2f}  {vbn[k]:.3f}  {vbp[k]:.3f}  {vil[k]:.3f}")
+    return {round(vc[k], 3): {n: w[j + 1][k] for j, n in enumerate(IC_NODES)} for k in range(len(vc))}
+
+
+# vi's and rbias's nodes, from the dc sweep, start each transient (uic) at its operating point:
+# ngspice's own operating point of vi's loops together with the line is not reliable.
+IC_NODES = ["xvi.x", "xvi.y", "xvi.gf", "xvi.d", "xvi.g", "xvi.p", "xvi.nb", "xvi.pb",
+            "iline", "vbn", "vbp", "xrb.pc", "xrb.nc", "xrb.pr"]
+# the line held open by sel = 1 with ref = 0
+LINE_IC = ("v(xline.n0)=0 v(xline.n1)={vdd} v(xline.n2)=0 v(xline.n3)={vdd} v(xline.n4)=0 "
+           "v(xline.n5)={vdd} v(xline.selb)=0 v(xline.na)={vdd} v(xline.nb)={vdd}")
+
+
+def ic_lines(ic, band):
+    b = bits(band)
+    bb = " ".join(f"v(xline.bandb{j})={{vdd}}" if not b[2 - j] else f"v(xline.bandb{j})=0" for j in range(3))
+    return (".ic " + " ".join(f"v({n})={v:.5g}" for n, v in ic.items()) + "\n"
+            f".ic {LINE_IC} {bb}")
 
 
 DELAY_PERIOD = 2e-9       # ref at 500 MHz
 
 
-def delays(corner, band=3, vc=0.225):
+def delays(corner, ics, band=3, vc=0.225):
     """sel = 1: the line follows ref as an open delay line; delays from ref's rising edge."""
     per = DELAY_PERIOD
     ref = f"pulse(0 {{vdd}} {T_START:.4g} 5p 5p {per/2 - 5e-12:.4g} {per:.4g})"
-    body = line_body(band, vi_bias(vc), sel=ramp("{vdd}"), ref=ref)
-    tstop = T_START + 2.6 * per
-    control = (f"tran {STEP:.3g} {tstop:.5g}\n"
+    body = line_body(band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band), sel="{vdd}", ref=ref)
+    tstop = whole_10ps(T_START + 2.6 * per)
+    control = (f"tran {STEP:.3g} {tstop:.5g} uic\n"
                "wrdata delays.txt v(ref) v(fb) v(tap1) v(tap2) v(tap3) v(tap4) v(xline.n0)")
     d, _ = common.run(corner, f"delays_b{band}", body, control, tstop=tstop)
     t, *w = common.read_wrdata(os.path.join(d, "delays.txt"))
@@ -225,9 +254,9 @@ def delays(corner, band=3, vc=0.225):
 
 
 def run(corner):
-    bias_table(corner)
-    delays(corner)
-    res = [p for band in common.pmap(band_sweep, [(corner, b) for b in BANDS]) for p in band]
+    ics = bias_table(corner)
+    delays(corner, ics)
+    res = [p for band in common.pmap(band_sweep, [(corner, b, ics) for b in BANDS]) for p in band]
     table = {(b, vc): f for b, vc, f in res}
     path = os.path.join(corner.dir, "tuning_table.csv")
     with open(path, "w") as fh:

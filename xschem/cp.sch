@@ -27,8 +27,8 @@ C {iopin.sym} -400 680 0 0 {name=p18 lab=icp_ref}
 C {iopin.sym} -400 720 0 0 {name=p19 lab=vc}
 C {iopin.sym} -400 760 0 0 {name=p20 lab=vdd}
 C {iopin.sym} -400 800 0 0 {name=p21 lab=vss}
-T {Reference: icp_ref sinks I_ref in an NMOS diode of 116 fins; one fin of the G DAC is then I_ref/116 = Iu/4 (Iu = I_ref/29)} 0 -10 0 0 0.4 0.4 {}
-C {nfet.sym} 100 100 0 0 {name=M1 l=42n nfin=116 why="I_ref diode; 116 fins: DAC unit = I_ref/116"}
+T {Reference: icp_ref sinks I_ref in an NMOS diode of 122 fins; one G DAC fin carries about Iu/4 (Iu = I_ref/29; the legs sit at a higher Vds than the diode, hence 122 fins rather than 116)} 0 -10 0 0 0.4 0.4 {}
+C {nfet.sym} 100 100 0 0 {name=M1 l=42n nfin=122 why="I_ref diode; 122 fins: 1 DAC fin = Iu/4"}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=icp_ref}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=icp_ref}
 C {lab_pin.sym} 120 130 0 0 {name=l3 lab=vss}

@@ -59,7 +59,7 @@ C {lab_pin.sym} 1100 370 0 0 {name=l35 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1060 400 0 1 {name=l36 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1100 430 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 400 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {nfet.sym} 1340 400 0 0 {name=M7 l=42n nfin=6 why="offset I_0' = 17 uA: sets the band's span ratio"}
+C {nfet.sym} 1340 400 0 0 {name=M7 l=42n nfin=6 why="offset I_0' = 12 uA (6 x 2 uA): sets each band's span, 1.43:1"}
 C {lab_pin.sym} 1360 370 0 0 {name=l39 sig_type=std_logic lab=p}
 C {lab_pin.sym} 1320 400 0 1 {name=l40 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1360 430 0 0 {name=l41 sig_type=std_logic lab=vss}

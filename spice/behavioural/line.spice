@@ -13,7 +13,7 @@
 * stage's input logic level (0..1, smooth over +-30 mV around vdd/2). The stages draw no supply
 * current: this stand-in says nothing about power. The 1 Mohm leaks give each node a DC path.
 .subckt line ref sel band2 band1 band0 vbp vbn fb tap1 tap2 tap3 tap4 vdd vss
-.param cst=2f kst=0.0992 csh=2f ish=250u vsat=0.08 vw=0.08 vlin=0.35
+.param cst=2f kst=0.0490 csh=2f ish=250u vsat=0.08 vw=0.08 vlin=0.35
 Bvh vh 0 V = 0.5*v(vdd,vss)
 * band code and the starved stage current (I_line read from vbn and vbp)
 Bband band 0 V = 4*u(v(band2,vss)-v(vh)) + 2*u(v(band1,vss)-v(vh)) + u(v(band0,vss)-v(vh))

@@ -113,3 +113,63 @@ inverter.
   follows ref's falling edge). Tap spacing is uneven because the band loads sit on n1, n2, n3.
 - **fb** = inverter(NAND(n5, vdd)), the NAND a copy of the mux's ring gate NAND(n5, selb), so fb
   rises one NAND + one inverter after n5 crosses the mux's threshold (a few ps: to be measured).
+
+## Measured (first cut: pfd, cp, lf)
+
+First cut of `xschem/pfd.sch`, `cp.sch`, `lf.sch` (helper h2). Figures from the benches `pfd` and `cp`
+(benches/bench_pfd.py, bench_cp.py) at tt, run with signoff's tt header and parameters (ngspice 45).
+
+- **pfd**, tt, REF 500 MHz, sel ±60 ps around REF's edge, 10 ps input edges, up/dn loaded by 1 fF:
+  reset (overlap) pulse 31.5 ps; gain at ±1 ps skew 1.03; |UP − DN| at zero skew 0.005 ps; inwin
+  window ±22.75 / −22.25 ps (W 22.5 ps); late flips between −0.25 and 0 ps of skew; power 11.6 µW.
+  up/dn rise about 28 ps after REF's (or fb's) rising edge at the pin (gating NAND + inverter + flop
+  + output inverter). late and inwin change 20 ps after sel falls (they are sampled when a copy of
+  sel delayed by 4 gates falls); miss changes when sel falls; all three hold until the next window.
+  The arbiters see REF and fb through their own gating, opened by that delayed sel, so REF's edge
+  must come at least ~20 ps after sel rises. kick_up / kick_dn: one pulse from a REF rising edge to
+  the next (2003.7 ps at 500 MHz), starting at the first REF rising edge after the request rises
+  (the request is sampled on REF's rising edge: change it in mid-period, as the logic does).
+- **cp**, tt, I_ref = 25 µA into icp_ref, G = 32, t = 0: Icp = 27.7 µA UP, 27.7 µA DN (Icp =
+  G·I_ref/28.9); UP and DN within 1.5 % of their value at 0.225 V over vc 0.10..0.35 V; DN trim LSB
+  0.76 % of Icp; leakage into vc with hold = 1 below 0.01 nA (0.11 nA at ss); pump power 37 µW.
+  icp_ref sits at 0.20 V (10 µA) to 0.23 V (25 µA) at tt: the NMOS diode is 122 fins of 42n.
+  The pump's internal biases (replica OTA, dump follower) are copies of I_ref: they work down to
+  I_ref ≈ 10 µA, more slowly. The DN current is held to the UP current by a replica loop on vc; after
+  a step of vc or G it settles in tens of ns.
+- **lf**: C_loop 0.25 pF; presets at tt 123.4 / 222.2 / 321.0 mV (codes 1, 2, 3), within 4.1 mV of
+  0.125 / 0.225 / 0.325 V at tt, ss and ff (the ladder hangs below a PMOS diode that absorbs most of
+  the supply's ±5 %); a plain vdd ratio ladder would be 16 mV off at vhi at ss and ff. Ladder 3 µW.
+- **cp, the two claims above made exact** (tt, DC sweeps and one transient with the same cp netlist):
+  at I_ref = 10 µA, Icp = 11.7 µA (UP and DN alike) within 1.3 % over vc 0.10..0.35 V; after vc
+  steps 0.125 → 0.325 V in 10 ps (dn = 1, I_ref = 25 µA), the DN current dips to 20.7 µA and is
+  back within 1 % of its final 27.4 µA 10 ns later. The settling time at lower I_ref was not run.
+
+## Measured (second cut: vi, rbias, line)
+
+Replaces the first cut's numbers (ports unchanged). vi is now a flipped follower whose resistor
+current is sunk at a held 0.1 V node and mirrored out with an offset, so I_line is linear and
+LOWER than the plan; rbias starves each line stage at I_line/5. Runs: `signoff sim
+signoff/varclk.toml tuning --corner tt` (bias table, delays, f table), `... vi --corner C`,
+`... line --corner tt`.
+
+- **I_line**, tt: 143 µA at vc 0.10, 151 at 0.125, 183 at 0.225, 215 at 0.325, 223 at 0.35 V
+  (slope 0.32 mS, linear within 1.9 %); ff (vi bench, diode load): 214 at 0.125, 297 at 0.325 V;
+  ss (dc sweep of vi + rbias, scratch run): 104 at 0.125, 154 at 0.325 V. Kvco/f ≈ 1.1 /V at mid.
+- **I_ref** = I_line/16.1 into 0.3 V, tt: 9.35 µA at vc 0.125, 11.2 at 0.225, 13.0 at 0.325 V
+  (at ss and ff expect I_line/16 of the I_line above; not measured there yet).
+- **vbn / vbp**, tt: vbn 0.281 → 0.295 V, vbp 0.423 → 0.406 V over vc 0.125 → 0.325 V.
+- **Frequency**, tt, vc 0.125 / 0.325 V: band 0 5.84 / 7.31 GHz, band 7 2.44 / 3.23 GHz; gap-free
+  2.44 to 7.30 GHz, adjacent bands overlap ≥ 30 %; gain (df/dvc) of band 0 7.3 GHz/V, band 7
+  4.0 GHz/V. ss: gap-free 1.90 to 5.66 GHz (band 0's top 5.66 GHz); ff: band 7's bottom 2.89 GHz,
+  gap-free 2.89 to 8.85 GHz (ff run before rbias's PC went from 48 to 46 fins, which moved tt and
+  ss by under 2 %).
+- **Delays from ref's rising edge**, tt, sel = 1, band 3, vc 0.225 V (ring period 235 ps): mux
+  output rises 18.0 ps, tap1 rises 48.2, tap2 falls 70.0, tap3 rises 97.7, tap4 falls 105.9, fb
+  falls 116.8 ps.
+- **Line power** (line bench, tt): 0.037 to 0.070 mW over the bands and currents; rbias 0.05 to
+  0.07 mW of its own; vi 0.22 mW at vc 0.35 V (0.32 mW at ff).
+- **Simulating these cells.** ngspice's own operating point of vi together with the line fails
+  now and then (gmin and source stepping); the benches start each transient from vi's and rbias's
+  dc node voltages with `uic` (benches/bench_tuning.py `bias_table`, `ic_lines`), or ramp every
+  supply from 0. A transient whose tstop is not a whole picosecond can end in "timestep too
+  small" at tstop (ngspice 45): round it.
