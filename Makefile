@@ -30,4 +30,4 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: tests pending signoff
+test: pending signoff tests
