@@ -18,7 +18,7 @@ netlist/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym tools/netlist.py
 
 demo:
 	signoff sim signoff/varclk.toml loop --corner tt
-	$(PYTHON) tools/plots.py lock spec/loop/tt docs/plots/lock_tt.png
+	$(PYTHON) tools/plot_lock.py build/signoff/varclk.sim.loop/spec/loop/tt docs/plots/lock_tt.png
 
 tests:
 	$(PYTHON) -m pytest -q tests

@@ -15,13 +15,14 @@ inj_en low: the ring runs free.
    deck (f from tap1's rising edges after 1 ns): every band at vc 0.225 V, the band nearest 4 GHz, then secant steps on vc inside 0.10 to
    0.35 V until |f / 4 GHz - 1| < 0.3 % (at most 5 steps; more fails the bench).
 2. Five runs, REF (500 MHz, 10 ps edges) starting at 1.2 ns + k T/5 (k = 0..4, T the ring period):
-   the ring free-runs at 5 phases against REF; align rises 50 ps after REF's 2nd falling edge (the
-   logic runs on REF's falling edge), falls 50 ps after its 4th, and inj_en rises with align's fall
-   (the latest the logic may raise it). The release is the first rise of sel's forced state after
+   the ring free-runs at 5 phases against REF; align rises a delay d after REF's 2nd falling edge
+   (the logic runs on REF's falling edge), falls d after its 4th, and inj_en rises with align's fall;
+   d = 20 ps in runs 0, 2, 4 and 100 ps in runs 1, 3. The release is the first rise of sel's forced state after
    that; the first window is the first rise of sel after the release. A run misses unless exactly one
    REF rising edge lies inside that window, at least T/8 from both of its edges.
-   The release waits for a tap1 fall seen with align low (div8), so with align falling 50 ps after
-   REF's fall (before the tap1 fall REF's fall makes) it comes at the next REF rise.
+   The release waits for a tap1 fall seen with align low (div8): with d = 20 ps, align falls before
+   the tap1 fall that REF's fall makes and the release comes with the next REF rise; with 100 ps,
+   after it, and the release comes one REF period later. Both must give a window on REF.
    misses = the number of the 5 runs that miss. Each run logs the window's edges against REF's edge
    and against the edges of the ring's own input at the mux (n5 of the line), in units of T.
 """
@@ -42,7 +43,10 @@ VC_RANGE = (0.10, 0.35)
 TOL = 0.003
 STEP = 1e-12
 EDGE = 10e-12
-LOGIC_DELAY = 50e-12
+LOGIC_DELAY = 100e-12       # align's fall after REF's fall: the logic's clock-to-output, typical
+# per phase: 20 ps (align falls before the tap1 fall that REF's fall makes: release at the next REF
+# rise) or 100 ps (after it: release one REF period later); both must work
+PHASE_DELAYS = [20e-12, 100e-12, 20e-12, 100e-12, 20e-12]
 
 # Start. ngspice's operating point of vi together with the line fails now and then (gmin and source
 # stepping), and the PFD's netlist has none it finds (its own bench starts from zero). So the
@@ -190,13 +194,13 @@ def calibrate(corner):
 def aligned_run(corner, k, band, vc, t_ring, extra_time=1e-9):
     """One ALIGN run from REF phase k; returns a dict of edges and the waveforms."""
     t0 = 1.2e-9 + k * t_ring / 5
-    n_ref = 7
+    n_ref = 8
     ref_edges = KICKS + [(t0 + i * T_REF, t0 + i * T_REF + T_REF / 2) for i in range(n_ref)]
-    t_a1 = t0 + 1 * T_REF + T_REF / 2 + LOGIC_DELAY       # after REF's 2nd fall
-    t_a0 = t0 + 3 * T_REF + T_REF / 2 + LOGIC_DELAY       # after REF's 4th fall
+    t_a1 = t0 + 1 * T_REF + T_REF / 2 + PHASE_DELAYS[k]   # after REF's 2nd fall
+    t_a0 = t0 + 3 * T_REF + T_REF / 2 + PHASE_DELAYS[k]   # after REF's 4th fall
     align_pts = START_ALIGN + [(t_a1, 0), (t_a1 + EDGE, 1), (t_a0, 1), (t_a0 + EDGE, 0)]
     inj_pts = [(0.0, 0), (t_a0, 0), (t_a0 + EDGE, 1)]
-    tstop = t0 + 6 * T_REF + extra_time
+    tstop = t0 + 7 * T_REF + extra_time
     sig = ["ref", "sel", "tap1", "xline.n5"]
     t, ref, sel, tap1, n5 = sim(corner, f"align_phase{k}", band, vc, tstop, ref_edges,
                                 align_pts, inj_pts, sig)
@@ -218,7 +222,8 @@ def judge(corner, k, t, ref, sel, tap1, n5, t_a1, t_a0, t_ring):
     release = rel[0]
     ref_rel = rr[rr < release][-1]
     n5_fall = nf[nf > ref_rel]
-    common.note(f"phase {k}: release {(release - ref_rel) / t_ring:.3f} T after REF's rise, "
+    common.note(f"phase {k}: release {(release - t_a0) * 1e9:.3f} ns after align fell, "
+                f"{(release - ref_rel) / t_ring:.3f} T after REF's rise, "
                 f"{(n5_fall[0] - release) / t_ring if len(n5_fall) else float('nan'):.3f} T before "
                 f"n5 falls (the ring's input at the mux; REF and n5 both high at the release)")
     opened = sr[sr > release]

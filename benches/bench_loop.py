@@ -6,7 +6,8 @@ At the corner it first finds its own operating point (benches share no results):
      points around the estimate, a quadratic through them: the lock vc and Kvco = df/dvc there;
   2. a pump run of vi + rbias + cp + lf at G = 32 from the lock vc: vc's slope under a held UP and
      a held DN gives Icp/C_loop, so g(32) = Kvco*(Icp/C_loop)/(N*f_ref^2) (architecture, Loop), and
-     G = round(32*0.27/g(32)), within 1..63: the code that gives the plan's g = 0.27;
+     G = round(32*0.27/g(32)): the code that gives the plan's g = 0.27; outside 1..63 the nearest
+     code, logged (the logic would raise cal_err), and the run goes on with the g it gives;
   3. the closed loop: trim t = 0, kick requests 0, presets released, rst_n = 1, inj_en = 1; vc
      starts 10 mV above its lock value: a preset-like start, the bench holding vc there through
      100 ohm from power-up to CLOSE. The run starts from a supply ramp (no operating point: a ring
@@ -31,7 +32,6 @@ The waveforms tools/plot_lock.py reads are written to the run folder's loop/lock
 """
 import math
 import os
-import re
 import time
 
 import numpy as np

@@ -3,10 +3,11 @@ keep running and the PFD must flag the missing edge.
 
 The deck is the align bench's (bench_align.py: pfd, vi, rbias, line, div8; the same start, the same
 frequency calibration to within 0.3 % of 8 x 500 MHz, computed afresh here). Each run: REF at 500 MHz
-from 1.2 ns; ALIGN from 50 ps after REF's 2nd falling edge to 50 ps after its 3rd, inj_en rising with
-align's fall, so REF is injected in every window from the 4th REF period on (locked-style running,
-open loop: vc is a source). After three injected windows REF stops: low after the falling edge of
-its 7th pulse, or high after the rising edge of its 8th. The run goes on 3 REF periods + 1 ns past the
+from 1.2 ns; ALIGN from 100 ps after REF's 2nd falling edge to 100 ps after its 3rd (the logic's
+typical delay: the release then comes with REF's 5th rise), inj_en rising with align's fall, so REF
+is injected in every window from its 6th rise on (locked-style running, open loop: vc is a source).
+After three injected windows REF stops: low after the falling edge of its 8th pulse, or high after
+the rising edge of its 9th. The run goes on 3 REF periods + 1 ns past the
 stop (its last edge).
 
 A run stalls when, after the stop, tap1 makes no edge for 2 ns (or none in the last 2 ns of the run),
@@ -24,7 +25,7 @@ GAP_MAX = 2e-9
 def stop_run(corner, band, vc, t_ring, level):
     t0 = 1.2e-9
     T = al.T_REF
-    n_pulses = 7 if level == "low" else 8
+    n_pulses = 8 if level == "low" else 9
     edges = [(t0 + i * T, t0 + i * T + T / 2) for i in range(n_pulses)]
     if level == "low":
         t_stop = edges[-1][1]

@@ -51,7 +51,7 @@ def main():
     a1.set_ylabel("REF - fb (ps)")
     a1.set_title(f"varclk loop at {info['corner']}: band {info['band']}, G {info['g']}, "
                  f"REF 500 MHz (CLOSE at {t_close * 1e9:.0f} ns)"
-                 + ("" if info.get("standins", "none") == "none"
+                 + ("\nevery block as transistors" if info.get("standins", "none") == "none"
                     else f"\nstand-ins: {info['standins']}"), fontsize=9)
     m = t > t_close - 1e-9
     a2.plot(t[m] * 1e9, vc[m], lw=0.8)

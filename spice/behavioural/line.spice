@@ -6,11 +6,12 @@
 * linear term keeps a conductance beyond the rails: without it the operating point diverged when
 * transistor gates hung on a stand-in node.) Ist = kst*I_line/bf, with I_line read
 * back from the stand-in rbias's code (vbn = 0.30 V + 250 ohm * I_line, vdd - vbp likewise);
-* bf = 1.147^band, the plan's band spacing (band 0 near 6.3 GHz, band 7 near 2.4 GHz at tt, vmid).
+* bf = 1.147^band, the plan's band spacing; kst = 0.049 gives, with the stand-in vi and rbias at tt,
+* band 0 5.48 / 7.01 GHz and band 7 2.13 / 2.73 GHz at vc 0.125 / 0.325 V (bench loop, all stand-ins).
 * The mux passes ref (sel = 1) or the ring's own edge n5 (sel = 0), each through one sharp gate
 * (the same delay), and fb is that sharpened n5, as the PFD must see it. tap1..tap4 are unstarved
 * inverters of n1..n4 (tap1, tap3 rise after the mux output rises). The y* nodes hold each
-* stage's input logic level (0..1, smooth over +-30 mV around vdd/2). The stages draw no supply
+* stage's input logic level (0..1, smooth over +-80 mV around vdd/2). The stages draw no supply
 * current: this stand-in says nothing about power. The 1 Mohm leaks give each node a DC path.
 .subckt line ref sel band2 band1 band0 vbp vbn fb tap1 tap2 tap3 tap4 vdd vss
 .param cst=2f kst=0.0490 csh=2f ish=250u vsat=0.08 vw=0.08 vlin=0.35

@@ -32,3 +32,80 @@ runs named are `signoff sim signoff/varclk.toml BENCH --corner C` unless the not
   miss at every corner and `gain_flatness` misses at ss (16.7 % against 15 %). Over every sizing
   tried (starving devices 4 to 64 fins, switches 2 to 6 fins, band loads removed) the fixed share
   at 5 to 7 GHz stayed between about 25 and 45 %. The attempts: `docs/attempts/gain_flatness.md`.
+
+## The loop (top, stand-ins, swaps)
+
+The loop bench (`benches/bench_loop.py`) was first closed on the behavioural stand-ins
+(`spice/behavioural/`) and the transistor blocks were swapped in one at a time with
+`VARCLK_STANDINS=... signoff sim ... loop --corner tt`. Each entry: what was seen, the cause, the fix.
+
+### Stand-ins, before any swap
+
+- **The ring's operating point did not converge.** With sel low a ring has only its metastable
+  point, and ngspice's gmin and source stepping both failed on it (stand-in line, steep logic
+  thresholds). Cause: the stand-in div8's sel came from an XSPICE bridge, so before the first
+  digital event sel was 0 and the line a ring. Fix: the stand-in div8 ORs align into sel in analog,
+  so with align high at the start the line is an open delay line at the operating point.
+- **The stand-in ring locked its period to the 1 ps time grid** (periods of exactly 249.000 and
+  250.000 ps, vc moving with no change of frequency). Cause: stage edges of 2 to 3 ps and logic
+  thresholds 30 mV wide were crossed within one or two 1 ps steps. Fix: stage edges of about 25 ps
+  (starved) and 6 ps (sharp gates), thresholds 80 mV wide; the period then moves 0.27 ps/mV, as the
+  plan's Kvco/f = 1.25 /V asks.
+- **The stand-ins were slow (6 min for 40 ns).** Cause: nested `.func` calls inlined into large
+  B-source expressions, each stage's expression written twice (supply split), 10 Newton iterations
+  a step. Fix: one small B-source a node, each input's logic level on a node of its own; 20 s.
+
+### Swaps
+
+- **obuf (transistors): the operating point went to NaN** on every node, vss too. Cause: the stand-in
+  line divided by a B-source node (the band factor), which is 0 V at the first Newton iteration;
+  the all-stand-in run had passed by another path. Fix: the band factor is computed inline
+  (exp(-0.1372*band)), with no division by a node. Then: locked (phase_locked 1).
+- **div8 (transistors) with the stand-in line: the operating point diverged (NaN from tap1).** The
+  transistor div8 alone needs source stepping (its gmin stepping fails: dynamic TSPC nodes), and the
+  stand-in line's current-limited stages had no conductance beyond the rails, so Newton threw tap1
+  far out. Fix: a linear term in every stand-in stage (I = Ist*(tanh(d/vsat) + d/vlin)), and the
+  loop bench no longer solves an operating point at all: it starts from a supply ramp (`uic`, every
+  node at 0 V with the supply at 0 V) and holds vc at its start value through 100 ohm until CLOSE.
+- **div8 (transistors) with the XSPICE stand-in PFD: "timestep too small" at exactly 3 ns** (REF's
+  second rising edge), with or without `uic`. Cause not found: it needs the XSPICE stand-in PFD and
+  the transistor div8 together (the same deck with the transistor PFD runs). Fix: the PFD was
+  swapped before div8, so no XSPICE stand-in meets the transistor div8.
+- **vi (transistors) with the stand-in rbias and line: bands 4 to 7 too slow to measure.** The
+  stand-in line is scaled to the plan's I_line (0.35 to 0.45 mA); the first-cut converter gives
+  193 to 371 uA over vc 0.125 to 0.325 V (its designer's note in interfaces.md), so the stand-in
+  ran at half speed and band 4 made 4 edges in 3 ns; the bench stopped on it. Fix in the bench: a
+  point with fewer than 3 edges is "below 1 GHz or stopped" and its band no candidate (a band
+  search would skip it too), instead of an abort. The combination is artificial (a stand-in line
+  read in the plan's currents), so the swap went on with vi, rbias and line together.
+- **pfd, div8, obuf, vi, rbias, line as transistors: the pump is 2.3x short of the plan's g.**
+  The bench measured Icp/C_loop = 37.8 V/us at G = 32 (stand-in cp fed by the transistor rbias)
+  and Kvco = 5.78 GHz/V at the lock vc 0.193 V (band 3), so g(32) = 0.109 and g = 0.27 would need
+  G = 79. With the transistor cp: 41.0 V/us, g(32) = 0.118, G = 73. Cause: the pump's current per
+  line current (alpha) and the converter's Gm are both below the plan (see the report). Fix in the
+  bench: G outside 1..63 is logged (the logic would raise cal_err) and the loop runs at the
+  nearest code, G = 63 (g = 0.23, tau = 7.6 ns); the settling time follows the measured g.
+- **All eight as transistors, run in two parts (3 ps steps to 0.75 ns before the judged cycles,
+  then 1 ps from every node's voltage, wrnodev/.ic): the loop re-locked at the change of step.**
+  Locked at REF - fb = -1.20 ps, vc 0.18853 V before the change; after it the error went +0.26,
+  +1.67 ps and relaxed to -1.26 ps at vc 0.18750 V with the loop's tau, inside the judged cycles
+  (dj_pp_ps 3.84 there, against 1.99 for the same seam with the stand-in pump). Cause: the ring's
+  simulated period depends on the step: 1 mV of vc, 0.15 % of frequency, between 3 ps and 1 ps.
+  Fix: one run with one maximum step, 1.25 ps (200 steps a 4 GHz cycle), from power-up to the end.
+
+### Where the loop stands
+
+- Every block as transistors, `signoff sim signoff/varclk.toml loop --corner tt` (netlists of
+  19:45, VARCLK_JOBS=1): phase_locked 1 (REF - fb -2.02 to -2.05 ps over the last 20 cycles, vc
+  0.2317 V, band 4, G 63), dj_pp_ps 1.857, power_mw 0.7641; 1244 s in all, 1043 s of it the loop
+  transient. The closed loop settled 5.4 mV below the free-running estimate of the lock vc (0.2371
+  V), so it started 15.4 mV, not 10 mV, above where it locked.
+- Same netlists at ss (a scratch copy of the configuration, `--corner ss`): phase_locked 1 (REF - fb
+  -2.39 to -2.89 ps), dj_pp_ps 6.637, over the specification's 6 ps. CLKOUT's time-interval error
+  by edge within the reference cycle: +3.26 ps at the edge REF injects, -3.17 ps at the next, then
+  rising about 0.9 ps an edge (-2.18 ... +2.31): the ring runs 0.9 ps a cycle slow and the
+  injection takes up 6.4 ps at once, while the PFD sees REF only 2.9 ps early. At tt the same
+  pattern is +1.01 / -0.82 ps (a 1.8 ps step, the PFD seeing 2.0 ps). Not fixed here: the static
+  offset is the trim's (the bench holds t = 0), the 3.5 ps the PFD does not see is the fb/mux
+  matching of the line (architecture, Risks); G at ss would need 99 (g(32) = 0.087), so the loop
+  ran at G = 63, g = 0.17.
