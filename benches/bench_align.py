@@ -105,6 +105,10 @@ Cdiv div_clk 0 1f
 
 
 SOURCED = {"vdd", "vss", "vc", "icp_ref"}
+# ngspice's gmin stepping on vi + rbias passes through a singular matrix for a few mismatch seeds
+# (common.run counts that as a failed run); these option sets are tried in turn, each the same
+# circuit (rshunt: 1 TOhm from every node to ground)
+BIAS_OPTIONS = ["", ".options rshunt=1e12", ".options noopiter"]
 _IC = {}
 _LOCK = threading.Lock()
 
@@ -116,13 +120,23 @@ def bias_ic(corner, vc, netlist=None, tag=None):
     with _LOCK:
         if key in _IC:
             return _IC[key]
-    body = f"""{common.supply()}
+    for k, opt in enumerate(BIAS_OPTIONS):
+        body = f"""{common.supply()}
 Vvc vc 0 {vc:.5f}
 Xvi vc iline vdd vss vi
 Xrb iline vbp vbn icp_ref vdd vss rbias
 Vicp icp_ref 0 0.3
+{opt}
 """
-    _, log = common.run(corner, tag or f"bias_vc{vc:.4f}", body, "op\nprint all", netlist=netlist)
+        try:
+            _, log = common.run(corner, tag or f"bias_vc{vc:.4f}", body, "op\nprint all",
+                                netlist=netlist)
+            break
+        except common.BenchError as e:
+            if k == len(BIAS_OPTIONS) - 1:
+                raise
+            common.note(f"{tag or 'bias'}: operating point with '{opt}' failed "
+                        f"({str(e)[-60:]}), next option set")
     lines = []
     for m in re.finditer(r"^([\w.]+) = ([-+0-9.eE]+)$", log, re.M):
         name = m.group(1)

@@ -38,14 +38,14 @@ def sources(corner, up=0, dn=0, hold=0, g=32, t=0, preset=0, vc=VMID):
     # the filter's ladder has a supply of its own (vddlf, same level), so power_uw is the pump's alone
     lines = [common.supply(), f"Vddlf vddlf 0 {{vdd}}", f"Iref 0 icp_ref {iref:.6g}"]
     for name, val in (("up", up), ("dn", dn), ("kick_up", 0), ("kick_dn", 0), ("hold", hold)):
-        lines.append(f"V{name} {name} 0 {v * val}")
+        lines.append(f"V{name} {name} 0 {val if isinstance(val, str) else v * val}")
     for i in range(6):
         lines.append(f"Vg{i} g{i} 0 {v * ((g >> i) & 1)}")
         lines.append(f"Vt{i} t{i} 0 {v * ((tc >> i) & 1)}")
     lines.append(f"Vp1 preset1 0 {v * ((preset >> 1) & 1)}")
     lines.append(f"Vp0 preset0 0 {v * (preset & 1)}")
     if vc is not None:
-        lines.append(f"Vvc vc 0 {vc}")
+        lines.append(f"Vvc vc 0 {vc}")  # a level or a PWL text
     lines.append("Xcp up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss cp")
     lines.append("Xlf vc preset1 preset0 vddlf vss lf")
     lines.append(".options method=trap")
@@ -83,7 +83,7 @@ def averages(t, y, ends):
 def sweep(corner, tag, **kw):
     """Current into the circuit from the vc source at each level (positive: the pump pushes into vc)."""
     pwl, ends = plateau_pwl(LEVELS)
-    body = sources(corner, **kw).replace(f"Vvc vc 0 {VMID}", f"Vvc vc 0 {pwl}")
+    body = sources(corner, vc=pwl, **kw)
     control = (f"tran 10p {ends[-1]:.5e} 0 100p uic\n"
                "let ivc = i(Vvc)\n"
                "wrdata sweep.txt ivc")
@@ -115,23 +115,28 @@ def preset_level(corner, code):
 
 
 def power(corner):
-    """UP and DN pulses of 50 ps every 2 ns (zero skew, as at lock), average power of the last 5."""
+    """UP and DN pulses of 50 ps every 2 ns (zero skew, as at lock), average power of the last 5;
+    the pulses start once the biases have settled from the supply's start (T0)."""
     v = corner.vdd
-    T, W, TR, N = 2e-9, 50e-12, 10e-12, 15
+    T, W, TR, N, T0 = 2e-9, 50e-12, 10e-12, 15, 40e-9
     pts = ["0 0"]
     for k in range(N):
-        t0 = 1e-9 + k * T
+        t0 = T0 + k * T
         pts += [f"{t0:.5e} 0", f"{t0 + TR:.5e} {v}", f"{t0 + TR + W:.5e} {v}", f"{t0 + 2 * TR + W:.5e} 0"]
-    pwl = " ".join(pts)
-    body = sources(corner).replace(f"Vup up 0 0", f"Vup up 0 PWL({pwl})").replace(f"Vdn dn 0 0", f"Vdn dn 0 PWL({pwl})")
-    tstop = 1e-9 + N * T
+    pwl = "PWL(" + " ".join(pts) + ")"
+    body = sources(corner, up=pwl, dn=pwl)
+    tstop = T0 + N * T
     control = (f"tran 1p {tstop:.5e} 0 5p uic\n"
                "let pdd = -v(vdd)*i(Vdd)\n"
                "let plf = -v(vddlf)*i(Vddlf)\n"
-               "wrdata pw.txt pdd plf")
+               "wrdata pw.txt pdd plf v(up) v(xcp.upswb) v(xcp.dnsw)")
     d, _ = common.run(corner, "power", body, control, tstop=tstop)
-    t, p, plf = common.read_wrdata(os.path.join(d, "pw.txt"))
-    t1 = 1e-9 + (N - 5) * T
+    t, p, plf, vup, upswb, dnsw = common.read_wrdata(os.path.join(d, "pw.txt"))
+    # the pulses must reach the switches: 15 falls of the UP switch gate, 15 rises of the DN one
+    h = v / 2
+    if len(common.crossings(t, upswb, h, False)) != N or len(common.crossings(t, dnsw, h, True)) != N:
+        raise common.BenchError("power: the up/dn pulses did not reach the pump's switches")
+    t1 = T0 + (N - 5) * T
     m = (t >= t1) & (t <= t1 + 5 * T)
     if m.sum() < 10:
         raise common.BenchError("power: too few points in the averaging window")

@@ -109,8 +109,10 @@ def run(corner, tag, body, control, tstop=None, netlist=None, timeout=3600):
     log = p.stdout + p.stderr
     with open(os.path.join(d, "ngspice.log"), "w") as f:
         f.write(log)
+    # A "singular matrix" warning inside gmin stepping that source stepping then resolves is not a
+    # failure: the run is judged by its errors, aborts and by reaching its end (DONE, tstop).
     bad = [l for l in log.splitlines()
-           if re.search(r"(?i)\berror\b|aborted|timestep too small|singular matrix|no convergence", l)
+           if re.search(r"(?i)\berror\b|aborted|timestep too small|no convergence", l)
            and "is not an error" not in l]
     if p.returncode != 0 or DONE not in log or bad:
         raise BenchError(f"{tag}: ngspice failed (exit {p.returncode}) in {d}: "

@@ -13,7 +13,7 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=sel}
 C {opin.sym} -400 200 0 0 {name=p6 lab=div_clk}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
-T {inputs: rstb, alignb = NOT(align and rst_n), align_r, inj_enb (static, slow-changing controls)} 0 -90 0 0 0.3 0.3 {}
+T {inputs: rstb, align_r = align and rst_n, inj_enb (static, slow-changing controls)} 0 -90 0 0 0.3 0.3 {}
 C {nfet.sym} 0 0 0 0 {name=Nri l=21n nfin=1 why="reset is static: one fin"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=rstb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=rst_n}
@@ -24,32 +24,32 @@ C {lab_pin.sym} 280 30 0 0 {name=l5 lab=rstb}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=rst_n}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vdd}
-C {nfet.sym} 520 0 0 0 {name=Naia l=21n nfin=2 why="alignb = NOT(align and rst_n): forces sel at once"}
+C {nfet.sym} 520 0 0 0 {name=Naia l=21n nfin=2 why="alignb = NOT(align and rst_n): align's fast path"}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=alignb}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=align}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=ai_x}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-C {nfet.sym} 780 0 0 0 {name=Naib l=21n nfin=2 why="alignb = NOT(align and rst_n): forces sel at once"}
+C {nfet.sym} 780 0 0 0 {name=Naib l=21n nfin=2 why="alignb = NOT(align and rst_n): align's fast path"}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=ai_x}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=rst_n}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-C {pfet.sym} 1040 0 0 0 {name=Paia l=21n nfin=2 why="alignb = NOT(align and rst_n): forces sel at once"}
+C {pfet.sym} 1040 0 0 0 {name=Paia l=21n nfin=2 why="alignb = NOT(align and rst_n): align's fast path"}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=alignb}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=align}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vdd}
-C {pfet.sym} 1300 0 0 0 {name=Paib l=21n nfin=2 why="alignb = NOT(align and rst_n): forces sel at once"}
+C {pfet.sym} 1300 0 0 0 {name=Paib l=21n nfin=2 why="alignb = NOT(align and rst_n): align's fast path"}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=alignb}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=rst_n}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vdd}
-C {nfet.sym} 0 200 0 0 {name=Nar l=21n nfin=1 why="align and rst_n, D of FF_ALF"}
+C {nfet.sym} 0 200 0 0 {name=Nar l=21n nfin=2 why="align and rst_n: to FF_ALF and the hold NOR"}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=align_r}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=alignb}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vss}
-C {pfet.sym} 260 200 0 0 {name=Par l=21n nfin=1 why="align and rst_n, D of FF_ALF"}
+C {pfet.sym} 260 200 0 0 {name=Par l=21n nfin=2 why="align and rst_n: to FF_ALF and the hold NOR"}
 C {lab_pin.sym} 280 230 0 0 {name=l29 lab=align_r}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=alignb}
 C {lab_pin.sym} 280 170 0 0 {name=l31 lab=vdd}
@@ -141,17 +141,17 @@ C {lab_pin.sym} 1060 1170 0 0 {name=l97 lab=af_n4}
 C {lab_pin.sym} 1020 1200 0 0 {name=l98 lab=af_b}
 C {lab_pin.sym} 1060 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1060 1200 0 0 {name=l100 lab=vss}
-C {nfet.sym} 1300 1200 0 0 {name=Naf l=21n nfin=1 why="static copy, D of FF_AL2"}
+C {nfet.sym} 1300 1200 0 0 {name=Naf l=21n nfin=2 why="static copy: to FF_AL2 and the hold NOR"}
 C {lab_pin.sym} 1320 1170 0 0 {name=l101 lab=alf}
 C {lab_pin.sym} 1280 1200 0 0 {name=l102 lab=alfb}
 C {lab_pin.sym} 1320 1230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1320 1200 0 0 {name=l104 lab=vss}
-C {pfet.sym} 0 1400 0 0 {name=Paf l=21n nfin=1 why="static copy, D of FF_AL2"}
+C {pfet.sym} 0 1400 0 0 {name=Paf l=21n nfin=2 why="static copy: to FF_AL2 and the hold NOR"}
 C {lab_pin.sym} 20 1430 0 0 {name=l105 lab=alf}
 C {lab_pin.sym} -20 1400 0 0 {name=l106 lab=alfb}
 C {lab_pin.sym} 20 1370 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 20 1400 0 0 {name=l108 lab=vdd}
-T {FF_AL2: alf sampled at tap1's rise; alq2 high from the first rise after align was seen low at a fall} 0 1710 0 0 0.3 0.3 {}
+T {FF_AL2: alf sampled at tap1's rise; with clkb, alq2 holds sel up to the first rise after a fall that saw align low} 0 1710 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1800 0 0 {name=Pa21 l=21n nfin=1 why="stage 1 p-latch, data; one fin: 8 GHz needs no more"}
 C {lab_pin.sym} 20 1830 0 0 {name=l109 lab=a2_n1}
 C {lab_pin.sym} -20 1800 0 0 {name=l110 lab=alf}
@@ -757,54 +757,65 @@ C {lab_pin.sym} 280 8230 0 0 {name=l581 lab=tob}
 C {lab_pin.sym} 240 8200 0 0 {name=l582 lab=trc}
 C {lab_pin.sym} 280 8170 0 0 {name=l583 lab=to_x}
 C {lab_pin.sym} 280 8200 0 0 {name=l584 lab=vdd}
-T {sel = align_r + alf + clkb (alq2 + wen): one gate from tap1, which opens and closes the window and releases ALIGN} 0 8510 0 0 0.3 0.3 {}
-C {pfet.sym} 0 8600 0 0 {name=Psb l=21n nfin=6 why="window enable: S7, inj_en, rst_n, no time-out"}
-C {lab_pin.sym} 20 8630 0 0 {name=l585 lab=s_y}
-C {lab_pin.sym} -20 8600 0 0 {name=l586 lab=wenb}
-C {lab_pin.sym} 20 8570 0 0 {name=l587 lab=vdd}
-C {lab_pin.sym} 20 8600 0 0 {name=l588 lab=vdd}
-C {pfet.sym} 260 8600 0 0 {name=Psc l=21n nfin=2 why="holds sel after align fell, until the release edge"}
-C {lab_pin.sym} 280 8630 0 0 {name=l589 lab=s_y}
-C {lab_pin.sym} 240 8600 0 0 {name=l590 lab=alq2b}
-C {lab_pin.sym} 280 8570 0 0 {name=l591 lab=vdd}
-C {lab_pin.sym} 280 8600 0 0 {name=l592 lab=vdd}
-C {pfet.sym} 520 8600 0 0 {name=Psd l=21n nfin=6 why="tap1 low opens the window: two PMOS in series"}
-C {lab_pin.sym} 540 8630 0 0 {name=l593 lab=sel}
-C {lab_pin.sym} 500 8600 0 0 {name=l594 lab=clk}
-C {lab_pin.sym} 540 8570 0 0 {name=l595 lab=s_y}
+T {hold: nh = NOR(align_r, alf): low while align is high or was high at tap1's last fall} 0 8510 0 0 0.3 0.3 {}
+C {nfet.sym} 0 8600 0 0 {name=Nnha l=21n nfin=3 why="NOR2: align forces sel through here, fast"}
+C {lab_pin.sym} 20 8570 0 0 {name=l585 lab=nh}
+C {lab_pin.sym} -20 8600 0 0 {name=l586 lab=align_r}
+C {lab_pin.sym} 20 8630 0 0 {name=l587 lab=vss}
+C {lab_pin.sym} 20 8600 0 0 {name=l588 lab=vss}
+C {nfet.sym} 260 8600 0 0 {name=Nnhb l=21n nfin=3 why="NOR2: alf holds sel until the release edge"}
+C {lab_pin.sym} 280 8570 0 0 {name=l589 lab=nh}
+C {lab_pin.sym} 240 8600 0 0 {name=l590 lab=alf}
+C {lab_pin.sym} 280 8630 0 0 {name=l591 lab=vss}
+C {lab_pin.sym} 280 8600 0 0 {name=l592 lab=vss}
+C {pfet.sym} 520 8600 0 0 {name=Pnha l=21n nfin=2 why="NOR2 pull-up: nh rises at tap1's fall after align fell"}
+C {lab_pin.sym} 540 8630 0 0 {name=l593 lab=nh_x}
+C {lab_pin.sym} 500 8600 0 0 {name=l594 lab=align_r}
+C {lab_pin.sym} 540 8570 0 0 {name=l595 lab=vdd}
 C {lab_pin.sym} 540 8600 0 0 {name=l596 lab=vdd}
-C {pfet.sym} 780 8600 0 0 {name=Pse l=21n nfin=2 why="align forces sel high within a gate delay"}
-C {lab_pin.sym} 800 8630 0 0 {name=l597 lab=sel}
-C {lab_pin.sym} 760 8600 0 0 {name=l598 lab=alignb}
-C {lab_pin.sym} 800 8570 0 0 {name=l599 lab=vdd}
+C {pfet.sym} 780 8600 0 0 {name=Pnhb l=21n nfin=2 why="NOR2 pull-up, half a period before the release edge"}
+C {lab_pin.sym} 800 8630 0 0 {name=l597 lab=nh}
+C {lab_pin.sym} 760 8600 0 0 {name=l598 lab=alf}
+C {lab_pin.sym} 800 8570 0 0 {name=l599 lab=nh_x}
 C {lab_pin.sym} 800 8600 0 0 {name=l600 lab=vdd}
-C {pfet.sym} 1040 8600 0 0 {name=Psf l=21n nfin=2 why="holds sel while align was high at tap1's last fall"}
-C {lab_pin.sym} 1060 8630 0 0 {name=l601 lab=sel}
-C {lab_pin.sym} 1020 8600 0 0 {name=l602 lab=alfb}
-C {lab_pin.sym} 1060 8570 0 0 {name=l603 lab=vdd}
-C {lab_pin.sym} 1060 8600 0 0 {name=l604 lab=vdd}
-C {nfet.sym} 1300 8600 0 0 {name=Nsb l=21n nfin=6 why="tap1's rise closes the window and releases ALIGN"}
-C {lab_pin.sym} 1320 8570 0 0 {name=l605 lab=sel}
-C {lab_pin.sym} 1280 8600 0 0 {name=l606 lab=clk}
-C {lab_pin.sym} 1320 8630 0 0 {name=l607 lab=s_m}
-C {lab_pin.sym} 1320 8600 0 0 {name=l608 lab=vss}
-C {nfet.sym} 0 8800 0 0 {name=Nsc l=21n nfin=2 why="no window and no hold: alq2b and wenb in series"}
-C {lab_pin.sym} 20 8770 0 0 {name=l609 lab=sel}
-C {lab_pin.sym} -20 8800 0 0 {name=l610 lab=alq2b}
-C {lab_pin.sym} 20 8830 0 0 {name=l611 lab=s_p}
-C {lab_pin.sym} 20 8800 0 0 {name=l612 lab=vss}
-C {nfet.sym} 260 8800 0 0 {name=Nsd l=21n nfin=2 why="outside S7, tap1 low keeps sel low"}
-C {lab_pin.sym} 280 8770 0 0 {name=l613 lab=s_p}
-C {lab_pin.sym} 240 8800 0 0 {name=l614 lab=wenb}
-C {lab_pin.sym} 280 8830 0 0 {name=l615 lab=s_m}
-C {lab_pin.sym} 280 8800 0 0 {name=l616 lab=vss}
-C {nfet.sym} 520 8800 0 0 {name=Nse l=21n nfin=6 why="align was low at tap1's last fall"}
-C {lab_pin.sym} 540 8770 0 0 {name=l617 lab=s_m}
-C {lab_pin.sym} 500 8800 0 0 {name=l618 lab=alfb}
-C {lab_pin.sym} 540 8830 0 0 {name=l619 lab=s_n}
-C {lab_pin.sym} 540 8800 0 0 {name=l620 lab=vss}
-C {nfet.sym} 780 8800 0 0 {name=Nsf l=21n nfin=6 why="align low; three in series, so six fins"}
-C {lab_pin.sym} 800 8770 0 0 {name=l621 lab=s_n}
-C {lab_pin.sym} 760 8800 0 0 {name=l622 lab=alignb}
-C {lab_pin.sym} 800 8830 0 0 {name=l623 lab=vss}
-C {lab_pin.sym} 800 8800 0 0 {name=l624 lab=vss}
+T {sel = NOT nh + clkb (alq2 + wen): one gate from tap1, which opens and closes the window and releases ALIGN} 0 8910 0 0 0.3 0.3 {}
+C {pfet.sym} 0 9000 0 0 {name=Psb l=21n nfin=8 why="window enable: S7, inj_en, rst_n, no time-out"}
+C {lab_pin.sym} 20 9030 0 0 {name=l601 lab=s_y}
+C {lab_pin.sym} -20 9000 0 0 {name=l602 lab=wenb}
+C {lab_pin.sym} 20 8970 0 0 {name=l603 lab=vdd}
+C {lab_pin.sym} 20 9000 0 0 {name=l604 lab=vdd}
+C {pfet.sym} 260 9000 0 0 {name=Psc l=21n nfin=2 why="holds sel after align fell, until the release edge"}
+C {lab_pin.sym} 280 9030 0 0 {name=l605 lab=s_y}
+C {lab_pin.sym} 240 9000 0 0 {name=l606 lab=alq2b}
+C {lab_pin.sym} 280 8970 0 0 {name=l607 lab=vdd}
+C {lab_pin.sym} 280 9000 0 0 {name=l608 lab=vdd}
+C {pfet.sym} 520 9000 0 0 {name=Psd l=21n nfin=8 why="tap1 low opens the window: two PMOS in series"}
+C {lab_pin.sym} 540 9030 0 0 {name=l609 lab=sel}
+C {lab_pin.sym} 500 9000 0 0 {name=l610 lab=clk}
+C {lab_pin.sym} 540 8970 0 0 {name=l611 lab=s_y}
+C {lab_pin.sym} 540 9000 0 0 {name=l612 lab=vdd}
+C {pfet.sym} 780 9000 0 0 {name=Pse l=21n nfin=4 why="align (or alf) raises sel; four fins into 2 fF"}
+C {lab_pin.sym} 800 9030 0 0 {name=l613 lab=sel}
+C {lab_pin.sym} 760 9000 0 0 {name=l614 lab=nh}
+C {lab_pin.sym} 800 8970 0 0 {name=l615 lab=vdd}
+C {lab_pin.sym} 800 9000 0 0 {name=l616 lab=vdd}
+C {nfet.sym} 1040 9000 0 0 {name=Nsb l=21n nfin=6 why="tap1's rise closes the window and releases ALIGN"}
+C {lab_pin.sym} 1060 8970 0 0 {name=l617 lab=sel}
+C {lab_pin.sym} 1020 9000 0 0 {name=l618 lab=clk}
+C {lab_pin.sym} 1060 9030 0 0 {name=l619 lab=s_m}
+C {lab_pin.sym} 1060 9000 0 0 {name=l620 lab=vss}
+C {nfet.sym} 1300 9000 0 0 {name=Nsc l=21n nfin=2 why="no window and no hold: alq2b and wenb in series"}
+C {lab_pin.sym} 1320 8970 0 0 {name=l621 lab=sel}
+C {lab_pin.sym} 1280 9000 0 0 {name=l622 lab=alq2b}
+C {lab_pin.sym} 1320 9030 0 0 {name=l623 lab=s_p}
+C {lab_pin.sym} 1320 9000 0 0 {name=l624 lab=vss}
+C {nfet.sym} 0 9200 0 0 {name=Nsd l=21n nfin=2 why="outside S7, tap1 low keeps sel low"}
+C {lab_pin.sym} 20 9170 0 0 {name=l625 lab=s_p}
+C {lab_pin.sym} -20 9200 0 0 {name=l626 lab=wenb}
+C {lab_pin.sym} 20 9230 0 0 {name=l627 lab=s_m}
+C {lab_pin.sym} 20 9200 0 0 {name=l628 lab=vss}
+C {nfet.sym} 260 9200 0 0 {name=Nse l=21n nfin=6 why="two NMOS in series on the closing path"}
+C {lab_pin.sym} 280 9170 0 0 {name=l629 lab=s_m}
+C {lab_pin.sym} 240 9200 0 0 {name=l630 lab=nh}
+C {lab_pin.sym} 280 9230 0 0 {name=l631 lab=vss}
+C {lab_pin.sym} 280 9200 0 0 {name=l632 lab=vss}

@@ -109,3 +109,42 @@ The loop bench (`benches/bench_loop.py`) was first closed on the behavioural sta
   offset is the trim's (the bench holds t = 0), the 3.5 ps the PFD does not see is the fb/mux
   matching of the line (architecture, Risks); G at ss would need 99 (g(32) = 0.087), so the loop
   ran at G = 63, g = 0.17.
+
+## The phase detector, pump and filter (pfd, cp, lf)
+
+- **The PFD's reset pulse spread with the corners:** a plain gate delay gave 25 ps at ff and 45 ps
+  at ss, wider than 25 to 40 ps. Fix: the reset edge is starved by a PMOS at Vsg = 0.38·vdd from a
+  resistor divider, whose current is nearly the same at ss and ff (bench `pfd`).
+- **PFD gain at 1 ps of skew was 0.73 to 0.82.** Cause: a complex reset gate with both outputs in
+  series coupled back into the flops, so timing depended on which input came first. Fix: buffer
+  the outputs, then a NAND and a dummy NAND with swapped inputs.
+- **inwin was wrong or lopsided** (+16 / −35 ps at tt; at ss an fb 40 ps early read as inside).
+  Cause: the window arbiters' latches decided falsely when the window closed, and sampling at sel's
+  fall came too late. Fix: the arbiters are sampled when a delayed copy of sel falls; their window
+  opens with sel and closes with that copy; a 4-stage chain sets W.
+- **PFD mismatch too large with 2 to 3 fin devices** (UP − DN width σ 2.8 ps, arbiter σ 0.79 ps, 10
+  seeds at tt). Fix: wider gating, flop and arbiter devices: 1.2 ps and 0.35 ps.
+- **DN current fell 8 to 16 % at vc = 0.10 V** with a plain mirror. Fix: a replica loop, an OTA
+  holding the replica node at vc through the DN gate; its first loads left no headroom at ss (DN
+  +10 %), 8-fin loads fixed it.
+- **Leakage on vc was 0.92 nA at ss, vc = 0.10 V.** Cause: the DN switch sat at Vgs ≈ 0 with 60 mV
+  across it. Fix: a T-switch whose middle node ties to the dump node, and the dump follower rebuilt
+  as a unity-gain OTA (offset under 1 mV).
+- **DN/UP mismatch σ was 20 %,** beyond the trim's range. Fix: 84n PMOS mirrors with source
+  resistors, an 84n NMOS replica and DN sink with twice the fins: 6.6 % (10 seeds at tt).
+- **A plain ladder from vdd left vhi 16 mV off at ss and ff.** Fix: the ladder hangs below a
+  16-fin 84n PMOS diode; worst error 4.1 mV.
+- **Broken netlists from long device comments:** xschem folds lines over about 120 characters, and
+  ngspice cuts a `;` comment at a comma. Fix: short reasons with no commas.
+- **Bench runs stopped:** a singular matrix at the operating point at some corners (fix: levels
+  from settled transients started with `uic`); a one-point PWL and a run ending on a sel edge gave
+  "timestep too small" (fix: constant sources as dc, runs end mid-period); a broken PWL left the
+  early pump power figures without pulses (fix: sources written whole, and the bench checks that
+  the switches see 15 edges).
+- **A planted fault too close to its bar:** the first reset-delay fault gave 24.6 ps at tt against
+  the 25 ps bar. Fix: the fault now moves the reset bias (67 ps at tt).
+- **Unmet, seen in the loop (not in these benches): the pump gain is short.** The loop bench measured
+  g(32) = 0.137 at tt and 0.087 at ss (trial CI run of 21:00), so g = 0.27 needs G = 63 at tt and 99
+  at ss, outside 1..63 (DR6 asks G near 32). Cause: the converter's Gm (0.32 mS at tt) and
+  I_line (0.15 to 0.22 mA) came out below the plan, and the pump's Icp/I_ref (1/29.5 per code) was
+  sized for the plan's I_ref. Fix to make: a pump unit about twice as large.

@@ -173,3 +173,67 @@ signoff/varclk.toml tuning --corner tt` (bias table, delays, f table), `... vi -
   dc node voltages with `uic` (benches/bench_tuning.py `bias_table`, `ic_lines`), or ramp every
   supply from 0. A transient whose tstop is not a whole picosecond can end in "timestep too
   small" at tstop (ngspice 45): round it.
+
+## Measured (second cut: div8, obuf)
+
+Replaces the first cut's div8 and obuf numbers (ports unchanged). Runs: `signoff sim
+signoff/varclk.toml div8 --corner C` (ideal clock, 8 ps edges, 2 fF on sel), `... duty --corner C`,
+`... align --corner C`, `... ref_stop --corner tt`, with the line, vi, rbias and pfd netlists of
+20:00-20:20 today.
+
+- **div8 takes tap1** (`clk`); its load on tap1 is now about 0.8 fF (charge an ideal 8 ps edge
+  draws at tt, scratch run): only sel's gate and one 2-fin inverter sit on tap1; the flops run on a
+  buffered copy. **obuf takes tap4** (not tap3): five inverters (2, 8, 24, 72, 216 fins), so `out`
+  rises when tap4 falls, i.e. with the ring's rising edge; input about 0.4 fF. tap4's duty is
+  closer to 50 % than tap3's (duty bench, tt: tap4 50.3 %, tap3 47.9 % with the first-cut line).
+- **sel** = one gate from tap1: opens (rises) when tap1 falls in the count's 8th cycle, closes when
+  tap1 next rises. div8 bench, tap1 fall → sel rise / tap1 rise → sel fall: tt 11.3 / 10.8 ps,
+  ss 15.9 / 14.7 ps, ff 8.5 / 8.4 ps; width 0.47 to 0.50 T from 1.5 to 8 GHz. In the align bench
+  (real tap1) at 4.0 GHz the first window after ALIGN is 0.55 T wide at tt, 0.64 T at ss, and its
+  edges are 0.17 T (tt) and 0.10 to 0.11 T (ss) from n5's edges: **short of T/8 at ss**. Each ps
+  of tap1's buffer delay moves both edges towards n5's: a stronger tap1 buffer in the line (4 fins)
+  would give the margin back.
+- **ALIGN**: sel is high while align is high (one gate). div8 samples align at each tap1 fall
+  (flop ALF) and again at the next tap1 rise (AL2); sel is released by tap1's rise itself (one gate,
+  10.6 ps at tt, 14.2 ss, 8.2 ff), the first tap1 rise after a tap1 fall that saw align low. In
+  ALIGN tap1 follows REF (tap1 falls about 50 ps after REF's fall at tt), so if the logic drops
+  align less than that after REF's fall, the release comes with the next REF rise; later (the
+  usual case for the logic's clock-to-output), one REF period later. Both give the first window on
+  REF (align bench, 5 runs each at tt and ss). The count is loaded at the release edge and the
+  first window opens at the 8th tap1 fall after it. Release at 0.29 T (tt) / 0.36 T (ss) after
+  REF's rise, 0.18 T / 0.10 T before n5 falls.
+- **inj_en** is sampled at tap1's rises: it must be high by the 7th tap1 rise after the release for
+  the first window (raising it with align's fall works: align bench).
+- **rst_n** low: sel low at once for align and the window; a held ALIGN state clears within one
+  tap1 period; the count is cleared at the next tap1 rise.
+- **Time-out (DR8)**: with no tap1 rise to close a window (REF stopped low), sel falls 0.97 ns
+  (tt), 1.42 ns (ss), 0.63 ns (ff) after it rose (div8 bench, clock stopped). ref_stop at tt:
+  longest gap between tap1 edges 1.06 ns with REF stopped low; miss rose 1.94 ns (low) and 2.04 ns
+  (high) after the stop.
+- **Offset after ALIGN (for the loop)**: the ring restarted from REF's edge runs ahead of REF: its
+  own n5 rise comes 15 ps (tt, band 4, 4.0 GHz, align bench) before the next REF rise, because the
+  mux passes REF faster than the ring's own edge.
+- **div_clk** = Q3 of the Johnson counter (ring/8, 50 %), one buffered flop delay after tap1's rise.
+- **obuf**: duty bench (line at 4.0 GHz, 30 mismatch seeds): worst |duty − 50| 3.53 % (tt),
+  3.95 % (ss); power at 4.8 GHz into 150 fF·cscale 0.486 mW (tt), 0.493 mW (ss).
+
+## Measured (pfd, cp, lf: after the first cut; supersedes its figures)
+
+Runs: `signoff sim signoff/varclk.toml pfd --corner C` and `... cp --corner C` (C = tt, ss, ff), same
+stimuli as above; the PFD's path devices and the pump's mirrors were widened for mismatch since.
+
+- **pfd** (tt / ss / ff): reset pulse 32.0 / 37.8 / 27.1 ps; gain at ±1 ps 1.00 / 0.98 / 1.00;
+  |UP − DN| at zero skew ≤ 0.0011 ps; inwin window W 18.25 / 26.0 / 13.5 ps; power 15.7 / 13.9 /
+  19.2 µW. At tt up and dn rise 15.5 ps after REF's (fb's) rising edge at the pins, both cross
+  vdd/2 again 47.7 ps after it at zero skew. late flips between −0.25 and 0 ps at every corner.
+  Under mismatch (dev estimate, not a bench: 10 seeds of `common.mismatch_netlist`, tt): the
+  arbiter's flip point (late) has σ 0.35 ps; the UP − DN width at zero skew has σ 1.2 ps (the trim
+  takes it out with the pump's mismatch).
+- **cp** (I_ref 25 / 20 / 31.25 µA at tt / ss / ff, G = 32): Icp 27.1 / 22.0 / 34.1 µA (G·I_ref/29.5
+  at tt); UP and DN flat within 0.8 / 2.5 / 0.4 % over vc 0.10..0.35 V; DN/UP − 1 at t = 0: +0.02 /
+  +0.15 / +0.01 %; trim LSB 0.76 / 0.75 / 0.77 % of Icp; leakage into vc in hold 0.006 / 0.11 /
+  0.006 nA (pump and filter); power 37.6 / 29.2 / 49.3 µW (up and dn 50 ps at 500 MHz). Under
+  mismatch (dev estimate, 10 seeds, tt): DN/UP − 1 has σ 6.6 % (mean +2.0 %), so the trim (±25 %)
+  covers about 3.5 σ; Icp itself has σ 14 % (the loop's gain calibration takes it out).
+- **lf**: presets 123.4 / 222.2 / 321.0 mV at tt, 125.8 / 226.5 / 327.2 at ss, 126.6 / 227.9 /
+  329.1 at ff (worst 4.1 mV off).
