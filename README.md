@@ -36,7 +36,54 @@ budgets: the project's architecture document; the review of that plan and its st
 
 ## Results
 
-RESULTS_TABLE
+<!-- RESULTS: written by tools/results_table.py from a sign-off run's report.json -->
+From the trial CI run of 21:00 on 2026-12-21 (`bash .ci/run` in a clean clone, before the pending list held deterministic_jitter and before the fix to the bench library's reading of singular-matrix warnings): verdict `FAIL`. Each figure is the worst over the corners the row
+binds (tt, ss, ff unless the row names fewer); `pending` rows are on `signoff/pending`.
+
+| row | result | state |
+|---|---|---|
+| `range_low` | 2.94751 GHz (at most 3.2) at ff | met |
+| `range_high` | 5.65622 GHz (at least 4.8) at ss | met |
+| `band_overlap` | 27.2 % (at least 10) at ff | met |
+| `gain_flatness` | 16.6969 % (at most 15) at ss | pending: 16.7 % at ss (limit 15) |
+| `bandwidth_min` | not measured: its bench is not built yet | pending: the model is not built yet (a later issue) |
+| `bandwidth_max` | not measured: its bench is not built yet | pending: the model is not built yet (a later issue) |
+| `phase_error_trimmed` | not measured: its bench is not built yet | pending: the model is not built yet (it picks each seed's trim code) |
+| `random_jitter` | not measured: its bench is not built yet | pending: the model's noise estimate is not built yet |
+| `bringup_lock` | not measured: its bench is not built yet | pending: the bring-up code and the model are not built yet |
+| `lock` | not measured: the bench does not print it yet | pending: loop.locked needs the co-simulated logic, not built yet (the bench prints phase_locked only) |
+| `lock_typical` | 1 (at least 1) at tt | met |
+| `deterministic_jitter` | 20.856 ps (at most 6) at ss | fail |
+| `power` | 0.7686 mW (at most 10) at tt | met |
+| `model_agreement` | not measured: the bench does not print it yet | pending: loop.step_error_pct needs the model, not built yet |
+| `logic_failures` | not measured: its bench is not built yet | pending: the logic and its bench are not built yet |
+| `logic_scenarios` | not measured: its bench is not built yet | pending: the logic and its bench are not built yet |
+| `flow_period` | not measured: its bench is not built yet | pending: the logic's OpenROAD flow is not built yet |
+| `flow_setup_slack` | not measured: its bench is not built yet | pending: the logic's OpenROAD flow is not built yet |
+| `flow_hold_slack` | not measured: its bench is not built yet | pending: the logic's OpenROAD flow is not built yet |
+| `flow_violations` | not measured: its bench is not built yet | pending: the logic's OpenROAD flow is not built yet |
+| `vi_slope` | 2.44458 % (at most 5) at ss | met |
+| `vi_power` | 0.323603 mW (at most 0.4) at ff | met |
+| `line_slope` | 14.6093 % (at most 7) at ss | pending: df/dI 9.7 to 14.6 % (own limit 7) |
+| `line_unstarved` | 43.7163 % (at most 12) at ss | pending: 38 to 44 % of T/2 (own limit 12) |
+| `line_power` | 0.079973 mW (at most 0.5) at ff | met |
+| `rbias_match` | 1.67274 % (at most 3) at tt | met |
+| `rbias_power` | 0.10075 mW (at most 0.4) at ff | met |
+| `pfd_reset` | 27.5148 ps (at least 25, at most 40) at ff | met |
+| `pfd_no_dead_zone` | 1.0885 (at least 0.5, at most 1.5) at ss | met |
+| `pfd_offset` | 0.00442574 ps (at most 0.5) at tt | met |
+| `pfd_window` | 13.5 ps (at least 10, at most 30) at ff | met |
+| `pfd_power` | 14.4253 uW (at most 60) at ff | met |
+| `cp_current_flat` | 2.86846 % (at most 5) at ss | met |
+| `cp_leakage` | 0.111919 nA (at most 0.2) at ss | met |
+| `cp_trim_lsb` | 0.764395 % (at most 1) at ff | met |
+| `cp_power` | 49.1386 uW (at most 60) at ff | met |
+| `lf_preset` | 4.14471 mV (at most 10) at ff | met |
+| `div8_count` | 0 (at most 0) at tt | met |
+| `obuf_power` | not measured: the bench does not print it yet | error |
+| `align_first_window` | 0 (at most 0) at tt | met |
+| `ref_stop_runs` | 0 (at most 0) at tt | met |
+<!-- /RESULTS -->
 
 ## Set-up on a fresh machine, and the two commands
 

@@ -148,3 +148,16 @@ The loop bench (`benches/bench_loop.py`) was first closed on the behavioural sta
   at ss, outside 1..63 (DR6 asks G near 32). Cause: the converter's Gm (0.32 mS at tt) and
   I_line (0.15 to 0.22 mA) came out below the plan, and the pump's Icp/I_ref (1/29.5 per code) was
   sized for the plan's I_ref. Fix to make: a pump unit about twice as large.
+
+## Deterministic jitter at the slow corner
+
+- **DJ 20.9 ps at ss against 6 ps** (trial CI run of 21:00, bench `loop` at ss; H4's earlier run on
+  the 19:45 netlists gave 6.6 ps). From that run's waveforms: CLKOUT's free-running periods are
+  252.9 ps at the lock vc and the injected period is 229.5 ps, so every REF edge takes up about
+  23 ps, while the PFD nulls REF − fb to −1.5 ps. Cause: the loop drives to zero what the PFD sees,
+  and the PFD's view differs from the mux's by that much at ss: fb is a copy of the mux's ring-side
+  NAND only, while the REF and ring edges also pass the starved output NAND through different
+  inputs of its series stack, with different edge rates (REF sharp, the ring's n5 starved). At tt
+  the same gap is about 3 ps (DJ 3.5 ps). Fix to make: fb and the PFD's REF input each through a
+  replica of the whole mux path they stand for (the same input of a starved output-NAND copy), so
+  the offset the loop nulls is the one the mux sees; the trim then takes up what is left.
