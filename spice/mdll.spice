@@ -6,11 +6,11 @@
 * its own on its ports as well); clkout carries the 150 fF pad.
 *
 * Taps (docs/interfaces.md): tap1 and tap3 rise after the mux output rises, tap2 and tap4 fall.
-* div8 is clocked by tap1, as its designer measured (interfaces.md, "Measured (first cut: div8,
-* obuf)"): sel is tap1's low phase in the count's 8th cycle, one gate later, which puts the
-* window around the ring's 8th edge at the mux input, and tap1's rise after REF's edge releases
-* ALIGN. obuf takes tap3, so the pad's buffer and div8 load different taps (about 0.5 fF and
-* 2 fF, same note); tap2 and tap4 carry only their wire.
+* div8 is clocked by tap1, as its designer measured (interfaces.md, "Measured" sections of div8):
+* sel is tap1's low phase in the count's 8th cycle, one gate later, which puts the window around
+* the ring's 8th edge at the mux input, and tap1's rise after REF's edge releases ALIGN. obuf
+* takes tap4 (third cut of div8, obuf): tap4's duty at tt is 50.3 % against tap3's 47.9 %, and
+* obuf's five inverters make out rise with the ring's rising edge; tap2 and tap3 carry only their wire.
 .subckt mdll ref band2 band1 band0 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 hold preset1 preset0
 + kick_req1 kick_req0 rst_n inj_en align late inwin miss div_clk clkout vc vdd vss
 * the converter and the replica bias: vc -> I_line -> vbn, vbp (line) and icp_ref (pump)
@@ -25,7 +25,7 @@ Xpfd ref fb sel up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vs
 Xcp up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss cp
 Xlf vc preset1 preset0 vdd vss lf
 * the output buffer into the pad
-Xobuf tap3 clkout vdd vss obuf
+Xobuf tap4 clkout vdd vss obuf
 Cpad clkout vss {150f*cscale}
 * wiring: {cwire*cscale} on every net between blocks
 Cw_ref ref vss {cwire*cscale}

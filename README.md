@@ -14,7 +14,7 @@ single capacitor is its filter.
 
 ```
             +-------------------------------------------------------------+
-REF ---+--->| line: NAND-NAND mux (output NAND starved) -> 5 starved       |--tap3--> obuf --> CLKOUT (150 fF)
+REF ---+--->| line: NAND-NAND mux (output NAND starved) -> 5 starved       |--tap4--> obuf --> CLKOUT (150 fF)
        |    | inverters, band[2:0] switched MOS loads                     |--fb----+
        |    +------^-----------------------------^------------------------+        |
        |           | sel (window around the      | vbp, vbn       tap1 |        |

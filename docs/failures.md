@@ -161,3 +161,24 @@ The loop bench (`benches/bench_loop.py`) was first closed on the behavioural sta
   the same gap is about 3 ps (DJ 3.5 ps). Fix to make: fb and the PFD's REF input each through a
   replica of the whole mux path they stand for (the same input of a starved output-NAND copy), so
   the offset the loop nulls is the one the mux sees; the trim then takes up what is left.
+
+## The divider and the output buffer (div8, obuf)
+
+- **TSPC miscounted at ss, 1.5 GHz (divided by 6).** Cause: with conditional precharge, the second
+  stage's node shared charge with the NMOS stack while the clock was low, fell to 0.48 V, and two
+  flops stepped in one cycle. Fix: a weak keeper (1-fin PMOS at 42n) on that node (bench `div8`).
+- **ALIGN released too late:** 36.5 ps after tap1's rise, only 0.07 T before n5 fell (tt). Cause: a
+  flop's clock-to-output plus a 3-high stack driving 2 fF. Fix: align is also sampled at tap1's
+  fall, so tap1's rise releases sel through sel's own gate (8.7 ps).
+- **Window edges 0.122 T from n5 at tt.** Cause: div8's 2 fF clock load slowed the line's tap1
+  buffer, and sel's gate had three devices in series. Fix: the flops on an internal clock buffer
+  (tap1's load 0.83 fF), the ALIGN hold in a NOR, wider PMOS on the opening path (bench `align`).
+- **Duty 5.41 % with obuf on tap3** (tt, 30 seeds; tap3's own duty is 47.9 %). Fix: obuf on tap4
+  (50.3 %) with an odd chain: 3.5 % (bench `duty`). The top was first wired to tap3 from the first
+  cut's note and moved to tap4 with this fix.
+- **Bench operating points failed** with vi + line + pfd in one deck (singular matrices, NaN). Fix:
+  solve vi + rbias alone, then start every transient from that with `.ic` and `uic`.
+- **Unmet in the contract, not in a row: T/8 at ss.** The window's closing edge and the ALIGN
+  release come 0.111 T and 0.109 T before n5 falls at ss (bench `align` log), against T/8 =
+  0.125 T; at tt 0.156 T and 0.152 T. Cause: both follow tap1's rise while n5 falls four starved
+  stages after n1. Fix to make: a 4-fin tap1 buffer in the line.

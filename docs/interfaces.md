@@ -237,3 +237,21 @@ stimuli as above; the PFD's path devices and the pump's mirrors were widened for
   covers about 3.5 σ; Icp itself has σ 14 % (the loop's gain calibration takes it out).
 - **lf**: presets 123.4 / 222.2 / 321.0 mV at tt, 125.8 / 226.5 / 327.2 at ss, 126.6 / 227.9 /
   329.1 at ff (worst 4.1 mV off).
+
+## Measured (third cut: div8)
+
+Replaces the second cut's div8 timing (ports, taps and behaviour unchanged). sel's gate now has two
+devices in series on each tap1 path (the ALIGN hold moved into a NOR), 8-fin PMOS to open the window.
+Runs: `signoff sim signoff/varclk.toml div8|align|ref_stop --corner tt|ss|ff`, this cut.
+
+- tap1 load 0.83 fF (scratch charge run at tt, ideal 8 ps edge).
+- tap1 fall → sel rise / tap1 rise → sel fall / tap1 rise → ALIGN release (div8 bench, ideal
+  clock): tt 8.9 / 8.6 / 8.7 ps, ss 12.4 / 11.4 / 11.4 ps, ff 6.8 / 6.8 / 6.9 ps.
+- align bench at 4.0 GHz, first window after ALIGN: edges at least 0.176 / 0.156 T (tt),
+  0.133 / 0.111 T (ss), 0.203 / 0.183 T (ff) from n5's edges (opening / closing); REF's rise
+  0.24 to 0.32 T inside both edges; release 0.152 T (tt), 0.109 T (ss), 0.180 T (ff) before n5
+  falls. **At ss the closing edge and the release stay short of T/8 from n5's fall** (0.111 and
+  0.109 T): both follow tap1's rise, and n5 falls four starved stages after n1; a stronger tap1
+  buffer in the line is the remaining lever.
+- ref_stop: longest gap between tap1 edges with REF stopped low 1.08 ns (tt), 1.52 ns (ss),
+  0.73 ns (ff); miss rose 1.6 to 2.4 ns after the stop in all six runs.
