@@ -17,4 +17,4 @@ Figures name the run that made them; the README's table is the last sign-off run
 | DR7 band search rejected valid bands | count at both ends of the central 80 %, pick the largest margin (logic) | model bring-up at 400, 500, 600 MHz at every corner; logic scenario "no valid band" | open: the logic and the model are later parts |
 | DR8 loss of reference | sel is a one-shot from taps; `miss` from the PFD; hold and inj_en forced in the line domain (logic) | bench `ref_stop`, row `ref_stop_runs`; model `relock`; bring-up's loss-of-reference step | open: bench `ref_stop` shows 0 stalls at tt, ss, ff (trial CI run of 21:00); the logic, the model and the bring-up are later parts |
 | DR9 step response measured the stimulus | τ from vc's relaxation, the step's cycle left out, trim frozen | rows `bandwidth_min/max`, `model_agreement` | open: needs the model |
-| DR10 simulation plan did not fit CI | loop bench entered by the bench at ALIGN, about 0.25 µs; one transient a seed; wire-load report outside CI; CPU budget a bench | CI's time in `.ci/run`'s log (under 60 minutes on 8 cores) | built: the log prints the time; the figure is in the README |
+| DR10 simulation plan did not fit CI | loop bench entered by the bench at ALIGN, about 0.25 µs; one transient a seed; wire-load report outside CI; CPU budget a bench | CI's time in `.ci/run`'s log (under 60 minutes on 8 cores) | closed: 1969 s (33 minutes) on 8 cores in the CI run of 21:38 |
