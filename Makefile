@@ -6,7 +6,6 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SCH := $(wildcard xschem/*.sch)
-LEAVES := pfd cp lf vi rbias line div8 obuf
 NETLISTS := $(patsubst xschem/%.sch,netlist/%.spice,$(SCH))
 
 .PHONY: netlists demo test signoff pending tests plots
