@@ -18,7 +18,7 @@ At the corner it first finds its own operating point (benches share no results):
      CLOSE, tau = T_ref/-ln(1 - g) from step 2, in one run with a 1.25 ps maximum step (200 steps
      a ring cycle at 4 GHz). One step size throughout: the ring's simulated period depends on the
      step (0.15 % between 3 ps and 1 ps at tt), so a coarser start re-locked at the change of step
-     and was still settling in the cycles judged (docs/failures-loop.md).
+     and was still settling in the cycles judged (doc/failures-loop.md).
 Figures over the last 20 reference cycles: phase_locked (1 when |REF - fb| < 10 ps at each REF
 rising edge), dj_pp_ps (peak-to-peak time-interval error of CLKOUT's rising edges against their
 best-fit ideal clock), power_mw (average power from the loop's vdd; REF and the static logic inputs

@@ -5,7 +5,7 @@
 * bench); the supplies. Every net between blocks carries {cwire*cscale} to vss (each leaf carries
 * its own on its ports as well); clkout carries the 150 fF pad.
 *
-* Taps (docs/interfaces.md): tap1 and tap3 rise after the mux output rises, tap2 and tap4 fall.
+* Taps (doc/interfaces.md): tap1 and tap3 rise after the mux output rises, tap2 and tap4 fall.
 * div8 is clocked by tap1, as its designer measured (interfaces.md, "Measured" sections of div8):
 * sel is tap1's low phase in the count's 8th cycle, one gate later, which puts the window around
 * the ring's 8th edge at the mux input, and tap1's rise after REF's edge releases ALIGN. obuf

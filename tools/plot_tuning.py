@@ -3,7 +3,7 @@
 
 usage: tools/plot_tuning.py [TABLE.csv] [OUT.png]
   TABLE defaults to the tt run of `signoff sim signoff/varclk.toml tuning --corner tt`
-  (build/signoff/varclk.sim.tuning/spec/tuning/tt/tuning_table.csv), OUT to docs/plots/tuning_tt.png.
+  (build/signoff/varclk.sim.tuning/spec/tuning/tt/tuning_table.csv), OUT to doc/plots/tuning_tt.png.
 Needs matplotlib (tools/requirements-plots.txt).
 """
 import csv
@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "build/signoff/varclk.sim.tuning/spec/tuning/tt/tuning_table.csv")
-OUT = os.path.join(ROOT, "docs/plots/tuning_tt.png")
+OUT = os.path.join(ROOT, "doc/plots/tuning_tt.png")
 
 
 def read(path):

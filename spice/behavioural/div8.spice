@@ -1,5 +1,5 @@
 * div8 (behavioural stand-in, XSPICE digital, every delay set): the select counter, after the
-* first cut's measured behaviour (docs/interfaces.md, "Measured (first cut: div8, obuf)").
+* first cut's measured behaviour (doc/interfaces.md, "Measured (first cut: div8, obuf)").
 * clk is tap1 (its rise follows the mux output's rise). A 3-bit counter of clk's rising edges;
 * sel is clk's low phase in the count's 8th cycle, delayed by one gate (15 ps): it rises 15 ps
 * after clk falls and falls 15 ps after clk rises, so the window is about T/2 wide around the

@@ -1,5 +1,5 @@
 * line (behavioural stand-in): the NAND-NAND mux and five current-starved inverters, as a ring
-* whose stage delay follows the current, with band loads; same ports as docs/interfaces.md.
+* whose stage delay follows the current, with band loads; same ports as doc/interfaces.md.
 * Each starved node is a capacitor Cst that its stage drives toward its logic level with
 * I = Ist*(tanh(d/vsat) + d/vlin), d = target - v: a ramp near Ist/Cst that settles at the level;
 * every term scales with Ist, so the stage delay goes as Cst*vdd/Ist and f follows I_line. (The

@@ -30,9 +30,9 @@ REF ---+--->| line: NAND-NAND mux (output NAND starved) -> 5 starved       |--ta
             +--------------+         +-----------+    +---------+
 ```
 
-The blocks, their ports and the signals between them: `docs/interfaces.md`. The plan and its
+The blocks, their ports and the signals between them: `doc/interfaces.md`. The plan and its
 budgets: the project's architecture document; the review of that plan and its state here:
-`docs/review.md`.
+`doc/review.md`.
 
 ## Results
 
@@ -85,8 +85,8 @@ binds (tt, ss, ff unless the row names fewer); `pending` rows are on `signoff/pe
 | `ref_stop_runs` | 0 (at most 0) at tt | met |
 
 The transistor loop at tt in that run: phase_locked 1, dj_pp_ps 11.9, power 0.78 mW (band and lock vc
-chosen by the bench); the lock transient: `docs/plots/lock_tt.png` (from an earlier `make demo` run at tt
-of the loop helper, obuf then on tap3). Tuning curves at tt: `docs/plots/tuning_tt.png`.
+chosen by the bench); the lock transient: `doc/plots/lock_tt.png` (from an earlier `make demo` run at tt
+of the loop helper, obuf then on tap3). Tuning curves at tt: `doc/plots/tuning_tt.png`.
 <!-- /RESULTS -->
 
 ## Set-up on a fresh machine, and the two commands
@@ -96,7 +96,7 @@ and `signoff` are on it. Everything else the project uses is installed by `.ci/r
 runs the tests; both commands below do their own set-up:
 
     bash .ci/run                  # set-up, then `make test`: the tests, the whole sign-off run, the pending list
-    make demo                     # the main job: the transistor loop at the typical corner, and docs/plots/lock_tt.png
+    make demo                     # the main job: the transistor loop at the typical corner, and doc/plots/lock_tt.png
 
 `make test` is the test command (it needs the set-up of `.ci/run` first: `python3 -m pip install -r
 tools/requirements.txt`). `make demo` needs matplotlib for its plot (`tools/requirements-plots.txt`).
@@ -121,4 +121,4 @@ prints: what is not met yet, with its best figure, and what is not built yet.
 | `benches/` | the command benches, one script `benches/measure.py` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests; `tests/faults/` the planted faults |
-| `docs/` | interfaces, review table, failures, attempts, plots |
+| `doc/` | interfaces, review table, failures, attempts, plots |

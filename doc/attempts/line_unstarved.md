@@ -7,7 +7,7 @@ b/T at the top current. Trial CI run of 21:00 (`signoff run signoff/varclk.toml`
 unstarved share 41.0 / 43.7 / 37.6 % and df/dI deviation 11.4 / 14.6 / 9.7 % at tt / ss / ff.
 
 What was tried on the line (bench `line` and quick runs of the tuning bench's deck, band 0, at tt;
-the helper's notes in `docs/attempts/gain_flatness.md` list the runs):
+the helper's notes in `doc/attempts/gain_flatness.md` list the runs):
 
 1. Starving devices from 4/6 fins (NMOS/PMOS) to 32/48 fins at 42n: the fixed delay fell from
    about 100 ps to 56 ps of a 138 ps period (the saturation voltage of the narrow devices had

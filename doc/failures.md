@@ -31,7 +31,7 @@ runs named are `signoff sim signoff/varclk.toml BENCH --corner C` unless the not
   band 0 (tt): f(I) is concave, so `line_slope` (df/dI ±7 %) and `line_unstarved` (≤ 12 % of T/2)
   miss at every corner and `gain_flatness` misses at ss (16.7 % against 15 %). Over every sizing
   tried (starving devices 4 to 64 fins, switches 2 to 6 fins, band loads removed) the fixed share
-  at 5 to 7 GHz stayed between about 25 and 45 %. The attempts: `docs/attempts/gain_flatness.md`.
+  at 5 to 7 GHz stayed between about 25 and 45 %. The attempts: `doc/attempts/gain_flatness.md`.
 
 ## The loop (top, stand-ins, swaps)
 
