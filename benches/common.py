@@ -207,3 +207,173 @@ def supply(vdd_node="vdd"):
 def fail(msg):
     print(f"bench failed: {msg}", file=sys.stderr, flush=True)
     sys.exit(1)
+
+
+# ---- loads and drivers as in the top ----
+
+def netlist_of(corner, cell):
+    """The file that holds subcircuit `cell`: the bench's own netlist when it lists the cell,
+    else the committed netlist/CELL.spice."""
+    for path in (corner.netlist, os.path.join(ROOT, "netlist", cell + ".spice")):
+        if path and os.path.exists(path) and re.search(rf"(?im)^\.subckt\s+{cell}\s", open(path).read()):
+            return path
+    raise BenchError(f"no netlist holds subcircuit {cell}")
+
+
+def subckt_lines(path, cell):
+    """The device lines of subcircuit `cell` in a netlist file (continuations joined)."""
+    lines, inside = [], False
+    for raw in open(path).read().splitlines():
+        low = raw.strip().lower()
+        if low.startswith(".subckt") and len(low.split()) > 1 and low.split()[1] == cell.lower():
+            inside = True
+            lines.append(raw.split(";")[0])
+        elif inside and low.startswith(".ends"):
+            return lines
+        elif inside and raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].split(";")[0]
+        elif inside:
+            lines.append(raw.split(";")[0])
+    raise BenchError(f"{path}: no complete subcircuit {cell}")
+
+
+def gate_devices(path, cell, port):
+    """The transistors of `cell` whose gate is `port`: a list of (kind, l, nfin), kind 'p' or 'n'.
+    Raises when the cell has no such port or nothing on it."""
+    lines = subckt_lines(path, cell)
+    if port not in lines[0].split()[2:]:
+        raise BenchError(f"{path}: subcircuit {cell} has no port {port}")
+    out = []
+    for line in lines[1:]:
+        toks = line.split()
+        if len(toks) > 5 and toks[0][0] in "Nn" and "mos_" in toks[5] and toks[2] == port:
+            l = re.search(r"\bl=(\S+)", line).group(1)
+            nfin = float(re.search(r"nfin=([0-9.eE+-]+)", line).group(1))
+            out.append(("p" if toks[5].lower().startswith("p") else "n", l, nfin))
+    if not out:
+        raise BenchError(f"{path}: no transistor gate on {cell}.{port}")
+    return out
+
+
+def gate_load(name, devices):
+    """A subcircuit `name` (a vdd vss) holding the given gates as one inverter of each kind and
+    length: the load an input of the next block puts on a net."""
+    groups = {}
+    for kind, l, nfin in devices:
+        groups[(kind, l)] = groups.get((kind, l), 0) + nfin
+    body = [f".subckt {name} a vdd vss"]
+    for k, ((kind, l), nfin) in enumerate(sorted(groups.items())):
+        rail = "vdd" if kind == "p" else "vss"
+        body.append(f"N{kind}{k} o a {rail} {rail} {kind}mos_lvt l={l} nfin={nfin:g}")
+    body.append(".ends")
+    return "\n".join(body)
+
+
+DRIVER = """.subckt bench_driver in out vdd vss
+* two kit inverters: real edges and a real source impedance from an ideal source
+Np1 m in vdd vdd pmos_lvt l=21n nfin=2
+Nn1 m in vss vss nmos_lvt l=21n nfin=2
+Np2 out m vdd vdd pmos_lvt l=21n nfin=4
+Nn2 out m vss vss nmos_lvt l=21n nfin=4
+.ends"""
+
+
+def driven(node, source, supply="vdrv"):
+    """Lines that drive `node` from the ideal `source` (a pulse or pwl in 0 .. {vdd}) through
+    bench_driver on its own supply (DRIVER must be in the deck)."""
+    return (f"V{node}_src {node}_src 0 {source}\n"
+            f"Xdrv_{node} {node}_src {node} {supply} vss bench_driver")
+
+
+def bias_ic(corner, vc, netlist=None, tag=None, _cache={}):
+    """.ic lines for vi's and rbias's nodes at vc: their operating point alone, computed once a vc
+    and netlist within a bench's run. Option sets are tried in turn because gmin stepping on vi +
+    rbias passes through a singular matrix for a few mismatch seeds."""
+    key = (round(vc, 6), netlist)
+    if key in _cache:
+        return _cache[key]
+    for k, opt in enumerate(["", ".options rshunt=1e12", ".options noopiter"]):
+        body = f"""{supply()}
+Vvc vc 0 {vc:.5f}
+Xvi vc iline vdd vss vi
+Xrb iline vbp vbn icp_ref vdd vss rbias
+Vicp icp_ref 0 0.3
+{opt}
+"""
+        try:
+            _, log = run(corner, tag or f"bias_vc{vc:.4f}", body, "op\nprint all", netlist=netlist)
+            break
+        except BenchError as e:
+            if k == 2:
+                raise
+            note(f"{tag or 'bias'}: operating point with '{opt}' failed ({str(e)[-60:]}), next option set")
+    lines = []
+    for m in re.finditer(r"^([\w.]+) = ([-+0-9.eE]+)$", log, re.M):
+        name = m.group(1)
+        if name.lower() in ("vdd", "vss", "vc", "icp_ref") or name.startswith("n."):
+            continue
+        lines.append(f".ic v({name})={float(m.group(2)):.6g}")
+    if not any("vbn" in l for l in lines) or not any("vbp" in l for l in lines):
+        raise BenchError("bias: vbn and vbp missing from the operating point")
+    _cache[key] = "\n".join(lines)
+    return _cache[key]
+
+
+# ---- stimuli and loads shared by the window benches (div8, pfd, align, ref_stop) ----
+
+def pwl_events(events, v0, tr):
+    """PWL source text from (time, level) events, each a ramp of tr centred on its time."""
+    pts = [(0.0, v0)]
+    lvl = v0
+    for t, v in sorted(events):
+        if v == lvl:
+            continue
+        if t - tr / 2 <= pts[-1][0]:
+            raise BenchError(f"stimulus events closer than their edge time at {t:.4g} s")
+        pts += [(t - tr / 2, lvl), (t + tr / 2, v)]
+        lvl = v
+    if len(pts) == 1:
+        return f"DC {v0}"
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
+
+
+# A gate the way the top drives or loads a net: one inverter of nf fins a side.
+BENCH_INV = """.subckt bench_inv a y vdd vss nf=2
+Nbp y a vdd vdd pmos_lvt l=21n nfin={nf}
+Nbn y a vss vss nmos_lvt l=21n nfin={nf}
+.ends"""
+
+
+def close_causes(opens, closes, tap_rises, fbd_rises):
+    """Which edge closed each window [opens[k], closes[k]]: 'tap' when tap1 rose inside it before
+    fbd did, 'fbd' when fbd rose inside it first, 'none' when neither rose before the close."""
+    if len(opens) != len(closes):
+        raise BenchError("window opens and closes do not pair up")
+    tap_rises, fbd_rises = np.asarray(tap_rises), np.asarray(fbd_rises)
+    out = []
+    for a, b in zip(opens, closes):
+        if not b > a:
+            raise BenchError(f"window closes at {b:.4g} s before it opens at {a:.4g} s")
+        tr = tap_rises[(tap_rises > a) & (tap_rises < b)]
+        fr = fbd_rises[(fbd_rises > a) & (fbd_rises < b)]
+        if len(tr) == 0 and len(fr) == 0:
+            out.append("none")
+        elif len(fr) == 0 or (len(tr) and tr[0] < fr[0]):
+            out.append("tap")
+        else:
+            out.append("fbd")
+    return out
+
+
+def windows(t, v, level, t_from=0.0):
+    """(opens, closes) of the high intervals of v that start after t_from and end in the record."""
+    r = crossings(t, v, level, True)
+    f = crossings(t, v, level, False)
+    r = r[r > t_from]
+    opens, closes = [], []
+    for a in r:
+        b = f[f > a]
+        if len(b):
+            opens.append(a)
+            closes.append(b[0])
+    return np.array(opens), np.array(closes)

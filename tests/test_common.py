@@ -1,5 +1,6 @@
-"""The bench library's own arithmetic: edge crossings and the mismatch draw."""
-import math
+# ----------------------------------------------------------------------
+# test_common.py: edge crossings, waveform reading, mismatch draw
+# ----------------------------------------------------------------------
 import os
 
 import numpy as np
@@ -8,6 +9,8 @@ import pytest
 import common
 
 
+# edge crossings
+
 def test_crossings_of_a_sine():
     t = np.linspace(0, 1e-9, 20001)
     v = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * t)
@@ -15,9 +18,71 @@ def test_crossings_of_a_sine():
     assert np.allclose(np.diff(up), 0.25e-9, rtol=1e-4)
 
 
+def test_crossings_of_a_ramp_pair_rising_and_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert common.crossings(t, v, 0.25, rising=True) == pytest.approx([0.25])
+    assert common.crossings(t, v, 0.25, rising=False) == pytest.approx([2.75])
+
+
+def test_crossings_keep_the_sign_of_the_edge():
+    t = np.linspace(0, 1, 101)
+    falling = common.crossings(t, 1 - t, 0.5, rising=True)
+    assert len(falling) == 0
+    assert common.crossings(t, 1 - t, 0.5, rising=False) == pytest.approx([0.5])
+
+
+# waveform files
+
+def test_read_wrdata_returns_time_and_each_vector(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text("0 1 0 5\n1e-12 2 1e-12 6\n2e-12 3 2e-12 7\n")
+    t, a, b = common.read_wrdata(str(path))
+    assert t == pytest.approx([0, 1e-12, 2e-12])
+    assert a == pytest.approx([1, 2, 3]) and b == pytest.approx([5, 6, 7])
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(common.BenchError):
+        common.read_wrdata(str(tmp_path / "none.dat"))
+
+
+def test_read_wrdata_single_line_fails(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text("0 1\n")
+    with pytest.raises(common.BenchError):
+        common.read_wrdata(str(path))
+
+
+def test_read_wrdata_garbled_text_fails(tmp_path):
+    path = tmp_path / "w.dat"
+    path.write_text("0 1\nnot numbers\n")
+    with pytest.raises(Exception):
+        common.read_wrdata(str(path))
+
+
+# figures from a log
+
+def test_measures_reads_name_value_lines():
+    log = "t_rise = 1.5e-11\nnoise line\nPOWER = -2.0e-03 from 0 to 1\n"
+    m = common.measures(log)
+    assert m["t_rise"] == pytest.approx(1.5e-11)
+    assert m["power"] == pytest.approx(-2e-3)
+
+
+def test_emit_refuses_a_value_that_is_not_finite():
+    with pytest.raises(common.BenchError):
+        common.emit("x", float("nan"))
+    with pytest.raises(common.BenchError):
+        common.emit("x", None)
+
+
+# mismatch draw
+
 def test_sigma_of_one_fin_at_21nm():
-    # the architecture: sigma = avt/sqrt(nfin*0.0705um*L) is about 26 mV for one fin at 21 nm
+    # sigma = avt/sqrt(nfin*0.0705um*L) is about 26 mV for one fin at 21 nm
     assert common.sigma_mv(1.0, 1, 21e-9) == pytest.approx(26.0, abs=0.5)
+    assert common.sigma_mv(1.0, 4, 21e-9) == pytest.approx(13.0, abs=0.3)
 
 
 def _corner(tmp_path, netlist):
@@ -53,3 +118,9 @@ def test_mismatch_spread_follows_the_gate_area(tmp_path):
     dv = [float(l.split("delvtrand=")[1].split()[0]) for l in text.splitlines() if "delvtrand" in l]
     want = common.sigma_mv(1.0, 2, 42e-9) * 1e-3
     assert np.std(dv) == pytest.approx(want, rel=0.12)
+
+
+def test_corner_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(common.BenchError):
+        common.Corner()

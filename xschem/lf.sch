@@ -11,8 +11,8 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=preset1}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=preset0}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-T {C_loop 0.25 pF from vc to vss} 0 -10 0 0 0.4 0.4 {}
-C {capa.sym} 100 100 0 0 {name=C1 value="\{0.25p*cscale\}" m=1}
+T {C_loop 0.125 pF from vc to vss} 0 -10 0 0 0.4 0.4 {}
+C {capa.sym} 100 100 0 0 {name=C1 value="\{0.125p*cscale\}" m=1}
 T {C_loop} 120 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=vc}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=vss}
