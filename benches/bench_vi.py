@@ -1,16 +1,9 @@
-"""vi: the V-to-I converter alone, its output into an NMOS diode like rbias's input.
-
-The load is the diode rbias takes I_line in (nmos_lvt, 42n, as many fins as rbias's NA: 30), so
-iline sits where it sits in the loop.
-A dc sweep of vc over 0.10 to 0.35 V in 25 mV steps gives I_line(vc).
-
-Figures:
-  slope_dev_pct   dI/dvc between adjacent points over vc 0.125..0.325 V: worst |slope/mean - 1|, %
-  power_mw        vi's own supply power at vc = 0.35 V
-A transient from the dc point with a 25 mV step of vc (0.2 -> 0.225 V) checks that the converter's
-loops settle: it fails the bench if I_line still rings (peak-to-peak over the last 0.5 ns above
-0.2 % of its value), since a dc sweep cannot see an oscillation. Its settling time is logged.
-"""
+# ----------------------------------------------------------------------
+# bench_vi.py: V-to-I converter slope, power and settling
+# ----------------------------------------------------------------------
+# The load is the NMOS diode rbias takes I_line in (42n, rbias's NA fins), so iline sits where it
+# sits in the loop. A dc sweep gives I_line(vc); a 25 mV step of vc checks that the converter's
+# loops settle, since a dc sweep cannot see an oscillation.
 import os
 
 import numpy as np
@@ -64,23 +57,30 @@ def settle(corner):
         raise common.BenchError(f"vi rings: I_line moves {ripple:.2f} % peak-to-peak after settling")
 
 
-def run(corner):
-    vc, il, idd, vil = dc_sweep(corner)
-    common.note("vc_V  I_line_uA  I_vdd_uA  v(iline)_V")
-    for k in range(len(vc)):
-        common.note(f"{vc[k]:.3f}  {il[k]*1e6:7.2f}  {idd[k]*1e6:7.2f}  {vil[k]:.3f}")
+def slope_dev(vc, il):
+    """Slopes dI/dvc between adjacent points over the central range, their mean, and the worst
+    |slope/mean - 1| in %. Every slope must be positive."""
     slopes = []
     for k in range(len(vc) - 1):
         if vc[k] >= CENTRAL[0] - 1e-6 and vc[k + 1] <= CENTRAL[1] + 1e-6:
             slopes.append((il[k + 1] - il[k]) / (vc[k + 1] - vc[k]))
     if len(slopes) != 8:
         raise common.BenchError(f"{len(slopes)} slopes over the central range, 8 expected")
+    if min(slopes) <= 0:
+        raise common.BenchError("I_line does not rise with vc over the whole central range")
     mean = sum(slopes) / len(slopes)
-    if mean <= 0:
-        raise common.BenchError("I_line does not rise with vc")
+    return slopes, mean, max(abs(x / mean - 1) for x in slopes) * 100
+
+
+def run(corner):
+    vc, il, idd, vil = dc_sweep(corner)
+    common.note("vc_V  I_line_uA  I_vdd_uA  v(iline)_V")
+    for k in range(len(vc)):
+        common.note(f"{vc[k]:.3f}  {il[k]*1e6:7.2f}  {idd[k]*1e6:7.2f}  {vil[k]:.3f}")
+    slopes, mean, dev = slope_dev(vc, il)
     common.note("slopes (uS) over 0.125..0.325 V: " + " ".join(f"{s*1e6:.1f}" for s in slopes)
                 + f"; mean {mean*1e6:.1f} uS")
     settle(corner)
     top = int(np.argmin(np.abs(vc - 0.35)))
-    common.emit("slope_dev_pct", max(abs(s / mean - 1) for s in slopes) * 100)
+    common.emit("slope_dev_pct", dev)
     common.emit("power_mw", idd[top] * corner.vdd * 1e3)
