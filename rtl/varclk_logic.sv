@@ -1,0 +1,267 @@
+// ----------------------------------------------------------------------
+// varclk_logic.sv: varclk control logic, top level
+// ----------------------------------------------------------------------
+module varclk_logic (
+  input  logic        por_n,
+  input  logic        ref_clk,
+  input  logic        div_clk,
+  input  logic        miss,
+  input  logic        late,
+  input  logic        inwin,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic        clk_div4,
+  output logic [2:0]  band,
+  output logic [5:0]  gain,
+  output logic [5:0]  trim,
+  output logic        hold,
+  output logic [1:0]  preset,
+  output logic [1:0]  kick_req,
+  output logic        div_rst_n,
+  output logic        inj_en,
+  output logic        align,
+  output logic        locked
+);
+
+  // ------------------------------------------------------------------
+  // REF/4 from REF's falling edge
+  // ------------------------------------------------------------------
+  logic [1:0] ref_phase;
+
+  always_ff @(negedge ref_clk or negedge por_n) begin
+    if (!por_n)
+      ref_phase <= '0;
+    else
+      ref_phase <= ref_phase + 2'd1;
+  end
+
+  assign clk_div4 = ref_phase[1];
+
+  // ------------------------------------------------------------------
+  // Resets: asserted at once, released on each domain's own clock
+  // ------------------------------------------------------------------
+  logic rst_n;
+  logic div_rst_sync_n;
+
+  varclk_sync u_rst     (.clk(clk_div4), .rst_n(por_n), .d(1'b1), .q(rst_n));
+  varclk_sync u_div_rst (.clk(div_clk),  .rst_n(por_n), .d(1'b1), .q(div_rst_sync_n));
+
+  // ------------------------------------------------------------------
+  // REF/16 beat for the watchdog
+  // ------------------------------------------------------------------
+  logic [1:0] beat;
+
+  always_ff @(posedge clk_div4 or negedge rst_n) begin
+    if (!rst_n)
+      beat <= '0;
+    else
+      beat <= beat + 2'd1;
+  end
+
+  // ------------------------------------------------------------------
+  // div_clk domain
+  // ------------------------------------------------------------------
+  logic        count_en;
+  logic        lost_clear;
+  logic [15:0] count;
+  logic        ref_lost;
+
+  varclk_refmon u_refmon (
+    .div_clk    (div_clk),
+    .rst_n      (div_rst_sync_n),
+    .miss       (miss),
+    .count_en   (count_en),
+    .inj_en     (inj_en),
+    .lost_clear (lost_clear),
+    .ref_tick   (beat[1]),
+    .count      (count),
+    .ref_lost   (ref_lost)
+  );
+
+  // ------------------------------------------------------------------
+  // Retiming into REF/4
+  // ------------------------------------------------------------------
+  logic late_s, inwin_s, ref_lost_s;
+
+  varclk_sync u_late  (.clk(clk_div4), .rst_n(rst_n), .d(late),     .q(late_s));
+  varclk_sync u_inwin (.clk(clk_div4), .rst_n(rst_n), .d(inwin),    .q(inwin_s));
+  varclk_sync u_lost  (.clk(clk_div4), .rst_n(rst_n), .d(ref_lost), .q(ref_lost_s));
+
+  // ------------------------------------------------------------------
+  // Count window
+  // ------------------------------------------------------------------
+  logic        meter_start;
+  logic [10:0] meter_ticks;
+  logic        meter_done;
+  logic        meter_valid;
+  logic [15:0] meter_value;
+
+  varclk_meter u_meter (
+    .clk      (clk_div4),
+    .rst_n    (rst_n),
+    .start    (meter_start),
+    .ticks    (meter_ticks),
+    .ref_lost (ref_lost_s),
+    .count    (count),
+    .count_en (count_en),
+    .done     (meter_done),
+    .valid    (meter_valid),
+    .value    (meter_value)
+  );
+
+  // ------------------------------------------------------------------
+  // Registers
+  // ------------------------------------------------------------------
+  logic        run, entry, clear_err, reg_err;
+  logic        override_band, override_gain, override_trim;
+  logic        override_preset, override_hold, override_inj;
+  logic [1:0]  preset_value;
+  logic        hold_value, inj_value;
+  logic [2:0]  band_reg;
+  logic [5:0]  gain_reg, trim_reg;
+  logic [15:0] cal_target, settle_n;
+  logic [7:0]  lock_n;
+  logic [5:0]  trim_n;
+  logic [15:0] status;
+  logic [15:0] count_last;
+
+  varclk_regs u_regs (
+    .clk             (clk_div4),
+    .rst_n           (rst_n),
+    .addr            (reg_addr),
+    .wdata           (reg_wdata),
+    .we              (reg_we),
+    .rdata           (reg_rdata),
+    .status          (status),
+    .count_last      (count_last),
+    .band_used       (band),
+    .gain_used       (gain),
+    .trim_used       (trim),
+    .locked          (locked),
+    .run             (run),
+    .entry           (entry),
+    .clear_err       (clear_err),
+    .override_band   (override_band),
+    .override_gain   (override_gain),
+    .override_trim   (override_trim),
+    .override_preset (override_preset),
+    .override_hold   (override_hold),
+    .override_inj    (override_inj),
+    .preset_value    (preset_value),
+    .hold_value      (hold_value),
+    .inj_value       (inj_value),
+    .band_reg        (band_reg),
+    .gain_reg        (gain_reg),
+    .trim_reg        (trim_reg),
+    .cal_target      (cal_target),
+    .settle_n        (settle_n),
+    .lock_n          (lock_n),
+    .trim_n          (trim_n),
+    .reg_err         (reg_err)
+  );
+
+  // ------------------------------------------------------------------
+  // Sequencer
+  // ------------------------------------------------------------------
+  logic [3:0] state;
+  logic [2:0] seq_band;
+  logic [5:0] seq_gain, seq_trim;
+  logic       seq_hold, seq_inj_en, seq_align, seq_div_rst_n, seq_locked;
+  logic [1:0] seq_preset, seq_kick_req;
+  logic       calibrated, band_err, cal_err, trim_err, lock_err, lor_seen;
+  logic [1:0] lol_count;
+
+  varclk_seq u_seq (
+    .clk         (clk_div4),
+    .rst_n       (rst_n),
+    .run         (run),
+    .entry       (entry),
+    .clear_err   (clear_err),
+    .band_reg    (band_reg),
+    .gain_reg    (gain_reg),
+    .trim_reg    (trim_reg),
+    .cal_target  (cal_target),
+    .settle_n    (settle_n),
+    .lock_n      (lock_n),
+    .trim_n      (trim_n),
+    .late_s      (late_s),
+    .inwin_s     (inwin_s),
+    .ref_lost_s  (ref_lost_s),
+    .meter_start (meter_start),
+    .meter_ticks (meter_ticks),
+    .meter_done  (meter_done),
+    .meter_valid (meter_valid),
+    .meter_value (meter_value),
+    .state       (state),
+    .band        (seq_band),
+    .gain        (seq_gain),
+    .trim        (seq_trim),
+    .hold        (seq_hold),
+    .preset      (seq_preset),
+    .kick_req    (seq_kick_req),
+    .inj_en      (seq_inj_en),
+    .align       (seq_align),
+    .div_rst_n   (seq_div_rst_n),
+    .locked      (seq_locked),
+    .lost_clear  (lost_clear),
+    .calibrated  (calibrated),
+    .band_err    (band_err),
+    .cal_err     (cal_err),
+    .trim_err    (trim_err),
+    .lock_err    (lock_err),
+    .lol_count   (lol_count),
+    .lor_seen    (lor_seen),
+    .count_last  (count_last)
+  );
+
+  assign status = {1'b0, reg_err, lor_seen, lol_count, ref_lost_s, lock_err, trim_err,
+                   cal_err, band_err, calibrated, locked, state};
+
+  // ------------------------------------------------------------------
+  // Output flops with manual overrides
+  // ------------------------------------------------------------------
+  logic       hold_q, inj_en_q;
+  logic [1:0] kick_req_q;
+  logic [5:0] trim_target;
+
+  assign trim_target = override_trim ? trim_reg : seq_trim;
+
+  // A held loop takes a new trim at once; a closed one steps it one LSB a tick.
+  always_ff @(posedge clk_div4 or negedge rst_n) begin
+    if (!rst_n) begin
+      band       <= 3'd7;
+      gain       <= 6'd32;
+      trim       <= '0;
+      hold_q     <= 1'b1;
+      preset     <= 2'd2;
+      kick_req_q <= '0;
+      div_rst_n  <= 1'b0;
+      inj_en_q   <= 1'b0;
+      align      <= 1'b0;
+    end else begin
+      band       <= override_band ? band_reg : seq_band;
+      gain       <= override_gain ? gain_reg : seq_gain;
+      hold_q     <= override_hold ? hold_value : seq_hold;
+      preset     <= override_preset ? preset_value : seq_preset;
+      kick_req_q <= seq_kick_req;
+      div_rst_n  <= seq_div_rst_n;
+      inj_en_q   <= override_inj ? inj_value : seq_inj_en;
+      align      <= seq_align;
+      if (hold_q || trim_target == trim)
+        trim <= trim_target;
+      else if ($signed(trim_target) > $signed(trim))
+        trim <= trim + 6'd1;
+      else
+        trim <= trim - 6'd1;
+    end
+  end
+
+  // A loss of reference acts after the REF/4 flops, because REF/4 stops with REF.
+  assign hold     = hold_q | ref_lost;
+  assign inj_en   = inj_en_q & ~ref_lost;
+  assign kick_req = kick_req_q & {2{~ref_lost}};
+  assign locked   = seq_locked & ~ref_lost;
+
+endmodule

@@ -1,0 +1,186 @@
+# varclk control logic: ports and registers
+
+## 1. Design
+
+The control logic (`rtl/varclk_logic.sv` and the modules below it) brings the loop up, keeps it locked
+and recovers it after a loss of lock or of reference. It runs on `clk_div4`, REF divided by 4 from
+REF's falling edge, so every code and control output changes in the middle of a REF period, away
+from the injected rising edge. A second clock domain runs on `div_clk` (the ring divided by 8). It
+holds the frequency counter, the `miss` qualifier, the watchdog and the sticky `ref_lost` flag.
+Signals cross between the domains through two-flop synchronisers, and the count crosses only after
+its window has closed and the counter has stopped.
+
+`por_n` is an asynchronous reset. It puts every output in its safe state without any clock, and
+each domain leaves reset on its own clock.
+
+## 2. Ports
+
+The ports of `varclk_logic` are listed below. Levels are active high unless the name ends in `_n`.
+
+| port | dir | width | description |
+|---|---|---|---|
+| por_n | in | 1 | asynchronous reset, active low |
+| ref_clk | in | 1 | REF; the logic uses its falling edge |
+| div_clk | in | 1 | ring divided by 8, from div8 |
+| miss | in | 1 | PFD: the last window closed with no REF rising edge |
+| late | in | 1 | PFD: REF came before fb in the last window |
+| inwin | in | 1 | PFD: REF and fb within the window W in the last window |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_we | in | 1 | write enable, sampled on the rising edge of clk_div4 |
+| reg_rdata | out | 16 | read data, a combinational function of reg_addr |
+| clk_div4 | out | 1 | REF/4, the clock of the register port |
+| band | out | 3 | line band, 0 fastest, 7 slowest |
+| gain | out | 6 | pump gain code G |
+| trim | out | 6 | pump DN trim t, two's complement |
+| hold | out | 1 | parks the pump and blocks kicks |
+| preset | out | 2 | loop filter preset: 0 released, 1 vlo, 2 vmid, 3 vhi |
+| kick_req | out | 2 | kick request to the PFD, [1] UP, [0] DN; one pulse per rising edge |
+| div_rst_n | out | 1 | div8 reset, active low |
+| inj_en | out | 1 | div8 injection enable |
+| align | out | 1 | div8 ALIGN request |
+| locked | out | 1 | lock flag |
+
+The safe state under `por_n` low is given in the next table. The codes take their reset values.
+
+| output | value under reset |
+|---|---|
+| inj_en, align, kick_req, div_rst_n, locked | 0 |
+| hold | 1 |
+| preset | 2 (vmid) |
+| band, gain, trim | 7, 32, 0 |
+
+## 3. Register map
+
+Registers are 16 bits wide. A write takes effect on the rising edge of `clk_div4` while `reg_we` is
+high, so the host should change `reg_addr`, `reg_wdata` and `reg_we` on the falling edge. The map is
+given in the following table.
+
+| addr | name | access | reset | range | description |
+|---|---|---|---|---|---|
+| 0 | CTRL | RW | 0x0000 | section 4 | run, entry point, overrides, error clear |
+| 1 | STATUS | RO | 0x0000 | section 4 | sequencer state, lock and error flags |
+| 2 | BAND | RW | 7 | 0 to 7 | band for override or entry 1; reads the band in use |
+| 3 | GAIN | RW | 32 | 1 to 63 | G for override or entry 1; reads the G in use |
+| 4 | TRIM | RW | 0 | -32 to 31 | trim for override or entry 1; reads the trim in use |
+| 5 | CAL_TARGET | RW | 2212 | 1 to 65535 | g_target x 8192 (2212 serves 500 MHz) |
+| 6 | COUNT | RO | 0 | | last valid div_clk count |
+| 7 | SETTLE | RW | 64 | 1 to 65535 | SETTLE length in clk_div4 ticks |
+| 8 | LOCK_N | RW | 32 | 1 to 255 | consecutive inwin samples for lock |
+| 9 | TRIM_N | RW | 16 | 1 to 63 | samples in each late majority of TRIM |
+| 10 to 15 | | | | | not used, read 0 |
+
+A write is refused when its value is out of range, when it addresses STATUS, COUNT or an unused
+address, when it sets a reserved bit of CTRL, or when it writes BAND, GAIN or TRIM while the lock flag
+is high and that code is not overridden. A refused write changes nothing and sets `reg_err` in
+STATUS. TRIM is written as a 16-bit two's complement number and read back sign-extended.
+
+## 4. Control and status fields
+
+CTRL holds the fields below. Bit 2 is a command and always reads 0.
+
+| bits | name | description |
+|---|---|---|
+| 0 | run | 1 starts the sequencer; 0 returns it to RESET |
+| 1 | entry | 0 full bring-up from BAND; 1 enter at ALIGN with BAND, GAIN and TRIM |
+| 2 | clear | writing 1 clears the sticky errors, reg_err, the LOL count and the loss record |
+| 3 | override_band | band output from BAND |
+| 4 | override_gain | gain output from GAIN |
+| 5 | override_trim | trim output from TRIM, reached one LSB a tick in a closed loop |
+| 6 | override_preset | preset output from preset_value |
+| 7 | override_hold | hold output from hold_value |
+| 8 | override_inj | inj_en output from inj_value |
+| 10:9 | preset_value | preset code while override_preset is set |
+| 11 | hold_value | hold while override_hold is set |
+| 12 | inj_value | inj_en while override_inj is set |
+| 15:13 | | reserved, must be 0 |
+
+STATUS holds the fields below. The error flags are sticky until cleared through CTRL.
+
+| bits | name | description |
+|---|---|---|
+| 3:0 | state | 0 RESET, 1 PRESET, 2 BAND, 3 FLL, 4 GAINCAL, 5 ALIGN, 6 CLOSE, 7 SETTLE, 8 TRIM, 9 LOCKED |
+| 4 | locked | lock flag |
+| 5 | calibrated | band, G and trim have been found (set at the first lock, or by entry 1) |
+| 6 | band_err | no band holds the target count |
+| 7 | cal_err | calibrated G outside 1 to 63 |
+| 8 | trim_err | the trim reached -32 or 31 |
+| 9 | lock_err | FLL, TRIM or lock qualification did not finish in time |
+| 10 | ref_lost | loss of reference, retimed to clk_div4 |
+| 12:11 | lol_count | losses of lock, saturating at 3 |
+| 13 | lor_seen | a loss of reference has occurred |
+| 14 | reg_err | a write was refused |
+| 15 | | reads 0 |
+
+## 5. Sequencer
+
+After `run` is set the sequencer moves through the states below. Counts are taken on `div_clk`
+over a window of M REF cycles, so a count of M means the ring runs at exactly 8 x REF.
+
+| state | hold | inj_en | preset | action | next |
+|---|---|---|---|---|---|
+| RESET | 1 | 0 | vmid | div8 in reset; waits for run with no error flag | PRESET, or ALIGN with entry 1 |
+| PRESET | 1 | 0 | vmid | 16 ticks for vc and the ring to settle | BAND |
+| BAND | 1 | 0 | vlo, vhi | from band 7 towards band 0, count at vlo and at vhi (M = 1024); picks the band whose span holds M with the largest margin; stops once a band is too fast at vlo | FLL, or RESET with band_err |
+| FLL | 1, 0 in kicks | 0 | released | count (M = 1024, or 128 once calibrated); kicks of G = 8 beyond 12.5 % error, otherwise 1 to 8 kicks of G = 1; exits at \|count - M\| <= M/128; 64 rounds at most | GAINCAL before calibration, else ALIGN; RESET with lock_err |
+| GAINCAL | 1, 0 in kicks | 0 | released | G = 3; count, UP kick, count, DN kick, count (M = 4096); G = round(1.5 x CAL_TARGET / delta) with delta the mean of the two steps | FLL, or RESET with cal_err |
+| ALIGN | 1 | 0, then 1 | released | align for 5 ticks; align falls and inj_en rises together; hold stays a tick longer | CLOSE |
+| CLOSE | 0 | 1 | released | loop closed | SETTLE |
+| SETTLE | 0 | 1 | released | waits SETTLE ticks | TRIM |
+| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); ends when the majority reverses or at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
+| LOCKED | 0 | 1 | released | lock flag high; loss of lock when inwin fails 4 of the last 8 samples | FLL; BAND at the third loss |
+
+After a relock the trim is kept, so TRIM goes straight to lock qualification. Band and G change only
+while `hold` is high. The trim steps one LSB a tick while the loop is closed. After a change of G
+the sequencer waits two ticks before it kicks. A kick is a request held for one tick, and the PFD
+turns it into one pulse one REF period long. The G of the calibration is never clamped, so a result
+outside 1 to 63 is `cal_err`.
+
+## 6. Loss of reference
+
+`miss` is sampled on the rising edge of `div_clk` once the first windows after `inj_en` have closed.
+It must be stable at that edge. In the plant model the window closes, and `miss` changes, with the
+falling edge of `div_clk`, half a period earlier, so no synchroniser is used. Two missed windows in a row set `ref_lost` at the
+second sample, before the next window opens. A watchdog sets it as well when `div_clk` sees no
+change of a REF/16 beat for 32 cycles, in every state. The beat is slow enough for the slowest
+`div_clk` of band search to sample it.
+
+`ref_lost` is sticky. It forces `hold` high, `inj_en` and `kick_req` low and the lock flag low after
+the clk_div4 flops, because `clk_div4` stops with REF. It reaches the sequencer through two
+clk_div4 flops. Once calibrated, the sequencer then relocks through FLL (M = 128), ALIGN and CLOSE
+with the same band, G and trim. Before that it restarts BAND. FLL and BAND clear `ref_lost` before
+they count, two ticks after they are entered so that the output flops already hold the loop. A
+count whose window saw `ref_lost` is discarded, and a new count window closes an open one first.
+
+## 7. Verification
+
+The testbench `tests/logic/varclk_logic_tb.sv` closes the loop around the real-number plant model
+(`model/varclk_plant.sv`) in Verilator and runs through the bench `logic`, which reads its counts of
+failures and scenarios. Each scenario starts from `por_n`. Those marked entry 1 enter at ALIGN with
+the codes of the 500 MHz bring-up, SETTLE 32, LOCK_N 16 and TRIM_N 4, and vc placed at its lock
+value. The scenarios and what each checks are listed in the following table.
+
+| scenario | stimulus | checked |
+|---|---|---|
+| bring-up at 400, 500, 600 MHz | run from RESET, CAL_TARGET for a 25 MHz bandwidth | lock, calibrated, no error, G in 1 to 63, frequency error at ALIGN below 1/128 + 2/1024, lock held 256 ticks |
+| no valid band | 8 x REF 30 % above the fastest entry of the line's table, then 30 % below the slowest | band_err, held in RESET, no FLL; raised again after clear |
+| calibration that can't succeed | CAL_TARGET 65535, then 1 | cal_err for G above 63 and below 1, G not clamped, loop never closed |
+| trim at its rail | entry 1, late held high | trim_err, trim saturated at -32 |
+| lock timeout | entry 1, inwin held low | lock_err, held, lock flag never raised |
+| loss of lock | entry 1, inwin low for 10 ticks, three times | flag low, LOL count, relock through FLL with the same codes; BAND after the third |
+| long loss of reference | entry 1, REF low 2 us, leakage moving vc 40 mV | held within two missed windows, relock through FLL at M = 128 with the same codes, ref_lost cleared |
+| two-edge dropout | entry 1, two REF pulses missing | loss seen, held within two missed windows, flag low in between, locked after |
+| REF stopped high | entry 1, REF high 1 us | held within two missed windows, relock, flag low in between |
+| REF lost in BAND | REF low 1 us during band search | band search restarts, lock on the same band |
+| REF lost in GAINCAL | REF low 1 us during the middle count | back to BAND, lock with G within 2 of the clean bring-up |
+| 20 ps REF step at lock | entry 1, one REF edge 20 ps late | no loss of lock in 256 ticks |
+| writes and overrides while locked | entry 1, 14 bad writes, good writes, G and trim overrides | reg_err and nothing changed for each bad write, lock kept, overrides applied and released |
+
+Monitors run through every scenario: hold stays high from ALIGN's entry until a tick after align
+falls and inj_en rises as align falls; REF/4 outputs change only while REF is low; ref_lost forces
+hold, inj_en, kick_req and the lock flag at once; the trim moves one LSB at a time in a closed loop;
+band and G change only while the loop is held unless overridden; the plant's own assertions (REF's
+edge inside sel after CLOSE among them) do not fire.
+
+The reset test `tests/test_logic_reset.py` runs the RTL in Icarus and fails on any unknown output
+under `por_n` with no clock, at power-up and after running.
