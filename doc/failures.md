@@ -1,184 +1,350 @@
-# Design failures
+<!-- ------------------------------------------------------------------
+     failures.md: design failures with their cause and fix
+     ------------------------------------------------------------------ -->
 
-Each failure met while building varclk: what went wrong, its cause and the fix. Newest last. The
-runs named are `signoff sim signoff/varclk.toml BENCH --corner C` unless the note says otherwise.
+# varclk design failures
 
-## The oscillator core (vi, rbias, line)
+Each note gives what went wrong while varclk was built, its cause and its fix, grouped by block.
+A note marked open has no fix in the design yet. A bench named in a note stands for its run
+`signoff sim signoff/varclk.toml BENCH --corner C` at the corners that the note gives, unless the
+note names another run. A finding of the design review is named by its number (DR1 to DR30, listed in
+`doc/design_review.rst`).
 
-- **First vi, a plain flipped follower with a PMOS output mirror: slope rose 0.47 → 1.3 mS (42 %
-  off its mean).** Cause: the feedback PMOS went into triode as its drain approached vdd while the
-  mirror stayed saturated. Fix: the resistor's current is sunk at a node held at 0.1 V and copied
-  at constant VDS (bench `vi`).
-- **vi's input device squeezed at low vc** (the shared node rose too high with a wide feedback PMOS;
-  a narrow one starved at the top). Fix: a PMOS level shifter between that node and the feedback gate.
-- **vi's loop rang at about 3 GHz** (±0.3 % on I_line), invisible to a dc sweep. Fix: 5 fF and 1 fF
-  compensation; bench `vi` fails if I_line still moves more than 0.2 % after a step.
-- **First rbias gave I_ref = I_line/192.** Cause: its output PMOS was sized against an older diode
-  width. Fix: sized from the replica's width.
-- **First line's starving devices (4 and 6 fins) left about 100 ps of fixed delay.** Cause: their
-  saturation voltage. Fix: 32 and 48 fins at 42n.
-- **Band MOS capacitors with source, drain and bulk on one node, switched nodes left floating:
-  "singular matrix".** Fix: dummy-inverter gate loads behind transmission gates, pulled down when
-  the bit is off.
-- **ngspice's operating point of vi + line fails now and then** (singular internal nodes of the
-  BSIM-CMG devices; source stepping fails in vi). Fix: transients start with `uic` from vi's and
-  rbias's dc node voltages, or with every supply ramped from 0.
-- **A transient whose stop time is not a whole picosecond can abort with "timestep too small" at
-  its end** (ngspice 45). Fix: the benches round tstop up to 10 ps.
-- **xschem folds a long `why` attribute onto a `+` line, which ngspice reads as parameters**
-  ("unknown parameter"). Fix: reasons under about 90 characters.
+## 1. Converter (vi)
+
+- **The first vi's slope rose from 0.47 to 1.3 mS over the control range (42 % off its mean), and
+  its power was over budget at ff.** Cause: it was a plain flipped follower with a PMOS output
+  mirror, and the feedback PMOS went into triode as its drain approached vdd while the mirror stayed
+  saturated. Fix: the resistor's current is sunk at a node held at 0.1 V and copied at constant VDS.
+  Bench `vi` then gives a slope linear within 1.9 / 2.4 / 0.9 % at tt / ss / ff and 0.32 mW at ff.
+- **The input device was squeezed at low vc.** Cause: with a wide feedback PMOS the shared node
+  rose too high, and a narrow one starved at the top. Fix: a PMOS level shifter between that node
+  and the feedback gate.
+- **vi's loop rang at about 3 GHz (±0.3 % on I_line), which a dc sweep does not show.** Fix: 5 fF
+  and 1 fF of compensation. Bench `vi` fails if I_line still moves more than 0.2 % after a step.
+
+## 2. Replica bias (rbias)
+
+- **The first rbias gave I_ref = I_line/192.** Cause: its output PMOS was sized against an older
+  diode width. Fix: sized from the replica's width (I_line/16.1 at tt).
+
+## 3. Delay line (line)
+
+- **The first line's starving devices (4 and 6 fins) left about 100 ps of fixed delay.** Cause:
+  their saturation voltage. Fix: 32 and 48 fins at 42n (56 ps of a 138 ps period at tt).
+- **Band MOS capacitors with source, drain and bulk on one node and their switched nodes left
+  floating gave "singular matrix".** Fix: dummy-inverter gate loads behind transmission gates,
+  pulled down when the bit is off.
 - **Unmet: the line's fixed delay.** A fit T = a/I + b gives b ≈ 56 ps of T = 138 ps at the top of
-  band 0 (tt): f(I) is concave, so `line_slope` (df/dI ±7 %) and `line_unstarved` (≤ 12 % of T/2)
-  miss at every corner and `gain_flatness` misses at ss (16.7 % against 15 %). Over every sizing
-  tried (starving devices 4 to 64 fins, switches 2 to 6 fins, band loads removed) the fixed share
-  at 5 to 7 GHz stayed between about 25 and 45 %. The attempts: `doc/attempts/gain_flatness.md`.
+  band 0 at tt, so f(I) is concave. `line_slope` (df/dI within ±7 %) and `line_unstarved` (12 % of
+  T/2 at most) miss at every corner: 11.4 / 14.6 / 9.7 % and 41.0 / 43.7 / 37.6 % at tt / ss / ff
+  in the trial CI run of 21:00. Over every sizing tried (starving devices of 4 to 64 fins, switches
+  of 2 to 6 fins, band loads removed) the fixed share at 5 to 7 GHz stayed between about 25 and
+  45 %. Attempts: `doc/attempts/line_slope.md`, `doc/attempts/line_unstarved.md`.
+- **Unmet: gain flatness at ss (DR19).** `gain_flatness` is 16.7 % in band 0 and 15.3 % in band 1
+  at ss (limit 15 %, CI run of 21:38). Cause: the line's fixed delay (b = 77 ps of T = 176 ps at ss)
+  bows f(I), and rbias adds about 4 points because its replica balances at vbn, not at vdd/2. Four
+  attempts are recorded in `doc/attempts/gain_flatness.md`. Fix candidates: a deliberate convex bend
+  in vi, and a replica bias that holds its replica at vdd/2. With the present line (REF receiver,
+  mux replicas and fbd chain) bench `tuning` at ss gives 18.5 %, worse than before; its cause is not
+  yet known, and the REF kick below acts in that bench.
+- **refr − fb at the mux's null was −1.65 ps** (tt, bands 0 and 7) with the first replicas of the
+  mux paths. Cause: the ring's edge left the output NAND 7 ps slower than REF's (20 to 80 % rise
+  21.8 ps against 14.7 ps), because the NAND's pull-down stack node hangs on n0 through the on NMOS
+  when the ring's edge passes and not when REF's does. The identical buffers then turned the slope
+  difference into 1.44 ps. Fix: the output NAND's pull-down, and both its copies, as two 4-fin
+  stacks in opposite order, so that either edge sees one stack node, and REF's second receiver
+  inverter a copy of a ring stage (starved, loaded like n5), so that REF's edge has n5's slope.
+  Result at tt: −0.36 ps (band 0), −0.06 ps (band 7).
+- **Open: each REF edge kicks the ring through vbp and vbn.** The ring's edges move by up to about
+  0.8 ps (band 0, tt), seen as periods of 139.5 ps then 141.1 ps around a REF edge at 140.3 ps
+  (bench `tuning` at tt, band 0, vc 0.300 V). Cause: the receiver's second inverter and the refr
+  replica are starved stages on the shared vbp and vbn, switching at REF's rate. The next period
+  gives the kick back, but in the closed loop it repeats every REF cycle, so it adds about 1 ps of
+  deterministic jitter.
+- **fbd came 0.44 to 0.47 T after n5, short of T/2.** Cause: the copies of the ring stages lacked
+  the loads of the taps and the NANDs. Fix: dummy tap loads on the copies of n1 to n5, giving 0.50
+  to 0.545 T at tt.
 
-## The loop (top, stand-ins, swaps)
+## 4. Phase detector (pfd)
 
-The loop bench (`benches/bench_loop.py`) was first closed on the behavioural stand-ins
-(`spice/behavioural/`) and the transistor blocks were swapped in one at a time with
-`VARCLK_STANDINS=... signoff sim ... loop --corner tt`. Each entry: what was seen, the cause, the fix.
+- **The reset pulse spread with the corners.** A plain gate delay gave 25 ps at ff and 45 ps at
+  ss, wider than 25 to 40 ps. Fix: the reset edge is starved by a PMOS at Vsg = 0.38·vdd from a
+  resistor divider, whose current is nearly the same at ss and ff (bench `pfd`).
+- **The gain at 1 ps of skew was 0.73 to 0.82.** Cause: a complex reset gate with both outputs in
+  series coupled back into the flops, so the timing depended on which input came first. Fix:
+  buffered outputs, then a NAND and a dummy NAND with swapped inputs.
+- **inwin was wrong or lopsided** (+16 / −35 ps at tt, and at ss an fb 40 ps early read as inside).
+  Cause: the window arbiters' latches decided falsely as the window closed, and sampling at sel's
+  fall came too late. Fix: the arbiters are sampled when a delayed copy of sel falls, their window
+  opens with sel and closes with that copy, and a 4-stage chain sets W.
+- **Mismatch was too large with 2 to 3 fin devices** (UP − DN width σ 2.8 ps, arbiter σ 0.79 ps,
+  10 seeds at tt). Fix: wider gating, flop and arbiter devices, giving 1.2 ps and 0.35 ps.
+- **The window W was wider than the lock row's 10 ps (DR24).** W was 18.25 / 26.0 / 13.5 ps at
+  tt / ss / ff (bench `pfd`), and the bench judged the mean of the two sides, so TRIM could hand
+  over to LOCKED on inwin before the trim converged. Fix: W 6 to 12 ps on each side, judged per
+  side, and the logic leaves TRIM only after the late majority has reversed.
+- **The PFD compared an ideal REF with a weak fb (DR15).** See section 8.1.
 
-### Stand-ins, before any swap
+## 5. Pump and filter (cp, lf)
+
+- **DN current fell 8 to 16 % at vc = 0.10 V with a plain mirror.** Fix: a replica loop, with an
+  OTA holding the replica node at vc through the DN gate. Its first loads left no headroom at ss
+  (DN +10 %), and 8-fin loads fixed it.
+- **Leakage on vc was 0.92 nA at ss and vc = 0.10 V.** Cause: the DN switch sat at Vgs ≈ 0 with
+  60 mV across it. Fix: a T-switch whose middle node ties to the dump node, and the dump follower
+  rebuilt as a unity-gain OTA (offset under 1 mV). Bench `cp` then gives 0.11 nA at ss.
+- **DN/UP mismatch σ was 20 %, beyond the trim's range.** Fix: 84n PMOS mirrors with source
+  resistors, and an 84n NMOS replica and DN sink with twice the fins: 6.6 % (10 seeds at tt).
+- **A plain ladder from vdd left vhi 16 mV off at ss and ff.** Fix: the ladder hangs below a
+  16-fin 84n PMOS diode, and the worst preset error is 4.1 mV.
+- **The pump bench ran at twice the real bias (DR17).** It set I_ref to 25 / 20 / 31.25 µA at
+  tt / ss / ff, while rbias delivers 9 to 13 µA at tt. Fix: the bench takes I_ref from vi and rbias.
+- **Trim steps disturbed the pump's mirror (DR23).** Legs switched at their gates pulled the
+  mirror gate 10 to 15 % when a large leg turned on. Fix: legs switched at their drains.
+- **Open: the trim is not monotonic under mismatch.** Over 10 mismatch seeds at tt (an estimate
+  from `common.mismatch_netlist` with every transistor of cp, lf, vi and rbias, outside the
+  benches) every seed misses the 0.5 to 1 % step, and 5 of 10 step the wrong way, all at the major
+  carry (t from −1 to 0). With mismatch on the steering switches alone the steps stay 0.737 to
+  0.801 %, so the legs set it. Cause: the binary legs run in weak inversion (about 30 nA a fin of
+  84n), one fin's current has σ of about 40 %, and the carry swaps 124 fins for 128, so a step has
+  σ of about 1.6 LSB. The earlier gate-switched pump had the same legs, and its bench judged only
+  the end codes. Fix to make: a thermometer-coded trim (63 units of 4 fins, each step one unit) at
+  a longer length, with σ of a step about 0.07 to 0.1 LSB, and the replica OTA's compensation
+  redone for the larger gate load.
+- **The loop gain per code was a third short (DR16).** The loop bench measured g(32) = 0.136 /
+  0.085 / 0.237 at tt / ss / ff (CI run of 21:38; 0.137 and 0.087 in the trial CI run of 21:00), so
+  g = 0.27 needed G from 36 to about 104 over corners and 400 to 600 MHz, and the bench clamped G
+  at 63 and went on. Cause: the converter's Gm (0.32 mS at tt, against the plan's 0.5) and I_line
+  (0.15 to 0.22 mA) came out below the plan, and the pump's Icp/I_ref was sized for the plan's
+  I_ref. Fix: about ×2.4 loop gain per code (C_loop 0.125 pF and a pump unit about 1.2× larger),
+  and a G outside 1 to 63 is `cal_err`, never clamped.
+
+## 6. Select counter (div8)
+
+- **TSPC miscounted at ss and 1.5 GHz (divided by 6).** Cause: with conditional precharge, the
+  second stage's node shared charge with the NMOS stack while the clock was low, fell to 0.48 V,
+  and two flops stepped in one cycle. Fix: a weak keeper (1-fin PMOS at 42n) on that node (bench
+  `div8`).
+- **ALIGN released too late, 36.5 ps after tap1's rise and only 0.07 T before n5 fell (tt).**
+  Cause: a flop's clock-to-output plus a 3-high stack driving 2 fF. Fix: align is also sampled at
+  tap1's fall, so tap1's rise releases sel through sel's own gate (8.7 ps).
+- **Window edges came 0.122 T from n5 at tt.** Cause: div8's 2 fF clock load slowed the line's
+  tap1 buffer, and sel's gate had three devices in series. Fix: the flops on an internal clock
+  buffer (tap1's load 0.83 fF), the ALIGN hold in a NOR, and wider PMOS on the opening path (bench
+  `align`).
+- **The window's margin was short at the slow corner (DR25).** The closing edge and the ALIGN
+  release came 0.111 T and 0.109 T before n5's fall at ss and 4 GHz (bench `align`), against T/8,
+  and less at 4.8 GHz. Cause: both follow tap1's rise while n5 falls four starved stages after n1,
+  and sel carries about 70 fins. Fix: a stronger tap1 buffer in the line and a local sel buffer in
+  the PFD.
+- **A missed window pumped DN until an RC time-out (DR21).** With REF stopped low the mux output
+  stops while sel is high, and only a 250 kΩ·5 fF time-out ended the window: 0.97 / 1.42 / 0.63 ns
+  at tt / ss / ff (bench `div8`, clock stopped), about 100 mV of DN. Fix: `fbd`, n5 delayed, closes
+  the window.
+- **fbd at 3T/8 raced the normal close (DR29).** The tap closes the window 0.344 / 0.389 / 0.317 T
+  after n5 rises at tt / ss / ff, so fbd at 0.375 T closed first at ss. Fix: fbd about T/2 after
+  n5, from band-switched starved stages. In a missed window n5 stays high, so fbd still closes it.
+- **rst_n did not hold sel low with no clock (DR22).** With the align latch set, sel stayed high
+  and the ring stopped at power-up without REF. Fix: rst_n gates the latch.
+- **A REF stopped high opened an early edge (DR11, DR30).** REF high at sel's rise made an edge at
+  once (n0 18 ps after the opening at tt), so each window gave about 55 ps of UP, the ring ran about
+  T/4 early, n5 rose within 12 ps of the close and a runt on n0 could be counted. Fix: `selr`, sel
+  gated by a flop that saw REF low at sel's rise, gates the REF-side NANDs of the mux, its replica
+  and the PFD, so a REF stopped high is a missed window.
+
+## 7. Output buffer (obuf)
+
+- **Duty was 5.41 % off with obuf on tap3** (tt, 30 seeds, bench `duty`), because tap3's own duty
+  is 47.9 %. Fix: obuf on tap4 (50.3 %) with an odd chain, giving 3.5 %. The top had been wired to
+  tap3 and moved to tap4 with this fix.
+
+## 8. Loop
+
+### 8.1 Deterministic jitter from the injection path (DR15)
+
+- **DJ 26.5 ps at ss and 11.9 ps at tt against 6 ps at ss** (bench `loop`, CI run of 21:38; 20.9 ps
+  at ss in the trial CI run of 21:00 with obuf on tap3, 6.6 ps at ss on the netlists of 19:45).
+  Cause, as last measured (one simulation of the mux and fb paths at ss): the mux takes REF as on
+  time at n5 + 11.2 ps, while the PFD nulls at n5 + 36.8 ps. The loop drives to zero what the PFD
+  sees, and the PFD's view differed from the mux's: `fb` was a 2-fin copy of the ring-side NAND and
+  a 2-fin inverter into about 40 fins of PFD gates, while the PFD took REF from an ideal source, and
+  the REF and ring edges pass the starved output NAND through different inputs with different edge
+  rates. In the trial run the ring's free-running period at the lock vc was 252.9 ps and the
+  injected one 229.5 ps, so each REF edge took up about 23 ps that the PFD did not see. Fix: `refr`
+  and `fb` each through a replica of the whole mux path it stands for, with equal loads and
+  identical buffers, and a REF receiver in the line. The line bench prints refr − fb against the
+  mux's own null.
+- **The ring ran ahead of REF after ALIGN** by 15 ps (bench `align`, tt, band 4, 4.0 GHz), because
+  the mux passed REF faster than the ring's own edge. Same cause and fix as above.
+
+### 8.2 Loop bench and stand-ins
+
+The loop bench was first closed on the behavioural stand-ins (`spice/behavioural/`), and the
+transistor blocks were swapped in one at a time (`VARCLK_STANDINS=... signoff sim ... loop --corner
+tt`).
 
 - **The ring's operating point did not converge.** With sel low a ring has only its metastable
-  point, and ngspice's gmin and source stepping both failed on it (stand-in line, steep logic
-  thresholds). Cause: the stand-in div8's sel came from an XSPICE bridge, so before the first
-  digital event sel was 0 and the line a ring. Fix: the stand-in div8 ORs align into sel in analog,
-  so with align high at the start the line is an open delay line at the operating point.
+  point, and both gmin and source stepping failed on it. Cause: the stand-in div8's sel came from
+  an XSPICE bridge, so sel was 0 before the first digital event. Fix: the stand-in div8 ORs align
+  into sel in analog, so with align high the line is an open delay line at the operating point.
 - **The stand-in ring locked its period to the 1 ps time grid** (periods of exactly 249.000 and
-  250.000 ps, vc moving with no change of frequency). Cause: stage edges of 2 to 3 ps and logic
-  thresholds 30 mV wide were crossed within one or two 1 ps steps. Fix: stage edges of about 25 ps
-  (starved) and 6 ps (sharp gates), thresholds 80 mV wide; the period then moves 0.27 ps/mV, as the
-  plan's Kvco/f = 1.25 /V asks.
-- **The stand-ins were slow (6 min for 40 ns).** Cause: nested `.func` calls inlined into large
-  B-source expressions, each stage's expression written twice (supply split), 10 Newton iterations
-  a step. Fix: one small B-source a node, each input's logic level on a node of its own; 20 s.
+  250.000 ps while vc moved). Cause: stage edges of 2 to 3 ps and logic thresholds 30 mV wide were
+  crossed within one or two steps. Fix: stage edges of about 25 ps (starved) and 6 ps (sharp gates)
+  and thresholds 80 mV wide, after which the period moves 0.27 ps/mV.
+- **The stand-ins took 6 minutes for 40 ns.** Cause: nested `.func` calls inlined into large
+  B-source expressions, each stage written twice, and 10 Newton iterations a step. Fix: one small
+  B-source a node with each input's level on a node of its own, which takes 20 s.
+- **With the transistor obuf the operating point went to NaN on every node.** Cause: the stand-in
+  line divided by a B-source node (the band factor), which is 0 V at the first Newton iteration.
+  Fix: the band factor is computed inline (exp(-0.1372*band)).
+- **The transistor div8 with the stand-in line diverged (NaN from tap1).** The transistor div8
+  needs source stepping (gmin stepping fails on its dynamic nodes), and the stand-in stages had no
+  conductance beyond the rails. Fix: a linear term in every stand-in stage, and the loop bench
+  starts from a supply ramp (`uic`) with vc held through 100 Ω until CLOSE instead of solving an
+  operating point.
+- **The transistor div8 with the XSPICE stand-in PFD stopped on "timestep too small" at exactly
+  3 ns** (REF's second rising edge). The cause was not found; the same deck with the transistor PFD
+  runs. Fix: the PFD is swapped before div8.
+- **The transistor vi with the stand-in rbias and line left bands 4 to 7 too slow to measure.**
+  Cause: the stand-in line is scaled to the plan's I_line (0.35 to 0.45 mA), while the first vi gave
+  193 to 371 µA, so the line ran at half speed. Fix in the bench: a point with fewer than 3 edges
+  is "below 1 GHz or stopped" and its band no candidate. vi, rbias and line were then swapped
+  together.
+- **A run split in two (3 ps steps, then 1 ps from every node's voltage) re-locked at the change
+  of step.** The error went from −1.20 ps to +1.67 ps and relaxed to −1.26 ps inside the judged
+  cycles (dj_pp_ps 3.84). Cause: the ring's simulated period depends on the step (1 mV of vc,
+  0.15 % of frequency, between 3 ps and 1 ps). Fix: one run with one maximum step, 1.25 ps, from
+  power-up to the end.
 
-### Swaps
+### 8.3 Co-simulated loop bench
 
-- **obuf (transistors): the operating point went to NaN** on every node, vss too. Cause: the stand-in
-  line divided by a B-source node (the band factor), which is 0 V at the first Newton iteration;
-  the all-stand-in run had passed by another path. Fix: the band factor is computed inline
-  (exp(-0.1372*band)), with no division by a node. Then: locked (phase_locked 1).
-- **div8 (transistors) with the stand-in line: the operating point diverged (NaN from tap1).** The
-  transistor div8 alone needs source stepping (its gmin stepping fails: dynamic TSPC nodes), and the
-  stand-in line's current-limited stages had no conductance beyond the rails, so Newton threw tap1
-  far out. Fix: a linear term in every stand-in stage (I = Ist*(tanh(d/vsat) + d/vlin)), and the
-  loop bench no longer solves an operating point at all: it starts from a supply ramp (`uic`, every
-  node at 0 V with the supply at 0 V) and holds vc at its start value through 100 ohm until CLOSE.
-- **div8 (transistors) with the XSPICE stand-in PFD: "timestep too small" at exactly 3 ns** (REF's
-  second rising edge), with or without `uic`. Cause not found: it needs the XSPICE stand-in PFD and
-  the transistor div8 together (the same deck with the transistor PFD runs). Fix: the PFD was
-  swapped before div8, so no XSPICE stand-in meets the transistor div8.
-- **vi (transistors) with the stand-in rbias and line: bands 4 to 7 too slow to measure.** The
-  stand-in line is scaled to the plan's I_line (0.35 to 0.45 mA); the first-cut converter gives
-  193 to 371 uA over vc 0.125 to 0.325 V (its designer's note in interfaces.md), so the stand-in
-  ran at half speed and band 4 made 4 edges in 3 ns; the bench stopped on it. Fix in the bench: a
-  point with fewer than 3 edges is "below 1 GHz or stopped" and its band no candidate (a band
-  search would skip it too), instead of an abort. The combination is artificial (a stand-in line
-  read in the plan's currents), so the swap went on with vi, rbias and line together.
-- **pfd, div8, obuf, vi, rbias, line as transistors: the pump is 2.3x short of the plan's g.**
-  The bench measured Icp/C_loop = 37.8 V/us at G = 32 (stand-in cp fed by the transistor rbias)
-  and Kvco = 5.78 GHz/V at the lock vc 0.193 V (band 3), so g(32) = 0.109 and g = 0.27 would need
-  G = 79. With the transistor cp: 41.0 V/us, g(32) = 0.118, G = 73. Cause: the pump's current per
-  line current (alpha) and the converter's Gm are both below the plan (see the report). Fix in the
-  bench: G outside 1..63 is logged (the logic would raise cal_err) and the loop runs at the
-  nearest code, G = 63 (g = 0.23, tau = 7.6 ns); the settling time follows the measured g.
-- **All eight as transistors, run in two parts (3 ps steps to 0.75 ns before the judged cycles,
-  then 1 ps from every node's voltage, wrnodev/.ic): the loop re-locked at the change of step.**
-  Locked at REF - fb = -1.20 ps, vc 0.18853 V before the change; after it the error went +0.26,
-  +1.67 ps and relaxed to -1.26 ps at vc 0.18750 V with the loop's tau, inside the judged cycles
-  (dj_pp_ps 3.84 there, against 1.99 for the same seam with the stand-in pump). Cause: the ring's
-  simulated period depends on the step: 1 mV of vc, 0.15 % of frequency, between 3 ps and 1 ps.
-  Fix: one run with one maximum step, 1.25 ps (200 steps a 4 GHz cycle), from power-up to the end.
+The loop bench runs the transistor top with the logic in d_cosim (`signoff sim signoff/varclk.toml
+loop --corner tt`).
 
-### Where the loop stands
+- **The kit's cell netlist could not be included as it is** ("incorrect model type" on its M
+  devices, since the OSDI BSIM-CMG needs N instances). Fix: the bench copies the cells it uses
+  into the run folder with M renamed N and W dropped.
+- **The kit's extracted cells made the loop crawl.** 29 BUFx2 alone cost 36 s of CPU a simulated ns
+  (tt, no loop), and with the loop the time step fell to about 10 fs after por_n rose. Fix: the
+  cells come from the kit's schematic netlist of the same library (4 devices a BUFx2), at 1.56 s a
+  ns for the same 29 buffers.
+- **vlnggen wrote its library to a hidden file `.so`.** Cause: it names the library after the first
+  argument ending in `.v`, and there were only .sv files. Fix: the wrapper is copied into the run
+  folder as `loop_cosim.v`.
+- **The logic was never reset.** Cause: d_cosim emits an output only when it changes from its last
+  value (all 0 at start), and the asynchronous reset needs an edge of por_n, so a por_n that started
+  low did nothing. Fix: por_n starts high, falls at 10 ps and rises at 0.25 ns.
+- **The first two register writes (BAND, GAIN) were lost.** Cause: the logic leaves reset two
+  clk_div4 edges after por_n rises. Fix: the host's first write is at the third rising edge.
+- **XSPICE bridges and d_cosim default to 1 ns delays.** Fix: set explicitly (adc 1 ps with 0.35 and
+  0.65 vdd thresholds, dac 15 ps edges, d_cosim 20 ps).
 
-- Every block as transistors, `signoff sim signoff/varclk.toml loop --corner tt` (netlists of
-  19:45, VARCLK_JOBS=1): phase_locked 1 (REF - fb -2.02 to -2.05 ps over the last 20 cycles, vc
-  0.2317 V, band 4, G 63), dj_pp_ps 1.857, power_mw 0.7641; 1244 s in all, 1043 s of it the loop
-  transient. The closed loop settled 5.4 mV below the free-running estimate of the lock vc (0.2371
-  V), so it started 15.4 mV, not 10 mV, above where it locked.
-- Same netlists at ss (a scratch copy of the configuration, `--corner ss`): phase_locked 1 (REF - fb
-  -2.39 to -2.89 ps), dj_pp_ps 6.637, over the specification's 6 ps. CLKOUT's time-interval error
-  by edge within the reference cycle: +3.26 ps at the edge REF injects, -3.17 ps at the next, then
-  rising about 0.9 ps an edge (-2.18 ... +2.31): the ring runs 0.9 ps a cycle slow and the
-  injection takes up 6.4 ps at once, while the PFD sees REF only 2.9 ps early. At tt the same
-  pattern is +1.01 / -0.82 ps (a 1.8 ps step, the PFD seeing 2.0 ps). Not fixed here: the static
-  offset is the trim's (the bench holds t = 0), the 3.5 ps the PFD does not see is the fb/mux
-  matching of the line (architecture, Risks); G at ss would need 99 (g(32) = 0.087), so the loop
-  ran at G = 63, g = 0.17.
+## 9. Logic (rtl)
 
-## The phase detector, pump and filter (pfd, cp, lf)
+The logic's testbench runs closed around the real-number model (`signoff sim signoff/varclk.toml
+logic --corner tt`).
 
-- **The PFD's reset pulse spread with the corners:** a plain gate delay gave 25 ps at ff and 45 ps
-  at ss, wider than 25 to 40 ps. Fix: the reset edge is starved by a PMOS at Vsg = 0.38·vdd from a
-  resistor divider, whose current is nearly the same at ss and ff (bench `pfd`).
-- **PFD gain at 1 ps of skew was 0.73 to 0.82.** Cause: a complex reset gate with both outputs in
-  series coupled back into the flops, so timing depended on which input came first. Fix: buffer
-  the outputs, then a NAND and a dummy NAND with swapped inputs.
-- **inwin was wrong or lopsided** (+16 / −35 ps at tt; at ss an fb 40 ps early read as inside).
-  Cause: the window arbiters' latches decided falsely when the window closed, and sampling at sel's
-  fall came too late. Fix: the arbiters are sampled when a delayed copy of sel falls; their window
-  opens with sel and closes with that copy; a 4-stage chain sets W.
-- **PFD mismatch too large with 2 to 3 fin devices** (UP − DN width σ 2.8 ps, arbiter σ 0.79 ps, 10
-  seeds at tt). Fix: wider gating, flop and arbiter devices: 1.2 ps and 0.35 ps.
-- **DN current fell 8 to 16 % at vc = 0.10 V** with a plain mirror. Fix: a replica loop, an OTA
-  holding the replica node at vc through the DN gate; its first loads left no headroom at ss (DN
-  +10 %), 8-fin loads fixed it.
-- **Leakage on vc was 0.92 nA at ss, vc = 0.10 V.** Cause: the DN switch sat at Vgs ≈ 0 with 60 mV
-  across it. Fix: a T-switch whose middle node ties to the dump node, and the dump follower rebuilt
-  as a unity-gain OTA (offset under 1 mV).
-- **DN/UP mismatch σ was 20 %,** beyond the trim's range. Fix: 84n PMOS mirrors with source
-  resistors, an 84n NMOS replica and DN sink with twice the fins: 6.6 % (10 seeds at tt).
-- **A plain ladder from vdd left vhi 16 mV off at ss and ff.** Fix: the ladder hangs below a
-  16-fin 84n PMOS diode; worst error 4.1 mV.
-- **Broken netlists from long device comments:** xschem folds lines over about 120 characters, and
-  ngspice cuts a `;` comment at a comma. Fix: short reasons with no commas.
-- **Bench runs stopped:** a singular matrix at the operating point at some corners (fix: levels
-  from settled transients started with `uic`); a one-point PWL and a run ending on a sel edge gave
-  "timestep too small" (fix: constant sources as dc, runs end mid-period); a broken PWL left the
-  early pump power figures without pulses (fix: sources written whole, and the bench checks that
-  the switches see 15 edges).
-- **A planted fault too close to its bar:** the first reset-delay fault gave 24.6 ps at tt against
-  the 25 ps bar. Fix: the fault now moves the reset bias (67 ps at tt).
-- **Unmet, seen in the loop (not in these benches): the pump gain is short.** The loop bench measured
-  g(32) = 0.137 at tt and 0.087 at ss (trial CI run of 21:00), so g = 0.27 needs G = 63 at tt and 99
-  at ss, outside 1..63 (DR6 asks G near 32). Cause: the converter's Gm (0.32 mS at tt) and
-  I_line (0.15 to 0.22 mA) came out below the plan, and the pump's Icp/I_ref (1/29.5 per code) was
-  sized for the plan's I_ref. Fix to make: a pump unit about twice as large.
+- **The testbench read the lock flag on the tick the state became LOCKED, and all three bring-ups
+  failed.** Cause: the outputs are flops a tick after the sequencer. Fix: the waits end two ticks
+  after the state is reached.
+- **Band search never finished with no valid band** (REF at 1.22 GHz). Cause: the watchdog sampled
+  clk_div4 on div_clk, and in band 7 div_clk (about 290 MHz) was slower than clk_div4's edges, so
+  the sampled clock aliased and the watchdog fired in every count. Fix: the watchdog watches a
+  REF/16 beat and fires after 32 quiet div_clk cycles.
+- **With REF stopped high, hold came four windows after the stop and vc moved 42 mV.** Cause: miss
+  went through a two-flop synchroniser and then needed two samples and a flop. Fix: miss is sampled
+  on div_clk's rising edge (it changes at the window's close, with div_clk's fall), and the second
+  miss in a row sets ref_lost at once. Hold now comes after two missed windows, with vc moved
+  21.3 mV (tt, band 4, G 27).
+- **The lock flag fell twice in a two-edge dropout.** Cause: FLL cleared ref_lost while the output
+  flops still held the locked values, so locked blipped high, hold low and inj_en high for half a
+  tick. Fix: BAND and FLL clear ref_lost from their second tick, and the lock flag comes from the
+  sequencer's own flop.
+- **After REF was lost in GAINCAL the restarted band search read band 7 far above M and raised
+  band_err.** Cause: the new count started while GAINCAL's window was still open, so the counter saw
+  no rising enable and kept counting. Fix: a start during an open window closes it for 5 ticks
+  first.
+- **The testbench saw LOCKED at once after REF returned** (long loss, dropout, REF high). Cause: the
+  sequencer stays in LOCKED while clk_div4 is stopped. Fix: the testbench waits for it to leave
+  LOCKED before it waits for the relock.
+- **Verilator did not expand `${VARCLK_ROOT}` in the plant's file list given with -f.** Fix: the
+  bench reads the list, expands variables and resolves paths from the list's folder.
+- **Open: vc moves 21.3 mV from a REF stopped high to hold** (logic testbench, tt, band 4, G 27),
+  against the 15 mV that DR11 asks of the transistor `ref_stop` bench. Cause: each missed window
+  leaves a DN pulse from fb's edge to the window's close by fbd (about T/2), 10.6 mV a window, and
+  the logic needs two misses.
+- **Open: the FLL's fine kick is wider than half its exit window (DR26).** A G = 1 kick of one REF
+  period moves the count at M = 1024 by 13.4 / 10.3 / 8.3 counts at 400 / 500 / 600 MHz (logic
+  testbench, model at tt), against half the window of 8.5 (the window is ±8). The FLL still lands
+  inside because each step is below the window's full width of 17. The kick lasts one REF period by
+  the PFD's contract, so the logic cannot shorten it.
+- **Open: a REF gap shorter than the watchdog goes unseen in BAND, FLL and GAINCAL.** The watchdog
+  waits 32 div_clk cycles (about 64 ns at lock), so a shorter gap can bias that count (in GAINCAL
+  by about one count a REF period of the gap). Longer gaps are caught and the count discarded.
 
-## Deterministic jitter at the slow corner
+## 10. Real-number model (model)
 
-- **DJ 20.9 ps at ss against 6 ps** (trial CI run of 21:00, bench `loop` at ss; H4's earlier run on
-  the 19:45 netlists gave 6.6 ps). From that run's waveforms: CLKOUT's free-running periods are
-  252.9 ps at the lock vc and the injected period is 229.5 ps, so every REF edge takes up about
-  23 ps, while the PFD nulls REF − fb to −1.5 ps. Cause: the loop drives to zero what the PFD sees,
-  and the PFD's view differs from the mux's by that much at ss: fb is a copy of the mux's ring-side
-  NAND only, while the REF and ring edges also pass the starved output NAND through different
-  inputs of its series stack, with different edge rates (REF sharp, the ring's n5 starved). At tt
-  the same gap is about 3 ps (DJ 3.5 ps). Fix to make: fb and the PFD's REF input each through a
-  replica of the whole mux path they stand for (the same input of a starved output-NAND copy), so
-  the offset the loop nulls is the one the mux sees; the trim then takes up what is left.
+The model runs in Verilator 5.046 (`python3 -m pytest tests/test_model_plant.py`, and inside the
+logic's testbench).
 
-## The divider and the output buffer (div8, obuf)
+- **fbd followed n5 with no lag, so a window closed 6.7 ps after REF's edge and raised miss**
+  (logic testbench, bring-up at 500 MHz, tt). Cause: with intra-assignment delays (`x <= #d y`) in
+  an always block, Verilator holds the block for the whole delay and evaluates late, so edges in
+  between were lost. Fix: every delayed edge is its own process (the macro `AFTER`).
+- **"Active region did not converge" at time 0** (obuf, div8's align gate). Cause: `always @(x)` on
+  one signal with a constant delay inside the fork. Fix: those blocks use posedge and negedge.
+- **A kick lasted four REF periods, and div8's count stalled.** Non-blocking assignments in the same
+  blocks as the forks did not update. The cause was not found. Fix: blocking assignments in those
+  blocks, each variable with one writer.
+- **A reset in the middle of a window left the ring at three times its frequency** (11.83 GHz
+  against 3.94 GHz at tt). Cause: the mux's runt travelled around the transport-delay ring as an
+  extra edge pair, where a real ring swallows a pulse shorter than a stage. Fix: pulse rejection at
+  the mux and the first stage; the smoke test makes that runt at each corner and checks the
+  frequency after it.
+- **A loop of `signoff sim` runs over the corners lost tt's tuning table.** Cause: the tuning
+  bench's build folder is wiped by the next run in the same tree. Fix: one scratch tree a corner.
 
-- **TSPC miscounted at ss, 1.5 GHz (divided by 6).** Cause: with conditional precharge, the second
-  stage's node shared charge with the NMOS stack while the clock was low, fell to 0.48 V, and two
-  flops stepped in one cycle. Fix: a weak keeper (1-fin PMOS at 42n) on that node (bench `div8`).
-- **ALIGN released too late:** 36.5 ps after tap1's rise, only 0.07 T before n5 fell (tt). Cause: a
-  flop's clock-to-output plus a 3-high stack driving 2 fF. Fix: align is also sampled at tap1's
-  fall, so tap1's rise releases sel through sel's own gate (8.7 ps).
-- **Window edges 0.122 T from n5 at tt.** Cause: div8's 2 fF clock load slowed the line's tap1
-  buffer, and sel's gate had three devices in series. Fix: the flops on an internal clock buffer
-  (tap1's load 0.83 fF), the ALIGN hold in a NOR, wider PMOS on the opening path (bench `align`).
-- **Duty 5.41 % with obuf on tap3** (tt, 30 seeds; tap3's own duty is 47.9 %). Fix: obuf on tap4
-  (50.3 %) with an odd chain: 3.5 % (bench `duty`). The top was first wired to tap3 from the first
-  cut's note and moved to tap4 with this fix.
-- **Bench operating points failed** with vi + line + pfd in one deck (singular matrices, NaN). Fix:
-  solve vi + rbias alone, then start every transient from that with `.ic` and `uic`.
-- **Unmet in the contract, not in a row: T/8 at ss.** The window's closing edge and the ALIGN
-  release come 0.111 T and 0.109 T before n5 falls at ss (bench `align` log), against T/8 =
-  0.125 T; at tt 0.156 T and 0.152 T. Cause: both follow tap1's rise while n5 falls four starved
-  stages after n1. Fix to make: a 4-fin tap1 buffer in the line.
+## 11. Benches and simulator
+
+- **A `uic` start threw vbp 0.6 V high** (benches `tuning`, `line` and `duty` at ss). With `uic`
+  the devices' charges start from zero, so vbp read 1.01 V at the first time point against its
+  .ic of 0.417 V and settled with a time constant of about 0.3 ns (rbias's PMOS diode against about
+  700 fins of starving gates). The first periods ran long, and the tuning bench reran every point
+  at ss. Fix: no `uic`. The .ic values (vi's and rbias's own dc solution, the line's static state
+  with sel high, vdd on every pull-up starving drain) hold ngspice's operating point, which then
+  converges and starts the transient clean (vbp 0.4167 V at t = 0).
+- **ngspice's operating point of vi with the line, or with vi + line + pfd, failed now and then**
+  (singular internal nodes of the BSIM-CMG devices, and source stepping fails in vi). Fix: vi and
+  rbias are solved alone, and each transient starts from their node voltages with `.ic` and `uic`,
+  or with every supply ramped from 0.
+- **A transient whose stop time is not a whole picosecond can abort with "timestep too small" at
+  its end** (ngspice 45). Fix: the benches round tstop up to 10 ps.
+- **Long device reasons broke netlists.** xschem folds a long `why` onto a `+` line, which ngspice
+  reads as parameters ("unknown parameter"), and ngspice cuts a `;` comment at a comma. Fix: reasons
+  under about 90 characters with no commas.
+- **Pump and PFD bench runs stopped.** A singular matrix at the operating point at some corners
+  (fix: levels from settled transients started with `uic`); a one-point PWL and a run ending on a
+  sel edge gave "timestep too small" (fix: constant sources as dc, runs end mid-period); a broken
+  PWL left the early pump power figures without pulses (fix: sources written whole, and the bench
+  checks that the switches see 15 edges).
+- **The pump bench read no netlist.** Its drivers used M device names, and the OSDI devices must
+  start with N. Fix: renamed.
+- **The pump bench with vi and rbias stopped at 0.16 ns on "timestep too small"** when started from
+  zero with the supplies on (`uic`), whatever drove its inputs. The old bench, with an ideal I_ref,
+  never met it. Fix: every transient of that bench starts from ngspice's operating point, which
+  converged at tt, ss and ff.
+- **The tuning bench cannot run at a 2 ps maximum step.** With the line grown from 97 to 207
+  devices each tuning point costs about twice as much, and a 2 ps step would halve it, but vi's
+  node y aborts on "timestep too small" at 2 and 3 ps, with trap and with gear. Fix: the step
+  stays, and the bench's edges, periods and margins were cut instead (5.3 / 8.3 / 11.5 s a point in
+  band 0 / 3 / 7, scratch runs at tt).
+- **A planted fault sat too close to its bar.** The first reset-delay fault gave 24.6 ps at tt
+  against the 25 ps bar. Fix: the fault moves the reset bias instead (67 ps at tt).
+- **Bench figures could pass a wrong design (DR18).** Gains and df/dI were not checked for sign,
+  the trim was judged from its end codes only, the PFD window as the mean of its sides, `ref_stop`
+  accepted a `miss` in every window, `align` was judged against REF only at one band and one
+  frequency, sel, tap1 and REF were loaded or driven lighter than in the top, a stand-in switch
+  could be turned on by a stray variable, and some printed figures had no row. Fix: each check as
+  its row in the design review table gives it, with a known-answer test of each measurement
+  function. The loop bench now fails a run on stand-ins outside `signoff sim`.

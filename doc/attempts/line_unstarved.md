@@ -1,24 +1,38 @@
-# line_unstarved and line_slope: attempts
+<!-- ------------------------------------------------------------------
+     line_unstarved.md: attempts on the line_unstarved row
+     ------------------------------------------------------------------ -->
 
-Rows `line_unstarved` (line.unstarved_share_pct ≤ 12 %, the project's own row from the
-architecture's line budget) and `line_slope` (line.dfdi_dev_pct ≤ 7 %). Both follow from the
-line's fixed (current-independent) delay: bench `line` fits T(I) = a/I + b in band 0 and reports
-b/T at the top current. Trial CI run of 21:00 (`signoff run signoff/varclk.toml` in a clean clone):
-unstarved share 41.0 / 43.7 / 37.6 % and df/dI deviation 11.4 / 14.6 / 9.7 % at tt / ss / ff.
+# line_unstarved: attempts
 
-What was tried on the line (bench `line` and quick runs of the tuning bench's deck, band 0, at tt;
-the helper's notes in `doc/attempts/gain_flatness.md` list the runs):
+The row `line_unstarved` holds `line.unstarved_share_pct` to 12 % at most, the unstarved share of
+the loop delay in the architecture's line budget (Blocks). Bench `line` fits T(I) = a/I + b in band
+0 and reports b/T at the top current. In the trial CI run of 21:00 (`signoff run
+signoff/varclk.toml` in a clean clone) the share was 41.0 / 43.7 / 37.6 % at tt / ss / ff.
 
-1. Starving devices from 4/6 fins (NMOS/PMOS) to 32/48 fins at 42n: the fixed delay fell from
-   about 100 ps to 56 ps of a 138 ps period (the saturation voltage of the narrow devices had
-   added delay that did not scale with the current). Kept.
-2. Switching devices 6/9 fins in place of 4/6, starving current raised to keep the band: the ratio
-   of the upper to the lower frequency increment stayed 0.851 at tt. The fixed share is not the
-   switches' resistance.
-3. Starving devices swept 4 to 64 fins, switches 2 to 6 fins, and the band loads removed: the fixed
-   share at 5 to 7 GHz stayed between about 25 and 45 % in every case.
+The line that now holds the REF receiver, the mux replicas and the fbd chain gives an unstarved
+share of 38.4 % at tt (bench `line`, scratch run).
 
-Reading: at 5 to 7 GHz a 7-gate loop (two mux NANDs and five inverters) on ASAP7 spends a large
-part of each stage's delay in the switching devices' own intrinsic delay, which the starving
-current does not set. Not yet tried: fewer gates in the loop (a 3-stage line with a one-gate mux),
-and a replica bias that holds its replica at vdd/2 (removes rbias's share of the bow, about 4 %).
+## 1. Cause
+
+The line's delay holds a part that does not scale with the current. A fit gives b = 56 ps of
+T = 138 ps at the top of band 0 at tt. The same fixed delay makes f(I) concave, which sets the row
+`line_slope` and most of the bow that `gain_flatness` sees.
+
+## 2. Attempts
+
+The attempts ran bench `line` and the tuning bench's deck in band 0 at tt.
+
+1. Starving devices from 4 and 6 fins (NMOS, PMOS) to 32 and 48 fins at 42n. The fixed delay fell
+   from about 100 ps to 56 ps of a 138 ps period, because the saturation voltage of the narrow
+   devices had added delay that did not scale with the current. Kept.
+2. Switching devices of 6 and 9 fins in place of 4 and 6, with the starving current raised to
+   keep the band. The ratio of the upper to the lower frequency increment stayed 0.851 at tt, so
+   the fixed share is not the resistance of the switches.
+3. Starving devices swept from 4 to 64 fins and switches from 2 to 6 fins, with the band loads
+   removed. The fixed share at 5 to 7 GHz stayed between about 25 and 45 % in every case.
+
+## 3. Reading and next steps
+
+At 5 to 7 GHz a 7-gate loop (two mux NANDs and five inverters) on ASAP7 spends much of each
+stage's delay in the switching devices' own intrinsic delay, which the starving current does not
+set. Not yet tried: fewer gates in the loop (a 3-stage line with a one-gate mux).
