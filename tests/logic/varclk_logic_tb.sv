@@ -46,6 +46,11 @@ module varclk_logic_tb;
   localparam int RELOCK_TICKS  = 4000;
   localparam int HOLD_TICKS    = 256;
 
+  // entry at ALIGN, and TRIM's handover
+  localparam int ENTRY_LOCK_N   = 16;
+  localparam int HELD_DECISIONS = 8;
+  localparam int TRIM_OFFSET    = 6;
+
   // frequency error allowed at ALIGN: the FLL's window (M/128) and a count of quantisation
   localparam real ALIGN_ERROR_SEARCH = 1.0 / 128.0 + 2.0 / 1024.0;
   localparam real ALIGN_ERROR_RELOCK = 1.0 / 128.0 + 1.0 / 128.0;
@@ -244,6 +249,19 @@ module varclk_logic_tb;
   end
   always @(posedge locked) lock_rises++;
 
+  // TRIM's start and handover, and the trim's last step
+  bit  inwin_at_trim = 1'b0;
+  real locked_at = 0.0;
+  real trim_moved_at = 0.0;
+
+  always @(state) begin
+    if (state == S_LOCKED) locked_at = $realtime;
+    if (state == S_TRIM) begin
+      #(1.0 * PS);
+      inwin_at_trim = inwin_p && dut.inwin_s;
+    end
+  end
+
   logic [2:0] band_mid = 3'd7;
   always @(band) begin
     if (state == S_BAND && band == 3'd7 && band_mid != 3'd7) band_restarted = 1'b1;
@@ -290,6 +308,7 @@ module varclk_logic_tb;
       check(delta == 1 || delta == -1, $sformatf("trim stepped %0d -> %0d in a closed loop",
                                                  $signed(trim_last), $signed(trim)));
     trim_last = trim;
+    trim_moved_at = $realtime;
   end
 
   // band and G change only while the loop is held, unless overridden
@@ -426,7 +445,7 @@ module varclk_logic_tb;
   task automatic enter_at_align(input string name, input bit wait_lock, output bit reached);
     begin_scenario(name, 500.0e6);
     write_reg(A_SETTLE, 16'd32);
-    write_reg(A_LOCK_N, 16'd16);
+    write_reg(A_LOCK_N, 16'(ENTRY_LOCK_N));
     write_reg(A_TRIM_N, 16'd4);
     write_reg(A_BAND, {13'd0, band_500});
     write_reg(A_GAIN, {10'd0, gain_500});
@@ -570,6 +589,111 @@ module varclk_logic_tb;
     check($signed(trim) == -32, $sformatf("trim %0d, not saturated at -32", $signed(trim)));
     ticks(64);
     check($signed(trim) == -32, "trim left its rail");
+    end_scenario();
+  endtask
+
+  // wait for TRIM after an entry at ALIGN
+  task automatic wait_trim(output bit reached);
+    reached = 1'b0;
+    for (int i = 0; i < RELOCK_TICKS && !reached; i++) begin
+      ticks(1);
+      reached = state == S_TRIM;
+      if (state == S_RESET) break;
+    end
+    check(reached, "TRIM not reached");
+    check(!reached || inwin_at_trim, "inwin low as TRIM started");
+  endtask
+
+  task automatic trim_waits_for_reversal();
+    bit reached;
+    int direction;
+    int moved = 0;
+    int further;
+    int inwin_run = 0;
+    int inwin_longest = 0;
+    real t_release;
+    logic [5:0] trim_held;
+
+    // late held one way, towards the middle of the range, with the plant's own inwin high
+    direction = $signed(trim_500) >= 0 ? -1 : 1;
+    force_late = 1'b1;
+    late_value = direction < 0;
+    enter_at_align("TRIM waits for the late majority to reverse", 1'b0, reached);
+    wait_trim(reached);
+    if (reached) begin
+      trim_held = trim;
+      for (int i = 0; i < 32 * HELD_DECISIONS && moved < HELD_DECISIONS; i++) begin
+        ticks(1);
+        moved = direction * ($signed(trim) - $signed(trim_held));
+        inwin_run = inwin_l ? inwin_run + 1 : 0;
+        if (inwin_run > inwin_longest) inwin_longest = inwin_run;
+        if (state != S_TRIM || locked) break;
+      end
+      check(state == S_TRIM && !locked && lock_rises == 0 && entries[S_LOCKED] == 0,
+            $sformatf("left TRIM with the late majority not reversed (trim moved %0d LSB)", moved));
+      check(moved == HELD_DECISIONS,
+            $sformatf("trim moved %0d LSB of %0d with the majority held", moved, HELD_DECISIONS));
+      check(inwin_longest >= ENTRY_LOCK_N,
+            $sformatf("inwin high for only %0d ticks in a row while the majority was held",
+                      inwin_longest));
+
+      // the plant's own late: the majority reverses, then LOCK_N inwin samples
+      force_late = 1'b0;
+      t_release = $realtime;
+      trim_held = trim;
+      wait_state(S_LOCKED, 4 * ENTRY_LOCK_N + 64, reached);
+      check(reached, "no lock after the late majority reversed");
+      if (reached) begin
+        further = direction * ($signed(trim) - $signed(trim_held));
+        check(further == 0 || further == 1,
+              $sformatf("trim moved %0d LSB after the release, not 0 or 1", further));
+        check(locked_at - t_release >= 4.0 * ref_period * ENTRY_LOCK_N,
+              $sformatf("LOCKED entered %0.1f ticks from the release, under LOCK_N",
+                        (locked_at - t_release) / (4.0 * ref_period)));
+        check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+        note($sformatf("trim %0d to %0d held, locked %0.1f ticks after the release",
+                       $signed(trim_500), $signed(trim), (locked_at - t_release) / (4.0 * ref_period)));
+        lock_drops = 0;
+        ticks(64);
+        check(lock_drops == 0 && locked && state == S_LOCKED, "lock not held");
+      end
+    end
+    end_scenario();
+  endtask
+
+  task automatic trim_preset_off_null();
+    bit reached;
+    int offset;
+    int moved;
+    logic [5:0] trim_null;
+
+    // trim entered TRIM_OFFSET LSB off the bring-up's trim, on the side with room
+    trim_null = trim_500;
+    offset = $signed(trim_500) + TRIM_OFFSET <= 31 ? TRIM_OFFSET : -TRIM_OFFSET;
+    trim_500 = 6'($signed(trim_null) + offset);
+    enter_at_align("trim preset off the null with inwin high", 1'b0, reached);
+    trim_500 = trim_null;
+    wait_trim(reached);
+    if (reached) begin
+      wait_state(S_LOCKED, 4 * ENTRY_LOCK_N + 64 + 16 * TRIM_OFFSET, reached);
+      check(reached, "no lock after TRIM");
+      if (reached) begin
+        moved = (offset > 0 ? -1 : 1) * ($signed(trim) - ($signed(trim_null) + offset));
+        check(moved >= TRIM_OFFSET - 2 && moved <= TRIM_OFFSET + 2,
+              $sformatf("trim moved %0d LSB towards the null before the lock, not %0d +- 2",
+                        moved, TRIM_OFFSET));
+        check(locked_at - trim_moved_at >= 4.0 * ref_period * ENTRY_LOCK_N,
+              $sformatf("locked %0.1f ticks after the trim's last step, under LOCK_N",
+                        (locked_at - trim_moved_at) / (4.0 * ref_period)));
+        check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+        note($sformatf("trim %0d to %0d, locked %0.1f ticks after its last step",
+                       $signed(trim_null) + offset, $signed(trim),
+                       (locked_at - trim_moved_at) / (4.0 * ref_period)));
+        lock_drops = 0;
+        ticks(64);
+        check(lock_drops == 0 && locked && state == S_LOCKED, "lock not held");
+      end
+    end
     end_scenario();
   endtask
 
@@ -854,6 +978,10 @@ module varclk_logic_tb;
       cal_cannot_succeed();
       trim_at_rail();
       lock_timeout();
+    end
+    if (only == "" || only == "trim") begin
+      trim_waits_for_reversal();
+      trim_preset_off_null();
     end
     if (only == "" || only == "lol") loss_of_lock();
     if (only == "" || only == "lor") begin

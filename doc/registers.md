@@ -175,6 +175,8 @@ value. The scenarios and what each checks are listed in the following table.
 | REF lost in GAINCAL | REF low 1 us during the middle count | back to BAND, lock with G within 2 of the clean bring-up |
 | 20 ps REF step at lock | entry 1, one REF edge 20 ps late | no loss of lock in 256 ticks |
 | writes and overrides while locked | entry 1, 14 bad writes, good writes, G and trim overrides | reg_err and nothing changed for each bad write, lock kept, overrides applied and released |
+| TRIM waits for the late majority to reverse | entry 1, late held towards mid-range for 8 decisions while the plant's inwin is high from TRIM's start, then released | TRIM kept and flag low while late is held, one LSB a decision, LOCKED no sooner than LOCK_N ticks after the release, lock held |
+| trim preset off the null with inwin high | entry 1, trim 6 LSB off the bring-up's code, late and inwin from the plant | inwin high at TRIM's start, trim moved 4 to 8 LSB towards the null, LOCKED no sooner than LOCK_N ticks after the last step, no error, lock held |
 
 Monitors run through every scenario: hold stays high from ALIGN's entry until a tick after align
 falls and inj_en rises as align falls; REF/4 outputs change only while REF is low; ref_lost forces
