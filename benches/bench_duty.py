@@ -1,31 +1,19 @@
-"""duty: the free-running line at about 4 GHz drives obuf into the 150 fF pad, under mismatch.
-
-The line's bias comes from vi and rbias at a fixed vc (icp_ref into 0.3 V, where the pump's diode
-holds it); each transient starts from their operating point, found alone (the mismatch copy for a
-seed), as .ic with uic (bench_align.bias_ic). sel starts high with ref low, so the line settles as a
-delay line, and falls at 0.3 ns: the ring starts from the edge the mux then passes. obuf takes tap4; tap1 carries 2 fF (div8's clock input), fb,
-tap2 and tap3 a 2-fin inverter each (the PFD's gate and spare loads), out the pad {150f*cscale}.
-
-1. Operating point (short runs, no mismatch): the frequency at vc = 0.225 V in each of the 8 bands;
-   the band nearest 4 GHz is kept, one more run at vc 0.175 or 0.275 V in it, and vc is interpolated
-   for 4 GHz (held inside the central range 0.125 to 0.325 V).
-2. Mismatch: for each of the corner's fixed seeds, common.mismatch_netlist (delvtrand on every
-   transistor of vi, rbias, line and obuf) and one transient of T_RUN; duty of out at vdd/2 over the
-   periods after T_SETTLE. duty_dev_pct = worst |duty - 50| over the seeds, in % of the period.
-   The nominal run's duty of out and of tap4 go to the log (how much the line brings; obuf has an
-   odd number of stages, so out rises when tap4 falls: the ring's rising edge).
-3. obuf_power_mw: obuf alone on its own supply source, no mismatch, driven at exactly 4.8 GHz by a
-   source of 0 to vdd with the edge time of tap4 measured in the nominal run (10 to 90 %, scaled to
-   0 to 100 %); mean supply power over 4 periods after 4 settling periods.
-"""
+# ------------------------------------------------------------------
+# bench_duty.py: duty of CLKOUT from the free-running line, mismatch
+# ------------------------------------------------------------------
+# The line runs free near 4 GHz (sel falls at T_START, selr low, REF at 500 MHz, drivers and loads
+# as in the top, bench_tuning.line_body) and drives obuf into the pad. Each transient starts from
+# vi's and rbias's operating point found alone (the mismatch copy for a seed), held by .ic.
+# duty_dev_pct is the worst |duty - 50| of out over the corner's seeds; obuf_power_mw is obuf alone
+# at 4.8 GHz with the edge time of tap4 from the nominal run.
 import os
 
 import numpy as np
 
-import bench_align
+import bench_tuning as bt
 import common
 
-T_START = 0.3e-9          # sel falls: the ring starts
+T_START = bt.T_START       # sel falls: the ring starts
 T_SETTLE = 1.2e-9         # duty measured after this
 T_RUN = 3.2e-9
 STEP = 1e-12
@@ -35,37 +23,15 @@ F_TARGET = 4.0e9
 F_POWER = 4.8e9
 
 
-def bits(band):
-    return [(band >> k) & 1 for k in (2, 1, 0)]
-
-
-def body(band, vc, init):
-    b2, b1, b0 = bits(band)
-    return f"""{common.supply()}
-Vvc vc 0 {vc:.5f}
+def body(corner, band, vc, init):
+    bias = f"""Vvc vc 0 {vc:.5f}
 Xvi vc iline vdd vss vi
 Xrb iline vbp vbn icp_ref vdd vss rbias
-Vicp icp_ref 0 0.3
-Vsel sel 0 pwl(0 {{vdd}} {T_START:.4g} {{vdd}} {T_START + 10e-12:.4g} 0)
-Vref ref 0 0
-Vb2 band2 0 {{{b2}*vdd}}
-Vb1 band1 0 {{{b1}*vdd}}
-Vb0 band0 0 {{{b0}*vdd}}
-Xline ref sel band2 band1 band0 vbp vbn fb tap1 tap2 tap3 tap4 vdd vss line
-Vob vddo 0 {{vdd}}
+Vicp icp_ref 0 0.3"""
+    return bt.line_body(corner, band, bias, init + "\n" + bt.line_ic(band), tap4=False) + """
+Vob vddo 0 {vdd}
 Xob tap4 out vddo vss obuf
-Cpad out 0 {{150f*cscale}}
-Ct1 tap1 0 2f
-.subckt duty_load a vdd vss
-* a 2-fin inverter: the gate an output drives in the loop
-Nlp o a vdd vdd pmos_lvt l=21n nfin=2
-Nln o a vss vss nmos_lvt l=21n nfin=2
-.ends
-Xlfb fb vdd vss duty_load
-Xlt2 tap2 vdd vss duty_load
-Xlt3 tap3 vdd vss duty_load
-.options method=trap
-{init}
+Cpad out 0 {150f*cscale}
 """
 
 
@@ -100,12 +66,12 @@ def edge_time(t, v, vdd, t0):
 
 
 def ring(corner, tag, band, vc, netlist=None, tstop=T_RUN):
-    """One ring transient from vi's and rbias's operating point (bench_align.bias_ic: their op
-    alone, as .ic, then uic; the line and obuf start from 0 V with sel high and ref low)."""
-    init = bench_align.bias_ic(corner, vc, netlist, tag=f"{tag}_bias")
+    """One ring transient from an operating point held by .ic at vi's and rbias's own solution
+    and the line's state with sel high."""
+    init = common.bias_ic(corner, vc, netlist, tag=f"{tag}_bias")
     tstop = round(tstop * 1e12) * 1e-12
-    control = f"tran {STEP:.3g} {tstop:.6g} uic\nwrdata wave.txt v(out) v(tap4)"
-    d, _ = common.run(corner, tag, body(band, vc, init), control, tstop=tstop, netlist=netlist)
+    control = f"tran {STEP:.3g} {tstop:.6g}\nwrdata wave.txt v(out) v(tap4)"
+    d, _ = bt.run_line(corner, tag, body(corner, band, vc, init), control, tstop, netlist=netlist)
     return common.read_wrdata(os.path.join(d, "wave.txt"))
 
 

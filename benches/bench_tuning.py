@@ -1,27 +1,17 @@
-"""tuning: the converter, the replica bias and the line free-running, 8 bands x 11 control voltages.
-
-First a dc sweep of vi + rbias over the control range (`bias_table`: I_line, I_ref, vbn, vbp are
-logged, and every node of vi and rbias is kept), then a delay run (`delays`: sel = 1, band 3,
-vc 0.225 V, ref at 500 MHz; delays from ref's rising edge to fb and the taps are logged), then one
-transient a point: vc from an ideal source into vi, vi's iline into rbias, rbias's vbp/vbn into
-the line, icp_ref into 0.3 V (where the pump's NMOS diode holds it), fb and each tap loaded by a
-2-fin inverter on its own supply (the PFD's gate, div8, the output buffer). Each transient starts
-(uic) from the dc node voltages of vi and rbias at its vc and the static state of the open line,
-because ngspice's own operating point of this circuit is not reliable. sel starts high with ref
-low and falls at T_START: the ring starts from the edge the mux then passes. The first
-SKIP_EDGES rising edges of fb after that are skipped; the frequency is the mean over N_PERIODS
-periods after them. trap, 1 ps steps (at least 100 steps a cycle at 10 GHz). Each band runs vc
-from the top down, each run sized from the one before; a run that saw too few periods is rerun
-longer, never used.
-
-Figures (the architecture's definitions; spans over the central 80 %, vc 0.125 to 0.325 V):
-  f_low_ghz, f_high_ghz  ends of the gap-free union of band spans that holds 4 GHz
-  overlap_min_pct        least shared span of adjacent bands over the narrower band's span
-  gain_dev_pct           gain = df/dvc between adjacent points inside the central 80 %; worst
-                         |gain / band mean - 1|
-  vc_min_v, vc_max_v     the control range swept
-The f(vc) table goes to the log and to tuning_table.csv in the run folder (tools/plot_tuning.py).
-"""
+# ------------------------------------------------------------------
+# bench_tuning.py: vi, rbias and line free-running, 8 bands x 11 vc
+# ------------------------------------------------------------------
+# Each transient starts from an operating point in which .ic holds vi's and rbias's nodes at their
+# dc solution at its vc (bias_table) and the line at its static state with sel high: ngspice's own
+# operating point of this circuit is not reliable, and with uic the devices' charges start from
+# zero, which threw vbp 0.6 V high for the first 0.5 ns at ss. 1 TOhm from every node to ground
+# (rshunt) lets the first time point converge where rbias runs on an ideal current. sel falls at T_START and the ring starts from the edge the mux then
+# passes; selr and REF stay low, each through its source resistance, and the line's outputs carry
+# the gates the top hangs on them (top_loads). The first SKIP_EDGES rising edges of fb are skipped
+# and the frequency is the mean over N_PERIODS periods after them. Each band runs vc from the top
+# down, each run sized from the one before; a run that saw too few periods is rerun longer.
+# f_low_ghz and f_high_ghz are the ends of the gap-free union of band spans (vc 0.125 to 0.325 V)
+# that holds 4 GHz; the f(vc) table goes to tuning_table.csv in the run folder (tools/plot_tuning.py).
 import math
 import os
 
@@ -32,10 +22,10 @@ import common
 BANDS = list(range(8))
 VC = [round(0.100 + 0.025 * i, 3) for i in range(11)]
 CENTRAL = (0.125, 0.325)
-N_PERIODS = 4
-MARGIN = 0.6              # periods run past the last one needed
-T_START = 0.3e-9          # sel falls here: vi and rbias start at their dc point (uic) and settle by then
-SKIP_EDGES = 2
+N_PERIODS = 3
+MARGIN = 0.4              # periods run past the last one needed
+T_START = 0.2e-9          # sel falls here
+SKIP_EDGES = 1
 STEP = 1e-12
 
 
@@ -43,39 +33,55 @@ def bits(band):
     return [(band >> k) & 1 for k in (2, 1, 0)]
 
 
-LOADS = """.subckt tuning_load a vdd vss
-* a 2-fin inverter: the gate each output drives in the loop (PFD, div8, output buffer)
-Nlp o a vdd vdd pmos_lvt l=21n nfin=2
-Nln o a vss vss nmos_lvt l=21n nfin=2
-.ends
-* the loads have their own supply, so that the line's supply power is the line's
-Vload vload 0 {vdd}
-Xlfb fb vload vss tuning_load
-Xlt1 tap1 vload vss tuning_load
-Xlt2 tap2 vload vss tuning_load
-Xlt3 tap3 vload vss tuning_load
-Xlt4 tap4 vload vss tuning_load
-"""
-
-
+REF_PERIOD = 2e-9         # REF at 500 MHz
+REF_CLOCK = f"pulse(0 {{vdd}} 1.1n 10p 10p {REF_PERIOD / 2 - 10e-12:.4g} {REF_PERIOD:.4g})"
+# Each REF edge moves the ring's next edge by up to about 1 ps through vbp and vbn (the receiver
+# and the refr replica are starved stages), and the next period gives it back. A frequency taken
+# over a few periods then depends on where the REF edges fall in its window (gain_dev_pct moved
+# 15.7 to 18.2 % at tt between two REF timings), so the frequency runs hold REF low.
+REF_HELD = "0"
 SEL_RING = f"pwl(0 {{vdd}} {T_START:.4g} {{vdd}} {T_START + 10e-12:.4g} 0)"
 
 
-def line_body(band, bias, ic, sel=SEL_RING, ref="0"):
-    """The line with its loads at a band; `bias` holds the lines that make vbp and vbn, `ic` the
-    .ic lines of the transient (run with uic). sel holds the line open until T_START."""
+def top_loads(corner, tap4=True):
+    """What the top hangs on the line's outputs: the PFD's ref and fb inputs on refr and fb, div8's
+    fbd and clock inputs on fbd and tap1, obuf's input on tap4 (tap2 and tap3 carry their wire).
+    The gates are read from the blocks' netlists; the loads sit on their own supply."""
+    pfd = common.netlist_of(corner, "pfd")
+    div8 = common.netlist_of(corner, "div8")
+    obuf = common.netlist_of(corner, "obuf")
+    return "\n".join([
+        common.gate_load("load_pfd_ref", common.gate_devices(pfd, "pfd", "ref")),
+        common.gate_load("load_pfd_fb", common.gate_devices(pfd, "pfd", "fb")),
+        common.gate_load("load_div8_fbd", common.gate_devices(div8, "div8", "fbd")),
+        common.gate_load("load_div8_clk", common.gate_devices(div8, "div8", "clk")),
+        common.gate_load("load_obuf_in", common.gate_devices(obuf, "obuf", "in")) if tap4 else "",
+        "Vload vload 0 {vdd}",
+        "Xlrefr refr vload vss load_pfd_ref",
+        "Xlfb fb vload vss load_pfd_fb",
+        "Xlfbd fbd vload vss load_div8_fbd",
+        "Xlt1 tap1 vload vss load_div8_clk",
+        "Xlt4 tap4 vload vss load_obuf_in" if tap4 else ""])
+
+
+def line_body(corner, band, bias, ic, sel=SEL_RING, selr="0", ref=REF_CLOCK, tap4=True):
+    """The line at a band with its drivers and loads as in the top; `bias` holds the lines that make
+    vbp and vbn, `ic` the .ic lines of the transient. REF, sel and selr come from
+    sources with 10 ps edges through 1 kOhm; sel holds the line open until T_START."""
     b2, b1, b0 = bits(band)
     return f"""{common.supply()}
 {bias}
-Vsel sel 0 {sel}
-Vref ref 0 {ref}
+{common.driven_r("ref", ref)}
+{common.driven_r("sel", sel)}
+{common.driven_r("selr", selr)}
 Vb2 band2 0 {{{b2}*vdd}}
 Vb1 band1 0 {{{b1}*vdd}}
 Vb0 band0 0 {{{b0}*vdd}}
 {ic}
-Xline ref sel band2 band1 band0 vbp vbn fb tap1 tap2 tap3 tap4 vdd vss line
-{LOADS}
-.options method=trap klu
+{starve_ic(corner)}
+Xline ref sel selr band2 band1 band0 vbp vbn refr fb fbd tap1 tap2 tap3 tap4 vdd vss line
+{top_loads(corner, tap4)}
+.options method=trap klu rshunt=1e12
 """
 
 
@@ -99,14 +105,28 @@ def whole_10ps(t):
     return math.ceil(t / 10e-12 - 1e-6) * 10e-12
 
 
+def run_line(corner, tag, body, control, tstop, netlist=None):
+    """common.run for a line deck. The first time point after the operating point can fail to
+    converge on a high-impedance node of vi or rbias (one point of 88 at ss); such a run is
+    repeated once with 100 GOhm from every node to ground (7 pA) in place of 1 TOhm."""
+    try:
+        return common.run(corner, tag, body, control, tstop=tstop, netlist=netlist)
+    except common.BenchError as e:
+        if "initial timepoint" not in str(e):
+            raise
+        common.note(f"{tag}: first time point failed, repeated with rshunt=1e11")
+        return common.run(corner, tag, body.replace("rshunt=1e12", "rshunt=1e11"), control,
+                          tstop=tstop, netlist=netlist)
+
+
 def ring_freq(corner, tag, body, f_est_ghz, extra_wr=""):
     """Run the ring, return (f in Hz, folder). Reruns longer when too few periods were seen."""
     # the first rising edge of fb comes about one period after sel falls
     tstop = T_START + (1 + SKIP_EDGES + N_PERIODS + MARGIN) / (f_est_ghz * 1e9)
     for attempt in range(3):
         tstop = whole_10ps(tstop)
-        control = f"tran {STEP:.3g} {tstop:.5g} uic\nwrdata wave.txt v(fb){extra_wr}"
-        d, _ = common.run(corner, tag, body, control, tstop=tstop)
+        control = f"tran {STEP:.3g} {tstop:.5g}\nwrdata wave.txt v(fb){extra_wr}"
+        d, _ = run_line(corner, tag, body, control, tstop)
         w = common.read_wrdata(os.path.join(d, "wave.txt"))
         t, fb = w[0], w[1]
         r = common.crossings(t, fb, corner.vdd / 2, True)
@@ -114,6 +134,7 @@ def ring_freq(corner, tag, body, f_est_ghz, extra_wr=""):
         if len(r) >= N_PERIODS + 1:
             return (len(r) - 1) / (r[-1] - r[0]), d, w
         tstop = T_START + 1.5 * (tstop - T_START)
+        common.note(f"{tag}: {max(len(r) - 1, 0)} periods seen, rerun to {tstop * 1e9:.2f} ns")
     raise common.BenchError(f"{tag}: fewer than {N_PERIODS} periods after {tstop:.3g} s: the ring "
                             f"does not oscillate")
 
@@ -125,9 +146,10 @@ def band_sweep(args):
     f_est = est_ghz(corner, band, VC[-1])
     for vc in reversed(VC):
         f, _, _ = ring_freq(corner, f"b{band}_vc{vc:.3f}",
-                            line_body(band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band)), f_est)
+                            line_body(corner, band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band),
+                                      ref=REF_HELD), f_est)
         out.append((band, vc, f / 1e9))
-        f_est = 0.93 * f / 1e9      # the next vc is 25 mV lower: about 3 % slower
+        f_est = 0.95 * f / 1e9      # the next vc is 25 mV lower: about 3 % slower
     return out[::-1]
 
 
@@ -136,6 +158,8 @@ def spans(table):
     out = {}
     for b in BANDS:
         fs = [f for (bb, vc), f in table.items() if bb == b and CENTRAL[0] - 1e-9 <= vc <= CENTRAL[1] + 1e-9]
+        if len(fs) < 2 or not all(math.isfinite(f) and f > 0 for f in fs):
+            raise common.BenchError(f"band {b}: no frequencies over the central range")
         out[b] = (min(fs), max(fs))
     return out
 
@@ -156,9 +180,12 @@ def coverage(sp, f_ghz=4.0):
 
 
 def overlap_min(sp):
+    """Least shared span of adjacent bands over the narrower band's span, in %."""
     worst = None
     for b in BANDS[:-1]:
         (l0, h0), (l1, h1) = sp[b], sp[b + 1]
+        if min(h0 - l0, h1 - l1) <= 0:
+            raise common.BenchError(f"band {b} or {b + 1} spans no frequency")
         shared = max(0.0, min(h0, h1) - max(l0, l1))
         pct = 100.0 * shared / min(h0 - l0, h1 - l1)
         common.note(f"overlap band {b}/{b + 1}: {pct:.1f} %")
@@ -167,10 +194,14 @@ def overlap_min(sp):
 
 
 def gain_dev(table):
+    """Worst |gain / band mean - 1| in %, gain = df/dvc between adjacent points of the central 80 %.
+    A gain that is not positive fails the bench."""
     worst = 0.0
+    vs = [vc for vc in VC if CENTRAL[0] - 1e-9 <= vc <= CENTRAL[1] + 1e-9]
     for b in BANDS:
-        vs = [vc for vc in VC if CENTRAL[0] - 1e-9 <= vc <= CENTRAL[1] + 1e-9]
         g = [(table[(b, vs[i + 1])] - table[(b, vs[i])]) / (vs[i + 1] - vs[i]) for i in range(len(vs) - 1)]
+        if min(g) <= 0:
+            raise common.BenchError(f"band {b}: gain df/dvc not positive: {g}")
         m = sum(g) / len(g)
         dev = max(abs(x / m - 1) for x in g) * 100
         common.note(f"band {b}: gain mean {m:.3f} GHz/V, worst deviation {dev:.1f} %")
@@ -202,34 +233,52 @@ Vicp icp_ref 0 0.3
     return {round(vc[k], 3): {n: w[j + 1][k] for j, n in enumerate(IC_NODES)} for k in range(len(vc))}
 
 
-# vi's and rbias's nodes, from the dc sweep, start each transient (uic) at its operating point:
-# ngspice's own operating point of vi's loops together with the line is not reliable.
+# vi's and rbias's nodes, from the dc sweep, hold each transient's operating point: ngspice's own
+# operating point of vi's loops together with the line is not reliable.
 IC_NODES = ["xvi.x", "xvi.y", "xvi.gf", "xvi.d", "xvi.g", "xvi.p", "xvi.nb", "xvi.pb",
             "iline", "vbn", "vbp", "xrb.pc", "xrb.nc", "xrb.pr"]
 # the line held open by sel = 1 with ref = 0
 LINE_IC = ("v(xline.n0)=0 v(xline.n1)={vdd} v(xline.n2)=0 v(xline.n3)={vdd} v(xline.n4)=0 "
-           "v(xline.n5)={vdd} v(xline.selb)=0 v(xline.na)={vdd} v(xline.nb)={vdd}")
+           "v(xline.n5)={vdd} v(xline.selb)=0 v(xline.na)={vdd} v(xline.nb)={vdd} "
+           "v(xline.refb)={vdd} v(xline.refi)=0 v(xline.nar)={vdd} v(xline.n0r)=0 v(xline.d1r)={vdd} "
+           "v(xline.rbm)={vdd} v(xline.nbf)=0 v(xline.n0f)={vdd} v(xline.d1f)=0 v(xline.d2f)={vdd} "
+           "v(xline.d3f)=0 v(xline.d4f)={vdd} v(xline.d5f)=0 v(xline.fbm)=0 "
+           "v(ref)=0 v(sel)={vdd} v(selr)=0 v(refr)=0 v(fb)={vdd} v(fbd)={vdd}")
+
+
+def line_ic(band):
+    """.ic of the line held open by sel = 1 with ref and selr low."""
+    b = bits(band)
+    bb = " ".join(f"v(xline.bandb{j})={{vdd}}" if not b[2 - j] else f"v(xline.bandb{j})=0" for j in range(3))
+    return f".ic {LINE_IC} {bb}"
+
+
+def starve_ic(corner):
+    """.ic at vdd for the drain of every pull-up starving device of the line (gate on vbp)."""
+    nodes = [l.split()[1] for l in common.subckt_lines(common.netlist_of(corner, "line"), "line")[1:]
+             if len(l.split()) > 5 and l.split()[2] == "vbp" and l.split()[5].startswith("pmos")]
+    if not nodes:
+        raise common.BenchError("line netlist: no pull-up starving device on vbp")
+    return ".ic " + " ".join(f"v(xline.{n})={{vdd}}" for n in nodes)
 
 
 def ic_lines(ic, band):
-    b = bits(band)
-    bb = " ".join(f"v(xline.bandb{j})={{vdd}}" if not b[2 - j] else f"v(xline.bandb{j})=0" for j in range(3))
-    return (".ic " + " ".join(f"v({n})={v:.5g}" for n, v in ic.items()) + "\n"
-            f".ic {LINE_IC} {bb}")
+    return ".ic " + " ".join(f"v({n})={v:.5g}" for n, v in ic.items()) + "\n" + line_ic(band)
 
 
-DELAY_PERIOD = 2e-9       # ref at 500 MHz
+DELAY_PERIOD = 1.5e-9     # the open line settles well within half a period
 
 
 def delays(corner, ics, band=3, vc=0.225):
     """sel = 1: the line follows ref as an open delay line; delays from ref's rising edge."""
     per = DELAY_PERIOD
     ref = f"pulse(0 {{vdd}} {T_START:.4g} 5p 5p {per/2 - 5e-12:.4g} {per:.4g})"
-    body = line_body(band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band), sel="{vdd}", ref=ref)
+    body = line_body(corner, band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band), sel="{vdd}",
+                     selr="{vdd}", ref=ref)
     tstop = whole_10ps(T_START + 2.6 * per)
-    control = (f"tran {STEP:.3g} {tstop:.5g} uic\n"
-               "wrdata delays.txt v(ref) v(fb) v(tap1) v(tap2) v(tap3) v(tap4) v(xline.n0)")
-    d, _ = common.run(corner, f"delays_b{band}", body, control, tstop=tstop)
+    control = (f"tran {STEP:.3g} {tstop:.5g}\n"
+               "wrdata delays.txt v(ref) v(fb) v(tap1) v(tap2) v(tap3) v(tap4) v(xline.n0) v(refr) v(fbd)")
+    d, _ = run_line(corner, f"delays_b{band}", body, control, tstop)
     t, *w = common.read_wrdata(os.path.join(d, "delays.txt"))
     half = corner.vdd / 2
     r = common.crossings(t, w[0], half, True)
@@ -237,7 +286,7 @@ def delays(corner, ics, band=3, vc=0.225):
         raise common.BenchError("delays: ref did not rise twice")
     t0 = r[1]                      # the second ref edge: the line has settled
     out = {}
-    for name, v in zip(["fb", "tap1", "tap2", "tap3", "tap4", "mux_out"], w[1:]):
+    for name, v in zip(["fb", "tap1", "tap2", "tap3", "tap4", "mux_out", "refr", "fbd"], w[1:]):
         rise = common.crossings(t, v, half, True)
         fall = common.crossings(t, v, half, False)
         rise, fall = rise[rise > t0], fall[fall > t0]
@@ -277,5 +326,4 @@ def run(corner):
     common.emit("f_high_ghz", cov[1])
     common.emit("overlap_min_pct", overlap_min(sp))
     common.emit("gain_dev_pct", gain_dev(table))
-    common.emit("vc_min_v", min(VC))
-    common.emit("vc_max_v", max(VC))
+    common.note(f"control range swept: {min(VC)} to {max(VC)} V")

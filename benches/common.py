@@ -265,6 +265,7 @@ def gate_load(name, devices):
     for k, ((kind, l), nfin) in enumerate(sorted(groups.items())):
         rail = "vdd" if kind == "p" else "vss"
         body.append(f"N{kind}{k} o a {rail} {rail} {kind}mos_lvt l={l} nfin={nfin:g}")
+    body.append("Cw o vss {cwire*cscale}")
     body.append(".ends")
     return "\n".join(body)
 
@@ -283,6 +284,12 @@ def driven(node, source, supply="vdrv"):
     bench_driver on its own supply (DRIVER must be in the deck)."""
     return (f"V{node}_src {node}_src 0 {source}\n"
             f"Xdrv_{node} {node}_src {node} {supply} vss bench_driver")
+
+
+def driven_r(node, source, ohms=1000):
+    """Lines that drive `node` from the ideal `source` (a pulse or pwl in 0 .. {vdd}, with real
+    edges) through a source resistance: cheaper than bench_driver where a run is long."""
+    return f"V{node}_src {node}_src 0 {source}\nR{node}_src {node}_src {node} {ohms:g}"
 
 
 def bias_ic(corner, vc, netlist=None, tag=None, _cache={}):
@@ -337,10 +344,12 @@ def pwl_events(events, v0, tr):
     return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
 
 
-# A gate the way the top drives or loads a net: one inverter of nf fins a side.
+# A gate the way the top drives or loads a net: one inverter of nf fins a side, with the wire
+# every net carries on its output (a bare output node stalls the time step at ff).
 BENCH_INV = """.subckt bench_inv a y vdd vss nf=2
 Nbp y a vdd vdd pmos_lvt l=21n nfin={nf}
 Nbn y a vss vss nmos_lvt l=21n nfin={nf}
+Cw y vss {cwire*cscale}
 .ends"""
 
 
