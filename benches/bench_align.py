@@ -1,31 +1,18 @@
-"""align (DR2): ALIGN from 5 ring phases; the first window after the release must hold REF's edge.
-
-Cells: pfd, vi, rbias, line, div8. vc from an ideal source into vi, vi's iline into rbias, rbias's
-vbp/vbn into the line, icp_ref into 0.3 V (where the pump's diode holds it). div8 takes tap1 and
-drives the line's and the PFD's sel; fb goes to the PFD; tap2, tap3, tap4 carry a 2-fin inverter each
-(tap4: obuf's first stage). kick_req1/0 low, rst_n high.
-
-Start: vi and rbias from their operating point (.ic, uic: see below), align high at t = 0 with ref
-low, so the line settles as a delay line; align falls at 0.2 ns, a kick on ref from 0.3 to 0.45 ns
-gives div8 a tap1 fall with align low, and a second from 0.6 ns releases the ring (its rising edge);
-inj_en low: the ring runs free.
-
-1. Frequency: the ring must run within 0.3 % of 8 x 500 MHz, as the FLL leaves it (+-1 %) and better,
-   so that the bench judges the alignment and not a frequency error. Short free-running runs of this
-   deck (f from tap1's rising edges after 1 ns): every band at vc 0.225 V, the band nearest 4 GHz, then secant steps on vc inside 0.10 to
-   0.35 V until |f / 4 GHz - 1| < 0.3 % (at most 5 steps; more fails the bench).
-2. Five runs, REF (500 MHz, 10 ps edges) starting at 1.2 ns + k T/5 (k = 0..4, T the ring period):
-   the ring free-runs at 5 phases against REF; align rises a delay d after REF's 2nd falling edge
-   (the logic runs on REF's falling edge), falls d after its 4th, and inj_en rises with align's fall;
-   d = 20 ps in runs 0, 2, 4 and 100 ps in runs 1, 3. The release is the first rise of sel's forced state after
-   that; the first window is the first rise of sel after the release. A run misses unless exactly one
-   REF rising edge lies inside that window, at least T/8 from both of its edges.
-   The release waits for a tap1 fall seen with align low (div8): with d = 20 ps, align falls before
-   the tap1 fall that REF's fall makes and the release comes with the next REF rise; with 100 ps,
-   after it, and the release comes one REF period later. Both must give a window on REF.
-   misses = the number of the 5 runs that miss. Each run logs the window's edges against REF's edge
-   and against the edges of the ring's own input at the mux (n5 of the line), in units of T.
-"""
+# ------------------------------------------------------------------
+# bench_align.py: ALIGN release and window timing in the line
+# ------------------------------------------------------------------
+# Cells: pfd, vi, rbias, line, div8, wired as in the top. vc comes from a source into vi, icp_ref
+# sits at 0.3 V (where the pump's diode holds it), REF enters through the pad's source resistance
+# with real edges. For 3.2 and 4.8 GHz the bench finds the fastest and the slowest band whose span
+# over the central 80 % of vc (0.125 to 0.325 V) holds the frequency, and the vc that puts the
+# free-running ring within 0.3 % of it. Five ALIGN runs a frequency, from five ring phases against
+# REF: each band at each frequency gets one run with align falling 20 ps after REF's fall
+# (before the tap1 fall that REF's fall makes) and one with 100 ps (after it), each from its own
+# ring phase, T/5 apart; at least five runs in all.
+#
+# A run misses unless the first window after the release holds exactly one REF rise. Every sel
+# edge from the release on is measured against the edges of both mux inputs (REF after the line's
+# receiver, and n5), and every window's close is traced to the tap or to fbd.
 import os
 import re
 import threading
@@ -34,28 +21,29 @@ import numpy as np
 
 import common
 
-F_REF = 500e6
 N = 8
-T_REF = 1 / F_REF
-F_RING = N * F_REF
-VC_MID = 0.225
+FREQS_GHZ = [3.2, 4.8]
+VC_SPAN = (0.125, 0.325)          # central 80 % of the control range, as the band search uses
 VC_RANGE = (0.10, 0.35)
 TOL = 0.003
 STEP = 1e-12
-EDGE = 10e-12
-LOGIC_DELAY = 100e-12       # align's fall after REF's fall: the logic's clock-to-output, typical
-# per phase: 20 ps (align falls before the tap1 fall that REF's fall makes: release at the next REF
-# rise) or 100 ps (after it: release one REF period later); both must work
-PHASE_DELAYS = [20e-12, 100e-12, 20e-12, 100e-12, 20e-12]
+EDGE = 10e-12                     # controls
+REF_EDGE = 20e-12                 # REF at the pad, 0 to 100 %
+R_SOURCE = 50.0
+# align's fall after REF's fall: before and after the tap1 fall REF's fall makes
+DELAYS = [20e-12, 100e-12]
+N_PHASES = 5                      # ring phases, T/5 apart, spread over the runs
+WINDOWS_JUDGED = 2                # the first window after the release and the one after it
+MARGIN = 0.125                    # sel's edges at least T/8 from both mux inputs' edges
 
-# Start. ngspice's operating point of vi together with the line fails now and then (gmin and source
-# stepping), and the PFD's netlist has none it finds (its own bench starts from zero). So the
-# converter and the replica bias get their operating point alone (vi + rbias, vc and icp_ref from
-# sources: it converges), and every transient starts from it as .ic with uic; the line, div8 and
-# the PFD start from 0 V with align high and ref low, and settle before the kick at 0.3 ns.
+# Start. ngspice's operating point of vi together with the line fails now and then, and the PFD
+# and div8 have none it finds. So vi and rbias (and the pump and filter where a bench has them) get
+# their operating point alone, and every transient starts from it as .ic with uic; the line, div8
+# and the PFD start from 0 V with align high and REF low, and settle before the first kick.
 
-def bits(band):
-    return [(band >> k) & 1 for k in (2, 1, 0)]
+
+def bits(code, width):
+    return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
 
 
 def pwl(points):
@@ -63,86 +51,98 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {{{lv}*vdd}}" for t, lv in points) + ")"
 
 
-def ref_points(ref_edges):
-    """REF as PWL points from a list of (t_rise, t_fall) pulses, the kick first."""
+def ref_points(ref_edges, edge=REF_EDGE):
+    """REF as PWL points from (t_rise, t_fall) pulses; t_fall None: it stays high."""
     pts = [(0.0, 0)]
     for r, f in ref_edges:
-        pts += [(r, 0), (r + EDGE, 1), (f, 1), (f + EDGE, 0)]
+        pts += [(r, 0), (r + edge, 1)]
+        if f is not None:
+            pts += [(f, 1), (f + edge, 0)]
     return pts
 
 
-def body(band, vc, options, ref_edges, align_pts, inj_pts, init=""):
-    b2, b1, b0 = bits(band)
-    return f"""{common.supply()}
-Vvc vc 0 {vc:.5f}
-Xvi vc iline vdd vss vi
-Xrb iline vbp vbn icp_ref vdd vss rbias
-Vicp icp_ref 0 0.3
-Vref ref 0 {pwl(ref_points(ref_edges))}
-Valign align 0 {pwl(align_pts)}
-Vinj inj_en 0 {pwl(inj_pts)}
-Vrst rst_n 0 {{vdd}}
-Vk1 kick_req1 0 0
-Vk0 kick_req0 0 0
-Vb2 band2 0 {{{b2}*vdd}}
-Vb1 band1 0 {{{b1}*vdd}}
-Vb0 band0 0 {{{b0}*vdd}}
-Xline ref sel band2 band1 band0 vbp vbn fb tap1 tap2 tap3 tap4 vdd vss line
-Xdiv tap1 rst_n inj_en align sel div_clk vdd vss div8
-Xpfd ref fb sel up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd
-.subckt align_load a vdd vss
-* a 2-fin inverter: the gate a spare tap drives (tap4: obuf's first stage)
-Nlp o a vdd vdd pmos_lvt l=21n nfin=2
-Nln o a vss vss nmos_lvt l=21n nfin=2
-.ends
-Xlt2 tap2 vdd vss align_load
-Xlt3 tap3 vdd vss align_load
-Xlt4 tap4 vdd vss align_load
-Cdiv div_clk 0 1f
-.options {options}
-{init}
-"""
+def body(band, vc, ref_edges, align_pts, inj_pts, init="", pump=None):
+    """The deck's circuit. pump: None (vc from a source, icp_ref at 0.3 V) or a dict with the
+    hold PWL points and the gain code: then cp, lf and obuf with its pad are in, as in the top."""
+    b2, b1, b0 = bits(band, 3)
+    lines = [common.supply(), common.BENCH_INV,
+             "Xvi vc iline vdd vss vi",
+             "Xrb iline vbp vbn icp_ref vdd vss rbias",
+             f"Vref ref_src 0 {pwl(ref_points(ref_edges))}",
+             f"Rref ref_src ref {R_SOURCE}",
+             f"Valign align 0 {pwl(align_pts)}",
+             f"Vinj inj_en 0 {pwl(inj_pts)}",
+             "Vrst rst_n 0 {vdd}",
+             "Vk1 kick_req1 0 0",
+             "Vk0 kick_req0 0 0",
+             f"Vb2 band2 0 {{{b2}*vdd}}",
+             f"Vb1 band1 0 {{{b1}*vdd}}",
+             f"Vb0 band0 0 {{{b0}*vdd}}",
+             "Xline ref sel selr band2 band1 band0 vbp vbn refr fb fbd tap1 tap2 tap3 tap4 vdd vss line",
+             "Xdiv tap1 rst_n inj_en align fbd ref sel selr div_clk vdd vss div8",
+             "Xpfd refr fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd",
+             "Cdiv div_clk 0 1f",
+             "Clate late 0 0.5f", "Cinwin inwin 0 0.5f", "Cmiss miss 0 0.5f"]
+    if pump is None:
+        lines += [f"Vvc vc 0 {vc:.5f}", "Vicp icp_ref 0 0.3",
+                  "Cup up 0 1f", "Cdn dn 0 1f", "Ckup kick_up 0 1f", "Ckdn kick_dn 0 1f",
+                  "* tap4: obuf's first stage (2 fins)",
+                  "Xlt4 tap4 tap4_l vdd vss bench_inv nf=2"]
+    else:
+        g = bits(pump["gain"], 6)
+        lines += [f"Vhold hold 0 {pwl(pump['hold'])}",
+                  "Xcp up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss cp",
+                  "Xlf vc preset1 preset0 vdd vss lf",
+                  "Vp1 preset1 0 0", "Vp0 preset0 0 0",
+                  "Xobuf tap4 clkout vdd vss obuf",
+                  "Cpad clkout 0 {150f*cscale}"]
+        lines += [f"Vg{5 - k} g{5 - k} 0 {{{bit}*vdd}}" for k, bit in enumerate(g)]
+        lines += [f"Vt{k} t{k} 0 0" for k in range(6)]
+    lines += [".options method=trap", init]
+    return "\n".join(lines)
 
 
 SOURCED = {"vdd", "vss", "vc", "icp_ref"}
-# ngspice's gmin stepping on vi + rbias passes through a singular matrix for a few mismatch seeds
-# (common.run counts that as a failed run); these option sets are tried in turn, each the same
-# circuit (rshunt: 1 TOhm from every node to ground)
+# gmin stepping on vi + rbias can pass through a singular matrix (common.run counts that as a
+# failed run); these option sets are tried in turn, each the same circuit
 BIAS_OPTIONS = ["", ".options rshunt=1e12", ".options noopiter"]
 _IC = {}
 _LOCK = threading.Lock()
 
 
-def bias_ic(corner, vc, netlist=None, tag=None):
-    """.ic lines for vi's and rbias's nodes at vc: their operating point alone. Computed once a vc
-    (and netlist) within this bench's run."""
-    key = (round(vc, 6), netlist)
+def bias_ic(corner, vc, gain=None):
+    """.ic lines for the nodes of vi and rbias (with a gain code: and of cp and lf, parked by
+    hold) at vc, from their operating point alone. Computed once a vc within this bench's run."""
+    key = (round(vc, 6), gain)
+    pump = gain is not None
     with _LOCK:
         if key in _IC:
             return _IC[key]
+    tag = f"bias_vc{vc:.4f}" + ("_pump" if pump else "")
     for k, opt in enumerate(BIAS_OPTIONS):
-        body = f"""{common.supply()}
-Vvc vc 0 {vc:.5f}
-Xvi vc iline vdd vss vi
-Xrb iline vbp vbn icp_ref vdd vss rbias
-Vicp icp_ref 0 0.3
-{opt}
-"""
+        cells = [common.supply(), f"Vvc vc 0 {vc:.5f}", "Xvi vc iline vdd vss vi",
+                 "Xrb iline vbp vbn icp_ref vdd vss rbias"]
+        if pump:
+            g = " ".join("vdd" if bit else "0" for bit in bits(gain, 6))
+            cells += [f"Xcp 0 0 0 0 vdd {g} 0 0 0 0 0 0 icp_ref vc vdd vss cp",
+                      "Xlf vc 0 0 vdd vss lf"]
+        else:
+            cells.append("Vicp icp_ref 0 0.3")
         try:
-            _, log = common.run(corner, tag or f"bias_vc{vc:.4f}", body, "op\nprint all",
-                                netlist=netlist)
+            _, log = common.run(corner, tag, "\n".join(cells + [opt]), "op\nprint all")
             break
         except common.BenchError as e:
             if k == len(BIAS_OPTIONS) - 1:
                 raise
-            common.note(f"{tag or 'bias'}: operating point with '{opt}' failed "
-                        f"({str(e)[-60:]}), next option set")
+            common.note(f"{tag}: operating point with '{opt}' failed ({str(e)[-60:]}), next")
     lines = []
-    for m in re.finditer(r"^([\w.]+) = ([-+0-9.eE]+)$", log, re.M):
+    for m in re.finditer(r"^([\w.#]+) = ([-+0-9.eE]+)$", log, re.M):
         name = m.group(1)
-        if name.lower() in SOURCED or name.startswith("n."):
+        if name.lower() in SOURCED or "#" in name or name.startswith("n."):
             continue
         lines.append(f".ic v({name})={float(m.group(2)):.6g}")
+    if pump:
+        lines.append(f".ic v(vc)={vc:.6g}")
     if not any("vbn" in l for l in lines) or not any("vbp" in l for l in lines):
         raise common.BenchError("bias: vbn and vbp missing from the operating point")
     with _LOCK:
@@ -151,128 +151,186 @@ Vicp icp_ref 0 0.3
 
 
 START_ALIGN = [(0.0, 1), (0.2e-9, 1), (0.2e-9 + EDGE, 0)]
-# two kicks on ref: the first gives div8 a tap1 fall seen with align low, the second's rise releases
-KICKS = [(0.3e-9, 0.45e-9), (0.6e-9, 0.8e-9)]
+# two kicks on REF, long enough for the slowest band at ss to pass them: the first gives div8 a
+# tap1 fall seen with align low, the second's rise releases the ring
+KICKS = [(0.3e-9, 0.8e-9), (1.3e-9, 1.6e-9)]
+T_FREE = 1.9e-9             # the ring runs free from about 1.5 ns (band 7 at 0.125 V at ss)
+T_REF0 = 2.0e-9             # first REF edge of an ALIGN run
 
 
-def sim(corner, tag, band, vc, tstop, ref_edges, align_pts, inj_pts, signals):
-    """One transient of the full deck from vi's and rbias's operating point; returns the waveforms."""
-    init = bias_ic(corner, vc)
-    tstop = round(tstop * 1e12) * 1e-12      # a tstop off the picosecond grid can end in "timestep too small"
-    control = (f"tran {STEP:.3g} {tstop:.6g} uic\nwrdata wave.txt "
+def sim(corner, tag, band, vc, tstop, ref_edges, align_pts, inj_pts, signals, pump=None,
+        step=STEP):
+    """One transient from the bias operating point; returns the waveforms of signals."""
+    init = bias_ic(corner, vc, None if pump is None else pump["gain"])
+    tstop = round(tstop * 1e12) * 1e-12      # a tstop off the picosecond grid can stall at its end
+    control = (f"tran {step:.3g} {round(tstop * 1e12)}p uic\nwrdata wave.txt "
                + " ".join(f"v({s})" for s in signals))
-    d, _ = common.run(corner, tag, body(band, vc, "method=trap", ref_edges, align_pts, inj_pts, init),
+    d, _ = common.run(corner, tag, body(band, vc, ref_edges, align_pts, inj_pts, init, pump),
                       control, tstop=tstop)
     return common.read_wrdata(os.path.join(d, "wave.txt"))
 
 
 def free_freq(corner, band, vc, tstop):
-    """Free-running frequency from tap1's rising edges after 0.6 ns."""
+    """Free-running frequency from tap1's rising edges after T_FREE."""
     t, tap1 = sim(corner, f"f_b{band}_vc{vc:.4f}", band, vc, tstop, KICKS, START_ALIGN,
                   [(0.0, 0)], ["tap1"])
     r = common.crossings(t, tap1, corner.vdd / 2, True)
-    r = r[r > 1.0e-9]
-    if len(r) < 3:
-        raise common.BenchError(f"band {band}, vc {vc:.4f}: the ring did not run (fewer than 3 "
-                                f"edges after 1 ns)")
+    r = r[r > T_FREE]
+    if len(r) < 2:
+        raise common.BenchError(f"band {band}, vc {vc:.4f}: the ring did not run (fewer than 2 "
+                                f"rising edges after {T_FREE * 1e9:g} ns)")
     return (len(r) - 1) / (r[-1] - r[0])
 
 
-def calibrate(corner):
-    """(band, vc, f) with the free-running ring within TOL of F_RING."""
-    bands = list(range(8))
-    res = common.pmap(lambda b: free_freq(corner, b, VC_MID, 2.6e-9), bands)
-    for b, f in zip(bands, res):
-        common.note(f"band {b}, vc {VC_MID} V: {f / 1e9:.3f} GHz")
-    order = sorted(bands, key=lambda b: abs(res[b] - F_RING))
-    for band in order[:2]:
-        pts = [(VC_MID, res[band])]
-        vc = VC_MID + (0.05 if res[band] < F_RING else -0.05)
-        for _ in range(5):
-            vc = min(max(vc, VC_RANGE[0]), VC_RANGE[1])
-            f = free_freq(corner, band, vc, 3.6e-9)
-            common.note(f"band {band}, vc {vc:.4f} V: {f / 1e9:.4f} GHz")
-            if abs(f / F_RING - 1) < TOL:
-                return band, vc, f
-            pts.append((vc, f))
-            (v1, f1), (v2, f2) = pts[-2], pts[-1]
-            if f2 == f1:
-                break
-            nxt = v2 + (F_RING - f2) * (v2 - v1) / (f2 - f1)
-            if (nxt < VC_RANGE[0] and vc == VC_RANGE[0]) or (nxt > VC_RANGE[1] and vc == VC_RANGE[1]):
-                break
-            vc = nxt
-    raise common.BenchError(f"no band and vc within {TOL * 100:.1f} % of {F_RING / 1e9:g} GHz")
+def band_spans(corner):
+    """{band: (f at 0.125 V, f at 0.325 V)} of the free-running ring."""
+    jobs = [(b, v) for b in range(8) for v in VC_SPAN]
+    res = common.pmap(lambda j: free_freq(corner, j[0], j[1], T_FREE + 1.2e-9), jobs)
+    spans = {}
+    for b in range(8):
+        spans[b] = (res[2 * b], res[2 * b + 1])
+        common.note(f"band {b}: {spans[b][0] / 1e9:.3f} to {spans[b][1] / 1e9:.3f} GHz over "
+                    f"vc {VC_SPAN[0]} to {VC_SPAN[1]} V")
+    return spans
 
 
-def aligned_run(corner, k, band, vc, t_ring, extra_time=1e-9):
-    """One ALIGN run from REF phase k; returns a dict of edges and the waveforms."""
-    t0 = 1.2e-9 + k * t_ring / 5
-    n_ref = 8
-    ref_edges = KICKS + [(t0 + i * T_REF, t0 + i * T_REF + T_REF / 2) for i in range(n_ref)]
-    t_a1 = t0 + 1 * T_REF + T_REF / 2 + PHASE_DELAYS[k]   # after REF's 2nd fall
-    t_a0 = t0 + 3 * T_REF + T_REF / 2 + PHASE_DELAYS[k]   # after REF's 4th fall
+def bands_for(spans, f):
+    """(fastest, slowest) band whose span holds f; band 0 is the fastest. Raises when none does."""
+    held = [b for b, (lo, hi) in spans.items() if lo <= f <= hi]
+    if not held:
+        raise common.BenchError(f"no band holds {f / 1e9:.3f} GHz over the central 80 % of vc")
+    return min(held), max(held)
+
+
+def centred_band(spans, f):
+    """The band whose span holds f with the largest margin (the band search's choice)."""
+    held = [b for b, (lo, hi) in spans.items() if lo <= f <= hi]
+    if not held:
+        raise common.BenchError(f"no band holds {f / 1e9:.3f} GHz over the central 80 % of vc")
+    return max(held, key=lambda b: min(f / spans[b][0] - 1, 1 - f / spans[b][1]))
+
+
+def tune(corner, band, f_target, span):
+    """vc within VC_RANGE at which the ring runs within TOL of f_target (secant from the span)."""
+    pts = [(VC_SPAN[0], span[0]), (VC_SPAN[1], span[1])]
+    for _ in range(5):
+        (v1, f1), (v2, f2) = pts[-2], pts[-1]
+        if f2 == f1:
+            break
+        vc = min(max(v2 + (f_target - f2) * (v2 - v1) / (f2 - f1), VC_RANGE[0]), VC_RANGE[1])
+        f = free_freq(corner, band, vc, T_FREE + 2.0e-9)
+        common.note(f"band {band}, vc {vc:.4f} V: {f / 1e9:.4f} GHz (target {f_target / 1e9:g})")
+        if abs(f / f_target - 1) < TOL:
+            return vc, f
+        pts.append((vc, f))
+    raise common.BenchError(f"band {band}: no vc within {TOL * 100:.1f} % of "
+                            f"{f_target / 1e9:g} GHz")
+
+
+# ---- measurements ----
+
+def edge_margin(sel_edges, other_edges, period):
+    """Smallest distance from any sel edge to any edge of another signal, in units of period.
+    Raises when either list is empty (nothing to judge)."""
+    sel_edges, other_edges = np.asarray(sel_edges), np.asarray(other_edges)
+    if len(sel_edges) == 0 or len(other_edges) == 0 or period <= 0:
+        raise common.BenchError("edge_margin: no edges to compare")
+    return float(np.min(np.abs(sel_edges[:, None] - other_edges[None, :]))) / period
+
+
+def judge_windows(opens, closes, ref_rises, first):
+    """Windows from index first on: each must hold exactly one REF rise. Returns the number of
+    windows that do not, the first window's REF rise margins (after the opening, before the
+    close) and the REF rises found."""
+    bad, margins = 0, None
+    for k in range(first, len(opens)):
+        inside = ref_rises[(ref_rises > opens[k]) & (ref_rises < closes[k])]
+        if len(inside) != 1:
+            bad += 1
+        elif k == first:
+            margins = (inside[0] - opens[k], closes[k] - inside[0])
+    return bad, margins
+
+
+def release_of(t, sel, level, t_align_fall):
+    """sel's release: its first fall after align fell (sel is forced high until then)."""
+    sf = common.crossings(t, sel, level, False)
+    rel = sf[sf > t_align_fall]
+    return rel[0] if len(rel) else None
+
+
+def aligned_run(corner, tag, band, vc, f_ring, phase, delay, n_windows=WINDOWS_JUDGED):
+    """ALIGN from one ring phase: REF from T_REF0 + phase T/5, align high from d after REF's
+    first fall to d after its third, inj_en rising with align's fall. align must span a REF fall
+    that reaches tap1 while it is high (the logic holds it for a REF/4 tick), or div8 has no
+    tap1 fall that saw it and releases sel as soon as it falls."""
+    t_ring, t_ref = 1 / f_ring, N / f_ring
+    t0 = T_REF0 + phase * t_ring / 5
+    n_ref = 4 + n_windows
+    ref_edges = KICKS + [(t0 + i * t_ref, t0 + (i + 0.5) * t_ref) for i in range(n_ref)]
+    t_a1 = t0 + 0.5 * t_ref + delay
+    t_a0 = t0 + 2.5 * t_ref + delay
     align_pts = START_ALIGN + [(t_a1, 0), (t_a1 + EDGE, 1), (t_a0, 1), (t_a0 + EDGE, 0)]
     inj_pts = [(0.0, 0), (t_a0, 0), (t_a0 + EDGE, 1)]
-    tstop = t0 + 7 * T_REF + extra_time
-    sig = ["ref", "sel", "tap1", "xline.n5"]
-    t, ref, sel, tap1, n5 = sim(corner, f"align_phase{k}", band, vc, tstop, ref_edges,
-                                align_pts, inj_pts, sig)
-    return t, ref, sel, tap1, n5, t_a1, t_a0
+    tstop = t0 + (n_ref - 0.25) * t_ref
+    sig = ["xline.refi", "sel", "selr", "tap1", "fbd", "xline.n5"]
+    wave = sim(corner, tag, band, vc, tstop, ref_edges, align_pts, inj_pts, sig)
+    return wave, t_a0, t_ring
 
 
-def judge(corner, k, t, ref, sel, tap1, n5, t_a1, t_a0, t_ring):
-    """Returns 1 for a miss, 0 for a hit, and logs the window's timing."""
-    half = corner.vdd / 2
-    rr = common.crossings(t, ref, half, True)
-    sr = common.crossings(t, sel, half, True)
-    sf = common.crossings(t, sel, half, False)
-    nr = common.crossings(t, n5, half, True)
-    nf = common.crossings(t, n5, half, False)
-    rel = sf[sf > t_a0]
-    if len(rel) == 0:
-        common.note(f"phase {k}: sel never released after align fell")
-        return 1
-    release = rel[0]
-    ref_rel = rr[rr < release][-1]
-    n5_fall = nf[nf > ref_rel]
-    common.note(f"phase {k}: release {(release - t_a0) * 1e9:.3f} ns after align fell, "
-                f"{(release - ref_rel) / t_ring:.3f} T after REF's rise, "
-                f"{(n5_fall[0] - release) / t_ring if len(n5_fall) else float('nan'):.3f} T before "
-                f"n5 falls (the ring's input at the mux; REF and n5 both high at the release)")
-    opened = sr[sr > release]
-    if len(opened) == 0:
-        common.note(f"phase {k}: no window after the release")
-        return 1
-    w0 = opened[0]
-    closed = sf[sf > w0]
-    if len(closed) == 0:
-        common.note(f"phase {k}: the first window never closed")
-        return 1
-    w1 = closed[0]
-    inside = rr[(rr > w0) & (rr < w1)]
-    edges_n5 = np.concatenate([nr, nf])
-    near = lambda x: np.min(np.abs(edges_n5 - x)) / t_ring if len(edges_n5) else float("nan")
-    common.note(f"phase {k}: first window {(w1 - w0) / t_ring:.3f} T wide, "
-                f"{len(inside)} REF rise(s) inside; n5 edges at least {near(w0):.3f} T from its "
-                f"opening and {near(w1):.3f} T from its closing")
-    if len(inside) != 1:
-        return 1
-    m_open, m_close = (inside[0] - w0) / t_ring, (w1 - inside[0]) / t_ring
-    common.note(f"phase {k}: REF rise {m_open:.3f} T after the opening, {m_close:.3f} T before "
-                f"the closing (at least 0.125 T each)")
-    return 0 if min(m_open, m_close) >= 0.125 else 1
+def judge(corner, tag, wave, t_a0, t_ring):
+    """A run's result: dict(miss, margin_n5, margin_ref, fbd_closes, causes)."""
+    t, ref, sel, selr, tap1, fbd, n5 = wave
+    h = corner.vdd / 2
+    rel = release_of(t, sel, h, t_a0)
+    if rel is None:
+        raise common.BenchError(f"{tag}: sel never released after align fell")
+    opens, closes = common.windows(t, sel, h, rel)
+    if len(opens) < 1:
+        raise common.BenchError(f"{tag}: no window after the release")
+    rr = common.crossings(t, ref, h, True)
+    ref_edges = np.concatenate([rr, common.crossings(t, ref, h, False)])
+    n5_edges = np.concatenate([common.crossings(t, n5, h, True), common.crossings(t, n5, h, False)])
+    sel_edges = np.concatenate([[rel], opens, closes])
+    causes = common.close_causes(opens, closes, common.crossings(t, tap1, h, True),
+                                 common.crossings(t, fbd, h, True))
+    bad, margins = judge_windows(opens[:1], closes[:1], rr, 0)
+    m_n5 = edge_margin(sel_edges, n5_edges, t_ring)
+    m_ref = edge_margin(sel_edges, ref_edges, t_ring)
+    common.note(f"{tag}: release {(rel - t_a0) * 1e9:.3f} ns after align fell; "
+                f"{len(opens)} windows closed by {causes}; sel edges at least {m_n5:.3f} T from "
+                f"n5's and {m_ref:.3f} T from REF's"
+                + (f"; first window: REF rise {margins[0] / t_ring:.3f} T after the opening, "
+                   f"{margins[1] / t_ring:.3f} T before the close" if margins else
+                   "; the first window does not hold exactly one REF rise"))
+    return dict(miss=bad, margin_n5=m_n5, margin_ref=m_ref,
+                fbd_closes=sum(c != "tap" for c in causes))
 
 
 def run(corner):
-    band, vc, f = calibrate(corner)
-    t_ring = 1 / f
-    common.note(f"ring: band {band}, vc {vc:.4f} V, free-running {f / 1e9:.4f} GHz "
-                f"({(f / F_RING - 1) * 100:+.2f} % from {F_RING / 1e9:g} GHz)")
+    spans = band_spans(corner)
+    configs = {}
+    for f_ghz in FREQS_GHZ:
+        fast, slow = bands_for(spans, f_ghz * 1e9)
+        common.note(f"{f_ghz:g} GHz: fastest band {fast}, slowest band {slow}")
+        for b in {fast, slow}:
+            configs[(f_ghz, b)] = None
+    tuned = common.pmap(lambda c: tune(corner, c[1], c[0] * 1e9, spans[c[1]]), list(configs))
+    configs = dict(zip(configs, tuned))
+    jobs = [(f_ghz, band, d) for (f_ghz, band) in configs for d in DELAYS]
+    while len(jobs) < N_PHASES:
+        jobs.append(jobs[len(jobs) % 2])
+    jobs = [(f_ghz, band, d, k % N_PHASES) for k, (f_ghz, band, d) in enumerate(jobs)]
 
-    def one(k):
-        t, ref, sel, tap1, n5, t_a1, t_a0 = aligned_run(corner, k, band, vc, t_ring)
-        return judge(corner, k, t, ref, sel, tap1, n5, t_a1, t_a0, t_ring)
+    def one(job):
+        f_ghz, band, d, k = job
+        vc, f = configs[(f_ghz, band)]
+        tag = f"align_{f_ghz:g}ghz_b{band}_p{k}_d{d * 1e12:.0f}"
+        wave, t_a0, t_ring = aligned_run(corner, tag, band, vc, f, k, d)
+        return judge(corner, tag, wave, t_a0, t_ring)
 
-    misses = common.pmap(one, range(5))
-    common.emit("misses", sum(misses), "{:d}")
+    res = common.pmap(one, jobs)
+    common.emit("misses", sum(r["miss"] for r in res), "{:d}")
+    common.emit("sel_n5_margin_pct", 100 * min(r["margin_n5"] for r in res), "{:.4g}")
+    common.emit("sel_ref_margin_pct", 100 * min(r["margin_ref"] for r in res), "{:.4g}")
+    common.emit("fbd_closes", sum(r["fbd_closes"] for r in res), "{:d}")

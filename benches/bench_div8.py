@@ -1,22 +1,6 @@
-"""div8 block bench: the select counter on an ideal tap clock at 1.5, 3.2, 4.8 and 8 GHz.
-
-One transient a frequency: rst_n low for 3 clocks, then inj_en high and the counter free; at least
-8 windows follow. A frequency counts as an error unless, after the first window, every window is
-followed by exactly 8 rising clock edges before the next, holds exactly one rising edge of div_clk,
-and at least 6 such windows were seen. sel's width and its delays from the clock edges that open
-and close it (the tap's fall and rise) are logged, not judged: the align bench judges the timing in
-the loop.
-
-A further run at 4.8 GHz checks the modes, logged and printed as mode_errors (no row yet): with
-inj_en low no window opens and div_clk still rises once every 8 clocks; align high forces sel high
-within T/4; after align falls (once in the clock's high phase, once in its low phase), sel falls
-within T/4 of the first clock rise that follows a clock fall with align low, and the first window
-opens at the 8th clock fall after that rise; with the clock stopped low inside a window, sel falls
-within 2 ns (the time-out, DR8) and stays low.
-
-The clock stands for tap1 of the line: 0 to vdd, 8 ps edges (a tap buffer's edge at tt), or T/10
-when shorter. sel carries 2 fF (the line's mux gate and the PFD's gates, with wiring), div_clk 1 fF.
-"""
+# ------------------------------------------------------------------
+# bench_div8.py: select counter, windows, selr and reset modes
+# ------------------------------------------------------------------
 import os
 
 import numpy as np
@@ -24,107 +8,207 @@ import numpy as np
 import common
 
 FREQS_GHZ = [1.5, 3.2, 4.8, 8.0]
-N_WINDOWS = 7          # windows simulated after the first
+N_WINDOWS = 6          # windows simulated after the first
 MIN_WINDOWS = 6        # windows that must be checked
+SELR_DELAY = 40e-12    # selr follows sel's rise within this when REF is low at the opening
+SELR_LATE = 100e-12    # and REF's fall inside a window (ALIGN) within this: long before REF rises
+FBD_CLOSE = 80e-12     # a window left open by the tap closes within this of fbd's rise
+GUARD = 15e-12         # REF edges this close to sel's rise are left unjudged
+
+# Top loads (line and pfd netlists of this cut): sel drives the line's selb inverter (2 fins) and
+# the PFD's local buffer (2 fins); selr the mux's REF NAND (4 fins) and the PFD's buffer (2 fins).
+# tap1 comes out of the line's 4-fin buffer from the starved node n1, fbd out of a 4-fin driver,
+# REF through the pad's source resistance into the line's receiver (2 fins) and div8.
+TAP_FINS, FBD_FINS = 4, 4
+SEL_LOADS = [2, 2]
+SELR_LOADS = [4, 2]
+REF_RX_FINS = 2
+R_SOURCE = 50.0
+STARVED_EDGE = 25e-12  # n1's edge, which the tap buffer sharpens
 
 
-def deck(f_ghz):
-    t = 1e-9 / f_ghz
-    edge = min(8e-12, t / 10)
-    t_rst = 3 * t + t / 4                # rst_n and inj_en rise in the clock's high phase
-    tstop = t_rst + (N_WINDOWS + 2) * 8 * t
-    body = f"""{common.supply()}
-Vclk clk 0 pulse(0 {{vdd}} {t/2:.6g} {edge:.4g} {edge:.4g} {t/2 - edge:.6g} {t:.6g})
-Vrst rst_n 0 pwl(0 0 {t_rst:.6g} 0 {t_rst + 10e-12:.6g} {{vdd}})
-Vinj inj_en 0 pwl(0 0 {t_rst:.6g} 0 {t_rst + 10e-12:.6g} {{vdd}})
-Valign align 0 0
-Xd clk rst_n inj_en align sel div_clk vdd vss div8
-Csel sel 0 2f
-Cdiv div_clk 0 1f
-.options method=trap
-"""
-    step = min(1e-12, t / 200)
-    control = (f"tran {step:.4g} {tstop:.6g}\n"
-               "wrdata wave.txt v(clk) v(sel) v(div_clk)")
-    return body, control, tstop, t, t_rst
+def circuit(corner, clk_events, fbd_events, ref_events, rst_events, inj_events, align_events,
+            ramp=None):
+    """The bench deck's body: div8 with its inputs driven and its outputs loaded as in the top.
+    Events are (time, level) for the logic levels the top's nets take; clk and fbd are the
+    outputs of inverters, so their drives are the inverse. ramp: supply rise time, or None."""
+    v = corner.vdd
+    inv = lambda ev: [(t, v - x) for t, x in ev]
+    ctl = lambda ev: common.pwl_events(ev, 0.0, 10e-12)
+    vdd = f"Vdd vdd 0 PWL(0 0 {ramp:.4g} {v})\nVss vss 0 0" if ramp else common.supply()
+    lines = [vdd, common.BENCH_INV,
+             f"Vn1 n1 0 {common.pwl_events(inv(clk_events), v, STARVED_EDGE)}",
+             f"Xtap n1 clk vdd vss bench_inv nf={TAP_FINS}",
+             f"Vd5 d5 0 {common.pwl_events(inv(fbd_events), v, STARVED_EDGE)}",
+             f"Xfbd d5 fbd vdd vss bench_inv nf={FBD_FINS}",
+             f"Vrs ref_src 0 {common.pwl_events(ref_events, 0.0, 20e-12)}",
+             f"Rrs ref_src ref {R_SOURCE}",
+             f"Xrx ref ref_rx vdd vss bench_inv nf={REF_RX_FINS}",
+             f"Vrst rst_n 0 {ctl(rst_events)}",
+             f"Vinj inj_en 0 {ctl(inj_events)}",
+             f"Valign align 0 {ctl(align_events)}",
+             "Xd clk rst_n inj_en align fbd ref sel selr div_clk vdd vss div8"]
+    lines += [f"Xls{k} sel sel_l{k} vdd vss bench_inv nf={n}" for k, n in enumerate(SEL_LOADS)]
+    lines += [f"Xlr{k} selr selr_l{k} vdd vss bench_inv nf={n}" for k, n in enumerate(SELR_LOADS)]
+    lines += ["Cdiv div_clk 0 1f", ".options method=trap"]
+    return "\n".join(lines)
 
+
+def clock(t, t_end, t_first=None, stop=None):
+    """(time, level) events of a clock of period t rising at t_first + k t; with stop, the clock
+    stays low from the rise that would come at or after stop."""
+    t_first = t / 2 if t_first is None else t_first
+    ev = []
+    k = 0
+    while t_first + k * t < t_end:
+        r = t_first + k * t
+        if stop is not None and r >= stop:
+            break
+        ev += [(r, 1), (r + t / 2, 0)]
+        k += 1
+    return ev
+
+
+def fbd_of(clk_ev, t, last_rise=None):
+    """fbd as the line makes it from the ring: tap1 delayed 0.2 T (n5 delayed T/2); with
+    last_rise, fbd rises there after the ring stopped with n5 high and stays high."""
+    ev = [(x + 0.2 * t, lv) for x, lv in clk_ev]
+    if last_rise is not None:
+        ev = [e for e in ev if e[0] < last_rise] + [(last_rise, 1)]
+    return ev
+
+
+def levels(ev, v):
+    return [(x, lv * v) for x, lv in ev]
+
+
+def selr_errors(t, sel, ref, selr, level, t_from=0.0, max_delay=SELR_DELAY, late_delay=SELR_LATE,
+                guard=GUARD):
+    """selr against sel and REF: in each window, selr must rise within max_delay of sel's rise
+    when REF is low at the opening, or within late_delay of REF's first fall inside the window
+    (ALIGN's forced windows), and fall within max_delay of sel's fall;
+    it stays low in a window REF holds high throughout, and never rises outside a window. Windows
+    whose opening lies within guard of a REF edge are not judged. Returns (problems, judged)."""
+    if not (len(t) == len(sel) == len(ref) == len(selr)) or len(t) < 2:
+        raise common.BenchError("selr check: waveforms of unequal length or empty")
+    opens, closes = common.windows(t, sel, level, t_from)
+    ref_edges = np.concatenate([common.crossings(t, ref, level, True),
+                                common.crossings(t, ref, level, False)])
+    ref_falls = common.crossings(t, ref, level, False)
+    sr = common.crossings(t, selr, level, True)
+    sf = common.crossings(t, selr, level, False)
+    problems, judged, matched = [], 0, set()
+    for a, b in zip(opens, closes):
+        near = sr[(sr >= a) & (sr <= b + max(max_delay, late_delay))]
+        matched.update(near.tolist())
+        if np.any(np.abs(ref_edges - a) < guard):
+            continue
+        judged += 1
+        if np.interp(a, t, ref) < level:
+            t_low = a
+        else:
+            fl = ref_falls[(ref_falls > a) & (ref_falls < b - guard)]
+            t_low = fl[0] if len(fl) else None
+        if t_low is None:
+            if len(near) or np.any(selr[(t >= a) & (t <= b + max_delay)] > level):
+                problems.append(f"window at {a * 1e9:.3f} ns: REF high throughout but selr rose")
+            continue
+        limit = max_delay if t_low == a else late_delay
+        if len(near) != 1 or not (t_low <= near[0] <= t_low + limit):
+            problems.append(f"window at {a * 1e9:.3f} ns: selr rose at "
+                            f"{[round(x * 1e9, 4) for x in near]} ns, REF low from "
+                            f"{t_low * 1e9:.3f} ns")
+            continue
+        fall = sf[sf > near[0]]
+        if len(fall) == 0 or not (b <= fall[0] <= b + max_delay):
+            problems.append(f"window at {a * 1e9:.3f} ns: selr did not fall within "
+                            f"{max_delay * 1e12:.0f} ps of sel's fall")
+    stray = [x for x in sr[sr > t_from] if x not in matched]
+    if stray:
+        problems.append(f"selr rose outside a window at {[round(x * 1e9, 4) for x in stray]} ns")
+    return problems, judged
+
+
+# ---- counting: 1.5 to 8 GHz ----
 
 def check(corner, f_ghz):
-    body, control, tstop, t, t_rst = deck(f_ghz)
-    d, _ = common.run(corner, f"div8_{f_ghz:g}ghz", body, control, tstop=tstop)
-    tt, clk, sel, dclk = common.read_wrdata(os.path.join(d, "wave.txt"))
-    half = corner.vdd / 2
-    cr = common.crossings(tt, clk, half, True)
-    cf = common.crossings(tt, clk, half, False)
-    sr = common.crossings(tt, sel, half, True)
-    sf = common.crossings(tt, sel, half, False)
+    t = 1e-9 / f_ghz
+    t_rst = 3 * t + t / 4                # rst_n and inj_en rise in the clock's high phase
+    tstop = t_rst + (N_WINDOWS + 2) * 8 * t
+    clk = clock(t, tstop)
+    v = corner.vdd
+    body = circuit(corner, levels(clk, v), levels(fbd_of(clk, t), v), [],
+                   [(t_rst, v)], [(t_rst, v)], [])
+    step = min(1e-12, t / 200)           # a longer step stalled at ff (timestep too small on clk)
+    control = (f"tran {step:.4g} {round(tstop * 1e12)}p\n"
+               "wrdata wave.txt v(clk) v(sel) v(div_clk) v(fbd) v(selr) v(ref)")
+    d, _ = common.run(corner, f"div8_{f_ghz:g}ghz", body, control, tstop=tstop * 0.999)
+    tt, ck, sel, dclk, fbd, selr, ref = common.read_wrdata(os.path.join(d, "wave.txt"))
+    half = v / 2
+    cr = common.crossings(tt, ck, half, True)
+    cf = common.crossings(tt, ck, half, False)
     dr = common.crossings(tt, dclk, half, True)
-    sr = sr[sr > t_rst]
+    opens, closes = common.windows(tt, sel, half, t_rst)
     problems = []
-    checked = 0
-    widths, d_open, d_close = [], [], []
-    # from the first window on: each window to the next holds 8 clock rises and one div_clk rise
-    for k in range(len(sr) - 1):
-        a, b = sr[k], sr[k + 1]
+    for k in range(len(opens) - 1):
+        a, b = opens[k], opens[k + 1]
         n_clk = int(np.sum((cr > a) & (cr <= b)))
         n_div = int(np.sum((dr > a) & (dr <= b)))
-        n_fall = int(np.sum((sf > a) & (sf <= b)))
-        if n_clk != 8 or n_div != 1 or n_fall != 1:
-            problems.append(f"window {k}: {n_clk} clock rises, {n_div} div_clk rises, "
-                            f"{n_fall} sel falls to the next window")
-        checked += 1
-    if checked < MIN_WINDOWS:
-        problems.append(f"only {checked} windows checked (at least {MIN_WINDOWS} needed)")
-    for a in sr:
-        fall = sf[sf > a]
-        opened = cf[cf < a]
-        if len(fall) == 0 or len(opened) == 0:
-            continue
-        closed = cr[(cr < fall[0]) & (cr > a)]
-        widths.append(fall[0] - a)
-        d_open.append(a - opened[-1])
-        if len(closed):
-            d_close.append(fall[0] - closed[-1])
-    if widths:
-        common.note(f"{f_ghz:g} GHz: sel width {np.mean(widths)*1e12:.1f} ps = {np.mean(widths)/t:.3f} T; "
-                    f"clock fall to sel rise {np.mean(d_open)*1e12:.1f} ps, "
-                    f"clock rise to sel fall {np.mean(d_close)*1e12 if d_close else float('nan'):.1f} ps; "
-                    f"{checked} windows checked")
+        if n_clk != 8 or n_div != 1:
+            problems.append(f"window {k}: {n_clk} clock rises and {n_div} div_clk rises to the next")
+    if len(opens) - 1 < MIN_WINDOWS:
+        problems.append(f"only {len(opens) - 1} windows checked (at least {MIN_WINDOWS} needed)")
+    causes = common.close_causes(opens, closes, cr, common.crossings(tt, fbd, half, True))
+    if any(c != "tap" for c in causes):
+        problems.append(f"windows not closed by the tap: {causes}")
+    bad, judged = selr_errors(tt, sel, ref, selr, half, t_rst)
+    problems += bad
+    d_open = [a - cf[cf < a][-1] for a in opens if np.any(cf < a)]
+    d_close = [b - cr[cr < b][-1] for b in closes if np.any(cr < b)]
+    sr = common.crossings(tt, selr, half, True)
+    d_selr = [sr[sr >= a][0] - a for a in opens if np.any(sr >= a)]
+    if d_open and d_close and d_selr:
+        common.note(f"{f_ghz:g} GHz: sel width {np.mean(closes - opens) / t:.3f} T; tap1 fall to "
+                    f"sel rise {np.mean(d_open) * 1e12:.1f} ps, tap1 rise to sel fall "
+                    f"{np.mean(d_close) * 1e12:.1f} ps, sel rise to selr rise "
+                    f"{np.mean(d_selr) * 1e12:.1f} ps; {len(opens)} windows, {judged} selr judged")
     for p in problems:
         common.note(f"{f_ghz:g} GHz: {p}")
     return 1 if problems else 0
 
 
+# ---- modes at 4.8 GHz: inj_en, ALIGN, selr against a walking REF, the close by fbd ----
+
 def modes(corner):
-    """The mode run at 4.8 GHz; returns the number of failed checks."""
     t = 1e-9 / 4.8
-    edge = 8e-12
+    v = corner.vdd
     t_rst, t_inj = 3.25 * t, 27.25 * t           # in the clock's high phase
     t_a1, t_a0 = 45.6 * t, 51.75 * t             # align high for about 6 clocks, falls: clock high
     t_b1, t_b0 = 61.6 * t, 64.25 * t             # again, falling while the clock is low
-    t_stop = 81.25 * t                           # the clock stops low inside the window at 81 T
-    tstop = t_stop + 3e-9
-    rise = lambda t0: f"{t0:.6g} 0 {t0 + 10e-12:.6g} {{vdd}}"
-    body = f"""{common.supply()}
-Vck ck0 0 pulse(0 {{vdd}} {t/2:.6g} {edge:.4g} {edge:.4g} {t/2 - edge:.6g} {t:.6g})
-Bclk clk 0 V = v(ck0) * (time < {t_stop:.6g} ? 1 : 0)
-Vrst rst_n 0 pwl(0 0 {rise(t_rst)})
-Vinj inj_en 0 pwl(0 0 {rise(t_inj)})
-Valign align 0 pwl(0 0 {rise(t_a1)} {t_a0:.6g} {{vdd}} {t_a0 + 10e-12:.6g} 0 {rise(t_b1)} {t_b0:.6g} {{vdd}} {t_b0 + 10e-12:.6g} 0)
-Xd clk rst_n inj_en align sel div_clk vdd vss div8
-Csel sel 0 2f
-Cdiv div_clk 0 1f
-.options method=trap
-"""
-    control = f"tran 1e-12 {tstop:.6g}\nwrdata wave.txt v(clk) v(sel) v(div_clk)"
-    d, _ = common.run(corner, "div8_modes", body, control, tstop=tstop)
-    tt, clk, sel, dclk = common.read_wrdata(os.path.join(d, "wave.txt"))
-    half = corner.vdd / 2
-    cr = common.crossings(tt, clk, half, True)
-    cf = common.crossings(tt, clk, half, False)
+    t_stop = 97.5 * t                            # the ring stops inside the window at 97 T
+    tstop = t_stop + 0.6e-9
+    clk = clock(t, tstop, stop=t_stop)
+    fbd = fbd_of(clk, t, last_rise=t_stop + 0.2 * t)
+    # REF walks across the windows: 8.9 T a period, so it is low, high or falling at their openings
+    t_ref = 8.9 * t
+    ref = []
+    k = 0
+    while 20 * t + k * t_ref < t_stop - t:
+        ref += [(20 * t + k * t_ref, v), (20 * t + (k + 0.5) * t_ref, 0.0)]
+        k += 1
+    align = [(t_a1, v), (t_a0, 0.0), (t_b1, v), (t_b0, 0.0)]
+    body = circuit(corner, levels(clk, v), levels(fbd, v), ref, [(t_rst, v)], [(t_inj, v)], align)
+    control = (f"tran 1e-12 {round(tstop * 1e12)}p\n"
+               "wrdata wave.txt v(clk) v(sel) v(div_clk) v(fbd) v(selr) v(ref)")
+    d, _ = common.run(corner, "div8_modes", body, control, tstop=tstop * 0.999)
+    tt, ck, sel, dclk, fbd_w, selr, ref_w = common.read_wrdata(os.path.join(d, "wave.txt"))
+    half = v / 2
+    cr = common.crossings(tt, ck, half, True)
+    cf = common.crossings(tt, ck, half, False)
     sr = common.crossings(tt, sel, half, True)
     sf = common.crossings(tt, sel, half, False)
     dr = common.crossings(tt, dclk, half, True)
+    fr = common.crossings(tt, fbd_w, half, True)
     bad = []
     # inj_en low: no window, div_clk every 8 clocks
     if np.any((sr > t_rst) & (sr < t_inj)):
@@ -132,13 +216,11 @@ Cdiv div_clk 0 1f
     gaps = [int(np.sum((cr > a) & (cr <= b))) for a, b in zip(dr[:-1], dr[1:]) if b < t_a1]
     if len(gaps) < 2 or any(g != 8 for g in gaps):
         bad.append(f"div_clk before align: clock rises between its rises {gaps}")
-    # align: sel high within T/4 and held until the release: the first clock rise after a clock
-    # fall that saw align low; the first window then opens at the 8th clock fall after it
+    # align: sel high within T/4 and held until the release (the first clock rise after a clock
+    # fall that saw align low); the first window then opens at the 8th clock fall after it
     for n, (a1, a0) in enumerate([(t_a1, t_a0), (t_b1, t_b0)]):
         if not np.all(sel[(tt > a1 + t / 4) & (tt < a0)] > half):
             bad.append(f"align {n}: sel did not follow align high")
-        if np.any((sf > a1 + t / 4) & (sf < a0)):
-            bad.append(f"align {n}: sel fell while align was high")
         f0 = cf[cf > a0][0]
         r0 = cr[cr > f0][0]
         rel = sf[sf > a0]
@@ -146,30 +228,66 @@ Cdiv div_clk 0 1f
             bad.append(f"align {n}: sel not released within T/4 of the first clock rise after a "
                        f"fall with align low")
         else:
-            common.note(f"4.8 GHz: align {n} released {1e12 * (rel[0] - r0):.1f} ps after the clock rise")
+            common.note(f"4.8 GHz: align {n} released {1e12 * (rel[0] - r0):.1f} ps after the "
+                        f"clock rise")
         f8 = cf[cf > r0][7]
         first = sr[sr > r0]
         if len(first) == 0 or abs(first[0] - f8) > t / 4:
-            bad.append(f"align {n}: the first window after the release did not open at the 8th clock fall")
-    # clock stopped low inside a window: sel falls by the time-out within 2 ns and stays low
-    w = sr[(sr > t_stop - t) & (sr < t_stop)]
-    if len(w) != 1:
-        bad.append("no window open when the clock stopped")
+            bad.append(f"align {n}: the first window after the release did not open at the 8th "
+                       f"clock fall")
+    # every window before the stop closed by the tap (ALIGN's forced windows aside: the release
+    # ends those); the one the stop leaves open by fbd
+    opens, closes = common.windows(tt, sel, half, t_inj)
+    causes = common.close_causes(opens, closes, cr, fr)
+    forced = lambda a, b: any(a < a0 and b > a1 for a1, a0 in [(t_a1, t_a0), (t_b1, t_b0)])
+    early = [c for a, b, c in zip(opens, closes, causes) if a < t_stop - t and not forced(a, b)]
+    if any(c != "tap" for c in early):
+        bad.append(f"windows before the stop not closed by the tap: {early}")
+    last = [k for k, a in enumerate(opens) if t_stop - t < a < t_stop]
+    if len(last) != 1:
+        bad.append("no window open when the ring stopped")
     else:
-        end = sf[sf > w[0]]
-        if len(end) == 0 or end[0] - w[0] > 2e-9:
-            bad.append("sel stayed high over 2 ns with the clock stopped")
+        k = last[0]
+        f_close = fr[fr > opens[k]]
+        if causes[k] != "fbd" or len(f_close) == 0 or closes[k] - f_close[0] > FBD_CLOSE:
+            bad.append(f"stopped ring: window closed by {causes[k]}, "
+                       f"{(closes[k] - opens[k]) * 1e9:.3f} ns after it opened")
         else:
-            common.note(f"4.8 GHz: clock stopped, sel fell {1e9 * (end[0] - w[0]):.2f} ns after it rose")
-            if np.any(sr > end[0]):
-                bad.append("sel rose again with the clock stopped")
+            common.note(f"4.8 GHz: ring stopped; fbd rise to sel fall "
+                        f"{(closes[k] - f_close[0]) * 1e12:.1f} ps")
+        if np.any(sr > closes[k]):
+            bad.append("sel rose again with the ring stopped")
+    problems, judged = selr_errors(tt, sel, ref_w, selr, half, t_rst)
+    common.note(f"4.8 GHz: selr judged in {judged} windows (ALIGN's included)")
+    if judged < 6:
+        problems.append(f"only {judged} windows judged for selr")
+    bad += problems
     for b in bad:
         common.note("modes: " + b)
     return len(bad)
 
 
+# ---- power-up with rst_n low and no clock (DR22) ----
+
+def power_up(corner):
+    """Supply ramp with rst_n low and tap1 still: low for 1 ns, then one rise, high for 1 ns.
+    sel and selr must stay below vdd/4 from the end of the ramp. Returns failed checks."""
+    v = corner.vdd
+    ramp, tstop = 100e-12, 2.2e-9
+    body = circuit(corner, [(1.2e-9, v)], [], [], [], [], [], ramp=ramp)
+    control = f"tran 1e-12 {tstop:.6g} uic\nwrdata wave.txt v(sel) v(selr) v(clk)"
+    d, _ = common.run(corner, "div8_powerup", body, control, tstop=tstop * 0.999)
+    tt, sel, selr, ck = common.read_wrdata(os.path.join(d, "wave.txt"))
+    m = tt > 2 * ramp
+    worst = max(np.max(sel[m]), np.max(selr[m]))
+    common.note(f"power-up with rst_n low and no clock: sel and selr at most {worst * 1e3:.1f} mV")
+    return 0 if worst < v / 4 else 1
+
+
 def run(corner):
-    jobs = [("count", f) for f in FREQS_GHZ] + [("modes", None)]
-    res = common.pmap(lambda j: check(corner, j[1]) if j[0] == "count" else modes(corner), jobs)
-    common.emit("count_errors", sum(res[:-1]), "{:d}")
-    common.emit("mode_errors", res[-1], "{:d}")
+    jobs = [("count", f) for f in FREQS_GHZ] + [("modes", None), ("power_up", None)]
+    work = {"count": lambda f: check(corner, f), "modes": lambda _: modes(corner),
+            "power_up": lambda _: power_up(corner)}
+    res = common.pmap(lambda j: work[j[0]](j[1]), jobs)
+    common.emit("count_errors", sum(res[:len(FREQS_GHZ)]), "{:d}")
+    common.emit("mode_errors", sum(res[len(FREQS_GHZ):]), "{:d}")

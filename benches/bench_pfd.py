@@ -1,23 +1,12 @@
-"""Bench pfd: the phase detector alone, with the loop's timing (REF 500 MHz, a sel window of 120 ps
-around REF's rising edge, fb a 4 GHz square wave whose rising edge sits at a chosen skew from REF's).
-
-Skew s is fb's edge minus ref's edge: s > 0 means ref came first (the ring is late, UP wider).
-One transient (max step 0.5 ps) holds a sequence of REF cycles, each with its own skew, then a
-missing and a stuck-high REF edge and two kick requests. Others (max step 2 ps) sweep the skew one
-cycle a value: 4 ps steps on each side, then 0.5 ps steps across the 4 ps where inwin changed, and
--3..3 ps for late. Every run starts from zero with the supply on (uic); its first cycle is a warm-up.
-
-Figures:
-  reset_ps    overlap of up and dn (both above vdd/2) at zero skew
-  gain_1ps    ((UP - DN width at +1 ps) - (UP - DN width at -1 ps)) / 2 ps
-  offset_ps   |UP width - DN width| at zero skew
-  window_ps   skew at which inwin changes state, mean of the two sides
-  power_uw    average supply power over three REF periods at zero skew (500 MHz)
-and, for the loop (no rows): window_pos_ps, window_neg_ps (each side), gain_10ps (as gain_1ps at
-+-10 ps), late_ok (late right at +-1 ps), late_offset_ps (skew where late flips,
-found within 0.25 ps), miss_ok (miss after a missing and after a stuck-high REF edge, and not
-after normal windows), kick_up_ps, kick_dn_ps (pump pulse widths of one kick request each).
-"""
+# ------------------------------------------------------------------
+# bench_pfd.py: gated phase detector, arbiters, miss and kicks
+# ------------------------------------------------------------------
+# Skew s is fb's edge minus ref's at the PFD pins: s > 0 means ref came first (the ring is late,
+# UP wider). ref stands for the line's refr (REF at 500 MHz), fb for the line's fb (4 GHz); each
+# comes out of a copy of the line's output buffer (2 then 8 fins) from a starved-edge source. sel
+# (120 ps around REF's edge) and selr (sel 10 ps later, absent when REF is high at the opening)
+# come out of drivers as strong as div8's and carry the line's gates. The drivers have a supply
+# of their own, so power_uw is the PFD's alone.
 import os
 
 import numpy as np
@@ -25,30 +14,19 @@ import numpy as np
 import common
 
 T = 2000e-12        # REF period (500 MHz)
-TR = 10e-12         # 0-100 % edge time of every stimulus
+TR = 10e-12         # 0-100 % edge time of the controls (kick requests)
+TR_STARVED = 25e-12 # edge of the starved replica node ahead of the line's ref and fb buffers
+TR_SEL = 15e-12     # edge ahead of the sel and selr drivers
+SELR_LAG = 10e-12   # selr follows sel by div8's NAND and driver
 HALF_WIN = 60e-12   # sel opens 60 ps before REF's edge and closes 60 ps after it
 TFB = 250e-12       # fb runs at 4 GHz
 T0 = 1000e-12       # first REF edge
 
 
-def ramp_pwl(events, v0):
-    """PWL text from (time, new level) events with TR ramps; v0 the level at t = 0."""
-    pts = [(0.0, v0)]
-    lvl = v0
-    for t, v in events:
-        if v == lvl:
-            continue
-        pts.append((t - TR / 2, lvl))
-        pts.append((t + TR / 2, v))
-        lvl = v
-    if len(pts) == 1:  # a constant: ngspice's PWL of one point stalls the time step at the end
-        return f"DC {v0}"
-    return "PWL(" + " ".join(f"{t:.5e} {v}" for t, v in pts) + ")"
-
-
 def stimulus(cycles, vdd):
-    """cycles: list of dicts {skew, ref: 'edge'|'low'|'high', req1, req0}. Returns PWL texts and edges."""
-    ref_ev, sel_ev, fb_ev, r1_ev, r0_ev = [], [], [], [], []
+    """cycles: list of dicts {skew, ref: 'edge'|'low'|'high', req1, req0}. Returns the events of
+    ref, fb, sel, selr, the kick requests (time, level at the PFD pin) and REF's edge times."""
+    ref_ev, sel_ev, selr_ev, fb_ev, r1_ev, r0_ev = [], [], [], [], [], []
     edges = []
     for k, c in enumerate(cycles):
         te = T0 + k * T
@@ -58,7 +36,9 @@ def stimulus(cycles, vdd):
         if kind == "edge":
             ref_ev += [(te, vdd), (te + T / 2, 0.0)]
         elif kind == "high":  # REF rose half a period early and stays high through this window
-            ref_ev += [(te - T / 2 + 2 * TR, vdd), (te + T / 2, 0.0)]
+            ref_ev += [(te - T / 2 + 2 * TR_STARVED, vdd), (te + T / 2, 0.0)]
+        if kind != "high":    # div8 saw REF low at the opening
+            selr_ev += [(te - HALF_WIN + SELR_LAG, vdd), (te + HALF_WIN + SELR_LAG, 0.0)]
         s = c.get("skew", 0.0)
         for j in range(-3, 5):
             tf = te + s + j * TFB
@@ -66,22 +46,37 @@ def stimulus(cycles, vdd):
         # kick requests change in mid-period before this cycle's edge, as the logic does
         r1_ev.append((te - T / 2, vdd if c.get("req1") else 0.0))
         r0_ev.append((te - T / 2, vdd if c.get("req0") else 0.0))
-    ref_ev.sort()
-    fb_ev.sort()
-    return (ramp_pwl(ref_ev, 0.0), ramp_pwl(sel_ev, 0.0), ramp_pwl(fb_ev, 0.0),
-            ramp_pwl(r1_ev, 0.0), ramp_pwl(r0_ev, 0.0), edges)
+    return ref_ev, fb_ev, sel_ev, selr_ev, r1_ev, r0_ev, edges
 
 
 def deck(corner, cycles, tmax):
-    ref, sel, fb, r1, r0, edges = stimulus(cycles, corner.vdd)
+    v = corner.vdd
+    ref, fb, sel, selr, r1, r0, edges = stimulus(cycles, v)
     tstop = T0 + len(cycles) * T - T / 4  # ends in mid-period: a run ending on a sel edge stalled
+    same = lambda ev, tr: common.pwl_events(ev, 0.0, tr)      # through two inverters
+    inv = lambda ev, tr: common.pwl_events([(t, v - x) for t, x in ev], v, tr)
     body = f"""{common.supply()}
-Vref ref 0 {ref}
-Vsel sel 0 {sel}
-Vfb fb 0 {fb}
-Vr1 kick_req1 0 {r1}
-Vr0 kick_req0 0 {r0}
-Xpfd ref fb sel up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd
+Vddb vddb 0 {{vdd}}
+{common.BENCH_INV}
+* ref and fb: copies of the line's refr and fb buffers (2 then 8 fins) from starved-edge nodes
+Vref ref_s 0 {same(ref, TR_STARVED)}
+Xr1 ref_s ref_m vddb vss bench_inv nf=2
+Xr2 ref_m ref vddb vss bench_inv nf=8
+Vfb fb_s 0 {same(fb, TR_STARVED)}
+Xf1 fb_s fb_m vddb vss bench_inv nf=2
+Xf2 fb_m fb vddb vss bench_inv nf=8
+* sel and selr: drivers as strong as div8's (6 and 5 fins); the line's selb inverter (2 fins) on
+* sel, its mux NAND input (4 fins) on selr, and div8's own gates (3 fins) on sel
+Vsel sel_s 0 {inv(sel, TR_SEL)}
+Xs1 sel_s sel vddb vss bench_inv nf=6
+Xsl1 sel sel_l1 vddb vss bench_inv nf=2
+Xsl2 sel sel_l2 vddb vss bench_inv nf=3
+Vselr selr_s 0 {inv(selr, TR_SEL)}
+Xs2 selr_s selr vddb vss bench_inv nf=5
+Xsrl1 selr selr_l1 vddb vss bench_inv nf=4
+Vr1 kick_req1 0 {common.pwl_events(r1, 0.0, TR)}
+Vr0 kick_req0 0 {common.pwl_events(r0, 0.0, TR)}
+Xpfd ref fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd
 * loads: the pump's inputs on up, dn and the kicks, the logic's on late, inwin, miss
 Cup up 0 1f
 Cdn dn 0 1f
@@ -91,7 +86,7 @@ Cla late 0 0.5f
 Ciw inwin 0 0.5f
 Cms miss 0 0.5f
 .options method=trap
-* no operating point: the run starts from zero with the supply on (uic); the first window is a warm-up
+* no operating point: the run starts from zero with the supplies on (uic); the first window is a warm-up
 """
     control = f"""tran 1p {tstop:.6e} 0 {tmax:.3e} uic
 let pdd = -v(vdd)*i(Vdd)
@@ -152,19 +147,38 @@ def main_run(corner):
     # power over cycles 1..3 (zero skew)
     m = (t >= edges[1] - T / 2) & (t <= edges[3] + T / 2)
     out["power_uw"] = np.trapezoid(pdd[m], t[m]) / (t[m][-1] - t[m][0]) * 1e6
-    # late after +1 ps (ref first) must be 1, after -1 ps 0
     lt = [level_after(t, late, edges[k] + T / 2, corner.vdd) for k in range(8)]
-    out["late_ok"] = 1 if (lt[4], lt[5], lt[6], lt[7]) == (1, 0, 1, 0) else 0
-    # miss: after the missing edge (8) and the stuck-high REF (10), not after 7, 9, 11
     ms = [level_after(t, miss, edges[k] + T / 2, corner.vdd) for k in range(7, 12)]
-    out["miss_ok"] = 1 if ms == [0, 1, 0, 1, 0] else 0
-    common.note(f"late after cycles 4..7 = {lt[4:8]}, miss after cycles 7..11 = {ms}")
+    # REF high at the opening (cycle 10): selr keeps ref out, so no UP at all
+    pu_high = pulses(t, up, h, *wins(10))
+    out["logic_errors"] = logic_errors(lt[4:8], ms, width(pu_high))
+    common.note(f"late after cycles 4..7 = {lt[4:8]} (1 0 1 0 right), miss after cycles 7..11 = "
+                f"{ms} (0 1 0 1 0 right), UP in the window REF held high {width(pu_high) * 1e12:.1f} ps")
     # kicks: one pulse from REF edge 12 to 13 (UP), 15 to 16 (DN)
     ku = pulses(t, kup, h, edges[11] + T / 2, edges[14] + T / 2)
     kd = pulses(t, kdn, h, edges[14] + T / 2, edges[17] + T / 2)
-    out["kick_up_ps"] = width(ku) * 1e12
-    out["kick_dn_ps"] = width(kd) * 1e12
+    out["kick_dev_pct"] = kick_dev_pct([width(ku), width(kd)], T)
+    common.note(f"kick_up {width(ku) * 1e12:.1f} ps, kick_dn {width(kd) * 1e12:.1f} ps "
+                f"(REF period {T * 1e12:.0f} ps)")
     return out
+
+
+def logic_errors(late, miss, up_ref_high):
+    """Wrong decisions of the main run: late after skews +1, -1, +10, -10 ps must read 1 0 1 0;
+    miss after a normal window, a missing edge, a normal window, REF held high and a normal window
+    must read 0 1 0 1 0; a window REF held high from before its opening must give no UP pulse."""
+    if len(late) != 4 or len(miss) != 5:
+        raise common.BenchError(f"logic_errors: {len(late)} late and {len(miss)} miss samples")
+    err = sum(a != b for a, b in zip(late, (1, 0, 1, 0)))
+    err += sum(a != b for a, b in zip(miss, (0, 1, 0, 1, 0)))
+    return err + (1 if up_ref_high > 0 else 0)
+
+
+def kick_dev_pct(widths, period):
+    """Worst |width / period - 1| of the kick pulses, in %. A missing pulse (0) is 100 %."""
+    if not widths or period <= 0:
+        raise common.BenchError("kick_dev_pct: no kick widths")
+    return max(abs(w / period - 1) for w in widths) * 100
 
 
 def sweep_run(corner, tag, skews):
@@ -190,7 +204,7 @@ def threshold(skews, states, inside):
 
 def run(corner):
     ps = 1e-12
-    coarse = [s * ps for s in range(4, 44, 4)]   # 4 .. 40 ps
+    coarse = [s * ps for s in range(2, 26, 2)]   # 2 .. 24 ps
     jobs = [("main", None), ("win_pos", coarse), ("win_neg", [-s for s in coarse]),
             ("late_c", [s * ps for s in (-3, -2, -1.5, -1, -0.5, -0.25, 0, 0.25, 0.5, 1, 1.5, 2, 3)])]
 
@@ -200,17 +214,16 @@ def run(corner):
 
     res = common.pmap(work, jobs)
     out = res[0]
-    # coarse window edges, then a fine sweep (0.5 ps steps) across each 4 ps interval
+    # coarse window edges, then a fine sweep (0.25 ps steps) across each 2 ps interval
     wp = threshold(coarse, res[1][0], 1)
     wn = threshold([-s for s in coarse], res[2][0], 1)
-    fp = [wp - 2 * ps + i * 0.5 * ps for i in range(9)]
-    fn = [wn + 2 * ps - i * 0.5 * ps for i in range(9)]
+    fp = [wp - 1 * ps + i * 0.25 * ps for i in range(9)]
+    fn = [wn + 1 * ps - i * 0.25 * ps for i in range(9)]
     fine = common.pmap(lambda job: sweep_run(corner, *job), [("win_pos_f", fp), ("win_neg_f", fn)])
     wp = threshold(fp, fine[0][0], 1)
     wn = threshold(fn, fine[1][0], 1)
-    out["window_pos_ps"] = wp / ps
-    out["window_neg_ps"] = -wn / ps
-    out["window_ps"] = (wp - wn) / 2 / ps
+    out["window_early_ps"] = wp / ps      # REF first (the ring late)
+    out["window_late_ps"] = -wn / ps      # REF after fb
     # late: 0 for fb first (negative skew), 1 for ref first; its flip point is the arbiter's offset
     lskews = jobs[3][1]
     lt = res[3][1]
@@ -218,7 +231,6 @@ def run(corner):
     if len(change) != 1 or lt[0] != 0:
         raise common.BenchError(f"late does not flip once over skews -3..3 ps: {lt}")
     out["late_offset_ps"] = (lskews[change[0] - 1] + lskews[change[0]]) / 2 / ps
-    for name in ("reset_ps", "gain_1ps", "offset_ps", "window_ps", "power_uw", "window_pos_ps",
-                 "window_neg_ps", "gain_10ps", "late_ok", "late_offset_ps", "miss_ok", "kick_up_ps",
-                 "kick_dn_ps"):
+    for name in ("reset_ps", "gain_1ps", "gain_10ps", "offset_ps", "window_early_ps",
+                 "window_late_ps", "late_offset_ps", "power_uw", "logic_errors", "kick_dev_pct"):
         common.emit(name, out[name])

@@ -1,69 +1,170 @@
-"""ref_stop (DR8): REF stops low in one run and high in another while it is injected; the ring must
-keep running and the PFD must flag the missing edge.
-
-The deck is the align bench's (bench_align.py: pfd, vi, rbias, line, div8; the same start, the same
-frequency calibration to within 0.3 % of 8 x 500 MHz, computed afresh here). Each run: REF at 500 MHz
-from 1.2 ns; ALIGN from 100 ps after REF's 2nd falling edge to 100 ps after its 3rd (the logic's
-typical delay: the release then comes with REF's 5th rise), inj_en rising with align's fall, so REF
-is injected in every window from its 6th rise on (locked-style running, open loop: vc is a source).
-After three injected windows REF stops: low after the falling edge of its 8th pulse, or high after
-the rising edge of its 9th. The run goes on 3 REF periods + 1 ns past the
-stop (its last edge).
-
-A run stalls when, after the stop, tap1 makes no edge for 2 ns (or none in the last 2 ns of the run),
-or when pfd's miss does not rise within 3 REF periods of the stop. stalls = the number of the two runs
-that stall. The log gives the longest gap between tap1's edges and when miss rose.
-"""
+# ------------------------------------------------------------------
+# bench_ref_stop.py: REF stopped low and high with the loop closed
+# ------------------------------------------------------------------
+# The align bench's deck (bench_align.py) with the pump, the filter and obuf into its pad, at 3.2
+# and 4.8 GHz in the band the band search would pick. Each run: ALIGN, then the loop closed (hold
+# released) for the windows before the stop, then REF stops low (after a falling edge) or high
+# (after a rising edge: the next window opens with REF high). After two missed windows the logic
+# raises hold and drops inj_en; the bench does the same at a fixed time (a stimulus standing for
+# the logic) and runs on a little.
+#
+# A run fails when miss is high after a window before the stop, is not high after each of the two
+# missed windows, a window before the stop is not closed by the tap or a missed one not by fbd,
+# or the ring stalls (no tap1 edge for 2 ring periods). Runts on n0 (the mux output) and CLKOUT
+# are counted from the release on. vc is reported over each missed window and from the stop to
+# hold.
 import numpy as np
 
 import bench_align as al
 import common
 
-GAP_MAX = 2e-9
+FREQS_GHZ = [3.2, 4.8]
+GAIN = 32
+LOGIC_DELAY = 20e-12        # align's fall after REF's fall
+SETTLE = 0.3e-9             # run on after hold rises
+# With the pump in, a 1 ps maximum step stalled ("timestep too small") at fixed times in three of
+# the four runs at tt, with trap, gear and klu alike; 0.8 ps passed them.
+STEP = 0.8e-12
 
 
-def stop_run(corner, band, vc, t_ring, level):
-    t0 = 1.2e-9
-    T = al.T_REF
-    n_pulses = 8 if level == "low" else 9
-    edges = [(t0 + i * T, t0 + i * T + T / 2) for i in range(n_pulses)]
-    if level == "low":
-        t_stop = edges[-1][1]
-    else:
-        t_stop = edges[-1][0]
-        edges[-1] = (edges[-1][0], 1.0)          # stays high past the end of the run
-    ref_edges = al.KICKS + edges
-    t_a1 = t0 + 1 * T + T / 2 + al.LOGIC_DELAY
-    t_a0 = t0 + 2 * T + T / 2 + al.LOGIC_DELAY
+def runts(t, v, vdd, min_width):
+    """Times of runts in a logic waveform: an excursion past 25 % of the swing from a settled
+    level that returns without reaching 75 %, or a full pulse (between vdd/2 crossings of settled
+    transitions) narrower than min_width."""
+    if len(t) != len(v) or len(t) < 2:
+        raise common.BenchError("runts: waveform of unequal length or empty")
+    lo, hi = 0.25 * vdd, 0.75 * vdd
+    state = "low" if v[0] < lo else "high" if v[0] > hi else None
+    out, trans, start = [], [], None
+    for i in range(1, len(v)):
+        x = v[i]
+        if state is None:
+            state = "low" if x < lo else "high" if x > hi else None
+            continue
+        if state == "low":
+            if start is None and x > lo:
+                start = t[i]
+            elif start is not None and x < lo:
+                out.append(start)
+                start = None
+            elif x > hi:
+                trans.append(i)
+                state, start = "high", None
+        else:
+            if start is None and x < hi:
+                start = t[i]
+            elif start is not None and x > hi:
+                out.append(start)
+                start = None
+            elif x < lo:
+                trans.append(i)
+                state, start = "low", None
+    mids = []
+    for i in trans:
+        j = i
+        rising = v[i] > v[i - 1]
+        while j > 0 and ((v[j] > vdd / 2) == rising):
+            j -= 1
+        mids.append(t[j] + (vdd / 2 - v[j]) / (v[j + 1] - v[j]) * (t[j + 1] - t[j]))
+    for a, b in zip(mids[:-1], mids[1:]):
+        if b - a < min_width:
+            out.append(a)
+    return sorted(out)
+
+
+def vc_over(t, vc, a, b):
+    """vc's change from time a to time b, in mV."""
+    if not (t[0] <= a < b <= t[-1]):
+        raise common.BenchError(f"vc_over: {a:.4g} to {b:.4g} s outside the record")
+    return (np.interp(b, t, vc) - np.interp(a, t, vc)) * 1e3
+
+
+def level_at(t, v, at, vdd):
+    return 1 if np.interp(at, t, v) > vdd / 2 else 0
+
+
+def stop_run(corner, f_ghz, band, vc0, f_ring, level):
+    t_ring, t_ref = 1 / f_ring, al.N / f_ring
+    t0 = al.T_REF0
+    # align from REF's first fall to its third (+20 ps): the release comes with REF's rise 3
+    t_a1, t_a0 = t0 + 0.5 * t_ref + LOGIC_DELAY, t0 + 2.5 * t_ref + LOGIC_DELAY
+    t_close = t0 + 3.5 * t_ref                      # hold falls: the loop closes
+    if level == "low":                              # windows 4 and 5 see REF, 6 and 7 miss
+        pulses = [(t0 + i * t_ref, t0 + (i + 0.5) * t_ref) for i in range(6)]
+        t_stop, first_missed = pulses[-1][1], 6
+    else:                                           # windows 4 to 6 see REF, 7 and 8 miss
+        pulses = [(t0 + i * t_ref, t0 + (i + 0.5) * t_ref) for i in range(6)] + [(t0 + 6 * t_ref, None)]
+        t_stop, first_missed = pulses[-1][0], 7
+    t_hold = t0 + (first_missed + 1.75) * t_ref     # after the second missed window
+    tstop = t_hold + SETTLE
     align_pts = al.START_ALIGN + [(t_a1, 0), (t_a1 + al.EDGE, 1), (t_a0, 1), (t_a0 + al.EDGE, 0)]
-    inj_pts = [(0.0, 0), (t_a0, 0), (t_a0 + al.EDGE, 1)]
-    tstop = t_stop + 3 * T + 1e-9
-    t, tap1, miss, sel = al.sim(corner, f"stop_{level}", band, vc, tstop, ref_edges, align_pts,
-                                inj_pts, ["tap1", "miss", "sel"])
-    half = corner.vdd / 2
-    e = np.sort(np.concatenate([common.crossings(t, tap1, half, True),
-                                common.crossings(t, tap1, half, False)]))
+    inj_pts = [(0.0, 0), (t_a0, 0), (t_a0 + al.EDGE, 1), (t_hold, 1), (t_hold + al.EDGE, 0)]
+    hold = [(0.0, 1), (t_close, 1), (t_close + al.EDGE, 0), (t_hold, 0), (t_hold + al.EDGE, 1)]
+    tag = f"stop_{f_ghz:g}ghz_{level}"
+    sig = ["sel", "tap1", "fbd", "miss", "vc", "xline.n0", "clkout"]
+    t, sel, tap1, fbd, miss, vc, n0, clkout = al.sim(
+        corner, tag, band, vc0, tstop, al.KICKS + pulses, align_pts, inj_pts, sig,
+        pump=dict(gain=GAIN, hold=hold), step=STEP)
+    h = corner.vdd / 2
+    rel = al.release_of(t, sel, h, t_a0)
+    if rel is None:
+        raise common.BenchError(f"{tag}: sel never released after align fell")
+    opens, closes = common.windows(t, sel, h, rel)
+    causes = common.close_causes(opens, closes, common.crossings(t, tap1, h, True),
+                                 common.crossings(t, fbd, h, True))
+    before = [k for k in range(len(opens)) if closes[k] < t_stop + t_ring]
+    after = [k for k in range(len(opens)) if opens[k] > t_stop + t_ring and opens[k] < t_hold]
+    problems = []
+    if len(before) < 2:
+        problems.append(f"{len(before)} windows before the stop")
+    if len(after) < 2:
+        problems.append(f"{len(after)} missed windows before hold")
+    for k in before:
+        if level_at(t, miss, closes[k] + t_ring / 4, corner.vdd):
+            problems.append(f"miss high after the window at {opens[k] * 1e9:.3f} ns, before the stop")
+        if causes[k] != "tap":
+            problems.append(f"window at {opens[k] * 1e9:.3f} ns before the stop closed by {causes[k]}")
+    d_vc = []
+    for k in after[:2]:
+        if not level_at(t, miss, closes[k] + t_ring / 4, corner.vdd):
+            problems.append(f"miss low after the missed window at {opens[k] * 1e9:.3f} ns")
+        if causes[k] != "fbd":
+            problems.append(f"missed window at {opens[k] * 1e9:.3f} ns closed by {causes[k]}")
+        d_vc.append(vc_over(t, vc, opens[k], closes[k] + t_ring / 4))
+    e = np.sort(np.concatenate([common.crossings(t, tap1, h, True),
+                                common.crossings(t, tap1, h, False)]))
     e = e[e > t_stop]
-    stalled = False
-    if len(e) < 2:
-        gap = tstop - t_stop
-        stalled = True
-    else:
-        gap = max(np.max(np.diff(e)), e[0] - t_stop, tstop - e[-1])
-        stalled = gap > GAP_MAX
-    mr = common.crossings(t, miss, half, True)
-    mr = mr[(mr > t_stop) & (mr <= t_stop + 3 * T)]
-    pre = miss[(t > t_stop - T) & (t < t_stop)]
-    common.note(f"REF stopped {level} at {t_stop * 1e9:.3f} ns: longest gap between tap1 edges "
-                f"{gap * 1e9:.3f} ns; miss {'rose %.3f ns after the stop' % ((mr[0] - t_stop) * 1e9) if len(mr) else 'did not rise within 3 REF periods'}"
-                f"; miss before the stop: {'high' if np.any(pre > half) else 'low'}")
-    n_win = len(common.crossings(t, sel, half, True)[common.crossings(t, sel, half, True) > t_stop])
-    common.note(f"REF stopped {level}: {n_win} windows opened after the stop")
-    return 1 if (stalled or len(mr) == 0) else 0
+    gap = max(np.max(np.diff(e)), e[0] - t_stop, tstop - e[-1]) if len(e) > 1 else tstop - t_stop
+    if gap > 2 * t_ring:
+        problems.append(f"the ring stalled: {gap * 1e12:.0f} ps without a tap1 edge")
+    m = t > rel
+    bad = (runts(t[m], n0[m], corner.vdd, t_ring / 4)
+           + runts(t[m], clkout[m], corner.vdd, t_ring / 4))
+    hold_mv = vc_over(t, vc, t_stop, t_hold)
+    common.note(f"{tag}: band {band}, windows closed by {causes}; vc over the missed windows "
+                f"{[round(x, 2) for x in d_vc]} mV, from the stop to hold {hold_mv:+.2f} mV; "
+                f"longest tap1 gap after the stop {gap * 1e12:.0f} ps; runts at "
+                f"{[round(x * 1e9, 3) for x in bad]} ns")
+    for p in problems:
+        common.note(f"{tag}: {p}")
+    return dict(failed=1 if problems else 0, runts=len(bad),
+                vc_miss=max((abs(x) for x in d_vc), default=float("nan")), vc_hold=abs(hold_mv))
 
 
 def run(corner):
-    band, vc, f = al.calibrate(corner)
-    common.note(f"ring: band {band}, vc {vc:.4f} V, free-running {f / 1e9:.4f} GHz")
-    res = common.pmap(lambda lv: stop_run(corner, band, vc, 1 / f, lv), ["low", "high"])
-    common.emit("stalls", sum(res), "{:d}")
+    spans = al.band_spans(corner)
+    picks = {f: al.centred_band(spans, f * 1e9) for f in FREQS_GHZ}
+    tuned = common.pmap(lambda f: al.tune(corner, picks[f], f * 1e9, spans[picks[f]]), FREQS_GHZ)
+    jobs = [(f, lv) for f in FREQS_GHZ for lv in ("low", "high")]
+
+    def one(job):
+        f, lv = job
+        vc0, f_ring = tuned[FREQS_GHZ.index(f)]
+        return stop_run(corner, f, picks[f], vc0, f_ring, lv)
+
+    res = common.pmap(one, jobs)
+    common.emit("failed_runs", sum(r["failed"] for r in res), "{:d}")
+    common.emit("runts", sum(r["runts"] for r in res), "{:d}")
+    # a run without its two missed windows leaves nan here, and emit refuses it
+    common.emit("vc_miss_mv", float(np.max([r["vc_miss"] for r in res])))
+    common.emit("vc_hold_mv", float(np.max([r["vc_hold"] for r in res])))
