@@ -11,7 +11,12 @@ its revisions and after the first loop on transistors. Every finding is a concre
 the design, and each fix is carried by the architecture. A finding is high when it stops lock,
 misses a row of the specification or hides such a miss, medium when it costs a block budget or a
 margin or weakens a check, and low when it costs only headroom. The last two columns name the
-bench, row or test that covers the finding, and its state.
+bench, row or test that covers the finding, and its state. The states come from the named
+``signoff sim`` runs of the block benches, and the README's table gives the whole sign-off run.
+A run is named by its bench, corners and the time it ran by the machine's clock, so ``pfd`` tt /
+ss / ff 02:12 to 02:35 stands for ``signoff sim signoff/varclk.toml pfd --corner C`` at each
+corner. A row is met when every named run meets it, and open when a run misses it. An open row
+gives its figure and the proposed fix, which ``doc/failures.md`` describes.
 
 1. Findings on the plan
 -----------------------
@@ -36,17 +41,24 @@ L1 to L6 are the lesser findings of the same reading.
      - high
      - An FLL brings the count within ±1 % before every close. The PFD flops clear at sel's fall,
        and the loop bench enters 10 mV from lock.
-     - ``logic`` bring-up scenarios (FLL before ALIGN and CLOSE) with the model's assertion that
-       sel is high at every REF rise after CLOSE, ``loop`` row ``lock``
-     - built, run pending
+     - ``logic`` bring-up scenarios (FLL before ALIGN and CLOSE) with the model's assertion that sel
+       is high at every REF rise after CLOSE, ``loop`` rows ``lock`` and ``lock_typical``
+     - logic met, 0 failures in 17 scenarios (``logic`` 02:05). Loop locked at tt (locked 1,
+       phase_locked 1, lock flag at 187.6 ns) in a plain ngspice rerun of the deck of ``loop`` tt
+       01:27, which signoff had stopped at 60 minutes; ss and ff not run to the end
    * - DR2
      - CLOSE at a random ring phase. REF fell inside the window only 6 % of the time, and
        otherwise the mux swallowed or doubled edges.
      - high
      - ALIGN holds div8 in reset with sel high, so the line follows REF, and releases on the tap
        edge that REF's rise produces.
-     - ``align`` row ``align_first_window`` (five ring phases)
-     - built, run pending
+     - ``align`` row ``align_first_window`` (align falling 20 and 100 ps after REF's fall, fastest
+       and slowest band, 3.2 and 4.8 GHz)
+     - met at tt, no miss (``align`` tt 02:16, the bench before its run-time cuts). ss: REF rose
+       inside each first window, closed by the tap, at 3.2 GHz (``align`` ss 02:40) and in band 0 at
+       4.8 GHz (``align`` ss 03:24 on the cut bench, stopped before its last two 4.8 GHz runs). ff:
+       the same at 3.2 GHz, then the run stopped at the 30-minute limit. No run of the cut bench has
+       finished yet
    * - DR3
      - Band 0 short of 4.8 GHz at ss, because the tt target ignored the slow factor (6.1 × 0.7 =
        4.27 GHz).
@@ -54,7 +66,8 @@ L1 to L6 are the lesser findings of the same reading.
      - Targets are set per corner (band 0's top ≥ 5.05 GHz at ss, band 7's bottom ≤ 3.05 GHz at
        ff), and the band loads are switched MOS capacitors.
      - ``tuning`` rows ``range_low``, ``range_high``, ``band_overlap``
-     - built, run pending
+     - met: f_low 2.409 / 1.888 / 2.905 GHz, f_high 7.290 / 5.684 / 8.893 GHz, overlap 32.2 / 36.9 /
+       29.8 % at tt / ss / ff (``tuning`` tt 02:27, ss 02:47, ff 02:40)
    * - DR4
      - Converter headroom. vc = 0.50 V needed 0.75 V above a 0.665 V supply, and the gain
        collapsed above about 0.35 V.
@@ -62,7 +75,8 @@ L1 to L6 are the lesser findings of the same reading.
      - The control range is 0.10 to 0.35 V, with the input device near weak inversion and the
        presets inside the range.
      - ``vi`` row ``vi_slope``, ``tuning`` row ``gain_flatness``
-     - built, run pending
+     - vi_slope met, 2.44 % at ss (CI run of 21:38). gain_flatness open at ss: 13.9 / 15.7 / 11.0 %
+       at tt / ss / ff (``tuning`` tt 02:27, ss 02:47, ff 02:40), fix proposed under DR19
    * - DR5
      - Gain-flatness budget spent before the converter. A 34 % fixed share of the delay alone
        bows the gain by +14.6 / −12.7 %.
@@ -70,7 +84,9 @@ L1 to L6 are the lesser findings of the same reading.
      - Slopes are budgeted instead of linearity: ±5 % for vi, ±7 % for the line's df/dI, an
        unstarved share ≤ 12 % of T/2, and the output NAND starved.
      - ``vi_slope``, ``line`` rows ``line_slope`` and ``line_unstarved``, ``gain_flatness``
-     - built, run pending
+     - open: line_slope 10.5 / 13.4 / 8.8 % (limit 7) and line_unstarved 38.7 / 41.2 / 35.4 % (limit
+       12) at tt / ss / ff (``line`` tt 02:27, ss 02:56, ff 03:00), gain_flatness 15.7 % at ss.
+       Proposed: fewer gates in the loop and a replica bias held at vdd/2 (``doc/attempts/``)
    * - DR6
      - Loop gain inconsistent, and calibrated to g instead of bandwidth. G = 16 gave 41 MHz, a
        fixed g spans 20 to 30 MHz over 400 to 600 MHz, leakage moved the calibration 10 to 16 %,
@@ -80,8 +96,11 @@ L1 to L6 are the lesser findings of the same reading.
        Calibration follows the FLL with equal up and down kicks, G has 6 bits (nominal 32),
        leakage stays ≤ 0.2 nA and kicks last one REF period.
      - model rows ``bandwidth_min`` and ``bandwidth_max``, goal ``bandwidth_ratio``, ``logic``
-       scenario "calibration that can't succeed", ``cp`` leakage row
-     - built, run pending (model rows: not built yet)
+       scenario "calibration that can't succeed", ``cp`` row ``cp_leakage``, ``pfd`` row
+       ``pfd_kick``
+     - cp_leakage met, 0.007 / 0.107 / 0.005 nA (``cp`` tt / ss / ff 01:04 to 01:08). pfd_kick met,
+       0.18 / 0.27 / 0.14 % (``pfd`` tt / ss / ff 02:12 to 02:35). logic met (``logic`` 02:05).
+       Model rows not built yet
    * - DR7
      - Band search rejected valid bands: band_err at ff for REF 400 to 414 MHz and a hole at ss.
      - high
@@ -89,16 +108,19 @@ L1 to L6 are the lesser findings of the same reading.
        margin wins. The search starts from the slowest band.
      - model row ``bringup_lock``, ``logic`` bring-up scenarios at 400, 500 and 600 MHz (tt
        parameters) and "no valid band"
-     - built, run pending (model rows: not built yet)
+     - logic met (``logic`` 02:05). Model row not built yet
    * - DR8
      - Loss of reference. With REF stuck low sel waited for the injected edge, so the ring, div8
        and the watchdog stopped and vc railed in about 3 ns.
      - high
      - sel is a one-shot, two misses force hold and inj_en 0, and the watchdog runs on the free
        ring. On REF's return the loop goes through FLL, ALIGN and CLOSE with the held vc.
-     - ``ref_stop`` (REF stopped high and low), ``logic`` scenarios "long loss of reference with
-       vc drift" and "REF stopped high", model rows ``relock`` and ``bringup_lock``
-     - built, run pending (model rows: not built yet)
+     - ``ref_stop`` rows ``ref_stop_runs``, ``ref_stop_runts`` and ``ref_stop_vc_hold`` (REF stopped
+       high and low), ``logic`` scenarios "long loss of reference with vc drift" and "REF stopped
+       high", model rows ``relock`` and ``bringup_lock``
+     - ref_stop_runs 0 and ref_stop_runts 0 at tt and ss: both runs reach hold after two missed
+       windows, and tap1 never stops longer than 381 / 402 ps (``ref_stop`` tt 03:16, ss 03:24). vc
+       moves too far, open under DR11. logic met (``logic`` 02:05). Model rows not built yet
    * - DR9
      - The step response measured the stimulus. The phase error's decay gives τ ≈ T_ref at every
        corner and a model-to-transistor ratio near 1 whatever the loop does.
@@ -114,54 +136,64 @@ L1 to L6 are the lesser findings of the same reading.
      - SETTLE and LOCK_N are registers, and the loop bench enters at CLOSE and runs about 0.25
        µs. Each seed gets one PFD and pump transient, the wire-load report runs outside CI, and
        each bench has a CPU budget.
-     - CI time in ``.ci/run``'s log, under 60 min on 8 cores
-     - run pending
+     - CPU a corner in each bench's log, CI time in ``.ci/run``'s log, under 60 min on 8 cores
+     - open: ``tuning`` 588 s and ``duty`` 490 s of CPU at tt against 5 core-minutes, ``loop`` about
+       58 core-minutes at tt against 40 (its signoff runs stopped at 60 minutes), ``align`` ff
+       stopped at 30 minutes. The cuts made are in ``doc/failures.md``. CI not timed since the run
+       of 21:38 (1969 s)
    * - L1
      - Trimmed phase error. A coarse arbiter offset and trim step leave under 1 ps for the rest
        at the worst of 30 seeds.
      - medium
      - The arbiter offset σ is at most 0.6 ps and the trim step at most 1 % of Icp. Each seed is
        measured at its own lock vc, and the trim saturates with trim_err.
-     - model row ``phase_error_trimmed``, ``cp`` trim step rows (min, max), ``logic`` scenario
-       "trim at its rail"
-     - built, run pending (model row: not built yet); under mismatch the trim steps the wrong way
-       in 5 of 10 seeds (estimate)
+     - model row ``phase_error_trimmed``, ``cp`` rows ``cp_trim_lsb`` and ``cp_trim_lsb_min``,
+       ``logic`` scenario "trim at its rail"
+     - cp rows met: largest step 0.790 / 0.800 / 0.779 %, smallest 0.758 / 0.746 / 0.764 % (``cp``
+       tt / ss / ff 01:04 to 01:08). logic met (``logic`` 02:05). Model row not built yet. Open
+       under mismatch: 5 of 10 seeds step the wrong way at the major carry (scratch estimate, tt);
+       proposed fix a thermometer-coded trim
    * - L2
      - Codes crossing into the line domain could change during an injection, and COUNT could be
        read while it runs.
      - medium
      - The trim steps one LSB at a time, retimed into the REF domain, and the logic runs on REF's
        falling edge. COUNT is stopped before it is read.
-     - ``logic`` row ``logic_failures`` (checks that outputs change only while REF is low and
-       that codes step by one LSB or not at all in a closed loop)
-     - built, run pending
+     - ``logic`` row ``logic_failures`` (checks that outputs change only while REF is low and that
+       codes step by one LSB or not at all in a closed loop)
+     - met, 0 failures (``logic`` 02:05)
    * - L3
      - Power-up without REF left the logic's outputs undefined until a clock ran.
      - medium
      - An asynchronous reset sets inj_en 0, hold 1, preset vmid and div8's rst_n low.
-     - Icarus reset test (``tests/test_logic_reset.py``), ``div8`` case of rst_n low with no
-       clock
-     - built, run pending
+     - Icarus reset test (``tests/test_logic_reset.py``), ``div8`` row ``div8_modes`` (rst_n low
+       with no clock)
+     - met: the reset test passes
+       (``python3 -m pytest -q tests/test_bench_logic.py tests/test_logic_reset.py``, 02:06, 10
+       passed). div8_modes 0 at tt / ss / ff (``div8`` tt 03:05, ss 03:15, ff 02:50), sel at most 35
+       mV at tt
    * - L4
      - The window's close. A selb that is not derived from the window leaves a runt on the mux
        output, and an fb sharpened unlike the mux gives jitter the trim can't see.
      - medium
      - selb is derived so that the mux output shows no runt, and both PFD inputs are sharpened
        the same way as the mux.
-     - ``ref_stop`` no-runt check, ``line`` row ``line_match``
-     - built, run pending
+     - ``ref_stop`` row ``ref_stop_runts``, ``line`` row ``line_match``
+     - met: no runt on n0 or CLKOUT (``ref_stop`` tt 03:16, ss 03:24). line_match −0.295 / −0.306 /
+       −0.261 ps (``line`` tt 02:27, ss 02:56, ff 03:00). Under mismatch see DR15
    * - L5
      - div8's ceiling. A band search through the fast bands could clock div8 beyond its range.
      - low
      - Band search stops at the first band that holds the target, and div8 counts up to 8 GHz.
      - ``div8`` row ``div8_count``
-     - built, run pending
+     - met, 0 count errors from 1.5 to 8 GHz (``div8`` tt 03:05, ss 03:15, ff 02:50)
    * - L6
      - Power budgets. vi and rbias each carry a copy of I_line.
      - low
      - Each is held to 0.4 mW.
      - rows ``vi_power`` and ``rbias_power``, ``loop`` row ``power``
-     - built, run pending
+     - met: vi 0.324 mW at ff (CI run of 21:38), rbias 0.069 / 0.047 / 0.101 mW at tt / ss / ff
+       (``line`` tt 02:27, ss 02:56, ff 03:00), loop 0.798 mW at tt (the rerun under DR1)
 
 2. Findings on the second reading of the plan
 ---------------------------------------------
@@ -183,9 +215,13 @@ The second reading of the plan came as four cases, worked here against the lande
        about 55 ps of UP (≈ 6 mV) a window, and the ring jumped about T/4 early. Taken with DR30.
      - medium
      - Two misses force hold (DR14), and selr makes the case a missed window (DR30).
-     - ``ref_stop`` with REF stopped high and the pump and filter in, judging that vc moves less
-       than 15 mV from the stop to hold, ``logic`` scenario "REF stopped high"
-     - built, run pending (21.3 mV in the logic testbench at tt)
+     - ``ref_stop`` rows ``ref_stop_vc_miss`` (7.5 mV a missed window, half of the 15 mV) and
+       ``ref_stop_vc_hold`` (15 mV from the stop to hold), REF stopped high and low with the pump
+       and filter in, ``logic`` scenario "REF stopped high"
+     - open: 21.7 mV a missed window and 44.5 mV from the stop to hold at tt (``ref_stop`` tt
+       03:16), 12.8 and 29.2 mV at ss (``ref_stop`` ss 03:24). logic met, hold after two missed
+       windows (21.3 mV in the model). Proposed fix: the PFD clears its DN flop a fixed delay after
+       fb when no REF edge came
    * - DR12
      - The random-jitter estimate left out vi and rbias. Their noise moves every stage and the
        pump together, and one bias device alone gives about 0.9 ps rms over a 2 ns period.
@@ -202,7 +238,7 @@ The second reading of the plan came as four cases, worked here against the lande
      - The tolerance is M/128 (one count at M = 128), and the FLL counts with inj_en 0.
      - ``logic`` scenario "long loss of reference with vc drift" (over 35 mV, relock FLL at M =
        128), model row ``relock``
-     - built, run pending (model rows: not built yet)
+     - logic met (``logic`` 02:05). Model row not built yet
    * - DR14
      - A short dropout left LOCKED with the loop open. Nothing acted on miss, inwin went stale
        and the lock flag stayed high.
@@ -210,7 +246,7 @@ The second reading of the plan came as four cases, worked here against the lande
      - A sticky ref_lost in the div_clk domain (two misses or the watchdog) forces hold and
        inj_en 0, clears the lock flag at once and sends the sequencer to FLL.
      - ``logic`` scenarios "two-edge dropout" and "long loss of reference with vc drift"
-     - built, run pending
+     - met (``logic`` 02:05)
 
 3. Findings on the first transistor loop
 ----------------------------------------
@@ -235,23 +271,31 @@ simulation of the mux and fb paths at ss.
      - refr and fb each pass a replica of the whole mux path, with equal loads and identical
        buffers, and REF enters through a receiver in the line.
      - ``loop`` row ``deterministic_jitter``, ``line`` row ``line_match``
-     - built, run pending
+     - line_match met, −0.295 / −0.306 / −0.261 ps (``line`` tt 02:27, ss 02:56, ff 03:00). dj_pp_ps
+       4.12 ps at tt in the rerun under DR1; ss, where the row binds, not run to the end. Open: refr
+       − fb under mismatch has σ 1.92 ps (scratch, tt, 10 seeds) against the plan's 1 to 1.5 ps,
+       proposed fix wider first buffer inverters and NAND copies; each REF edge kicks the ring about
+       0.8 ps through vbp and vbn, no fix yet
    * - DR16
      - Loop gain per code a third short. g(32) was 0.136 / 0.085 / 0.237 at tt / ss / ff, so G
        would need 36 to about 104, and the bench clamped G at 63.
      - high
      - The loop gain per code is raised (C_loop 0.125 pF and a larger pump unit). A G outside 1
        to 63 is cal_err and is never clamped.
-     - ``loop`` row ``loop_g_code`` (12 to 52), the model bench's G at every corner and
-       reference, ``logic`` scenario "calibration that can't succeed" (G not clamped)
-     - built, run pending (model rows: not built yet)
+     - ``loop`` row ``loop_g_code`` (12 to 52), the model bench's G at every corner and reference,
+       ``logic`` scenario "calibration that can't succeed" (G not clamped)
+     - loop_g_code met: 26 / 40 / 16 at tt / ss / ff, g(32) 0.330 / 0.217 / 0.543 (``loop`` tt
+       01:27, and ss 01:32 and ff 01:47 on a scratch copy of the configuration). logic met
+       (``logic`` 02:05). Model rows not built yet
    * - DR17
      - The pump bench ran at twice the real bias, with I_ref at 25 / 20 / 31 µA where rbias
        delivers 9 to 13 µA at tt.
      - medium
      - The bench takes I_ref from vi and rbias.
-     - ``cp`` flatness rows at G = 32 and at the top code, with I_ref from vi and rbias
-     - built, run pending
+     - ``cp`` rows ``cp_current_flat`` (G = 32) and ``cp_current_flat_top`` (G = 63), I_ref from vi
+       and rbias
+     - met: 0.67 / 1.42 / 0.41 % and 1.24 / 3.45 / 0.72 % at tt / ss / ff, with I_ref 11.3 / 8.1 /
+       15.7 µA (``cp`` tt / ss / ff 01:04 to 01:08)
    * - DR18
      - Bench figures that could pass a wrong design, among them unsigned gains, the trim judged
        by its end codes, the PFD window as a mean, a miss in every window accepted, align judged
@@ -259,8 +303,9 @@ simulation of the mux and fb paths at ss.
      - medium
      - Each check is repaired, and each measurement function gets a known-answer test.
      - known-answer tests of each measurement function (``tests/test_bench_*.py``) in both orders
-       and with garbled input
-     - built, run pending
+       and with garbled input, ``pfd`` row ``pfd_gain_10ps`` (signed)
+     - ``python3 -m pytest -q tests/test_bench_*.py`` 106 passed (03:33). pfd_gain_10ps met, 0.995 /
+       0.942 / 1.000 (``pfd`` tt / ss / ff 02:12 to 02:35)
    * - DR19
      - Gain flatness at ss is 16.7 % in band 0 and 15.3 % in band 1 (limit 15). The line's fixed
        delay bows f(I), and rbias adds about 4 points.
@@ -268,7 +313,8 @@ simulation of the mux and fb paths at ss.
      - None yet, with four attempts recorded (``doc/attempts/gain_flatness.md``). The candidates
        are a convex bend in vi and a replica held at vdd/2.
      - ``tuning`` row ``gain_flatness``
-     - unmet at ss (16.7 % in the CI run of 21:38, 18.5 % with the present line), pending
+     - open at ss: 15.7 % (13.9 / 15.7 / 11.0 % at tt / ss / ff, ``tuning`` tt 02:27, ss 02:47, ff
+       02:40)
    * - DR20
      - ALIGN with hold released. The PFD compares REF with an inverted, late fb, which gives
        about T/2 of UP a period (≈ 120 mV).
@@ -276,41 +322,54 @@ simulation of the mux and fb paths at ss.
      - hold stays high from ALIGN's entry until one REF/4 tick after align falls.
      - ``logic`` checks that hold stays high while align is high and one tick after
        (``logic_failures``), ``loop`` entering through ALIGN
-     - built, run pending
+     - logic met (``logic`` 02:05). The loop at tt (the rerun under DR1) entered through ALIGN,
+       released hold at 107.6 ns and locked
    * - DR21
      - A missed window pumped DN until an RC time-out of 0.6 to 1.5 ns, ≈ 100 mV.
      - high
      - fbd closes the window.
-     - ``ref_stop`` vc change per missed window, and which edge closed it
-     - built, run pending
+     - ``ref_stop`` row ``ref_stop_vc_miss`` and the edge that closed each window, ``line`` row
+       ``line_fbd_late`` (at most 0.65 T)
+     - every missed window closed by fbd at 3.2 GHz (``ref_stop`` tt 03:16, ss 03:24). line_fbd_late
+       met, 0.544 / 0.549 / 0.541 T (``line`` tt 02:27, ss 02:56, ff 03:00). Open on the charge:
+       21.7 mV at tt and 12.8 mV at ss a missed window against 7.5 mV, fix under DR11
    * - DR22
      - rst_n did not hold sel low with no clock. With the align latch set the ring stopped at
        power-up without REF.
      - medium
      - rst_n gates the align latch.
-     - ``div8`` case of rst_n low with no clock
-     - built, run pending
+     - ``div8`` row ``div8_modes`` (rst_n low with no clock among its cases)
+     - met, 0 mode errors (``div8`` tt 03:05, ss 03:15, ff 02:50); sel and selr at most 35 mV at tt
+       and 39 mV at ff
    * - DR23
      - Trim steps disturbed the pump's mirror. A large leg switched at its gate pulled the mirror
        gate 10 to 15 %.
      - medium
      - The trim legs are switched at their drains.
-     - ``cp`` trim settle row (t from −1 to 0, DN within 1 % inside one REF period)
-     - built, run pending
+     - ``cp`` row ``cp_trim_settle`` (t from −1 to 0, DN within 1 % inside one REF period)
+     - met, 0.519 / 0.493 / 0.519 ns at tt / ss / ff (``cp`` tt / ss / ff 01:04 to 01:08)
    * - DR24
      - LOCKED on inwin alone. W was 13.5 to 26 ps, above the lock row's 10 ps, so TRIM could hand
        over before the trim converged.
      - medium
      - TRIM ends after the late majority reverses, and W is 6 to 12 ps on each side.
-     - ``pfd`` window per side, ``logic`` bring-up and "lock timeout" scenarios
-     - built, run pending
+     - ``pfd`` rows ``pfd_window`` and ``pfd_window_late`` (6 to 12 ps) and ``pfd_late_offset``,
+       ``logic`` scenarios "TRIM waits for the late majority to reverse" and "trim preset off the
+       null with inwin high", bring-up and "lock timeout"
+     - met: W 9.4 / 6.9 / 10.9 ps with REF first and 9.9 / 7.4 / 10.6 ps with REF after fb at tt /
+       ss / ff, late flips at −0.125 ps (``pfd`` tt / ss / ff 02:12 to 02:35). logic met, 17
+       scenarios (``logic`` 02:05), and three scratch mutants of TRIM's hand-over each fail both new
+       scenarios
    * - DR25
      - Window margin at ss. The close and the ALIGN release came 0.111 T and 0.109 T from n5's
        fall at 4 GHz, and less at 4.8 GHz.
      - medium
      - The line gets a stronger tap1 buffer and the PFD a local sel buffer.
-     - ``align`` at 3.2 and 4.8 GHz, fastest and slowest band, against n5 and REF
-     - built, run pending
+     - ``align`` rows ``align_sel_n5`` and ``align_sel_ref`` (sel's edges at least T/8 from n5's and
+       REF's), 3.2 and 4.8 GHz, fastest and slowest band
+     - met at tt: 20.5 % and 22.0 % of T (``align`` tt 02:16). ss: 21.9 / 23.6 % at 3.2 GHz
+       (``align`` ss 02:40), and 15.9 / 23.8 % over the first window in band 0 at 4.8 GHz (``align``
+       ss 03:24, partial). ff: 21.8 / 23.5 % at 3.2 GHz, 4.8 GHz not reached (see DR2)
 
 4. Findings on the revised plan
 -------------------------------
@@ -335,10 +394,11 @@ measured figures.
      - high
      - The loop gain per code is raised ×2.4 (G 14 to 44), and each fine kick stays under half
        the exit window. GAINCAL kicks at G about 3 over M = 4096.
-     - ``logic`` testbench log of the largest fine kick against the window and of vc's excursion
-       in GAINCAL (model), ``loop`` row ``loop_g_code``
-     - logged, not judged (fine kick 13.4 counts at 400 MHz against 8.5 in the model at tt);
-       loop: built, run pending
+     - ``logic`` testbench log of the largest fine kick against the window and of vc's excursion in
+       GAINCAL (model), ``loop`` row ``loop_g_code``, ``pfd`` row ``pfd_kick``
+     - open: the largest fine kick is 13.4 / 10.3 / 8.3 counts at 400 / 500 / 600 MHz against 8.5
+       (logic testbench log, model at tt); GAINCAL's kick moves vc 28.9 / 22.9 / 18.2 mV. Proposed
+       fix: a fine kick of half a REF period in the PFD. loop_g_code met (DR16)
    * - DR27
      - REF lost before calibration. With inj_en 0 no miss occurs, and a 1 µs gap in GAINCAL gives
        G = 3 with no error (3.1 MHz bandwidth).
@@ -346,7 +406,7 @@ measured figures.
      - The watchdog acts in every state, and a count taken under ref_lost is discarded. Before
        calibration, ref_lost restarts BAND.
      - ``logic`` scenarios "REF lost in BAND" and "REF lost in GAINCAL"
-     - built, run pending
+     - met (``logic`` 02:05)
    * - DR28
      - The loop bench could not show lock. A 16-sample majority needs at least 256 ns, and a trim
        held by override never reverses.
@@ -354,20 +414,29 @@ measured figures.
      - The majority's sample count is a register, and the bench presets the trim near its null
        and lets TRIM run.
      - ``loop`` rows ``lock`` and ``lock_typical`` within the bench's CPU budget
-     - built, run pending
+     - at tt TRIM ran from the null + 1 and the lock flag rose at 187.6 ns (the rerun under DR1).
+       Open on cost: about 58 core-minutes against 40, and no signoff loop run has finished; ss and
+       ff not run to the end
    * - DR29
      - fbd at 3T/8 raced the normal close, which the tap makes 0.344 / 0.389 / 0.317 T after n5
        rises at tt / ss / ff.
      - medium
      - fbd comes about T/2 after n5, from band-switched starved stages.
-     - ``align`` and ``ref_stop`` at 3.2 and 4.8 GHz, judging which edge closed each window
-     - built, run pending
+     - ``line`` row ``line_fbd_early`` (at least 0.45 T), ``align`` row ``align_fbd_close``,
+       ``ref_stop`` at 3.2 GHz judging the edge that closed each window
+     - line_fbd_early met, 0.499 / 0.495 / 0.501 T (``line`` tt 02:27, ss 02:56, ff 03:00).
+       align_fbd_close 0 at tt (``align`` tt 02:16), and every finished ss and ff window closed by
+       the tap. ``ref_stop`` now runs at 3.2 GHz only, where every missed window closed by fbd (tt
+       03:16, ss 03:24). The 4.8 GHz missed-window close is not judged in CI (scratch runs at tt
+       closed both missed windows by fbd), while ``align`` judges the normal close at both
+       frequencies
    * - DR30
      - A REF stopped high put the close on n5's edge. The edge came at once, n5 rose within 12 ps
        of the close, and a runt on n0 could be counted.
      - high
      - selr (sel gated by a flop that saw REF low at sel's rise) gates the REF-side NANDs of the
        mux, its replica and the PFD.
-     - ``ref_stop`` with REF stopped high, judging no runt on n0 or CLKOUT and a miss in that
-       window
-     - built, run pending
+     - ``ref_stop`` with REF stopped high, rows ``ref_stop_runs`` (miss in each missed window) and
+       ``ref_stop_runts``, ``pfd`` row ``pfd_logic``
+     - met: no runt, and both missed windows closed by fbd with miss high (``ref_stop`` tt 03:16, ss
+       03:24). pfd_logic 0 (``pfd`` tt / ss / ff 02:12 to 02:35)

@@ -7,7 +7,8 @@
 Each note gives what went wrong while varclk was built, its cause and its fix, grouped by block.
 A note marked open has no fix in the design yet. A bench named in a note stands for its run
 `signoff sim signoff/varclk.toml BENCH --corner C` at the corners that the note gives, unless the
-note names another run. A finding of the design review is named by its number (DR1 to DR30, listed in
+note names another run, and a time (the run of 02:47) dates that run by the machine's clock. A
+finding of the design review is named by its number (DR1 to DR30, listed in
 `doc/design_review.rst`).
 
 ## 1. Converter (vi)
@@ -40,14 +41,16 @@ note names another run. A finding of the design review is named by its number (D
   T/2 at most) miss at every corner: 11.4 / 14.6 / 9.7 % and 41.0 / 43.7 / 37.6 % at tt / ss / ff
   in the trial CI run of 21:00. Over every sizing tried (starving devices of 4 to 64 fins, switches
   of 2 to 6 fins, band loads removed) the fixed share at 5 to 7 GHz stayed between about 25 and
-  45 %. Attempts: `doc/attempts/line_slope.md`, `doc/attempts/line_unstarved.md`.
+  45 %. With the present line (REF receiver, mux replicas, fbd chain) bench `line` gives 10.5 /
+  13.4 / 8.8 % and 38.7 / 41.2 / 35.4 % at tt / ss / ff (runs of 02:27, 02:56 and 03:00). Attempts:
+  `doc/attempts/line_slope.md`, `doc/attempts/line_unstarved.md`.
 - **Unmet: gain flatness at ss (DR19).** `gain_flatness` is 16.7 % in band 0 and 15.3 % in band 1
   at ss (limit 15 %, CI run of 21:38). Cause: the line's fixed delay (b = 77 ps of T = 176 ps at ss)
   bows f(I), and rbias adds about 4 points because its replica balances at vbn, not at vdd/2. Four
   attempts are recorded in `doc/attempts/gain_flatness.md`. Fix candidates: a deliberate convex bend
-  in vi, and a replica bias that holds its replica at vdd/2. With the present line (REF receiver,
-  mux replicas and fbd chain) bench `tuning` at ss gives 18.5 %, worse than before; its cause is not
-  yet known, and the REF kick below acts in that bench.
+  in vi, and a replica bias that holds its replica at vdd/2. With the present line, and REF held
+  low in the frequency runs (below), bench `tuning` gives 13.9 / 15.7 / 11.0 % at tt / ss / ff
+  (runs of 02:27, 02:47 and 02:40), band 0 the worst at tt and ss.
 - **refr − fb at the mux's null was −1.65 ps** (tt, bands 0 and 7) with the first replicas of the
   mux paths. Cause: the ring's edge left the output NAND 7 ps slower than REF's (20 to 80 % rise
   21.8 ps against 14.7 ps), because the NAND's pull-down stack node hangs on n0 through the on NMOS
@@ -61,10 +64,22 @@ note names another run. A finding of the design review is named by its number (D
   (bench `tuning` at tt, band 0, vc 0.300 V). Cause: the receiver's second inverter and the refr
   replica are starved stages on the shared vbp and vbn, switching at REF's rate. The next period
   gives the kick back, but in the closed loop it repeats every REF cycle, so it adds about 1 ps of
-  deterministic jitter.
+  deterministic jitter. No fix yet.
+- **gain_dev_pct depended on where REF's edges fell.** With REF toggling in the frequency runs,
+  bench `tuning` at tt read 15.7 % with REF's first edge at 0.5 ns and 18.2 % with it at 1.1 ns,
+  and the steps of bands 1 and 3 moved by 5 to 10 %. Cause: the REF kick above (about 0.8 ps, given
+  back the next period) fell inside some 3-period measuring windows and not others. Fix: the
+  frequency runs of the tuning and line benches hold REF low through its 1 kΩ source, and the duty
+  bench keeps REF at 500 MHz. The kick itself stays open.
+- **Open: refr − fb under mismatch has σ 1.92 ps**, against the 1 to 1.5 ps the plan expects. A
+  scratch run of the line at the null (band 0, 182.9 µA, tt, 10 seeds of `common.mismatch_netlist`
+  on vi, rbias and line) gave a mean of +1.46 ps and a worst of +4.23 ps, against −0.30 ps
+  nominal. The split by device was not run. Proposed fix: wider first inverters in the refr and fb
+  buffers (2 fins now, σ_Vt about 18 mV) and wider copies of the 4-fin NANDs, the first devices
+  that set it.
 - **fbd came 0.44 to 0.47 T after n5, short of T/2.** Cause: the copies of the ring stages lacked
-  the loads of the taps and the NANDs. Fix: dummy tap loads on the copies of n1 to n5, giving 0.50
-  to 0.545 T at tt.
+  the loads of the taps and the NANDs. Fix: dummy tap loads on the copies of n1 to n5, giving 0.49
+  to 0.55 T over the corners (bench `line`, runs of 02:27, 02:56 and 03:00).
 
 ## 4. Phase detector (pfd)
 
@@ -84,6 +99,21 @@ note names another run. A finding of the design review is named by its number (D
   tt / ss / ff (bench `pfd`), and the bench judged the mean of the two sides, so TRIM could hand
   over to LOCKED on inwin before the trim converged. Fix: W 6 to 12 ps on each side, judged per
   side, and the logic leaves TRIM only after the late majority has reversed.
+- **The first 6 to 12 ps window fell under 6 ps at ff.** Two plain inverters set W to 7.6 / 8.1 ps
+  at tt, 10.9 / 11.4 ps at ss and 5.6 / 6.1 ps at ff (REF first / REF after fb, bench `pfd`), since
+  gate delays spread with the corners. Fix: each side's delay is a starved copy of the gate
+  inverter, its pull-up starved by a 13-fin PMOS on the reset bias. The starved delay shrinks at ss
+  while gate delays grow, so W is 9.4 / 9.9 ps at tt, 6.9 / 7.4 ps at ss and 10.9 / 10.6 ps at ff
+  (runs of 02:12 to 02:35). Starving the second inverter instead (4 to 24 fins) gave 10.5 to
+  19.5 ps, and two more inverters ahead of the starved stage 11.5 ps at tt and 14 ps at ss.
+- **Open: a missed window pumps DN until fbd closes it (DR11, DR21).** With REF stopped, each
+  missed window leaves a DN pulse from the ring's own edge (fb) to the close by fbd, about T/2 +
+  0.2 T. Bench `ref_stop` (3.2 GHz, G = 32, C_loop 0.125 pF) gives 21.7 mV a missed window and
+  44.5 mV from the stop to hold at tt (run of 03:16), and 12.8 mV and 29.2 mV at ss (run of 03:24),
+  against 7.5 mV a window and the 15 mV that DR11 allows. Scratch runs at 4.8 GHz, tt, 0.8 ps steps,
+  gave 12.7 mV a window and 29.9 mV. Hold comes after the two misses the logic needs, so the pulse
+  length must shrink. Proposed fix: the PFD clears its DN flop a fixed delay after fb's edge when
+  no REF edge has come in the window.
 - **The PFD compared an ideal REF with a weak fb (DR15).** See section 8.1.
 
 ## 5. Pump and filter (cp, lf)
@@ -152,6 +182,10 @@ note names another run. A finding of the design review is named by its number (D
   T/4 early, n5 rose within 12 ps of the close and a runt on n0 could be counted. Fix: `selr`, sel
   gated by a flop that saw REF low at sel's rise, gates the REF-side NANDs of the mux, its replica
   and the PFD, so a REF stopped high is a missed window.
+- **Bench `div8` gave a mode error at ss** (run of 02:55). In an ALIGN window in which REF fell,
+  selr rose 46.5 ps after REF's fall against a 40 ps limit. Cause: the limit was meant for sel's own
+  rise, while after REF's fall inside a window selr only has to be high before REF's next rise.
+  Fix: the bench allows half a REF period there (100 ps), and the ss run of 03:15 gives no error.
 
 ## 7. Output buffer (obuf)
 
@@ -239,6 +273,20 @@ loop --corner tt`).
   clk_div4 edges after por_n rises. Fix: the host's first write is at the third rising edge.
 - **XSPICE bridges and d_cosim default to 1 ns delays.** Fix: set explicitly (adc 1 ps with 0.35 and
   0.65 vdd thresholds, dac 15 ps edges, d_cosim 20 ps).
+- **The runs at tt, ss and ff were stopped at the bench's 60-minute limit** (`signoff sim
+  signoff/varclk.toml loop --corner tt` at 01:27, ss and ff from a scratch copy of the
+  configuration). tt had spent 165 s on its operating point and logic and about 3000 s in the
+  transient, which writes nothing until it ends, so nothing was left to judge. Cause: the transient
+  runs up to its 300 ns cap (about 3750 s of CPU) when the lock flag has not risen by then. Fix: the
+  bench's limit is 90 minutes. The tt deck, rerun from its run folder with plain `ngspice -b`
+  (02:30), locked at 187.6 ns in 3310 s of CPU.
+- **The free-running runs stopped at ff on "Transient op failed, timestep too small ... node
+  xvi0.y".** Cause: vi's operating point fails at ff together with the lines. Fix: those runs start
+  from a supply ramp (`uic`), sel falls at 1.0 ns and the frequency is taken from 1.8 ns (over 2.0
+  to 3.2 ns and 3.2 to 4.5 ns it agrees within 0.01 %). The pump run keeps its operating point,
+  because a ramp leaves the DN replica loop unsettled for tens of ns (DN slope 145.8 V/µs 3 ns
+  after the ramp against 110.1 V/µs from the operating point, tt), and falls back to a ramp with
+  40 ns of settling only when the operating point fails.
 
 ## 9. Logic (rtl)
 
@@ -273,12 +321,16 @@ logic --corner tt`).
 - **Open: vc moves 21.3 mV from a REF stopped high to hold** (logic testbench, tt, band 4, G 27),
   against the 15 mV that DR11 asks of the transistor `ref_stop` bench. Cause: each missed window
   leaves a DN pulse from fb's edge to the window's close by fbd (about T/2), 10.6 mV a window, and
-  the logic needs two misses.
+  the logic needs two misses. The transistor figures and the proposed fix are in section 4.
 - **Open: the FLL's fine kick is wider than half its exit window (DR26).** A G = 1 kick of one REF
   period moves the count at M = 1024 by 13.4 / 10.3 / 8.3 counts at 400 / 500 / 600 MHz (logic
   testbench, model at tt), against half the window of 8.5 (the window is ±8). The FLL still lands
   inside because each step is below the window's full width of 17. The kick lasts one REF period by
-  the PFD's contract, so the logic cannot shorten it.
+  the PFD's contract, so the logic cannot shorten it. Proposed fix: a fine kick of half a REF
+  period in the PFD (from refr's rise to its fall), which halves each step (6.7 counts at 400 MHz).
+- **A message of the trim scenarios read "locked −0.5 ticks after the release"** when the lock had
+  come before the release (a scratch mutant of the sequencer). Fix: it reads "LOCKED entered ...
+  ticks from the release".
 - **Open: a REF gap shorter than the watchdog goes unseen in BAND, FLL and GAINCAL.** The watchdog
   waits 32 div_clk cycles (about 64 ns at lock), so a shorter gap can bias that count (in GAINCAL
   by about one count a REF period of the gap). Longer gaps are caught and the count discarded.
@@ -319,7 +371,8 @@ logic's testbench).
   rbias are solved alone, and each transient starts from their node voltages with `.ic` and `uic`,
   or with every supply ramped from 0.
 - **A transient whose stop time is not a whole picosecond can abort with "timestep too small" at
-  its end** (ngspice 45). Fix: the benches round tstop up to 10 ps.
+  its end** (ngspice 45). Fix: the benches round tstop up to 10 ps. The align bench met it again at
+  4.8 GHz (tstop printed as 12.8823 ns) and now writes tstop in whole picoseconds.
 - **Long device reasons broke netlists.** xschem folds a long `why` onto a `+` line, which ngspice
   reads as parameters ("unknown parameter"), and ngspice cuts a `;` comment at a comma. Fix: reasons
   under about 90 characters with no commas.
@@ -339,6 +392,59 @@ logic's testbench).
   node y aborts on "timestep too small" at 2 and 3 ps, with trap and with gear. Fix: the step
   stays, and the bench's edges, periods and margins were cut instead (5.3 / 8.3 / 11.5 s a point in
   band 0 / 3 / 7, scratch runs at tt).
+- **The first line bench under signoff stopped at ss on "Timestep too small; initial timepoint:
+  trouble with node iline"** (band 5, 103.8 µA) once the runs started from an operating point,
+  rbias then hanging on the ideal current source. A 2 fF shunt on iline or itl4 = 100 did not help.
+  Fix: `.options rshunt=1e12` (1 TΩ from every node, 0.7 pA) in every line deck of the tuning, line
+  and duty benches.
+- **Bench `tuning` at ss stopped on "Timestep too small; initial timepoint: trouble with node
+  xvi.y"** (point b5_vc0.350, run of 02:34). The deck ran with rshunt at 1e11 and failed with 1e12
+  and with a 0.5 ps step. Fix: a run whose first time point fails is repeated once with rshunt at
+  1e11 (7 pA a node), and the log says so. In the ss run of 02:47 every point of bands 5 and 7 took
+  the repeat.
+- **Bench `pfd` stopped at ff on "timestep too small" at the driver's node ref_m**, which had no
+  capacitance. Fix: the bench's driver inverter carries the wire load that every net has.
+- **Bench `div8` stopped at ff and 1.5 GHz on "timestep too small" at clk** with the counting runs'
+  maximum step at T/100 (6.7 ps). Fix: 1 ps again (T/200 above 5 GHz).
+- **In bench `align` the ring never started in band 7 at vc 0.125 V** (tt, then ss). REF kicks of
+  150 ps, then 300 ps, were swallowed by the slow starved stages, so no tap1 fall came with align
+  low and sel was never released. Fix: kicks at 0.3 to 0.8 ns and 1.3 to 1.6 ns, with the ring
+  measured from 1.9 ns.
+- **In bench `align` sel was released at align's fall, and every window opened on no REF edge and
+  closed by fbd** (tt, band 5, 3.2 GHz). Cause: align was high for one REF period, and the REF fall
+  inside it reached tap1 only after align fell, so div8's align flop never saw align high. Fix:
+  align spans two REF falls. The logic holds align for whole REF/4 ticks, so it meets the same rule.
+- **Bench `ref_stop` at tt stopped on "timestep too small" in three of four runs at a 1 ps step**
+  (3.2 GHz, REF stopped low and high, at 12.754 ns inside REF's fall with the pump active; 4.8 GHz,
+  REF stopped low, at 14.425 ns inside hold's rise). The source named was whichever dc source came
+  last in the deck, and gear and KLU stopped at the same time. Fix: a 2 ps maximum step, repeated
+  at 1.5 ps and then 0.8 ps when ngspice stops that way. The deck that stalled at 12.754 ns passes
+  at 2 ps (127 s of CPU) and at 1.5 ps (151 s) in scratch runs, and the runs of 03:16 (tt) and 03:24
+  (ss) took no repeat.
+- **Bench `align` stopped at ff at signoff's 30-minute limit** (machine load 12 to 14). Fix: the
+  bench's runs were cut (below) and its limit is 45 minutes. No ff run has finished since.
+- **The first cut of bench `align` failed at tt with "align_3.2ghz_b5_p1_d100: no window after the
+  release"** (run of 03:14). Cause: with align falling 100 ps after REF's fall, div8 releases one
+  REF period later (with REF's fourth rise), and the cut run ended 1.25 T after that rise. Fix:
+  each align delay has its own release rise (the third for 20 ps, the fourth for 100 ps), and the
+  run ends 1.25 T after the rise that follows it.
+- **The cut `align` runs ended before the window that sets sel's margin to REF at ss.** In the
+  1 ps run at ss (band 3, align 20 ps after REF's fall) the first window opened 0.267 T before
+  REF's rise and the second 0.235 T before it, while the cut run, ending after the first window,
+  read 0.266 T. Fix: the run ends 1.25 T after the second REF rise after the release, and misses
+  are still judged on the first window.
+- **Open: benches cost more CPU a corner than the plan allows.** Measured on the shared machine
+  (load average 5 to 11), so the figures include contention: `tuning` 588 / 675 / 520 s at tt / ss
+  / ff (runs of 02:27, 02:47, 02:40) and `duty` 490 / 487 / 516 s (runs of 02:34, 02:40, 02:47),
+  each against 5 core-minutes; `loop` about 58 core-minutes at tt against 40; `ref_stop` 601 s at tt
+  and 501 s at ss; `align` 869 s at tt up to its failure. Cuts made so far: align at a 2 ps step
+  (−0.06 % of frequency against 1 ps, ss, band 0), its band search by bisection with a probe cache
+  shared by the two frequencies (13 probes at tt in place of 16 runs), two ALIGN runs a band and
+  frequency that end 1.25 T after the first window, and shorter tune runs; `ref_stop` at 3.2 GHz
+  only with one window before the stop (17.8 ns a run in place of 21.7 to 24.2 ns); the tuning
+  bench's cuts above. At 2 ps band 7's top at tt reads 3.199 GHz, so the align bench takes band 6 as
+  the slowest band holding 3.2 GHz. The whole sign-off run has not been timed since the CI run of
+  21:38 (1969 s on 8 cores).
 - **A planted fault sat too close to its bar.** The first reset-delay fault gave 24.6 ps at tt
   against the 25 ps bar. Fix: the fault moves the reset bias instead (67 ps at tt).
 - **Bench figures could pass a wrong design (DR18).** Gains and df/dI were not checked for sign,

@@ -73,7 +73,7 @@ The table lists every signal between the blocks, the logic and the pins.
 | `late` | `pfd` | logic | 1 when refr's edge came before fb's in the last window (level, holds until the next window); the logic takes it through two clk_div4 flops |
 | `inwin` | `pfd` | logic | 1 when \|refr − fb\| < W in the last window (level, holds) |
 | `miss` | `pfd` | logic | 1 when a window closed with no REF rising edge, REF stopped high included (level, holds until the next window); sampled on div_clk's rising edge with no synchroniser |
-| `g[5:0]` | logic `gain` | `cp` | pump gain code G, 1 to 63, Icp = G·I_u |
+| `g[5:0]` | logic `gain` | `cp` | pump gain code G, 1 to 63, Icp = G·I_u with I_u proportional to I_line (section 5) |
 | `t[5:0]` | logic `trim` | `cp` | DN trim t, two's complement −32 to 31, DN = Icp·(1 + t/128) |
 | `hold` | logic | `cp` | 1 parks both pump currents and blocks the kicks, so vc holds |
 | `preset[1:0]` | logic | `lf` | 0 releases vc, 1 ties it to vlo 0.125 V, 2 to vmid 0.225 V, 3 to vhi 0.325 V |
@@ -84,10 +84,11 @@ The table lists every signal between the blocks, the logic and the pins.
 | `out` (CLKOUT) | `obuf` | pin | the output clock, 3.2 to 4.8 GHz into the 150 fF pad |
 | `locked` | logic | pin | the lock flag |
 
-The logic's register port (`reg_addr`, `reg_wdata`, `reg_we`, `reg_rdata`, `clk_div4`) and its
-register map are described in `doc/registers.md`. Under its asynchronous reset (`por_n` low, no
-clock needed) the logic drives inj_en 0, hold 1, preset 2 (vmid), align 0, kick_req 0, div_rst_n 0,
-locked 0, band 7, G 32 and t 0.
+The logic's ports, among them its register port (`reg_addr`, `reg_wdata`, `reg_we`, `reg_rdata`,
+`clk_div4`), and its register map are given in `doc/registers.md` (sections 2 and 3). The register
+port takes writes from the third rising edge of clk_div4 after por_n rises. Under its asynchronous
+reset (`por_n` low, no clock needed) the logic drives inj_en 0, hold 1, preset 2 (vmid), align 0,
+kick_req 0, div_rst_n 0, locked 0, band 7, G 32 and t 0.
 
 ## 4. Timing
 
@@ -101,6 +102,7 @@ edge, in mid-period, away from the injection.
 | REF gating | selr rises only in a window that opened with REF low; in ALIGN, selr follows REF's first low phase after sel rises |
 | injection match | refr − fb at the mux's own null within 1 ps at every corner |
 | ALIGN release | after align falls, div8 releases sel on the tap1 rise that REF's rising edge produces, when REF and n5 are both high, so the first window lands on the ring's 8th edge after a REF edge |
+| ALIGN length | align stays high across at least one REF fall that reaches tap1 (the logic holds it for whole REF/4 ticks); div8 releases only after a tap1 fall has seen align high |
 | inj_en | retimed in div8 so that no window is cut |
 | PFD clear | both PFD flops are cleared at sel's fall, so a missing edge gives at most one short pulse |
 | kicks | each rising edge of a kick request gives one pulse, from the first refr rising edge after it to the next (one REF period); kick_req changes in mid-period |
@@ -120,7 +122,7 @@ each block must hold at every corner (the architecture, Blocks).
 | pump | Icp within ±5 % over vc 0.10 to 0.35 V at the I_ref that rbias delivers and at the top code; trim 0.5 to 1 % a step, monotonic; calibrated G within 12 to 52 |
 | leakage on vc | at most 0.2 nA at 110 °C |
 | PFD | reset pulse 25 to 40 ps; no dead zone down to 1 ps; path mismatch at most 0.5 ps; arbiter offset σ at most 0.6 ps |
-| line | refr − fb at the mux's own null within 1 ps; fbd about T/2 after n5 |
+| line | refr − fb at the mux's own null within 1 ps; fbd 0.45 to 0.65 T after n5 |
 | div8 | counts from 1.5 to 8 GHz |
 | obuf | duty 50 ± 5 % under mismatch |
 
@@ -150,20 +152,40 @@ rbias.
 | I_line (µA)                     | 183.2         | 128.8         | 255.6         |
 | I_ref (µA)                      | 11.29         | 8.13          | 15.74         |
 | Icp at G = 32 (µA)              | 15.18         | 11.37         | 21.03         |
+| I_u = Icp/G at G = 32 (µA)      | 0.474         | 0.355         | 0.657         |
+| Icp/I_ref at G = 32             | 1.345         | 1.399         | 1.336         |
 | Icp/I_line a unit of G          | 0.002590      | 0.002758      | 0.002572      |
 | trim step, least / largest (%)  | 0.758 / 0.790 | 0.746 / 0.800 | 0.764 / 0.779 |
 
-fbd rises 0.50 to 0.545 T after n5 at tt. Benches load each block as the top does. The table
-gives the gate load that each receiving block puts on a net between blocks, as its schematic holds
-it (NMOS and PMOS fins together).
+The timing that the blocks hand each other is given below, from `signoff sim signoff/varclk.toml
+BENCH --corner C` of the line, pfd and div8 benches. fbd's delay is the range over every band and
+current.
 
-| net        | receiver                                     | load                                   |
-|------------|----------------------------------------------|----------------------------------------|
-| REF        | line (first receiver inverter)               | 4 fins                                 |
-| REF        | div8                                         | 2 fins                                 |
-| sel        | line (local selb inverter)                   | 4 fins                                 |
-| selr       | line (REF-side NAND)                         | 8 fins                                 |
-| tap1       | div8 (clock inverter and sel's gate)         | 18 fins                                |
-| fbd        | div8                                         | 2 fins                                 |
-| refr, fb   | pfd                                          | line buffers sized for about 80 fins   |
-| tap4       | obuf                                         | about 0.4 fF (an ideal 8 ps edge, tt)  |
+| figure                                  | tt             | ss             | ff             |
+|-----------------------------------------|----------------|----------------|----------------|
+| refr − fb at the mux's null (ps)        | −0.295         | −0.306         | −0.261         |
+| fbd rise after n5's rise (T)            | 0.499 to 0.544 | 0.495 to 0.549 | 0.501 to 0.541 |
+| PFD W, REF first / REF after fb (ps)    | 9.4 / 9.9      | 6.9 / 7.4      | 10.9 / 10.6    |
+| PFD reset pulse (ps)                    | 31.6           | 37.6           | 26.3           |
+| tap1 fall to sel rise (ps)              | 6.5            | 8.6            | 5.3            |
+| tap1 rise to sel fall (ps)              | 6.6            | 8.6            | 5.4            |
+| sel rise to selr rise (ps)              | 9.2            | 12.5           | 7.3            |
+| fbd rise to sel fall, ring stopped (ps) | 36.1           | 49.3           | 28.4           |
+
+Benches load each block as the top does. The table gives each net between blocks with its driver
+and the gate load that each receiver puts on it, as the schematics hold them (NMOS and PMOS fins
+together).
+
+| net      | driver                            | receiver                                                       | load         |
+|----------|-----------------------------------|----------------------------------------------------------------|--------------|
+| REF      | pin                               | line (first receiver inverter)                                 | 4 fins       |
+| REF      | pin                               | div8 (REF inverter)                                            | 2 fins       |
+| sel      | div8 (sel gate)                   | line (local selb inverter)                                     | 4 fins       |
+| sel      | div8 (sel gate)                   | pfd (local sel buffer)                                         | 4 fins       |
+| sel      | div8 (sel gate)                   | div8 (selr NAND, selr latch and arm gates)                     | 12 fins      |
+| selr     | div8 (4n/6p driver)               | line (REF-side NAND)                                           | 8 fins       |
+| selr     | div8 (4n/6p driver)               | pfd (local selr buffer)                                        | 4 fins       |
+| tap1     | line (4-fin buffer)               | div8 (clock inverter 4, sel's gate 14)                         | 18 fins      |
+| fbd      | line (2-fin inverter)             | div8 (fbd inverter 2, close gate 4)                            | 6 fins       |
+| refr, fb | line (2-fin, then 8-fin inverter) | pfd (gating 24, arbiter copies 12, flop buffer 4 or its dummy) | 40 fins each |
+| tap4     | line (2-fin buffer)               | obuf (first inverter)                                          | 4 fins       |

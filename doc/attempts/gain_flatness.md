@@ -6,12 +6,16 @@
 
 The row `gain_flatness` holds `tuning.gain_dev_pct` to 15 % at most (the specification's delay-line
 gain row). It is not met at ss. In the CI run of 21:38 band 0 reached 16.7 % and band 1 15.3 % at
-ss. Earlier runs of `signoff sim signoff/varclk.toml tuning --corner C` gave tt 14.5 %, ss 16.3 % and
-ff 11.9 % with rbias's PC at 48 fins, and tt 14.8 %, ss 16.7 % with it at 46 fins, as committed.
+ss. Earlier runs of `signoff sim signoff/varclk.toml tuning --corner C` gave tt 14.5 %, ss 16.3 %
+and ff 11.9 % with rbias's PC at 48 fins, and tt 14.8 %, ss 16.7 % with it at 46 fins, as committed.
 Band 0 is the worst band at every corner, and its gain falls from the bottom of the control range
 to the top (f(vc) is concave). The line that now holds the REF receiver, the mux replicas and the
-fbd chain gives 18.5 % at ss (`signoff sim signoff/varclk.toml tuning --corner ss`), before any of
-the attempts below was carried into it.
+fbd chain gives 13.9 / 15.7 / 11.0 % at tt / ss / ff (`signoff sim signoff/varclk.toml tuning
+--corner C` of 02:27, 02:47 and 02:40, REF held low in the frequency runs), band 0 the worst at
+tt and ss. None of the attempts below was carried into it. Earlier runs of that line with REF
+toggling in the frequency runs read 18.5 % at ss, and 15.7 or 18.2 % at tt with REF's first edge at
+0.5 or 1.1 ns, because each REF edge kicks the ring by about 0.8 ps inside some measuring windows
+and not others.
 
 ## 1. Cause
 

@@ -10,7 +10,8 @@ deviation from the band's mean over every band. In the trial CI run of 21:00 (`s
 signoff/varclk.toml` in a clean clone) it was 11.4 / 14.6 / 9.7 % at tt / ss / ff.
 
 The line that now holds the REF receiver, the mux replicas and the fbd chain gives a df/dI
-deviation of 10.9 % at tt (bench `line`, scratch run).
+deviation of 10.5 / 13.4 / 8.8 % at tt / ss / ff (`signoff sim signoff/varclk.toml line --corner C`
+of 02:27, 02:56 and 03:00).
 
 ## 1. Cause
 

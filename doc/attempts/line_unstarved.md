@@ -10,7 +10,8 @@ the loop delay in the architecture's line budget (Blocks). Bench `line` fits T(I
 signoff/varclk.toml` in a clean clone) the share was 41.0 / 43.7 / 37.6 % at tt / ss / ff.
 
 The line that now holds the REF receiver, the mux replicas and the fbd chain gives an unstarved
-share of 38.4 % at tt (bench `line`, scratch run).
+share of 38.7 / 41.2 / 35.4 % at tt / ss / ff (`signoff sim signoff/varclk.toml line --corner C` of
+02:27, 02:56 and 03:00).
 
 ## 1. Cause
 
