@@ -5,14 +5,15 @@
 # sits at 0.3 V (where the pump's diode holds it), REF enters through the pad's source resistance
 # with real edges. For 3.2 and 4.8 GHz the bench finds the fastest and the slowest band whose span
 # over the central 80 % of vc (0.125 to 0.325 V) holds the frequency, and the vc that puts the
-# free-running ring within 0.3 % of it. Five ALIGN runs a frequency, from five ring phases against
-# REF: each band at each frequency gets one run with align falling 20 ps after REF's fall
-# (before the tap1 fall that REF's fall makes) and one with 100 ps (after it), each from its own
-# ring phase, T/5 apart; at least five runs in all.
+# free-running ring within 0.3 % of it. The band search probes only the bands a bisection over the
+# ordered bands needs, each probe once. Each band at each frequency gets two ALIGN runs: align
+# falling 20 ps after REF's fall (before the tap1 fall that REF's fall makes) and 100 ps after it
+# (after that fall), from ring phases T/5 apart.
 #
-# A run misses unless the first window after the release holds exactly one REF rise. Every sel
-# edge from the release on is measured against the edges of both mux inputs (REF after the line's
-# receiver, and n5), and every window's close is traced to the tap or to fbd.
+# A run misses unless the first window after the release holds exactly one REF rise; the run ends
+# just after the window that follows. Every sel edge from the release on is measured against the edges of both
+# mux inputs (REF after the line's receiver, and n5), and every window's close is traced to the tap
+# or to fbd.
 import os
 import re
 import threading
@@ -26,14 +27,17 @@ FREQS_GHZ = [3.2, 4.8]
 VC_SPAN = (0.125, 0.325)          # central 80 % of the control range, as the band search uses
 VC_RANGE = (0.10, 0.35)
 TOL = 0.003
-STEP = 1e-12
+# 2 ps moved a free-running frequency by 0.06 % against 1 ps and halves the run time
+STEP = 2e-12
 EDGE = 10e-12                     # controls
 REF_EDGE = 20e-12                 # REF at the pad, 0 to 100 %
 R_SOURCE = 50.0
-# align's fall after REF's fall: before and after the tap1 fall REF's fall makes
+# align's fall after REF's fall: before and after the tap1 fall REF's fall makes; the release
+# then closes the window of REF's rise 3 or 4
 DELAYS = [20e-12, 100e-12]
+RELEASE_RISE = {20e-12: 3, 100e-12: 4}
+WINDOWS_JUDGED = 2                # sel's edges: the first two windows after the release
 N_PHASES = 5                      # ring phases, T/5 apart, spread over the runs
-WINDOWS_JUDGED = 2                # the first window after the release and the one after it
 MARGIN = 0.125                    # sel's edges at least T/8 from both mux inputs' edges
 
 # Start. ngspice's operating point of vi together with the line fails now and then, and the PFD
@@ -182,16 +186,51 @@ def free_freq(corner, band, vc, tstop):
     return (len(r) - 1) / (r[-1] - r[0])
 
 
-def band_spans(corner):
-    """{band: (f at 0.125 V, f at 0.325 V)} of the free-running ring."""
-    jobs = [(b, v) for b in range(8) for v in VC_SPAN]
-    res = common.pmap(lambda j: free_freq(corner, j[0], j[1], T_FREE + 1.2e-9), jobs)
-    spans = {}
-    for b in range(8):
-        spans[b] = (res[2 * b], res[2 * b + 1])
-        common.note(f"band {b}: {spans[b][0] / 1e9:.3f} to {spans[b][1] / 1e9:.3f} GHz over "
-                    f"vc {VC_SPAN[0]} to {VC_SPAN[1]} V")
-    return spans
+class Probe:
+    """Free-running frequency of a band at VC_SPAN[i], each (band, i) simulated once within this
+    bench's run; callable from several threads."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.known = {}
+        self.lock = threading.Lock()
+
+    def __call__(self, band, i):
+        with self.lock:
+            slot = self.known.setdefault((band, i), [threading.Lock(), None])
+        with slot[0]:
+            if slot[1] is None:
+                slot[1] = free_freq(self.corner, band, VC_SPAN[i], T_FREE + 1.2e-9)
+                common.note(f"band {band} at vc {VC_SPAN[i]} V: {slot[1] / 1e9:.3f} GHz")
+            return slot[1]
+
+    def span(self, band):
+        return self(band, 0), self(band, 1)
+
+
+def first_true(test, lo, hi):
+    """Smallest k in lo..hi for which test(k) holds, test being false then true along k;
+    None when it holds nowhere."""
+    if not test(hi):
+        return None
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if test(mid):
+            hi = mid
+        else:
+            lo = mid + 1
+    return lo
+
+
+def search_bands(probe, f, n_bands=8):
+    """(fastest, slowest) band whose span holds f, by bisection: band 0 is the fastest and both
+    ends of the span fall with the band. probe(band, i) is the frequency at VC_SPAN[i]."""
+    fast = first_true(lambda b: probe(b, 0) <= f, 0, n_bands - 1)
+    last_above = first_true(lambda b: probe(b, 1) < f, 0, n_bands - 1)
+    slow = n_bands - 1 if last_above is None else last_above - 1
+    if fast is None or slow < 0 or fast > slow or probe(fast, 1) < f or probe(slow, 0) > f:
+        raise common.BenchError(f"no band holds {f / 1e9:.3f} GHz over the central 80 % of vc")
+    return fast, slow
 
 
 def bands_for(spans, f):
@@ -218,7 +257,7 @@ def tune(corner, band, f_target, span):
         if f2 == f1:
             break
         vc = min(max(v2 + (f_target - f2) * (v2 - v1) / (f2 - f1), VC_RANGE[0]), VC_RANGE[1])
-        f = free_freq(corner, band, vc, T_FREE + 2.0e-9)
+        f = free_freq(corner, band, vc, T_FREE + 1.2e-9)
         common.note(f"band {band}, vc {vc:.4f} V: {f / 1e9:.4f} GHz (target {f_target / 1e9:g})")
         if abs(f / f_target - 1) < TOL:
             return vc, f
@@ -259,20 +298,22 @@ def release_of(t, sel, level, t_align_fall):
     return rel[0] if len(rel) else None
 
 
-def aligned_run(corner, tag, band, vc, f_ring, phase, delay, n_windows=WINDOWS_JUDGED):
+def aligned_run(corner, tag, band, vc, f_ring, phase, delay):
     """ALIGN from one ring phase: REF from T_REF0 + phase T/5, align high from d after REF's
     first fall to d after its third, inj_en rising with align's fall. align must span a REF fall
     that reaches tap1 while it is high (the logic holds it for a REF/4 tick), or div8 has no
-    tap1 fall that saw it and releases sel as soon as it falls."""
+    tap1 fall that saw it and releases sel as soon as it falls. The run ends 1.25 T after the
+    second REF rise that follows the release, past the latest close (fbd's) of its window: the
+    second window's opening trails REF's rise by 0.03 T less than the first's at ss."""
     t_ring, t_ref = 1 / f_ring, N / f_ring
     t0 = T_REF0 + phase * t_ring / 5
-    n_ref = 4 + n_windows
-    ref_edges = KICKS + [(t0 + i * t_ref, t0 + (i + 0.5) * t_ref) for i in range(n_ref)]
+    judged = RELEASE_RISE[delay] + WINDOWS_JUDGED
+    ref_edges = KICKS + [(t0 + i * t_ref, t0 + (i + 0.5) * t_ref) for i in range(judged + 1)]
     t_a1 = t0 + 0.5 * t_ref + delay
     t_a0 = t0 + 2.5 * t_ref + delay
     align_pts = START_ALIGN + [(t_a1, 0), (t_a1 + EDGE, 1), (t_a0, 1), (t_a0 + EDGE, 0)]
     inj_pts = [(0.0, 0), (t_a0, 0), (t_a0 + EDGE, 1)]
-    tstop = t0 + (n_ref - 0.25) * t_ref
+    tstop = t0 + judged * t_ref + 1.25 * t_ring
     sig = ["xline.refi", "sel", "selr", "tap1", "fbd", "xline.n5"]
     wave = sim(corner, tag, band, vc, tstop, ref_edges, align_pts, inj_pts, sig)
     return wave, t_a0, t_ring
@@ -287,7 +328,8 @@ def judge(corner, tag, wave, t_a0, t_ring):
         raise common.BenchError(f"{tag}: sel never released after align fell")
     opens, closes = common.windows(t, sel, h, rel)
     if len(opens) < 1:
-        raise common.BenchError(f"{tag}: no window after the release")
+        raise common.BenchError(f"{tag}: no window after the release (released "
+                                f"{(rel - t_a0) * 1e9:.3f} ns after align fell)")
     rr = common.crossings(t, ref, h, True)
     ref_edges = np.concatenate([rr, common.crossings(t, ref, h, False)])
     n5_edges = np.concatenate([common.crossings(t, n5, h, True), common.crossings(t, n5, h, False)])
@@ -308,19 +350,17 @@ def judge(corner, tag, wave, t_a0, t_ring):
 
 
 def run(corner):
-    spans = band_spans(corner)
+    probe = Probe(corner)
+    found = common.pmap(lambda f: search_bands(probe, f * 1e9), FREQS_GHZ)
     configs = {}
-    for f_ghz in FREQS_GHZ:
-        fast, slow = bands_for(spans, f_ghz * 1e9)
+    for f_ghz, (fast, slow) in zip(FREQS_GHZ, found):
         common.note(f"{f_ghz:g} GHz: fastest band {fast}, slowest band {slow}")
-        for b in {fast, slow}:
+        for b in sorted({fast, slow}):
             configs[(f_ghz, b)] = None
-    tuned = common.pmap(lambda c: tune(corner, c[1], c[0] * 1e9, spans[c[1]]), list(configs))
+    tuned = common.pmap(lambda c: tune(corner, c[1], c[0] * 1e9, probe.span(c[1])), list(configs))
     configs = dict(zip(configs, tuned))
-    jobs = [(f_ghz, band, d) for (f_ghz, band) in configs for d in DELAYS]
-    while len(jobs) < N_PHASES:
-        jobs.append(jobs[len(jobs) % 2])
-    jobs = [(f_ghz, band, d, k % N_PHASES) for k, (f_ghz, band, d) in enumerate(jobs)]
+    jobs = [(f_ghz, band, d, k % N_PHASES)
+            for k, (f_ghz, band, d) in enumerate((f, b, d) for (f, b) in configs for d in DELAYS)]
 
     def one(job):
         f_ghz, band, d, k = job

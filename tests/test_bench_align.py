@@ -19,6 +19,40 @@ def test_bands_for_fastest_and_slowest():
         bench_align.bands_for(SPANS, 8e9)
 
 
+def probe_of(spans, calls=None):
+    def probe(band, i):
+        if calls is not None:
+            calls.add((band, i))
+        return spans[band][i]
+    return probe
+
+
+def test_search_bands_matches_full_table():
+    for f in (4.8e9, 3.2e9, 5.5e9, 2.3e9, 3.05e9):
+        calls = set()
+        assert bench_align.search_bands(probe_of(SPANS, calls), f) == bench_align.bands_for(SPANS, f)
+        assert len(calls) <= 10
+    with pytest.raises(common.BenchError):
+        bench_align.search_bands(probe_of(SPANS), 8e9)
+    with pytest.raises(common.BenchError):
+        bench_align.search_bands(probe_of(SPANS), 2.0e9)
+
+
+def test_search_bands_gap_and_garbled():
+    gap = {0: (5.0e9, 7.0e9), 1: (3.0e9, 4.5e9)}
+    with pytest.raises(common.BenchError):
+        bench_align.search_bands(probe_of(gap), 4.8e9, n_bands=2)
+    nan = {b: (float("nan"), float("nan")) for b in range(8)}
+    with pytest.raises(common.BenchError):
+        bench_align.search_bands(probe_of(nan), 4.8e9)
+
+
+def test_first_true():
+    assert bench_align.first_true(lambda k: k >= 5, 0, 7) == 5
+    assert bench_align.first_true(lambda k: k >= 0, 0, 7) == 0
+    assert bench_align.first_true(lambda k: False, 0, 7) is None
+
+
 def test_centred_band_largest_margin():
     assert bench_align.centred_band(SPANS, 4.8e9) == 2      # margins 0.091 (band 1), 0.111 (band 2)
     spans = {0: (4.0e9, 5.0e9), 1: (4.5e9, 6.0e9)}
