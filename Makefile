@@ -13,9 +13,24 @@ netlists: $(NETLISTS)
 netlist/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym tools/netlist.py
 	$(PYTHON) tools/netlist.py $< $@
 
+# demo: the transistor loop at tt and its lock plot. signoff sim exits non-zero when a row is
+# missed; the demo then goes on when the bench itself printed its figures, and fails when it did not.
+DEMO_RUN := build/signoff/varclk.sim.loop/spec/loop/tt
+DEMO_FIGURES := locked phase_locked dj_pp_ps power_mw g_code
+
 demo:
-	signoff sim signoff/varclk.toml loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/varclk.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r tools/requirements-plots.txt
+	@rm -f $(DEMO_RUN)/command.log; status=0; signoff sim signoff/varclk.toml loop --corner tt || status=$$?; \
+	for f in $(DEMO_FIGURES); do \
+	  grep -q "^$$f = " $(DEMO_RUN)/command.log 2>/dev/null || \
+	    { echo "demo: the loop bench printed no $$f (signoff exit $$status): see $(DEMO_RUN)/command.log"; exit 1; }; \
+	done; \
+	[ $$status -eq 0 ] || echo "demo: signoff sim exited $$status: a row is missed (table below)"
+	$(PYTHON) tools/plot_lock.py $(DEMO_RUN) doc/plots/lock_tt.png
+	@echo "---- loop at tt: figures of $(DEMO_RUN)/command.log ----"
+	@grep -E "^($(subst $() ,|,$(DEMO_FIGURES))) = " $(DEMO_RUN)/command.log
+	@grep -E "^# (loop transient|bench loop took|logic:|entry:)" $(DEMO_RUN)/command.log || true
+	@cat build/signoff/varclk.sim.loop/spec/table.md
 
 tests:
 	$(PYTHON) -m pytest -q tests

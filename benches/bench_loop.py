@@ -1,37 +1,11 @@
-"""Bench loop: the whole loop (spice/mdll.spice, the eight leaves) closed at REF = 500 MHz.
-
-At the corner it first finds its own operating point (benches share no results):
-  1. free-running runs of vi + rbias + line: every band at vlo and vhi (0.125, 0.325 V); the band
-     whose span holds 8 x 500 MHz with the largest margin (the logic's rule, DR7); then three vc
-     points around the estimate, a quadratic through them: the lock vc and Kvco = df/dvc there;
-  2. a pump run of vi + rbias + cp + lf at G = 32 from the lock vc: vc's slope under a held UP and
-     a held DN gives Icp/C_loop, so g(32) = Kvco*(Icp/C_loop)/(N*f_ref^2) (architecture, Loop), and
-     G = round(32*0.27/g(32)): the code that gives the plan's g = 0.27; outside 1..63 the nearest
-     code, logged (the logic would raise cal_err), and the run goes on with the g it gives;
-  3. the closed loop: trim t = 0, kick requests 0, presets released, rst_n = 1, inj_en = 1; vc
-     starts 10 mV above its lock value: a preset-like start, the bench holding vc there through
-     100 ohm from power-up to CLOSE. The run starts from a supply ramp (no operating point: a ring
-     and dynamic TSPC flops have none worth solving); the bench holds the pump (hold = 1) and
-     pulses align as the logic's ALIGN state does, releases align at a REF falling edge (sel then
-     falls on the tap edge of the next REF rising edge), and releases hold and vc at the REF
-     falling edge after (CLOSE). It runs until the last 20 reference cycles start at least 5 tau after
-     CLOSE, tau = T_ref/-ln(1 - g) from step 2, in one run with a 1.25 ps maximum step (200 steps
-     a ring cycle at 4 GHz). One step size throughout: the ring's simulated period depends on the
-     step (0.15 % between 3 ps and 1 ps at tt), so a coarser start re-locked at the change of step
-     and was still settling in the cycles judged (doc/failures-loop.md).
-Figures over the last 20 reference cycles: phase_locked (1 when |REF - fb| < 10 ps at each REF
-rising edge), dj_pp_ps (peak-to-peak time-interval error of CLKOUT's rising edges against their
-best-fit ideal clock), power_mw (average power from the loop's vdd; REF and the static logic inputs
-have sources of their own). `locked` and `step_error_pct` need the logic and the model: not printed.
-
-Development switch: VARCLK_STANDINS=pfd,cp (or "all") replaces the named cells by their behavioural
-stand-ins in spice/behavioural/ (their subcircuits are dropped from a copy of the netlist and the
-stand-ins included). Under signoff the default is every block as transistors; a run on stand-ins
-says so in its log, and its figures are not the design's.
-The waveforms tools/plot_lock.py reads are written to the run folder's loop/lock.dat.
-"""
+# ------------------------------------------------------------------
+# bench_loop.py: the transistor loop with the logic co-simulated
+# ------------------------------------------------------------------
 import math
 import os
+import re
+import shutil
+import subprocess
 import time
 
 import numpy as np
@@ -44,64 +18,84 @@ F_REF = 500e6
 T_REF = 1.0 / F_REF
 N = 8
 F_RING = N * F_REF
-G_TARGET = 0.27            # architecture, Loop: g_target at 500 MHz
+G_TARGET = 0.27
 G_NOM = 32
-VLO, VMID, VHI = 0.125, 0.225, 0.325   # ends and middle of the central 80 % of vc
+VLO, VMID, VHI = 0.125, 0.225, 0.325
 VC_MIN, VC_MAX = 0.10, 0.35
-VC_OFFSET = 0.010          # the loop starts 10 mV from its lock value (DR1)
+VC_OFFSET = 0.010
 PHASE_TOL = 10e-12
-LAST = 20                  # reference cycles judged at the end
-STANDIN_DIR = os.path.join(common.ROOT, "spice", "behavioural")
+LAST = 20
 TOP = os.path.join(common.ROOT, "spice", "mdll.spice")
+WRAPPER = os.path.join(common.ROOT, "benches", "loop_cosim.sv")
+RTL_DIR = os.path.join(common.ROOT, "rtl")
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist",
+                         "asap7sc7p5t_28_L.cdl")
+STANDIN_DIR = os.path.join(common.ROOT, "spice", "behavioural")
+STANDIN_CELLS = ["cp", "lf", "obuf"]
+
+# ---- register map (doc/registers.md) ----
+REG_CTRL, REG_STATUS, REG_BAND, REG_GAIN, REG_TRIM = 0, 1, 2, 3, 4
+REG_SETTLE, REG_LOCK_N, REG_TRIM_N = 7, 8, 9
+CTRL_RUN = 1 << 0
+CTRL_ENTRY_ALIGN = 1 << 1
+STATUS_STATE = (0, 4)          # (lsb, width) of the state field
+STATUS_FLAGS = {"lock_err": 9, "ref_lost": 10}
+
+# ---- entry at CLOSE (DR28) ----
+SETTLE_TICKS = 1
+LOCK_SAMPLES = 2
+TRIM_SAMPLES = 2
+TRIM_NULL = 0              # no mismatch: the pump's DN/UP is 1 within 0.2 % at t = 0
+TRIM_PRESET = 1            # steps from the null, left for TRIM to take back
 
 
-# ---- the netlist: transistor cells, or some of them replaced by stand-ins ----
+# ------------------------------------------------------------------
+# stand-ins (development only)
+# ------------------------------------------------------------------
 
 def standins():
+    """Cells replaced by spice/behavioural/ stand-ins. Honoured only in a `signoff sim` folder;
+    a run on stand-ins prints no figure (run() ends in BenchError), so a stray variable can fail a
+    run but never pass one."""
     raw = os.environ.get("VARCLK_STANDINS", "").strip()
     if not raw:
         return []
-    names = CELLS if raw == "all" else [s.strip() for s in raw.split(",") if s.strip()]
-    bad = [s for s in names if s not in CELLS]
+    run_dir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "/"))
+    if not any(".sim." in part for part in run_dir.split(os.sep)):
+        raise BenchError(f"VARCLK_STANDINS={raw} outside a `signoff sim` run folder ({run_dir}): "
+                         "stand-ins are refused under sign-off")
+    names = STANDIN_CELLS if raw == "all" else [s.strip() for s in raw.split(",") if s.strip()]
+    bad = [s for s in names if s not in STANDIN_CELLS]
     if bad:
-        raise BenchError(f"VARCLK_STANDINS names no cell of the loop: {bad}")
+        raise BenchError(f"VARCLK_STANDINS names no stand-in: {bad} (there are {STANDIN_CELLS})")
     return names
 
 
 def netlist_copy(corner, names):
-    """The bench's netlist with the named cells' subcircuits (and their NAME_child) dropped and
-    their stand-ins included. Returns the path of the copy, or None when nothing is replaced."""
+    """The bench's netlist with the named cells' subcircuits dropped and their stand-ins included."""
     if not names:
         return None
-    out, skip, found = [], None, set()
+    out, skip = [], None
     for line in open(corner.netlist).read().splitlines():
         toks = line.split()
-        if toks and toks[0].lower() == ".subckt":
-            sub = toks[1]
-            owner = next((c for c in names if sub == c or sub.startswith(c + "_")), None)
-            if owner:
-                skip = sub
-                if sub == owner:
-                    found.add(owner)
-                continue
+        if toks and toks[0].lower() == ".subckt" and toks[1] in names:
+            skip = toks[1]
+            continue
         if skip is not None:
             if toks and toks[0].lower() == ".ends":
                 skip = None
             continue
         out.append(line)
-    for c in names:
-        if c not in found:
-            note(f"stand-in {c}: the netlist had no subcircuit {c} to drop")
-        path = os.path.join(STANDIN_DIR, c + ".spice")
-        if not os.path.exists(path):
-            raise BenchError(f"no stand-in {path}")
-        out.append(f".include {path}")
-    os.makedirs(corner.dir, exist_ok=True)
+    out += [f".include {os.path.join(STANDIN_DIR, c + '.spice')}" for c in names]
     path = os.path.join(corner.dir, "cells_standins.spice")
     with open(path, "w") as f:
         f.write("\n".join(out) + "\n")
     return path
 
+
+# ------------------------------------------------------------------
+# helpers
+# ------------------------------------------------------------------
 
 def bits(value, width):
     """Most significant first, as 1/0."""
@@ -112,43 +106,93 @@ def level(b):
     return "hi" if b else "0"
 
 
-# ---- step 1: free-running vi + rbias + line ----
+def kit_cells(corner, cells):
+    """The kit's standard cells `cells`, from its LVT schematic netlist (.cdl), written into the run
+    folder. The kit writes its devices as M elements, which the OSDI BSIM-CMG does not take: they
+    are renamed N and their W (the fins set it) is dropped. The extracted .sp view of the same
+    cells is not used: its parasitic networks cost 36 s of CPU a simulated ns for 29 buffers."""
+    if not os.path.exists(KIT_CELLS):
+        raise BenchError(f"no kit cell netlist {KIT_CELLS}")
+    out, inside, found = [], None, set()
+    for raw in open(KIT_CELLS).read().splitlines():
+        t = raw.split()
+        if t and t[0].upper() == ".SUBCKT" and t[1] in cells:
+            inside = t[1]
+        if inside is None:
+            continue
+        if t and t[0][0] in "mM":
+            raw = " ".join(["N" + t[0]] + [x for x in t[1:] if not x.lower().startswith("w=")])
+        out.append(raw)
+        if t and t[0].upper() == ".ENDS":
+            found.add(inside)
+            inside = None
+    missing = set(cells) - found
+    if missing:
+        raise BenchError(f"{KIT_CELLS}: no subcircuit {sorted(missing)}")
+    path = os.path.join(corner.dir, "kit_cells.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return path
 
-FREE_T = 4e-9              # run length; the frequency is taken from 1 ns on
-FREE_FROM = 1e-9
+
+# ------------------------------------------------------------------
+# step 1: band and lock vc from free-running runs
+# ------------------------------------------------------------------
+
+FREE_SEL = 1.0e-9          # sel holds the line open until here
+FREE_FROM = 1.8e-9
+FREE_T = 3.8e-9
 
 
 def free_running(corner, netlist, tag, points):
-    """points: [(band, vc)]. One deck, one vi + rbias + line a point, sel high for the first
-    50 ps (a defined start), then free-running. Returns the frequency of each point (Hz)."""
-    body = [common.supply(), "Vhi hi 0 {vdd}",
-            "Vsel sel 0 PWL(0 {vdd} 50p {vdd} 60p 0)", "Vref ref 0 0"]
+    """points: [(band, vc)]. One vi + rbias + line a point, from a supply ramp (no operating point:
+    vi's fails at ff), sel high until FREE_SEL, then free-running. Returns the frequency of each
+    point (Hz), None when fb rose fewer than 3 times (below about 1 GHz)."""
+    ramp = "PWL(0 0 0.2n {vdd})"
+    body = [f"Vdd vdd 0 {ramp}", "Vss vss 0 0", f"Vhi hi 0 {ramp}",
+            f"Vsel sel 0 PWL(0 0 0.2n {{vdd}} {FREE_SEL:.4g} {{vdd}} {FREE_SEL + 10e-12:.4g} 0)",
+            "Vref ref 0 0", "Vselr selr 0 0"]
     vecs = []
     for k, (band, vc) in enumerate(points):
         b = bits(band, 3)
         body += [f"Vvc{k} vc{k} 0 {vc:.6f}",
                  f"Xvi{k} vc{k} il{k} vdd vss vi",
                  f"Xrb{k} il{k} vbp{k} vbn{k} icp{k} vdd vss rbias",
-                 # the pump's diode stands as a resistor: about 0.3 V at I_line/16
+                 # the pump's diode as a resistor: about 0.3 V at I_line/16
                  f"Ricp{k} icp{k} vss 12k",
-                 f"Xl{k} ref sel {level(b[0])} {level(b[1])} {level(b[2])} vbp{k} vbn{k} fb{k} "
-                 f"ta{k} tb{k} tc{k} td{k} vdd vss line"]
-        # the top's wire load on every net between blocks
-        for n in (f"il{k}", f"vbp{k}", f"vbn{k}", f"fb{k}", f"ta{k}", f"tb{k}", f"tc{k}", f"td{k}"):
+                 f"Xl{k} ref sel selr {level(b[0])} {level(b[1])} {level(b[2])} vbp{k} vbn{k} "
+                 f"rr{k} fb{k} fd{k} ta{k} tb{k} tc{k} td{k} vdd vss line"]
+        for n in (f"il{k}", f"vbp{k}", f"vbn{k}", f"rr{k}", f"fb{k}", f"fd{k}",
+                  f"ta{k}", f"tb{k}", f"tc{k}", f"td{k}"):
             body.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
         vecs.append(f"v(fb{k})")
-    body.append(".options method=trap")
-    control = f"tran 1p {FREE_T:.4g} 0 2p\nwrdata free.dat {' '.join(vecs)}"
+    body.append(".options method=trap klu")
+    control = f"tran 1p {FREE_T:.4g} 0 2p uic\nwrdata free.dat {' '.join(vecs)}"
     d, _ = common.run(corner, tag, "\n".join(body), control, tstop=FREE_T, netlist=netlist)
     cols = common.read_wrdata(os.path.join(d, "free.dat"))
     t = cols[0]
     out = []
-    for k, (band, vc) in enumerate(points):
+    for k in range(len(points)):
         c = common.crossings(t, cols[1 + k], corner.vdd / 2)
         c = c[c >= FREE_FROM]
-        # fewer than three rising edges in 3 ns: below 1 GHz or stopped, no frequency to take
         out.append((len(c) - 1) / (c[-1] - c[0]) if len(c) >= 3 else None)
     return out
+
+
+def pick_band(f):
+    """f: {(band, vc): Hz or None} at VLO and VHI. The band whose span holds F_RING with the
+    largest margin in frequency (the logic's rule), or None."""
+    best = None
+    for b in range(8):
+        lo_f, hi_f = f.get((b, VLO)), f.get((b, VHI))
+        if lo_f is None or hi_f is None:
+            continue
+        lo, hi = sorted((lo_f, hi_f))
+        if lo <= F_RING <= hi:
+            margin = min(math.log(F_RING / lo), math.log(hi / F_RING))
+            if best is None or margin > best[1]:
+                best = (b, margin)
+    return best
 
 
 def find_band_and_vc(corner, netlist):
@@ -156,204 +200,466 @@ def find_band_and_vc(corner, netlist):
     halves = [pts[:8], pts[8:]]
     res = common.pmap(lambda i: free_running(corner, netlist, f"free_bands{i}", halves[i]), [0, 1])
     f = dict(zip(pts, res[0] + res[1]))
-    best = None
     for b in range(8):
-        if f[(b, VLO)] is None or f[(b, VHI)] is None:
-            note(f"band {b}: fb made fewer than 3 rising edges from {FREE_FROM * 1e9:.0f} to "
-                 f"{FREE_T * 1e9:.0f} ns at vlo or vhi (below 1 GHz or stopped): not a candidate")
-            continue
-        lo, hi = sorted((f[(b, VLO)], f[(b, VHI)]))
-        note(f"band {b}: {f[(b, VLO)] / 1e9:.3f} GHz at vlo, {f[(b, VHI)] / 1e9:.3f} GHz at vhi")
-        if lo <= F_RING <= hi:
-            margin = min(math.log(F_RING / lo), math.log(hi / F_RING))
-            if best is None or margin > best[1]:
-                best = (b, margin)
+        lo, hi = f[(b, VLO)], f[(b, VHI)]
+        note(f"band {b}: " + (f"{lo / 1e9:.3f}" if lo else "below 1") + " GHz at vlo, "
+             + (f"{hi / 1e9:.3f}" if hi else "below 1") + " GHz at vhi")
+    best = pick_band(f)
     if best is None:
-        raise BenchError(f"no band holds {F_RING / 1e9:.1f} GHz over vc {VLO} to {VHI} V at this corner")
+        raise BenchError(f"no band holds {F_RING / 1e9:.1f} GHz over vc {VLO} to {VHI} V")
     band = best[0]
     flo, fhi = f[(band, VLO)], f[(band, VHI)]
     if fhi <= flo:
         raise BenchError(f"band {band}: the frequency does not rise with vc ({flo:.4g}, {fhi:.4g} Hz)")
     vc0 = VLO + (F_RING - flo) / (fhi - flo) * (VHI - VLO)
-    note(f"chosen band {band} (margin {100 * best[1]:.1f} % in frequency); vc estimate {vc0:.4f} V")
-    # three points around the estimate, a quadratic through them
+    note(f"band {band} (margin {100 * best[1]:.1f} % in frequency), vc estimate {vc0:.4f} V")
     step = 0.015
     vcs = [min(max(vc0 + d, VC_MIN), VC_MAX) for d in (-step, 0.0, step)]
     if len(set(round(v, 6) for v in vcs)) < 3:
-        raise BenchError(f"the vc estimate {vc0:.4f} V leaves no room for three points in {VC_MIN}..{VC_MAX} V")
+        raise BenchError(f"the vc estimate {vc0:.4f} V leaves no room for three points")
     fs = free_running(corner, netlist, "free_vc", [(band, v) for v in vcs])
     if any(x is None for x in fs):
         raise BenchError(f"band {band} did not oscillate at vc {vcs}")
     for v, fv in zip(vcs, fs):
         note(f"band {band}: {fv / 1e9:.4f} GHz at vc {v:.4f} V")
-    p = np.polyfit(vcs, np.array(fs) - F_RING, 2)
-    roots = [r.real for r in np.roots(p) if abs(r.imag) < 1e-12 and vcs[0] - 0.02 <= r.real <= vcs[-1] + 0.02]
-    if not roots:
-        raise BenchError(f"band {band}: no vc near {vc0:.4f} V gives {F_RING / 1e9:.1f} GHz")
-    vc_lock = min(roots, key=lambda r: abs(r - vc0))
-    kvco = float(np.polyval(np.polyder(p), vc_lock))
-    if kvco <= 0:
-        raise BenchError(f"band {band}: Kvco {kvco:.4g} Hz/V is not positive at vc {vc_lock:.4f} V")
-    note(f"lock vc {vc_lock:.4f} V (free-running {F_RING / 1e9:.1f} GHz), Kvco {kvco / 1e9:.3f} GHz/V "
-         f"({kvco / F_RING:.3f} /V of f)")
+    vc_lock, kvco = lock_point(vcs, fs)
+    note(f"lock vc {vc_lock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V ({kvco / F_RING:.3f} /V of f)")
     return band, vc_lock, kvco
 
 
-# ---- step 2: the pump's current over C_loop, and G ----
+def lock_point(vcs, fs):
+    """The vc where a quadratic through (vcs, fs) gives F_RING, and its slope there."""
+    p = np.polyfit(vcs, np.array(fs) - F_RING, 2)
+    roots = [r.real for r in np.roots(p)
+             if abs(r.imag) < 1e-12 and vcs[0] - 0.02 <= r.real <= vcs[-1] + 0.02]
+    if not roots:
+        raise BenchError(f"no vc near {vcs[1]:.4f} V gives {F_RING / 1e9:.1f} GHz")
+    vc_lock = min(roots, key=lambda r: abs(r - vcs[1]))
+    kvco = float(np.polyval(np.polyder(p), vc_lock))
+    if kvco <= 0:
+        raise BenchError(f"Kvco {kvco:.4g} Hz/V is not positive at vc {vc_lock:.4f} V")
+    return vc_lock, kvco
+
+
+# ------------------------------------------------------------------
+# step 2: loop gain from the pump's slope, and G
+# ------------------------------------------------------------------
+
+PUMP_SETTLE = 40e-9        # the pump's DN replica loop after a supply ramp
+
 
 def pump_slope(corner, netlist, vc0):
-    """vi + rbias + cp + lf at G = 32, vc from vc0: UP held 100 to 400 ps, DN held 600 to 900 ps.
-    Returns (S_up, S_dn): vc's slope (V/s) over the last 200 ps of each."""
-    g = bits(G_NOM, 6)
-    gl = " ".join(level(x) for x in g)
-    body = [common.supply(), "Vhi hi 0 {vdd}",
-            "Vup up 0 PWL(0 0 100p 0 110p {vdd} 400p {vdd} 410p 0)",
-            "Vdn dn 0 PWL(0 0 600p 0 610p {vdd} 900p {vdd} 910p 0)",
-            "Xvi vc il vdd vss vi",
-            "Xrb il vbp vbn icp vdd vss rbias",
-            f"Xcp up dn 0 0 0 {gl} 0 0 0 0 0 0 icp vc vdd vss cp",
-            "Xlf vc 0 0 vdd vss lf"]
-    for n in ("il", "vbp", "vbn", "icp", "vc", "up", "dn"):
-        body.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
-    body += [f".ic v(vc)={vc0:.6f}", ".options method=trap"]
-    tstop = 1.0e-9
-    control = f"tran 1p {tstop:.4g} 0 1p\nwrdata pump.dat v(vc)"
-    d, _ = common.run(corner, "pump", "\n".join(body), control, tstop=tstop, netlist=netlist)
-    t, vc = common.read_wrdata(os.path.join(d, "pump.dat"))
+    """vi + rbias + cp + lf at G = 32 from vc0: UP held for 300 ps, then DN for 300 ps. Returns
+    vc's slope (V/s) over the last 200 ps of each, both positive when the pump is right. The run
+    starts from its operating point; where that fails, from a supply ramp with vc held at vc0
+    until the pump has settled (PUMP_SETTLE)."""
+    gl = " ".join(level(x) for x in bits(G_NOM, 6))
+    for t0 in (0.0, PUMP_SETTLE):
+        ramp = "PWL(0 0 0.2n {vdd})" if t0 else "{vdd}"
+        tp = t0 + 100e-12
 
-    def slope(t0, t1):
+        def pulse(a):
+            return (f"PWL(0 0 {tp + a:.5g} 0 {tp + a + 10e-12:.5g} {{vdd}} {tp + a + 300e-12:.5g} "
+                    f"{{vdd}} {tp + a + 310e-12:.5g} 0)")
+        body = [f"Vdd vdd 0 {ramp}", "Vss vss 0 0", f"Vhi hi 0 {ramp}",
+                f"Vup up 0 {pulse(0.0)}", f"Vdn dn 0 {pulse(500e-12)}",
+                "Xvi vc il vdd vss vi",
+                "Xrb il vbp vbn icp vdd vss rbias",
+                f"Xcp up dn 0 0 0 {gl} 0 0 0 0 0 0 icp vc vdd vss cp",
+                "Xlf vc 0 0 vdd vss lf"]
+        for n in ("il", "vbp", "vbn", "icp", "vc", "up", "dn"):
+            body.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
+        if t0:
+            body += [f"Vkeep keep 0 PWL(0 1 {t0:.5g} 1 {t0 + 10e-12:.5g} 0)",
+                     f"Bkeep vc vss I = v(keep)*(v(vc,vss) - {vc0:.6f})/10"]
+        body += [f".ic v(vc)={vc0:.6f}", ".options method=trap klu"]
+        tstop = tp + 900e-12
+        control = f"tran 1p {tstop:.5g} 0 1p{' uic' if t0 else ''}\nwrdata pump.dat v(vc)"
+        try:
+            d, _ = common.run(corner, "pump" if not t0 else "pump_ramp", "\n".join(body), control,
+                              tstop=tstop, netlist=netlist)
+        except BenchError as e:
+            if t0:
+                raise
+            note(f"pump: no operating point ({str(e)[-80:]}); from a supply ramp instead")
+            continue
+        t, vc = common.read_wrdata(os.path.join(d, "pump.dat"))
+        return slopes(t - tp + 100e-12, vc)
+
+
+def slopes(t, vc):
+    def fit(t0, t1):
         m = (t >= t0) & (t <= t1)
         if m.sum() < 20:
-            raise BenchError(f"pump: too few points between {t0} and {t1}")
+            raise BenchError(f"pump: too few points between {t0:.3g} and {t1:.3g} s")
         return float(np.polyfit(t[m], vc[m], 1)[0])
-    s_up = slope(200e-12, 400e-12)
-    s_dn = -slope(700e-12, 900e-12)
-    if s_up <= 0 or s_dn <= 0:
+    s_up, s_dn = fit(200e-12, 400e-12), -fit(700e-12, 900e-12)
+    if not (s_up > 0 and s_dn > 0):
         raise BenchError(f"pump: vc does not move the right way (UP {s_up:.4g} V/s, DN {s_dn:.4g} V/s)")
     return s_up, s_dn
 
 
-def choose_g(kvco, s_up, s_dn):
-    s = 0.5 * (s_up + s_dn)
-    g32 = kvco * s / (N * F_REF ** 2)
-    code = int(round(G_NOM * G_TARGET / g32))
-    note(f"pump at G = {G_NOM}: Icp/C_loop {s_up / 1e6:.2f} V/us (UP), {s_dn / 1e6:.2f} V/us (DN); "
-         f"g(32) = Kvco*Icp/(N*f_ref^2*C_loop) = {g32:.3f}")
-    if not 1 <= code <= 63:
-        want = code
-        code = min(max(code, 1), 63)
-        note(f"the code for g = {G_TARGET} would be G = {want}, outside 1..63 (the logic would "
-             f"raise cal_err): the loop runs at the nearest code, G = {code}")
-    g = g32 * code / G_NOM
-    if not 0 < g < 0.9:
-        raise BenchError(f"g = {g:.3f} at G = {code}: no first-order loop to run")
-    note(f"G = {code} (round(32 * {G_TARGET} / {g32:.3f}) within 1..63): g = {g:.3f}, "
-         f"tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
-    return code, g
+def gain_code(kvco, s_up, s_dn):
+    """(G, g(32)): g(32) = Kvco*(Icp/C_loop)/(N*f_ref^2), G = round(32*g_target/g(32))."""
+    if not (kvco > 0 and s_up > 0 and s_dn > 0):
+        raise BenchError(f"no loop gain from Kvco {kvco:.4g} Hz/V and slopes {s_up:.4g}, {s_dn:.4g} V/s")
+    g32 = kvco * 0.5 * (s_up + s_dn) / (N * F_REF ** 2)
+    return int(round(G_NOM * G_TARGET / g32)), g32
 
 
-# ---- step 3: the closed loop ----
+# ------------------------------------------------------------------
+# step 3: the logic for d_cosim
+# ------------------------------------------------------------------
 
-T_FIRST = 1e-9             # REF's first rising edge; REF falls 1 ns after each rising edge
-T_ALIGN_OFF = 4e-9         # align falls at a REF falling edge ...
-T_HOLD_OFF = 6e-9          # ... and hold at the next: the loop is closed from here (CLOSE)
-TMAX = 1.25e-12           # 200 steps a 4 GHz ring cycle, the whole run (see below)
-T_PWR = 0.2e-9            # the supply's ramp at power-up
+def register_writes(band, gcode, trim):
+    """The host's writes, in order: the codes, CTRL (run, entry at ALIGN with those codes), then
+    the short counts, which the sequencer reads only after ALIGN (five ticks) has begun."""
+    return [(REG_BAND, band), (REG_GAIN, gcode), (REG_TRIM, trim & 0xFFFF),
+            (REG_CTRL, CTRL_RUN | CTRL_ENTRY_ALIGN),
+            (REG_SETTLE, SETTLE_TICKS), (REG_LOCK_N, LOCK_SAMPLES), (REG_TRIM_N, TRIM_SAMPLES)]
 
 
-def loop_run(corner, netlist, band, vc_start, gcode, g, names):
-    """The closed loop from power-up to the end of the last 20 reference cycles, in one run."""
-    tau = T_REF / -math.log(1 - g)
-    k0 = math.ceil((T_HOLD_OFF + 5 * tau - T_FIRST) / T_REF - 1e-9)
-    t_a = T_FIRST + k0 * T_REF                      # first of the last 20 REF rising edges
-    t_b = t_a + LAST * T_REF
-    tstop = t_b + 0.1e-9
-    note(f"closed loop from {T_HOLD_OFF * 1e9:.1f} ns; last {LAST} reference cycles "
-         f"{t_a * 1e9:.1f} to {t_b * 1e9:.1f} ns ({(t_a - T_HOLD_OFF) / tau:.1f} tau after CLOSE); "
-         f"max step {TMAX * 1e12:.2f} ps throughout")
-    pins = ([level(x) for x in bits(band, 3)] + [level(x) for x in bits(gcode, 6)]
-            + ["0"] * 6                                     # trim t = 0
-            + ["hold", "0", "0", "0", "0", "hi", "hi", "align"])  # presets 0, kicks 0, rst_n, inj_en
-    ramp = f"PWL(0 0 {T_PWR:.4g} {{vdd}}"
-    body = [f".include {TOP}",
-            # power-up: the supply and every logic-high input ramp from 0 (no operating point)
-            f"Vdd vdd 0 {ramp})", "Vss vss 0 0", f"Vhi hi 0 {ramp})",
-            f"Vref ref 0 PULSE(0 {{vdd}} {T_FIRST:.4g} 10p 10p {T_REF / 2 - 10e-12:.4g} {T_REF:.4g})",
-            f"Valign align 0 {ramp} {T_ALIGN_OFF:.4g} {{vdd}} {T_ALIGN_OFF + 10e-12:.4g} 0)",
-            f"Vhold hold 0 {ramp} {T_HOLD_OFF:.4g} {{vdd}} {T_HOLD_OFF + 10e-12:.4g} 0)",
-            "Xdut ref " + " ".join(pins) + " late inwin miss div_clk clkout vc vdd vss mdll",
-            # the start on vc: held at vc_start through 100 ohm until CLOSE, then released
-            f"Vforce force 0 PWL(0 1 {T_HOLD_OFF:.4g} 1 {T_HOLD_OFF + 10e-12:.4g} 0)",
-            f"Bforce vc vss I = v(force)*(v(vc,vss) - {vc_start:.6f})/100",
-            f".ic v(vc)={vc_start:.6f}",
-            ".options method=trap"]
-    control = (f"tran 1p {tstop:.6g} 0 {TMAX:.4g} uic\n"
-               "wrdata lock.dat v(ref) v(xdut.fb) v(vc) v(clkout) i(Vdd) v(xdut.sel)")
+def writes_header(writes):
+    """loop_writes.svh: the host's write list and the status bits brought out."""
+    lsb, width = STATUS_STATE
+    flags = list(STATUS_FLAGS.values())[:6 - width]
+    status = ", ".join([f"s[{b}]" for b in flags] + ["1'b0"] * (6 - width - len(flags))
+                       + [f"s[{lsb + width - 1}:{lsb}]"])
+    case_a = "\n".join(f"    5'd{k}: return 4'd{a};" for k, (a, _) in enumerate(writes))
+    case_d = "\n".join(f"    5'd{k}: return 16'd{d};" for k, (_, d) in enumerate(writes))
+    return f"""// written by benches/bench_loop.py
+localparam logic [4:0] WRITES = 5'd{len(writes)};
+localparam logic [4:0] FIRST_TICK = 5'd2;
+localparam logic [3:0] STATUS_ADDR = 4'd{REG_STATUS};
+function automatic logic [3:0] write_addr(input logic [4:0] k);
+  case (k)
+{case_a}
+    default: return 4'd{REG_STATUS};
+  endcase
+endfunction
+function automatic logic [15:0] write_data(input logic [4:0] k);
+  case (k)
+{case_d}
+    default: return 16'd0;
+  endcase
+endfunction
+function automatic logic [5:0] status_bits(input logic [15:0] s);
+  return {{{status}}};
+endfunction
+"""
+
+
+def compile_logic(corner, writes, rtl_dir=None):
+    """Verilate the RTL and the wrapper into loop_cosim.so in the run folder. vlnggen names the
+    library after the first argument ending in .v, so the wrapper is copied in under that name."""
+    rtl_dir = rtl_dir or RTL_DIR
+    sources = sorted(os.path.join(rtl_dir, f) for f in os.listdir(rtl_dir) if f.endswith(".sv")) \
+        if os.path.isdir(rtl_dir) else []
+    if not any(os.path.basename(s) == "varclk_logic.sv" for s in sources):
+        raise BenchError(f"no {os.path.join(rtl_dir, 'varclk_logic.sv')}: the logic is not there")
+    d = os.path.join(corner.dir, "logic")
+    shutil.rmtree(d, ignore_errors=True)
+    os.makedirs(d)
+    shutil.copy(WRAPPER, os.path.join(d, "loop_cosim.v"))
+    with open(os.path.join(d, "loop_writes.svh"), "w") as f:
+        f.write(writes_header(writes))
+    cmd = ["ngspice", "vlnggen", "--", "-Wno-fatal", "-sv", "-I.", "--top-module", "loop_cosim"] \
+        + sources + ["loop_cosim.v"]
+    p = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=900)
+    with open(os.path.join(d, "vlnggen.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+    so = os.path.join(d, "loop_cosim.so")
+    if p.returncode != 0 or not os.path.exists(so) or re.search(r"(?m)^%Error", p.stdout + p.stderr):
+        tail = [l for l in (p.stdout + p.stderr).splitlines() if "%Error" in l][:3]
+        raise BenchError(f"the logic did not compile (log {d}/vlnggen.log): " + "; ".join(tail))
+    warnings = len(re.findall(r"(?m)^%Warning", p.stdout + p.stderr))
+    if warnings:
+        note(f"Verilator: {warnings} warnings (log {d}/vlnggen.log)")
+    return so
+
+
+# ------------------------------------------------------------------
+# step 4: the closed loop
+# ------------------------------------------------------------------
+
+T_FIRST = 0.5e-9           # REF's first rising edge
+T_POR = 0.25e-9            # por_n released (it falls at 10 ps so the logic sees its edge)
+T_PWR = 0.2e-9             # supply ramp
+TMAX = 1.25e-12            # 200 steps a 4 GHz cycle, constant through the run
+T_CAP = 300e-9             # the run ends here if the lock flag never rises
+EDGE = 20e-12
+
+# the logic's pins, in the order of loop_cosim's dout (msb first)
+DOUT = (["locked", "hold", "align", "inj_en", "rst_n", "kick_req1", "kick_req0", "preset1",
+         "preset0", "band2", "band1", "band0"] + [f"g{i}" for i in range(5, -1, -1)]
+        + [f"t{i}" for i in range(5, -1, -1)] + ["clk_div4"] + [f"s{i}" for i in range(5, -1, -1)])
+TO_LOOP = DOUT[1:24]       # through the kit's buffers into mdll
+DIN = ["por_n", "ref", "div_clk", "miss", "late", "inwin"]
+
+
+def loop_deck(corner, so, cells, band, vc_start):
+    """The loop deck: mdll, the logic in d_cosim behind the kit's cells, REF from a driver."""
+    vdd = corner.vdd
+    ramp = f"PWL(0 0 {T_PWR:.4g} {{vdd}})"
+    lines = [f".include {cells}", f".include {TOP}",
+             f"Vdd vdd 0 {ramp}", f"Vddl vddl 0 {ramp}", "Vss vss 0 0",
+             # REF from the kit's clock buffer: real edges from a real source impedance
+             f"Vref_src ref_src 0 PULSE(0 {{vdd}} {T_FIRST - EDGE / 2:.4g} {EDGE:.3g} {EDGE:.3g} "
+             f"{T_REF / 2 - EDGE:.4g} {T_REF:.4g})",
+             "Xref_drv ref_src vddl vss ref BUFx4_ASAP7_75t_L",
+             f"Vpor por_n 0 PWL(0 {{vdd}} 10p {{vdd}} 20p 0 {T_POR:.4g} 0 {T_POR + 10e-12:.4g} {{vdd}})",
+             f".model logic_in adc_bridge(in_low={0.35 * vdd:.4g} in_high={0.65 * vdd:.4g} "
+             "rise_delay=1e-12 fall_delay=1e-12)",
+             f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+             "input_load=0 t_rise=15p t_fall=15p)",
+             # clock-to-output of the logic's flops
+             f'.model logic_core d_cosim(simulation="{so}" delay=20p)']
+    # the logic's inputs through the kit's buffers (their load on the loop's nets), por_n direct
+    rx = ["por_n"]
+    for n in DIN[1:]:
+        lines.append(f"Xrx_{n} {n} vddl vss rx_{n} BUFx2_ASAP7_75t_L")
+        rx.append(f"rx_{n}")
+    lines.append(f"Ain [{' '.join(rx)}] [{' '.join('d_' + n for n in DIN)}] logic_in")
+    lines.append(f"Alogic [{' '.join('d_' + n for n in DIN)}] [{' '.join('q_' + n for n in DOUT)}] "
+                 "logic_core")
+    lines.append(f"Aout [{' '.join('q_' + n for n in DOUT)}] [{' '.join('o_' + n for n in DOUT)}] "
+                 "logic_out")
+    for n in TO_LOOP:
+        lines.append(f"Xtx_{n} o_{n} vddl vss {n} BUFx2_ASAP7_75t_L")
+    lines += ["Xdut ref band2 band1 band0 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 hold preset1 preset0 "
+              "kick_req1 kick_req0 rst_n inj_en align late inwin miss div_clk clkout vc vdd vss mdll",
+              # vc held 10 mV from its lock value while the logic holds the pump
+              f"Bforce vc vss I = min(max(v(hold,vss)/{vdd:.4g}, 0), 1)*(v(vc,vss) - {vc_start:.6f})/10",
+              f".ic v(vc)={vc_start:.6f}",
+              ".options method=trap klu"]
+    return "\n".join(lines)
+
+
+WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(Vdd)", "v(o_locked)",
+         "v(o_hold)", "v(o_align)", "v(o_inj_en)", "v(xdut.sel)", "state", "trim"]
+
+
+def loop_control(vdd):
+    state = " + ".join(f"{2 ** i}*v(o_s{i})" for i in range(STATUS_STATE[1]))
+    trim = " + ".join(f"{2 ** i}*v(o_t{i})" for i in range(5)) + " - 32*v(o_t5)"
+    after = (LAST + 1.5) * T_REF
+    return f"""set wr_singlescale
+stop when v(o_locked) > {vdd / 2:.4g}
+tran 1p {T_CAP + after:.6g} 0 {TMAX:.4g} uic
+let t_stop = time[length(time) - 1]
+if t_stop < {(T_CAP + after) * 0.999:.6g}
+  delete all
+  let t_end = t_stop + {after:.6g}
+  stop when time > $&t_end
+  resume
+end
+let state = ({state})/{vdd:.4g}
+let trim = ({trim})/{vdd:.4g}
+wrdata lock.dat {' '.join(WAVES)}"""
+
+
+def loop_run(corner, netlist, so, band, vc_start, gcode, trim, names):
+    cells = kit_cells(corner, ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"])
+    body = loop_deck(corner, so, cells, band, vc_start)
     t0 = time.time()
-    d, _ = common.run(corner, "loop", "\n".join(body), control, tstop=tstop, netlist=netlist,
-                      timeout=3 * 3600)
-    note(f"loop transient: {time.time() - t0:.0f} s of one core")
+    d, log = common.run(corner, "loop", body, loop_control(corner.vdd), netlist=netlist,
+                        timeout=3 * 3600)
+    cpu = time.time() - t0
+    note(f"loop transient: {cpu:.0f} s of one core")
+    cols = read_waves(os.path.join(d, "lock.dat"), len(WAVES))
     with open(os.path.join(d, "lock.txt"), "w") as f:
-        f.write(f"t_first {T_FIRST}\nt_ref {T_REF}\nt_close {T_HOLD_OFF}\nt_a {t_a}\nt_b {t_b}\n"
-                f"vdd {corner.vdd}\ncorner {corner.name}\nband {band}\ng {gcode}\n"
-                f"standins {','.join(names) or 'none'}\n")
-    return d, t_a, t_b
+        f.write(f"t_ref {T_REF}\nvdd {corner.vdd}\ncorner {corner.name}\nband {band}\ng {gcode}\n"
+                f"trim {trim}\nvc_start {vc_start}\nstandins {','.join(names) or 'none'}\n")
+    return d, cols
 
 
-def judge(corner, d, t_a, t_b):
-    t, ref, fb, vc, clk, idd, sel = common.read_wrdata(os.path.join(d, "lock.dat"))
-    half = corner.vdd / 2
-    tr = common.crossings(t, ref, half)
-    tf = common.crossings(t, fb, half)
-    edges = tr[(tr >= t_a - 1e-12) & (tr < t_b - 1e-12)]
-    if len(edges) != LAST:
-        raise BenchError(f"{len(edges)} REF rising edges in the last {LAST} cycles")
-    if len(tf) == 0:
+def read_waves(path, n):
+    """wrdata with one time column: (t, [n columns])."""
+    if not os.path.exists(path):
+        raise BenchError(f"no waveform file {path}")
+    a = np.loadtxt(path)
+    if a.ndim != 2 or a.shape[1] != n + 1 or a.shape[0] < 100:
+        raise BenchError(f"waveform file {path} is not {n} vectors over time")
+    return a[:, 0], [a[:, 1 + k] for k in range(n)]
+
+
+# ------------------------------------------------------------------
+# measurements
+# ------------------------------------------------------------------
+
+def check_times(x, what):
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or not np.all(np.isfinite(x)) or np.any(np.diff(x) <= 0):
+        raise BenchError(f"{what}: times not finite and increasing")
+    return x
+
+
+def flag_rise(t, flag, level):
+    """The first time `flag` rises through `level` and stays above it to the end, or None."""
+    t = check_times(t, "lock flag")
+    flag = np.asarray(flag, dtype=float)
+    if flag.shape != t.shape or not np.all(np.isfinite(flag)):
+        raise BenchError("lock flag: samples garbled")
+    low = np.where(flag <= level)[0]
+    if len(low) == 0:
+        return float(t[0])
+    if low[-1] == len(t) - 1:
+        return None
+    k = low[-1]
+    return float(t[k] + (level - flag[k]) / (flag[k + 1] - flag[k]) * (t[k + 1] - t[k]))
+
+
+def judged_cycles(ref_edges, t_from, n=LAST):
+    """The n + 1 REF rising edges that bound the n reference cycles judged: the first n + 1 at or
+    after t_from, or, when fewer remain, the last n + 1 of the record."""
+    e = check_times(ref_edges, "REF edges")
+    if len(e) < n + 1:
+        raise BenchError(f"{len(e)} REF rising edges: fewer than {n + 1}")
+    k = int(np.searchsorted(e, t_from))
+    k = min(k, len(e) - (n + 1))
+    return e[k:k + n + 1]
+
+
+def phase_errors(ref_edges, fb_edges):
+    """REF's rising edge minus the nearest rising edge of fb, each REF edge."""
+    r = check_times(ref_edges, "REF edges")
+    f = check_times(fb_edges, "fb edges")
+    if len(f) == 0:
         raise BenchError("fb never rose")
-    errs = []
-    for x in edges:
-        j = int(np.argmin(np.abs(tf - x)))
-        errs.append(x - tf[j])
-    for k, (x, e) in enumerate(zip(edges, errs)):
-        i = min(np.searchsorted(t, x), len(t) - 1)
-        note(f"cycle {k + 1:2d}: REF at {x * 1e9:8.3f} ns, REF - fb = {e * 1e12:+7.2f} ps, vc {vc[i]:.4f} V")
-    phase_locked = int(all(abs(e) < PHASE_TOL for e in errs))
-    # deterministic jitter: CLKOUT's rising edges against their best-fit ideal clock
-    tc = common.crossings(t, clk, half)
-    tc = tc[(tc >= t_a) & (tc < t_b)]
-    if len(tc) < LAST * N - 2:
-        raise BenchError(f"CLKOUT rose {len(tc)} times in {LAST} reference cycles (expected {LAST * N})")
-    k = np.arange(len(tc))
-    fit = np.polyfit(k, tc, 1)
-    tie = tc - np.polyval(fit, k)
-    note(f"CLKOUT: {len(tc)} rising edges, mean period {fit[0] * 1e12:.3f} ps")
-    dj = float(tie.max() - tie.min()) * 1e12
-    # power from the loop's supply over the same cycles
-    m = (t >= t_a) & (t <= t_b)
-    if m.sum() < 100:
-        raise BenchError("too few time points in the last cycles")
-    p = -corner.vdd * np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])
-    note(f"vc over the last cycles: {vc[m].min():.4f} to {vc[m].max():.4f} V")
-    return phase_locked, dj, p * 1e3, errs
+    j = np.clip(np.searchsorted(f, r), 1, len(f) - 1) if len(f) > 1 else np.zeros(len(r), int)
+    if len(f) > 1:
+        j = np.where(np.abs(f[j - 1] - r) < np.abs(f[j] - r), j - 1, j)
+    return r - f[j]
 
+
+def phase_locked(errors, tol=PHASE_TOL):
+    e = np.asarray(errors, dtype=float)
+    if e.size == 0 or not np.all(np.isfinite(e)):
+        raise BenchError("no phase errors to judge")
+    return int(np.all(np.abs(e) < tol))
+
+
+def dj_pp(edges, expected=None):
+    """Peak-to-peak time-interval error of the edges against their least-squares ideal clock.
+    With `expected`, a count that differs by more than one (a lost or extra edge) fails."""
+    e = check_times(edges, "CLKOUT edges")
+    if len(e) < 3:
+        raise BenchError(f"{len(e)} CLKOUT edges: too few for a clock")
+    if expected is not None and abs(len(e) - expected) > 1:
+        raise BenchError(f"CLKOUT rose {len(e)} times where {expected} were due")
+    p = np.diff(e)
+    if p.max() > 1.5 * np.median(p):
+        raise BenchError(f"CLKOUT skipped an edge (period {p.max():.4g} s against {np.median(p):.4g} s)")
+    k = np.arange(len(e))
+    tie = e - np.polyval(np.polyfit(k, e, 1), k)
+    return float(tie.max() - tie.min())
+
+
+def power_mw(t, i_supply, vdd, t_a, t_b):
+    """Mean power drawn from the supply (ngspice's source current is negative when it delivers)."""
+    t = check_times(t, "supply current")
+    i = np.asarray(i_supply, dtype=float)
+    if i.shape != t.shape or not np.all(np.isfinite(i)):
+        raise BenchError("supply current garbled")
+    m = (t >= t_a) & (t <= t_b)
+    if m.sum() < 100 or not t_b > t_a:
+        raise BenchError("too few points for the power")
+    p = -vdd * np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]) * 1e3
+    if not p > 0:
+        raise BenchError(f"the supply delivers no power ({p:.4g} mW)")
+    return float(p)
+
+
+def flag_high(t, flag, level, t_a, t_b):
+    """1 when every sample of flag in [t_a, t_b] is above level."""
+    t = check_times(t, "lock flag")
+    flag = np.asarray(flag, dtype=float)
+    m = (t >= t_a) & (t <= t_b)
+    if m.sum() == 0 or not np.all(np.isfinite(flag[m])):
+        raise BenchError("no lock flag samples in the judged cycles")
+    return int(np.all(flag[m] > level))
+
+
+def judge(corner, t, w):
+    wave = dict(zip(WAVES, w))
+    half = corner.vdd / 2
+    ref_r = common.crossings(t, wave["v(xdut.refr)"], half)
+    fb_r = common.crossings(t, wave["v(xdut.fb)"], half)
+    t_lock = flag_rise(t, wave["v(o_locked)"], half)
+    hold_f = common.crossings(t, wave["v(o_hold)"], half, rising=False)
+    close = hold_f[-1] if len(hold_f) else None
+    note("logic: CLOSE (hold falls) at " + (f"{close * 1e9:.2f} ns" if close else "never")
+         + ", lock flag " + (f"high from {t_lock * 1e9:.2f} ns" if t_lock else "never high"))
+    states = np.round(wave["state"]).astype(int)
+    change = np.where(np.diff(states) != 0)[0]
+    note("logic state: " + ", ".join(f"{states[k + 1]} at {t[k + 1] * 1e9:.2f} ns" for k in change[:12]))
+    trims = np.round(wave["trim"]).astype(int)
+    change = np.where(np.diff(trims) != 0)[0]
+    note("trim code: " + ", ".join(f"{trims[k + 1]} at {t[k + 1] * 1e9:.2f} ns" for k in change[:12]))
+    # a transient that aborted can still end the deck normally: the record must reach its cap, or
+    # run the judged cycles past the lock flag's rise
+    if t_lock is None and t[-1] < 0.999 * (T_CAP + (LAST + 1.5) * T_REF):
+        raise BenchError(f"the transient stopped at {t[-1] * 1e9:.2f} ns with no lock flag")
+    if t_lock is not None and t[-1] < t_lock + (LAST + 1) * T_REF:
+        raise BenchError(f"the transient stopped at {t[-1] * 1e9:.2f} ns, {LAST} cycles after the "
+                         f"lock flag ({t_lock * 1e9:.2f} ns) not reached")
+    edges = judged_cycles(ref_r, t_lock if t_lock is not None else t[-1])
+    t_a, t_b = edges[0], edges[-1]
+    errs = phase_errors(edges[:-1], fb_r)
+    for k, (x, e) in enumerate(zip(edges[:-1], errs)):
+        i = min(np.searchsorted(t, x), len(t) - 1)
+        note(f"cycle {k + 1:2d}: refr at {x * 1e9:8.3f} ns, refr - fb = {e * 1e12:+7.2f} ps, "
+             f"vc {wave['v(vc)'][i]:.4f} V")
+    ph = phase_locked(errs)
+    flag = flag_high(t, wave["v(o_locked)"], half, t_a, t_b)
+    tc = common.crossings(t, wave["v(clkout)"], half)
+    tc = tc[(tc >= t_a) & (tc < t_b)]
+    dj = dj_pp(tc, expected=LAST * N) * 1e12
+    pmw = power_mw(t, wave["i(Vdd)"], corner.vdd, t_a, t_b)
+    m = (t >= t_a) & (t <= t_b)
+    note(f"judged cycles {t_a * 1e9:.2f} to {t_b * 1e9:.2f} ns; vc {wave['v(vc)'][m].min():.4f} "
+         f"to {wave['v(vc)'][m].max():.4f} V; CLKOUT mean period {np.mean(np.diff(tc)) * 1e12:.3f} ps")
+    times = {"t_close": close, "t_lock": t_lock, "t_a": t_a, "t_b": t_b}
+    return int(ph and flag), ph, dj, pmw, times
+
+
+# ------------------------------------------------------------------
+# the bench
+# ------------------------------------------------------------------
 
 def run(corner):
     t_start = time.time()
     names = standins()
     if names:
-        note(f"DEVELOPMENT RUN: stand-ins for {', '.join(names)} (spice/behavioural/): "
-             "these figures are not the design's")
+        note(f"DEVELOPMENT RUN on stand-ins for {', '.join(names)}: no figure is printed")
     netlist = netlist_copy(corner, names)
     band, vc_lock, kvco = find_band_and_vc(corner, netlist)
     s_up, s_dn = pump_slope(corner, netlist, vc_lock)
-    gcode, g = choose_g(kvco, s_up, s_dn)
+    gcode, g32 = gain_code(kvco, s_up, s_dn)
+    note(f"pump at G = {G_NOM}: {s_up / 1e6:.2f} V/us UP, {s_dn / 1e6:.2f} V/us DN; g(32) = {g32:.4f}")
+    if not names:
+        emit("g_code", gcode, "{:d}")
+    if not 1 <= gcode <= 63:
+        raise BenchError(f"G = {gcode} for g = {G_TARGET} is outside 1..63 (cal_err)")
+    g = g32 * gcode / G_NOM
+    note(f"G = {gcode}: g = {g:.3f}, tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
+    trim = TRIM_NULL + TRIM_PRESET
+    writes = register_writes(band, gcode, trim)
+    so = compile_logic(corner, writes)
     vc_start = vc_lock + VC_OFFSET
-    note(f"start: band {band}, G {gcode}, trim 0, vc {vc_start:.4f} V "
-         f"(held by the bench until CLOSE, {VC_OFFSET * 1e3:.0f} mV above the lock vc {vc_lock:.4f} V)")
-    note(f"operating point found in {time.time() - t_start:.0f} s")
-    d, t_a, t_b = loop_run(corner, netlist, band, vc_start, gcode, g, names)
-    phase_locked, dj, pmw, _ = judge(corner, d, t_a, t_b)
+    note(f"entry: band {band}, G {gcode}, trim {trim}, SETTLE {SETTLE_TICKS}, LOCK_N {LOCK_SAMPLES}, "
+         f"TRIM_N {TRIM_SAMPLES}; vc held at {vc_start:.4f} V ({VC_OFFSET * 1e3:.0f} mV above the "
+         f"lock vc) while the logic holds the pump")
+    note(f"operating point and logic ready in {time.time() - t_start:.0f} s")
+    d, (t, w) = loop_run(corner, netlist, so, band, vc_start, gcode, trim, names)
+    locked, ph, dj, pmw, times = judge(corner, t, w)
+    with open(os.path.join(d, "lock.txt"), "a") as f:
+        f.write("".join(f"{k} {v if v is not None else 'none'}\n" for k, v in times.items()))
     note(f"bench loop took {time.time() - t_start:.0f} s at {corner.name}")
-    emit("phase_locked", phase_locked, "{:d}")
+    if names:
+        note(f"stand-in run: locked {locked}, phase_locked {ph}, dj_pp_ps {dj:.3f}, power_mw {pmw:.4f}")
+        raise BenchError("development run on stand-ins: no figures")
+    emit("locked", locked, "{:d}")
+    emit("phase_locked", ph, "{:d}")
     emit("dj_pp_ps", dj, "{:.3f}")
     emit("power_mw", pmw, "{:.4f}")

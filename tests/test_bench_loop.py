@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------
+# test_bench_loop.py: the loop bench's measurements on known signals
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import bench_loop
+from common import BenchError
+
+T = 2e-9
+
+
+# phase error
+
+def test_phase_errors_take_the_nearest_fb_edge_with_its_sign():
+    ref = np.array([10e-9, 12e-9, 14e-9])
+    fb = 9.5e-9 + np.arange(22) * 0.25e-9
+    fb[2] += 3e-12           # 3 ps after REF at 10 ns
+    fb[18] -= 4e-12          # 4 ps before REF at 14 ns
+    err = bench_loop.phase_errors(ref, fb)
+    assert err == pytest.approx([-3e-12, 0.0, 4e-12], abs=1e-16)
+
+
+def test_phase_locked_needs_every_cycle_inside():
+    inside = [1e-12, -9.9e-12, 3e-12]
+    assert bench_loop.phase_locked(inside) == 1
+    assert bench_loop.phase_locked(inside + [10.5e-12]) == 0
+    assert bench_loop.phase_locked([-10.5e-12] + inside) == 0
+
+
+def test_phase_errors_refuse_garbled_edges():
+    with pytest.raises(BenchError):
+        bench_loop.phase_errors([1e-9, 3e-9], [])
+    with pytest.raises(BenchError):
+        bench_loop.phase_errors([3e-9, 1e-9], [1e-9, 3e-9])
+    with pytest.raises(BenchError):
+        bench_loop.phase_locked([1e-12, np.nan])
+
+
+# deterministic jitter against a best-fit clock
+
+def test_dj_of_a_clean_clock_with_an_offset_and_drift_is_zero():
+    k = np.arange(160)
+    edges = 3e-9 + k * 250.3e-12
+    assert bench_loop.dj_pp(edges, expected=160) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_dj_of_a_sawtooth_is_its_peak_to_peak():
+    # every 8th edge 4 ps early, the rest on time: a best-fit line leaves a 4 ps span
+    k = np.arange(160)
+    edges = k * 250e-12 - np.where(k % 8 == 0, 4e-12, 0.0)
+    assert bench_loop.dj_pp(edges) == pytest.approx(4e-12, rel=1e-3)
+    # the same step the other way round gives the same figure
+    edges = k * 250e-12 + np.where(k % 8 == 0, 4e-12, 0.0)
+    assert bench_loop.dj_pp(edges) == pytest.approx(4e-12, rel=1e-3)
+
+
+def test_dj_refuses_a_lost_edge_and_a_wrong_count():
+    edges = np.delete(np.arange(160) * 250e-12, 80)
+    with pytest.raises(BenchError):
+        bench_loop.dj_pp(edges)
+    with pytest.raises(BenchError):
+        bench_loop.dj_pp(np.arange(150) * 250e-12, expected=160)
+    with pytest.raises(BenchError):
+        bench_loop.dj_pp([1e-9, np.nan, 2e-9, 3e-9])
+
+
+# power
+
+def test_power_of_a_constant_current():
+    t = np.linspace(0, 40e-9, 4001)
+    i = np.full_like(t, -1.0e-3)
+    assert bench_loop.power_mw(t, i, 0.7, 0, 40e-9) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_power_averages_pulses_over_the_judged_span_only():
+    t = np.linspace(0, 40e-9, 40001)
+    i = np.where((t % T) < T / 4, -4e-3, 0.0)
+    i[t > 30e-9] = -100e-3
+    assert bench_loop.power_mw(t, i, 0.7, 2e-9, 22e-9) == pytest.approx(0.7, rel=2e-3)
+
+
+def test_power_refuses_a_supply_that_sinks_and_garbled_samples():
+    t = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(BenchError):
+        bench_loop.power_mw(t, np.full_like(t, 1e-3), 0.7, 0, 40e-9)
+    i = np.full_like(t, -1e-3)
+    i[5] = np.nan
+    with pytest.raises(BenchError):
+        bench_loop.power_mw(t, i, 0.7, 0, 40e-9)
+
+
+# the lock flag
+
+def flag_wave(t_rise, t_fall=None):
+    t = np.linspace(0, 100e-9, 10001)
+    v = np.where(t >= t_rise, 0.7, 0.0)
+    if t_fall is not None:
+        v[t >= t_fall] = 0.0
+    return t, v
+
+
+def test_lock_flag_rise_is_its_last_rise():
+    t, v = flag_wave(40e-9)
+    assert bench_loop.flag_rise(t, v, 0.35) == pytest.approx(40e-9, abs=0.02e-9)
+    v[(t > 50e-9) & (t < 52e-9)] = 0.0
+    assert bench_loop.flag_rise(t, v, 0.35) == pytest.approx(52e-9, abs=0.02e-9)
+
+
+def test_lock_flag_that_falls_again_never_rose():
+    t, v = flag_wave(40e-9, 90e-9)
+    assert bench_loop.flag_rise(t, v, 0.35) is None
+    assert bench_loop.flag_high(t, v, 0.35, 50e-9, 80e-9) == 1
+    assert bench_loop.flag_high(t, v, 0.35, 50e-9, 95e-9) == 0
+    assert bench_loop.flag_high(t, v, 0.35, 30e-9, 60e-9) == 0
+
+
+def test_lock_flag_refuses_garbled_samples():
+    t, v = flag_wave(40e-9)
+    with pytest.raises(BenchError):
+        bench_loop.flag_rise(t[::-1], v, 0.35)
+    with pytest.raises(BenchError):
+        bench_loop.flag_rise(t, v[:-3], 0.35)
+    with pytest.raises(BenchError):
+        bench_loop.flag_high(t, v, 0.35, 200e-9, 300e-9)
+
+
+def test_judged_cycles_start_at_the_flag_or_end_with_the_record():
+    edges = 1e-9 + np.arange(60) * T
+    span = bench_loop.judged_cycles(edges, 40.5e-9)
+    assert len(span) == 21 and span[0] == pytest.approx(41e-9)
+    span = bench_loop.judged_cycles(edges, 200e-9)
+    assert span[-1] == pytest.approx(edges[-1])
+    with pytest.raises(BenchError):
+        bench_loop.judged_cycles(edges[:15], 0.0)
+
+
+# loop gain and the code it needs
+
+def test_gain_code_from_the_pump_slope():
+    # g(32) = Kvco * S / (N f^2) = 5e9 * 1.28e8 / (8 * 2.5e17) = 0.32, so G = round(32 * 0.27 / 0.32)
+    code, g32 = bench_loop.gain_code(5e9, 1.28e8, 1.28e8)
+    assert g32 == pytest.approx(0.32)
+    assert code == 27
+    code, _ = bench_loop.gain_code(5e9, 0.64e8, 0.64e8)
+    assert code == 54
+    with pytest.raises(BenchError):
+        bench_loop.gain_code(5e9, -1e8, 1e8)
+
+
+def test_pump_slopes_and_their_signs():
+    t = np.linspace(0, 1e-9, 1001)
+    vc = 0.2 + np.where(t < 500e-12, 1e8 * t, 1e8 * 500e-12 - 2e8 * (t - 500e-12))
+    s_up, s_dn = bench_loop.slopes(t, vc)
+    assert s_up == pytest.approx(1e8, rel=1e-6)
+    assert s_dn == pytest.approx(2e8, rel=1e-6)
+    with pytest.raises(BenchError):
+        bench_loop.slopes(t, 0.4 - (vc - 0.2))
+
+
+def test_band_pick_takes_the_largest_margin():
+    f = {(0, 0.125): 5.5e9, (0, 0.325): 7e9, (3, 0.125): 3.6e9, (3, 0.325): 4.6e9,
+         (4, 0.125): 3.3e9, (4, 0.325): 4.1e9}
+    assert bench_loop.pick_band(f)[0] == 3
+    f[(3, 0.325)] = 4.05e9
+    assert bench_loop.pick_band(f)[0] == 4
+    assert bench_loop.pick_band({(0, 0.125): 5e9, (0, 0.325): 6e9}) is None
+
+
+# the stand-in switch
+
+def test_standins_are_refused_outside_a_signoff_sim_folder(monkeypatch):
+    monkeypatch.delenv("VARCLK_STANDINS", raising=False)
+    assert bench_loop.standins() == []
+    monkeypatch.setenv("VARCLK_STANDINS", "cp")
+    monkeypatch.setenv("SIGNOFF_DIR", "/work/main/build/signoff/varclk/spec/loop/tt")
+    with pytest.raises(BenchError):
+        bench_loop.standins()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(BenchError):
+        bench_loop.standins()
+    monkeypatch.setenv("SIGNOFF_DIR", "/work/main/build/signoff/varclk.sim.loop/spec/loop/tt")
+    assert bench_loop.standins() == ["cp"]
+    monkeypatch.setenv("VARCLK_STANDINS", "line")
+    with pytest.raises(BenchError):
+        bench_loop.standins()
+
+
+def test_register_writes_put_the_codes_before_ctrl():
+    writes = bench_loop.register_writes(3, 26, -2)
+    addrs = [a for a, _ in writes]
+    ctrl = addrs.index(bench_loop.REG_CTRL)
+    assert {bench_loop.REG_BAND, bench_loop.REG_GAIN, bench_loop.REG_TRIM} <= set(addrs[:ctrl])
+    assert dict(writes)[bench_loop.REG_TRIM] == 0xFFFE
+    assert dict(writes)[bench_loop.REG_CTRL] == 0x0003
