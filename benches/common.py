@@ -1,10 +1,6 @@
-"""What every command bench of varclk shares: the corner, ngspice runs, mismatch, a worker pool.
-
-A command bench runs under signoff (`signoff sim signoff/varclk.toml BENCH --corner tt`), which sets
-SIGNOFF_HEADER (models, temperature, corner parameters), SIGNOFF_NETLIST (the bench's cells) and
-SIGNOFF_DIR (the run folder) and the corner's parameters. Each ngspice run gets a folder of its own
-below SIGNOFF_DIR, one thread, and a deck that includes the header and the netlist.
-"""
+# ----------------------------------------------------------------------
+# common.py: corner, ngspice runs, mismatch and helpers of the benches
+# ----------------------------------------------------------------------
 import math
 import os
 import random

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""The one script behind varclk's command benches: `python3 benches/measure.py BENCH`.
-
-signoff runs it once a corner (see signoff/varclk.toml). Each bench lives in benches/bench_BENCH.py
-and exposes run(corner), which prints its figures as 'name = number' and raises BenchError when a
-simulation fails or can't be read; this script then exits non-zero, so the figure is never taken.
-"""
+# ----------------------------------------------------------------------
+# measure.py: entry point of every command bench
+# ----------------------------------------------------------------------
+# usage: python3 benches/measure.py BENCH (runs bench_BENCH.run; a BenchError exits non-zero)
 import importlib
 import os
 import sys

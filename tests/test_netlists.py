@@ -1,4 +1,6 @@
-"""The committed netlists are what `make netlists` makes of the committed schematics."""
+# ----------------------------------------------------------------------
+# test_netlists.py: committed netlists match their schematics
+# ----------------------------------------------------------------------
 import glob
 import os
 import subprocess
