@@ -272,7 +272,8 @@ simulation of the mux and fb paths at ss.
        buffers, and REF enters through a receiver in the line.
      - ``loop`` row ``deterministic_jitter``, ``line`` row ``line_match``
      - line_match met, −0.295 / −0.306 / −0.261 ps (``line`` tt 02:27, ss 02:56, ff 03:00). dj_pp_ps
-       4.12 ps at tt in the rerun under DR1; ss, where the row binds, not run to the end. Open: refr
+       4.12 ps at tt in the rerun under DR1. deterministic_jitter met at ss, 3.81 ps (DJ 4.15 ps at
+       tt), in the clean-clone CI run of 03:47, which the README tables. Open: refr
        − fb under mismatch has σ 1.92 ps (scratch, tt, 10 seeds) against the plan's 1 to 1.5 ps,
        proposed fix wider first buffer inverters and NAND copies; each REF edge kicks the ring about
        0.8 ps through vbp and vbn, no fix yet
