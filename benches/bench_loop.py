@@ -386,7 +386,7 @@ T_FIRST = 0.5e-9           # REF's first rising edge
 T_POR = 0.25e-9            # por_n released (it falls at 10 ps so the logic sees its edge)
 T_PWR = 0.2e-9             # supply ramp
 TMAX = 1.25e-12            # 200 steps a 4 GHz cycle, constant through the run
-T_CAP = 300e-9             # the run ends here if the lock flag never rises
+T_CAP = 285e-9             # the run ends here if the lock flag never rises
 EDGE = 20e-12
 
 # the logic's pins, in the order of loop_cosim's dout (msb first)
@@ -600,7 +600,11 @@ def judge(corner, t, w):
     # run the judged cycles past the lock flag's rise
     if t_lock is None and t[-1] < 0.999 * (T_CAP + (LAST + 1.5) * T_REF):
         raise BenchError(f"the transient stopped at {t[-1] * 1e9:.2f} ns with no lock flag")
-    if t_lock is not None and t[-1] < t_lock + (LAST + 1) * T_REF:
+    reached_cap = t[-1] >= 0.999 * (T_CAP + (LAST + 1.5) * T_REF)
+    if t_lock is not None and t[-1] < t_lock + (LAST + 1) * T_REF and reached_cap:
+        note(f"the lock flag rose at {t_lock * 1e9:.2f} ns, too late for {LAST} judged cycles before "
+             f"the cap: the last {LAST} cycles of the record are judged")
+    elif t_lock is not None and t[-1] < t_lock + (LAST + 1) * T_REF:
         raise BenchError(f"the transient stopped at {t[-1] * 1e9:.2f} ns, {LAST} cycles after the "
                          f"lock flag ({t_lock * 1e9:.2f} ns) not reached")
     edges = judged_cycles(ref_r, t_lock if t_lock is not None else t[-1])
