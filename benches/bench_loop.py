@@ -43,10 +43,8 @@ STATUS_FLAGS = {"lock_err": 9, "ref_lost": 10}
 
 # ---- entry at CLOSE (DR28) ----
 SETTLE_TICKS = 1
-LOCK_SAMPLES = 2
-TRIM_SAMPLES = 2
-TRIM_NULL = 0              # no mismatch: the pump's DN/UP is 1 within 0.2 % at t = 0
-TRIM_PRESET = 1            # steps from the null, left for TRIM to take back
+LOCK_SAMPLES = 1
+TRIM_SAMPLES = 1
 
 
 # ------------------------------------------------------------------
@@ -308,12 +306,140 @@ def gain_code(kvco, s_up, s_dn):
 
 
 # ------------------------------------------------------------------
-# step 3: the logic for d_cosim
+# step 3: the trim's null from the PFD and the pump
+# ------------------------------------------------------------------
+
+NULL_SKEWS = [k * 0.25e-12 for k in range(-6, 7)]   # fb after REF, -1.5 to +1.5 ps
+NULL_TRIMS = (-8, 0, 8)
+NULL_STEP = 1e-12          # max step of both null runs
+REPLAY_AT = 0.5e-9         # the first replayed window starts here
+
+
+def late_flip(skews, lates):
+    """The skew where the PFD's late output turns from 0 (fb first) to 1: the midpoint of its one
+    change over the ordered skews. Raises when it changes other than once from 0 to 1."""
+    change = [i for i in range(1, len(lates)) if lates[i] != lates[i - 1]]
+    if len(change) != 1 or lates[0] != 0:
+        raise BenchError(f"late does not turn once from 0 to 1 over skews {skews}: {lates}")
+    i = change[0]
+    return (skews[i - 1] + skews[i]) / 2
+
+
+def null_code(trims, q0, q1, dskew, skew_flip):
+    """The trim where the pump's charge a window balances with fb at the late output's flip.
+    q0: charge a window (C) at each trim with REF and fb together; q1: the same with fb dskew
+    later. Charge is linear in trim and skew: q = a + b t + c s. Raises when a trim step does not
+    lower the charge (DN not rising with t) or a later fb does not raise it."""
+    t = np.asarray(trims, dtype=float)
+    q0 = np.asarray(q0, dtype=float)
+    q1 = np.asarray(q1, dtype=float)
+    if t.shape != q0.shape or t.shape != q1.shape or len(t) < 2 or not np.all(np.isfinite(q0 + q1)):
+        raise BenchError("trim null: charges garbled")
+    b, a = np.polyfit(t, q0, 1)
+    c = float(np.mean((q1 - q0) / dskew))
+    if not b < 0:
+        raise BenchError(f"trim null: the charge does not fall with the trim ({b:.4g} C a step)")
+    if not c > 0:
+        raise BenchError(f"trim null: a later fb does not raise the charge ({c:.4g} C/s)")
+    return float(-(a + c * skew_flip) / b), float(b), c
+
+
+def pfd_windows(corner, netlist):
+    """The PFD alone (the pfd bench's deck): a warm-up window, REF and fb together, fb 1 ps late,
+    then one window a skew of NULL_SKEWS. Returns its wave file's columns, REF's edge times and
+    the late output after each skew."""
+    import bench_pfd
+    cycles = [dict(skew=0.0), dict(skew=0.0), dict(skew=1e-12)] + [dict(skew=x) for x in NULL_SKEWS]
+    body, control, tstop, edges = bench_pfd.deck(corner, cycles, NULL_STEP)
+    d, _ = common.run(corner, "null_pfd", body, control, tstop=tstop, netlist=netlist)
+    cols = common.read_wrdata(os.path.join(d, "wave.txt"))
+    t, late = cols[0], cols[3]
+    lates = [bench_pfd.level_after(t, late, edges[3 + k] + bench_pfd.T / 2, corner.vdd)
+             for k in range(len(NULL_SKEWS))]
+    return cols, edges, lates
+
+
+def replay(t, v, windows, half):
+    """PWL text that plays v's stretch around each REF edge of `windows` (pairs of edge time in
+    the record and time to play it at), level 0 elsewhere."""
+    pts = [(0.0, 0.0)]
+    for t_rec, t_play in windows:
+        m = (t >= t_rec - half) & (t <= t_rec + half)
+        if m.sum() < 10:
+            raise BenchError(f"replay: too few points around {t_rec:.4g} s")
+        for x, y in zip(t[m] - t_rec + t_play, v[m]):
+            if x > pts[-1][0] + 1e-15:
+                pts.append((float(x), float(y)))
+    return "PWL(" + " ".join(f"{x:.7e} {y:.5g}" for x, y in pts) + ")"
+
+
+def pump_charges(corner, netlist, cols, edges, vc0, gcode):
+    """One vi + rbias + pump a trim of NULL_TRIMS, vc held at vc0, from up and dn replayed out of
+    the PFD's record: REF and fb together twice, then fb 1 ps late twice. Returns each pump's
+    charge into vc over the second window of each pair (C), [at 0 ps], [at 1 ps]."""
+    import bench_pfd
+    t, up, dn = cols[0], cols[1], cols[2]
+    period = bench_pfd.T
+    half = period / 4
+    play = [REPLAY_AT + half + k * period for k in range(4)]
+    windows = [(edges[1], play[0]), (edges[1], play[1]), (edges[2], play[2]), (edges[2], play[3])]
+    gl = " ".join(level(x) for x in bits(gcode, 6))
+    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vhi hi 0 {vdd}",
+            f"Vup up 0 {replay(t, up, windows, half)}", f"Vdn dn 0 {replay(t, dn, windows, half)}"]
+    for k, trim in enumerate(NULL_TRIMS):
+        tl = " ".join(level(x) for x in bits(trim & 0x3F, 6))
+        body += [f"Vvc{k} vc{k} 0 {vc0:.6f}",
+                 f"Xvi{k} vc{k} il{k} vdd vss vi",
+                 f"Xrb{k} il{k} vbp{k} vbn{k} icp{k} vdd vss rbias",
+                 f"Xcp{k} up dn 0 0 0 {gl} {tl} icp{k} vc{k} vdd vss cp"]
+        for n in (f"il{k}", f"vbp{k}", f"vbn{k}", f"icp{k}"):
+            body.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
+    body.append(".options method=trap klu")
+    tstop = REPLAY_AT + 4 * period
+    vecs = " ".join(f"i(Vvc{k})" for k in range(len(NULL_TRIMS)))
+    control = f"tran 1p {tstop:.5g} 0 {NULL_STEP:.3g}\nwrdata charge.dat {vecs}"
+    d, _ = common.run(corner, "null_pump", "\n".join(body), control, tstop=tstop, netlist=netlist)
+    c = common.read_wrdata(os.path.join(d, "charge.dat"))
+    tc = c[0]
+
+    def charge(i, a, b):
+        m = (tc >= a) & (tc <= b)
+        if m.sum() < 100:
+            raise BenchError(f"trim null: too few points between {a:.4g} and {b:.4g} s")
+        # ngspice's source current runs from + through the source: charge into vc is its integral
+        return float(np.trapezoid(i[m], tc[m]))
+
+    q0 = [charge(c[1 + k], play[1] - half, play[1] - half + period) for k in range(len(NULL_TRIMS))]
+    q1 = [charge(c[1 + k], play[3] - half, play[3] - half + period) for k in range(len(NULL_TRIMS))]
+    return q0, q1
+
+
+def trim_null(corner, netlist, vc0, gcode):
+    """The trim's null (a real number) and the code preset for TRIM: the code above it, which
+    reads late, so that TRIM takes one step down and its late majority reverses."""
+    cols, edges, lates = pfd_windows(corner, netlist)
+    flip = late_flip(NULL_SKEWS, lates)
+    q0, q1 = pump_charges(corner, netlist, cols, edges, vc0, gcode)
+    note("trim null runs: late after skews " + ", ".join(f"{x * 1e12:+.2f} ps: {l}"
+                                                         for x, l in zip(NULL_SKEWS, lates)))
+    note("pump charge a window (aC) at trims " + ", ".join(
+        f"{t:+d}: {a * 1e18:.2f} at 0 ps, {b * 1e18:.2f} at 1 ps" for t, a, b in zip(NULL_TRIMS, q0, q1)))
+    null, b, c = null_code(NULL_TRIMS, q0, q1, 1e-12, flip)
+    note(f"late turns at {flip * 1e12:+.3f} ps; charge {b * 1e18:.3f} aC a trim step, "
+         f"{c * 1e6:.3f} aC/ps of skew; null at trim {null:+.2f}")
+    preset = int(math.ceil(null))
+    if not -32 < preset < 31:
+        raise BenchError(f"the trim's null {null:.2f} leaves no preset inside -31..30")
+    return null, preset
+
+
+# ------------------------------------------------------------------
+# step 4: the logic for d_cosim
 # ------------------------------------------------------------------
 
 def register_writes(band, gcode, trim):
     """The host's writes, in order: the codes, CTRL (run, entry at ALIGN with those codes), then
-    the short counts, which the sequencer reads only after ALIGN (five ticks) has begun."""
+    the short counts, which the sequencer reads no sooner than CLOSE (ALIGN lasts three ticks)."""
     return [(REG_BAND, band), (REG_GAIN, gcode), (REG_TRIM, trim & 0xFFFF),
             (REG_CTRL, CTRL_RUN | CTRL_ENTRY_ALIGN),
             (REG_SETTLE, SETTLE_TICKS), (REG_LOCK_N, LOCK_SAMPLES), (REG_TRIM_N, TRIM_SAMPLES)]
@@ -379,14 +505,14 @@ def compile_logic(corner, writes, rtl_dir=None):
 
 
 # ------------------------------------------------------------------
-# step 4: the closed loop
+# step 5: the closed loop
 # ------------------------------------------------------------------
 
 T_FIRST = 0.5e-9           # REF's first rising edge
 T_POR = 0.25e-9            # por_n released (it falls at 10 ps so the logic sees its edge)
 T_PWR = 0.2e-9             # supply ramp
 TMAX = 1.25e-12            # 200 steps a 4 GHz cycle, constant through the run
-T_CAP = 285e-9             # the run ends here if the lock flag never rises
+T_CAP = 200e-9             # the run ends here if the lock flag never rises
 EDGE = 20e-12
 
 # the logic's pins, in the order of loop_cosim's dout (msb first)
@@ -443,7 +569,10 @@ def loop_control(vdd):
     state = " + ".join(f"{2 ** i}*v(o_s{i})" for i in range(STATUS_STATE[1]))
     trim = " + ".join(f"{2 ** i}*v(o_t{i})" for i in range(5)) + " - 32*v(o_t5)"
     after = (LAST + 1.5) * T_REF
+    saved = [w for w in WAVES if w not in ("state", "trim")] + \
+        [f"v(o_s{i})" for i in range(STATUS_STATE[1])] + [f"v(o_t{i})" for i in range(6)]
     return f"""set wr_singlescale
+save {' '.join(saved)}
 stop when v(o_locked) > {vdd / 2:.4g}
 tran 1p {T_CAP + after:.6g} 0 {TMAX:.4g} uic
 let t_stop = time[length(time) - 1]
@@ -647,11 +776,11 @@ def run(corner):
         raise BenchError(f"G = {gcode} for g = {G_TARGET} is outside 1..63 (cal_err)")
     g = g32 * gcode / G_NOM
     note(f"G = {gcode}: g = {g:.3f}, tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
-    trim = TRIM_NULL + TRIM_PRESET
+    null, trim = trim_null(corner, netlist, vc_lock, gcode)
     writes = register_writes(band, gcode, trim)
     so = compile_logic(corner, writes)
     vc_start = vc_lock + VC_OFFSET
-    note(f"entry: band {band}, G {gcode}, trim {trim}, SETTLE {SETTLE_TICKS}, LOCK_N {LOCK_SAMPLES}, "
+    note(f"entry: band {band}, G {gcode}, trim {trim} (null {null:+.2f}), SETTLE {SETTLE_TICKS}, LOCK_N {LOCK_SAMPLES}, "
          f"TRIM_N {TRIM_SAMPLES}; vc held at {vc_start:.4f} V ({VC_OFFSET * 1e3:.0f} mV above the "
          f"lock vc) while the logic holds the pump")
     note(f"operating point and logic ready in {time.time() - t_start:.0f} s")

@@ -214,23 +214,39 @@ def run(corner):
 
     res = common.pmap(work, jobs)
     out = res[0]
-    # coarse window edges, then a fine sweep (0.25 ps steps) across each 2 ps interval
-    wp = threshold(coarse, res[1][0], 1)
-    wn = threshold([-s for s in coarse], res[2][0], 1)
-    fp = [wp - 1 * ps + i * 0.25 * ps for i in range(9)]
-    fn = [wn + 1 * ps - i * 0.25 * ps for i in range(9)]
-    fine = common.pmap(lambda job: sweep_run(corner, *job), [("win_pos_f", fp), ("win_neg_f", fn)])
-    wp = threshold(fp, fine[0][0], 1)
-    wn = threshold(fn, fine[1][0], 1)
-    out["window_early_ps"] = wp / ps      # REF first (the ring late)
-    out["window_late_ps"] = -wn / ps      # REF after fb
-    # late: 0 for fb first (negative skew), 1 for ref first; its flip point is the arbiter's offset
-    lskews = jobs[3][1]
-    lt = res[3][1]
-    change = [i for i in range(1, len(lt)) if lt[i] != lt[i - 1]]
-    if len(change) != 1 or lt[0] != 0:
-        raise common.BenchError(f"late does not flip once over skews -3..3 ps: {lt}")
-    out["late_offset_ps"] = (lskews[change[0] - 1] + lskews[change[0]]) / 2 / ps
+    unmeasured = {}
+
+    def window():
+        """Coarse window edges, then a fine sweep (0.25 ps steps) across each 2 ps interval."""
+        wp = threshold(coarse, res[1][0], 1)
+        wn = threshold([-s for s in coarse], res[2][0], 1)
+        fp = [wp - 1 * ps + i * 0.25 * ps for i in range(9)]
+        fn = [wn + 1 * ps - i * 0.25 * ps for i in range(9)]
+        fine = common.pmap(lambda job: sweep_run(corner, *job), [("win_pos_f", fp), ("win_neg_f", fn)])
+        out["window_early_ps"] = threshold(fp, fine[0][0], 1) / ps   # REF first (the ring late)
+        out["window_late_ps"] = -threshold(fn, fine[1][0], 1) / ps   # REF after fb
+
+    def late_offset():
+        """late: 0 for fb first (negative skew), 1 for ref first; its flip is the arbiter's offset."""
+        lskews = jobs[3][1]
+        lt = res[3][1]
+        change = [i for i in range(1, len(lt)) if lt[i] != lt[i - 1]]
+        if len(change) != 1 or lt[0] != 0:
+            raise common.BenchError(f"late does not flip once over skews -3..3 ps: {lt}")
+        out["late_offset_ps"] = (lskews[change[0] - 1] + lskews[change[0]]) / 2 / ps
+
+    # a figure whose state never changes over its sweep has no value: it is left unprinted, which
+    # fails its row, and the figures measured apart from it are still printed
+    for names, measure in ((("window_early_ps", "window_late_ps"), window),
+                           (("late_offset_ps",), late_offset)):
+        try:
+            measure()
+        except common.BenchError as e:
+            for name in names:
+                unmeasured[name] = str(e)
     for name in ("reset_ps", "gain_1ps", "gain_10ps", "offset_ps", "window_early_ps",
                  "window_late_ps", "late_offset_ps", "power_uw", "logic_errors", "kick_dev_pct"):
-        common.emit(name, out[name])
+        if name in unmeasured:
+            common.note(f"{name} not measured, so not printed (its row fails): {unmeasured[name]}")
+        else:
+            common.emit(name, out[name])

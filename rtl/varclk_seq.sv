@@ -82,10 +82,10 @@ module varclk_seq (
   localparam logic [15:0] PRESET_WAIT = 16'd16;
   localparam logic [15:0] LEVEL_WAIT  = 16'd8;
   localparam logic [15:0] CLEAR_WAIT  = 16'd4;
-  localparam logic [15:0] ALIGN_WAIT  = 16'd4;
+  localparam logic [15:0] ALIGN_WAIT  = 16'd1;
   localparam logic [6:0]  FLL_LIMIT   = 7'd64;
   localparam logic [6:0]  TRIM_LIMIT  = 7'd127;
-  localparam logic [1:0]  TRIM_SKIP   = 2'd3;
+  localparam logic [1:0]  TRIM_SKIP   = 2'd2;
 
   // ------------------------------------------------------------------
   // Registers

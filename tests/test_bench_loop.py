@@ -193,3 +193,59 @@ def test_register_writes_put_the_codes_before_ctrl():
     assert {bench_loop.REG_BAND, bench_loop.REG_GAIN, bench_loop.REG_TRIM} <= set(addrs[:ctrl])
     assert dict(writes)[bench_loop.REG_TRIM] == 0xFFFE
     assert dict(writes)[bench_loop.REG_CTRL] == 0x0003
+
+
+# the trim's null
+
+def test_late_flip_is_the_midpoint_of_its_one_change():
+    skews = [-1e-12, -0.5e-12, 0.0, 0.5e-12, 1e-12]
+    assert bench_loop.late_flip(skews, [0, 0, 0, 1, 1]) == pytest.approx(0.25e-12)
+    assert bench_loop.late_flip(skews, [0, 1, 1, 1, 1]) == pytest.approx(-0.75e-12)
+
+
+def test_late_flip_refuses_no_change_a_wrong_way_and_two_changes():
+    skews = [-1e-12, 0.0, 1e-12]
+    for lates in ([1, 1, 1], [0, 0, 0], [1, 1, 0], [0, 1, 0]):
+        with pytest.raises(BenchError):
+            bench_loop.late_flip(skews, lates)
+
+
+def test_null_code_of_a_linear_charge():
+    # q = a + b t + c s with a = 40 aC, b = -5 aC a step, c = 20 aC/ps; the flip at -0.5 ps
+    a, b, c = 40e-18, -5e-18, 20e-18 / 1e-12
+    trims = (-8, 0, 8)
+    q0 = [a + b * t for t in trims]
+    q1 = [a + b * t + c * 1e-12 for t in trims]
+    null, slope, gain = bench_loop.null_code(trims, q0, q1, 1e-12, -0.5e-12)
+    assert null == pytest.approx((40 - 10) / 5)
+    assert slope == pytest.approx(b)
+    assert gain == pytest.approx(c)
+    # the flip on the other side moves the null the other way
+    assert bench_loop.null_code(trims, q0, q1, 1e-12, 0.5e-12)[0] == pytest.approx(10.0)
+
+
+def test_null_code_refuses_wrong_signs_and_garbled_charges():
+    trims = (-8, 0, 8)
+    rising = [0.0, 1e-18, 2e-18]
+    with pytest.raises(BenchError):
+        bench_loop.null_code(trims, rising, [q + 1e-18 for q in rising], 1e-12, 0.0)
+    falling = [2e-18, 1e-18, 0.0]
+    with pytest.raises(BenchError):
+        bench_loop.null_code(trims, falling, [q - 1e-18 for q in falling], 1e-12, 0.0)
+    with pytest.raises(BenchError):
+        bench_loop.null_code(trims, falling, [np.nan] * 3, 1e-12, 0.0)
+    with pytest.raises(BenchError):
+        bench_loop.null_code(trims, falling[:2], falling[:2], 1e-12, 0.0)
+
+
+def test_replay_plays_each_stretch_at_its_time_and_zero_between():
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.where((t > 1.0e-9) & (t < 1.05e-9), 0.7, 0.0)
+    text = bench_loop.replay(t, v, [(1.0e-9, 3.0e-9)], 0.5e-9)
+    pts = np.array([float(x) for x in text[4:-1].split()]).reshape(-1, 2)
+    assert pts[0].tolist() == [0.0, 0.0]
+    high = pts[pts[:, 1] > 0.35, 0]
+    assert high.min() == pytest.approx(3.001e-9, abs=2e-12)
+    assert high.max() == pytest.approx(3.049e-9, abs=2e-12)
+    with pytest.raises(BenchError):
+        bench_loop.replay(t, v, [(10e-9, 3e-9)], 0.5e-9)

@@ -287,6 +287,25 @@ loop --corner tt`).
   because a ramp leaves the DN replica loop unsettled for tens of ns (DN slope 145.8 V/µs 3 ns
   after the ramp against 110.1 V/µs from the operating point, tt), and falls back to a ramp with
   40 ns of settling only when the operating point fails.
+- **The loop did not lock at ff in the clean-clone sign-off run of 03:47.** The lock flag never
+  rose by the 343 ns cap: the trim walked from 1 to 7, one step every 40 ns, and its late majority
+  never reversed. Cause: the trim was preset to an assumed null (0) plus one, while at ff the pump's
+  UP outweighs its DN (204.6 against 183.4 V/µs at G = 32), so the null lies many steps away. Fix:
+  the bench measures the null before the loop runs. The PFD alone (the pfd bench's deck) gives the
+  skew where `late` turns, and up and dn at zero and 1 ps skew are replayed into three pumps at
+  trims −8, 0 and +8 with vc held. The null is the trim where the charge a window balances at that
+  skew, and TRIM starts at the code above it. In the run of 09:16 (`signoff sim signoff/varclk.toml
+  loop --corner ff`) the null read +9.36 (7.92 aC a step, 10.34 aC/ps of skew, late turning at
+  −0.125 ps).
+- **The loop bench cost 65 to 100 minutes a corner against 40** (sign-off run of 03:47: 4135 /
+  4764 / 6102 s at tt / ss / ff). Cause: the logic reached CLOSE at 107.5 ns, with five ticks of
+  ALIGN, two-sample trim decisions with three ticks skipped after each step, and LOCK_N 2; the
+  deck costs 13 s of CPU a simulated ns at a 1.25 ps step (load 48 of 53 s for 4 ns, 3.3 Newton
+  iterations a point, 975 devices). A 2.5 ps step would cost 39 % less but leave 100 steps a cycle
+  in the judged cycles, and ngspice keeps one maximum step through a run. Fix: ALIGN holds align
+  for two ticks (the div8 contract asks for one REF fall), TRIM skips two ticks after a step, the
+  bench writes TRIM_N 1 and LOCK_N 1, starts the trim at its measured null, caps the run at 200 ns,
+  and saves only the vectors it judges.
 
 ## 9. Logic (rtl)
 
@@ -454,3 +473,10 @@ logic's testbench).
   could be turned on by a stray variable, and some printed figures had no row. Fix: each check as
   its row in the design review table gives it, with a known-answer test of each measurement
   function. The loop bench now fails a run on stand-ins outside `signoff sim`.
+- **The planted fault `pfd_reset_bias` was not caught in the CI run of commit f50f769 (6327 s).**
+  Cause: with the reset bias moved, `inwin` stays high at every coarse skew up to 24 ps, the
+  window's threshold raised an error, and the pfd bench stopped before it printed any figure, so
+  `pfd_reset` had no value to fail. Fix: a figure whose state never changes over its sweep (the
+  window's sides, the late offset) is left unprinted, which fails its row, and the other figures
+  are printed. With the patch applied to a copy, `signoff sim signoff/varclk.toml pfd --corner tt`
+  (09:13) missed `pfd_reset` at 69.6 ps and printed no window.

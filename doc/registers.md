@@ -124,10 +124,10 @@ over a window of M REF cycles, so a count of M means the ring runs at exactly 8 
 | BAND | 1 | 0 | vlo, vhi | from band 7 towards band 0, count at vlo and at vhi (M = 1024); picks the band whose span holds M with the largest margin; stops once a band is too fast at vlo | FLL, or RESET with band_err |
 | FLL | 1, 0 in kicks | 0 | released | count (M = 1024, or 128 once calibrated); kicks of G = 8 beyond 12.5 % error, otherwise 1 to 8 kicks of G = 1; exits at \|count - M\| <= M/128; 64 rounds at most | GAINCAL before calibration, else ALIGN; RESET with lock_err |
 | GAINCAL | 1, 0 in kicks | 0 | released | G = 3; count, UP kick, count, DN kick, count (M = 4096); G = round(1.5 x CAL_TARGET / delta) with delta the mean of the two steps | FLL, or RESET with cal_err |
-| ALIGN | 1 | 0, then 1 | released | align for 5 ticks; align falls and inj_en rises together; hold stays a tick longer | CLOSE |
+| ALIGN | 1 | 0, then 1 | released | align for 2 ticks; align falls and inj_en rises together; hold stays a tick longer | CLOSE |
 | CLOSE | 0 | 1 | released | loop closed | SETTLE |
 | SETTLE | 0 | 1 | released | waits SETTLE ticks | TRIM |
-| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); ends when the majority reverses or at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
+| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1), and the two ticks after a step are not sampled; ends when the majority reverses or at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
 | LOCKED | 0 | 1 | released | lock flag high; loss of lock when inwin fails 4 of the last 8 samples | FLL; BAND at the third loss |
 
 After a relock the trim is kept, so TRIM goes straight to lock qualification. Band and G change only
