@@ -43,9 +43,10 @@ L1 to L6 are the lesser findings of the same reading.
        and the loop bench enters 10 mV from lock.
      - ``logic`` bring-up scenarios (FLL before ALIGN and CLOSE) with the model's assertion that sel
        is high at every REF rise after CLOSE, ``loop`` rows ``lock`` and ``lock_typical``
-     - logic met, 0 failures in 17 scenarios (``logic`` 02:05). Loop locked at tt (locked 1,
-       phase_locked 1, lock flag at 187.6 ns) in a plain ngspice rerun of the deck of ``loop`` tt
-       01:27, which signoff had stopped at 60 minutes; ss and ff not run to the end
+     - logic met, 0 failures in 17 scenarios (``logic`` 09:13). Loop: in the clean-clone sign-off
+       run of 03:47 locked at tt and ss and not at ff (the trim started far from its null, see
+       DR28); ``loop`` ff 09:16, with the trim started from its measured null, locked 1,
+       phase_locked 1, lock flag at 131.6 ns. tt and ss not rerun since that change
    * - DR2
      - CLOSE at a random ring phase. REF fell inside the window only 6 % of the time, and
        otherwise the mux swallowed or doubled edges.
@@ -137,10 +138,10 @@ L1 to L6 are the lesser findings of the same reading.
        µs. Each seed gets one PFD and pump transient, the wire-load report runs outside CI, and
        each bench has a CPU budget.
      - CPU a corner in each bench's log, CI time in ``.ci/run``'s log, under 60 min on 8 cores
-     - open: ``tuning`` 588 s and ``duty`` 490 s of CPU at tt against 5 core-minutes, ``loop`` about
-       58 core-minutes at tt against 40 (its signoff runs stopped at 60 minutes), ``align`` ff
-       stopped at 30 minutes. The cuts made are in ``doc/failures.md``. CI not timed since the run
-       of 21:38 (1969 s)
+     - open: ``tuning`` 588 s and ``duty`` 490 s of CPU at tt against 5 core-minutes, ``align`` 925
+       to 985 s a corner (sign-off run of 03:47); ``loop`` 2188 s at ff (``loop`` ff 09:16) against
+       2400. The CI run of commit f50f769 took 6327 s on 8 cores. The cuts made are in
+       ``doc/failures.md``
    * - L1
      - Trimmed phase error. A coarse arbiter offset and trim step leave under 1 ps for the rest
        at the worst of 30 seeds.
@@ -415,9 +416,10 @@ measured figures.
      - The majority's sample count is a register, and the bench presets the trim near its null
        and lets TRIM run.
      - ``loop`` rows ``lock`` and ``lock_typical`` within the bench's CPU budget
-     - at tt TRIM ran from the null + 1 and the lock flag rose at 187.6 ns (the rerun under DR1).
-       Open on cost: about 58 core-minutes against 40, and no signoff loop run has finished; ss and
-       ff not run to the end
+     - met at ff: ``loop`` ff 09:16 measured the null at trim +9.36, started TRIM at 10, which
+       stepped once to 11 and reversed; lock flag at 131.6 ns, 2188 s for the whole bench (36.5
+       core-minutes; 1903 s of transient). tt and ss not rerun since; in the sign-off run of 03:47,
+       with the older bench, they locked in 4135 and 4764 s
    * - DR29
      - fbd at 3T/8 raced the normal close, which the tap makes 0.344 / 0.389 / 0.317 T after n5
        rises at tt / ss / ff.
