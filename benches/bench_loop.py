@@ -10,6 +10,7 @@ import time
 
 import numpy as np
 
+import bench_pfd
 import common
 from common import BenchError, emit, note
 
@@ -315,16 +316,6 @@ NULL_STEP = 1e-12          # max step of both null runs
 REPLAY_AT = 0.5e-9         # the first replayed window starts here
 
 
-def late_flip(skews, lates):
-    """The skew where the PFD's late output turns from 0 (fb first) to 1: the midpoint of its one
-    change over the ordered skews. Raises when it changes other than once from 0 to 1."""
-    change = [i for i in range(1, len(lates)) if lates[i] != lates[i - 1]]
-    if len(change) != 1 or lates[0] != 0:
-        raise BenchError(f"late does not turn once from 0 to 1 over skews {skews}: {lates}")
-    i = change[0]
-    return (skews[i - 1] + skews[i]) / 2
-
-
 def null_code(trims, q0, q1, dskew, skew_flip):
     """The trim where the pump's charge a window balances with fb at the late output's flip.
     q0: charge a window (C) at each trim with REF and fb together; q1: the same with fb dskew
@@ -348,7 +339,6 @@ def pfd_windows(corner, netlist):
     """The PFD alone (the pfd bench's deck): a warm-up window, REF and fb together, fb 1 ps late,
     then one window a skew of NULL_SKEWS. Returns its wave file's columns, REF's edge times and
     the late output after each skew."""
-    import bench_pfd
     cycles = [dict(skew=0.0), dict(skew=0.0), dict(skew=1e-12)] + [dict(skew=x) for x in NULL_SKEWS]
     body, control, tstop, edges = bench_pfd.deck(corner, cycles, NULL_STEP)
     d, _ = common.run(corner, "null_pfd", body, control, tstop=tstop, netlist=netlist)
@@ -377,7 +367,6 @@ def pump_charges(corner, netlist, cols, edges, vc0, gcode):
     """One vi + rbias + pump a trim of NULL_TRIMS, vc held at vc0, from up and dn replayed out of
     the PFD's record: REF and fb together twice, then fb 1 ps late twice. Returns each pump's
     charge into vc over the second window of each pair (C), [at 0 ps], [at 1 ps]."""
-    import bench_pfd
     t, up, dn = cols[0], cols[1], cols[2]
     period = bench_pfd.T
     half = period / 4
@@ -418,7 +407,7 @@ def trim_null(corner, netlist, vc0, gcode):
     """The trim's null (a real number) and the code preset for TRIM: the code above it, which
     reads late, so that TRIM takes one step down and its late majority reverses."""
     cols, edges, lates = pfd_windows(corner, netlist)
-    flip = late_flip(NULL_SKEWS, lates)
+    flip = bench_pfd.threshold(NULL_SKEWS, lates, 0)   # late turns from 0 (fb first) to 1
     q0, q1 = pump_charges(corner, netlist, cols, edges, vc0, gcode)
     note("trim null runs: late after skews " + ", ".join(f"{x * 1e12:+.2f} ps: {l}"
                                                          for x, l in zip(NULL_SKEWS, lates)))

@@ -228,12 +228,7 @@ def run(corner):
 
     def late_offset():
         """late: 0 for fb first (negative skew), 1 for ref first; its flip is the arbiter's offset."""
-        lskews = jobs[3][1]
-        lt = res[3][1]
-        change = [i for i in range(1, len(lt)) if lt[i] != lt[i - 1]]
-        if len(change) != 1 or lt[0] != 0:
-            raise common.BenchError(f"late does not flip once over skews -3..3 ps: {lt}")
-        out["late_offset_ps"] = (lskews[change[0] - 1] + lskews[change[0]]) / 2 / ps
+        out["late_offset_ps"] = threshold(jobs[3][1], res[3][1], 0) / ps
 
     # a figure whose state never changes over its sweep has no value: it is left unprinted, which
     # fails its row, and the figures measured apart from it are still printed

@@ -197,19 +197,6 @@ def test_register_writes_put_the_codes_before_ctrl():
 
 # the trim's null
 
-def test_late_flip_is_the_midpoint_of_its_one_change():
-    skews = [-1e-12, -0.5e-12, 0.0, 0.5e-12, 1e-12]
-    assert bench_loop.late_flip(skews, [0, 0, 0, 1, 1]) == pytest.approx(0.25e-12)
-    assert bench_loop.late_flip(skews, [0, 1, 1, 1, 1]) == pytest.approx(-0.75e-12)
-
-
-def test_late_flip_refuses_no_change_a_wrong_way_and_two_changes():
-    skews = [-1e-12, 0.0, 1e-12]
-    for lates in ([1, 1, 1], [0, 0, 0], [1, 1, 0], [0, 1, 0]):
-        with pytest.raises(BenchError):
-            bench_loop.late_flip(skews, lates)
-
-
 def test_null_code_of_a_linear_charge():
     # q = a + b t + c s with a = 40 aC, b = -5 aC a step, c = 20 aC/ps; the flip at -0.5 ps
     a, b, c = 40e-18, -5e-18, 20e-18 / 1e-12

@@ -48,6 +48,19 @@ def test_threshold_garbled_fail():
         bench_pfd.threshold([2, 4, 6], [0, 1, 1], 1)        # starts outside
 
 
+def test_threshold_of_late_is_the_midpoint_of_its_one_change():
+    skews = [-1e-12, -0.5e-12, 0.0, 0.5e-12, 1e-12]
+    assert bench_pfd.threshold(skews, [0, 0, 0, 1, 1], 0) == pytest.approx(0.25e-12)
+    assert bench_pfd.threshold(skews, [0, 1, 1, 1, 1], 0) == pytest.approx(-0.75e-12)
+
+
+def test_threshold_of_late_refuses_no_change_a_wrong_way_and_two_changes():
+    skews = [-1e-12, 0.0, 1e-12]
+    for lates in ([1, 1, 1], [0, 0, 0], [1, 1, 0], [0, 1, 0]):
+        with pytest.raises(common.BenchError):
+            bench_pfd.threshold(skews, lates, 0)
+
+
 def test_logic_errors_counts_each_wrong_decision():
     assert bench_pfd.logic_errors([1, 0, 1, 0], [0, 1, 0, 1, 0], 0.0) == 0
     assert bench_pfd.logic_errors([0, 1, 1, 0], [0, 1, 0, 1, 0], 0.0) == 2    # late swapped
