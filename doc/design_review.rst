@@ -45,8 +45,9 @@ L1 to L6 are the lesser findings of the same reading.
        is high at every REF rise after CLOSE, ``loop`` rows ``lock`` and ``lock_typical``
      - logic met, 0 failures in 17 scenarios (``logic`` 09:13). Loop: in the clean-clone sign-off
        run of 03:47 locked at tt and ss and not at ff (the trim started far from its null, see
-       DR28); ``loop`` ff 09:16, with the trim started from its measured null, locked 1,
-       phase_locked 1, lock flag at 131.6 ns. tt and ss not rerun since that change
+       DR28). Clean-clone CI run of 11:16 (commit 715cd71), the trim started from its measured
+       null: tt locked 1 (flag at 155.6 ns), ff locked 1 (flag at 131.6 ns), ss locked 0; open at ss
+       under DR28
    * - DR2
      - CLOSE at a random ring phase. REF fell inside the window only 6 % of the time, and
        otherwise the mux swallowed or doubled edges.
@@ -139,9 +140,9 @@ L1 to L6 are the lesser findings of the same reading.
        each bench has a CPU budget.
      - CPU a corner in each bench's log, CI time in ``.ci/run``'s log, under 60 min on 8 cores
      - open: ``tuning`` 588 s and ``duty`` 490 s of CPU at tt against 5 core-minutes, ``align`` 925
-       to 985 s a corner (sign-off run of 03:47); ``loop`` 2188 s at ff (``loop`` ff 09:16) against
-       2400. The CI run of commit f50f769 took 6327 s on 8 cores. The cuts made are in
-       ``doc/failures.md``
+       to 985 s a corner (sign-off run of 03:47); ``loop`` 2682 / 2942 / 2554 s at tt / ss / ff
+       against 2400, and the whole clean-clone CI run of 11:16 4165 s on 8 cores (faults 1198 s).
+       The cuts made are in ``doc/failures.md``
    * - L1
      - Trimmed phase error. A coarse arbiter offset and trim step leave under 1 ps for the rest
        at the worst of 30 seeds.
@@ -416,10 +417,11 @@ measured figures.
      - The majority's sample count is a register, and the bench presets the trim near its null
        and lets TRIM run.
      - ``loop`` rows ``lock`` and ``lock_typical`` within the bench's CPU budget
-     - met at ff: ``loop`` ff 09:16 measured the null at trim +9.36, started TRIM at 10, which
-       stepped once to 11 and reversed; lock flag at 131.6 ns, 2188 s for the whole bench (36.5
-       core-minutes; 1903 s of transient). tt and ss not rerun since; in the sign-off run of 03:47,
-       with the older bench, they locked in 4135 and 4764 s
+     - open at ss. Clean-clone CI run of 11:16: tt null -0.42, TRIM 0 to 2, flag at 155.6 ns,
+       2682 s; ff null +9.36, TRIM 10 to 11, flag at 131.6 ns, 2554 s; ss null -6.13, TRIM
+       walked from -6 to 0 without a reversal by the 242 ns end, locked 0, 2942 s (in the run of
+       03:47 TRIM at ss reversed between 3 and 4). Cost: 2554 to 2942 s a corner under CI load
+       against 2400; ``loop`` ff 09:16 alone took 2188 s
    * - DR29
      - fbd at 3T/8 raced the normal close, which the tap makes 0.344 / 0.389 / 0.317 T after n5
        rises at tt / ss / ff.
