@@ -512,6 +512,11 @@ TO_LOOP = DOUT[1:24]       # through the kit's buffers into mdll
 DIN = ["por_n", "ref", "div_clk", "miss", "late", "inwin"]
 
 
+def force_gain(vdd):
+    """The share of the vc force that hold turns on: 0 below vdd/2, rising to 1 at vdd."""
+    return f"min(max(2*v(hold,vss)/{vdd:.4g} - 1, 0), 1)"
+
+
 def loop_deck(corner, so, cells, band, vc_start):
     """The loop deck: mdll, the logic in d_cosim behind the kit's cells, REF from a driver."""
     vdd = corner.vdd
@@ -543,8 +548,10 @@ def loop_deck(corner, so, cells, band, vc_start):
         lines.append(f"Xtx_{n} o_{n} vddl vss {n} BUFx2_ASAP7_75t_L")
     lines += ["Xdut ref band2 band1 band0 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 hold preset1 preset0 "
               "kick_req1 kick_req0 rst_n inj_en align late inwin miss div_clk clkout vc vdd vss mdll",
-              # vc held 10 mV from its lock value while the logic holds the pump
-              f"Bforce vc vss I = min(max(v(hold,vss)/{vdd:.4g}, 0), 1)*(v(vc,vss) - {vc_start:.6f})/10",
+              # vc held 10 mV from its lock value while the logic holds the pump; the force is
+              # exactly zero while hold is below vdd/2 (a buffer's low level of 28 uV at ss, scaled
+              # linearly, leaked 63 nA into vc and moved the trim's null by 9 steps)
+              f"Bforce vc vss I = {force_gain(vdd)}*(v(vc,vss) - {vc_start:.6f})/10",
               f".ic v(vc)={vc_start:.6f}",
               ".options method=trap klu"]
     return "\n".join(lines)

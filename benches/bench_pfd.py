@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# bench_pfd.py: gated phase detector, arbiters, miss and kicks
+# bench_pfd.py: gated phase detector: pulses, decisions, kicks
 # ------------------------------------------------------------------
 # Skew s is fb's edge minus ref's at the PFD pins: s > 0 means ref came first (the ring is late,
 # UP wider). ref stands for the line's refr (REF at 500 MHz), fb for the line's fb (4 GHz); each
@@ -203,45 +203,8 @@ def threshold(skews, states, inside):
 
 
 def run(corner):
-    ps = 1e-12
-    coarse = [s * ps for s in range(2, 26, 2)]   # 2 .. 24 ps
-    jobs = [("main", None), ("win_pos", coarse), ("win_neg", [-s for s in coarse]),
-            ("late_c", [s * ps for s in (-3, -2, -1.5, -1, -0.5, -0.25, 0, 0.25, 0.5, 1, 1.5, 2, 3)])]
-
-    def work(job):
-        tag, skews = job
-        return main_run(corner) if tag == "main" else sweep_run(corner, tag, skews)
-
-    res = common.pmap(work, jobs)
-    out = res[0]
-    unmeasured = {}
-
-    def window():
-        """Coarse window edges, then a fine sweep (0.25 ps steps) across each 2 ps interval."""
-        wp = threshold(coarse, res[1][0], 1)
-        wn = threshold([-s for s in coarse], res[2][0], 1)
-        fp = [wp - 1 * ps + i * 0.25 * ps for i in range(9)]
-        fn = [wn + 1 * ps - i * 0.25 * ps for i in range(9)]
-        fine = common.pmap(lambda job: sweep_run(corner, *job), [("win_pos_f", fp), ("win_neg_f", fn)])
-        out["window_early_ps"] = threshold(fp, fine[0][0], 1) / ps   # REF first (the ring late)
-        out["window_late_ps"] = -threshold(fn, fine[1][0], 1) / ps   # REF after fb
-
-    def late_offset():
-        """late: 0 for fb first (negative skew), 1 for ref first; its flip is the arbiter's offset."""
-        out["late_offset_ps"] = threshold(jobs[3][1], res[3][1], 0) / ps
-
-    # a figure whose state never changes over its sweep has no value: it is left unprinted, which
-    # fails its row, and the figures measured apart from it are still printed
-    for names, measure in ((("window_early_ps", "window_late_ps"), window),
-                           (("late_offset_ps",), late_offset)):
-        try:
-            measure()
-        except common.BenchError as e:
-            for name in names:
-                unmeasured[name] = str(e)
-    for name in ("reset_ps", "gain_1ps", "gain_10ps", "offset_ps", "window_early_ps",
-                 "window_late_ps", "late_offset_ps", "power_uw", "logic_errors", "kick_dev_pct"):
-        if name in unmeasured:
-            common.note(f"{name} not measured, so not printed (its row fails): {unmeasured[name]}")
-        else:
-            common.emit(name, out[name])
+    """The main run's figures; the window and late arbiters' sweeps are the arbiter bench."""
+    out = main_run(corner)
+    for name in ("reset_ps", "gain_1ps", "gain_10ps", "offset_ps", "power_uw", "logic_errors",
+                 "kick_dev_pct"):
+        common.emit(name, out[name])

@@ -356,11 +356,12 @@ simulation of the mux and fb paths at ss.
        over before the trim converged.
      - medium
      - TRIM ends after the late majority reverses, and W is 6 to 12 ps on each side.
-     - ``pfd`` rows ``pfd_window`` and ``pfd_window_late`` (6 to 12 ps) and ``pfd_late_offset``,
+     - ``arbiter`` rows ``pfd_window`` and ``pfd_window_late`` (6 to 12 ps) and ``pfd_late_offset``,
        ``logic`` scenarios "TRIM waits for the late majority to reverse" and "trim preset off the
        null with inwin high", bring-up and "lock timeout"
      - met: W 9.4 / 6.9 / 10.9 ps with REF first and 9.9 / 7.4 / 10.6 ps with REF after fb at tt /
-       ss / ff, late flips at −0.125 ps (``pfd`` tt / ss / ff 02:12 to 02:35). logic met, 17
+       ss / ff, late flips at −0.125 ps (``pfd`` tt / ss / ff 02:12 to 02:35, before the sweeps
+       became the ``arbiter`` bench; ``arbiter`` tt 17:47 printed the same three tt figures). logic met, 17
        scenarios (``logic`` 02:05), and three scratch mutants of TRIM's hand-over each fail both new
        scenarios
    * - DR25

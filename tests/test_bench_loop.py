@@ -236,3 +236,15 @@ def test_replay_plays_each_stretch_at_its_time_and_zero_between():
     assert high.max() == pytest.approx(3.049e-9, abs=2e-12)
     with pytest.raises(BenchError):
         bench_loop.replay(t, v, [(10e-9, 3e-9)], 0.5e-9)
+
+
+def test_vc_force_is_zero_at_a_buffers_low_level_and_full_at_vdd():
+    # the expression is ngspice's; evaluated here with v(hold,vss) replaced by a number
+    def gain(v_hold, vdd=0.665):
+        expr = bench_loop.force_gain(vdd).replace("v(hold,vss)", repr(v_hold))
+        return eval(expr, {"min": min, "max": max})
+    assert gain(28e-6) == 0.0          # the kit buffer's low level at ss
+    assert gain(0.0) == 0.0
+    assert gain(0.3) == 0.0            # below vdd/2
+    assert gain(0.665) == 1.0
+    assert 0.4 < gain(0.5) < 0.6

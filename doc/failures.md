@@ -297,13 +297,17 @@ loop --corner tt`).
   skew, and TRIM starts at the code above it. In the run of 09:16 (`signoff sim signoff/varclk.toml
   loop --corner ff`) the null read +9.36 (7.92 aC a step, 10.34 aC/ps of skew, late turning at
   −0.125 ps).
-- **Open: the loop did not lock at ss in the clean-clone CI run of 11:16** (commit 715cd71; tt and
-  ff locked). The null runs put the trim's null at −6.13 at ss (14.74 aC a step, 15.99 aC/ps),
-  TRIM started at −6 and walked up one step every 24 ns to 0 with no reversal by the 242 ns end,
-  while in the run of 03:47 TRIM at ss reversed between 3 and 4. The estimate is about 10 steps off
-  at ss, against about 1 at ff and 2 at tt. Cause not found yet; suspects are the vc the pumps are
-  held at (the free-running estimate, 0.1728 V, against 0.168 V in the loop) and the replayed up
-  and dn driven from ideal sources. No fix yet; `lock` is pending.
+- **The loop did not lock at ss in the clean-clone CI runs of 11:16 and 14:20** (commits 715cd71
+  and 159bd8b; tt and ff locked). The null runs put the trim's null at −6.13 at ss (14.74 aC a
+  step, 15.99 aC/ps), TRIM started at −6 and walked up one step every 24 ns to 0 with no reversal
+  by the 242 ns end, while in the run of 03:47 TRIM at ss reversed between 3 and 4. The estimate
+  was about 10 steps off at ss, against about 1 at ff and 2 at tt. Cause: the bench's own vc force,
+  `Bforce`, scaled its 0.1 S by hold's level over vdd, and the kit buffer that drives hold sits at
+  28 µV when low at ss (operating point of a BUFx2 driving the pump's hold input, 110 °C). With vc
+  14.8 mV below the force's target that put 63 nA into vc, 126 aC a REF period, which the trim had
+  to cancel: 8.6 steps at 14.7 aC a step. The held vc was not the cause: pumps held 5 mV below and
+  above the estimate moved the null by 0.1 step (−6.04 and −6.21, scratch probe at ss, 17:05).
+  Fix: the force is exactly zero while hold is below vdd/2 (`force_gain`, with a test).
 - **The loop bench cost 65 to 100 minutes a corner against 40** (sign-off run of 03:47: 4135 /
   4764 / 6102 s at tt / ss / ff). Cause: the logic reached CLOSE at 107.5 ns, with five ticks of
   ALIGN, two-sample trim decisions with three ticks skipped after each step, and LOCK_N 2; the
