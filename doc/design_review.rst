@@ -43,11 +43,10 @@ L1 to L6 are the lesser findings of the same reading.
        and the loop bench enters 10 mV from lock.
      - ``logic`` bring-up scenarios (FLL before ALIGN and CLOSE) with the model's assertion that sel
        is high at every REF rise after CLOSE, ``loop`` rows ``lock`` and ``lock_typical``
-     - logic met, 0 failures in 17 scenarios (``logic`` 09:13). Loop: in the clean-clone sign-off
-       run of 03:47 locked at tt and ss and not at ff (the trim started far from its null, see
-       DR28). Clean-clone CI run of 11:16 (commit 715cd71), the trim started from its measured
-       null: tt locked 1 (flag at 155.6 ns), ff locked 1 (flag at 131.6 ns), ss locked 0; open at ss
-       under DR28
+     - met. logic 0 failures in 17 scenarios (``logic`` 09:13). Loop: clean-clone CI run of 18:44
+       (commit bdc9d8f) locked 1 at tt / ss / ff, lock flag at 155.6 / 155.6 / 131.6 ns, refr − fb
+       −2.1 / −1.8 / −2.2 ps at the last judged cycle (ss had not locked in the runs of 11:16 and
+       14:20: the bench's vc force leaked into vc, see DR28)
    * - DR2
      - CLOSE at a random ring phase. REF fell inside the window only 6 % of the time, and
        otherwise the mux swallowed or doubled edges.
@@ -418,11 +417,11 @@ measured figures.
      - The majority's sample count is a register, and the bench presets the trim near its null
        and lets TRIM run.
      - ``loop`` rows ``lock`` and ``lock_typical`` within the bench's CPU budget
-     - open at ss. Clean-clone CI run of 11:16: tt null -0.42, TRIM 0 to 2, flag at 155.6 ns,
-       2682 s; ff null +9.36, TRIM 10 to 11, flag at 131.6 ns, 2554 s; ss null -6.13, TRIM
-       walked from -6 to 0 without a reversal by the 242 ns end, locked 0, 2942 s (in the run of
-       03:47 TRIM at ss reversed between 3 and 4). Cost: 2554 to 2942 s a corner under CI load
-       against 2400; ``loop`` ff 09:16 alone took 2188 s
+     - lock met; budget open. Clean-clone CI run of 18:44 (commit bdc9d8f): tt null −0.42, TRIM
+       0 to 2, flag at 155.6 ns; ss null −6.13, TRIM −6 to −4, flag at 155.6 ns; ff null +9.36,
+       TRIM 10 to 11, flag at 131.6 ns; locked 1 at each. The null runs still read 1 to 2 steps
+       low (varclk design failures, section 8.3). Cost: 3042 / 2720 / 2812 s at tt / ss / ff under CI
+       load (429 / 418 / 443 s before the transient) against 2400
    * - DR29
      - fbd at 3T/8 raced the normal close, which the tap makes 0.344 / 0.389 / 0.317 T after n5
        rises at tt / ss / ff.

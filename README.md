@@ -44,76 +44,96 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 
 ## 2. Results
 
-The figures below were printed by the benches of the sign-off run of 03:47 on 2026-12-22
-(`bash .ci/run` in a clean clone of commit 9191256 beside a copy of shared/, empty HOME, 8 cores),
-taken from each bench's log at 05:19 while the loop bench at ff was still running, so the run's
-verdict is not given here. Every figure comes from a transistor bench on the schematic, except those
-of the `logic` bench, which come from the RTL around the real-number model. The rows that judge
-them are in `signoff/varclk.toml` and the locked limits, and what is not met is on
-`signoff/pending`.
+The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
+18:44 on 2026-12-22 (`bash .ci/run` in a clean clone of commit bdc9d8f beside a copy of shared/,
+empty HOME, 8 cores). That run ended in SIGNOFF OPEN with exit 0 after 4255 s: spec 45 of 60 items
+passed (3043 s), goals 0 of 1, faults 5 of 5 caught (1185 s). Every figure comes from a transistor
+bench on the schematic, except those of the `logic` bench, which come from the RTL around the
+real-number model. A pending row's reason is quoted as that run's copy of `signoff/pending` gave it;
+the list itself now names the same run.
 
-<!-- RESULTS: figures of the sign-off run, per bench and corner -->
-| bench | figure | tt | ss | ff |
-|---|---|---|---|---|
-| tuning | f_low_ghz | 2.40936 | 1.88809 | 2.90506 |
-| tuning | f_high_ghz | 7.28965 | 5.68415 | 8.89271 |
-| tuning | overlap_min_pct | 32.1924 | 36.9432 | 29.813 |
-| tuning | gain_dev_pct | 13.9259 | 15.6572 | 10.9604 |
-| line | dfdi_dev_pct | 10.5097 | 13.3927 | 8.80859 |
-| line | unstarved_share_pct | 38.7451 | 41.2447 | 35.4018 |
-| line | power_mw | 0.103624 | 0.0764558 | 0.182711 |
-| line | rbias_match_pct | 1.66773 | 0.497671 | 1.55037 |
-| line | rbias_power_mw | 0.0690585 | 0.0474061 | 0.100479 |
-| line | match_ps | -0.295 | -0.306 | -0.261 |
-| line | fbd_min_t | 0.4988 | 0.4947 | 0.5009 |
-| line | fbd_max_t | 0.5437 | 0.5490 | 0.5405 |
-| vi | slope_dev_pct | 1.8774 | 2.44458 | 0.855193 |
-| vi | power_mw | 0.224245 | 0.153747 | 0.323603 |
-| pfd | reset_ps | 31.639 | 37.552 | 26.339 |
-| pfd | gain_1ps | 0.999065 | 0.959168 | 1.00245 |
-| pfd | gain_10ps | 0.994648 | 0.942477 | 0.999643 |
-| pfd | offset_ps | 0.0995691 | 0.117959 | 0.089991 |
-| pfd | window_early_ps | 9.375 | 6.875 | 10.875 |
-| pfd | window_late_ps | 9.875 | 7.375 | 10.625 |
-| pfd | late_offset_ps | -0.125 | -0.125 | -0.125 |
-| pfd | power_uw | 17.8497 | 15.7926 | 21.868 |
-| pfd | logic_errors | 0 | 0 | 0 |
-| pfd | kick_dev_pct | 0.182201 | 0.274125 | 0.143614 |
-| cp | icp_dev_pct | 0.669791 | 1.42156 | 0.411063 |
-| cp | icp_dev_top_pct | 1.23564 | 3.45431 | 0.723289 |
-| cp | leak_na | 0.00679322 | 0.106914 | 0.00503605 |
-| cp | trim_step_min_pct | 0.75757 | 0.746075 | 0.764059 |
-| cp | trim_step_max_pct | 0.789852 | 0.799663 | 0.779077 |
-| cp | trim_settle_ns | 0.519 | 0.493 | 0.519 |
-| cp | power_uw | 24.0913 | 17.3666 | 34.8225 |
-| cp | preset_err_mv | 4.04665 | 2.17656 | 4.14474 |
-| div8 | count_errors | 0 | 0 | 0 |
-| div8 | mode_errors | 0 | 0 | 0 |
-| align | misses | 0 | 0 | 0 |
-| align | sel_n5_margin_pct | 20.5 | 15.87 | 21.83 |
-| align | sel_ref_margin_pct | 21.94 | 19.43 | 23.51 |
-| align | fbd_closes | 0 | 0 | 0 |
-| ref_stop | failed_runs | 0 | 0 | 0 |
-| ref_stop | runts | 0 | 0 | 0 |
-| ref_stop | vc_miss_mv | 21.7103 | 12.7472 | 30.4865 |
-| ref_stop | vc_hold_mv | 44.4598 | 29.1618 | 63.149 |
-| duty | duty_dev_pct | 2.061 | 2.283 | 2.734 |
-| duty | obuf_power_mw | 0.4865 | 0.4928 | 0.4803 |
-| loop | g_code | 26 | 40 | 16 |
-| loop | locked | 1 | 1 | not finished |
-| loop | phase_locked | 1 | 1 | not finished |
-| loop | dj_pp_ps | 4.148 | 3.810 | not finished |
-| loop | power_mw | 0.7975 | 0.6759 | not finished |
-| logic | failures | 0 |  |  |
-| logic | scenarios | 17 |  |  |
+<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 18:44 -->
+From the clean-clone CI run of 18:44: verdict `OPEN`. Each figure is the worst over the corners the row
+binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
+their reasons as written there. Stretch rows are printed and gate nothing.
+
+| row | result | state |
+|---|---|---|
+| `range_low` | 2.90506 GHz (at most 3.2) at ff; 3 values from 1.8881 to 2.9051 | met |
+| `range_high` | 5.68415 GHz (at least 4.8) at ss; 3 values from 5.6841 to 8.8927 | met |
+| `band_overlap` | 29.813 % (at least 10) at ff; 3 values from 29.813 to 36.943 | met |
+| `gain_flatness` | 15.6572 % (at most 15) at ss; 3 values from 10.96 to 15.657, 1 outside | pending: 15.66 % at ss in band 0 (limit 15; 13.93 % at tt, 10.96 % at ff), clean-clone CI run of 03:47: the line's fixed delay bows f(I); four attempts in doc/attempts/gain_flatness.md |
+| `bandwidth_min` | not measured: its bench is not built yet | pending: not built yet: the model bench (fitted model around the RTL) is a later part; no bench model |
+| `bandwidth_max` | not measured: its bench is not built yet | pending: not built yet: the model bench is a later part; no bench model |
+| `phase_error_trimmed` | not measured: its bench is not built yet | pending: not built yet: the model bench (which picks each seed's trim code) is a later part |
+| `random_jitter` | not measured: its bench is not built yet | pending: not built yet: the model's noise estimate is a later part; it must add vi's and rbias's noise as common to every stage (DR12) |
+| `bringup_lock` | not measured: its bench is not built yet | pending: not built yet: the bring-up code in C and the model bench are later parts |
+| `lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
+| `lock_typical` | 1 (at least 1) at tt | met |
+| `deterministic_jitter` | 4.753 ps (at most 6) at ss | met |
+| `power` | 0.7974 mW (at most 10) at tt | met |
+| `model_agreement` | not measured: the bench does not print it yet | pending: not built yet: loop.step_error_pct needs the model's step response, a later part |
+| `logic_failures` | 0 (at most 0) at tt | met |
+| `logic_scenarios` | 17 (at least 9) at tt | met |
+| `flow_period` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
+| `flow_setup_slack` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
+| `flow_hold_slack` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
+| `flow_violations` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
+| `vi_slope` | 2.44458 % (at most 5) at ss; 3 values from 0.85519 to 2.4446 | met |
+| `vi_power` | 0.323603 mW (at most 0.4) at ff; 3 values from 0.15375 to 0.3236 | met |
+| `line_slope` | 13.3927 % (at most 7) at ss; 3 values from 8.8086 to 13.393, 3 outside | pending: df/dI 10.51 / 13.39 / 8.81 % at tt / ss / ff (own limit 7), clean-clone CI run of 03:47: the line's fixed delay; three attempts in doc/attempts/line_slope.md |
+| `line_unstarved` | 41.2447 % (at most 12) at ss; 3 values from 35.402 to 41.245, 3 outside | pending: 38.7 / 41.2 / 35.4 % of T/2 at tt / ss / ff (own limit 12), clean-clone CI run of 03:47: a 7-gate loop at 5 to 7 GHz; three attempts in doc/attempts/line_unstarved.md |
+| `line_power` | 0.182711 mW (at most 0.5) at ff; 3 values from 0.076456 to 0.18271 | met |
+| `line_match` | -0.306 ps (at least -1, at most 1) at ss; 3 values from -0.306 to -0.261 | met |
+| `line_fbd_early` | 0.4947 (at least 0.45) at ss; 3 values from 0.4947 to 0.5009 | met |
+| `line_fbd_late` | 0.549 (at most 0.65) at ss; 3 values from 0.5405 to 0.549 | met |
+| `rbias_match` | 1.66773 % (at most 3) at tt; 3 values from 0.49767 to 1.6677 | met |
+| `rbias_power` | 0.100479 mW (at most 0.4) at ff; 3 values from 0.047406 to 0.10048 | met |
+| `pfd_reset` | 26.339 ps (at least 25, at most 40) at ff; 3 values from 26.339 to 37.552 | met |
+| `pfd_no_dead_zone` | 0.959168 (at least 0.5, at most 1.5) at ss; 3 values from 0.95917 to 1.0025 | met |
+| `pfd_offset` | 0.117959 ps (at most 0.5) at ss; 3 values from 0.089991 to 0.11796 | met |
+| `pfd_window` | 6.875 ps (at least 6, at most 12) at ss; 3 values from 6.875 to 10.875 | met |
+| `pfd_window_late` | 7.375 ps (at least 6, at most 12) at ss; 3 values from 7.375 to 10.625 | met |
+| `pfd_gain_10ps` | 0.942477 (at least 0.8, at most 1.2) at ss; 3 values from 0.94248 to 0.99964 | met |
+| `pfd_late_offset` | -0.125 ps (at least -0.5, at most 0.5) at tt; 3 values from -0.125 to -0.125 | met |
+| `pfd_logic` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| `pfd_kick` | 0.274125 % (at most 1) at ss; 3 values from 0.14361 to 0.27413 | met |
+| `pfd_power` | 21.868 uW (at most 60) at ff; 3 values from 15.793 to 21.868 | met |
+| `cp_current_flat` | 1.42156 % (at most 5) at ss; 3 values from 0.41106 to 1.4216 | met |
+| `cp_current_flat_top` | 3.45431 % (at most 5) at ss; 3 values from 0.72329 to 3.4543 | met |
+| `cp_leakage` | 0.106914 nA (at most 0.2) at ss; 3 values from 0.0050361 to 0.10691 | met |
+| `cp_trim_lsb` | 0.799663 % (at least 0.5, at most 1) at ss; 3 values from 0.77908 to 0.79966 | met |
+| `cp_trim_lsb_min` | 0.764059 % (at least 0.5, at most 1) at ff; 3 values from 0.74608 to 0.76406 | met |
+| `cp_trim_settle` | 0.519 ns (at most 2) at tt; 3 values from 0.493 to 0.519 | met |
+| `cp_power` | 34.8225 uW (at most 60) at ff; 3 values from 17.367 to 34.822 | met |
+| `lf_preset` | 4.14474 mV (at most 10) at ff; 3 values from 2.1766 to 4.1447 | met |
+| `div8_count` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| `obuf_power` | 0.4928 mW (at most 0.8) at ss; 3 values from 0.4803 to 0.4928 | met |
+| `div8_modes` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| `align_first_window` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| `align_sel_n5` | 15.87 % (at least 12.5) at ss; 3 values from 15.87 to 21.83 | met |
+| `align_sel_ref` | 19.43 % (at least 12.5) at ss; 3 values from 19.43 to 23.51 | met |
+| `align_fbd_close` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| `ref_stop_runs` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| `ref_stop_runts` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| `ref_stop_vc_miss` | 30.4865 mV (at most 7.5) at ff; 3 values from 12.747 to 30.486, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 03:47: the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
+| `ref_stop_vc_hold` | 63.149 mV (at most 15) at ff; 3 values from 29.162 to 63.149, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 03:47: two missed windows of DN before the logic holds; same fix |
+| `loop_g_code` | 16 (at least 12, at most 52) at ff; 3 values from 16 to 40 | met |
+| `phase_error_untrimmed` (stretch) | not measured: its bench is not built yet | stretch |
+| `relock` (stretch) | not measured: its bench is not built yet | stretch |
+| `duty_cycle` (stretch) | met on the schematic: 2.734 % (at most 5) at ff; 3 values from 2.061 to 2.734 | stretch |
+| goal `bandwidth_ratio` | this run measured no figure spec.bandwidth_max; it has spec.align_fbd_close, spec.align_first_window, spec.align_sel_n5, spec.align_sel_ref, spec.band_overlap, spec.cp_current_flat, spec.cp_current_flat_top, spec.cp_leakage, spec.cp_power, spec.cp_trim_lsb, spec.cp_trim_lsb_min, spec.cp_trim_settle, spec.deterministic_jitter, spec.div8_count, spec.div8_modes, spec.duty_cycle, spec.gain_flatness, spec.lf_preset, spec.line_fbd_early, spec.line_fbd_late, spec.line_match, spec.line_power, spec.line_slope, spec.line_unstarved, spec.lock, spec.lock_typical, spec.logic_failures, spec.logic_scenarios, spec.loop_g_code, spec.obuf_power, spec.pfd_gain_10ps, spec.pfd_kick, spec.pfd_late_offset, spec.pfd_logic, spec.pfd_no_dead_zone, spec.pfd_offset, spec.pfd_power, spec.pfd_reset, spec.pfd_window, spec.pfd_window_late and 11 more | pending: not built yet: no bandwidth figures to divide until the model bench exists |
 <!-- /RESULTS -->
 
-The transistor loop under its co-simulated logic in that run, at tt: band 3, G 26, CLOSE at 107.6 ns,
-the trim stepped once (1 to 2) and reversed, the lock flag rose at 187.6 ns, and over the 20 judged
-cycles refr − fb stayed at −1.4 ps, DJ 4.15 ps peak-to-peak, power 0.80 mW (3898 s of one core for
-the transient). At ss: band 1, G 40, the trim walked 1 to 4 before it reversed, the lock flag rose at 267.6 ns, refr − fb −0.7 ps, DJ 3.81 ps (the specification allows 6), power 0.68 mW (4537 s of one core). The lock transient at tt is `doc/plots/lock_tt.png`, drawn from a plain ngspice
-rerun of the tt loop deck of the same bench (lock flag at 187.6 ns, DJ 4.12 ps). Tuning curves at tt
-are in `doc/plots/tuning_tt.png` (from the line before this issue's replicas).
+The transistor loop under its co-simulated logic in that run locked at every corner. At tt: band 3,
+G 26, the trim preset 0 (measured null −0.42), CLOSE at 83.6 ns, the trim stepped to 1 and 2 before
+its late majority reversed, the lock flag rose at 155.6 ns, and over the 20 judged cycles refr − fb
+ended at −2.1 ps, DJ 4.68 ps peak-to-peak, power 0.80 mW (2613 s of one core for the transient,
+3042 s for the bench). At ss: band 1, G 40, trim −6 to −4, flag at 155.6 ns, DJ 4.75 ps, 0.68 mW
+(2301 s, 2720 s). At ff: band 5, G 16, trim 10 to 11, flag at 131.6 ns, DJ 4.20 ps, 1.00 mW (2369 s,
+2812 s). The specification allows 6 ps of DJ. The lock transient at tt is `doc/plots/lock_tt.png`,
+drawn by `make demo` at 17:14 from its own run of the same code (the same tt figures). Tuning curves
+at tt are in `doc/plots/tuning_tt.png` (from the line before this issue's replicas).
 
 ## 3. Set-up and the two commands
 

@@ -308,6 +308,16 @@ loop --corner tt`).
   to cancel: 8.6 steps at 14.7 aC a step. The held vc was not the cause: pumps held 5 mV below and
   above the estimate moved the null by 0.1 step (−6.04 and −6.21, scratch probe at ss, 17:05).
   Fix: the force is exactly zero while hold is below vdd/2 (`force_gain`, with a test).
+- **With the force fixed, the null runs still read 1 to 2 steps low.** In `signoff sim
+  signoff/varclk.toml loop --corner ss` (17:14) TRIM started at −6 (null −6.13), read early, and
+  stepped to −5 and −4 before its late majority reversed; at tt (`make demo`, 17:14) it started at 0
+  (null −0.42) and stepped to 1 and 2; at ff (09:16) it went from 10 to 11. The loop's own null is
+  therefore about 1.6, 1.9 and 1.1 steps above the estimate at ss, tt and ff: a net UP charge of
+  about 24, 22 and 9 aC a window that the replay does not see. The held vc is not the cause (0.1
+  step for 5 mV, above). Cause not found yet: a run with the real PFD driving each pump in place of
+  the replay stopped on "timestep too small" at its last time point (scratch probe, ss and tt,
+  18:31), so it gave no figure. Each step read on the wrong side costs 24 ns of loop transient,
+  about 300 s of CPU; lock is met at every corner with it. Open.
 - **The loop bench cost 65 to 100 minutes a corner against 40** (sign-off run of 03:47: 4135 /
   4764 / 6102 s at tt / ss / ff). Cause: the logic reached CLOSE at 107.5 ns, with five ticks of
   ALIGN, two-sample trim decisions with three ticks skipped after each step, and LOCK_N 2; the
@@ -317,6 +327,18 @@ loop --corner tt`).
   for two ticks (the div8 contract asks for one REF fall), TRIM skips two ticks after a step, the
   bench writes TRIM_N 1 and LOCK_N 1, starts the trim at its measured null, caps the run at 200 ns,
   and saves only the vectors it judges.
+- **Open: the loop bench still costs 45 to 51 minutes a corner against 40.** Clean-clone CI run of
+  18:44 (commit bdc9d8f, 8 cores busy): 3042 / 2720 / 2812 s at tt / ss / ff, of which 429 / 418 /
+  443 s before the transient (free-running band search 16 lines, lock-vc runs, pump slope, the null
+  runs, Verilator) and 2613 / 2301 / 2369 s for 197 / 197 / 173 ns of loop. The logic's own
+  sequence sets the length: its reset synchroniser and four register writes at one a REF/4 tick,
+  ALIGN and the hand-over put CLOSE at 83.6 ns; SETTLE, one trim decision, one step, two skipped
+  ticks and a second decision, then LOCK_N, put the flag at 131.6 ns at best; the 20 judged
+  cycles add 41 ns. Each trim step read on the wrong side of the null adds 24 ns (tt and ss took
+  one such step in that run). At 12 to 13 s of CPU a simulated ns, 172 ns is already about 36
+  minutes before the null runs. Ways not yet taken: null runs that read the loop's own null (about
+  1.5 steps above the present estimate), a late sweep at the arbiter bench's 2 ps step with only
+  the replayed windows at 1 ps, and a shorter free-running run.
 
 ## 9. Logic (rtl)
 
@@ -473,8 +495,13 @@ logic's testbench).
   frequency that end 1.25 T after the first window, and shorter tune runs; `ref_stop` at 3.2 GHz
   only with one window before the stop (17.8 ns a run in place of 21.7 to 24.2 ns); the tuning
   bench's cuts above. At 2 ps band 7's top at tt reads 3.199 GHz, so the align bench takes band 6 as
-  the slowest band holding 3.2 GHz. The whole sign-off run has not been timed since the CI run of
-  21:38 (1969 s on 8 cores).
+  the slowest band holding 3.2 GHz. The clean-clone CI run of 18:44 took 4255 s on 8 cores, of
+  which spec 3043 s (the loop at tt the longest command) and faults 1185 s. The PFD's window and
+  late sweeps moved to a bench of their own (`arbiter`) so that the fault `pfd_reset_bias` reruns
+  only the PFD's main run (329 s at tt alone, against 680 s at ss for the whole bench before); the
+  faults stage still took 1185 s, against 1198 s in the run of 11:16, so the split did not shorten
+  it: ngspice runs of the faulted `pfd` and `div8` benches were still going 16 minutes into the
+  stage.
 - **A planted fault sat too close to its bar.** The first reset-delay fault gave 24.6 ps at tt
   against the 25 ps bar. Fix: the fault moves the reset bias instead (67 ps at tt).
 - **Bench figures could pass a wrong design (DR18).** Gains and df/dI were not checked for sign,
