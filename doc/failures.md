@@ -316,7 +316,7 @@ loop --corner tt`).
   about 24, 22 and 9 aC a window that the replay does not see. The held vc is not the cause (0.1
   step for 5 mV, above). Cause not found yet: a run with the real PFD driving each pump in place of
   the replay stopped on "timestep too small" at its last time point (scratch probe, ss and tt,
-  18:31), so it gave no figure. Each step read on the wrong side costs 24 ns of loop transient,
+  18:31, and again at 20:21 with the run ending 0.3 ns later), so it gave no figure. Each step read on the wrong side costs 24 ns of loop transient,
   about 300 s of CPU; lock is met at every corner with it. Open.
 - **The loop bench cost 65 to 100 minutes a corner against 40** (sign-off run of 03:47: 4135 /
   4764 / 6102 s at tt / ss / ff). Cause: the logic reached CLOSE at 107.5 ns, with five ticks of
