@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
-# bench_div8.py: select counter, windows, selr and reset modes
+# bench_div8.py: select counter counts from 1.5 to 8 GHz
 # ------------------------------------------------------------------
 import os
+import re
 
 import numpy as np
 
@@ -12,7 +13,6 @@ N_WINDOWS = 6          # windows simulated after the first
 MIN_WINDOWS = 6        # windows that must be checked
 SELR_DELAY = 40e-12    # selr follows sel's rise within this when REF is low at the opening
 SELR_LATE = 100e-12    # and REF's fall inside a window (ALIGN) within this: long before REF rises
-FBD_CLOSE = 80e-12     # a window left open by the tap closes within this of fbd's rise
 GUARD = 15e-12         # REF edges this close to sel's rise are left unjudged
 
 # Top loads (line and pfd netlists of this cut): sel drives the line's selb inverter (2 fins) and
@@ -131,18 +131,45 @@ def selr_errors(t, sel, ref, selr, level, t_from=0.0, max_delay=SELR_DELAY, late
 
 # ---- counting: 1.5 to 8 GHz ----
 
+# Maximum step of the counting runs: steps a cycle and longest step, tried in turn
+# At T/50 alone the 1.5 GHz runs stalled on clk ("timestep too small") at tt, ss and ff, at a
+# 6.7 or 13 ps step, in an edge before or just after the reset: ngspice's charge tolerance (10 fC)
+# is far above these nodes' charge, so the truncation error never shortens the step through an
+# edge. A run that stalls is run again with the next pair, the last being the former step; the
+# last one's failure stands.
+COUNT_STEPS = [(50, 2.5e-12), (200, 1e-12)]
+
+
+def count_run(corner, name, body, t, tstop):
+    """Run a counting deck at the first step of COUNT_STEPS that does not stall; returns the
+    run's folder."""
+    for k, (per_cycle, longest) in enumerate(COUNT_STEPS):
+        step = min(t / per_cycle, longest)
+        # From uic, since the operating point failed gmin and source stepping on the dynamic
+        # nodes and took 4 to 8 s a run. rst_n is low from the start and div8 settles in 50 ps.
+        control = (f"tran {step:.4g} {round(tstop * 1e12)}p uic\n"
+                   "wrdata wave.txt v(clk) v(sel) v(div_clk) v(fbd) v(selr) v(ref)")
+        tag = name + (f"_try{k}" if k else "")
+        try:
+            d, _ = common.run(corner, tag, body, control, tstop=tstop * 0.999)
+            return d
+        except common.BenchError as e:
+            if k == len(COUNT_STEPS) - 1 or "timestep too small" not in str(e).lower():
+                raise
+            at = re.search(r"time = ([-+0-9.eE]+)", str(e))
+            common.note(f"{tag}: stalled at a {step * 1e12:.3g} ps step"
+                        + (f" at {float(at.group(1)) * 1e9:.4g} ns" if at else "") + ", run again")
+
+
 def check(corner, f_ghz):
     t = 1e-9 / f_ghz
-    t_rst = 3 * t + t / 4                # rst_n and inj_en rise in the clock's high phase
+    t_rst = t + t / 4                    # rst_n and inj_en rise in the clock's high phase
     tstop = t_rst + (N_WINDOWS + 2) * 8 * t
     clk = clock(t, tstop)
     v = corner.vdd
     body = circuit(corner, levels(clk, v), levels(fbd_of(clk, t), v), [],
                    [(t_rst, v)], [(t_rst, v)], [])
-    step = min(1e-12, t / 200)           # a longer step stalled at ff (timestep too small on clk)
-    control = (f"tran {step:.4g} {round(tstop * 1e12)}p\n"
-               "wrdata wave.txt v(clk) v(sel) v(div_clk) v(fbd) v(selr) v(ref)")
-    d, _ = common.run(corner, f"div8_{f_ghz:g}ghz", body, control, tstop=tstop * 0.999)
+    d = count_run(corner, f"div8_{f_ghz:g}ghz", body, t, tstop)
     tt, ck, sel, dclk, fbd, selr, ref = common.read_wrdata(os.path.join(d, "wave.txt"))
     half = v / 2
     cr = common.crossings(tt, ck, half, True)
@@ -177,117 +204,6 @@ def check(corner, f_ghz):
     return 1 if problems else 0
 
 
-# ---- modes at 4.8 GHz: inj_en, ALIGN, selr against a walking REF, the close by fbd ----
-
-def modes(corner):
-    t = 1e-9 / 4.8
-    v = corner.vdd
-    t_rst, t_inj = 3.25 * t, 27.25 * t           # in the clock's high phase
-    t_a1, t_a0 = 45.6 * t, 51.75 * t             # align high for about 6 clocks, falls: clock high
-    t_b1, t_b0 = 61.6 * t, 64.25 * t             # again, falling while the clock is low
-    t_stop = 97.5 * t                            # the ring stops inside the window at 97 T
-    tstop = t_stop + 0.6e-9
-    clk = clock(t, tstop, stop=t_stop)
-    fbd = fbd_of(clk, t, last_rise=t_stop + 0.2 * t)
-    # REF walks across the windows: 8.9 T a period, so it is low, high or falling at their openings
-    t_ref = 8.9 * t
-    ref = []
-    k = 0
-    while 20 * t + k * t_ref < t_stop - t:
-        ref += [(20 * t + k * t_ref, v), (20 * t + (k + 0.5) * t_ref, 0.0)]
-        k += 1
-    align = [(t_a1, v), (t_a0, 0.0), (t_b1, v), (t_b0, 0.0)]
-    body = circuit(corner, levels(clk, v), levels(fbd, v), ref, [(t_rst, v)], [(t_inj, v)], align)
-    control = (f"tran 1e-12 {round(tstop * 1e12)}p\n"
-               "wrdata wave.txt v(clk) v(sel) v(div_clk) v(fbd) v(selr) v(ref)")
-    d, _ = common.run(corner, "div8_modes", body, control, tstop=tstop * 0.999)
-    tt, ck, sel, dclk, fbd_w, selr, ref_w = common.read_wrdata(os.path.join(d, "wave.txt"))
-    half = v / 2
-    cr = common.crossings(tt, ck, half, True)
-    cf = common.crossings(tt, ck, half, False)
-    sr = common.crossings(tt, sel, half, True)
-    sf = common.crossings(tt, sel, half, False)
-    dr = common.crossings(tt, dclk, half, True)
-    fr = common.crossings(tt, fbd_w, half, True)
-    bad = []
-    # inj_en low: no window, div_clk every 8 clocks
-    if np.any((sr > t_rst) & (sr < t_inj)):
-        bad.append("a window opened with inj_en low")
-    gaps = [int(np.sum((cr > a) & (cr <= b))) for a, b in zip(dr[:-1], dr[1:]) if b < t_a1]
-    if len(gaps) < 2 or any(g != 8 for g in gaps):
-        bad.append(f"div_clk before align: clock rises between its rises {gaps}")
-    # align: sel high within T/4 and held until the release (the first clock rise after a clock
-    # fall that saw align low); the first window then opens at the 8th clock fall after it
-    for n, (a1, a0) in enumerate([(t_a1, t_a0), (t_b1, t_b0)]):
-        if not np.all(sel[(tt > a1 + t / 4) & (tt < a0)] > half):
-            bad.append(f"align {n}: sel did not follow align high")
-        f0 = cf[cf > a0][0]
-        r0 = cr[cr > f0][0]
-        rel = sf[sf > a0]
-        if len(rel) == 0 or not (r0 < rel[0] < r0 + t / 4):
-            bad.append(f"align {n}: sel not released within T/4 of the first clock rise after a "
-                       f"fall with align low")
-        else:
-            common.note(f"4.8 GHz: align {n} released {1e12 * (rel[0] - r0):.1f} ps after the "
-                        f"clock rise")
-        f8 = cf[cf > r0][7]
-        first = sr[sr > r0]
-        if len(first) == 0 or abs(first[0] - f8) > t / 4:
-            bad.append(f"align {n}: the first window after the release did not open at the 8th "
-                       f"clock fall")
-    # every window before the stop closed by the tap (ALIGN's forced windows aside: the release
-    # ends those); the one the stop leaves open by fbd
-    opens, closes = common.windows(tt, sel, half, t_inj)
-    causes = common.close_causes(opens, closes, cr, fr)
-    forced = lambda a, b: any(a < a0 and b > a1 for a1, a0 in [(t_a1, t_a0), (t_b1, t_b0)])
-    early = [c for a, b, c in zip(opens, closes, causes) if a < t_stop - t and not forced(a, b)]
-    if any(c != "tap" for c in early):
-        bad.append(f"windows before the stop not closed by the tap: {early}")
-    last = [k for k, a in enumerate(opens) if t_stop - t < a < t_stop]
-    if len(last) != 1:
-        bad.append("no window open when the ring stopped")
-    else:
-        k = last[0]
-        f_close = fr[fr > opens[k]]
-        if causes[k] != "fbd" or len(f_close) == 0 or closes[k] - f_close[0] > FBD_CLOSE:
-            bad.append(f"stopped ring: window closed by {causes[k]}, "
-                       f"{(closes[k] - opens[k]) * 1e9:.3f} ns after it opened")
-        else:
-            common.note(f"4.8 GHz: ring stopped; fbd rise to sel fall "
-                        f"{(closes[k] - f_close[0]) * 1e12:.1f} ps")
-        if np.any(sr > closes[k]):
-            bad.append("sel rose again with the ring stopped")
-    problems, judged = selr_errors(tt, sel, ref_w, selr, half, t_rst)
-    common.note(f"4.8 GHz: selr judged in {judged} windows (ALIGN's included)")
-    if judged < 6:
-        problems.append(f"only {judged} windows judged for selr")
-    bad += problems
-    for b in bad:
-        common.note("modes: " + b)
-    return len(bad)
-
-
-# ---- power-up with rst_n low and no clock (DR22) ----
-
-def power_up(corner):
-    """Supply ramp with rst_n low and tap1 still: low for 1 ns, then one rise, high for 1 ns.
-    sel and selr must stay below vdd/4 from the end of the ramp. Returns failed checks."""
-    v = corner.vdd
-    ramp, tstop = 100e-12, 2.2e-9
-    body = circuit(corner, [(1.2e-9, v)], [], [], [], [], [], ramp=ramp)
-    control = f"tran 1e-12 {tstop:.6g} uic\nwrdata wave.txt v(sel) v(selr) v(clk)"
-    d, _ = common.run(corner, "div8_powerup", body, control, tstop=tstop * 0.999)
-    tt, sel, selr, ck = common.read_wrdata(os.path.join(d, "wave.txt"))
-    m = tt > 2 * ramp
-    worst = max(np.max(sel[m]), np.max(selr[m]))
-    common.note(f"power-up with rst_n low and no clock: sel and selr at most {worst * 1e3:.1f} mV")
-    return 0 if worst < v / 4 else 1
-
-
 def run(corner):
-    jobs = [("count", f) for f in FREQS_GHZ] + [("modes", None), ("power_up", None)]
-    work = {"count": lambda f: check(corner, f), "modes": lambda _: modes(corner),
-            "power_up": lambda _: power_up(corner)}
-    res = common.pmap(lambda j: work[j[0]](j[1]), jobs)
-    common.emit("count_errors", sum(res[:len(FREQS_GHZ)]), "{:d}")
-    common.emit("mode_errors", sum(res[len(FREQS_GHZ):]), "{:d}")
+    res = common.pmap(lambda f: check(corner, f), FREQS_GHZ)
+    common.emit("count_errors", sum(res), "{:d}")

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# bench_pfd.py: gated phase detector: pulses, decisions, kicks
+# bench_pfd.py: gated phase detector deck, pulse widths and power
 # ------------------------------------------------------------------
 # Skew s is fb's edge minus ref's at the PFD pins: s > 0 means ref came first (the ring is late,
 # UP wider). ref stands for the line's refr (REF at 500 MHz), fb for the line's fb (4 GHz); each
@@ -21,6 +21,16 @@ SELR_LAG = 10e-12   # selr follows sel by div8's NAND and driver
 HALF_WIN = 60e-12   # sel opens 60 ps before REF's edge and closes 60 ps after it
 TFB = 250e-12       # fb runs at 4 GHz
 T0 = 1000e-12       # first REF edge
+STEP_PULSE = 1e-12  # max step of the pulse run
+STEP_LOGIC = 2e-12  # max step of runs read as logic levels
+
+# pulse run: a warm-up window, two at zero skew, then +-1 and +-10 ps
+PULSE_CYCLES = [dict(skew=0.0)] * 3 + [dict(skew=s) for s in (1e-12, -1e-12, 10e-12, -10e-12)]
+
+# The pulse run stops 200 ps after its last REF fall. Stopping 3T/4 after the edge left 360 quiet
+# steps of 1 ps, whose rounding put the last point 2e-22 s (115 ulps) short of tstop, and ngspice
+# then aborted on the step left over ("timestep too small").
+PULSE_TAIL = T / 2 + 200e-12
 
 
 def stimulus(cycles, vdd):
@@ -49,10 +59,10 @@ def stimulus(cycles, vdd):
     return ref_ev, fb_ev, sel_ev, selr_ev, r1_ev, r0_ev, edges
 
 
-def deck(corner, cycles, tmax):
+def deck(corner, cycles, tmax, tail=3 * T / 4):
     v = corner.vdd
     ref, fb, sel, selr, r1, r0, edges = stimulus(cycles, v)
-    tstop = T0 + len(cycles) * T - T / 4  # ends in mid-period: a run ending on a sel edge stalled
+    tstop = edges[-1] + tail  # ends in mid-period: a run ending on a sel edge stalled
     same = lambda ev, tr: common.pwl_events(ev, 0.0, tr)      # through two inverters
     inv = lambda ev, tr: common.pwl_events([(t, v - x) for t, x in ev], v, tr)
     body = f"""{common.supply()}
@@ -119,72 +129,42 @@ def level_after(t, v, at, vdd):
     return 1 if np.interp(at, t, v) > vdd / 2 else 0
 
 
-def main_run(corner):
-    cyc = ([dict(skew=0.0)] * 4 + [dict(skew=1e-12), dict(skew=-1e-12), dict(skew=10e-12), dict(skew=-10e-12),
-           dict(ref="low"), dict(), dict(ref="high"), dict()] +
-           [dict(req1=1), dict(req1=1), dict(), dict(req0=1), dict(req0=1), dict(), dict()])
-    body, control, tstop, edges = deck(corner, cyc, 0.5e-12)  # fine max step: 1 ps skews resolved
-    d, _ = common.run(corner, "main", body, control, tstop=tstop)
+def pulse_run(corner):
+    """Reset pulse, offset, gains at 1 and 10 ps of skew, and power, from PULSE_CYCLES."""
+    body, control, tstop, edges = deck(corner, PULSE_CYCLES, STEP_PULSE, tail=PULSE_TAIL)
+    d, _ = common.run(corner, "pulse", body, control, tstop=tstop)
     t, up, dn, late, inwin, miss, kup, kdn, pdd = common.read_wrdata(os.path.join(d, "wave.txt"))
     h = corner.vdd / 2
     out = {}
 
-    def wins(k):
-        te = edges[k]
-        return te - HALF_WIN, te + T / 2
-
-    pu = [pulses(t, up, h, *wins(k)) for k in range(8)]
-    pd = [pulses(t, dn, h, *wins(k)) for k in range(8)]
-    for k in range(4):
+    # pulses of every window
+    wins = [(te - HALF_WIN, te + T / 2) for te in edges]
+    pu = [pulses(t, up, h, *w) for w in wins]
+    pd = [pulses(t, dn, h, *w) for w in wins]
+    for k in range(3):
         if pu[k] is None or pd[k] is None:
             raise common.BenchError(f"no up or dn pulse at zero skew in cycle {k}")
+
+    # reset and offset in the first window after the warm-up
     k = 1
     out["reset_ps"] = (min(pu[k][1], pd[k][1]) - max(pu[k][0], pd[k][0])) * 1e12
     out["offset_ps"] = abs(width(pu[k]) - width(pd[k])) * 1e12
-    net = [width(pu[k]) - width(pd[k]) for k in range(8)]
-    out["gain_1ps"] = (net[4] - net[5]) / 2 / 1e-12
-    out["gain_10ps"] = (net[6] - net[7]) / 2 / 10e-12
-    # power over cycles 1..3 (zero skew)
-    m = (t >= edges[1] - T / 2) & (t <= edges[3] + T / 2)
+
+    # gains from the net width at +-1 and +-10 ps
+    net = [width(a) - width(b) for a, b in zip(pu, pd)]
+    out["gain_1ps"] = (net[3] - net[4]) / 2 / 1e-12
+    out["gain_10ps"] = (net[5] - net[6]) / 2 / 10e-12
+
+    # power over the zero-skew windows after the warm-up
+    m = (t >= edges[1] - T / 2) & (t <= edges[2] + T / 2)
     out["power_uw"] = np.trapezoid(pdd[m], t[m]) / (t[m][-1] - t[m][0]) * 1e6
-    lt = [level_after(t, late, edges[k] + T / 2, corner.vdd) for k in range(8)]
-    ms = [level_after(t, miss, edges[k] + T / 2, corner.vdd) for k in range(7, 12)]
-    # REF high at the opening (cycle 10): selr keeps ref out, so no UP at all
-    pu_high = pulses(t, up, h, *wins(10))
-    out["logic_errors"] = logic_errors(lt[4:8], ms, width(pu_high))
-    common.note(f"late after cycles 4..7 = {lt[4:8]} (1 0 1 0 right), miss after cycles 7..11 = "
-                f"{ms} (0 1 0 1 0 right), UP in the window REF held high {width(pu_high) * 1e12:.1f} ps")
-    # kicks: one pulse from REF edge 12 to 13 (UP), 15 to 16 (DN)
-    ku = pulses(t, kup, h, edges[11] + T / 2, edges[14] + T / 2)
-    kd = pulses(t, kdn, h, edges[14] + T / 2, edges[17] + T / 2)
-    out["kick_dev_pct"] = kick_dev_pct([width(ku), width(kd)], T)
-    common.note(f"kick_up {width(ku) * 1e12:.1f} ps, kick_dn {width(kd) * 1e12:.1f} ps "
-                f"(REF period {T * 1e12:.0f} ps)")
     return out
-
-
-def logic_errors(late, miss, up_ref_high):
-    """Wrong decisions of the main run: late after skews +1, -1, +10, -10 ps must read 1 0 1 0;
-    miss after a normal window, a missing edge, a normal window, REF held high and a normal window
-    must read 0 1 0 1 0; a window REF held high from before its opening must give no UP pulse."""
-    if len(late) != 4 or len(miss) != 5:
-        raise common.BenchError(f"logic_errors: {len(late)} late and {len(miss)} miss samples")
-    err = sum(a != b for a, b in zip(late, (1, 0, 1, 0)))
-    err += sum(a != b for a, b in zip(miss, (0, 1, 0, 1, 0)))
-    return err + (1 if up_ref_high > 0 else 0)
-
-
-def kick_dev_pct(widths, period):
-    """Worst |width / period - 1| of the kick pulses, in %. A missing pulse (0) is 100 %."""
-    if not widths or period <= 0:
-        raise common.BenchError("kick_dev_pct: no kick widths")
-    return max(abs(w / period - 1) for w in widths) * 100
 
 
 def sweep_run(corner, tag, skews):
     """inwin and late after each window, one cycle a skew (after a warm-up cycle)."""
     cyc = [dict(skew=0.0)] + [dict(skew=s) for s in skews]
-    body, control, tstop, edges = deck(corner, cyc, 2e-12)
+    body, control, tstop, edges = deck(corner, cyc, STEP_LOGIC)
     d, _ = common.run(corner, tag, body, control, tstop=tstop)
     t, up, dn, late, inwin, miss, kup, kdn, pdd = common.read_wrdata(os.path.join(d, "wave.txt"))
     iw = [level_after(t, inwin, edges[k + 1] + T / 2, corner.vdd) for k in range(len(skews))]
@@ -203,8 +183,7 @@ def threshold(skews, states, inside):
 
 
 def run(corner):
-    """The main run's figures; the window and late arbiters' sweeps are the arbiter bench."""
-    out = main_run(corner)
-    for name in ("reset_ps", "gain_1ps", "gain_10ps", "offset_ps", "power_uw", "logic_errors",
-                 "kick_dev_pct"):
+    """The pulse run's figures; decisions and kicks are bench pfd_logic, the sweeps bench arbiter."""
+    out = pulse_run(corner)
+    for name in ("reset_ps", "gain_1ps", "gain_10ps", "offset_ps", "power_uw"):
         common.emit(name, out[name])

@@ -97,11 +97,11 @@ L1 to L6 are the lesser findings of the same reading.
        Calibration follows the FLL with equal up and down kicks, G has 6 bits (nominal 32),
        leakage stays ≤ 0.2 nA and kicks last one REF period.
      - model rows ``bandwidth_min`` and ``bandwidth_max``, goal ``bandwidth_ratio``, ``logic``
-       scenario "calibration that can't succeed", ``cp`` row ``cp_leakage``, ``pfd`` row
+       scenario "calibration that can't succeed", ``cp`` row ``cp_leakage``, ``pfd_logic`` row
        ``pfd_kick``
      - cp_leakage met, 0.007 / 0.107 / 0.005 nA (``cp`` tt / ss / ff 01:04 to 01:08). pfd_kick met,
-       0.18 / 0.27 / 0.14 % (``pfd`` tt / ss / ff 02:12 to 02:35). logic met (``logic`` 02:05).
-       Model rows not built yet
+       0.19 / 0.27 / 0.15 % (``pfd_logic`` tt / ss / ff 23:32 to 23:36). logic met (``logic``
+       02:05). Model rows not built yet
    * - DR7
      - Band search rejected valid bands: band_err at ff for REF 400 to 414 MHz and a hole at ss.
      - high
@@ -306,8 +306,8 @@ simulation of the mux and fb paths at ss.
      - Each check is repaired, and each measurement function gets a known-answer test.
      - known-answer tests of each measurement function (``tests/test_bench_*.py``) in both orders
        and with garbled input, ``pfd`` row ``pfd_gain_10ps`` (signed)
-     - ``python3 -m pytest -q tests/test_bench_*.py`` 106 passed (03:33). pfd_gain_10ps met, 0.995 /
-       0.942 / 1.000 (``pfd`` tt / ss / ff 02:12 to 02:35)
+     - ``python3 -m pytest -q tests/test_bench_*.py`` 106 passed (03:33). pfd_gain_10ps met, 0.994 /
+       0.943 / 0.999 (``pfd`` tt / ss / ff 23:30 to 23:33)
    * - DR19
      - Gain flatness at ss is 16.7 % in band 0 and 15.3 % in band 1 (limit 15). The line's fixed
        delay bows f(I), and rbias adds about 4 points.
@@ -398,7 +398,7 @@ measured figures.
      - The loop gain per code is raised ×2.4 (G 14 to 44), and each fine kick stays under half
        the exit window. GAINCAL kicks at G about 3 over M = 4096.
      - ``logic`` testbench log of the largest fine kick against the window and of vc's excursion in
-       GAINCAL (model), ``loop`` row ``loop_g_code``, ``pfd`` row ``pfd_kick``
+       GAINCAL (model), ``loop`` row ``loop_g_code``, ``pfd_logic`` row ``pfd_kick``
      - open: the largest fine kick is 13.4 / 10.3 / 8.3 counts at 400 / 500 / 600 MHz against 8.5
        (logic testbench log, model at tt); GAINCAL's kick moves vc 28.9 / 22.9 / 18.2 mV. Proposed
        fix: a fine kick of half a REF period in the PFD. loop_g_code met (DR16)
@@ -442,6 +442,6 @@ measured figures.
      - selr (sel gated by a flop that saw REF low at sel's rise) gates the REF-side NANDs of the
        mux, its replica and the PFD.
      - ``ref_stop`` with REF stopped high, rows ``ref_stop_runs`` (miss in each missed window) and
-       ``ref_stop_runts``, ``pfd`` row ``pfd_logic``
+       ``ref_stop_runts``, ``pfd_logic`` row ``pfd_logic``
      - met: no runt, and both missed windows closed by fbd with miss high (``ref_stop`` tt 03:16, ss
-       03:24). pfd_logic 0 (``pfd`` tt / ss / ff 02:12 to 02:35)
+       03:24). pfd_logic 0 (``pfd_logic`` tt / ss / ff 23:32 to 23:36)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_bench_div8.py: window, close-cause and selr measurements
+# test_bench_div8.py: windows, close causes, selr and count runs
 # ------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -104,3 +104,42 @@ def test_pwl_events_rejects_overlapping_edges():
     assert common.pwl_events([], 0.0, 10 * PS) == "DC 0.0"
     with pytest.raises(common.BenchError):
         common.pwl_events([(10 * PS, V), (15 * PS, 0.0)], 0.0, 10 * PS)
+
+
+def fake_runs(monkeypatch, errors):
+    """common.run replaced: raises the given errors in turn, then succeeds; returns the controls."""
+    controls = []
+
+    def run(corner, tag, body, control, tstop=None):
+        controls.append(control)
+        if len(controls) <= len(errors):
+            raise common.BenchError(errors[len(controls) - 1])
+        return tag, ""
+    monkeypatch.setattr(common, "run", run)
+    monkeypatch.setattr(common, "note", lambda text: None)
+    return controls
+
+
+STALL = "div8_1.5ghz: ngspice failed: Timestep too small; time = 2.17727e-09"
+
+
+def test_count_run_steps_and_retry_on_a_stall(monkeypatch):
+    controls = fake_runs(monkeypatch, [])
+    assert bench_div8.count_run(None, "c", "", 1e-9 / 8, 8e-9) == "c"
+    assert controls[0].startswith("tran 2.5e-12 8000p uic")           # T/50 at 8 GHz
+    controls = fake_runs(monkeypatch, [])
+    bench_div8.count_run(None, "c", "", 1e-9 / 1.5, 40e-9)
+    assert controls[0].startswith("tran 2.5e-12 40000p uic")          # capped at 1.5 GHz
+    controls = fake_runs(monkeypatch, [STALL])
+    assert bench_div8.count_run(None, "c", "", 1e-9 / 8, 8e-9) == "c_try1"
+    assert controls[1].startswith("tran 6.25e-13 8000p uic")          # the former T/200
+
+
+def test_count_run_other_failures_and_the_last_stall_stand(monkeypatch):
+    controls = fake_runs(monkeypatch, ["ngspice failed: no convergence in op"])
+    with pytest.raises(common.BenchError):
+        bench_div8.count_run(None, "c", "", 1e-9 / 1.5, 40e-9)
+    assert len(controls) == 1
+    fake_runs(monkeypatch, [STALL] * len(bench_div8.COUNT_STEPS))
+    with pytest.raises(common.BenchError):
+        bench_div8.count_run(None, "c", "", 1e-9 / 1.5, 40e-9)

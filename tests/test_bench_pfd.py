@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------
 # test_bench_pfd.py: pulse, threshold and decision measurements
 # ------------------------------------------------------------------
+import re
+import types
+
 import numpy as np
 import pytest
 
@@ -61,27 +64,18 @@ def test_threshold_of_late_refuses_no_change_a_wrong_way_and_two_changes():
             bench_pfd.threshold(skews, lates, 0)
 
 
-def test_logic_errors_counts_each_wrong_decision():
-    assert bench_pfd.logic_errors([1, 0, 1, 0], [0, 1, 0, 1, 0], 0.0) == 0
-    assert bench_pfd.logic_errors([0, 1, 1, 0], [0, 1, 0, 1, 0], 0.0) == 2    # late swapped
-    assert bench_pfd.logic_errors([1, 0, 1, 0], [1, 1, 1, 1, 1], 0.0) == 3    # miss every window
-    assert bench_pfd.logic_errors([1, 0, 1, 0], [0, 1, 0, 0, 0], 0.0) == 1    # REF high unseen
-    assert bench_pfd.logic_errors([1, 0, 1, 0], [0, 1, 0, 1, 0], 55 * PS) == 1
-    with pytest.raises(common.BenchError):
-        bench_pfd.logic_errors([1, 0], [0, 1, 0, 1, 0], 0.0)
-
-
-def test_kick_dev_pct_worst_of_both():
-    assert bench_pfd.kick_dev_pct([2004 * PS, 2000 * PS], 2000 * PS) == pytest.approx(0.2)
-    assert bench_pfd.kick_dev_pct([2000 * PS, 1960 * PS], 2000 * PS) == pytest.approx(2.0)
-    assert bench_pfd.kick_dev_pct([1000 * PS, 2000 * PS], 2000 * PS) == pytest.approx(50.0)
-    assert bench_pfd.kick_dev_pct([0.0, 2000 * PS], 2000 * PS) == pytest.approx(100.0)
-    with pytest.raises(common.BenchError):
-        bench_pfd.kick_dev_pct([], 2000 * PS)
-
-
 def test_stimulus_keeps_selr_out_of_a_window_ref_holds_high():
     ref, fb, sel, selr, r1, r0, edges = bench_pfd.stimulus([dict(), dict(ref="high"), dict()], V)
     assert len(sel) == 6 and len(selr) == 4
     # selr trails sel by div8's lag in the windows it opens
     assert selr[0][0] - sel[0][0] == pytest.approx(bench_pfd.SELR_LAG)
+
+
+def test_pulse_run_stops_within_a_hundred_steps_of_its_last_edge():
+    corner = types.SimpleNamespace(vdd=V)
+    step = bench_pfd.STEP_PULSE
+    body, control, tstop, edges = bench_pfd.deck(corner, bench_pfd.PULSE_CYCLES, step,
+                                                 tail=bench_pfd.PULSE_TAIL)
+    breaks = [float(x) for pwl in re.findall(r"PWL\(([^)]*)\)", body) for x in pwl.split()[::2]]
+    assert max(breaks) < tstop < max(breaks) + 100 * step
+    assert f"{tstop:.6e}" in control

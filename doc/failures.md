@@ -425,6 +425,11 @@ logic's testbench).
 - **A transient whose stop time is not a whole picosecond can abort with "timestep too small" at
   its end** (ngspice 45). Fix: the benches round tstop up to 10 ps. The align bench met it again at
   4.8 GHz (tstop printed as 12.8823 ns) and now writes tstop in whole picoseconds.
+- **A run at a 1 ps step aborted at its end after a long quiet tail** (pfd pulse run, tt, tstop
+  14.49, 14.5 and 14.51 ns). The 360 steps of exactly 1 ps after the last source edge left the last
+  point 2e-22 s (about 115 ulps) short of tstop, and the step left over was cut to 1.25e-24 s
+  ("timestep too small"). Fix: the pulse run stops 200 ps after its last REF fall, so
+  at most about 75 steps follow the last edge.
 - **Long device reasons broke netlists.** xschem folds a long `why` onto a `+` line, which ngspice
   reads as parameters ("unknown parameter"), and ngspice cuts a `;` comment at a comma. Fix: reasons
   under about 90 characters with no commas.
@@ -458,6 +463,17 @@ logic's testbench).
   capacitance. Fix: the bench's driver inverter carries the wire load that every net has.
 - **Bench `div8` stopped at ff and 1.5 GHz on "timestep too small" at clk** with the counting runs'
   maximum step at T/100 (6.7 ps). Fix: 1 ps again (T/200 above 5 GHz).
+- **The faults stage reran the whole `div8` bench, about 390 s a corner.** At T/50 alone the
+  1.5 GHz counting run still stalled on clk at tt, ss and ff (13 ps step, at 0.36, 2.39 and
+  2.18 ns, an edge just before or after the reset), and at ff also at 6.7 ps (0.80 ns). A gear run
+  stalled at the same point. ngspice's charge tolerance (10 fC) is far above these nodes' charge,
+  so the truncation error let the step grow through the edge. A tighter tolerance (30 aC) passed
+  at 1.5 GHz but stalled at ff and 3.2 GHz. The operating point failed gmin and source stepping
+  and cost 4 to 8 s a run. Fix: the modes and power-up runs are a bench of their own
+  (`div8_modes`); the counting runs start from uic, step at T/50 with at most 2.5 ps, and repeat
+  at the former step if they stall; the reset comes two clocks earlier. Counting bench: 144 s at
+  tt, 180 s at ss and 163 s at ff (runs of this change, two benches at once), so still above
+  the 120 s aimed at; the 1.5 GHz run (62 to 76 s) is held to 2.5 ps over its whole length.
 - **In bench `align` the ring never started in band 7 at vc 0.125 V** (tt, then ss). REF kicks of
   150 ps, then 300 ps, were swallowed by the slow starved stages, so no tap1 fall came with align
   low and sel was never released. Fix: kicks at 0.3 to 0.8 ns and 1.3 to 1.6 ns, with the ring
@@ -502,6 +518,17 @@ logic's testbench).
   faults stage still took 1185 s, against 1198 s in the run of 11:16, so the split did not shorten
   it: ngspice runs of the faulted `pfd` and `div8` benches were still going 16 minutes into the
   stage.
+- **The fault `pfd_reset_bias` still cost about 13 minutes of CI.** The faults stage reruns the
+  bench at tt, ss and ff one after another with `VARCLK_JOBS=1`, and the main run was one deck of
+  19 REF cycles at a 0.5 ps step (about 330 s a corner). Fix: bench `pfd` keeps only the pulse run
+  (a warm-up window, two at zero skew, then ±1 and ±10 ps) at a 1 ps step, and the late, miss,
+  REF-held-high and kick cycles became bench `pfd_logic` at the arbiter sweeps' 2 ps step. At tt
+  the pulse run gave reset 31.639 / 31.652 ps, gain_1ps 0.9991 / 0.9979, gain_10ps 0.9947 / 0.9942,
+  offset 0.100 / 0.097 ps and power 17.92 / 17.94 uW at 0.5 / 1 ps. Power is now the mean of two
+  zero-skew windows in place of three (18.15 then 17.71 uW at tt and 0.5 ps), so it reads 17.94 in place of
+  17.85 uW. `pfd` took 75 / 69 / 72 s at tt / ss / ff alone (runs of 23:30, 23:46 and 23:47), and
+  `pfd_logic` 104 / 107 / 120 s beside one other run (23:32 to 23:36). With the fault applied,
+  `pfd` missed `pfd_reset` at 69.6 / 65.1 / 67.9 ps (23:36 to 23:40).
 - **A planted fault sat too close to its bar.** The first reset-delay fault gave 24.6 ps at tt
   against the 25 ps bar. Fix: the fault moves the reset bias instead (67 ps at tt).
 - **Bench figures could pass a wrong design (DR18).** Gains and df/dI were not checked for sign,
