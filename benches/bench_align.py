@@ -6,9 +6,14 @@
 # with real edges. For 3.2 and 4.8 GHz the bench finds the fastest and the slowest band whose span
 # over the central 80 % of vc (0.125 to 0.325 V) holds the frequency, and the vc that puts the
 # free-running ring within 0.3 % of it. The band search probes only the bands a bisection over the
-# ordered bands needs, each probe once. Each band at each frequency gets two ALIGN runs: align
-# falling 20 ps after REF's fall (before the tap1 fall that REF's fall makes) and 100 ps after it
-# (after that fall), from ring phases T/5 apart.
+# ordered bands needs, each probe once. These probes and the secant's points run the ALIGN
+# deck's circuit free (free_lines), started by align alone and no longer than their periods
+# need. Each band at each frequency gets two ALIGN runs: align falling 20 ps after REF's fall
+# (before the tap1 fall that REF's fall makes) and 100 ps after it (after that fall), from ring
+# phases T/5 apart.
+# In the ALIGN runs the PFD is replaced by its inputs' load (pfd_load), because its outputs
+# feed nothing that is judged here. With the load alone, sel's edges moved by 0.02 ps against
+# the PFD's netlist (4.8 GHz, band 2, tt).
 #
 # A run misses unless the first window after the release holds exactly one REF rise; the run ends
 # just after the window that follows. Every sel edge from the release on is measured against the edges of both
@@ -20,6 +25,7 @@ import threading
 
 import numpy as np
 
+import bench_tuning
 import common
 
 N = 8
@@ -39,6 +45,15 @@ RELEASE_RISE = {20e-12: 3, 100e-12: 4}
 WINDOWS_JUDGED = 2                # sel's edges: the first two windows after the release
 N_PHASES = 5                      # ring phases, T/5 apart, spread over the runs
 MARGIN = 0.125                    # sel's edges at least T/8 from both mux inputs' edges
+
+# ALIGN runs and the free-running lines that set them up. A free deck of band 5 at 0.125 V at ff
+# stalled ("timestep too small" on vi's y) at 2 ps, with and without klu and rshunt, and passed
+# at 1.9 and 1.5 ps. A run that stalls is run again with the next step (0.04 % in frequency at
+# most); the last one's failure stands.
+ALIGN_STEPS = [STEP, 1.9e-12, 1.5e-12]
+ALIGN_OPTIONS = ".options method=trap klu"
+FREE_SKIP = 2                     # tap1 rising edges skipped after align's fall
+FREE_PERIODS = 2
 
 # Start. ngspice's operating point of vi together with the line fails now and then, and the PFD
 # and div8 have none it finds. So vi and rbias (and the pump and filter where a bench has them) get
@@ -65,9 +80,11 @@ def ref_points(ref_edges, edge=REF_EDGE):
     return pts
 
 
-def body(band, vc, ref_edges, align_pts, inj_pts, init="", pump=None):
+def body(band, vc, ref_edges, align_pts, inj_pts, init="", pump=None, pfd=None,
+         options=".options method=trap"):
     """The deck's circuit. pump: None (vc from a source, icp_ref at 0.3 V) or a dict with the
-    hold PWL points and the gain code: then cp, lf and obuf with its pad are in, as in the top."""
+    hold PWL points and the gain code: then cp, lf and obuf with its pad are in, as in the top.
+    pfd: None (the PFD's netlist) or the text of pfd_load (its inputs' load in its place)."""
     b2, b1, b0 = bits(band, 3)
     lines = [common.supply(), common.BENCH_INV,
              "Xvi vc iline vdd vss vi",
@@ -83,14 +100,18 @@ def body(band, vc, ref_edges, align_pts, inj_pts, init="", pump=None):
              f"Vb1 band1 0 {{{b1}*vdd}}",
              f"Vb0 band0 0 {{{b0}*vdd}}",
              "Xline ref sel selr band2 band1 band0 vbp vbn refr fb fbd tap1 tap2 tap3 tap4 vdd vss line",
-             "Xdiv tap1 rst_n inj_en align fbd ref sel selr div_clk vdd vss div8",
-             "Xpfd refr fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd",
-             "Cdiv div_clk 0 1f",
-             "Clate late 0 0.5f", "Cinwin inwin 0 0.5f", "Cmiss miss 0 0.5f"]
+             "Xdiv tap1 rst_n inj_en align fbd ref sel selr div_clk vdd vss div8"]
+    if pfd is None:
+        lines += ["Xpfd refr fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd",
+                  "Cdiv div_clk 0 1f",
+                  "Clate late 0 0.5f", "Cinwin inwin 0 0.5f", "Cmiss miss 0 0.5f"]
+    else:
+        lines += ["Cdiv div_clk 0 1f", pfd]
     if pump is None:
-        lines += [f"Vvc vc 0 {vc:.5f}", "Vicp icp_ref 0 0.3",
-                  "Cup up 0 1f", "Cdn dn 0 1f", "Ckup kick_up 0 1f", "Ckdn kick_dn 0 1f",
-                  "* tap4: obuf's first stage (2 fins)",
+        lines += [f"Vvc vc 0 {vc:.5f}", "Vicp icp_ref 0 0.3"]
+        if pfd is None:
+            lines += ["Cup up 0 1f", "Cdn dn 0 1f", "Ckup kick_up 0 1f", "Ckdn kick_dn 0 1f"]
+        lines += ["* tap4: obuf's first stage (2 fins)",
                   "Xlt4 tap4 tap4_l vdd vss bench_inv nf=2"]
     else:
         g = bits(pump["gain"], 6)
@@ -102,7 +123,7 @@ def body(band, vc, ref_edges, align_pts, inj_pts, init="", pump=None):
                   "Cpad clkout 0 {150f*cscale}"]
         lines += [f"Vg{5 - k} g{5 - k} 0 {{{bit}*vdd}}" for k, bit in enumerate(g)]
         lines += [f"Vt{k} t{k} 0 0" for k in range(6)]
-    lines += [".options method=trap", init]
+    lines += [options, init]
     return "\n".join(lines)
 
 
@@ -163,13 +184,15 @@ T_REF0 = 2.0e-9             # first REF edge of an ALIGN run
 
 
 def sim(corner, tag, band, vc, tstop, ref_edges, align_pts, inj_pts, signals, pump=None,
-        step=STEP):
-    """One transient from the bias operating point; returns the waveforms of signals."""
+        step=STEP, **circuit):
+    """One transient from the bias operating point; returns the waveforms of signals. circuit:
+    body's pfd and options."""
     init = bias_ic(corner, vc, None if pump is None else pump["gain"])
     tstop = round(tstop * 1e12) * 1e-12      # a tstop off the picosecond grid can stall at its end
     control = (f"tran {step:.3g} {round(tstop * 1e12)}p uic\nwrdata wave.txt "
                + " ".join(f"v({s})" for s in signals))
-    d, _ = common.run(corner, tag, body(band, vc, ref_edges, align_pts, inj_pts, init, pump),
+    d, _ = common.run(corner, tag,
+                      body(band, vc, ref_edges, align_pts, inj_pts, init, pump, **circuit),
                       control, tstop=tstop)
     return common.read_wrdata(os.path.join(d, "wave.txt"))
 
@@ -200,9 +223,12 @@ class Probe:
             slot = self.known.setdefault((band, i), [threading.Lock(), None])
         with slot[0]:
             if slot[1] is None:
-                slot[1] = free_freq(self.corner, band, VC_SPAN[i], T_FREE + 1.2e-9)
+                slot[1] = self.measure(band, i)
                 common.note(f"band {band} at vc {VC_SPAN[i]} V: {slot[1] / 1e9:.3f} GHz")
             return slot[1]
+
+    def measure(self, band, i):
+        return free_freq(self.corner, band, VC_SPAN[i], T_FREE + 1.2e-9)
 
     def span(self, band):
         return self(band, 0), self(band, 1)
@@ -266,6 +292,174 @@ def tune(corner, band, f_target, span):
                             f"{f_target / 1e9:g} GHz")
 
 
+# ---- free-running lines ----
+
+def input_load(corner, cell, port, name):
+    """Subcircuit `name` (a vdd vss): the gates on input `port` of `cell` (common.gate_load) with
+    the capacitors that the cell's netlist puts on the port."""
+    path = common.netlist_of(corner, cell)
+    text = common.gate_load(name, common.gate_devices(path, cell, port))
+    caps = []
+    for line in common.subckt_lines(path, cell)[1:]:
+        toks = line.split()
+        if len(toks) > 3 and toks[0][0] in "Cc" and port in toks[1:3]:
+            if set(toks[1:3]) != {port, "vss"}:
+                raise common.BenchError(f"{cell}.{port}: capacitor {toks[0]} not to vss")
+            caps.append(f"C{toks[0]} a vss {toks[3]}")
+    return text.replace("\n.ends", "\n" + "\n".join(caps) + "\n.ends") if caps else text
+
+
+PFD_INPUTS = [("ref", "refr"), ("fb", "fb"), ("sel", "sel"), ("selr", "selr")]
+
+
+def pfd_load(corner):
+    """The PFD's inputs in the ALIGN deck in place of the PFD. Its outputs drive nothing that
+    this bench reads, so only its load on refr, fb, sel and selr is kept."""
+    return "\n".join([input_load(corner, "pfd", port, f"load_pfd_{port}") for port, _ in PFD_INPUTS]
+                     + [f"Xload_pfd_{port} {net} vdd vss load_pfd_{port}"
+                        for port, net in PFD_INPUTS])
+
+
+POINT_NETS = {"vc", "iline", "vbp", "vbn", "sel", "selr", "refr", "fb", "fbd", "tap1", "tap2",
+              "tap3", "tap4", "div_clk"}
+
+
+def for_point(ic, k):
+    """.ic lines of one point's circuit, renamed to point k of free_lines (nets and instances
+    get _k); sel and selr are left to div8."""
+    def rename(m):
+        head, dot, rest = m.group(1).partition(".")
+        if dot:
+            return f"v({head}_{k}.{rest})"
+        return f"v({head}_{k})" if head.lower() in POINT_NETS else m.group(0)
+
+    ic = re.sub(r"\s*v\((?:ref|sel|selr)\)=\S+", "", ic, flags=re.I)
+    return re.sub(r"v\(([\w.]+)\)", rename, ic, flags=re.I)
+
+
+def stepped(tag, attempt):
+    """attempt(tag, step) at each of ALIGN_STEPS in turn while it stalls."""
+    for k, step in enumerate(ALIGN_STEPS):
+        try:
+            return attempt(f"{tag}_s{step * 1e13:.0f}" if k else tag, step)
+        except common.BenchError as e:
+            if k == len(ALIGN_STEPS) - 1 or "timestep too small" not in str(e).lower():
+                raise
+            # ngspice's message stays out of the log: signoff reads its words as the bench's own
+            common.note(f"{tag}: stalled at a {step * 1e12:g} ps step, run again at "
+                        f"{ALIGN_STEPS[k + 1] * 1e12:g} ps")
+
+
+def free_lines(corner, tag, points, tstop):
+    """Free-running frequencies (Hz) of points [(band, vc)], each point the ALIGN deck's circuit
+    (vi, rbias, line, div8, the PFD's load, tap4's load) in one deck. align, inj_en, rst_n and
+    REF are shared sources: align high until 0.2 ns as in START_ALIGN, then low with REF and
+    inj_en, so no window opens. vi and rbias start from their operating point at the point's vc,
+    the line from its state held open by sel (bench_tuning). The frequency is the mean over
+    tap1's rising edges after the first FREE_SKIP that follow align's fall."""
+    # div8's clock input slows the line by 0.15 % against its gates alone (common.gate_load), so
+    # every line keeps its div8
+    lines = [common.supply(), common.BENCH_INV, "Vicp icp_ref 0 0.3", "Vref ref 0 0",
+             f"Valign align 0 {pwl(START_ALIGN)}", "Vinj inj_en 0 0", "Vrst rst_n 0 {vdd}"]
+    lines += [input_load(corner, "pfd", port, f"load_pfd_{port}") for port, _ in PFD_INPUTS]
+    for k, (band, vc) in enumerate(points):
+        b2, b1, b0 = ("vdd" if bit else "vss" for bit in bits(band, 3))
+        n = {net: f"{net}_{k}" for net in POINT_NETS}
+        lines += [f"Vvc_{k} {n['vc']} 0 {vc:.5f}",
+                  f"Xvi_{k} {n['vc']} {n['iline']} vdd vss vi",
+                  f"Xrb_{k} {n['iline']} {n['vbp']} {n['vbn']} icp_ref vdd vss rbias",
+                  f"Xline_{k} ref {n['sel']} {n['selr']} {b2} {b1} {b0} {n['vbp']} {n['vbn']} "
+                  f"{n['refr']} {n['fb']} {n['fbd']} {n['tap1']} {n['tap2']} {n['tap3']} "
+                  f"{n['tap4']} vdd vss line",
+                  f"Xdiv_{k} {n['tap1']} rst_n inj_en align {n['fbd']} ref {n['sel']} {n['selr']} "
+                  f"{n['div_clk']} vdd vss div8",
+                  f"Cdiv_{k} {n['div_clk']} 0 1f",
+                  f"Xlt4_{k} {n['tap4']} tap4_l_{k} vdd vss bench_inv nf=2"]
+        lines += [f"Xload_pfd_{port}_{k} {n[net]} vdd vss load_pfd_{port}"
+                  for port, net in PFD_INPUTS]
+        lines += [for_point(bias_ic(corner, vc), k),
+                  for_point(bench_tuning.line_ic(band), k),
+                  for_point(bench_tuning.starve_ic(corner), k)]
+    lines.append(ALIGN_OPTIONS)
+    tstop = round(tstop * 1e12) * 1e-12
+    wr = "wrdata wave.txt " + " ".join(f"v(tap1_{k})" for k in range(len(points)))
+    d, _ = stepped(tag, lambda name, step: common.run(
+        corner, name, "\n".join(lines), f"tran {step:.3g} {round(tstop * 1e12)}p uic\n{wr}",
+        tstop=tstop))
+    wave = common.read_wrdata(os.path.join(d, "wave.txt"))
+    t_start = START_ALIGN[-1][0]
+    out = []
+    for k in range(len(points)):
+        r = common.crossings(wave[0], wave[1 + k], corner.vdd / 2, True)
+        r = r[r > t_start][FREE_SKIP:]
+        out.append((len(r) - 1) / (r[-1] - r[0]) if len(r) >= FREE_PERIODS + 1 else None)
+    return out
+
+
+def free_tstop(f_low):
+    """A free_lines run long enough for FREE_PERIODS periods at f_low after the skipped edges
+    (the first rising edge comes about 1.4 periods after align's fall)."""
+    return START_ALIGN[-1][0] + (FREE_SKIP + FREE_PERIODS + 1.5) / f_low
+
+
+def free_freqs(corner, points, f_low):
+    """Frequencies of points [(band, vc)], each in its own free_lines deck sized for FREE_PERIODS
+    at f_low; a point that ran fewer periods is run again, twice as long each time."""
+    # one point a deck: four points in one deck took 1.5 times as long as four decks (tt)
+    def one(point):
+        band, vc = point
+        f_try = f_low
+        for attempt in range(3):
+            tag = f"free_b{band}_vc{vc:.4f}" + (f"_{attempt}" if attempt else "")
+            f = free_lines(corner, tag, [point], free_tstop(f_try))[0]
+            if f is not None:
+                return f
+            f_try /= 2
+        raise common.BenchError(f"band {band} at vc {vc:.4f} V ran fewer than {FREE_PERIODS} "
+                                f"periods after {FREE_SKIP} edges: the ring does not run")
+    return common.pmap(one, points)
+
+
+class FreeProbe(Probe):
+    """Probe on free_lines decks. The fast end is sized for 0.9 of the lowest frequency sought and
+    the slow end for 1.6 times lower (a band's span is 1.43:1 by design, vi)."""
+
+    def measure(self, band, i):
+        f_low = 0.9 * min(FREQS_GHZ) * 1e9 / (1.6 if i == 0 else 1.0)
+        return free_freqs(self.corner, [(band, VC_SPAN[i])], f_low)[0]
+
+
+def tune_all(corner, targets, spans):
+    """tune for every (band, f_target) of targets, the secant's rounds taken together. Returns
+    [(vc, f)] in the order of targets."""
+    pts = {key: [(VC_SPAN[0], spans[key[0]][0]), (VC_SPAN[1], spans[key[0]][1])] for key in targets}
+    done = {}
+    for rnd in range(5):
+        todo = []
+        for band, f_target in [key for key in targets if key not in done]:
+            (v1, f1), (v2, f2) = pts[(band, f_target)][-2:]
+            if f2 == f1:
+                raise common.BenchError(f"band {band}: no vc within {TOL * 100:.1f} % of "
+                                        f"{f_target / 1e9:g} GHz (the secant stalled)")
+            vc = min(max(v2 + (f_target - f2) * (v2 - v1) / (f2 - f1), VC_RANGE[0]), VC_RANGE[1])
+            todo.append(((band, f_target), vc))
+        if not todo:
+            break
+        fs = free_freqs(corner, [(key[0], vc) for key, vc in todo],
+                        0.9 * min(key[1] for key, _ in todo))
+        for (key, vc), f in zip(todo, fs):
+            common.note(f"band {key[0]}, vc {vc:.4f} V: {f / 1e9:.4f} GHz (target {key[1] / 1e9:g})")
+            if abs(f / key[1] - 1) < TOL:
+                done[key] = (vc, f)
+            else:
+                pts[key].append((vc, f))
+    missing = [key for key in targets if key not in done]
+    if missing:
+        raise common.BenchError(f"band {missing[0][0]}: no vc within {TOL * 100:.1f} % of "
+                                f"{missing[0][1] / 1e9:g} GHz")
+    return [done[key] for key in targets]
+
+
 # ---- measurements ----
 
 def edge_margin(sel_edges, other_edges, period):
@@ -298,7 +492,7 @@ def release_of(t, sel, level, t_align_fall):
     return rel[0] if len(rel) else None
 
 
-def aligned_run(corner, tag, band, vc, f_ring, phase, delay):
+def aligned_run(corner, tag, band, vc, f_ring, phase, delay, **circuit):
     """ALIGN from one ring phase: REF from T_REF0 + phase T/5, align high from d after REF's
     first fall to d after its third, inj_en rising with align's fall. align must span a REF fall
     that reaches tap1 while it is high (the logic holds it for a REF/4 tick), or div8 has no
@@ -315,7 +509,7 @@ def aligned_run(corner, tag, band, vc, f_ring, phase, delay):
     inj_pts = [(0.0, 0), (t_a0, 0), (t_a0 + EDGE, 1)]
     tstop = t0 + judged * t_ref + 1.25 * t_ring
     sig = ["xline.refi", "sel", "selr", "tap1", "fbd", "xline.n5"]
-    wave = sim(corner, tag, band, vc, tstop, ref_edges, align_pts, inj_pts, sig)
+    wave = sim(corner, tag, band, vc, tstop, ref_edges, align_pts, inj_pts, sig, **circuit)
     return wave, t_a0, t_ring
 
 
@@ -350,23 +544,25 @@ def judge(corner, tag, wave, t_a0, t_ring):
 
 
 def run(corner):
-    probe = Probe(corner)
-    found = common.pmap(lambda f: search_bands(probe, f * 1e9), FREQS_GHZ)
-    configs = {}
-    for f_ghz, (fast, slow) in zip(FREQS_GHZ, found):
+    probe = FreeProbe(corner)
+    configs = []
+    for f_ghz in FREQS_GHZ:
+        fast, slow = search_bands(probe, f_ghz * 1e9)
         common.note(f"{f_ghz:g} GHz: fastest band {fast}, slowest band {slow}")
-        for b in sorted({fast, slow}):
-            configs[(f_ghz, b)] = None
-    tuned = common.pmap(lambda c: tune(corner, c[1], c[0] * 1e9, probe.span(c[1])), list(configs))
+        configs += [(f_ghz, b) for b in sorted({fast, slow})]
+    spans = {b: probe.span(b) for _, b in configs}
+    tuned = tune_all(corner, [(b, f_ghz * 1e9) for f_ghz, b in configs], spans)
     configs = dict(zip(configs, tuned))
     jobs = [(f_ghz, band, d, k % N_PHASES)
             for k, (f_ghz, band, d) in enumerate((f, b, d) for (f, b) in configs for d in DELAYS)]
+    pfd = pfd_load(corner)
 
     def one(job):
         f_ghz, band, d, k = job
         vc, f = configs[(f_ghz, band)]
         tag = f"align_{f_ghz:g}ghz_b{band}_p{k}_d{d * 1e12:.0f}"
-        wave, t_a0, t_ring = aligned_run(corner, tag, band, vc, f, k, d)
+        wave, t_a0, t_ring = stepped(tag, lambda name, step: aligned_run(
+            corner, name, band, vc, f, k, d, step=step, pfd=pfd, options=ALIGN_OPTIONS))
         return judge(corner, tag, wave, t_a0, t_ring)
 
     res = common.pmap(one, jobs)

@@ -83,3 +83,91 @@ def test_release_of():
     sel = np.where((t > 100 * PS) & (t < 500 * PS), 0.7, 0.0)
     assert bench_align.release_of(t, sel, 0.35, 200 * PS) == pytest.approx(500 * PS, abs=PS)
     assert bench_align.release_of(t, sel, 0.35, 600 * PS) is None
+
+
+def test_for_point_renames_nets_and_instances():
+    ic = (".ic v(xvi.y)=0.12 v(iline)=0.38 v(vbp)=0.41 v(icp_ref)=0.3\n"
+          ".ic v(xline.n1)={vdd} v(sel)={vdd} v(selr)=0 v(ref)=0 v(fbd)={vdd}")
+    out = bench_align.for_point(ic, 3)
+    assert "v(xvi_3.y)=0.12" in out and "v(iline_3)=0.38" in out and "v(vbp_3)=0.41" in out
+    assert "v(icp_ref)=0.3" in out and "v(xline_3.n1)={vdd}" in out and "v(fbd_3)={vdd}" in out
+    assert "sel" not in out and "v(ref)" not in out
+
+
+def test_input_load_keeps_port_capacitor(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt blk a b vdd vss\nNp1 y a vdd vdd pmos_lvt l=21n nfin=3\n"
+                    "Nn1 y a vss vss nmos_lvt l=21n nfin=2\nCw_a a vss {cwire*cscale}\n"
+                    "Cw_y y vss {cwire*cscale}\n.ends\n")
+
+    class Corner:
+        netlist = str(cell)
+
+    text = bench_align.input_load(Corner(), "blk", "a", "load_blk_a")
+    assert "nfin=3" in text and "nfin=2" in text
+    assert "CCw_a a vss {cwire*cscale}" in text and "Cw_y" not in text
+    assert text.rstrip().endswith(".ends")
+
+
+def fake_free(spans, calls):
+    """free_freqs of rings whose frequency is linear in vc between their span's ends."""
+    lo, hi = bench_align.VC_SPAN
+
+    def free(corner, points, f_low):
+        calls.append(list(points))
+        return [spans[b][0] + (spans[b][1] - spans[b][0]) * (vc - lo) / (hi - lo)
+                for b, vc in points]
+    return free
+
+
+def test_free_probe_sizes_slow_end_longer(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench_align, "free_freqs", fake_free(SPANS, calls))
+    probe = bench_align.FreeProbe(None)
+    assert bench_align.search_bands(probe, 3.2e9) == bench_align.bands_for(SPANS, 3.2e9)
+    assert probe.span(5) == SPANS[5]
+    assert len(calls) == len({tuple(c) for c in calls})          # each point once
+
+
+def test_tune_all_secant_to_tolerance(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench_align, "free_freqs", fake_free(SPANS, calls))
+    targets = [(5, 3.2e9), (2, 4.8e9)]
+    res = bench_align.tune_all(None, targets, SPANS)
+    assert len(calls) == 1 and len(calls[0]) == 2            # linear rings: one round
+    for (band, f), (vc, f_got) in zip(targets, res):
+        assert abs(f_got / f - 1) < bench_align.TOL
+    flat = {5: (3.0e9, 3.0e9)}
+    with pytest.raises(common.BenchError):
+        bench_align.tune_all(None, [(5, 3.2e9)], flat)
+
+
+def test_free_freqs_reruns_short_runs_longer(monkeypatch):
+    stops = []
+
+    def lines(corner, tag, points, tstop):
+        stops.append(tstop)
+        return [None if len(stops) == 1 else 2.5e9]
+    monkeypatch.setattr(bench_align, "free_lines", lines)
+    assert bench_align.free_freqs(None, [(7, 0.125)], 3e9) == [2.5e9]
+    assert stops[1] > stops[0]
+    monkeypatch.setattr(bench_align, "free_lines", lambda corner, tag, points, tstop: [None])
+    with pytest.raises(common.BenchError):
+        bench_align.free_freqs(None, [(7, 0.125)], 3e9)
+
+
+def test_stepped_moves_on_only_after_a_stall():
+    tried = []
+
+    def attempt(tag, step):
+        tried.append((tag, step))
+        if len(tried) == 1:
+            raise common.BenchError(f"{tag}: doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+        return step
+    assert bench_align.stepped("run", attempt) == bench_align.ALIGN_STEPS[1]
+    assert tried[0] == ("run", bench_align.ALIGN_STEPS[0]) and tried[1][0] != "run"
+
+    def crash(tag, step):
+        raise common.BenchError("no waveform file")
+    with pytest.raises(common.BenchError):
+        bench_align.stepped("run", crash)

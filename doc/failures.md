@@ -308,16 +308,27 @@ loop --corner tt`).
   to cancel: 8.6 steps at 14.7 aC a step. The held vc was not the cause: pumps held 5 mV below and
   above the estimate moved the null by 0.1 step (−6.04 and −6.21, scratch probe at ss, 17:05).
   Fix: the force is exactly zero while hold is below vdd/2 (`force_gain`, with a test).
-- **With the force fixed, the null runs still read 1 to 2 steps low.** In `signoff sim
-  signoff/varclk.toml loop --corner ss` (17:14) TRIM started at −6 (null −6.13), read early, and
-  stepped to −5 and −4 before its late majority reversed; at tt (`make demo`, 17:14) it started at 0
-  (null −0.42) and stepped to 1 and 2; at ff (09:16) it went from 10 to 11. The loop's own null is
-  therefore about 1.6, 1.9 and 1.1 steps above the estimate at ss, tt and ff: a net UP charge of
-  about 24, 22 and 9 aC a window that the replay does not see. The held vc is not the cause (0.1
-  step for 5 mV, above). Cause not found yet: a run with the real PFD driving each pump in place of
-  the replay stopped on "timestep too small" at its last time point (scratch probe, ss and tt,
-  18:31, and again at 20:21 with the run ending 0.3 ns later), so it gave no figure. Each step read on the wrong side costs 24 ns of loop transient,
-  about 300 s of CPU; lock is met at every corner with it. Open.
+- **With the force fixed, the loop's trim still walked one step past the estimated null.** In
+  `signoff sim signoff/varclk.toml loop --corner ss` (17:14) TRIM started at −6 (null −6.13), read
+  early, and stepped to −5 and −4 before its late majority reversed; at tt (`make demo`, 17:14) it
+  started at 0 (null −0.42) and stepped to 1 and 2. A closed loop of the top without the logic
+  (scratch probe at tt, trim 1, 23:30) turned `late` between a skew of −0.10 and +0.31 ps, as the
+  arbiter bench does, so the arbiter was not the cause. A loop run at tt with vc started 10 mV
+  below its lock value and `late` saved (23:34) settled at −0.56 ps of skew at trim −1 with `late`
+  low from 112.6 ns, yet TRIM stepped again to −2 at 131.55 ns. Cause: a logic fault. A trim step
+  reaches the pump one tick after its decision (the trim output register), and `late` reaches the
+  sequencer two ticks after the PFD sets it (the synchroniser), so the two ticks that TRIM skipped
+  after a step were used up before the new code had acted. Every decision saw the code before
+  the last step, and the trim ended one LSB past the code where `late` reversed. The null runs
+  were right. Fix: TRIM skips four ticks, so the next sample is taken two ticks (about 2.5 loop
+  time constants) after the step took effect, and the logic testbench's scenario "trim preset off
+  the null with inwin high" now requires the trim to end within one LSB of the bring-up's code
+  (the former logic fails it with 8 LSB moved against 6 ± 1).
+- **The first trim decision after CLOSE read the vc offset, not the trim.** With SETTLE at one
+  tick and vc started 10 mV above its lock value, the first decision always read early and stepped
+  the trim up, away from the preset's side of the null. Fix: vc starts 10 mV below its lock value,
+  so the first decision reads late like the preset (the code above the estimated null), TRIM takes
+  one step down and its late majority reverses at the next decision.
 - **The loop bench cost 65 to 100 minutes a corner against 40** (sign-off run of 03:47: 4135 /
   4764 / 6102 s at tt / ss / ff). Cause: the logic reached CLOSE at 107.5 ns, with five ticks of
   ALIGN, two-sample trim decisions with three ticks skipped after each step, and LOCK_N 2; the
@@ -529,6 +540,18 @@ logic's testbench).
   17.85 uW. `pfd` took 75 / 69 / 72 s at tt / ss / ff alone (runs of 23:30, 23:46 and 23:47), and
   `pfd_logic` 104 / 107 / 120 s beside one other run (23:32 to 23:36). With the fault applied,
   `pfd` missed `pfd_reset` at 69.6 / 65.1 / 67.9 ps (23:36 to 23:40).
+- **Bench `align` cost about 17 minutes a corner in the CI run of 20:33.** About half went to
+  the band search and the tune (about 20 free-running decks of line, div8, PFD, obuf and pad,
+  about 25 s each) and half to the six ALIGN runs (about 90 s each). Fix: in the ALIGN runs and
+  the probes the PFD is replaced by the load of its inputs (their gates and the netlist's wire
+  capacitors on those ports), which moved sel's edges by 0.02 ps against the PFD's netlist (4.8 GHz,
+  band 2, tt), and the runs use KLU; each probe is a short deck started by align alone. Several
+  lines in one deck ran slower (4 points in 54.8 s against 9.4 s for one), a 3 ps step stalled,
+  and the line without div8 on tap1 ran 0.15 % fast, so div8 stays in every probe. At ff ten
+  probe decks stalled at 2 ps on vi's y or vb0 and are rerun at 1.9 and 1.5 ps (at most 0.04 % in
+  frequency). Bench: 529 / 627 / 613 s at tt / ss / ff alone, with the same bands and figures
+  within 0.35 points of the CI run of 20:33; `ref_stop`, which shares its decks, gave the same tt
+  figures (00:53).
 - **A planted fault sat too close to its bar.** The first reset-delay fault gave 24.6 ps at tt
   against the 25 ps bar. Fix: the fault moves the reset bias instead (67 ps at tt).
 - **Bench figures could pass a wrong design (DR18).** Gains and df/dI were not checked for sign,
