@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -23,7 +24,7 @@ G_TARGET = 0.27
 G_NOM = 32
 VLO, VMID, VHI = 0.125, 0.225, 0.325
 VC_MIN, VC_MAX = 0.10, 0.35
-VC_OFFSET = 0.010
+VC_OFFSET = -0.010      # vc starts below its lock value: see run()
 PHASE_TOL = 10e-12
 LAST = 20
 TOP = os.path.join(common.ROOT, "spice", "mdll.spice")
@@ -41,6 +42,20 @@ CTRL_RUN = 1 << 0
 CTRL_ENTRY_ALIGN = 1 << 1
 STATUS_STATE = (0, 4)          # (lsb, width) of the state field
 STATUS_FLAGS = {"lock_err": 9, "ref_lost": 10}
+
+# ---- preparation runs at once ----
+# The runs before the transient are independent in part (the PFD alone needs no band), so the
+# bench runs up to PREP_JOBS of them side by side for its first few minutes. CI sets VARCLK_JOBS
+# to 1 for the other benches; the loop is the longest bench, so its preparation gets a pool of its own.
+PREP_JOBS = max(1, int(os.environ.get("VARCLK_LOOP_JOBS", "4")))
+
+
+def prep_map(fn, items):
+    """Map fn over items on the preparation pool, keeping order; the first failure is raised."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=PREP_JOBS) as ex:
+        return list(ex.map(fn, items))
+
 
 # ---- entry at CLOSE (DR28) ----
 SETTLE_TICKS = 1
@@ -194,11 +209,17 @@ def pick_band(f):
     return best
 
 
-def find_band_and_vc(corner, netlist):
+def band_survey(corner, netlist, pool=common.pmap):
+    """Frequency of every band at VLO and VHI: {(band, vc): Hz or None}."""
     pts = [(b, v) for b in range(8) for v in (VLO, VHI)]
     halves = [pts[:8], pts[8:]]
-    res = common.pmap(lambda i: free_running(corner, netlist, f"free_bands{i}", halves[i]), [0, 1])
-    f = dict(zip(pts, res[0] + res[1]))
+    res = pool(lambda i: free_running(corner, netlist, f"free_bands{i}", halves[i]), [0, 1])
+    return dict(zip(pts, res[0] + res[1]))
+
+
+def find_band_and_vc(corner, netlist, f=None):
+    """(band, lock vc, Kvco) from the band survey f (run here when None) and three vc points."""
+    f = band_survey(corner, netlist) if f is None else f
     for b in range(8):
         lo, hi = f[(b, VLO)], f[(b, VHI)]
         note(f"band {b}: " + (f"{lo / 1e9:.3f}" if lo else "below 1") + " GHz at vlo, "
@@ -335,18 +356,28 @@ def null_code(trims, q0, q1, dskew, skew_flip):
     return float(-(a + c * skew_flip) / b), float(b), c
 
 
-def pfd_windows(corner, netlist):
-    """The PFD alone (the pfd bench's deck): a warm-up window, REF and fb together, fb 1 ps late,
-    then one window a skew of NULL_SKEWS. Returns its wave file's columns, REF's edge times and
-    the late output after each skew."""
-    cycles = [dict(skew=0.0), dict(skew=0.0), dict(skew=1e-12)] + [dict(skew=x) for x in NULL_SKEWS]
-    body, control, tstop, edges = bench_pfd.deck(corner, cycles, NULL_STEP)
-    d, _ = common.run(corner, "null_pfd", body, control, tstop=tstop, netlist=netlist)
-    cols = common.read_wrdata(os.path.join(d, "wave.txt"))
-    t, late = cols[0], cols[3]
-    lates = [bench_pfd.level_after(t, late, edges[3 + k] + bench_pfd.T / 2, corner.vdd)
-             for k in range(len(NULL_SKEWS))]
-    return cols, edges, lates
+def pfd_windows(corner, netlist, pool=common.pmap):
+    """The PFD alone (the pfd bench's deck), in two runs side by side. The first: a warm-up
+    window, REF and fb together, fb 1 ps late, then the first half of NULL_SKEWS; the second: a
+    warm-up window, REF and fb together, then the rest. Returns the first run's wave file columns
+    and REF's edge times, and the late output after each skew."""
+    half = (len(NULL_SKEWS) + 1) // 2
+    runs = [("null_pfd", [dict(skew=0.0), dict(skew=0.0), dict(skew=1e-12)], NULL_SKEWS[:half]),
+            ("null_pfd_b", [dict(skew=0.0), dict(skew=0.0)], NULL_SKEWS[half:])]
+
+    def one(run):
+        tag, lead, skews = run
+        cycles = lead + [dict(skew=x) for x in skews]
+        body, control, tstop, edges = bench_pfd.deck(corner, cycles, NULL_STEP)
+        d, _ = common.run(corner, tag, body, control, tstop=tstop, netlist=netlist)
+        cols = common.read_wrdata(os.path.join(d, "wave.txt"))
+        t, late = cols[0], cols[3]
+        lates = [bench_pfd.level_after(t, late, edges[len(lead) + k] + bench_pfd.T / 2, corner.vdd)
+                 for k in range(len(skews))]
+        return cols, edges, lates
+
+    (cols, edges, lates_a), (_, _, lates_b) = pool(one, runs)
+    return cols, edges, lates_a + lates_b
 
 
 def replay(t, v, windows, half):
@@ -363,52 +394,55 @@ def replay(t, v, windows, half):
     return "PWL(" + " ".join(f"{x:.7e} {y:.5g}" for x, y in pts) + ")"
 
 
-def pump_charges(corner, netlist, cols, edges, vc0, gcode):
-    """One vi + rbias + pump a trim of NULL_TRIMS, vc held at vc0, from up and dn replayed out of
-    the PFD's record: REF and fb together twice, then fb 1 ps late twice. Returns each pump's
-    charge into vc over the second window of each pair (C), [at 0 ps], [at 1 ps]."""
+def pump_charges(corner, netlist, cols, edges, vc0, gcode, pool=common.pmap):
+    """vi + rbias + pump at each trim of NULL_TRIMS (a deck each), vc held at vc0, from up and dn
+    replayed out of the PFD's record: REF and fb together twice, then fb 1 ps late twice. Returns
+    each pump's charge into vc over the second window of each pair (C), [at 0 ps], [at 1 ps]."""
     t, up, dn = cols[0], cols[1], cols[2]
     period = bench_pfd.T
     half = period / 4
     play = [REPLAY_AT + half + k * period for k in range(4)]
     windows = [(edges[1], play[0]), (edges[1], play[1]), (edges[2], play[2]), (edges[2], play[3])]
     gl = " ".join(level(x) for x in bits(gcode, 6))
-    body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vhi hi 0 {vdd}",
-            f"Vup up 0 {replay(t, up, windows, half)}", f"Vdn dn 0 {replay(t, dn, windows, half)}"]
-    for k, trim in enumerate(NULL_TRIMS):
-        tl = " ".join(level(x) for x in bits(trim & 0x3F, 6))
-        body += [f"Vvc{k} vc{k} 0 {vc0:.6f}",
-                 f"Xvi{k} vc{k} il{k} vdd vss vi",
-                 f"Xrb{k} il{k} vbp{k} vbn{k} icp{k} vdd vss rbias",
-                 f"Xcp{k} up dn 0 0 0 {gl} {tl} icp{k} vc{k} vdd vss cp"]
-        for n in (f"il{k}", f"vbp{k}", f"vbn{k}", f"icp{k}"):
-            body.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
-    body.append(".options method=trap klu")
+    up_pwl, dn_pwl = replay(t, up, windows, half), replay(t, dn, windows, half)
     tstop = REPLAY_AT + 4 * period
-    vecs = " ".join(f"i(Vvc{k})" for k in range(len(NULL_TRIMS)))
-    control = f"tran 1p {tstop:.5g} 0 {NULL_STEP:.3g}\nwrdata charge.dat {vecs}"
-    d, _ = common.run(corner, "null_pump", "\n".join(body), control, tstop=tstop, netlist=netlist)
-    c = common.read_wrdata(os.path.join(d, "charge.dat"))
-    tc = c[0]
 
-    def charge(i, a, b):
-        m = (tc >= a) & (tc <= b)
-        if m.sum() < 100:
-            raise BenchError(f"trim null: too few points between {a:.4g} and {b:.4g} s")
-        # ngspice's source current runs from + through the source: charge into vc is its integral
-        return float(np.trapezoid(i[m], tc[m]))
+    def one(trim):
+        tl = " ".join(level(x) for x in bits(trim & 0x3F, 6))
+        body = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vhi hi 0 {vdd}",
+                f"Vup up 0 {up_pwl}", f"Vdn dn 0 {dn_pwl}",
+                f"Vvc vc 0 {vc0:.6f}",
+                "Xvi vc il vdd vss vi",
+                "Xrb il vbp vbn icp vdd vss rbias",
+                f"Xcp up dn 0 0 0 {gl} {tl} icp vc vdd vss cp"]
+        body += [f"Cw_{n} {n} vss {{cwire*cscale}}" for n in ("il", "vbp", "vbn", "icp")]
+        body.append(".options method=trap klu")
+        control = f"tran 1p {tstop:.5g} 0 {NULL_STEP:.3g}\nwrdata charge.dat i(Vvc)"
+        d, _ = common.run(corner, f"null_pump_t{trim:+d}", "\n".join(body), control, tstop=tstop,
+                          netlist=netlist)
+        tc, i = common.read_wrdata(os.path.join(d, "charge.dat"))
 
-    q0 = [charge(c[1 + k], play[1] - half, play[1] - half + period) for k in range(len(NULL_TRIMS))]
-    q1 = [charge(c[1 + k], play[3] - half, play[3] - half + period) for k in range(len(NULL_TRIMS))]
-    return q0, q1
+        def charge(a, b):
+            m = (tc >= a) & (tc <= b)
+            if m.sum() < 100:
+                raise BenchError(f"trim null: too few points between {a:.4g} and {b:.4g} s")
+            # ngspice's source current runs from + through the source: charge into vc is its integral
+            return float(np.trapezoid(i[m], tc[m]))
+
+        return (charge(play[1] - half, play[1] - half + period),
+                charge(play[3] - half, play[3] - half + period))
+
+    res = pool(one, NULL_TRIMS)
+    return [q[0] for q in res], [q[1] for q in res]
 
 
-def trim_null(corner, netlist, vc0, gcode):
+def trim_null(corner, netlist, vc0, gcode, pfd=None, pool=common.pmap):
     """The trim's null (a real number) and the code preset for TRIM: the code above it, which
-    reads late, so that TRIM takes one step down and its late majority reverses."""
-    cols, edges, lates = pfd_windows(corner, netlist)
+    reads late, so that TRIM takes one step down and its late majority reverses. pfd: the
+    result of pfd_windows (run here when None)."""
+    cols, edges, lates = pfd_windows(corner, netlist) if pfd is None else pfd
     flip = bench_pfd.threshold(NULL_SKEWS, lates, 0)   # late turns from 0 (fb first) to 1
-    q0, q1 = pump_charges(corner, netlist, cols, edges, vc0, gcode)
+    q0, q1 = pump_charges(corner, netlist, cols, edges, vc0, gcode, pool)
     note("trim null runs: late after skews " + ", ".join(f"{x * 1e12:+.2f} ps: {l}"
                                                          for x, l in zip(NULL_SKEWS, lates)))
     note("pump charge a window (aC) at trims " + ", ".join(
@@ -558,7 +592,8 @@ def loop_deck(corner, so, cells, band, vc_start):
 
 
 WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(Vdd)", "v(o_locked)",
-         "v(o_hold)", "v(o_align)", "v(o_inj_en)", "v(xdut.sel)", "state", "trim"]
+         "v(o_hold)", "v(o_align)", "v(o_inj_en)", "v(xdut.sel)", "state", "trim", "v(late)",
+         "v(rx_late)"]
 
 
 def loop_control(vdd):
@@ -762,7 +797,12 @@ def run(corner):
     if names:
         note(f"DEVELOPMENT RUN on stand-ins for {', '.join(names)}: no figure is printed")
     netlist = netlist_copy(corner, names)
-    band, vc_lock, kvco = find_band_and_vc(corner, netlist)
+
+    # band survey and the PFD's null windows side by side
+    jobs = [lambda: band_survey(corner, netlist, prep_map),
+            lambda: pfd_windows(corner, netlist, prep_map)]
+    survey, pfd = prep_map(lambda job: job(), jobs)
+    band, vc_lock, kvco = find_band_and_vc(corner, netlist, survey)
     s_up, s_dn = pump_slope(corner, netlist, vc_lock)
     gcode, g32 = gain_code(kvco, s_up, s_dn)
     note(f"pump at G = {G_NOM}: {s_up / 1e6:.2f} V/us UP, {s_dn / 1e6:.2f} V/us DN; g(32) = {g32:.4f}")
@@ -772,12 +812,16 @@ def run(corner):
         raise BenchError(f"G = {gcode} for g = {G_TARGET} is outside 1..63 (cal_err)")
     g = g32 * gcode / G_NOM
     note(f"G = {gcode}: g = {g:.3f}, tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
-    null, trim = trim_null(corner, netlist, vc_lock, gcode)
+    null, trim = trim_null(corner, netlist, vc_lock, gcode, pfd, prep_map)
     writes = register_writes(band, gcode, trim)
     so = compile_logic(corner, writes)
+    # vc starts 10 mV below its lock value, so the ring is slow and the first trim decision reads
+    # late, on the same side as the preset (the code above the estimated null). From above, the
+    # first decision read early whatever the trim and the trim walked up past the null first.
     vc_start = vc_lock + VC_OFFSET
     note(f"entry: band {band}, G {gcode}, trim {trim} (null {null:+.2f}), SETTLE {SETTLE_TICKS}, LOCK_N {LOCK_SAMPLES}, "
-         f"TRIM_N {TRIM_SAMPLES}; vc held at {vc_start:.4f} V ({VC_OFFSET * 1e3:.0f} mV above the "
+         f"TRIM_N {TRIM_SAMPLES}; vc held at {vc_start:.4f} V ({abs(VC_OFFSET) * 1e3:.0f} mV "
+         f"{'above' if VC_OFFSET > 0 else 'below'} the "
          f"lock vc) while the logic holds the pump")
     note(f"operating point and logic ready in {time.time() - t_start:.0f} s")
     d, (t, w) = loop_run(corner, netlist, so, band, vc_start, gcode, trim, names)

@@ -82,10 +82,13 @@ module varclk_seq (
   localparam logic [15:0] PRESET_WAIT = 16'd16;
   localparam logic [15:0] LEVEL_WAIT  = 16'd8;
   localparam logic [15:0] CLEAR_WAIT  = 16'd4;
-  localparam logic [15:0] ALIGN_WAIT  = 16'd1;
+  localparam logic [15:0] ALIGN_WAIT  = 16'd0;   // align high one tick: three REF falls reach tap1
   localparam logic [6:0]  FLL_LIMIT   = 7'd64;
   localparam logic [6:0]  TRIM_LIMIT  = 7'd127;
-  localparam logic [1:0]  TRIM_SKIP   = 2'd2;
+  // A step reaches the pump one tick after its decision (the trim output register), and late_s
+  // lags late by two ticks (the synchroniser), so TRIM skips four ticks: the next decision's
+  // sample is taken two ticks (about 2.5 loop time constants) after the step took effect.
+  localparam logic [2:0]  TRIM_SKIP   = 3'd4;
 
   // ------------------------------------------------------------------
   // Registers
@@ -116,7 +119,7 @@ module varclk_seq (
 
   logic [5:0]  samples;
   logic [5:0]  lates;
-  logic [1:0]  skip;
+  logic [2:0]  skip;
   logic        have_dir;
   logic        prev_down;
   logic [6:0]  decisions;
@@ -657,7 +660,7 @@ module varclk_seq (
           S_TRIM: begin
             if (step == '0) begin
               if (skip != '0)
-                skip <= skip - 2'd1;
+                skip <= skip - 3'd1;
               else if (samples + 6'd1 < trim_n) begin
                 samples <= samples + 6'd1;
                 lates   <= lates_now;

@@ -678,9 +678,12 @@ module varclk_logic_tb;
       wait_state(S_LOCKED, 4 * ENTRY_LOCK_N + 64 + 16 * TRIM_OFFSET, reached);
       check(reached, "no lock after TRIM");
       if (reached) begin
+        // Approached from the other side, TRIM stops at the code on this side of the late
+        // majority's reversal, so it ends within one LSB of the bring-up's code. A decision that
+        // samples late before its last step has reached the pump walks one LSB further.
         moved = (offset > 0 ? -1 : 1) * ($signed(trim) - ($signed(trim_null) + offset));
-        check(moved >= TRIM_OFFSET - 2 && moved <= TRIM_OFFSET + 2,
-              $sformatf("trim moved %0d LSB towards the null before the lock, not %0d +- 2",
+        check(moved >= TRIM_OFFSET - 1 && moved <= TRIM_OFFSET + 1,
+              $sformatf("trim moved %0d LSB towards the null before the lock, not %0d +- 1",
                         moved, TRIM_OFFSET));
         check(locked_at - trim_moved_at >= 4.0 * ref_period * ENTRY_LOCK_N,
               $sformatf("locked %0.1f ticks after the trim's last step, under LOCK_N",

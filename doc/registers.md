@@ -124,10 +124,10 @@ over a window of M REF cycles, so a count of M means the ring runs at exactly 8 
 | BAND | 1 | 0 | vlo, vhi | from band 7 towards band 0, count at vlo and at vhi (M = 1024); picks the band whose span holds M with the largest margin; stops once a band is too fast at vlo | FLL, or RESET with band_err |
 | FLL | 1, 0 in kicks | 0 | released | count (M = 1024, or 128 once calibrated); kicks of G = 8 beyond 12.5 % error, otherwise 1 to 8 kicks of G = 1; exits at \|count - M\| <= M/128; 64 rounds at most | GAINCAL before calibration, else ALIGN; RESET with lock_err |
 | GAINCAL | 1, 0 in kicks | 0 | released | G = 3; count, UP kick, count, DN kick, count (M = 4096); G = round(1.5 x CAL_TARGET / delta) with delta the mean of the two steps | FLL, or RESET with cal_err |
-| ALIGN | 1 | 0, then 1 | released | align for 2 ticks; align falls and inj_en rises together; hold stays a tick longer | CLOSE |
+| ALIGN | 1 | 0, then 1 | released | align for 1 tick (three REF falls reach div8 while it is high); align falls and inj_en rises together; hold stays a tick longer | CLOSE |
 | CLOSE | 0 | 1 | released | loop closed | SETTLE |
 | SETTLE | 0 | 1 | released | waits SETTLE ticks | TRIM |
-| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1), and the two ticks after a step are not sampled; ends when the majority reverses or at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
+| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); a step reaches the pump one tick after its decision and late is synchronised over two ticks, so the four ticks after a step are not sampled; ends when the majority reverses or at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
 | LOCKED | 0 | 1 | released | lock flag high; loss of lock when inwin fails 4 of the last 8 samples | FLL; BAND at the third loss |
 
 After a relock the trim is kept, so TRIM goes straight to lock qualification. Band and G change only
@@ -176,7 +176,7 @@ value. The scenarios and what each checks are listed in the following table.
 | 20 ps REF step at lock | entry 1, one REF edge 20 ps late | no loss of lock in 256 ticks |
 | writes and overrides while locked | entry 1, 14 bad writes, good writes, G and trim overrides | reg_err and nothing changed for each bad write, lock kept, overrides applied and released |
 | TRIM waits for the late majority to reverse | entry 1, late held towards mid-range for 8 decisions while the plant's inwin is high from TRIM's start, then released | TRIM kept and flag low while late is held, one LSB a decision, LOCKED no sooner than LOCK_N ticks after the release, lock held |
-| trim preset off the null with inwin high | entry 1, trim 6 LSB off the bring-up's code, late and inwin from the plant | inwin high at TRIM's start, trim moved 4 to 8 LSB towards the null, LOCKED no sooner than LOCK_N ticks after the last step, no error, lock held |
+| trim preset off the null with inwin high | entry 1, trim 6 LSB off the bring-up's code, late and inwin from the plant | inwin high at TRIM's start, trim moved 5 to 7 LSB towards the null (it ends within one LSB of the bring-up's code), LOCKED no sooner than LOCK_N ticks after the last step, no error, lock held |
 
 Monitors run through every scenario: hold stays high from ALIGN's entry until a tick after align
 falls and inj_en rises as align falls; REF/4 outputs change only while REF is low; ref_lost forces
