@@ -437,9 +437,14 @@ def pump_charges(corner, netlist, cols, edges, vc0, gcode, pool=common.pmap):
 
 
 def trim_null(corner, netlist, vc0, gcode, pfd=None, pool=common.pmap):
-    """The trim's null (a real number) and the code preset for TRIM: the code above it, which
-    reads late, so that TRIM takes one step down and its late majority reverses. pfd: the
-    result of pfd_windows (run here when None)."""
+    """The trim's null (a real number) and the code preset for TRIM: the code nearest it. pfd:
+    the result of pfd_windows (run here when None).
+
+    TRIM's first decision comes while vc still settles from below, so it reads late and steps the
+    trim down whatever the code; the late majority reverses at the next decision when the code
+    below the preset lies under the loop's null. The estimate was 0.6 step low to 0.9 step high of
+    the loop's null (ss, ff), so the nearest code leaves half a step for a high estimate where the
+    code above it left none (ff walked 10, 9, 8 from a null read as 9.35)."""
     cols, edges, lates = pfd_windows(corner, netlist) if pfd is None else pfd
     flip = bench_pfd.threshold(NULL_SKEWS, lates, 0)   # late turns from 0 (fb first) to 1
     q0, q1 = pump_charges(corner, netlist, cols, edges, vc0, gcode, pool)
@@ -450,7 +455,7 @@ def trim_null(corner, netlist, vc0, gcode, pfd=None, pool=common.pmap):
     null, b, c = null_code(NULL_TRIMS, q0, q1, 1e-12, flip)
     note(f"late turns at {flip * 1e12:+.3f} ps; charge {b * 1e18:.3f} aC a trim step, "
          f"{c * 1e6:.3f} aC/ps of skew; null at trim {null:+.2f}")
-    preset = int(math.ceil(null))
+    preset = int(round(null))
     if not -32 < preset < 31:
         raise BenchError(f"the trim's null {null:.2f} leaves no preset inside -31..30")
     return null, preset

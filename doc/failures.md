@@ -327,8 +327,14 @@ loop --corner tt`).
 - **The first trim decision after CLOSE read the vc offset, not the trim.** With SETTLE at one
   tick and vc started 10 mV above its lock value, the first decision always read early and stepped
   the trim up, away from the preset's side of the null. Fix: vc starts 10 mV below its lock value,
-  so the first decision reads late like the preset (the code above the estimated null), TRIM takes
-  one step down and its late majority reverses at the next decision.
+  so the first decision reads late and steps the trim down, and the late majority reverses at the
+  next decision once the code lies below the loop's null. With the code above the estimated null
+  as preset, ff walked 10, 9 and 8 from a null read as 9.35 (`signoff sim signoff/varclk.toml loop
+  --corner ff`, 01:50: flag at 179.55 ns, 3230 s), because the estimate lies 0.6 step low (ss) to
+  0.9 step high (ff) of the loop's own null. Fix: TRIM starts at the code nearest the estimated
+  null, which leaves half a step for a high estimate. In the tt run of 01:29 (code above the
+  null, here the same code 0) TRIM stepped from 0 to −1 and reversed, the flag rose at 139.55 ns
+  and refr − fb settled at +0.52 ps.
 - **The loop bench cost 65 to 100 minutes a corner against 40** (sign-off run of 03:47: 4135 /
   4764 / 6102 s at tt / ss / ff). Cause: the logic reached CLOSE at 107.5 ns, with five ticks of
   ALIGN, two-sample trim decisions with three ticks skipped after each step, and LOCK_N 2; the
