@@ -43,10 +43,11 @@ L1 to L6 are the lesser findings of the same reading.
        and the loop bench enters 10 mV from lock.
      - ``logic`` bring-up scenarios (FLL before ALIGN and CLOSE) with the model's assertion that sel
        is high at every REF rise after CLOSE, ``loop`` rows ``lock`` and ``lock_typical``
-     - met. logic 0 failures in 17 scenarios (``logic`` 09:13). Loop: clean-clone CI run of 18:44
-       (commit bdc9d8f) locked 1 at tt / ss / ff, lock flag at 155.6 / 155.6 / 131.6 ns, refr − fb
-       −2.1 / −1.8 / −2.2 ps at the last judged cycle (ss had not locked in the runs of 11:16 and
-       14:20: the bench's vc force leaked into vc, see DR28)
+     - met. logic 0 failures in 17 scenarios, and the loop locked 1 at tt / ss / ff with the lock
+       flag at 139.6 ns at each and refr − fb +0.52 / +1.56 / +0.17 ps over the judged cycles, in
+       the clean-clone CI run of 01:56 on 2026-12-23 (commit 9550247). The bench enters with vc
+       10 mV below its lock value (ss had not locked in the runs of 11:16 and 14:20: the bench's vc
+       force leaked into vc, see DR28)
    * - DR2
      - CLOSE at a random ring phase. REF fell inside the window only 6 % of the time, and
        otherwise the mux swallowed or doubled edges.
@@ -138,10 +139,11 @@ L1 to L6 are the lesser findings of the same reading.
        µs. Each seed gets one PFD and pump transient, the wire-load report runs outside CI, and
        each bench has a CPU budget.
      - CPU a corner in each bench's log, CI time in ``.ci/run``'s log, under 60 min on 8 cores
-     - open: ``tuning`` 588 s and ``duty`` 490 s of CPU at tt against 5 core-minutes, ``align`` 925
-       to 985 s a corner (sign-off run of 03:47); ``loop`` 2682 / 2942 / 2554 s at tt / ss / ff
-       against 2400, and the whole clean-clone CI run of 11:16 4165 s on 8 cores (faults 1198 s).
-       The cuts made are in ``doc/failures.md``
+     - CI met: the clean-clone CI run of 01:56 on 2026-12-23 took 2791 s on 8 cores (spec 2498 s,
+       faults 270 s). Budgets open: ``loop`` 46 / 44 / 50 core-minutes at tt / ss / ff (2269 /
+       2135 / 2497 s a bench, its preparation runs side by side) against 40;
+       ``tuning`` 8 to 11 and ``duty`` 7 to 8 minutes a corner in that run against 5. The cuts made
+       are in ``doc/failures.md``
    * - L1
      - Trimmed phase error. A coarse arbiter offset and trim step leave under 1 ps for the rest
        at the worst of 30 seeds.
@@ -273,8 +275,9 @@ simulation of the mux and fb paths at ss.
        buffers, and REF enters through a receiver in the line.
      - ``loop`` row ``deterministic_jitter``, ``line`` row ``line_match``
      - line_match met, −0.295 / −0.306 / −0.261 ps (``line`` tt 02:27, ss 02:56, ff 03:00). dj_pp_ps
-       4.12 ps at tt in the rerun under DR1. deterministic_jitter met at ss, 3.81 ps (DJ 4.15 ps at
-       tt), in the clean-clone CI run of 03:47, which the README tables. Open: refr
+       4.12 ps at tt in the rerun under DR1. deterministic_jitter met at ss, 1.67 ps (DJ 2.18 ps at
+       tt, 1.84 ps at ff), in the clean-clone CI run of 01:56 on 2026-12-23, which the README
+       tables. Open: refr
        − fb under mismatch has σ 1.92 ps (scratch, tt, 10 seeds) against the plan's 1 to 1.5 ps,
        proposed fix wider first buffer inverters and NAND copies; each REF edge kicks the ring about
        0.8 ps through vbp and vbn, no fix yet
@@ -354,15 +357,20 @@ simulation of the mux and fb paths at ss.
      - LOCKED on inwin alone. W was 13.5 to 26 ps, above the lock row's 10 ps, so TRIM could hand
        over before the trim converged.
      - medium
-     - TRIM ends after the late majority reverses, and W is 6 to 12 ps on each side.
+     - TRIM ends after the late majority reverses, and W is 6 to 12 ps on each side. TRIM skips
+       four ticks after a step, so that each decision samples late after the step has reached the
+       pump (trim output register) and late's synchroniser.
      - ``arbiter`` rows ``pfd_window`` and ``pfd_window_late`` (6 to 12 ps) and ``pfd_late_offset``,
        ``logic`` scenarios "TRIM waits for the late majority to reverse" and "trim preset off the
-       null with inwin high", bring-up and "lock timeout"
+       null with inwin high" (the trim ends within one LSB of the bring-up's code), bring-up and
+       "lock timeout"
      - met: W 9.4 / 6.9 / 10.9 ps with REF first and 9.9 / 7.4 / 10.6 ps with REF after fb at tt /
        ss / ff, late flips at −0.125 ps (``pfd`` tt / ss / ff 02:12 to 02:35, before the sweeps
        became the ``arbiter`` bench; ``arbiter`` tt 17:47 printed the same three tt figures). logic met, 17
        scenarios (``logic`` 02:05), and three scratch mutants of TRIM's hand-over each fail both new
-       scenarios
+       scenarios. The logic before the four-tick skip fails the tightened scenario, 8 LSB moved
+       against 6 ± 1 (scratch run of the logic bench, 00:36 on 2026-12-23); the present logic met,
+       17 scenarios, in the clean-clone CI run of 01:56
    * - DR25
      - Window margin at ss. The close and the ALIGN release came 0.111 T and 0.109 T from n5's
        fall at 4 GHz, and less at 4.8 GHz.
@@ -417,11 +425,14 @@ measured figures.
      - The majority's sample count is a register, and the bench presets the trim near its null
        and lets TRIM run.
      - ``loop`` rows ``lock`` and ``lock_typical`` within the bench's CPU budget
-     - lock met; budget open. Clean-clone CI run of 18:44 (commit bdc9d8f): tt null −0.42, TRIM
-       0 to 2, flag at 155.6 ns; ss null −6.13, TRIM −6 to −4, flag at 155.6 ns; ff null +9.36,
-       TRIM 10 to 11, flag at 131.6 ns; locked 1 at each. The null runs still read 1 to 2 steps
-       low (varclk design failures, section 8.3). Cost: 3042 / 2720 / 2812 s at tt / ss / ff under CI
-       load (429 / 418 / 443 s before the transient) against 2400
+     - lock met; budget open. Clean-clone CI run of 01:56 on 2026-12-23 (commit
+       9550247): tt null −0.41, TRIM 0 to −1; ss null −6.13, TRIM −6 to −7; ff null +9.35, TRIM 9
+       to 8; the late majority reversed at the second decision and the flag rose at 139.6 ns at
+       each, locked 1. The loop's trim had walked one step past the null because TRIM sampled late
+       before its step reached the pump (fixed in the logic, see DR24 and varclk design failures,
+       section 8.3). Cost under CI load: 46 / 44 / 50 core-minutes at tt / ss / ff (transient
+       2047 / 1913 / 2268 s, preparation runs about 710 s, side by side, so the bench took 2269 /
+       2135 / 2497 s) against 40
    * - DR29
      - fbd at 3T/8 raced the normal close, which the tap makes 0.344 / 0.389 / 0.317 T after n5
        rises at tt / ss / ff.

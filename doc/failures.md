@@ -344,87 +344,20 @@ loop --corner tt`).
   for two ticks (the div8 contract asks for one REF fall), TRIM skips two ticks after a step, the
   bench writes TRIM_N 1 and LOCK_N 1, starts the trim at its measured null, caps the run at 200 ns,
   and saves only the vectors it judges.
-- **Open: the loop bench still costs 45 to 51 minutes a corner against 40.** Clean-clone CI run of
-  18:44 (commit bdc9d8f, 8 cores busy): 3042 / 2720 / 2812 s at tt / ss / ff, of which 429 / 418 /
-  443 s before the transient (free-running band search 16 lines, lock-vc runs, pump slope, the null
-  runs, Verilator) and 2613 / 2301 / 2369 s for 197 / 197 / 173 ns of loop. The logic's own
-  sequence sets the length: its reset synchroniser and four register writes at one a REF/4 tick,
-  ALIGN and the hand-over put CLOSE at 83.6 ns; SETTLE, one trim decision, one step, two skipped
-  ticks and a second decision, then LOCK_N, put the flag at 131.6 ns at best; the 20 judged
-  cycles add 41 ns. Each trim step read on the wrong side of the null adds 24 ns (tt and ss took
-  one such step in that run). At 12 to 13 s of CPU a simulated ns, 172 ns is already about 36
-  minutes before the null runs. Ways not yet taken: null runs that read the loop's own null (about
-  1.5 steps above the present estimate), a late sweep at the arbiter bench's 2 ps step with only
-  the replayed windows at 1 ps, and a shorter free-running run.
-
-## 9. Logic (rtl)
-
-The logic's testbench runs closed around the real-number model (`signoff sim signoff/varclk.toml
-logic --corner tt`).
-
-- **The testbench read the lock flag on the tick the state became LOCKED, and all three bring-ups
-  failed.** Cause: the outputs are flops a tick after the sequencer. Fix: the waits end two ticks
-  after the state is reached.
-- **Band search never finished with no valid band** (REF at 1.22 GHz). Cause: the watchdog sampled
-  clk_div4 on div_clk, and in band 7 div_clk (about 290 MHz) was slower than clk_div4's edges, so
-  the sampled clock aliased and the watchdog fired in every count. Fix: the watchdog watches a
-  REF/16 beat and fires after 32 quiet div_clk cycles.
-- **With REF stopped high, hold came four windows after the stop and vc moved 42 mV.** Cause: miss
-  went through a two-flop synchroniser and then needed two samples and a flop. Fix: miss is sampled
-  on div_clk's rising edge (it changes at the window's close, with div_clk's fall), and the second
-  miss in a row sets ref_lost at once. Hold now comes after two missed windows, with vc moved
-  21.3 mV (tt, band 4, G 27).
-- **The lock flag fell twice in a two-edge dropout.** Cause: FLL cleared ref_lost while the output
-  flops still held the locked values, so locked blipped high, hold low and inj_en high for half a
-  tick. Fix: BAND and FLL clear ref_lost from their second tick, and the lock flag comes from the
-  sequencer's own flop.
-- **After REF was lost in GAINCAL the restarted band search read band 7 far above M and raised
-  band_err.** Cause: the new count started while GAINCAL's window was still open, so the counter saw
-  no rising enable and kept counting. Fix: a start during an open window closes it for 5 ticks
-  first.
-- **The testbench saw LOCKED at once after REF returned** (long loss, dropout, REF high). Cause: the
-  sequencer stays in LOCKED while clk_div4 is stopped. Fix: the testbench waits for it to leave
-  LOCKED before it waits for the relock.
-- **Verilator did not expand `${VARCLK_ROOT}` in the plant's file list given with -f.** Fix: the
-  bench reads the list, expands variables and resolves paths from the list's folder.
-- **Open: vc moves 21.3 mV from a REF stopped high to hold** (logic testbench, tt, band 4, G 27),
-  against the 15 mV that DR11 asks of the transistor `ref_stop` bench. Cause: each missed window
-  leaves a DN pulse from fb's edge to the window's close by fbd (about T/2), 10.6 mV a window, and
-  the logic needs two misses. The transistor figures and the proposed fix are in section 4.
-- **Open: the FLL's fine kick is wider than half its exit window (DR26).** A G = 1 kick of one REF
-  period moves the count at M = 1024 by 13.4 / 10.3 / 8.3 counts at 400 / 500 / 600 MHz (logic
-  testbench, model at tt), against half the window of 8.5 (the window is ±8). The FLL still lands
-  inside because each step is below the window's full width of 17. The kick lasts one REF period by
-  the PFD's contract, so the logic cannot shorten it. Proposed fix: a fine kick of half a REF
-  period in the PFD (from refr's rise to its fall), which halves each step (6.7 counts at 400 MHz).
-- **A message of the trim scenarios read "locked −0.5 ticks after the release"** when the lock had
-  come before the release (a scratch mutant of the sequencer). Fix: it reads "LOCKED entered ...
-  ticks from the release".
-- **Open: a REF gap shorter than the watchdog goes unseen in BAND, FLL and GAINCAL.** The watchdog
-  waits 32 div_clk cycles (about 64 ns at lock), so a shorter gap can bias that count (in GAINCAL
-  by about one count a REF period of the gap). Longer gaps are caught and the count discarded.
-
-## 10. Real-number model (model)
-
-The model runs in Verilator 5.046 (`python3 -m pytest tests/test_model_plant.py`, and inside the
-logic's testbench).
-
-- **fbd followed n5 with no lag, so a window closed 6.7 ps after REF's edge and raised miss**
-  (logic testbench, bring-up at 500 MHz, tt). Cause: with intra-assignment delays (`x <= #d y`) in
-  an always block, Verilator holds the block for the whole delay and evaluates late, so edges in
-  between were lost. Fix: every delayed edge is its own process (the macro `AFTER`).
-- **"Active region did not converge" at time 0** (obuf, div8's align gate). Cause: `always @(x)` on
-  one signal with a constant delay inside the fork. Fix: those blocks use posedge and negedge.
-- **A kick lasted four REF periods, and div8's count stalled.** Non-blocking assignments in the same
-  blocks as the forks did not update. The cause was not found. Fix: blocking assignments in those
-  blocks, each variable with one writer.
-- **A reset in the middle of a window left the ring at three times its frequency** (11.83 GHz
-  against 3.94 GHz at tt). Cause: the mux's runt travelled around the transport-delay ring as an
-  extra edge pair, where a real ring swallows a pulse shorter than a stage. Fix: pulse rejection at
-  the mux and the first stage; the smoke test makes that runt at each corner and checks the
-  frequency after it.
-- **A loop of `signoff sim` runs over the corners lost tt's tuning table.** Cause: the tuning
-  bench's build folder is wiped by the next run in the same tree. Fix: one scratch tree a corner.
+- **The loop bench cost 45 to 51 minutes a corner against 40** (clean-clone CI run of 18:44,
+  commit bdc9d8f: 3042 / 2720 / 2812 s at tt / ss / ff, of which 429 / 418 / 443 s before the
+  transient). The logic's own sequence sets the length: its reset synchroniser, four register
+  writes at one a REF/4 tick, ALIGN and the hand-over put CLOSE at 83.6 ns, and with one step read
+  on the wrong side (above) the flag rose at 155.6 ns; the 20 judged cycles add 41 ns, at 12 to 14
+  s of CPU a simulated ns. Fix: ALIGN holds align for one tick (three REF falls reach div8 while
+  it is high), so CLOSE comes at 75.6 ns; TRIM reverses at its second decision (above); and the
+  preparation runs go side by side (the PFD's null runs, split in two, beside the band survey,
+  then one deck a pump). In the clean-clone CI run of 01:56 on 2026-12-23 (commit 9550247) the
+  flag rose at 139.6 ns at every corner and the bench took 2269 / 2135 / 2497 s at tt / ss / ff
+  (transient 2047 / 1913 / 2268 s, preparation 222 to 229 s). Open: counted in core-minutes the
+  bench is still over 40, at 46 / 44 / 50 (about 710 s of preparation runs a corner). A 2.5 ps
+  step would cost 39 % less but leave 100 steps a cycle in the judged cycles, and ngspice keeps
+  one maximum step through a run.
 
 ## 11. Benches and simulator
 
@@ -534,7 +467,10 @@ logic's testbench).
   only the PFD's main run (329 s at tt alone, against 680 s at ss for the whole bench before); the
   faults stage still took 1185 s, against 1198 s in the run of 11:16, so the split did not shorten
   it: ngspice runs of the faulted `pfd` and `div8` benches were still going 16 minutes into the
-  stage.
+  stage. In the clean-clone CI run of 01:56 on 2026-12-23, after the
+  `div8`, `pfd` and `align` cuts below and the loop's (section 8.3), CI took 2791 s on 8 cores:
+  spec 2498 s (the loop at ff the longest command, 2497 s) and faults 270 s. `tuning` still took 8
+  to 11 minutes a corner and `duty` 7 to 8 in that run, against 5.
 - **The fault `pfd_reset_bias` still cost about 13 minutes of CI.** The faults stage reruns the
   bench at tt, ss and ff one after another with `VARCLK_JOBS=1`, and the main run was one deck of
   19 REF cycles at a 0.5 ps step (about 330 s a corner). Fix: bench `pfd` keeps only the pulse run
