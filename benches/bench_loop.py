@@ -821,8 +821,8 @@ def run(corner):
     writes = register_writes(band, gcode, trim)
     so = compile_logic(corner, writes)
     # vc starts 10 mV below its lock value, so the ring is slow and the first trim decision reads
-    # late, on the same side as the preset (the code above the estimated null). From above, the
-    # first decision read early whatever the trim and the trim walked up past the null first.
+    # late and steps the trim down (trim_null). From above, the first decision read early
+    # whatever the trim and the trim walked up past the null first.
     vc_start = vc_lock + VC_OFFSET
     note(f"entry: band {band}, G {gcode}, trim {trim} (null {null:+.2f}), SETTLE {SETTLE_TICKS}, LOCK_N {LOCK_SAMPLES}, "
          f"TRIM_N {TRIM_SAMPLES}; vc held at {vc_start:.4f} V ({abs(VC_OFFSET) * 1e3:.0f} mV "
