@@ -133,7 +133,7 @@ power 0.80 mW (2047 s of one core for the transient, 2269 s for the bench). At s
 trim −6 to −7, flag at 139.6 ns, refr − fb +1.56 ps, DJ 1.67 ps, 0.68 mW (1913 s, 2135 s). At ff:
 band 5, G 16, trim 9 to 8, flag at 139.6 ns, refr − fb +0.17 ps, DJ 1.84 ps, 1.00 mW (2268 s,
 2497 s). The specification allows 6 ps of DJ. The lock transient at tt, `doc/plots/lock_tt.png`, was
-drawn by `make demo` at 02:47 on 2026-12-23 from its own run of commit 52ed141 (the same tt
+drawn by `make demo` at 02:47 on 2026-12-23 from its own run of the code of commit 9550247 (the same tt
 figures as the CI run; 1993 s of one core for the transient, exit 0). Tuning curves at tt are in `doc/plots/tuning_tt.png` (from the line before its mux
 replicas were added).
 
