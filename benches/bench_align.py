@@ -1,24 +1,6 @@
 # ------------------------------------------------------------------
 # bench_align.py: ALIGN release and window timing in the line
 # ------------------------------------------------------------------
-# Cells: pfd, vi, rbias, line, div8, wired as in the top. vc comes from a source into vi, icp_ref
-# sits at 0.3 V (where the pump's diode holds it), REF enters through the pad's source resistance
-# with real edges. For 3.2 and 4.8 GHz the bench finds the fastest and the slowest band whose span
-# over the central 80 % of vc (0.125 to 0.325 V) holds the frequency, and the vc that puts the
-# free-running ring within 0.3 % of it. The band search probes only the bands a bisection over the
-# ordered bands needs, each probe once. These probes and the secant's points run the ALIGN
-# deck's circuit free (free_lines), started by align alone and no longer than their periods
-# need. Each band at each frequency gets two ALIGN runs: align falling 20 ps after REF's fall
-# (before the tap1 fall that REF's fall makes) and 100 ps after it (after that fall), from ring
-# phases T/5 apart.
-# In the ALIGN runs the PFD is replaced by its inputs' load (pfd_load), because its outputs
-# feed nothing that is judged here. With the load alone, sel's edges moved by 0.02 ps against
-# the PFD's netlist (4.8 GHz, band 2, tt).
-#
-# A run misses unless the first window after the release holds exactly one REF rise; the run ends
-# just after the window that follows. Every sel edge from the release on is measured against the edges of both
-# mux inputs (REF after the line's receiver, and n5), and every window's close is traced to the tap
-# or to fbd.
 import os
 import re
 import threading
@@ -314,7 +296,8 @@ PFD_INPUTS = [("ref", "refr"), ("fb", "fb"), ("sel", "sel"), ("selr", "selr")]
 
 def pfd_load(corner):
     """The PFD's inputs in the ALIGN deck in place of the PFD. Its outputs drive nothing that
-    this bench reads, so only its load on refr, fb, sel and selr is kept."""
+    this bench reads, so only its load on refr, fb, sel and selr is kept (sel's edges moved by
+    0.02 ps against the PFD's netlist, 4.8 GHz, band 2, tt)."""
     return "\n".join([input_load(corner, "pfd", port, f"load_pfd_{port}") for port, _ in PFD_INPUTS]
                      + [f"Xload_pfd_{port} {net} vdd vss load_pfd_{port}"
                         for port, net in PFD_INPUTS])
