@@ -126,6 +126,10 @@ module varclk_logic (
   logic [5:0]  trim_n;
   logic [15:0] status;
   logic [15:0] count_last;
+  logic        locked_s;
+
+  // the lock flag is cleared by ref_lost from the div_clk domain
+  varclk_sync u_locked (.clk(clk_div4), .rst_n(rst_n), .d(locked), .q(locked_s));
 
   varclk_regs u_regs (
     .clk             (clk_div4),
@@ -139,7 +143,7 @@ module varclk_logic (
     .band_used       (band),
     .gain_used       (gain),
     .trim_used       (trim),
-    .locked          (locked),
+    .locked          (locked_s),
     .run             (run),
     .entry           (entry),
     .clear_err       (clear_err),

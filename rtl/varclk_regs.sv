@@ -89,7 +89,7 @@ module varclk_regs (
       A_CAL_TARGET: bad = wdata == '0;
       A_SETTLE:     bad = wdata == '0;
       A_LOCK_N:     bad = wdata == '0 || wdata > 16'd255;
-      A_TRIM_N:     bad = wdata == '0 || wdata > 16'd63;
+      A_TRIM_N:     bad = wdata > 16'd63 || !wdata[0];
       default:      bad = 1'b1;
     endcase
   end
@@ -103,8 +103,8 @@ module varclk_regs (
       trim_reg   <= '0;
       cal_target <= 16'd2212;
       settle_n   <= 16'd64;
-      lock_n     <= 8'd32;
-      trim_n     <= 6'd16;
+      lock_n     <= 8'd16;
+      trim_n     <= 6'd15;
       reg_err    <= 1'b0;
     end else begin
       clear_err <= 1'b0;
@@ -117,6 +117,11 @@ module varclk_regs (
           A_CTRL: begin
             ctrl      <= {wdata[15:3], 1'b0, wdata[1:0]};
             clear_err <= wdata[2];
+
+            // an override starts from the code in use, never from a stale register
+            if (wdata[3] && !override_band) band_reg <= band_used;
+            if (wdata[4] && !override_gain) gain_reg <= gain_used;
+            if (wdata[5] && !override_trim) trim_reg <= trim_used;
           end
           A_BAND:       band_reg   <= wdata[2:0];
           A_GAIN:       gain_reg   <= wdata[5:0];

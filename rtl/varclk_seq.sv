@@ -122,6 +122,7 @@ module varclk_seq (
   logic [2:0]  skip;
   logic        have_dir;
   logic        prev_down;
+  logic [6:0]  lean_prev;
   logic [6:0]  decisions;
   logic [7:0]  qualified;
   logic [10:0] watch;
@@ -164,15 +165,20 @@ module varclk_seq (
   assign cal_num   = 26'd6 * {10'd0, cal_target} + 26'(cal_step2);
   assign cal_den   = 26'(cal_step2) << 1;
 
+  // TRIM_N is odd (the register refuses an even count), so a majority never ties
   logic [5:0] lates_now;
   logic [6:0] lates_twice;
   logic       late_major;
-  logic       early_major;
+  logic [6:0] lean_now;
 
   assign lates_now   = lates + {5'd0, late_s};
   assign lates_twice = {lates_now, 1'b0};
   assign late_major  = lates_twice > {1'b0, trim_n};
-  assign early_major = lates_twice < {1'b0, trim_n};
+  assign lean_now    = late_major ? lates_twice - {1'b0, trim_n} : {1'b0, trim_n} - lates_twice;
+
+  // a relock settles for an eighth of SETTLE
+  logic [15:0] relock_settle;
+  assign relock_settle = settle_n < 16'd8 ? 16'd1 : settle_n >> 3;
 
   logic [7:0] history_next;
   logic [3:0] fails;
@@ -244,6 +250,7 @@ module varclk_seq (
       skip        <= '0;
       have_dir    <= 1'b0;
       prev_down   <= 1'b0;
+      lean_prev   <= '0;
       decisions   <= '0;
       qualified   <= '0;
       watch       <= '0;
@@ -636,7 +643,7 @@ module varclk_seq (
           S_CLOSE: begin
             hold   <= 1'b0;
             inj_en <= 1'b1;
-            timer  <= settle_n;
+            timer  <= trim_done ? relock_settle : settle_n;
             state  <= S_SETTLE;
           end
 
@@ -669,17 +676,24 @@ module varclk_seq (
                 lates     <= '0;
                 skip      <= TRIM_SKIP;
                 decisions <= decisions + 7'd1;
+                lean_prev <= lean_now;
                 if (decisions == TRIM_LIMIT) begin
                   lock_err <= 1'b1;
                   state    <= S_RESET;
                   step     <= '0;
-                end else if (late_major || early_major) begin
+                end else if (have_dir && prev_down != late_major) begin
+                  // Reversal: keep the code whose late fraction was nearer one half. A tie keeps
+                  // the code the reversal was read on.
+                  if (lean_prev < lean_now)
+                    trim <= prev_down ? trim + 6'd1 : trim - 6'd1;
+                  else
+                    skip <= '0;
+                  trim_done <= 1'b1;
+                  step      <= 4'd1;
+                end else begin
                   have_dir  <= 1'b1;
                   prev_down <= late_major;
-                  if (have_dir && prev_down != late_major) begin
-                    trim_done <= 1'b1;
-                    step      <= 4'd1;
-                  end else if (late_major) begin
+                  if (late_major) begin
                     if (trim == 6'b100000) begin
                       trim_err  <= 1'b1;
                       trim_done <= 1'b1;
@@ -696,6 +710,8 @@ module varclk_seq (
                   end
                 end
               end
+            end else if (skip != '0) begin
+              skip <= skip - 3'd1;
             end else begin
               watch <= watch + 11'd1;
               if (inwin_s) begin

@@ -446,7 +446,7 @@ module varclk_logic_tb;
     begin_scenario(name, 500.0e6);
     write_reg(A_SETTLE, 16'd32);
     write_reg(A_LOCK_N, 16'(ENTRY_LOCK_N));
-    write_reg(A_TRIM_N, 16'd4);
+    write_reg(A_TRIM_N, 16'd3);
     write_reg(A_BAND, {13'd0, band_500});
     write_reg(A_GAIN, {10'd0, gain_500});
     write_reg(A_TRIM, {{10{trim_500[5]}}, trim_500});
@@ -936,7 +936,7 @@ module varclk_logic_tb;
       // good writes while locked
       write_reg(A_SETTLE, 16'd40);
       write_reg(A_LOCK_N, 16'd20);
-      write_reg(A_TRIM_N, 16'd6);
+      write_reg(A_TRIM_N, 16'd7);
       write_reg(A_CAL_TARGET, 16'd2000);
       ticks(2);
       check(!status[ST_REG_ERR], "a good write flagged");
