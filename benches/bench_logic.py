@@ -67,6 +67,7 @@ def build(folder):
     objects = os.path.join(folder, "obj")
     command = (["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                 "--timescale", "1fs/1fs", "--top-module", TOP, "-Mdir", objects,
+                "-LDFLAGS", "-lm",
                 "-j", str(common.jobs())]
                + [f"-I{d}" for d in includes + [MODEL]] + sources + rtl + [TESTBENCH])
     with open(os.path.join(folder, "build.log"), "w") as log:
@@ -76,23 +77,95 @@ def build(folder):
     return os.path.join(objects, "V" + TOP)
 
 
+CORNERS = ("tt", "ss", "ff")
+PARAMS = os.path.join(MODEL, "params")
+MISSES = os.path.join(common.ROOT, "tests", "logic", "misses.txt")
+
+
+def read_misses(path=MISSES):
+    """Listed misses: 'corner: scenario' a line, '#' to the end of a line a comment. A line
+    that names no known corner fails."""
+    if not os.path.exists(path):
+        raise common.BenchError(f"no list of misses {path}")
+    misses = set()
+    for number, line in enumerate(open(path).read().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        corner, _, name = text.partition(":")
+        if corner.strip() not in CORNERS or not name.strip():
+            raise common.BenchError(f"{path}:{number}: not 'corner: scenario': {line}")
+        misses.add((corner.strip(), name.strip()))
+    return misses
+
+
+def failed_checks(text):
+    """Failed checks a scenario, from the log's 'FAIL [scenario] ...' lines."""
+    counts = {}
+    for name in re.findall(r"^FAIL \[(.+?)\] ", text, re.M):
+        counts[name] = counts.get(name, 0) + 1
+    return counts
+
+
+def judge(results, misses):
+    """(failures, scenarios, listed misses that failed, listed misses that passed) over the
+    corners. results: {corner: (failures, scenarios, [(name, verdict)], {name: failed checks})}.
+    A listed scenario that fails is a miss and its failed checks are not counted; every other
+    failure is."""
+    failures = scenarios = 0
+    missed, passed = [], []
+    for corner in CORNERS:
+        count, total, lines, checks = results[corner]
+        scenarios += total
+        for name, verdict in lines:
+            if (corner, name) not in misses:
+                continue
+            if verdict == "FAIL":
+                missed.append(f"{corner}: {name}")
+                count -= checks.get(name, 0)
+            else:
+                passed.append(f"{corner}: {name}")
+        failures += count
+    return failures, scenarios, missed, passed
+
+
 def run(corner):
     folder = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(common.ROOT, "build"),
                           "logic")
     os.makedirs(folder, exist_ok=True)
     binary = build(folder)
-    done = subprocess.run([binary], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(text)
-    if done.returncode != 0:
-        raise common.BenchError(f"the logic testbench crashed (exit {done.returncode}): "
-                                f"{folder}/run.log")
-    failures, scenarios, lines = parse_log(text)
-    for line in text.splitlines():
-        if line.startswith("FAIL") or line.startswith("# ["):
-            common.note(line.lstrip("# "))
-    for name, verdict in lines:
-        common.note(f"scenario {name}: {verdict}")
+    misses = read_misses()
+
+    # one run a corner, side by side
+    runs = {}
+    for name in CORNERS:
+        params = os.path.join(PARAMS, f"{name}.txt")
+        if not os.path.exists(params):
+            raise common.BenchError(f"no model parameters {params}")
+        os.makedirs(os.path.join(folder, name), exist_ok=True)
+        runs[name] = subprocess.Popen([binary, f"+params={params}"], cwd=os.path.join(folder, name),
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    results = {}
+    for name in CORNERS:
+        text, _ = runs[name].communicate()
+        with open(os.path.join(folder, name, "run.log"), "w") as log:
+            log.write(text)
+        if runs[name].returncode != 0:
+            raise common.BenchError(f"the logic testbench crashed at {name} (exit "
+                                    f"{runs[name].returncode}): {folder}/{name}/run.log")
+        count, total, lines = parse_log(text)
+        results[name] = (count, total, lines, failed_checks(text))
+        for line in text.splitlines():
+            if line.startswith("FAIL") or line.startswith("# ["):
+                common.note(f"{name}: " + line.lstrip("# "))
+        for scenario, verdict in lines:
+            common.note(f"{name}: scenario {scenario}: {verdict}")
+
+    failures, scenarios, missed, passed = judge(results, misses)
+    for item in missed:
+        common.note(f"listed miss (tests/logic/misses.txt): {item}")
+    for item in passed:
+        common.note(f"listed miss now passes, take it off tests/logic/misses.txt: {item}")
     common.emit("failures", failures)
     common.emit("scenarios", scenarios)
+    common.emit("listed_misses", len(missed))

@@ -14,14 +14,20 @@ module lf (
 
   // vc is kept exactly as a ramp (pump) or an exponential (preset) from the last change of
   // its inputs; the output is refreshed often enough to move by at most LF_RESOLUTION.
-  real start_value = LF_VMID;
+  real start_value = 0.0;
   real start_time = 0.0;
   real piece_rate = 0.0;
   logic [1:0] piece_preset = 2'd2;
   int  generation = 0;
   int  rail_hits = 0;
 
-  initial vc = LF_VMID;
+  // the corner's parameters are loaded at time 0 by the testbench
+  initial begin
+    vc = 0.0;
+    wait (loaded);
+    start_value = LF_VMID;
+    vc = LF_VMID;
+  end
 
   function automatic real level(logic [1:0] code);
     case (code)

@@ -24,14 +24,6 @@
 
 package varclk_params;
 
-`ifdef VARCLK_CORNER_SS
-`include "params/ss.svh"
-`elsif VARCLK_CORNER_FF
-`include "params/ff.svh"
-`else
-`include "params/tt.svh"
-`endif
-
   // time unit of every model file, seconds to fs
   localparam real FS = 1.0e15;
 
@@ -46,24 +38,142 @@ package varclk_params;
   localparam real VC_FIRST  = 0.100;
   localparam real VC_STEP   = 0.025;
 
-  localparam real F_TABLE [8][VC_POINTS] = '{
-    '{F_BAND0_VC100, F_BAND0_VC125, F_BAND0_VC150, F_BAND0_VC175, F_BAND0_VC200, F_BAND0_VC225,
-      F_BAND0_VC250, F_BAND0_VC275, F_BAND0_VC300, F_BAND0_VC325, F_BAND0_VC350},
-    '{F_BAND1_VC100, F_BAND1_VC125, F_BAND1_VC150, F_BAND1_VC175, F_BAND1_VC200, F_BAND1_VC225,
-      F_BAND1_VC250, F_BAND1_VC275, F_BAND1_VC300, F_BAND1_VC325, F_BAND1_VC350},
-    '{F_BAND2_VC100, F_BAND2_VC125, F_BAND2_VC150, F_BAND2_VC175, F_BAND2_VC200, F_BAND2_VC225,
-      F_BAND2_VC250, F_BAND2_VC275, F_BAND2_VC300, F_BAND2_VC325, F_BAND2_VC350},
-    '{F_BAND3_VC100, F_BAND3_VC125, F_BAND3_VC150, F_BAND3_VC175, F_BAND3_VC200, F_BAND3_VC225,
-      F_BAND3_VC250, F_BAND3_VC275, F_BAND3_VC300, F_BAND3_VC325, F_BAND3_VC350},
-    '{F_BAND4_VC100, F_BAND4_VC125, F_BAND4_VC150, F_BAND4_VC175, F_BAND4_VC200, F_BAND4_VC225,
-      F_BAND4_VC250, F_BAND4_VC275, F_BAND4_VC300, F_BAND4_VC325, F_BAND4_VC350},
-    '{F_BAND5_VC100, F_BAND5_VC125, F_BAND5_VC150, F_BAND5_VC175, F_BAND5_VC200, F_BAND5_VC225,
-      F_BAND5_VC250, F_BAND5_VC275, F_BAND5_VC300, F_BAND5_VC325, F_BAND5_VC350},
-    '{F_BAND6_VC100, F_BAND6_VC125, F_BAND6_VC150, F_BAND6_VC175, F_BAND6_VC200, F_BAND6_VC225,
-      F_BAND6_VC250, F_BAND6_VC275, F_BAND6_VC300, F_BAND6_VC325, F_BAND6_VC350},
-    '{F_BAND7_VC100, F_BAND7_VC125, F_BAND7_VC150, F_BAND7_VC175, F_BAND7_VC200, F_BAND7_VC225,
-      F_BAND7_VC250, F_BAND7_VC275, F_BAND7_VC300, F_BAND7_VC325, F_BAND7_VC350}
-  };
+  // ------------------------------------------------------------------
+  // Corner parameters, loaded from a file at run time
+  // ------------------------------------------------------------------
+  real VDD;
+  real VI_I0;
+  real VI_GM;
+  real RBIAS_RATIO;
+  real CP_UNIT_PER_IREF;
+  real CP_VC_SLOPE;
+  real CP_VC_CENTRE;
+  real CP_TRIM_STEP;
+  real CP_DN_OFFSET;
+  real CP_LEAKAGE;
+  real LF_C_LOOP;
+  real LF_VLO;
+  real LF_VMID;
+  real LF_VHI;
+  real LF_PRESET_TAU;
+  real MUX_REF_SHARE;
+  real MUX_RING_SHARE;
+  real TAP1_SHARE;
+  real TAP4_SHARE;
+  real FBD_SHARE;
+  real REPLICA_BUFFER_DELAY;
+  real REPLICA_SKEW;
+  real PFD_DELAY;
+  real PFD_RESET;
+  real PFD_WINDOW;
+  real PFD_LATE_OFFSET;
+  real PFD_ARBITER_DELAY;
+  real DIV8_OPEN_DELAY;
+  real DIV8_CLOSE_DELAY;
+  real DIV8_RELEASE_DELAY;
+  real DIV8_CLOCK_DELAY;
+  real OBUF_DELAY;
+  real F_TABLE [8][VC_POINTS];
+
+  bit    loaded = 1'b0;
+  string source = "";
+
+  localparam int SCALARS = 32;
+
+  // One "NAME value" a line, '#' to the end of a line is a comment. Every name must be given
+  // exactly once, so a missing, repeated, unknown or garbled entry stops the run.
+  function automatic void load(string path);
+    int    file, fields, given;
+    string line, name, number, rest;
+    bit    seen [string];
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "varclk_params: can't open %s", path);
+    given = 0;
+    while ($fgets(line, file) != 0) begin
+      for (int i = 0; i < line.len(); i++)
+        if (line[i] == "#") begin
+          line = line.substr(0, i - 1);
+          break;
+        end
+      name = "";
+      number = "";
+      rest = "";
+      fields = $sscanf(line, "%s %s %s", name, number, rest);
+      if (name == "") continue;
+      if (rest != "" || !is_number(number))
+        $fatal(1, "varclk_params: %s: can't read the line of %s", path, name);
+      if (seen.exists(name)) $fatal(1, "varclk_params: %s: %s given twice", path, name);
+      seen[name] = 1'b1;
+      given++;
+      if (!set(name, number.atoreal())) $fatal(1, "varclk_params: %s: unknown name %s", path, name);
+    end
+    $fclose(file);
+    if (given != SCALARS + 8 * VC_POINTS)
+      $fatal(1, "varclk_params: %s: %0d entries, not %0d", path, given, SCALARS + 8 * VC_POINTS);
+    source = path;
+    loaded = 1'b1;
+  endfunction
+
+  // a decimal number with an optional exponent, nothing else
+  function automatic bit is_number(string text);
+    int digits = 0;
+    if (text.len() == 0) return 1'b0;
+    for (int i = 0; i < text.len(); i++) begin
+      if (text[i] >= "0" && text[i] <= "9") digits++;
+      else if (!(text[i] inside {"+", "-", ".", "e", "E"})) return 1'b0;
+    end
+    return digits > 0;
+  endfunction
+
+  // the f table by name: F_BAND<b>_VC<mV>, on the grid
+  function automatic bit set(string name, real value);
+    int band, millivolts, index;
+    if (name.len() == 13 && name.substr(0, 5) == "F_BAND" && name.substr(7, 9) == "_VC") begin
+      band = name.substr(6, 6).atoi();
+      millivolts = name.substr(10, 12).atoi();
+      index = (millivolts - 100) / 25;
+      if (band < 0 || band > 7 || index < 0 || index >= VC_POINTS || 100 + 25 * index != millivolts)
+        return 1'b0;
+      F_TABLE[band][index] = value;
+      return 1'b1;
+    end
+    case (name)
+      "VDD":                   VDD = value;
+      "VI_I0":                 VI_I0 = value;
+      "VI_GM":                 VI_GM = value;
+      "RBIAS_RATIO":           RBIAS_RATIO = value;
+      "CP_UNIT_PER_IREF":      CP_UNIT_PER_IREF = value;
+      "CP_VC_SLOPE":           CP_VC_SLOPE = value;
+      "CP_VC_CENTRE":          CP_VC_CENTRE = value;
+      "CP_TRIM_STEP":          CP_TRIM_STEP = value;
+      "CP_DN_OFFSET":          CP_DN_OFFSET = value;
+      "CP_LEAKAGE":            CP_LEAKAGE = value;
+      "LF_C_LOOP":             LF_C_LOOP = value;
+      "LF_VLO":                LF_VLO = value;
+      "LF_VMID":               LF_VMID = value;
+      "LF_VHI":                LF_VHI = value;
+      "LF_PRESET_TAU":         LF_PRESET_TAU = value;
+      "MUX_REF_SHARE":         MUX_REF_SHARE = value;
+      "MUX_RING_SHARE":        MUX_RING_SHARE = value;
+      "TAP1_SHARE":            TAP1_SHARE = value;
+      "TAP4_SHARE":            TAP4_SHARE = value;
+      "FBD_SHARE":             FBD_SHARE = value;
+      "REPLICA_BUFFER_DELAY":  REPLICA_BUFFER_DELAY = value;
+      "REPLICA_SKEW":          REPLICA_SKEW = value;
+      "PFD_DELAY":             PFD_DELAY = value;
+      "PFD_RESET":             PFD_RESET = value;
+      "PFD_WINDOW":            PFD_WINDOW = value;
+      "PFD_LATE_OFFSET":       PFD_LATE_OFFSET = value;
+      "PFD_ARBITER_DELAY":     PFD_ARBITER_DELAY = value;
+      "DIV8_OPEN_DELAY":       DIV8_OPEN_DELAY = value;
+      "DIV8_CLOSE_DELAY":      DIV8_CLOSE_DELAY = value;
+      "DIV8_RELEASE_DELAY":    DIV8_RELEASE_DELAY = value;
+      "DIV8_CLOCK_DELAY":      DIV8_CLOCK_DELAY = value;
+      "OBUF_DELAY":            OBUF_DELAY = value;
+      default: return 1'b0;
+    endcase
+    return 1'b1;
+  endfunction
 
   // line frequency, linear between grid points and beyond its ends
   function automatic real line_frequency(real vc, logic [2:0] band);

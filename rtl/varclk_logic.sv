@@ -66,6 +66,7 @@ module varclk_logic (
   logic        count_en;
   logic        lost_clear;
   logic [15:0] count;
+  logic [7:0]  longest;
   logic        ref_lost;
 
   varclk_refmon u_refmon (
@@ -77,6 +78,7 @@ module varclk_logic (
     .lost_clear (lost_clear),
     .ref_tick   (beat[1]),
     .count      (count),
+    .longest    (longest),
     .ref_lost   (ref_lost)
   );
 
@@ -105,6 +107,7 @@ module varclk_logic (
     .ticks    (meter_ticks),
     .ref_lost (ref_lost_s),
     .count    (count),
+    .longest  (longest),
     .count_en (count_en),
     .done     (meter_done),
     .valid    (meter_valid),

@@ -13,6 +13,7 @@ module varclk_refmon #(
   input  logic        lost_clear,
   input  logic        ref_tick,
   output logic [15:0] count,
+  output logic [7:0]  longest,
   output logic        ref_lost
 );
 
@@ -85,6 +86,26 @@ module varclk_refmon #(
   end
 
   assign starved = quiet == 6'(WATCHDOG);
+
+  // longest beat interval of the window, in div_clk cycles: a REF gap shorter than the watchdog
+  // stretches one interval, so the REF/4 side can discard the count
+  logic [7:0] interval;
+
+  always_ff @(posedge div_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      interval <= '0;
+      longest  <= '0;
+    end else begin
+      if (tick_s != tick_d)
+        interval <= '0;
+      else if (interval != 8'hff)
+        interval <= interval + 8'd1;
+      if (en_s && !en_d)
+        longest <= '0;
+      else if (en_s && interval >= longest && interval != 8'hff)
+        longest <= interval + 8'd1;
+    end
+  end
 
   // sticky loss of reference; a new loss wins over the clear
   always_ff @(posedge div_clk or negedge rst_n) begin

@@ -108,6 +108,9 @@ module varclk_seq (
   logic [6:0]  fll_iter;
   logic [3:0]  kicks_left;
   logic        kick_up;
+  logic [3:0]  fine_kicks;
+  logic [15:0] count_round;
+  logic [15:0] cal_step;
   logic        kick_phase;
 
   logic [15:0] count0;
@@ -135,16 +138,46 @@ module varclk_seq (
   logic [15:0] fll_tol;
   logic [16:0] fll_err;
   logic [15:0] fll_abs;
-  logic [15:0] fll_kicks;
 
   assign fll_m    = calibrated ? M_RELOCK : M_SEARCH;
   assign fll_tol  = fll_m >> 7;
   assign fll_err  = {1'b0, meter_value} - {1'b0, fll_m};
   assign fll_abs  = fll_err[16] ? 16'(-fll_err) : fll_err[15:0];
-  // Fine kicks in a round. One kick moves the count by about 1 at M = 128 and by 5 to 14 at
-  // M = 1024, so kicks for three quarters of the error (M = 128) or a sixteenth of it (M = 1024)
-  // do not overshoot by more than the error itself.
-  assign fll_kicks = calibrated ? (fll_abs + (fll_abs << 1)) >> 2 : fll_abs >> 4;
+
+  // Fine kicks in a round, aimed at half the error (rounded) from the counts per kick measured:
+  // the last fine round's own step where it moved the count the right way, else GAINCAL's step
+  // (2*c1 - c0 - c2 is twice the step of a G = 3 kick over M = 4096, so a G = 1 kick moves the
+  // count by step2/24 at M = 1024 and step2/192 at M = 128), else a single kick to measure.
+  // A round that overshot (the error changed sign) halves the count of the round before.
+  logic [16:0] round_step;
+  logic        round_moved;
+  logic        overshot;
+  logic [22:0] aim_num;
+  logic [22:0] aim_den;
+  logic [3:0]  aim_kicks;
+
+  assign round_step  = kick_up ? {1'b0, meter_value} - {1'b0, count_round}
+                               : {1'b0, count_round} - {1'b0, meter_value};
+  assign round_moved = fine_kicks != '0 && !round_step[16] && round_step[15:0] != '0;
+  assign overshot    = fine_kicks != '0 && fll_err[16] != kick_up;
+
+  always_comb begin
+    if (round_moved) begin
+      aim_num = 23'(fll_abs) * 23'(fine_kicks);
+      aim_den = 23'(round_step[15:0]) << 1;
+    end else if (cal_done) begin
+      aim_num = 23'(fll_abs) * (calibrated ? 23'd96 : 23'd12);
+      aim_den = 23'(cal_step) << 1;
+    end else begin
+      aim_num = '0;
+      aim_den = 23'd1;
+    end
+    aim_kicks = 4'd1;
+    for (int m = 2; m <= 8; m++)
+      if (24'(2 * m - 1) * {1'b0, aim_den} <= {aim_num, 1'b0}) aim_kicks = 4'(m);
+    if (overshot)
+      aim_kicks = fine_kicks > 4'd1 ? fine_kicks >> 1 : 4'd1;
+  end
 
   logic        band_fits;
   logic [15:0] band_margin;
@@ -238,6 +271,9 @@ module varclk_seq (
       fll_iter    <= '0;
       kicks_left  <= '0;
       kick_up     <= 1'b0;
+      fine_kicks  <= '0;
+      count_round <= '0;
+      cal_step    <= '0;
       kick_phase  <= 1'b0;
       count0      <= '0;
       count1      <= '0;
@@ -451,6 +487,7 @@ module varclk_seq (
                 else if (!ref_lost_s) begin
                   lost_clear <= 1'b0;
                   fll_iter   <= '0;
+                  fine_kicks <= '0;
                   step       <= 4'd1;
                 end
               end
@@ -472,18 +509,21 @@ module varclk_seq (
                     state    <= S_RESET;
                     step     <= '0;
                   end else begin
-                    fll_iter   <= fll_iter + 7'd1;
-                    kick_up    <= fll_err[16];
-                    kick_phase <= 1'b0;
-                    timer      <= 16'd2;
-                    step       <= 4'd3;
+                    fll_iter    <= fll_iter + 7'd1;
+                    kick_up     <= fll_err[16];
+                    count_round <= meter_value;
+                    kick_phase  <= 1'b0;
+                    step        <= 4'd3;
                     if (fll_abs > (fll_m >> 3)) begin
+                      timer      <= gain == G_COARSE ? 16'd0 : 16'd2;
                       gain       <= G_COARSE;
                       kicks_left <= 4'd1;
+                      fine_kicks <= '0;
                     end else begin
+                      timer      <= gain == G_FINE ? 16'd0 : 16'd2;
                       gain       <= G_FINE;
-                      kicks_left <= fll_kicks == '0 ? 4'd1
-                                  : fll_kicks > 16'd8 ? 4'd8 : 4'(fll_kicks);
+                      kicks_left <= aim_kicks;
+                      fine_kicks <= aim_kicks;
                     end
                   end
                 end
@@ -581,6 +621,7 @@ module varclk_seq (
                     state   <= S_RESET;
                     step    <= '0;
                   end else begin
+                    cal_step <= 16'(cal_step2);
                     div_rem  <= cal_num;
                     div_den  <= cal_den;
                     div_bit  <= 3'd5;

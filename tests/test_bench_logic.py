@@ -67,3 +67,64 @@ def test_file_list_with_a_missing_source_fails(tmp_path):
     listing.write_text("gone.sv\n")
     with pytest.raises(common.BenchError):
         bench_logic.model_files(str(listing))
+
+
+# ---- corners and listed misses ----
+
+def corner_log(failed=()):
+    lines, text = [], []
+    for name in ("bring-up at 500 MHz", "relock at 400 MHz with the reset values"):
+        verdict = "FAIL" if name in failed else "pass"
+        if verdict == "FAIL":
+            text += [f"FAIL [{name}] relock took 2.5 us (t = 1 us)"] * 2
+        text.append(f"scenario {name}: {verdict}")
+    text += [f"failures = {2 * len(failed)}", "scenarios = 2"]
+    return "\n".join(text) + "\n"
+
+
+def results_of(logs):
+    out = {}
+    for corner, text in logs.items():
+        count, total, lines = bench_logic.parse_log(text)
+        out[corner] = (count, total, lines, bench_logic.failed_checks(text))
+    return out
+
+
+def test_a_listed_miss_is_not_counted_and_others_are():
+    failing = ("relock at 400 MHz with the reset values",)
+    logs = {"tt": corner_log(failing), "ss": corner_log(failing), "ff": corner_log()}
+    misses = {("tt", failing[0])}
+    failures, scenarios, missed, passed = bench_logic.judge(results_of(logs), misses)
+    assert (failures, scenarios) == (2, 6)
+    assert missed == ["tt: " + failing[0]] and passed == []
+
+
+def test_a_listed_miss_that_passes_is_reported():
+    logs = {"tt": corner_log(), "ss": corner_log(), "ff": corner_log()}
+    misses = {("ff", "bring-up at 500 MHz")}
+    failures, _, missed, passed = bench_logic.judge(results_of(logs), misses)
+    assert failures == 0 and missed == [] and passed == ["ff: bring-up at 500 MHz"]
+
+
+def test_misses_file(tmp_path):
+    listing = tmp_path / "misses.txt"
+    listing.write_text("# reason\ntt: relock at 400 MHz  # why\n\nff: bring-up at 500 MHz\n")
+    assert bench_logic.read_misses(str(listing)) == {("tt", "relock at 400 MHz"),
+                                                     ("ff", "bring-up at 500 MHz")}
+
+
+@pytest.mark.parametrize("line", ["nokit: bring-up at 500 MHz\n", "tt bring-up\n", "tt:\n"])
+def test_a_garbled_misses_line_fails(tmp_path, line):
+    listing = tmp_path / "misses.txt"
+    listing.write_text(line)
+    with pytest.raises(common.BenchError):
+        bench_logic.read_misses(str(listing))
+
+
+def test_a_missing_misses_file_fails(tmp_path):
+    with pytest.raises(common.BenchError):
+        bench_logic.read_misses(str(tmp_path / "none.txt"))
+
+
+def test_the_project_misses_file_reads():
+    assert all(corner in bench_logic.CORNERS for corner, _ in bench_logic.read_misses())

@@ -18,12 +18,18 @@ VC_GRID = [0.100 + 0.025 * k for k in range(11)]
 
 
 # parameters
+def params_file(corner):
+    return os.path.join(MODEL, "params", f"{corner}.txt")
+
+
 def read_params(corner):
-    text = open(os.path.join(MODEL, "params", f"{corner}.svh")).read()
-    values = {m.group(1): float(m.group(2)) for m in
-              re.finditer(r"^localparam real (\w+)\s*=\s*([-+0-9.eE]+)\s*;", text, re.M)}
+    values = {}
+    for line in open(params_file(corner)).read().splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            values[words[0]] = float(words[1])
     if len(values) < 88 + 20:
-        raise ValueError(f"{corner}.svh: only {len(values)} parameters read")
+        raise ValueError(f"{corner}.txt: only {len(values)} parameters read")
     return values
 
 
@@ -81,10 +87,18 @@ def parse(text):
     return out
 
 
-def simulate(corner, folder, p):
+def build(folder):
     verilator = shutil.which("verilator")
     if verilator is None:
         raise RuntimeError("verilator is not on the PATH")
+    command = [verilator, "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "--build-jobs", "2",
+               "-F", os.path.join(MODEL, "varclk_plant.f"), BENCH, "--top-module", "model_plant_tb",
+               "--Mdir", str(folder), "-o", "plant_tb"]
+    subprocess.run(command, check=True, capture_output=True, text=True)
+    return os.path.join(folder, "plant_tb")
+
+
+def simulate(corner, folder, p):
     band = loop_band(p, N * F_REF)
     vc_lock = lock_vc(p, band, N * F_REF)
     vc_start = vc_lock + 0.010
@@ -93,11 +107,9 @@ def simulate(corner, folder, p):
     late_per_volt = N / line_frequency(p, band, vc_lock - 0.005) - cycle
     runt_step = -30e-12 / (late_per_volt / 0.005)
     runt_delay = p["MUX_REF_SHARE"] * cycle / N / 2 + 4e-12
-    build = [verilator, "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "--build-jobs", "2",
-             f"+define+VARCLK_CORNER_{corner.upper()}", "-F", os.path.join(MODEL, "varclk_plant.f"),
-             BENCH, "--top-module", "model_plant_tb", "--Mdir", str(folder), "-o", "plant_tb"]
-    subprocess.run(build, check=True, capture_output=True, text=True)
-    run = subprocess.run([os.path.join(folder, "plant_tb"), f"+band={band}",
+    binary = build(folder)
+    run = subprocess.run([binary, f"+params={params_file(corner)}",
+                          f"+band={band}",
                           f"+vc_start={vc_start:.6f}", f"+ref_ps={1e12 / F_REF:.3f}",
                           f"+runt_step={runt_step:.6f}", f"+runt_delay_ps={runt_delay * 1e12:.3f}"],
                          check=True, capture_output=True, text=True, timeout=120)
@@ -186,3 +198,40 @@ def test_table_reader_on_a_known_row():
     p = {f"F_BAND0_VC{100 + 25 * k}": 1e9 + 1e8 * k for k in range(11)}
     assert line_frequency(p, 0, 0.1375) == pytest.approx(1.15e9)
     assert lock_vc(p, 0, 1.4e9) == pytest.approx(0.200, abs=1e-6)
+
+
+# parameter files read at run time
+@pytest.fixture(scope="module")
+def plant_binary(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("plant_params"))
+
+
+def broken(text, case):
+    lines = text.splitlines()
+    first = next(i for i, line in enumerate(lines) if line.startswith("VI_GM"))
+    if case == "missing":
+        del lines[first]
+    elif case == "repeated":
+        lines.insert(first, lines[first])
+    elif case == "garbled":
+        lines[first] = "VI_GM three"
+    elif case == "unknown":
+        lines.insert(first, "VI_GAIN 1.0")
+    elif case == "extra":
+        lines[first] = lines[first].split("#")[0] + " 2.0"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("case", ["missing", "repeated", "garbled", "unknown", "extra"])
+def test_a_bad_parameter_file_stops_the_run(plant_binary, tmp_path, case):
+    bad = tmp_path / "bad.txt"
+    bad.write_text(broken(open(params_file("tt")).read(), case))
+    run = subprocess.run([plant_binary, f"+params={bad}"], capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode != 0
+    assert "varclk_params" in run.stdout + run.stderr
+
+
+def test_no_parameter_file_stops_the_run(plant_binary):
+    run = subprocess.run([plant_binary], capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0

@@ -32,6 +32,9 @@ module model_plant_tb;
 
   initial begin
     automatic real value;
+    automatic string params;
+    if (!$value$plusargs("params=%s", params)) $fatal(1, "model_plant_tb: no +params=FILE");
+    varclk_params::load(params);
     if ($value$plusargs("ref_ps=%f", value)) ref_period = value * PS;
     if ($value$plusargs("band=%d", loop_band)) ;
     if ($value$plusargs("vc_start=%f", value)) vc_start = value;

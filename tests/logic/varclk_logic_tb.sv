@@ -222,6 +222,7 @@ module varclk_logic_tb;
 
   // count change of a fine FLL kick, and vc's excursion in GAINCAL, from the plant's own table
   real fine_step_worst = 0.0;
+  real fine_step_relock = 0.0;
   real cal_excursion = 0.0;
   real cal_vc_start = 0.0;
 
@@ -231,9 +232,13 @@ module varclk_logic_tb;
     automatic real step_counts;
     ticks(1);
     f_after = line_frequency(vc, band);
-    step_counts = 1024.0 * (f_after - f_before) / f_before;
+    step_counts = (f_after - f_before) / f_before;
     if (step_counts < 0.0) step_counts = -step_counts;
-    if (step_counts > fine_step_worst) fine_step_worst = step_counts;
+    if (dut.u_seq.calibrated) begin
+      if (128.0 * step_counts > fine_step_relock) fine_step_relock = 128.0 * step_counts;
+    end else if (1024.0 * step_counts > fine_step_worst) begin
+      fine_step_worst = 1024.0 * step_counts;
+    end
   end
 
   always @(state) if (state == S_GAINCAL) cal_vc_start = vc;
@@ -401,9 +406,22 @@ module varclk_logic_tb;
     align_error_worst = 0.0;
     align_entries = 0;
     fine_step_worst = 0.0;
+    fine_step_relock = 0.0;
     cal_excursion = 0.0;
     por_n = 1'b1;
     ticks(4);
+  endtask
+
+  task automatic next_scenario(input string name);
+    scenario = name;
+    scenario_start = failures;
+    plant_start = u_plant.assertion_failures;
+    scenarios++;
+    for (int i = 0; i < 16; i++) entries[i] = 0;
+    lock_drops = 0;
+    lock_rises = 0;
+    align_error_worst = 0.0;
+    align_entries = 0;
   endtask
 
   task automatic end_scenario();
@@ -473,13 +491,16 @@ module varclk_logic_tb;
   // ------------------------------------------------------------------
   // Scenarios
   // ------------------------------------------------------------------
+  // g_target for a 25 MHz bandwidth at this reference, as the bring-up code writes it
+  function automatic logic [15:0] cal_target_for(input real f_ref);
+    return 16'($rtoi(8192.0 * (1.0 - $exp(-2.0 * 3.14159265 * 25.0e6 / f_ref)) + 0.5));
+  endfunction
+
   task automatic bring_up(input real f_ref);
     bit reached;
-    begin_scenario($sformatf("bring-up at %0d MHz", $rtoi(f_ref / 1.0e6)), f_ref);
-
-    // g_target for a 25 MHz bandwidth at this reference, as the bring-up code writes it
-    write_reg(A_CAL_TARGET, 16'($rtoi(8192.0 * (1.0 - $exp(-2.0 * 3.14159265 * 25.0e6 / f_ref))
-                                      + 0.5)));
+    int megahertz = $rtoi(f_ref / 1.0e6 + 0.5);
+    begin_scenario($sformatf("bring-up at %0d MHz", megahertz), f_ref);
+    write_reg(A_CAL_TARGET, cal_target_for(f_ref));
     write_reg(A_CTRL, 16'h0001);
     wait_state(S_LOCKED, BRINGUP_TICKS, reached);
     check(reached, "did not lock");
@@ -493,7 +514,7 @@ module varclk_logic_tb;
       note($sformatf("band %0d, G %0d, trim %0d, vc %0.4f V, ALIGN frequency error %0.3f %%, %0.1f us",
                      band, gain, $signed(trim), vc, 100.0 * align_error_worst,
                      $realtime / (1000.0 * NS)));
-      note($sformatf("largest fine kick %0.2f counts at M = 1024 (exit window +-8), GAINCAL's UP kick %0.1f mV",
+      note($sformatf("largest fine kick %0.2f counts at M = 1024, GAINCAL's UP kick %0.1f mV",
                      fine_step_worst, 1000.0 * cal_excursion));
       lock_drops = 0;
       ticks(HOLD_TICKS);
@@ -505,6 +526,80 @@ module varclk_logic_tb;
         vc_500    = vc;
         found_500 = 1'b1;
       end
+    end
+    end_scenario();
+    if (reached && f_ref == 500.0e6) override_after_lock();
+    if (reached) relock_after_loss(f_ref);
+
+    // Each fine kick must move the count by less than half the FLL's exit window (M/128 on
+    // each side), or a round can jump across it.
+    next_scenario($sformatf("fine kicks under half the exit window at %0d MHz", megahertz));
+    check(fine_step_worst > 0.0, "no fine kick seen at M = 1024");
+    check(fine_step_worst < 8.5, $sformatf("a fine kick moved the count by %0.2f at M = 1024 (half the window 8.5)",
+                                          fine_step_worst));
+    check(fine_step_relock < 1.5, $sformatf("a fine kick moved the count by %0.2f at M = 128 (half the window 1.5)",
+                                           fine_step_relock));
+    note($sformatf("largest fine kick %0.2f counts at M = 1024, %0.2f at M = 128",
+                   fine_step_worst, fine_step_relock));
+    end_scenario();
+  endtask
+
+  // Setting an override loads its register from the code in use, so the loop stays locked.
+  task automatic override_after_lock();
+    logic [2:0] band_before;
+    logic [5:0] gain_before, trim_before;
+    next_scenario("override after lock stays locked");
+    band_before = band;
+    gain_before = gain;
+    trim_before = trim;
+    write_reg(A_CTRL, 16'h0039);
+    ticks(4);
+    check(band == band_before && gain == gain_before && trim == trim_before,
+          $sformatf("codes moved by the override: band %0d -> %0d, G %0d -> %0d, trim %0d -> %0d",
+                    band_before, band, gain_before, gain, $signed(trim_before), $signed(trim)));
+    check(!status[ST_REG_ERR], "the override write was refused");
+    ticks(HOLD_TICKS);
+    check(lock_drops == 0 && locked && state == S_LOCKED && entries[S_FLL] == 0,
+          "lock lost under the override");
+    write_reg(A_CTRL, 16'h0001);
+    ticks(HOLD_TICKS);
+    check(lock_drops == 0 && locked && state == S_LOCKED, "lock lost when the override was released");
+    end_scenario();
+  endtask
+
+  // REF lost 2 us with vc drifting 40 mV, then relock with the reset values of SETTLE, LOCK_N
+  // and TRIM_N; the relock must take no more than 2 us from REF's return to the flag
+  task automatic relock_after_loss(input real f_ref);
+    bit reached;
+    real vc_stop, t_back, relock_us;
+    logic [2:0] band_before;
+    logic [5:0] gain_before, trim_before;
+    next_scenario($sformatf("relock at %0d MHz with the reset values", $rtoi(f_ref / 1.0e6 + 0.5)));
+    band_before = band;
+    gain_before = gain;
+    trim_before = trim;
+    @(negedge ref_clk);
+    stop_low = 1'b1;
+    vc_stop = vc;
+    u_plant.leak_a = LF_C_LOOP * 0.040 / 2.0e-6;
+    #(2000.0 * NS);
+    u_plant.leak_a = 0.0;
+    check(vc_stop - vc > 0.035, $sformatf("vc drifted %0.1f mV, not 35 to 45", 1000.0 * (vc_stop - vc)));
+    stop_low = 1'b0;
+    t_back = $realtime;
+    wait_relock(RELOCK_TICKS, reached);
+    check(reached, "no relock after the loss");
+    if (reached) begin
+      relock_us = (locked_at - t_back) / (1000.0 * NS);
+      note($sformatf("relock %0.2f us after REF returned (SETTLE %0d, LOCK_N %0d, TRIM_N %0d)",
+                     relock_us, dut.settle_n, dut.lock_n, dut.trim_n));
+      check(relock_us <= 2.0, $sformatf("relock took %0.2f us, over 2 us", relock_us));
+      check(band == band_before && gain == gain_before && trim == trim_before,
+            "codes changed by the relock");
+      check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+      check_relock_frequency();
+      ticks(HOLD_TICKS);
+      check(state == S_LOCKED && locked, "lock not held after the relock");
     end
     end_scenario();
   endtask
@@ -887,6 +982,109 @@ module varclk_logic_tb;
     end_scenario();
   endtask
 
+  // a REF gap shorter than the watchdog inside a count window: the window is discarded
+  task automatic ref_gap(input string where);
+    bit reached;
+    bit in_gaincal = where == "GAINCAL";
+    begin_scenario($sformatf("40 ns REF gap in %s", in_gaincal ? "GAINCAL's middle count"
+                                                                 : "the last FLL count"), 500.0e6);
+    write_reg(A_CAL_TARGET, cal_target_for(500.0e6));
+    write_reg(A_CTRL, 16'h0001);
+    for (int i = 0; i < BRINGUP_TICKS; i++) begin
+      ticks(1);
+      if (in_gaincal && state == S_GAINCAL && step == 4'd3) break;
+      if (!in_gaincal && state == S_FLL && dut.u_seq.cal_done && dut.u_meter.count_en) break;
+      if (state == S_RESET && status[9:6] != 4'd0) break;
+    end
+    check(in_gaincal ? state == S_GAINCAL && step == 4'd3
+                     : state == S_FLL && dut.u_meter.count_en, "the count window was not reached");
+    ticks(100);
+    @(negedge ref_clk);
+    stop_low = 1'b1;
+    #(40.0 * NS);
+    stop_low = 1'b0;
+    check(!ref_lost, "the watchdog caught the 40 ns gap, so this case does not test the window");
+    wait_state(S_LOCKED, BRINGUP_TICKS, reached);
+    check(reached, "no lock after the gap");
+    if (reached) begin
+      check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+      check(align_entries > 0 && align_error_worst < ALIGN_ERROR_SEARCH,
+            $sformatf("frequency error at ALIGN %0.2f %%", 100.0 * align_error_worst));
+      if (found_500) begin
+        automatic int difference = int'(gain) - int'(gain_500);
+        check(difference >= -2 && difference <= 2,
+              $sformatf("G %0d against %0d from the clean bring-up", gain, gain_500));
+      end
+      note($sformatf("G %0d (clean bring-up %0d), ALIGN frequency error %0.3f %%", gain, gain_500,
+                     100.0 * align_error_worst));
+    end
+    end_scenario();
+  endtask
+
+  // The trim exactly on its null: no leakage, no DN offset and no arbiter offset, trim 0. The
+  // odd TRIM_N leaves no tie, so TRIM ends and locks.
+  task automatic trim_on_null();
+    bit reached;
+    real leakage = CP_LEAKAGE;
+    real offset = CP_DN_OFFSET;
+    real late_offset = PFD_LATE_OFFSET;
+    logic [5:0] trim_saved = trim_500;
+    CP_LEAKAGE = 0.0;
+    CP_DN_OFFSET = 0.0;
+    PFD_LATE_OFFSET = 0.0;
+    trim_500 = 6'd0;
+    enter_at_align("trim that starts on its null", 1'b0, reached);
+    wait_state(S_LOCKED, RELOCK_TICKS, reached);
+    check(reached, "no lock with the trim on its null");
+    check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+    check($signed(trim) >= -1 && $signed(trim) <= 1,
+          $sformatf("trim ended at %0d, not within one LSB of its null 0", $signed(trim)));
+    note($sformatf("trim 0 to %0d, %0d decisions", $signed(trim), dut.u_seq.decisions));
+    end_scenario();
+    trim_500 = trim_saved;
+    CP_LEAKAGE = leakage;
+    CP_DN_OFFSET = offset;
+    PFD_LATE_OFFSET = late_offset;
+  endtask
+
+  // late forced as a fraction of its samples by trim code: TRIM must end on the code of the two
+  // around the reversal whose late fraction was nearer one half
+  int late_phase = 0;
+  int fraction_code = 0;
+  int fraction_late = 0;
+  bit fraction_on = 1'b0;
+
+  always @(negedge clk_div4) if (fraction_on) begin
+    late_phase = (late_phase + 1) % 3;
+    if ($signed(trim) > fraction_code) late_value = 1'b1;
+    else if ($signed(trim) < fraction_code) late_value = 1'b0;
+    else late_value = late_phase < fraction_late;
+  end
+
+  task automatic trim_nearer_half(input int late_in_three);
+    bit reached;
+    logic [5:0] trim_saved = trim_500;
+
+    // One late in three at the middle code makes it the reversal's code, and it is nearer one
+    // half than the code above it. Two in three step on to a code with none late, which is
+    // farther, so TRIM steps back. Either way the trim ends on the middle code.
+    fraction_code = $signed(trim_500) + (late_in_three == 2 ? 1 : 0);
+    fraction_late = late_in_three;
+    trim_500 = 6'(fraction_code + 2);
+    force_late = 1'b1;
+    fraction_on = 1'b1;
+    enter_at_align($sformatf("TRIM keeps the code nearer one half (%0d late in 3 at the null code)",
+                             late_in_three), 1'b0, reached);
+    wait_state(S_LOCKED, RELOCK_TICKS, reached);
+    check(reached, "no lock");
+    check($signed(trim) == fraction_code,
+          $sformatf("trim ended at %0d, not %0d", $signed(trim), fraction_code));
+    check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+    fraction_on = 1'b0;
+    trim_500 = trim_saved;
+    end_scenario();
+  endtask
+
   task automatic ref_step_at_lock();
     bit reached;
     enter_at_align("20 ps REF step at lock", 1'b1, reached);
@@ -963,8 +1161,11 @@ module varclk_logic_tb;
   // Run
   // ------------------------------------------------------------------
   string only = "";
+  string params = "";
 
   initial begin
+    if (!$value$plusargs("params=%s", params)) $fatal(1, "varclk_logic_tb: no +params=FILE");
+    varclk_params::load(params);
     if (!$value$plusargs("only=%s", only)) only = "";
     trace = $test$plusargs("trace");
     table_codes(4.0e9);
@@ -974,6 +1175,8 @@ module varclk_logic_tb;
     if (only == "" || only == "bringup") begin
       bring_up(500.0e6);
       bring_up(400.0e6);
+      bring_up(450.0e6);
+      bring_up(550.0e6);
       bring_up(600.0e6);
     end
     if (only == "" || only == "errors") begin
@@ -985,6 +1188,9 @@ module varclk_logic_tb;
     if (only == "" || only == "trim") begin
       trim_waits_for_reversal();
       trim_preset_off_null();
+      trim_on_null();
+      trim_nearer_half(1);
+      trim_nearer_half(2);
     end
     if (only == "" || only == "lol") loss_of_lock();
     if (only == "" || only == "lor") begin
@@ -993,6 +1199,8 @@ module varclk_logic_tb;
       ref_stopped_high();
       ref_lost_in_band();
       ref_lost_in_gaincal();
+      ref_gap("GAINCAL");
+      ref_gap("FLL");
     end
     if (only == "" || only == "lock") begin
       ref_step_at_lock();

@@ -66,14 +66,15 @@ given in the following table.
 | 5 | CAL_TARGET | RW | 2212 | 1 to 65535 | g_target x 8192 (2212 serves 500 MHz) |
 | 6 | COUNT | RO | 0 | | last valid div_clk count |
 | 7 | SETTLE | RW | 64 | 1 to 65535 | SETTLE length in clk_div4 ticks |
-| 8 | LOCK_N | RW | 32 | 1 to 255 | consecutive inwin samples for lock |
-| 9 | TRIM_N | RW | 16 | 1 to 63 | samples in each late majority of TRIM |
+| 8 | LOCK_N | RW | 16 | 1 to 255 | consecutive inwin samples for lock |
+| 9 | TRIM_N | RW | 15 | odd, 1 to 63 | samples in each late majority of TRIM |
 | 10 to 15 | | | | | not used, read 0 |
 
 A write is refused when its value is out of range, when it addresses STATUS, COUNT or an unused
 address, when it sets a reserved bit of CTRL, or when it writes BAND, GAIN or TRIM while the lock flag
-is high and that code is not overridden. A refused write changes nothing and sets `reg_err` in
-STATUS. TRIM is written as a 16-bit two's complement number and read back sign-extended.
+is high and that code is not overridden. An even TRIM_N is refused, so a late majority never ties.
+A refused write changes nothing and sets `reg_err` in STATUS. The lock flag reaches the write check
+through a two-flop synchroniser, because `ref_lost` clears it from the div_clk domain. TRIM is written as a 16-bit two's complement number and read back sign-extended.
 
 ## 4. Control and status fields
 
@@ -84,9 +85,9 @@ CTRL holds the fields below. Bit 2 is a command and always reads 0.
 | 0 | run | 1 starts the sequencer; 0 returns it to RESET |
 | 1 | entry | 0 full bring-up from BAND; 1 enter at ALIGN with BAND, GAIN and TRIM |
 | 2 | clear | writing 1 clears the sticky errors, reg_err, the LOL count and the loss record |
-| 3 | override_band | band output from BAND |
-| 4 | override_gain | gain output from GAIN |
-| 5 | override_trim | trim output from TRIM, reached one LSB a tick in a closed loop |
+| 3 | override_band | band output from BAND; setting it loads BAND with the band in use |
+| 4 | override_gain | gain output from GAIN; setting it loads GAIN with the G in use |
+| 5 | override_trim | trim output from TRIM, reached one LSB a tick in a closed loop; setting it loads TRIM with the trim in use |
 | 6 | override_preset | preset output from preset_value |
 | 7 | override_hold | hold output from hold_value |
 | 8 | override_inj | inj_en output from inj_value |
@@ -122,15 +123,16 @@ over a window of M REF cycles, so a count of M means the ring runs at exactly 8 
 | RESET | 1 | 0 | vmid | div8 in reset; waits for run with no error flag | PRESET, or ALIGN with entry 1 |
 | PRESET | 1 | 0 | vmid | 16 ticks for vc and the ring to settle | BAND |
 | BAND | 1 | 0 | vlo, vhi | from band 7 towards band 0, count at vlo and at vhi (M = 1024); picks the band whose span holds M with the largest margin; stops once a band is too fast at vlo | FLL, or RESET with band_err |
-| FLL | 1, 0 in kicks | 0 | released | count (M = 1024, or 128 once calibrated); kicks of G = 8 beyond 12.5 % error, otherwise 1 to 8 kicks of G = 1; exits at \|count - M\| <= M/128; 64 rounds at most | GAINCAL before calibration, else ALIGN; RESET with lock_err |
+| FLL | 1, 0 in kicks | 0 | released | count (M = 1024, or 128 once calibrated); one kick of G = 8 beyond 12.5 % error, otherwise a round of 1 to 8 kicks of G = 1 aimed at half the error (rounded) from the counts per kick measured by the last round that moved the count the right way, or by GAINCAL, or one kick where neither is known; a round that overshot halves the kicks of the round before; exits at \|count - M\| <= M/128; 64 rounds at most | GAINCAL before calibration, else ALIGN; RESET with lock_err |
 | GAINCAL | 1, 0 in kicks | 0 | released | G = 3; count, UP kick, count, DN kick, count (M = 4096); G = round(1.5 x CAL_TARGET / delta) with delta the mean of the two steps | FLL, or RESET with cal_err |
 | ALIGN | 1 | 0, then 1 | released | align for 1 tick (three REF falls reach div8 while it is high); align falls and inj_en rises together; hold stays a tick longer | CLOSE |
 | CLOSE | 0 | 1 | released | loop closed | SETTLE |
-| SETTLE | 0 | 1 | released | waits SETTLE ticks | TRIM |
-| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); a step reaches the pump one tick after its decision and late is synchronised over two ticks, so the four ticks after a step are not sampled; ends when the majority reverses or at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
+| SETTLE | 0 | 1 | released | waits SETTLE ticks at a first lock, an eighth of SETTLE (at least one tick) at a relock | TRIM |
+| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); a step reaches the pump one tick after its decision and late is synchronised over two ticks, so the four ticks after a step are not sampled; at the first reversal of the majority it keeps the code of the two around the reversal whose late fraction was nearer one half (a tie keeps the code the reversal was read on, a step back is followed by four unsampled ticks), or it stops at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
 | LOCKED | 0 | 1 | released | lock flag high; loss of lock when inwin fails 4 of the last 8 samples | FLL; BAND at the third loss |
 
-After a relock the trim is kept, so TRIM goes straight to lock qualification. Band and G change only
+After a relock the trim is kept, so TRIM goes straight to lock qualification. SETTLE must cover at
+least five loop time constants, so that TRIM's first decision reads the settled loop. Band and G change only
 while `hold` is high. The trim steps one LSB a tick while the loop is closed. After a change of G
 the sequencer waits two ticks before it kicks. A kick is a request held for one tick, and the PFD
 turns it into one pulse one REF period long. The G of the calibration is never clamped, so a result
@@ -152,17 +154,37 @@ with the same band, G and trim. Before that it restarts BAND. FLL and BAND clear
 they count, two ticks after they are entered so that the output flops already hold the loop. A
 count whose window saw `ref_lost` is discarded, and a new count window closes an open one first.
 
+A REF gap shorter than the watchdog stretches the count window, because the window is timed in
+clk_div4 ticks. The div_clk side therefore records the longest interval between changes of the
+REF/16 beat in each window, and the window is discarded when that interval is more than twice the
+window's mean (longest x ticks > 4 x count). A discarded window in FLL is counted again, and in
+GAINCAL it restarts BAND.
+
 ## 7. Verification
 
 The testbench `tests/logic/varclk_logic_tb.sv` closes the loop around the real-number plant model
 (`model/varclk_plant.sv`) in Verilator and runs through the bench `logic`, which reads its counts of
-failures and scenarios. Each scenario starts from `por_n`. Those marked entry 1 enter at ALIGN with
-the codes of the 500 MHz bring-up, SETTLE 32, LOCK_N 16 and TRIM_N 4, and vc placed at its lock
-value. The scenarios and what each checks are listed in the following table.
+failures and scenarios. The model's parameters are loaded at run time from the file that the
+plusarg `+params=FILE` names (`model/params/tt.txt`, `ss.txt`, `ff.txt`), and a missing, repeated,
+unknown or unreadable entry stops the run. The bench builds the testbench once and runs it with each
+corner's parameters side by side, so every scenario runs at tt, ss and ff. A scenario listed in
+`tests/logic/misses.txt` that fails is reported as a listed miss and its checks are not counted as
+failures. Each such miss is also on the pending list.
+
+Each scenario starts from `por_n`, except those that go on from the one before (override after lock,
+relock, fine kicks). Those marked entry 1 enter at ALIGN with the codes of the 500 MHz bring-up,
+SETTLE 32, LOCK_N 16 and TRIM_N 3, and vc placed at its lock value. The scenarios and what each
+checks are listed in the following table.
 
 | scenario | stimulus | checked |
 |---|---|---|
-| bring-up at 400, 500, 600 MHz | run from RESET, CAL_TARGET for a 25 MHz bandwidth | lock, calibrated, no error, G in 1 to 63, frequency error at ALIGN below 1/128 + 2/1024, lock held 256 ticks |
+| bring-up at 400, 450, 500, 550, 600 MHz | run from RESET, CAL_TARGET for a 25 MHz bandwidth, reset values otherwise | lock, calibrated, no error, G in 1 to 63, frequency error at ALIGN below 1/128 + 2/1024, lock held 256 ticks |
+| override after lock stays locked | after the 500 MHz bring-up, CTRL sets the band, gain and trim overrides, then clears them | codes unchanged, no reg_err, no FLL, lock held 256 ticks each way |
+| relock at 400 to 600 MHz with the reset values | after each bring-up, REF low 2 us with leakage moving vc 40 mV | relock within 2 us of REF's return, same codes, no error, frequency error at ALIGN, lock held |
+| fine kicks under half the exit window at 400 to 600 MHz | the FLL kicks of that bring-up and relock | each fine kick moves the count by less than 8.5 at M = 1024 and 1.5 at M = 128 |
+| 40 ns REF gap in GAINCAL's middle count, in the last FLL count | REF low 40 ns inside the window, shorter than the watchdog | ref_lost not raised, lock, no error, frequency error at ALIGN, G within 2 of the clean bring-up |
+| trim that starts on its null | entry 1 at trim 0 with no leakage, DN offset or arbiter offset | lock with no error, trim within one LSB of 0 |
+| TRIM keeps the code nearer one half | entry 1, late forced to 1 in 3 (or 2 in 3) samples at one code, always late above it and never below | trim ends on that code, either by stopping at the reversal or by stepping back |
 | no valid band | 8 x REF 30 % above the fastest entry of the line's table, then 30 % below the slowest | band_err, held in RESET, no FLL; raised again after clear |
 | calibration that can't succeed | CAL_TARGET 65535, then 1 | cal_err for G above 63 and below 1, G not clamped, loop never closed |
 | trim at its rail | entry 1, late held high | trim_err, trim saturated at -32 |
