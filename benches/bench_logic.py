@@ -13,6 +13,7 @@ TOP = "varclk_logic_tb"
 TESTBENCH = os.path.join(common.ROOT, "tests", "logic", "varclk_logic_tb.sv")
 MODEL = os.path.join(common.ROOT, "model")
 FILE_LIST = os.path.join(MODEL, "varclk_plant.f")
+FIRMWARE = [os.path.join(MODEL, name) for name in ("bringup.c", "bringup_host.c")]
 
 
 def model_files(path=FILE_LIST):
@@ -64,12 +65,16 @@ def build(folder):
     rtl = sorted(glob.glob(os.path.join(common.ROOT, "rtl", "*.sv")))
     if not rtl:
         raise common.BenchError("no RTL under rtl/")
+    missing = [name for name in FIRMWARE if not os.path.exists(name)]
+    if missing:
+        raise common.BenchError(f"bring-up code missing: {missing}")
     objects = os.path.join(folder, "obj")
     command = (["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                 "--timescale", "1fs/1fs", "--top-module", TOP, "-Mdir", objects,
-                "-LDFLAGS", "-lm",
                 "-j", str(common.jobs())]
-               + [f"-I{d}" for d in includes + [MODEL]] + sources + rtl + [TESTBENCH])
+               + [f"-I{d}" for d in includes + [MODEL, os.path.dirname(TESTBENCH)]]
+               + sources + rtl + [TESTBENCH]
+               + FIRMWARE + ["-LDFLAGS", "-lm"])
     with open(os.path.join(folder, "build.log"), "w") as log:
         done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:

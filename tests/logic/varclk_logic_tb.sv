@@ -1157,6 +1157,8 @@ module varclk_logic_tb;
     end_scenario();
   endtask
 
+  `include "varclk_bringup.svh"
+
   // ------------------------------------------------------------------
   // Run
   // ------------------------------------------------------------------
@@ -1178,6 +1180,12 @@ module varclk_logic_tb;
       bring_up(450.0e6);
       bring_up(550.0e6);
       bring_up(600.0e6);
+    end
+    if (only == "" || only == "bringup_code") begin
+      bringup_code(400.0e6);
+      bringup_code(500.0e6);
+      bringup_code(600.0e6);
+      bringup_bad_writes();
     end
     if (only == "" || only == "errors") begin
       no_valid_band();

@@ -179,6 +179,8 @@ checks are listed in the following table.
 | scenario | stimulus | checked |
 |---|---|---|
 | bring-up at 400, 450, 500, 550, 600 MHz | run from RESET, CAL_TARGET for a 25 MHz bandwidth, reset values otherwise | lock, calibrated, no error, G in 1 to 63, frequency error at ALIGN below 1/128 + 2/1024, lock held 256 ticks |
+| bring-up code at 400, 500, 600 MHz | the C bring-up code run from RESET, then REF low 2 us | code returns success, CAL_TARGET for a 25 MHz bandwidth, lock, calibrated, no flag; the code reports the loss and the relock, a bus operation stalls for the stop, one drop of the flag, relock through FLL with the same codes, no flag after the code's clear |
+| bring-up code bad writes | entry 1, 17 writes out of range, to read-only or unused addresses, or of BAND and TRIM while locked, through the code's API | each returns its error and reaches no bus cycle, no register changed, reg_err low, a good write goes through |
 | override after lock stays locked | after the 500 MHz bring-up, CTRL sets the band, gain and trim overrides, then clears them | codes unchanged, no reg_err, no FLL, lock held 256 ticks each way |
 | relock at 400 to 600 MHz with the reset values | after each bring-up, REF low 2 us with leakage moving vc 40 mV | relock within 2 us of REF's return, same codes, no error, frequency error at ALIGN, lock held |
 | fine kicks under half the exit window at 400 to 600 MHz | the FLL kicks of that bring-up and relock | each fine kick moves the count by less than 8.5 at M = 1024 and 1.5 at M = 128 |
@@ -205,6 +207,14 @@ falls and inj_en rises as align falls; REF/4 outputs change only while REF is lo
 hold, inj_en, kick_req and the lock flag at once; the trim moves one LSB at a time in a closed loop;
 band and G change only while the loop is held unless overridden; the plant's own assertions (REF's
 edge inside sel after CLOSE among them) do not fire.
+
+The bring-up code (`model/bringup.c`) runs in the same testbench through DPI as a coroutine. Each
+call from the testbench resumes it until its next register write, read or wait, which the testbench
+then makes on the register port. A read or write waits for `clk_div4`, so the code stalls while REF
+is stopped. Its write API refuses out-of-range values and writes of BAND, GAIN or TRIM while locked
+and not overridden before any bus cycle, and it reads STATUS after each write to report `reg_err`.
+The test `tests/test_bringup.py` checks its CAL_TARGET codes and write checks against a register
+file in C.
 
 The reset test `tests/test_logic_reset.py` runs the RTL in Icarus and fails on any unknown output
 under `por_n` with no clock, at power-up and after running.
