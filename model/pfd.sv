@@ -9,6 +9,7 @@ module pfd (
   input  logic       sel,
   input  logic       selr,
   input  logic [1:0] kick_req,
+  input  logic       kick_fine,
   output logic       up,
   output logic       dn,
   output logic       late,
@@ -78,10 +79,15 @@ module pfd (
     both_last = up && dn;
   end
 
-  // kicks: one pulse from a refr rise to the next, on a request's rising edge
+  // kicks: one pulse from a refr rise to the next on a request's rising edge, or a fine pulse
+  // PFD_FINE_KICK long while kick_fine is high
   always @(posedge ref_in) begin
-    `AFTER(PFD_DELAY, kick_up, kick_req[1] && !request_last[1])
-    `AFTER(PFD_DELAY, kick_dn, kick_req[0] && !request_last[0])
+    automatic logic start_up = kick_req[1] && !request_last[1];
+    automatic logic start_dn = kick_req[0] && !request_last[0];
+    `AFTER(PFD_DELAY, kick_up, start_up)
+    `AFTER(PFD_DELAY, kick_dn, start_dn)
+    if (kick_fine && start_up) `AFTER(PFD_DELAY + PFD_FINE_KICK, kick_up, 1'b0)
+    if (kick_fine && start_dn) `AFTER(PFD_DELAY + PFD_FINE_KICK, kick_dn, 1'b0)
     request_last = kick_req;
   end
 

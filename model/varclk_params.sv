@@ -67,6 +67,7 @@ package varclk_params;
   real PFD_RESET;
   real PFD_WINDOW;
   real PFD_LATE_OFFSET;
+  real PFD_FINE_KICK;
   real PFD_ARBITER_DELAY;
   real DIV8_OPEN_DELAY;
   real DIV8_CLOSE_DELAY;
@@ -78,7 +79,7 @@ package varclk_params;
   bit    loaded = 1'b0;
   string source = "";
 
-  localparam int SCALARS = 32;
+  localparam int SCALARS = 33;
 
   // One "NAME value" a line, '#' to the end of a line is a comment. Every name must be given
   // exactly once, so a missing, repeated, unknown or garbled entry stops the run.
@@ -164,6 +165,7 @@ package varclk_params;
       "PFD_RESET":             PFD_RESET = value;
       "PFD_WINDOW":            PFD_WINDOW = value;
       "PFD_LATE_OFFSET":       PFD_LATE_OFFSET = value;
+      "PFD_FINE_KICK":         PFD_FINE_KICK = value;
       "PFD_ARBITER_DELAY":     PFD_ARBITER_DELAY = value;
       "DIV8_OPEN_DELAY":       DIV8_OPEN_DELAY = value;
       "DIV8_CLOSE_DELAY":      DIV8_CLOSE_DELAY = value;

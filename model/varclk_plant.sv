@@ -14,6 +14,7 @@ module varclk_plant #(
   input  logic        hold,
   input  logic [1:0]  preset,
   input  logic [1:0]  kick_req,
+  input  logic        kick_fine,
   input  logic        div_rst_n,
   input  logic        inj_en,
   input  logic        align,
@@ -44,6 +45,7 @@ module varclk_plant #(
   div8  u_div8  (.clk(tap1), .rst_n(div_rst_n), .inj_en(inj_en), .align(align), .fbd(fbd),
                  .ref_in(ref_clk), .sel(sel), .selr(selr), .div_clk(div_clk));
   pfd   u_pfd   (.ref_in(refr), .fb(fb), .sel(sel), .selr(selr), .kick_req(kick_req),
+                 .kick_fine(kick_fine),
                  .up(up), .dn(dn), .late(late), .inwin(inwin), .miss(miss),
                  .kick_up(kick_up), .kick_dn(kick_dn));
   cp    u_cp    (.up(up), .dn(dn), .kick_up(kick_up), .kick_dn(kick_dn), .hold(hold),

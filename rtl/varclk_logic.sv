@@ -19,6 +19,7 @@ module varclk_logic (
   output logic        hold,
   output logic [1:0]  preset,
   output logic [1:0]  kick_req,
+  output logic        kick_fine,
   output logic        div_rst_n,
   output logic        inj_en,
   output logic        align,
@@ -177,6 +178,7 @@ module varclk_logic (
   logic [5:0] seq_gain, seq_trim;
   logic       seq_hold, seq_inj_en, seq_align, seq_div_rst_n, seq_locked;
   logic [1:0] seq_preset, seq_kick_req;
+  logic       seq_kick_fine;
   logic       calibrated, band_err, cal_err, trim_err, lock_err, lor_seen;
   logic [1:0] lol_count;
 
@@ -208,6 +210,7 @@ module varclk_logic (
     .hold        (seq_hold),
     .preset      (seq_preset),
     .kick_req    (seq_kick_req),
+    .kick_fine   (seq_kick_fine),
     .inj_en      (seq_inj_en),
     .align       (seq_align),
     .div_rst_n   (seq_div_rst_n),
@@ -244,6 +247,7 @@ module varclk_logic (
       hold_q     <= 1'b1;
       preset     <= 2'd2;
       kick_req_q <= '0;
+      kick_fine  <= 1'b0;
       div_rst_n  <= 1'b0;
       inj_en_q   <= 1'b0;
       align      <= 1'b0;
@@ -253,6 +257,7 @@ module varclk_logic (
       hold_q     <= override_hold ? hold_value : seq_hold;
       preset     <= override_preset ? preset_value : seq_preset;
       kick_req_q <= seq_kick_req;
+      kick_fine  <= seq_kick_fine;
       div_rst_n  <= seq_div_rst_n;
       inj_en_q   <= override_inj ? inj_value : seq_inj_en;
       align      <= seq_align;

@@ -37,6 +37,7 @@ module varclk_seq (
   output logic        hold,
   output logic [1:0]  preset,
   output logic [1:0]  kick_req,
+  output logic        kick_fine,
   output logic        inj_en,
   output logic        align,
   output logic        div_rst_n,
@@ -108,9 +109,12 @@ module varclk_seq (
   logic [6:0]  fll_iter;
   logic [3:0]  kicks_left;
   logic        kick_up;
-  logic [3:0]  fine_kicks;
+  logic [6:0]  fine_units;
   logic [15:0] count_round;
-  logic [15:0] cal_step;
+  logic [15:0] unit_delta;
+  logic [6:0]  unit_count;
+  logic        unit_search;
+  logic        unit_valid;
   logic        kick_phase;
 
   logic [15:0] count0;
@@ -140,43 +144,89 @@ module varclk_seq (
   logic [15:0] fll_abs;
 
   assign fll_m    = calibrated ? M_RELOCK : M_SEARCH;
-  assign fll_tol  = fll_m >> 7;
+  // exit window: M/256 in search (leakage drifts the ring over the long count), M/128 at relock
+  assign fll_tol  = calibrated ? fll_m >> 7 : fll_m >> 8;
   assign fll_err  = {1'b0, meter_value} - {1'b0, fll_m};
   assign fll_abs  = fll_err[16] ? 16'(-fll_err) : fll_err[15:0];
 
-  // Fine kicks in a round, aimed at half the error (rounded) from the counts per kick measured:
-  // the last fine round's own step where it moved the count the right way, else GAINCAL's step
-  // (2*c1 - c0 - c2 is twice the step of a G = 3 kick over M = 4096, so a G = 1 kick moves the
-  // count by step2/24 at M = 1024 and step2/192 at M = 128), else a single kick to measure.
-  // A round that overshot (the error changed sign) halves the count of the round before.
+  // Fine rounds: short kicks (kick_fine), their total aimed at half the error (rounded), in units
+  // of one G = 1 short kick, from the counts per unit measured by the last fine round that moved
+  // the count the right way (this FLL's, or the one kept from an earlier FLL), rescaled to this M.
+  // With no measurement yet a round is one unit. A round that overshot (the error changed sign)
+  // halves the units of the round before, and one that did not move the count the right way
+  // (drift from leakage can outrun one unit) doubles them. A round is at most 4 kicks, of G = 1,
+  // 2, 4, 8 or 16, because a kick takes two ticks.
   logic [16:0] round_step;
   logic        round_moved;
   logic        overshot;
-  logic [22:0] aim_num;
-  logic [22:0] aim_den;
+  logic        now_search;
+  logic [15:0] estimate_delta;
+  logic [6:0]  estimate_units;
+  logic        estimate_search;
+  logic [23:0] aim_num;
+  logic [23:0] aim_den;
+  logic [6:0]  aim_units;
+  logic [5:0]  aim_gain;
   logic [3:0]  aim_kicks;
 
+  assign now_search  = fll_m == M_SEARCH;
   assign round_step  = kick_up ? {1'b0, meter_value} - {1'b0, count_round}
                                : {1'b0, count_round} - {1'b0, meter_value};
-  assign round_moved = fine_kicks != '0 && !round_step[16] && round_step[15:0] != '0;
-  assign overshot    = fine_kicks != '0 && fll_err[16] != kick_up;
+  assign round_moved = fine_units != '0 && !round_step[16] && round_step[15:0] != '0;
+  assign overshot    = fine_units != '0 && fll_err[16] != kick_up;
+
+  assign estimate_delta  = round_moved ? round_step[15:0] : unit_delta;
+  assign estimate_units  = round_moved ? fine_units : unit_count;
+  assign estimate_search = round_moved ? now_search : unit_search;
+
+  // round(a / b), at most 127
+  function automatic logic [6:0] quotient_of(input logic [23:0] a, input logic [23:0] b);
+    logic [24:0] remainder;
+    logic [6:0]  q;
+    if ({1'b0, a} >= {1'b0, b} << 7) return 7'd127;
+    remainder = {a, 1'b0} + {1'b0, b};
+    q = '0;
+    for (int bit_index = 6; bit_index >= 0; bit_index--)
+      if (remainder >= ({1'b0, b} << (bit_index + 1))) begin
+        remainder = remainder - ({1'b0, b} << (bit_index + 1));
+        q[bit_index] = 1'b1;
+      end
+    return q;
+  endfunction
 
   always_comb begin
-    if (round_moved) begin
-      aim_num = 23'(fll_abs) * 23'(fine_kicks);
-      aim_den = 23'(round_step[15:0]) << 1;
-    end else if (cal_done) begin
-      aim_num = 23'(fll_abs) * (calibrated ? 23'd96 : 23'd12);
-      aim_den = 23'(cal_step) << 1;
-    end else begin
-      aim_num = '0;
-      aim_den = 23'd1;
-    end
-    aim_kicks = 4'd1;
-    for (int m = 2; m <= 8; m++)
-      if (24'(2 * m - 1) * {1'b0, aim_den} <= {aim_num, 1'b0}) aim_kicks = 4'(m);
+    aim_num = 24'(fll_abs) * 24'(estimate_units);
+    aim_den = 24'(estimate_delta) << 1;
+    if (estimate_search && !now_search) aim_num = aim_num << 3;
+    if (!estimate_search && now_search) aim_den = aim_den << 3;
+
     if (overshot)
-      aim_kicks = fine_kicks > 4'd1 ? fine_kicks >> 1 : 4'd1;
+      aim_units = fine_units > 7'd1 ? fine_units >> 1 : 7'd1;
+    else if (fine_units != '0 && !round_moved)
+      aim_units = fine_units >= 7'd32 ? 7'd64 : fine_units << 1;
+    else if (round_moved || unit_valid)
+      aim_units = quotient_of(aim_num, aim_den);
+    else
+      aim_units = 7'd1;
+    if (aim_units == '0) aim_units = 7'd1;
+    if (aim_units > 7'd64) aim_units = 7'd64;
+
+    if (aim_units <= 7'd4) begin
+      aim_gain  = 6'd1;
+      aim_kicks = 4'(aim_units);
+    end else if (aim_units <= 7'd8) begin
+      aim_gain  = 6'd2;
+      aim_kicks = 4'((aim_units + 7'd1) >> 1);
+    end else if (aim_units <= 7'd16) begin
+      aim_gain  = 6'd4;
+      aim_kicks = 4'((aim_units + 7'd2) >> 2);
+    end else if (aim_units <= 7'd32) begin
+      aim_gain  = 6'd8;
+      aim_kicks = 4'((aim_units + 7'd4) >> 3);
+    end else begin
+      aim_gain  = 6'd16;
+      aim_kicks = 4'((aim_units + 7'd8) >> 4);
+    end
   end
 
   logic        band_fits;
@@ -271,9 +321,13 @@ module varclk_seq (
       fll_iter    <= '0;
       kicks_left  <= '0;
       kick_up     <= 1'b0;
-      fine_kicks  <= '0;
+      fine_units  <= '0;
       count_round <= '0;
-      cal_step    <= '0;
+      unit_delta  <= '0;
+      unit_count  <= '0;
+      unit_search <= 1'b0;
+      unit_valid  <= 1'b0;
+      kick_fine   <= 1'b0;
       kick_phase  <= 1'b0;
       count0      <= '0;
       count1      <= '0;
@@ -315,6 +369,7 @@ module varclk_seq (
         hold       <= 1'b1;
         preset     <= P_VMID;
         kick_req   <= '0;
+        kick_fine  <= 1'b0;
         inj_en     <= 1'b0;
         align      <= 1'b0;
         div_rst_n  <= 1'b0;
@@ -327,6 +382,7 @@ module varclk_seq (
         inj_en     <= 1'b0;
         align      <= 1'b0;
         kick_req   <= '0;
+        kick_fine  <= 1'b0;
         preset     <= P_RELEASE;
         lost_clear <= 1'b0;
         timer      <= CLEAR_WAIT;
@@ -369,6 +425,7 @@ module varclk_seq (
 
           // ---- preset: vc to vmid, ring started
           S_PRESET: begin
+            unit_valid <= 1'b0;
             preset     <= P_VMID;
             calibrated <= 1'b0;
             cal_done   <= 1'b0;
@@ -487,7 +544,7 @@ module varclk_seq (
                 else if (!ref_lost_s) begin
                   lost_clear <= 1'b0;
                   fll_iter   <= '0;
-                  fine_kicks <= '0;
+                  fine_units <= '0;
                   step       <= 4'd1;
                 end
               end
@@ -498,6 +555,12 @@ module varclk_seq (
               end
               4'd2: begin
                 if (meter_done) begin
+                  if (meter_valid && round_moved) begin
+                    unit_delta  <= round_step[15:0];
+                    unit_count  <= fine_units;
+                    unit_search <= now_search;
+                    unit_valid  <= 1'b1;
+                  end
                   if (!meter_valid) begin
                     lost_clear <= 1'b0;
                     timer      <= CLEAR_WAIT;
@@ -515,15 +578,17 @@ module varclk_seq (
                     kick_phase  <= 1'b0;
                     step        <= 4'd3;
                     if (fll_abs > (fll_m >> 3)) begin
-                      timer      <= gain == G_COARSE ? 16'd0 : 16'd2;
+                      timer      <= gain == G_COARSE && !kick_fine ? 16'd0 : 16'd2;
                       gain       <= G_COARSE;
+                      kick_fine  <= 1'b0;
                       kicks_left <= 4'd1;
-                      fine_kicks <= '0;
+                      fine_units <= '0;
                     end else begin
-                      timer      <= gain == G_FINE ? 16'd0 : 16'd2;
-                      gain       <= G_FINE;
+                      timer      <= gain == aim_gain && kick_fine ? 16'd0 : 16'd2;
+                      gain       <= aim_gain;
+                      kick_fine  <= 1'b1;
                       kicks_left <= aim_kicks;
-                      fine_kicks <= aim_kicks;
+                      fine_units <= 7'(aim_kicks) * 7'(aim_gain);
                     end
                   end
                 end
@@ -551,7 +616,8 @@ module varclk_seq (
                 end
               end
               default: begin
-                hold <= 1'b1;
+                hold      <= 1'b1;
+                kick_fine <= 1'b0;
                 if (!cal_done) begin
                   gain  <= G_CAL;
                   timer <= 16'd2;
@@ -621,7 +687,6 @@ module varclk_seq (
                     state   <= S_RESET;
                     step    <= '0;
                   end else begin
-                    cal_step <= 16'(cal_step2);
                     div_rem  <= cal_num;
                     div_den  <= cal_den;
                     div_bit  <= 3'd5;

@@ -13,6 +13,7 @@ module model_plant_tb;
   logic       hold = 1'b1;
   logic [1:0] preset = 2'd2;
   logic [1:0] kick_req = 2'd0;
+  logic       kick_fine = 1'b0;
   logic       div_rst_n = 1'b0;
   logic       inj_en = 1'b0;
   logic       align = 1'b0;

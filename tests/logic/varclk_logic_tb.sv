@@ -99,6 +99,7 @@ module varclk_logic_tb;
   logic [2:0]  band;
   logic [5:0]  gain, trim;
   logic [1:0]  preset, kick_req;
+  logic        kick_fine;
   logic        late_p, inwin_p, miss_p, div_clk, clkout, sel, fb;
   real         vc;
 
@@ -130,6 +131,7 @@ module varclk_logic_tb;
     .hold      (hold),
     .preset    (preset),
     .kick_req  (kick_req),
+    .kick_fine (kick_fine),
     .div_rst_n (div_rst_n),
     .inj_en    (inj_en),
     .align     (align),
@@ -144,6 +146,7 @@ module varclk_logic_tb;
     .hold      (hold),
     .preset    (preset),
     .kick_req  (kick_req),
+    .kick_fine (kick_fine),
     .div_rst_n (div_rst_n),
     .inj_en    (inj_en),
     .align     (align),
@@ -220,13 +223,18 @@ module varclk_logic_tb;
 
   always @(negedge locked) if (por_n) lock_drops++;
 
+  always @(posedge clk_div4) if (trace && state == S_FLL && dut.u_seq.meter_done)
+    $display("#   %0.3f us FLL count %0d (M %0d), next round G %0d x %0d kicks%s",
+             $realtime / (1000.0 * NS), dut.u_seq.meter_value, dut.u_seq.fll_m,
+             dut.u_seq.aim_gain, dut.u_seq.aim_kicks, dut.u_seq.meter_valid ? "" : ", not valid");
+
   // count change of a fine FLL kick, and vc's excursion in GAINCAL, from the plant's own table
   real fine_step_worst = 0.0;
   real fine_step_relock = 0.0;
   real cal_excursion = 0.0;
   real cal_vc_start = 0.0;
 
-  always @(posedge kick_req[1] or posedge kick_req[0]) if (state == S_FLL && gain == 6'd1) begin
+  always @(posedge kick_req[1] or posedge kick_req[0]) if (state == S_FLL && kick_fine && gain == 6'd1) begin
     automatic real f_before = line_frequency(vc, band);
     automatic real f_after;
     automatic real step_counts;
@@ -296,7 +304,7 @@ module varclk_logic_tb;
   end
 
   // REF/4 outputs change in REF's low phase, away from the injection
-  always @(band or gain or trim or preset or kick_req or align or div_rst_n)
+  always @(band or gain or trim or preset or kick_req or kick_fine or align or div_rst_n)
     if (por_n) check(ref_clk == 1'b0, "a REF/4 output changed while REF was high");
 
   // a loss of reference holds the loop and drops the flag at once
@@ -531,11 +539,11 @@ module varclk_logic_tb;
     if (reached && f_ref == 500.0e6) override_after_lock();
     if (reached) relock_after_loss(f_ref);
 
-    // Each fine kick must move the count by less than half the FLL's exit window (M/128 on
-    // each side), or a round can jump across it.
+    // Each fine kick must move the count by less than half the FLL's exit window (M/256 on each
+    // side in search, M/128 at relock), or a round can jump across it.
     next_scenario($sformatf("fine kicks under half the exit window at %0d MHz", megahertz));
     check(fine_step_worst > 0.0, "no fine kick seen at M = 1024");
-    check(fine_step_worst < 8.5, $sformatf("a fine kick moved the count by %0.2f at M = 1024 (half the window 8.5)",
+    check(fine_step_worst < 4.5, $sformatf("a fine kick moved the count by %0.2f at M = 1024 (half the window 4.5)",
                                           fine_step_worst));
     check(fine_step_relock < 1.5, $sformatf("a fine kick moved the count by %0.2f at M = 128 (half the window 1.5)",
                                            fine_step_relock));

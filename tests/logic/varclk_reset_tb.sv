@@ -7,7 +7,7 @@ module varclk_reset_tb;
   logic        por_n, ref_clk, div_clk, miss, late, inwin, reg_we;
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
-  logic        clk_div4, hold, div_rst_n, inj_en, align, locked;
+  logic        clk_div4, hold, div_rst_n, inj_en, align, locked, kick_fine;
   logic [2:0]  band;
   logic [5:0]  gain, trim;
   logic [1:0]  preset, kick_req;
@@ -25,14 +25,14 @@ module varclk_reset_tb;
         errors++;
       end
     end
-    if ($isunknown({clk_div4, band, gain, trim, hold, preset, kick_req, div_rst_n, inj_en,
+    if ($isunknown({clk_div4, band, gain, trim, hold, preset, kick_req, kick_fine, div_rst_n, inj_en,
                     align, locked})) begin
-      $display("FAIL %s: unknown output clk_div4 %b band %b gain %b trim %b hold %b preset %b kick_req %b div_rst_n %b inj_en %b align %b locked %b",
-               when, clk_div4, band, gain, trim, hold, preset, kick_req, div_rst_n, inj_en, align, locked);
+      $display("FAIL %s: unknown output clk_div4 %b band %b gain %b trim %b hold %b preset %b kick_req %b kick_fine %b div_rst_n %b inj_en %b align %b locked %b",
+               when, clk_div4, band, gain, trim, hold, preset, kick_req, kick_fine, div_rst_n, inj_en, align, locked);
       errors++;
     end
     if (!(inj_en === 1'b0 && hold === 1'b1 && preset === 2'd2 && align === 1'b0
-          && kick_req === 2'd0 && div_rst_n === 1'b0 && locked === 1'b0
+          && kick_req === 2'd0 && kick_fine === 1'b0 && div_rst_n === 1'b0 && locked === 1'b0
           && band === 3'd7 && gain === 6'd32 && trim === 6'd0)) begin
       $display("FAIL %s: not the safe state: inj_en %b hold %b preset %0d align %b kick_req %b div_rst_n %b locked %b band %0d gain %0d trim %0d",
                when, inj_en, hold, preset, align, kick_req, div_rst_n, locked, band, gain, trim);
