@@ -504,6 +504,32 @@ module varclk_logic_tb;
     return 16'($rtoi(8192.0 * (1.0 - $exp(-2.0 * 3.14159265 * 25.0e6 / f_ref)) + 0.5));
   endfunction
 
+  // first bring-up with no pump leakage and no DN offset, at references where the FLL's rounds
+  // once limit-cycled at the fast corner
+  task automatic bring_up_clean(input real f_ref);
+    bit reached;
+    real leakage = CP_LEAKAGE;
+    real offset = CP_DN_OFFSET;
+    CP_LEAKAGE = 0.0;
+    CP_DN_OFFSET = 0.0;
+    begin_scenario($sformatf("bring-up at %0d MHz with no leakage or DN offset",
+                             $rtoi(f_ref / 1.0e6 + 0.5)), f_ref);
+    write_reg(A_CAL_TARGET, cal_target_for(f_ref));
+    write_reg(A_CTRL, 16'h0001);
+    wait_state(S_LOCKED, BRINGUP_TICKS, reached);
+    check(reached, "did not lock");
+    if (reached) begin
+      check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+      check(align_entries > 0 && align_error_worst < ALIGN_ERROR_SEARCH,
+            $sformatf("frequency error at ALIGN %0.2f %%", 100.0 * align_error_worst));
+      note($sformatf("band %0d, G %0d, trim %0d, %0.1f us", band, gain, $signed(trim),
+                     $realtime / (1000.0 * NS)));
+    end
+    end_scenario();
+    CP_LEAKAGE = leakage;
+    CP_DN_OFFSET = offset;
+  endtask
+
   task automatic bring_up(input real f_ref);
     bit reached;
     int megahertz = $rtoi(f_ref / 1.0e6 + 0.5);
@@ -1188,6 +1214,9 @@ module varclk_logic_tb;
       bring_up(450.0e6);
       bring_up(550.0e6);
       bring_up(600.0e6);
+      bring_up_clean(406.0e6);
+      bring_up_clean(407.0e6);
+      bring_up_clean(416.0e6);
     end
     if (only == "" || only == "bringup_code") begin
       bringup_code(400.0e6);
