@@ -78,13 +78,15 @@ def body(band, vc, ref_edges, align_pts, inj_pts, init="", pump=None, pfd=None,
              "Vrst rst_n 0 {vdd}",
              "Vk1 kick_req1 0 0",
              "Vk0 kick_req0 0 0",
+             "Vkf kick_fine 0 0",
              f"Vb2 band2 0 {{{b2}*vdd}}",
              f"Vb1 band1 0 {{{b1}*vdd}}",
              f"Vb0 band0 0 {{{b0}*vdd}}",
              "Xline ref sel selr band2 band1 band0 vbp vbn refr fb fbd tap1 tap2 tap3 tap4 vdd vss line",
              "Xdiv tap1 rst_n inj_en align fbd ref sel selr div_clk vdd vss div8"]
     if pfd is None:
-        lines += ["Xpfd refr fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd",
+        lines += ["Xpfd refr fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_fine kick_up kick_dn "
+                  "vdd vss pfd",
                   "Cdiv div_clk 0 1f",
                   "Clate late 0 0.5f", "Cinwin inwin 0 0.5f", "Cmiss miss 0 0.5f"]
     else:

@@ -34,9 +34,10 @@ PULSE_TAIL = T / 2 + 200e-12
 
 
 def stimulus(cycles, vdd):
-    """cycles: list of dicts {skew, ref: 'edge'|'low'|'high', req1, req0}. Returns the events of
-    ref, fb, sel, selr, the kick requests (time, level at the PFD pin) and REF's edge times."""
-    ref_ev, sel_ev, selr_ev, fb_ev, r1_ev, r0_ev = [], [], [], [], [], []
+    """cycles: list of dicts {skew, ref: 'edge'|'low'|'high', req1, req0, fine}. Returns the events
+    of ref, fb, sel, selr, the kick requests and kick_fine (time, level at the PFD pin) and REF's
+    edge times."""
+    ref_ev, sel_ev, selr_ev, fb_ev, r1_ev, r0_ev, fine_ev = [], [], [], [], [], [], []
     edges = []
     for k, c in enumerate(cycles):
         te = T0 + k * T
@@ -56,12 +57,13 @@ def stimulus(cycles, vdd):
         # kick requests change in mid-period before this cycle's edge, as the logic does
         r1_ev.append((te - T / 2, vdd if c.get("req1") else 0.0))
         r0_ev.append((te - T / 2, vdd if c.get("req0") else 0.0))
-    return ref_ev, fb_ev, sel_ev, selr_ev, r1_ev, r0_ev, edges
+        fine_ev.append((te - T / 2, vdd if c.get("fine") else 0.0))
+    return ref_ev, fb_ev, sel_ev, selr_ev, r1_ev, r0_ev, fine_ev, edges
 
 
 def deck(corner, cycles, tmax, tail=3 * T / 4):
     v = corner.vdd
-    ref, fb, sel, selr, r1, r0, edges = stimulus(cycles, v)
+    ref, fb, sel, selr, r1, r0, fine, edges = stimulus(cycles, v)
     tstop = edges[-1] + tail  # ends in mid-period: a run ending on a sel edge stalled
     same = lambda ev, tr: common.pwl_events(ev, 0.0, tr)      # through two inverters
     inv = lambda ev, tr: common.pwl_events([(t, v - x) for t, x in ev], v, tr)
@@ -86,7 +88,8 @@ Xs2 selr_s selr vddb vss bench_inv nf=5
 Xsrl1 selr selr_l1 vddb vss bench_inv nf=4
 Vr1 kick_req1 0 {common.pwl_events(r1, 0.0, TR)}
 Vr0 kick_req0 0 {common.pwl_events(r0, 0.0, TR)}
-Xpfd ref fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd
+Vfine kick_fine 0 {common.pwl_events(fine, 0.0, TR)}
+Xpfd ref fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_fine kick_up kick_dn vdd vss pfd
 * loads: the pump's inputs on up, dn and the kicks, the logic's on late, inwin, miss
 Cup up 0 1f
 Cdn dn 0 1f

@@ -6,7 +6,7 @@
 * loop nulls the skew the mux sees. div8 is clocked by tap1 and obuf takes
 * tap4, whose fall comes with the ring's rising edge.
 .subckt mdll ref band2 band1 band0 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 hold preset1 preset0
-+ kick_req1 kick_req0 rst_n inj_en align late inwin miss div_clk clkout vc vdd vss
++ kick_req1 kick_req0 kick_fine rst_n inj_en align late inwin miss div_clk clkout vc vdd vss
 
 * converter and replica bias
 Xvi     vc iline vdd vss vi
@@ -15,7 +15,7 @@ Xrbias  iline vbp vbn icp_ref vdd vss rbias
 * line, select counter, phase detector
 Xline   ref sel selr band2 band1 band0 vbp vbn refr fb fbd tap1 tap2 tap3 tap4 vdd vss line
 Xdiv8   tap1 rst_n inj_en align fbd ref sel selr div_clk vdd vss div8
-Xpfd    refr fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss pfd
+Xpfd    refr fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_fine kick_up kick_dn vdd vss pfd
 
 * pump and loop capacitor
 Xcp     up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss cp
@@ -47,6 +47,7 @@ Cw_preset1    preset1    vss {cwire*cscale}
 Cw_preset0    preset0    vss {cwire*cscale}
 Cw_kick_req1  kick_req1  vss {cwire*cscale}
 Cw_kick_req0  kick_req0  vss {cwire*cscale}
+Cw_kick_fine  kick_fine  vss {cwire*cscale}
 Cw_rst_n      rst_n      vss {cwire*cscale}
 Cw_inj_en     inj_en     vss {cwire*cscale}
 Cw_align      align      vss {cwire*cscale}

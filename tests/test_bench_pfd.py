@@ -65,7 +65,7 @@ def test_threshold_of_late_refuses_no_change_a_wrong_way_and_two_changes():
 
 
 def test_stimulus_keeps_selr_out_of_a_window_ref_holds_high():
-    ref, fb, sel, selr, r1, r0, edges = bench_pfd.stimulus([dict(), dict(ref="high"), dict()], V)
+    ref, fb, sel, selr, r1, r0, fine, edges = bench_pfd.stimulus([dict(), dict(ref="high"), dict()], V)
     assert len(sel) == 6 and len(selr) == 4
     # selr trails sel by div8's lag in the windows it opens
     assert selr[0][0] - sel[0][0] == pytest.approx(bench_pfd.SELR_LAG)

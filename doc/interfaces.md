@@ -32,7 +32,7 @@ Each block's subcircuit takes its ports in the order below.
 
 | block   | ports (subcircuit order)                                                               |
 |---------|----------------------------------------------------------------------------------------|
-| `pfd`   | `ref fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_up kick_dn vdd vss`     |
+| `pfd`   | `ref fb sel selr up dn late inwin miss kick_req1 kick_req0 kick_fine kick_up kick_dn vdd vss` |
 | `cp`    | `up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss`     |
 | `lf`    | `vc preset1 preset0 vdd vss`                                                            |
 | `vi`    | `vc iline vdd vss`                                                                      |
@@ -68,8 +68,9 @@ The table lists every signal between the blocks, the logic and the pins.
 | `tap2`, `tap3` | `line` | (wire only) | buffered ring nodes after the second and third starved inverters; tap2 falls and tap3 rises after the mux output rises |
 | `tap4` | `line` | `obuf.in` | buffered ring node after the fourth starved inverter; falls after the mux output rises |
 | `up`, `dn` | `pfd` | `cp` | pump commands, active high: up when refr leads fb (the ring is late), dn when fb leads |
-| `kick_up`, `kick_dn` | `pfd` | `cp` | one pump pulse exactly one REF period long for each kick request |
+| `kick_up`, `kick_dn` | `pfd` | `cp` | one pump pulse for each kick request, exactly one REF period long, or 0.25 to 0.6 ns (about 0.4 ns at tt) while kick_fine is high |
 | `kick_req[1:0]` | logic `kick_req` | `pfd` | kick requests, bit 1 for an UP kick and bit 0 for a DN kick, each held high for one clk_div4 tick (4 REF periods) a kick |
+| `kick_fine` | logic | `pfd` | 1 makes each kick a fine kick. It must rise a clk_div4 tick before the request and stay high until the request falls, because a fall inside the kick's REF period restarts the pulse. The logic does not drive it yet (the benches tie it low where they do not test it) |
 | `late` | `pfd` | logic | 1 when refr's edge came before fb's in the last window (level, holds until the next window); the logic takes it through two clk_div4 flops |
 | `inwin` | `pfd` | logic | 1 when \|refr − fb\| < W in the last window (level, holds) |
 | `miss` | `pfd` | logic | 1 when a window closed with no REF rising edge, REF stopped high included (level, holds until the next window); sampled on div_clk's rising edge with no synchroniser |
@@ -105,7 +106,7 @@ edge, in mid-period, away from the injection.
 | ALIGN length | align stays high across at least one REF fall that reaches tap1 (the logic holds it for whole REF/4 ticks); div8 releases only after a tap1 fall has seen align high |
 | inj_en | retimed in div8 so that no window is cut |
 | PFD clear | both PFD flops are cleared at sel's fall, so a missing edge gives at most one short pulse |
-| kicks | each rising edge of a kick request gives one pulse, from the first refr rising edge after it to the next (one REF period); kick_req changes in mid-period |
+| kicks | each rising edge of a kick request gives one pulse from the first refr rising edge after it, to the next refr rising edge (one REF period) or, with kick_fine high, to q1 delayed by the PFD's RC (0.25 to 0.6 ns); kick_req and kick_fine change in mid-period |
 | miss timing | miss changes at the window's close (with div_clk's fall in the model) and must be stable at div_clk's next rising edge, where the logic samples it |
 | PFD window W | 6 to 12 ps on each side of the null, judged per side |
 
