@@ -76,6 +76,7 @@ module varclk_seq (
 
   localparam logic [15:0] M_SEARCH    = 16'd1024;
   localparam logic [15:0] M_RELOCK    = 16'd128;
+  localparam logic [15:0] M_APPROACH  = 16'd64;
   localparam logic [10:0] TICKS_CAL   = 11'd1024;
   localparam logic [5:0]  G_FINE      = 6'd1;
   localparam logic [5:0]  G_COARSE    = 6'd8;
@@ -113,7 +114,8 @@ module varclk_seq (
   logic [15:0] count_round;
   logic [15:0] unit_delta;
   logic [6:0]  unit_count;
-  logic        unit_search;
+  logic [3:0]  unit_order;
+  logic        fll_short;
   logic        unit_valid;
   logic        kick_phase;
 
@@ -143,7 +145,9 @@ module varclk_seq (
   logic [16:0] fll_err;
   logic [15:0] fll_abs;
 
-  assign fll_m    = calibrated ? M_RELOCK : M_SEARCH;
+  // A relock counts over M = 64 while it is more than two counts off there, then over M = 128,
+  // because its rounds at M = 128 take longer than the relock allows at 400 MHz
+  assign fll_m    = !calibrated ? M_SEARCH : fll_short ? M_APPROACH : M_RELOCK;
   // exit window: M/256 in search (leakage drifts the ring over the long count), M/128 at relock
   assign fll_tol  = calibrated ? fll_m >> 7 : fll_m >> 8;
   assign fll_err  = {1'b0, meter_value} - {1'b0, fll_m};
@@ -159,17 +163,17 @@ module varclk_seq (
   logic [16:0] round_step;
   logic        round_moved;
   logic        overshot;
-  logic        now_search;
+  logic [3:0]  now_order;
   logic [15:0] estimate_delta;
   logic [6:0]  estimate_units;
-  logic        estimate_search;
+  logic [3:0]  estimate_order;
   logic [23:0] aim_num;
   logic [23:0] aim_den;
   logic [6:0]  aim_units;
   logic [5:0]  aim_gain;
   logic [3:0]  aim_kicks;
 
-  assign now_search  = fll_m == M_SEARCH;
+  assign now_order   = !calibrated ? 4'd10 : fll_short ? 4'd6 : 4'd7;
   assign round_step  = kick_up ? {1'b0, meter_value} - {1'b0, count_round}
                                : {1'b0, count_round} - {1'b0, meter_value};
   assign round_moved = fine_units != '0 && !round_step[16] && round_step[15:0] != '0;
@@ -177,7 +181,7 @@ module varclk_seq (
 
   assign estimate_delta  = round_moved ? round_step[15:0] : unit_delta;
   assign estimate_units  = round_moved ? fine_units : unit_count;
-  assign estimate_search = round_moved ? now_search : unit_search;
+  assign estimate_order  = round_moved ? now_order : unit_order;
 
   // round(a / b), at most 127
   function automatic logic [6:0] quotient_of(input logic [23:0] a, input logic [23:0] b);
@@ -197,8 +201,9 @@ module varclk_seq (
   always_comb begin
     aim_num = 24'(fll_abs) * 24'(estimate_units);
     aim_den = 24'(estimate_delta) << 1;
-    if (estimate_search && !now_search) aim_num = aim_num << 3;
-    if (!estimate_search && now_search) aim_den = aim_den << 3;
+    // counts per unit scale with M, a power of two
+    if (estimate_order > now_order) aim_num = aim_num << (estimate_order - now_order);
+    if (estimate_order < now_order) aim_den = aim_den << (now_order - estimate_order);
 
     if (overshot)
       aim_units = fine_units > 7'd1 ? fine_units >> 1 : 7'd1;
@@ -325,7 +330,8 @@ module varclk_seq (
       count_round <= '0;
       unit_delta  <= '0;
       unit_count  <= '0;
-      unit_search <= 1'b0;
+      unit_order  <= '0;
+      fll_short   <= 1'b0;
       unit_valid  <= 1'b0;
       kick_fine   <= 1'b0;
       kick_phase  <= 1'b0;
@@ -545,6 +551,7 @@ module varclk_seq (
                   lost_clear <= 1'b0;
                   fll_iter   <= '0;
                   fine_units <= '0;
+                  fll_short  <= calibrated;
                   step       <= 4'd1;
                 end
               end
@@ -558,14 +565,18 @@ module varclk_seq (
                   if (meter_valid && round_moved) begin
                     unit_delta  <= round_step[15:0];
                     unit_count  <= fine_units;
-                    unit_search <= now_search;
+                    unit_order  <= now_order;
                     unit_valid  <= 1'b1;
                   end
                   if (!meter_valid) begin
                     lost_clear <= 1'b0;
                     timer      <= CLEAR_WAIT;
                     step       <= '0;
-                  end else if (fll_abs <= fll_tol) begin
+                  end else if (fll_short && fll_abs <= 16'd2) begin
+                    fll_short  <= 1'b0;
+                    fine_units <= '0;
+                    step       <= 4'd1;
+                  end else if (!fll_short && fll_abs <= fll_tol) begin
                     step <= 4'd5;
                   end else if (fll_iter == FLL_LIMIT) begin
                     lock_err <= 1'b1;

@@ -36,6 +36,7 @@ The ports of `varclk_logic` are listed below. Levels are active high unless the 
 | hold | out | 1 | parks the pump and blocks kicks |
 | preset | out | 2 | loop filter preset: 0 released, 1 vlo, 2 vmid, 3 vhi |
 | kick_req | out | 2 | kick request to the PFD, [1] UP, [0] DN; one pulse per rising edge |
+| kick_fine | out | 1 | the PFD's kick pulses are short (about 0.4 ns) instead of one REF period; set a tick before a request and held through it |
 | div_rst_n | out | 1 | div8 reset, active low |
 | inj_en | out | 1 | div8 injection enable |
 | align | out | 1 | div8 ALIGN request |
@@ -45,7 +46,7 @@ The safe state under `por_n` low is given in the next table. The codes take thei
 
 | output | value under reset |
 |---|---|
-| inj_en, align, kick_req, div_rst_n, locked | 0 |
+| inj_en, align, kick_req, kick_fine, div_rst_n, locked | 0 |
 | hold | 1 |
 | preset | 2 (vmid) |
 | band, gain, trim | 7, 32, 0 |
@@ -123,13 +124,22 @@ over a window of M REF cycles, so a count of M means the ring runs at exactly 8 
 | RESET | 1 | 0 | vmid | div8 in reset; waits for run with no error flag | PRESET, or ALIGN with entry 1 |
 | PRESET | 1 | 0 | vmid | 16 ticks for vc and the ring to settle | BAND |
 | BAND | 1 | 0 | vlo, vhi | from band 7 towards band 0, count at vlo and at vhi (M = 1024); picks the band whose span holds M with the largest margin; stops once a band is too fast at vlo | FLL, or RESET with band_err |
-| FLL | 1, 0 in kicks | 0 | released | count (M = 1024, or 128 once calibrated); one kick of G = 8 beyond 12.5 % error, otherwise a round of 1 to 8 kicks of G = 1 aimed at half the error (rounded) from the counts per kick measured by the last round that moved the count the right way, or by GAINCAL, or one kick where neither is known; a round that overshot halves the kicks of the round before; exits at \|count - M\| <= M/128; 64 rounds at most | GAINCAL before calibration, else ALIGN; RESET with lock_err |
+| FLL | 1, 0 in kicks | 0 | released | count (M = 1024 in search; at relock M = 64 until the count is within 2 of 64, then M = 128); one full kick of G = 8 beyond 12.5 % error, otherwise a fine round of short kicks (kick_fine) described below; exits at \|count - M\| <= M/256 in search and M/128 at relock; 64 rounds at most | GAINCAL before calibration, else ALIGN; RESET with lock_err |
 | GAINCAL | 1, 0 in kicks | 0 | released | G = 3; count, UP kick, count, DN kick, count (M = 4096); G = round(1.5 x CAL_TARGET / delta) with delta the mean of the two steps | FLL, or RESET with cal_err |
 | ALIGN | 1 | 0, then 1 | released | align for 1 tick (three REF falls reach div8 while it is high); align falls and inj_en rises together; hold stays a tick longer | CLOSE |
 | CLOSE | 0 | 1 | released | loop closed | SETTLE |
 | SETTLE | 0 | 1 | released | waits SETTLE ticks at a first lock, an eighth of SETTLE (at least one tick) at a relock | TRIM |
 | TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); a step reaches the pump one tick after its decision and late is synchronised over two ticks, so the four ticks after a step are not sampled; at the first reversal of the majority it keeps the code of the two around the reversal whose late fraction was nearer one half (a tie keeps the code the reversal was read on, a step back is followed by four unsampled ticks), or it stops at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
 | LOCKED | 0 | 1 | released | lock flag high; loss of lock when inwin fails 4 of the last 8 samples | FLL; BAND at the third loss |
+
+A fine round is sized in units of one short kick at G = 1. The counts per unit come from the last
+fine round that moved the count the right way, in this FLL or an earlier one, rescaled to the
+present M. The round's units are the error over twice the counts per unit, rounded, so a round aims
+at half the error. A round that overshot (the error changed sign) takes half the units of the round
+before, and one that did not move the count the right way takes twice as many, because leakage can
+drift the count faster than one unit moves it. With no measurement yet a round is one unit. A round
+is at most four kicks, of G = 1, 2, 4, 8 or 16, because each kick takes two ticks. GAINCAL and the
+coarse kick use full kicks, because a one-period kick at G moves the count by exactly g(G) x M.
 
 After a relock the trim is kept, so TRIM goes straight to lock qualification. SETTLE must cover at
 least five loop time constants, so that TRIM's first decision reads the settled loop. Band and G change only
