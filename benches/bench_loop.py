@@ -57,10 +57,29 @@ def prep_map(fn, items):
         return list(ex.map(fn, items))
 
 
-# ---- entry at CLOSE (DR28) ----
-SETTLE_TICKS = 1
-LOCK_SAMPLES = 1
-TRIM_SAMPLES = 1
+# ---- entry at CLOSE (DR28, DR40, DR44) ----
+TICK = 4 * T_REF           # the logic's clock, REF/4
+SETTLE_TAUS = 5            # loop time constants before TRIM's first sample
+LOCK_SAMPLES = 3
+TRIM_SAMPLES = 3
+TRIM_SKIP = 4              # ticks TRIM skips after a step (varclk_seq's TRIM_SKIP)
+DECISIONS = 3              # two steps towards the null, the reversal at the third
+T_CLOSE = 75.6e-9          # hold falls here: the writes and ALIGN are counted in REF ticks
+
+
+def settle_ticks(g):
+    """SETTLE in ticks: at least SETTLE_TAUS loop time constants, tau = T_REF / -ln(1 - g)."""
+    if not 0 < g < 1:
+        raise BenchError(f"no loop time constant for g = {g}")
+    tau = T_REF / -math.log(1 - g)
+    return math.ceil(SETTLE_TAUS * tau / TICK)
+
+
+def t_cap(settle):
+    """The lock flag's latest time on the planned walk, and one tick: SETTLE, DECISIONS of
+    TRIM_SAMPLES with TRIM_SKIP between them, a step back (TRIM_SKIP more) and LOCK_SAMPLES."""
+    ticks = settle + DECISIONS * TRIM_SAMPLES + DECISIONS * TRIM_SKIP + LOCK_SAMPLES
+    return T_CLOSE + (ticks + 1) * TICK
 
 
 # ------------------------------------------------------------------
@@ -356,6 +375,35 @@ def null_code(trims, q0, q1, dskew, skew_flip):
     return float(-(a + c * skew_flip) / b), float(b), c
 
 
+def trim_preset(null, b, c):
+    """The code two steps from the null on the side that reads late, so that TRIM steps down
+    twice and reverses at its third decision. At lock a code t rests at the skew where its
+    charge balances, and that skew minus the flip is -(b / c)(t - null): codes above the null
+    read late when -b / c is positive. A late majority steps down, so codes below the null that
+    read late would walk away from it."""
+    if not (math.isfinite(null) and math.isfinite(b) and math.isfinite(c)) or b == 0 or c == 0:
+        raise BenchError(f"trim preset: null {null}, {b} C a step, {c} C/s")
+    if not -b / c > 0:
+        raise BenchError("trim preset: the codes below the null read late, and a late majority "
+                         "steps the trim down, away from it")
+    preset = math.ceil(null) + 1
+    if not -32 <= preset <= 31:
+        raise BenchError(f"the trim's null {null:.2f} puts the preset {preset} outside -32..31")
+    return preset
+
+
+def trim_residual(errors, skew_flip, b, c):
+    """Distance in trim steps of the mean refr - fb from the flip of `late`. errors: refr - fb
+    (REF minus fb) over the judged cycles; skew_flip: fb minus REF where late turns; b, c: the
+    charge a trim step and a second of skew (null_code), so a step is |b / c| of skew."""
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 1 or e.size == 0 or not np.all(np.isfinite(e)):
+        raise BenchError("trim residual: no phase errors")
+    if not (math.isfinite(skew_flip) and math.isfinite(b) and math.isfinite(c)) or b == 0 or c == 0:
+        raise BenchError(f"trim residual: flip {skew_flip}, {b} C a step, {c} C/s")
+    return float(abs(np.mean(e) + skew_flip) / abs(b / c))
+
+
 def pfd_windows(corner, netlist, pool=common.pmap):
     """The PFD alone (the pfd bench's deck), in two runs side by side. The first: a warm-up
     window, REF and fb together, fb 1 ps late, then the first half of NULL_SKEWS; the second: a
@@ -437,14 +485,9 @@ def pump_charges(corner, netlist, cols, edges, vc0, gcode, pool=common.pmap):
 
 
 def trim_null(corner, netlist, vc0, gcode, pfd=None, pool=common.pmap):
-    """The trim's null (a real number) and the code preset for TRIM: the code nearest it. pfd:
-    the result of pfd_windows (run here when None).
-
-    TRIM's first decision comes while vc still settles from below, so it reads late and steps the
-    trim down whatever the code; the late majority reverses at the next decision when the code
-    below the preset lies under the loop's null. The estimate was 0.6 step low to 0.9 step high of
-    the loop's null (ss, ff), so the nearest code leaves half a step for a high estimate where the
-    code above it left none (ff walked 10, 9, 8 from a null read as 9.35)."""
+    """The trim's null (a real number), the code preset for TRIM (trim_preset), the charge a trim
+    step and a second of skew, and the skew where late flips. pfd: the result of pfd_windows
+    (run here when None)."""
     cols, edges, lates = pfd_windows(corner, netlist) if pfd is None else pfd
     flip = bench_pfd.threshold(NULL_SKEWS, lates, 0)   # late turns from 0 (fb first) to 1
     q0, q1 = pump_charges(corner, netlist, cols, edges, vc0, gcode, pool)
@@ -455,22 +498,22 @@ def trim_null(corner, netlist, vc0, gcode, pfd=None, pool=common.pmap):
     null, b, c = null_code(NULL_TRIMS, q0, q1, 1e-12, flip)
     note(f"late turns at {flip * 1e12:+.3f} ps; charge {b * 1e18:.3f} aC a trim step, "
          f"{c * 1e6:.3f} aC/ps of skew; null at trim {null:+.2f}")
-    preset = int(round(null))
-    if not -32 < preset < 31:
-        raise BenchError(f"the trim's null {null:.2f} leaves no preset inside -31..30")
-    return null, preset
+    preset = trim_preset(null, b, c)
+    note(f"trim step {abs(b / c) * 1e12:.3f} ps of skew; codes above the null read late, preset "
+         f"{preset}")
+    return null, preset, b, c, flip
 
 
 # ------------------------------------------------------------------
 # step 4: the logic for d_cosim
 # ------------------------------------------------------------------
 
-def register_writes(band, gcode, trim):
+def register_writes(band, gcode, trim, settle):
     """The host's writes, in order: the codes, CTRL (run, entry at ALIGN with those codes), then
-    the short counts, which the sequencer reads no sooner than CLOSE (ALIGN lasts three ticks)."""
+    the counts, which the sequencer reads no sooner than CLOSE (ALIGN lasts three ticks)."""
     return [(REG_BAND, band), (REG_GAIN, gcode), (REG_TRIM, trim & 0xFFFF),
             (REG_CTRL, CTRL_RUN | CTRL_ENTRY_ALIGN),
-            (REG_SETTLE, SETTLE_TICKS), (REG_LOCK_N, LOCK_SAMPLES), (REG_TRIM_N, TRIM_SAMPLES)]
+            (REG_SETTLE, settle), (REG_LOCK_N, LOCK_SAMPLES), (REG_TRIM_N, TRIM_SAMPLES)]
 
 
 def writes_header(writes):
@@ -540,7 +583,6 @@ T_FIRST = 0.5e-9           # REF's first rising edge
 T_POR = 0.25e-9            # por_n released (it falls at 10 ps so the logic sees its edge)
 T_PWR = 0.2e-9             # supply ramp
 TMAX = 1.25e-12            # 200 steps a 4 GHz cycle, constant through the run
-T_CAP = 200e-9             # the run ends here if the lock flag never rises
 EDGE = 20e-12
 
 # the logic's pins, in the order of loop_cosim's dout (msb first)
@@ -601,7 +643,7 @@ WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(Vdd)",
          "v(rx_late)"]
 
 
-def loop_control(vdd):
+def loop_control(vdd, cap):
     state = " + ".join(f"{2 ** i}*v(o_s{i})" for i in range(STATUS_STATE[1]))
     trim = " + ".join(f"{2 ** i}*v(o_t{i})" for i in range(5)) + " - 32*v(o_t5)"
     after = (LAST + 1.5) * T_REF
@@ -610,9 +652,9 @@ def loop_control(vdd):
     return f"""set wr_singlescale
 save {' '.join(saved)}
 stop when v(o_locked) > {vdd / 2:.4g}
-tran 1p {T_CAP + after:.6g} 0 {TMAX:.4g} uic
+tran 1p {cap + after:.6g} 0 {TMAX:.4g} uic
 let t_stop = time[length(time) - 1]
-if t_stop < {(T_CAP + after) * 0.999:.6g}
+if t_stop < {(cap + after) * 0.999:.6g}
   delete all
   let t_end = t_stop + {after:.6g}
   stop when time > $&t_end
@@ -623,11 +665,11 @@ let trim = ({trim})/{vdd:.4g}
 wrdata lock.dat {' '.join(WAVES)}"""
 
 
-def loop_run(corner, netlist, so, band, vc_start, gcode, trim, names):
+def loop_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap):
     cells = kit_cells(corner, ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"])
     body = loop_deck(corner, so, cells, band, vc_start)
     t0 = time.time()
-    d, log = common.run(corner, "loop", body, loop_control(corner.vdd), netlist=netlist,
+    d, log = common.run(corner, "loop", body, loop_control(corner.vdd, cap), netlist=netlist,
                         timeout=3 * 3600)
     cpu = time.time() - t0
     note(f"loop transient: {cpu:.0f} s of one core")
@@ -745,7 +787,7 @@ def flag_high(t, flag, level, t_a, t_b):
     return int(np.all(flag[m] > level))
 
 
-def judge(corner, t, w):
+def judge(corner, t, w, cap):
     wave = dict(zip(WAVES, w))
     half = corner.vdd / 2
     ref_r = common.crossings(t, wave["v(xdut.refr)"], half)
@@ -763,9 +805,12 @@ def judge(corner, t, w):
     note("trim code: " + ", ".join(f"{trims[k + 1]} at {t[k + 1] * 1e9:.2f} ns" for k in change[:12]))
     # a transient that aborted can still end the deck normally: the record must reach its cap, or
     # run the judged cycles past the lock flag's rise
-    if t_lock is None and t[-1] < 0.999 * (T_CAP + (LAST + 1.5) * T_REF):
+    if close is not None and abs(close - T_CLOSE) > TICK / 2:
+        note(f"CLOSE at {close * 1e9:.2f} ns, not at {T_CLOSE * 1e9:.1f} ns: the cap "
+             f"{cap * 1e9:.1f} ns assumed that")
+    if t_lock is None and t[-1] < 0.999 * (cap + (LAST + 1.5) * T_REF):
         raise BenchError(f"the transient stopped at {t[-1] * 1e9:.2f} ns with no lock flag")
-    reached_cap = t[-1] >= 0.999 * (T_CAP + (LAST + 1.5) * T_REF)
+    reached_cap = t[-1] >= 0.999 * (cap + (LAST + 1.5) * T_REF)
     if t_lock is not None and t[-1] < t_lock + (LAST + 1) * T_REF and reached_cap:
         note(f"the lock flag rose at {t_lock * 1e9:.2f} ns, too late for {LAST} judged cycles before "
              f"the cap: the last {LAST} cycles of the record are judged")
@@ -789,7 +834,7 @@ def judge(corner, t, w):
     note(f"judged cycles {t_a * 1e9:.2f} to {t_b * 1e9:.2f} ns; vc {wave['v(vc)'][m].min():.4f} "
          f"to {wave['v(vc)'][m].max():.4f} V; CLKOUT mean period {np.mean(np.diff(tc)) * 1e12:.3f} ps")
     times = {"t_close": close, "t_lock": t_lock, "t_a": t_a, "t_b": t_b}
-    return int(ph and flag), ph, dj, pmw, times
+    return int(ph and flag), ph, dj, pmw, times, errs
 
 
 # ------------------------------------------------------------------
@@ -817,27 +862,34 @@ def run(corner):
         raise BenchError(f"G = {gcode} for g = {G_TARGET} is outside 1..63 (cal_err)")
     g = g32 * gcode / G_NOM
     note(f"G = {gcode}: g = {g:.3f}, tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
-    null, trim = trim_null(corner, netlist, vc_lock, gcode, pfd, prep_map)
-    writes = register_writes(band, gcode, trim)
+    settle = settle_ticks(g)
+    cap = t_cap(settle)
+    null, trim, b, c, flip = trim_null(corner, netlist, vc_lock, gcode, pfd, prep_map)
+    writes = register_writes(band, gcode, trim, settle)
     so = compile_logic(corner, writes)
-    # vc starts 10 mV below its lock value, so the ring is slow and the first trim decision reads
-    # late and steps the trim down (trim_null). From above, the first decision read early
-    # whatever the trim and the trim walked up past the null first.
+    # The bench stands in for the FLL (the model bench runs it) by setting vc: it starts 10 mV
+    # below its lock value and SETTLE lets the loop settle from there before TRIM's first sample.
     vc_start = vc_lock + VC_OFFSET
-    note(f"entry: band {band}, G {gcode}, trim {trim} (null {null:+.2f}), SETTLE {SETTLE_TICKS}, LOCK_N {LOCK_SAMPLES}, "
-         f"TRIM_N {TRIM_SAMPLES}; vc held at {vc_start:.4f} V ({abs(VC_OFFSET) * 1e3:.0f} mV "
+    note(f"entry: band {band}, G {gcode}, trim {trim} (null {null:+.2f}), SETTLE {settle} "
+         f"({settle * TICK * 1e9:.0f} ns), LOCK_N {LOCK_SAMPLES}, TRIM_N {TRIM_SAMPLES}; vc held at "
+         f"{vc_start:.4f} V ({abs(VC_OFFSET) * 1e3:.0f} mV "
          f"{'above' if VC_OFFSET > 0 else 'below'} the "
-         f"lock vc) while the logic holds the pump")
+         f"lock vc) while the logic holds the pump; cap {cap * 1e9:.1f} ns")
     note(f"operating point and logic ready in {time.time() - t_start:.0f} s")
-    d, (t, w) = loop_run(corner, netlist, so, band, vc_start, gcode, trim, names)
-    locked, ph, dj, pmw, times = judge(corner, t, w)
+    d, (t, w) = loop_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap)
+    locked, ph, dj, pmw, times, errs = judge(corner, t, w, cap)
+    residual = trim_residual(errs, flip, b, c)
+    note(f"at lock: mean refr - fb {np.mean(errs) * 1e12:+.3f} ps, late flips at refr - fb "
+         f"{-flip * 1e12:+.3f} ps, trim step {abs(b / c) * 1e12:.3f} ps")
     with open(os.path.join(d, "lock.txt"), "a") as f:
         f.write("".join(f"{k} {v if v is not None else 'none'}\n" for k, v in times.items()))
     note(f"bench loop took {time.time() - t_start:.0f} s at {corner.name}")
     if names:
-        note(f"stand-in run: locked {locked}, phase_locked {ph}, dj_pp_ps {dj:.3f}, power_mw {pmw:.4f}")
+        note(f"stand-in run: locked {locked}, phase_locked {ph}, dj_pp_ps {dj:.3f}, power_mw {pmw:.4f}, "
+             f"trim_residual {residual:.3f}")
         raise BenchError("development run on stand-ins: no figures")
     emit("locked", locked, "{:d}")
     emit("phase_locked", ph, "{:d}")
     emit("dj_pp_ps", dj, "{:.3f}")
     emit("power_mw", pmw, "{:.4f}")
+    emit("trim_residual", residual, "{:.3f}")

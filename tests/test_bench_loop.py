@@ -187,12 +187,35 @@ def test_standins_are_refused_outside_a_signoff_sim_folder(monkeypatch):
 
 
 def test_register_writes_put_the_codes_before_ctrl():
-    writes = bench_loop.register_writes(3, 26, -2)
+    writes = bench_loop.register_writes(3, 26, -2, 4)
     addrs = [a for a, _ in writes]
     ctrl = addrs.index(bench_loop.REG_CTRL)
     assert {bench_loop.REG_BAND, bench_loop.REG_GAIN, bench_loop.REG_TRIM} <= set(addrs[:ctrl])
     assert dict(writes)[bench_loop.REG_TRIM] == 0xFFFE
     assert dict(writes)[bench_loop.REG_CTRL] == 0x0003
+    assert dict(writes)[bench_loop.REG_SETTLE] == 4
+    assert dict(writes)[bench_loop.REG_TRIM_N] % 2 == 1
+
+
+# entry timing
+
+def test_settle_covers_five_time_constants():
+    # g = 0.27: tau = 2 ns / 0.3147 = 6.36 ns, 5 tau = 31.8 ns, 4 ticks of 8 ns
+    assert bench_loop.settle_ticks(0.27) == 4
+    # g = 0.26: tau = 6.64 ns, 5 tau = 33.2 ns, 5 ticks
+    assert bench_loop.settle_ticks(0.26) == 5
+    # g = 0.5: tau = 2.89 ns, 5 tau = 14.4 ns, 2 ticks
+    assert bench_loop.settle_ticks(0.5) == 2
+    for g in (0.0, 1.0, -0.1, float("nan")):
+        with pytest.raises(BenchError):
+            bench_loop.settle_ticks(g)
+
+
+def test_cap_holds_the_planned_walk_and_one_tick():
+    # SETTLE 4, three decisions of 3 samples and 4 skipped ticks, a step back, LOCK_N 3: the
+    # flag 28 ticks after CLOSE (299.6 ns), the cap one tick later
+    assert bench_loop.t_cap(4) == pytest.approx(307.6e-9, abs=1e-12)
+    assert bench_loop.t_cap(5) - bench_loop.t_cap(4) == pytest.approx(8e-9, abs=1e-12)
 
 
 # the trim's null
@@ -223,6 +246,57 @@ def test_null_code_refuses_wrong_signs_and_garbled_charges():
         bench_loop.null_code(trims, falling, [np.nan] * 3, 1e-12, 0.0)
     with pytest.raises(BenchError):
         bench_loop.null_code(trims, falling[:2], falling[:2], 1e-12, 0.0)
+
+
+def test_trim_preset_is_the_second_code_on_the_late_side():
+    b, c = -5e-18, 20e-18 / 1e-12
+    assert bench_loop.trim_preset(3.4, b, c) == 5
+    assert bench_loop.trim_preset(-3.4, b, c) == -2
+    assert bench_loop.trim_preset(-33.5, b, c) == -32
+    with pytest.raises(BenchError):
+        bench_loop.trim_preset(30.2, b, c)
+    with pytest.raises(BenchError):
+        bench_loop.trim_preset(-34.5, b, c)
+    with pytest.raises(BenchError):
+        bench_loop.trim_preset(3.4, -b, c)       # codes below the null read late
+    with pytest.raises(BenchError):
+        bench_loop.trim_preset(float("nan"), b, c)
+    with pytest.raises(BenchError):
+        bench_loop.trim_preset(3.4, 0.0, c)
+
+
+def test_trim_residual_in_steps_from_the_flip():
+    # a step is |b / c| = 1 ps; late flips with fb 0.3 ps after REF, which is refr - fb = -0.3 ps
+    b, c = -20e-18, 20e-18 / 1e-12
+    errors = [-0.9e-12, -0.5e-12]
+    assert bench_loop.trim_residual(errors, 0.3e-12, b, c) == pytest.approx(0.4)
+    assert bench_loop.trim_residual([0.25e-12], 0.3e-12, b, c) == pytest.approx(0.55)
+    assert bench_loop.trim_residual([0.25e-12], 0.3e-12, 2 * b, c) == pytest.approx(0.275)
+
+
+def test_trim_residual_of_a_loop_at_rest_is_its_distance_from_the_null():
+    # q = a + b t + c s; a code t rests where its charge balances, s = -(a + b t) / c (fb after
+    # REF), so refr - fb = (a + b t) / c and the residual is |t - null|
+    a, b, c, flip = 40e-18, -5e-18, 20e-18 / 1e-12, 0.2e-12
+    trims = (-8, 0, 8)
+    q0 = [a + b * t for t in trims]
+    q1 = [a + b * t + c * 1e-12 for t in trims]
+    null, slope, gain = bench_loop.null_code(trims, q0, q1, 1e-12, flip)
+    for code in (7, 8, 9):
+        rest = [(a + b * code) / c] * 20
+        assert bench_loop.trim_residual(rest, flip, slope, gain) == pytest.approx(abs(code - null))
+
+
+def test_trim_residual_refuses_garbled_input():
+    b, c = -20e-18, 20e-18 / 1e-12
+    with pytest.raises(BenchError):
+        bench_loop.trim_residual([], 0.0, b, c)
+    with pytest.raises(BenchError):
+        bench_loop.trim_residual([0.1e-12, np.nan], 0.0, b, c)
+    with pytest.raises(BenchError):
+        bench_loop.trim_residual([0.1e-12], 0.0, 0.0, c)
+    with pytest.raises(BenchError):
+        bench_loop.trim_residual([0.1e-12], float("nan"), b, c)
 
 
 def test_replay_plays_each_stretch_at_its_time_and_zero_between():
