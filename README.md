@@ -125,8 +125,20 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | goal `bandwidth_ratio` | this run measured no figure spec.bandwidth_max; it has spec.align_fbd_close, spec.align_first_window, spec.align_sel_n5, spec.align_sel_ref, spec.band_overlap, spec.cp_current_flat, spec.cp_current_flat_top, spec.cp_leakage, spec.cp_power, spec.cp_trim_lsb, spec.cp_trim_lsb_min, spec.cp_trim_settle, spec.deterministic_jitter, spec.div8_count, spec.div8_modes, spec.duty_cycle, spec.gain_flatness, spec.lf_preset, spec.line_fbd_early, spec.line_fbd_late, spec.line_match, spec.line_power, spec.line_slope, spec.line_unstarved, spec.lock, spec.lock_typical, spec.logic_failures, spec.logic_scenarios, spec.loop_g_code, spec.obuf_power, spec.pfd_gain_10ps, spec.pfd_kick, spec.pfd_late_offset, spec.pfd_logic, spec.pfd_no_dead_zone, spec.pfd_offset, spec.pfd_power, spec.pfd_reset, spec.pfd_window, spec.pfd_window_late and 11 more | pending: not built yet: no bandwidth figures to divide until the model bench exists |
 <!-- /RESULTS -->
 
-The transistor loop under its co-simulated logic in that run locked at every corner. At tt: band 3,
-G 26, the trim preset 0 (measured null −0.41), vc held 10 mV below its lock value until CLOSE at
+The loop bench (`loop`) enters the logic at ALIGN through register writes of band, G, a trim preset,
+SETTLE, LOCK_N and TRIM_N, all taken from its own preparation runs at the corner. The bench sets vc
+near its lock value in place of the FLL, which the model bench runs. A behavioural source holds vc
+10 mV below the lock value predicted by its free-running runs while the logic holds the pump, and is
+exactly zero once hold falls. The trim is preset two codes above the null measured from the PFD and
+the pump, on the side where the codes read late, so TRIM steps down twice and reverses at its third
+decision. SETTLE covers five loop time constants at the bench's own g before TRIM's first sample, and
+TRIM_N and LOCK_N are 3. The row `loop_trim_residual` judges refr − fb at lock against the skew at
+which `late` flips, in trim steps.
+
+The figures below are from the clean-clone CI run above, whose code (commit 9550247) used an
+earlier entry and logic, which preset the trim at the code nearest the null with SETTLE 1 and
+TRIM_N = LOCK_N = 1. The transistor loop under its co-simulated logic in that run locked at every corner. At
+tt: band 3, G 26, the trim preset 0 (measured null −0.41), vc held 10 mV below its lock value until CLOSE at
 75.6 ns; TRIM stepped to −1 and its late majority reversed at the next decision, the lock flag rose
 at 139.6 ns, and over the 20 judged cycles refr − fb stayed at +0.52 ps, DJ 2.18 ps peak-to-peak,
 power 0.80 mW (2047 s of one core for the transient, 2269 s for the bench). At ss: band 1, G 40,
