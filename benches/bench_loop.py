@@ -63,8 +63,11 @@ SETTLE_TAUS = 5            # loop time constants before TRIM's first sample
 LOCK_SAMPLES = 3
 TRIM_SAMPLES = 3
 TRIM_SKIP = 4              # ticks TRIM skips after a step (varclk_seq's TRIM_SKIP)
-DECISIONS = 3              # two steps towards the null, the reversal at the third
 T_CLOSE = 75.6e-9          # hold falls here: the writes and ALIGN are counted in REF ticks
+# The preset plans two steps and the reversal at the third decision. The cap allows a fourth,
+# because the null from the charge runs sat 1.3 steps above the closed loop's at ff (CI run of
+# commit 9550247: trim 8 held refr - fb 0.05 ps from the flip, against a null read as 9.35).
+DECISIONS = 4
 
 
 def settle_ticks(g):
@@ -76,8 +79,8 @@ def settle_ticks(g):
 
 
 def t_cap(settle):
-    """The lock flag's latest time on the planned walk, and one tick: SETTLE, DECISIONS of
-    TRIM_SAMPLES with TRIM_SKIP between them, a step back (TRIM_SKIP more) and LOCK_SAMPLES."""
+    """The lock flag's latest time, and one tick: SETTLE, DECISIONS of TRIM_SAMPLES with
+    TRIM_SKIP between them, a step back (TRIM_SKIP more) and LOCK_SAMPLES."""
     ticks = settle + DECISIONS * TRIM_SAMPLES + DECISIONS * TRIM_SKIP + LOCK_SAMPLES
     return T_CLOSE + (ticks + 1) * TICK
 
