@@ -589,10 +589,10 @@ TMAX = 1.25e-12            # 200 steps a 4 GHz cycle, constant through the run
 EDGE = 20e-12
 
 # the logic's pins, in the order of loop_cosim's dout (msb first)
-DOUT = (["locked", "hold", "align", "inj_en", "rst_n", "kick_req1", "kick_req0", "preset1",
+DOUT = (["locked", "hold", "align", "inj_en", "rst_n", "kick_req1", "kick_req0", "kick_fine", "preset1",
          "preset0", "band2", "band1", "band0"] + [f"g{i}" for i in range(5, -1, -1)]
         + [f"t{i}" for i in range(5, -1, -1)] + ["clk_div4"] + [f"s{i}" for i in range(5, -1, -1)])
-TO_LOOP = DOUT[1:24]       # through the kit's buffers into mdll
+TO_LOOP = DOUT[1:25]       # through the kit's buffers into mdll
 DIN = ["por_n", "ref", "div_clk", "miss", "late", "inwin"]
 
 
@@ -631,7 +631,8 @@ def loop_deck(corner, so, cells, band, vc_start):
     for n in TO_LOOP:
         lines.append(f"Xtx_{n} o_{n} vddl vss {n} BUFx2_ASAP7_75t_L")
     lines += ["Xdut ref band2 band1 band0 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 hold preset1 preset0 "
-              "kick_req1 kick_req0 rst_n inj_en align late inwin miss div_clk clkout vc vdd vss mdll",
+              "kick_req1 kick_req0 kick_fine rst_n inj_en align late inwin miss div_clk clkout vc vdd "
+              "vss mdll",
               # vc held 10 mV from its lock value while the logic holds the pump; the force is
               # exactly zero while hold is below vdd/2 (a buffer's low level of 28 uV at ss, scaled
               # linearly, leaked 63 nA into vc and moved the trim's null by 9 steps)

@@ -8,7 +8,7 @@
 
 module loop_cosim (
   input  logic [5:0]  din,
-  output logic [30:0] dout
+  output logic [31:0] dout
 );
 
   // ---- inputs
@@ -45,17 +45,18 @@ module loop_cosim (
   logic [2:0] band;
   logic [5:0] gain, trim;
   logic [1:0] preset, kick_req;
+  logic       kick_fine;
   logic       hold, div_rst_n, inj_en, align, locked;
 
   varclk_logic logic_core (
     .por_n, .ref_clk, .div_clk, .miss, .late, .inwin,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .clk_div4, .band, .gain, .trim, .hold, .preset, .kick_req,
+    .clk_div4, .band, .gain, .trim, .hold, .preset, .kick_req, .kick_fine,
     .div_rst_n, .inj_en, .align, .locked
   );
 
   // ---- outputs
-  assign dout = {locked, hold, align, inj_en, div_rst_n, kick_req, preset,
+  assign dout = {locked, hold, align, inj_en, div_rst_n, kick_req, kick_fine, preset,
                  band, gain, trim, clk_div4, status_bits(reg_rdata)};
 
 endmodule
