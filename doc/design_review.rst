@@ -403,13 +403,16 @@ measured figures.
        the count by 28 against an exit window 21 wide, and the G = 8 calibration kick raises the
        frequency 22 %.
      - high
-     - The loop gain per code is raised ×2.4 (G 14 to 44), and each fine kick stays under half
-       the exit window. GAINCAL kicks at G about 3 over M = 4096.
-     - ``logic`` testbench log of the largest fine kick against the window and of vc's excursion in
-       GAINCAL (model), ``loop`` row ``loop_g_code``, ``pfd_logic`` row ``pfd_kick``
-     - open: the largest fine kick is 13.4 / 10.3 / 8.3 counts at 400 / 500 / 600 MHz against 8.5
-       (logic testbench log, model at tt); GAINCAL's kick moves vc 28.9 / 22.9 / 18.2 mV. Proposed
-       fix: a fine kick of half a REF period in the PFD. loop_g_code met (DR16)
+     - The loop gain per code is raised ×2.4 (G 14 to 44). FLL fine rounds use a short kick from a
+       one-shot in the PFD (``kick_fine``, about 0.4 ns), so each fine kick stays under half the
+       exit window. GAINCAL kicks at G about 3 over M = 4096.
+     - ``logic`` scenarios "fine kicks under half the exit window" at 400 to 600 MHz at every
+       corner (model), ``pfd_logic`` rows ``pfd_fine_kick`` and ``pfd_fine_kick_min``, ``loop``
+       row ``loop_g_code``, ``pfd_logic`` row ``pfd_kick``
+     - met: the largest G = 1 short kick moves the count by 2.17 / 2.05 / 2.43 at M = 1024 (half
+       the window 4.5) and 0.27 / none / 0.31 at M = 128 (1.5) at tt / ss / ff (``logic`` 07:49).
+       Fine kick 0.403 / 0.571 / 0.265 ns (``pfd_logic`` tt / ss / ff 07:35, limits 0.25 to 0.6).
+       loop_g_code met (DR16)
    * - DR27
      - REF lost before calibration. With inj_en 0 no miss occurs, and a 1 µs gap in GAINCAL gives
        G = 3 with no error (3.1 MHz bandwidth).
@@ -456,3 +459,122 @@ measured figures.
        ``ref_stop_runts``, ``pfd_logic`` row ``pfd_logic``
      - met: no runt, and both missed windows closed by fbd with miss high (``ref_stop`` tt 03:16, ss
        03:24). pfd_logic 0 (``pfd_logic`` tt / ss / ff 23:32 to 23:36)
+
+5. Findings on the landed corners and logic
+-------------------------------------------
+
+The landed design, with the loop locked under its logic at tt, ss and ff, was read again: the
+circuits as a PLL designer, the logic and the model, and the benches. Each finding was shown with a
+run or with numbers read from the netlists. The logic's findings were found by running its
+testbench with the ss and ff parameters, which it now does in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR31
+     - The converter runs out of headroom slow and cold with low passives. At ss, −20 °C, R and C
+       −20 %, the line's gain varies 43.7 % over a band and vi's slope 35.9 %, because node y
+       bottoms out at the top of the control range.
+     - high
+     - NMF about three times the fins, or MSF wider at a lower V_SG.
+     - ``vi`` and ``tuning`` at that crossing, to be kept as rows of their own
+     - open: not built yet
+   * - DR32
+     - Widening the mux NANDs does not shrink the replica mismatch, because a NAND's share is ΔVt
+       over the starved slew. 10 seeds gave σ 1.9 ps, worst +4.2 ps.
+     - medium
+     - rbm, fbm and the n0 dummy at 8 fins, the output-NAND starves at four times the gate area,
+       the NANDs at 4 fins.
+     - a mux-and-replica bench under 30 fixed seeds with its own row on refr − fb
+     - open: not built yet (``match-mismatch`` on the pending list)
+   * - DR33
+     - The PFD pumps DN through a whole missed window, from fb's edge until fbd and div8 close it
+       (12.7 to 30.5 mV of vc a window).
+     - high
+     - fb delayed about 40 ps by a starved stage clears both flops when UP has not fired by then.
+     - ``ref_stop`` rows ``ref_stop_vc_miss`` and ``ref_stop_vc_hold``, ``pfd`` rows
+     - open: not built yet (both rows on the pending list)
+   * - DR34
+     - The binary trim is not monotonic under mismatch. The major carry reverses in about 30 % of
+       seeds.
+     - medium
+     - A unary trim, 63 legs of 4 fins.
+     - ``cp_trim_lsb_min`` under 30 fixed seeds
+     - open: not built yet (``trim-mismatch`` on the pending list)
+   * - DR35
+     - The FLL's kicks assumed the typical gain. At ff and 400 MHz the rounds limit-cycled (count
+       116 ↔ 139 at M = 128) into ``lock_err``, and first bring-up at 406, 407 and 416 MHz failed with
+       no leakage or DN offset.
+     - high
+     - Fine rounds of short kicks sized from the counts per unit the FLL measured, aimed at half the
+       error, halved after an overshoot and doubled when drift outran a round (DR26). The search
+       FLL exits at M/256, because leakage drifts the ring over its long count.
+     - ``logic`` bring-up at 400, 450, 500, 550 and 600 MHz, and at 406, 407 and 416 MHz with no
+       leakage or DN offset, at every corner (model)
+     - met: every bring-up locks with no error flag and ALIGN within 0.56 % at every corner and
+       reference (``logic`` 07:49)
+   * - DR36
+     - Setting an override put a stale code into a closed loop. After bring-up the band override
+       applied BAND's reset value 7.
+     - high
+     - Setting an override bit loads that code register from the code in use.
+     - ``logic`` scenario "override after lock stays locked" at every corner
+     - met (``logic`` 07:49)
+   * - DR37
+     - A REF gap shorter than the watchdog miscalibrated the gain. 40 ns in GAINCAL's middle count
+       gave G 23 against 27 with no flag.
+     - medium
+     - A window whose longest REF/16 beat interval is more than twice its mean is discarded.
+     - ``logic`` scenarios "40 ns REF gap in GAINCAL's middle count" and "in the last FLL count" at
+       every corner
+     - met: G within 2 of the clean bring-up and ALIGN inside the FLL's window (``logic`` 07:49)
+   * - DR38
+     - Relock took more than 2 µs with the reset values, because a relock waited the whole SETTLE
+       of a first lock.
+     - medium
+     - A relock settles for an eighth of SETTLE, LOCK_N resets to 16, and the relock FLL counts
+       over M = 64 until it is within two counts, then over M = 128.
+     - ``logic`` scenarios "relock at 400 to 600 MHz with the reset values" at every corner (model),
+       model row ``relock``
+     - open: 0.87 to 1.87 µs at every corner and reference but 400 MHz at tt (2.48 µs) and ff
+       (2.62 µs), after REF low 2 µs with 63 mV of drift, 25 mV of it DN in the missed windows
+       (DR33) (``logic`` 07:49, listed misses). Model row not built yet
+   * - DR39
+     - A tied majority never ended TRIM. With an even TRIM_N a trim exactly on its null decided
+       until ``lock_err``.
+     - medium
+     - TRIM_N must be odd (an even write is refused) and resets to 15.
+     - ``logic`` scenario "trim that starts on its null" at every corner, "writes and overrides
+       while locked"
+     - met (``logic`` 07:49)
+   * - DR41
+     - ``ref_stop`` raised hold at the earliest moment, two ring periods after the second missed
+       window, so ``vc_hold_mv`` is a lower bound.
+     - medium
+     - Hold at the logic's worst latency, or the logic co-simulated.
+     - ``ref_stop_vc_hold`` with that timing
+     - open: not built yet
+   * - DR42
+     - Two benches drive or load with ideal parts: the PFD bench loads its outputs with 1 fF and
+       0.5 fF, and ``obuf_power`` drives obuf from an ideal pulse.
+     - low
+     - The next stage's gates (``common.gate_load``) and the real driver.
+     - ``pfd_*`` and ``obuf_power`` with those loads
+     - open: not built yet
+   * - DR43
+     - The model's parameters were typed in and fixed at build time, and several are stale.
+     - medium
+     - The parameters are loaded at run time from a file the testbench names, so one build runs
+       every corner. The model bench is to write them from its own block runs.
+     - ``logic`` at every corner, ``tests/test_model_plant.py`` (a missing, repeated, unknown or
+       garbled entry stops the run), the model bench's rows
+     - open in part: loaded at run time (``logic`` 07:49). The files are still typed in, and the
+       model bench that writes them is not built yet
+

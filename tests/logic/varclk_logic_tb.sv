@@ -1020,8 +1020,9 @@ module varclk_logic_tb;
   task automatic ref_gap(input string where);
     bit reached;
     bit in_gaincal = where == "GAINCAL";
-    begin_scenario($sformatf("40 ns REF gap in %s", in_gaincal ? "GAINCAL's middle count"
-                                                                 : "the last FLL count"), 500.0e6);
+    string window = "the last FLL count";
+    if (in_gaincal) window = "GAINCAL's middle count";
+    begin_scenario($sformatf("40 ns REF gap in %s", window), 500.0e6);
     write_reg(A_CAL_TARGET, cal_target_for(500.0e6));
     write_reg(A_CTRL, 16'h0001);
     for (int i = 0; i < BRINGUP_TICKS; i++) begin

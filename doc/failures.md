@@ -8,7 +8,7 @@ Each note gives what went wrong while varclk was built, its cause and its fix, g
 A note marked open has no fix in the design yet. A bench named in a note stands for its run
 `signoff sim signoff/varclk.toml BENCH --corner C` at the corners that the note gives, unless the
 note names another run, and a time (the run of 02:47) dates that run by the machine's clock. A
-finding of the design review is named by its number (DR1 to DR30, listed in
+finding of the design review is named by its number (DR1 to DR44, listed in
 `doc/design_review.rst`).
 
 ## 1. Converter (vi)
@@ -359,7 +359,52 @@ loop --corner tt`).
   step would cost 39 % less but leave 100 steps a cycle in the judged cycles, and ngspice keeps
   one maximum step through a run.
 
-## 11. Benches and simulator
+## 9. Logic
+
+The logic's testbench ran with typical parameters only until the model's parameters were loaded at
+run time. Each note below comes from the logic bench (`signoff sim signoff/varclk.toml logic`),
+which now runs every scenario with the tt, ss and ff parameters, unless it names another run.
+
+- **The FLL limit-cycled at ff and 400 MHz (DR35).** Its rounds assumed the typical gain (3/4 of
+  the error at M = 128 as if a kick moved the count by one), while a G = 1 kick of one REF period
+  moved the count by 2.9 at M = 128 and 22.7 at M = 1024 at ff. With an exit window of ±1 and ±8 a
+  round could jump across it. The full kick was also larger than half the window at tt (13.4 at
+  400 MHz, M = 1024). Fix: fine rounds use short kicks, about 0.4 ns from a one-shot in the PFD
+  (`kick_fine`, 0.403 / 0.571 / 0.265 ns at tt / ss / ff in `pfd_logic` 07:35), sized in units of
+  one G = 1 short kick from the counts per unit that the FLL measured in its own last round, aimed
+  at half the error, halved after an overshoot. GAINCAL and the coarse kick keep the full kick,
+  because a one-period kick at G moves the count by exactly g(G) x M. In the logic bench of 07:49 the
+  largest G = 1 short kick moved the count by 2.17 / 2.05 / 2.43 at M = 1024 at tt / ss / ff and by
+  0.27 and 0.31 at M = 128 at tt and ff (the ss relocks used no G = 1 kick).
+- **Short kicks lost to the pump's leakage at ss.** With 0.107 nA of leakage the count drifted by
+  about two a 1024-cycle window, more than one short kick moved it, so a round of one unit never
+  moved the count the right way and the first FLL at 500 MHz ran into `lock_err`. Fix: a round that
+  did not move the count the right way doubles the units of the round before. A round is at most
+  four kicks of G = 1 to 16, because each kick takes two ticks.
+- **ALIGN came 0.98 % off at ss and 450 MHz**, against the testbench's 1/128 + 2/1024 (0.977 %). The
+  leakage drifts the ring by about 0.13 % over the 2.3 µs count, so a count at the window's edge
+  (±8 at M = 1024) left the ring outside it by ALIGN. Fix: the search FLL exits at M/256 (±4). The
+  fine kick stays under half that window (2.4 against 4.5).
+- **An override applied a stale code (DR36).** Setting the band override after a full bring-up put
+  BAND's reset value 7 on the closed loop. Fix: setting an override bit loads that register from
+  the code in use.
+- **A 40 ns REF gap miscalibrated the gain (DR37).** The gap stretched GAINCAL's window without
+  raising `ref_lost`. Fix: the div_clk side records the longest REF/16 beat interval of each
+  window, and a window whose longest interval is more than twice its mean is discarded.
+- **A tied majority never ended TRIM (DR39).** Fix: TRIM_N must be odd (an even write is refused)
+  and resets to 15.
+- **TRIM decided on the settling loop and ended past its null (DR44).** Fix: SETTLE must cover five
+  loop time constants (the loop bench writes it from its own g), and at the reversal TRIM keeps the
+  code of the two whose late fraction was nearer one half, with a tie kept on the code the reversal
+  was read on.
+- **Relock took more than 2 µs with the reset values (DR38).** Fix: a relock settles for an eighth
+  of SETTLE, LOCK_N resets to 16, and the relock FLL counts over M = 64 until it is within two
+  counts, then over M = 128. Open: after REF low 2 µs with 63 mV of drift (40 mV of leakage and 25
+  mV of DN in the two missed windows, DR33) the relock takes 2.48 µs at tt and 2.62 µs at ff at
+  400 MHz, 0.87 to 1.87 µs at every other corner and reference. The half-error rounds take four to
+  six counts from 12 counts off at M = 128. The DR33 fix removes the missed windows' DN.
+
+## 10. Benches and simulator
 
 - **A `uic` start threw vbp 0.6 V high** (benches `tuning`, `line` and `duty` at ss). With `uic`
   the devices' charges start from zero, so vbp read 1.01 V at the first time point against its
