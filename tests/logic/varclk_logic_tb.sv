@@ -499,6 +499,13 @@ module varclk_logic_tb;
   // ------------------------------------------------------------------
   // Scenarios
   // ------------------------------------------------------------------
+  // a lock after a search: no error flag, and every ALIGN inside the FLL's window
+  function automatic void check_search_lock();
+    check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+    check(align_entries > 0 && align_error_worst < ALIGN_ERROR_SEARCH,
+          $sformatf("frequency error at ALIGN %0.2f %%", 100.0 * align_error_worst));
+  endfunction
+
   // g_target for a 25 MHz bandwidth at this reference, as the bring-up code writes it
   function automatic logic [15:0] cal_target_for(input real f_ref);
     return 16'($rtoi(8192.0 * (1.0 - $exp(-2.0 * 3.14159265 * 25.0e6 / f_ref)) + 0.5));
@@ -519,9 +526,7 @@ module varclk_logic_tb;
     wait_state(S_LOCKED, BRINGUP_TICKS, reached);
     check(reached, "did not lock");
     if (reached) begin
-      check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
-      check(align_entries > 0 && align_error_worst < ALIGN_ERROR_SEARCH,
-            $sformatf("frequency error at ALIGN %0.2f %%", 100.0 * align_error_worst));
+      check_search_lock();
       note($sformatf("band %0d, G %0d, trim %0d, %0.1f us", band, gain, $signed(trim),
                      $realtime / (1000.0 * NS)));
     end
@@ -541,10 +546,8 @@ module varclk_logic_tb;
     if (reached) begin
       check(status[ST_LOCKED] && locked, "lock flag low in LOCKED");
       check(status[ST_CAL], "calibrated not set");
-      check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
       check(gain >= 6'd1 && gain <= 6'd63, "G outside 1..63");
-      check(align_entries > 0 && align_error_worst < ALIGN_ERROR_SEARCH,
-            $sformatf("frequency error at ALIGN %0.2f %%", 100.0 * align_error_worst));
+      check_search_lock();
       note($sformatf("band %0d, G %0d, trim %0d, vc %0.4f V, ALIGN frequency error %0.3f %%, %0.1f us",
                      band, gain, $signed(trim), vc, 100.0 * align_error_worst,
                      $realtime / (1000.0 * NS)));
@@ -1042,9 +1045,7 @@ module varclk_logic_tb;
     wait_state(S_LOCKED, BRINGUP_TICKS, reached);
     check(reached, "no lock after the gap");
     if (reached) begin
-      check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
-      check(align_entries > 0 && align_error_worst < ALIGN_ERROR_SEARCH,
-            $sformatf("frequency error at ALIGN %0.2f %%", 100.0 * align_error_worst));
+      check_search_lock();
       if (found_500) begin
         automatic int difference = int'(gain) - int'(gain_500);
         check(difference >= -2 && difference <= 2,
