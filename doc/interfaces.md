@@ -70,7 +70,7 @@ The table lists every signal between the blocks, the logic and the pins.
 | `up`, `dn` | `pfd` | `cp` | pump commands, active high: up when refr leads fb (the ring is late), dn when fb leads |
 | `kick_up`, `kick_dn` | `pfd` | `cp` | one pump pulse for each kick request, exactly one REF period long, or 0.25 to 0.6 ns (about 0.4 ns at tt) while kick_fine is high |
 | `kick_req[1:0]` | logic `kick_req` | `pfd` | kick requests, bit 1 for an UP kick and bit 0 for a DN kick, each held high for one clk_div4 tick (4 REF periods) a kick |
-| `kick_fine` | logic | `pfd` | 1 makes each kick a fine kick. It must rise a clk_div4 tick before the request and stay high until the request falls, because a fall inside the kick's REF period restarts the pulse. The logic does not drive it yet (the benches tie it low where they do not test it) |
+| `kick_fine` | logic `kick_fine` | `pfd` | 1 makes each kick a fine kick. It must rise a clk_div4 tick before the request and stay high until the request falls, because a fall inside the kick's REF period restarts the pulse. The logic raises it for the FLL's fine rounds, two ticks before their first request, and keeps it low in GAINCAL and for the coarse kick (the block benches tie it low where they do not test it) |
 | `late` | `pfd` | logic | 1 when refr's edge came before fb's in the last window (level, holds until the next window); the logic takes it through two clk_div4 flops |
 | `inwin` | `pfd` | logic | 1 when \|refr − fb\| < W in the last window (level, holds) |
 | `miss` | `pfd` | logic | 1 when a window closed with no REF rising edge, REF stopped high included (level, holds until the next window); sampled on div_clk's rising edge with no synchroniser |
