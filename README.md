@@ -130,8 +130,8 @@ SETTLE, LOCK_N and TRIM_N, all taken from its own preparation runs at the corner
 near its lock value in place of the FLL, which the model bench runs. A behavioural source holds vc
 10 mV below the lock value predicted by its free-running runs while the logic holds the pump, and is
 exactly zero once hold falls. The trim is preset two codes above the null measured from the PFD and
-the pump, on the side where the codes read late, so TRIM steps down twice and reverses at its third
-decision. SETTLE covers five loop time constants at the bench's own g before TRIM's first sample, and
+the pump, on the side where the codes read late, so that TRIM steps down twice and reverses at its
+third decision when the loop's null lies where those runs put it. SETTLE covers five loop time constants at the bench's own g before TRIM's first sample, and
 TRIM_N and LOCK_N are 3. The row `loop_trim_residual` judges refr − fb at lock against the skew at
 which `late` flips, in trim steps.
 
