@@ -554,6 +554,34 @@ testbench with the ss and ff parameters, which it now does in every run.
      - ``logic`` scenario "trim that starts on its null" at every corner, "writes and overrides
        while locked"
      - met (``logic`` 07:49)
+   * - DR40
+     - The loop bench's entry was easier than the plan: the trim preset at the code nearest its own
+       null, one sample a decision (TRIM_N = LOCK_N = 1), and vc pulled to its predicted lock
+       value until hold fell, so the lock flag rested on one ``inwin`` sample.
+     - medium
+     - The trim is preset two codes from its measured null on the side away from the first
+       decision, TRIM_N and LOCK_N are 3, and the row ``loop_trim_residual``'s ``about`` and the
+       README say that the bench sets vc near its lock value in place of the FLL, which the model
+       bench runs.
+     - ``loop`` rows ``lock``, ``deterministic_jitter`` and ``loop_trim_residual``
+     - met: locked 1 at tt, ss and ff. Preset 1 / −5 / 11 from nulls read as −0.41 / −6.13 / +9.35,
+       walked 1 to −1, −5 to −6 and 11 to 8, flag at 267.6 / 211.6 / 323.6 ns, DJ 2.18 / 2.73 /
+       1.84 ps (``loop`` tt 07:02, ss 07:02 on commit 1e0752f, ff 07:10 on commit e701a81, each in
+       a clone of its own)
+   * - DR44
+     - The trim decided on the settling loop and ended past its null. At ss the first decision came
+       while the error still settled, stepped the wrong way and locked at +1.55 ps.
+     - high
+     - SETTLE covers five loop time constants before TRIM's first sample (the loop bench writes it
+       from its own g), and at the reversal TRIM keeps the code of the two whose late fraction was
+       nearer one half, a tie keeping the code the reversal was read on.
+     - ``loop`` row ``loop_trim_residual`` (at most half a trim step), ``logic`` scenarios "TRIM
+       keeps the code nearer one half" (1 and 2 late in 3) at every corner
+     - met: refr − fb at lock 0.438 / 0.241 / 0.067 steps from the skew at which late flips at tt /
+       ss / ff (same runs as DR40). In a noiseless run every decision reads 0 or 3 late in 3, so the
+       two codes around the reversal tie and the rule keeps the reversal's code. At tt code 0 would
+       have been 0.375 ps from the flip against −1's 0.405 ps, so the figure rests on where the
+       loop's null falls, not on the rule. logic met (``logic`` 07:49)
    * - DR41
      - ``ref_stop`` raised hold at the earliest moment, two ring periods after the second missed
        window, so ``vc_hold_mv`` is a lower bound.
