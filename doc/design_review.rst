@@ -428,14 +428,11 @@ measured figures.
      - The majority's sample count is a register, and the bench presets the trim near its null
        and lets TRIM run.
      - ``loop`` rows ``lock`` and ``lock_typical`` within the bench's CPU budget
-     - lock met; budget open. Clean-clone CI run of 01:56 on 2026-12-23 (commit
-       9550247): tt null −0.41, TRIM 0 to −1; ss null −6.13, TRIM −6 to −7; ff null +9.35, TRIM 9
-       to 8; the late majority reversed at the second decision and the flag rose at 139.6 ns at
-       each, locked 1. The loop's trim had walked one step past the null because TRIM sampled late
-       before its step reached the pump (fixed in the logic, see DR24 and varclk design failures,
-       section 8.3). Cost under CI load: 46 / 44 / 50 core-minutes at tt / ss / ff (transient
-       2047 / 1913 / 2268 s, preparation runs about 710 s, side by side, so the bench took 2269 /
-       2135 / 2497 s) against 40
+     - lock met; budget open. Clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1), with
+       the entry of DR40 and DR44: tt preset 1, TRIM 1 to −1; ss preset −5, TRIM −5 to −6; ff preset
+       11, TRIM 11 to 8; flag at 267.6 / 211.6 / 323.6 ns, locked 1 at each. Cost under CI load: the
+       bench took 3449 / 2692 / 4449 s at tt / ss / ff (transient 3224 / 2466 / 4222 s), 57 / 45 /
+       74 core-minutes with the preparation runs side by side, against 40
    * - DR29
      - fbd at 3T/8 raced the normal close, which the tap makes 0.344 / 0.389 / 0.317 T after n5
        rises at tt / ss / ff.
@@ -566,8 +563,8 @@ testbench with the ss and ff parameters, which it now does in every run.
      - ``loop`` rows ``lock``, ``deterministic_jitter`` and ``loop_trim_residual``
      - met: locked 1 at tt, ss and ff. Preset 1 / −5 / 11 from nulls read as −0.41 / −6.13 / +9.35,
        walked 1 to −1, −5 to −6 and 11 to 8, flag at 267.6 / 211.6 / 323.6 ns, DJ 2.18 / 2.73 /
-       1.84 ps (``loop`` tt 07:02, ss 07:02 on commit 1e0752f, ff 07:10 on commit e701a81, each in
-       a clone of its own)
+       1.84 ps (clean-clone CI run of 08:30, commit 04bfee1; the runs of 07:02 and 07:10 of the
+       bench alone gave the same figures)
    * - DR44
      - The trim decided on the settling loop and ended past its null. At ss the first decision came
        while the error still settled, stepped the wrong way and locked at +1.55 ps.
@@ -578,7 +575,7 @@ testbench with the ss and ff parameters, which it now does in every run.
      - ``loop`` row ``loop_trim_residual`` (at most half a trim step), ``logic`` scenarios "TRIM
        keeps the code nearer one half" (1 and 2 late in 3) at every corner
      - met: refr − fb at lock 0.438 / 0.241 / 0.067 steps from the skew at which late flips at tt /
-       ss / ff (same runs as DR40). In a noiseless run every decision reads 0 or 3 late in 3, so the
+       ss / ff (same run as DR40). In a noiseless run every decision reads 0 or 3 late in 3, so the
        two codes around the reversal tie and the rule keeps the reversal's code. At tt code 0 would
        have been 0.375 ps from the flip against −1's 0.405 ps, so the figure rests on where the
        loop's null falls, not on the rule. logic met (``logic`` 07:49)

@@ -45,15 +45,15 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 ## 2. Results
 
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
-01:56 on 2026-12-23 (`bash .ci/run` in a clean clone of commit 9550247 beside a copy of shared/,
-empty HOME, 8 cores). That run ended in SIGNOFF OPEN with exit 0 after 2791 s: spec 45 of 60 items
-passed (2498 s), goals 0 of 1, faults 5 of 5 caught (270 s). Every figure comes from a transistor
+08:30 on 2026-12-23 (`bash .ci/run` in a clean clone of commit 04bfee1 beside a copy of shared/,
+empty HOME, 8 cores). That run ended in SIGNOFF OPEN with exit 0 after 4768 s: spec 48 of 63 items
+passed (4449 s), goals 0 of 1, faults 5 of 5 caught (292 s). Every figure comes from a transistor
 bench on the schematic, except those of the `logic` bench, which come from the RTL around the
 real-number model. A pending row's reason is quoted as that run's copy of `signoff/pending` gave it;
 the list itself now names the same run.
 
-<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 01:56 -->
-From clean-clone CI run of 01:56: verdict `OPEN`. Each figure is the worst over the corners the row
+<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 08:30 -->
+From clean-clone CI run of 08:30: verdict `OPEN`. Each figure is the worst over the corners the row
 binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
 their reasons as written there. Stretch rows are printed and gate nothing.
 
@@ -62,7 +62,7 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `range_low` | 2.90506 GHz (at most 3.2) at ff; 3 values from 1.8881 to 2.9051 | met |
 | `range_high` | 5.68415 GHz (at least 4.8) at ss; 3 values from 5.6841 to 8.8927 | met |
 | `band_overlap` | 29.813 % (at least 10) at ff; 3 values from 29.813 to 36.943 | met |
-| `gain_flatness` | 15.6572 % (at most 15) at ss; 3 values from 10.96 to 15.657, 1 outside | pending: 15.66 % at ss in band 0 and 14.5 % in band 1 (limit 15; 13.93 % at tt, 10.96 % at ff), clean-clone CI run of 18:44 (commit bdc9d8f; the same figures as the run of 03:47): the line's fixed delay bows f(I); four attempts in doc/attempts/gain_flatness.md |
+| `gain_flatness` | 15.6572 % (at most 15) at ss; 3 values from 10.96 to 15.657, 1 outside | pending: 15.66 % at ss in band 0 and 14.5 % in band 1 (limit 15; 13.93 % at tt, 10.96 % at ff), clean-clone CI run of 01:56 on 2026-12-23 (commit 9550247; the same figures as the runs of 18:44 and 03:47): the line's fixed delay bows f(I); four attempts in doc/attempts/gain_flatness.md |
 | `bandwidth_min` | not measured: its bench is not built yet | pending: not built yet: the model bench (fitted model around the RTL) is a later part; no bench model |
 | `bandwidth_max` | not measured: its bench is not built yet | pending: not built yet: the model bench is a later part; no bench model |
 | `phase_error_trimmed` | not measured: its bench is not built yet | pending: not built yet: the model bench (which picks each seed's trim code) is a later part |
@@ -70,19 +70,19 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `bringup_lock` | not measured: its bench is not built yet | pending: not built yet: the bring-up code in C and the model bench are later parts |
 | `lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock_typical` | 1 (at least 1) at tt | met |
-| `deterministic_jitter` | 1.672 ps (at most 6) at ss | met |
+| `deterministic_jitter` | 2.734 ps (at most 6) at ss | met |
 | `power` | 0.7978 mW (at most 10) at tt | met |
 | `model_agreement` | not measured: the bench does not print it yet | pending: not built yet: loop.step_error_pct needs the model's step response, a later part |
 | `logic_failures` | 0 (at most 0) at tt | met |
-| `logic_scenarios` | 17 (at least 9) at tt | met |
+| `logic_scenarios` | 126 (at least 9) at tt | met |
 | `flow_period` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `flow_setup_slack` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `flow_hold_slack` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `flow_violations` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `vi_slope` | 2.44458 % (at most 5) at ss; 3 values from 0.85519 to 2.4446 | met |
 | `vi_power` | 0.323603 mW (at most 0.4) at ff; 3 values from 0.15375 to 0.3236 | met |
-| `line_slope` | 13.3927 % (at most 7) at ss; 3 values from 8.8086 to 13.393, 3 outside | pending: df/dI 10.51 / 13.39 / 8.81 % at tt / ss / ff (own limit 7), clean-clone CI run of 18:44 (commit bdc9d8f; the same figures as the run of 03:47): the line's fixed delay; three attempts in doc/attempts/line_slope.md |
-| `line_unstarved` | 41.2447 % (at most 12) at ss; 3 values from 35.402 to 41.245, 3 outside | pending: 38.7 / 41.2 / 35.4 % of T/2 at tt / ss / ff (own limit 12), clean-clone CI run of 18:44 (commit bdc9d8f; the same figures as the run of 03:47): a 7-gate loop at 5 to 7 GHz; three attempts in doc/attempts/line_unstarved.md |
+| `line_slope` | 13.3927 % (at most 7) at ss; 3 values from 8.8086 to 13.393, 3 outside | pending: df/dI 10.51 / 13.39 / 8.81 % at tt / ss / ff (own limit 7), clean-clone CI run of 01:56 on 2026-12-23 (commit 9550247; the same figures as the runs of 18:44 and 03:47): the line's fixed delay; three attempts in doc/attempts/line_slope.md |
+| `line_unstarved` | 41.2447 % (at most 12) at ss; 3 values from 35.402 to 41.245, 3 outside | pending: 38.7 / 41.2 / 35.4 % of T/2 at tt / ss / ff (own limit 12), clean-clone CI run of 01:56 on 2026-12-23 (commit 9550247; the same figures as the runs of 18:44 and 03:47): a 7-gate loop at 5 to 7 GHz; three attempts in doc/attempts/line_unstarved.md |
 | `line_power` | 0.182711 mW (at most 0.5) at ff; 3 values from 0.076456 to 0.18271 | met |
 | `line_match` | -0.306 ps (at least -1, at most 1) at ss; 3 values from -0.306 to -0.261 | met |
 | `line_fbd_early` | 0.4947 (at least 0.45) at ss; 3 values from 0.4947 to 0.5009 | met |
@@ -91,14 +91,16 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `rbias_power` | 0.100479 mW (at most 0.4) at ff; 3 values from 0.047406 to 0.10048 | met |
 | `pfd_reset` | 26.3819 ps (at least 25, at most 40) at ff; 3 values from 26.382 to 37.557 | met |
 | `pfd_no_dead_zone` | 0.960386 (at least 0.5, at most 1.5) at ss; 3 values from 0.96039 to 0.99794 | met |
-| `pfd_offset` | 0.120888 ps (at most 0.5) at ss; 3 values from 0.092998 to 0.12089 | met |
+| `pfd_offset` | 0.120894 ps (at most 0.5) at ss; 3 values from 0.092999 to 0.12089 | met |
 | `pfd_window` | 6.875 ps (at least 6, at most 12) at ss; 3 values from 6.875 to 10.875 | met |
 | `pfd_window_late` | 7.375 ps (at least 6, at most 12) at ss; 3 values from 7.375 to 10.625 | met |
 | `pfd_gain_10ps` | 0.943166 (at least 0.8, at most 1.2) at ss; 3 values from 0.94317 to 0.99943 | met |
 | `pfd_late_offset` | -0.125 ps (at least -0.5, at most 0.5) at tt; 3 values from -0.125 to -0.125 | met |
 | `pfd_logic` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| `pfd_kick` | 0.274962 % (at most 1) at ss; 3 values from 0.1471 to 0.27496 | met |
-| `pfd_power` | 21.9731 uW (at most 60) at ff; 3 values from 15.876 to 21.973 | met |
+| `pfd_kick` | 0.271295 % (at most 1) at ss; 3 values from 0.14621 to 0.2713 | met |
+| `pfd_fine_kick` | 0.571446 ns (at most 0.6) at ss; 3 values from 0.265 to 0.57145 | met |
+| `pfd_fine_kick_min` | 0.264965 ns (at least 0.25) at ff; 3 values from 0.26497 to 0.57144 | met |
+| `pfd_power` | 22.0213 uW (at most 60) at ff; 3 values from 16.269 to 22.021 | met |
 | `cp_current_flat` | 1.42156 % (at most 5) at ss; 3 values from 0.41106 to 1.4216 | met |
 | `cp_current_flat_top` | 3.45431 % (at most 5) at ss; 3 values from 0.72329 to 3.4543 | met |
 | `cp_leakage` | 0.106914 nA (at most 0.2) at ss; 3 values from 0.0050361 to 0.10691 | met |
@@ -116,13 +118,14 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `align_fbd_close` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_runs` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_runts` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| `ref_stop_vc_miss` | 30.4865 mV (at most 7.5) at ff; 3 values from 12.747 to 30.486, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 18:44 (commit bdc9d8f; the same figures as the run of 03:47): the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
-| `ref_stop_vc_hold` | 63.149 mV (at most 15) at ff; 3 values from 29.162 to 63.149, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 18:44 (commit bdc9d8f; the same figures as the run of 03:47): two missed windows of DN before the logic holds; same fix |
+| `ref_stop_vc_miss` | 30.4865 mV (at most 7.5) at ff; 3 values from 12.747 to 30.486, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 01:56 on 2026-12-23 (commit 9550247; the same figures as the runs of 18:44 and 03:47): the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
+| `ref_stop_vc_hold` | 63.149 mV (at most 15) at ff; 3 values from 29.162 to 63.149, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 01:56 on 2026-12-23 (commit 9550247; the same figures as the runs of 18:44 and 03:47): two missed windows of DN before the logic holds; same fix |
 | `loop_g_code` | 16 (at least 12, at most 52) at ff; 3 values from 16 to 40 | met |
+| `loop_trim_residual` | 0.438 (at most 0.5) at tt; 3 values from 0.067 to 0.438 | met |
 | `phase_error_untrimmed` (stretch) | not measured: its bench is not built yet | stretch |
 | `relock` (stretch) | not measured: its bench is not built yet | stretch |
 | `duty_cycle` (stretch) | met on the schematic: 2.734 % (at most 5) at ff; 3 values from 2.061 to 2.734 | stretch |
-| goal `bandwidth_ratio` | this run measured no figure spec.bandwidth_max; it has spec.align_fbd_close, spec.align_first_window, spec.align_sel_n5, spec.align_sel_ref, spec.band_overlap, spec.cp_current_flat, spec.cp_current_flat_top, spec.cp_leakage, spec.cp_power, spec.cp_trim_lsb, spec.cp_trim_lsb_min, spec.cp_trim_settle, spec.deterministic_jitter, spec.div8_count, spec.div8_modes, spec.duty_cycle, spec.gain_flatness, spec.lf_preset, spec.line_fbd_early, spec.line_fbd_late, spec.line_match, spec.line_power, spec.line_slope, spec.line_unstarved, spec.lock, spec.lock_typical, spec.logic_failures, spec.logic_scenarios, spec.loop_g_code, spec.obuf_power, spec.pfd_gain_10ps, spec.pfd_kick, spec.pfd_late_offset, spec.pfd_logic, spec.pfd_no_dead_zone, spec.pfd_offset, spec.pfd_power, spec.pfd_reset, spec.pfd_window, spec.pfd_window_late and 11 more | pending: not built yet: no bandwidth figures to divide until the model bench exists |
+| goal `bandwidth_ratio` | this run measured no figure spec.bandwidth_max; it has spec.align_fbd_close, spec.align_first_window, spec.align_sel_n5, spec.align_sel_ref, spec.band_overlap, spec.cp_current_flat, spec.cp_current_flat_top, spec.cp_leakage, spec.cp_power, spec.cp_trim_lsb, spec.cp_trim_lsb_min, spec.cp_trim_settle, spec.deterministic_jitter, spec.div8_count, spec.div8_modes, spec.duty_cycle, spec.gain_flatness, spec.lf_preset, spec.line_fbd_early, spec.line_fbd_late, spec.line_match, spec.line_power, spec.line_slope, spec.line_unstarved, spec.lock, spec.lock_typical, spec.logic_failures, spec.logic_scenarios, spec.loop_g_code, spec.loop_trim_residual, spec.obuf_power, spec.pfd_fine_kick, spec.pfd_fine_kick_min, spec.pfd_gain_10ps, spec.pfd_kick, spec.pfd_late_offset, spec.pfd_logic, spec.pfd_no_dead_zone, spec.pfd_offset, spec.pfd_power and 14 more | pending: not built yet: no bandwidth figures to divide until the model bench exists |
 <!-- /RESULTS -->
 
 The loop bench (`loop`) enters the logic at ALIGN through register writes of band, G, a trim preset,
@@ -135,19 +138,25 @@ third decision when the loop's null lies where those runs put it. SETTLE covers 
 TRIM_N and LOCK_N are 3. The row `loop_trim_residual` judges refr − fb at lock against the skew at
 which `late` flips, in trim steps.
 
-The figures below are from the clean-clone CI run above, whose code (commit 9550247) used an
-earlier entry and logic, which preset the trim at the code nearest the null with SETTLE 1 and
-TRIM_N = LOCK_N = 1. The transistor loop under its co-simulated logic in that run locked at every corner. At
-tt: band 3, G 26, the trim preset 0 (measured null −0.41), vc held 10 mV below its lock value until CLOSE at
-75.6 ns; TRIM stepped to −1 and its late majority reversed at the next decision, the lock flag rose
-at 139.6 ns, and over the 20 judged cycles refr − fb stayed at +0.52 ps, DJ 2.18 ps peak-to-peak,
-power 0.80 mW (2047 s of one core for the transient, 2269 s for the bench). At ss: band 1, G 40,
-trim −6 to −7, flag at 139.6 ns, refr − fb +1.56 ps, DJ 1.67 ps, 0.68 mW (1913 s, 2135 s). At ff:
-band 5, G 16, trim 9 to 8, flag at 139.6 ns, refr − fb +0.17 ps, DJ 1.84 ps, 1.00 mW (2268 s,
-2497 s). The specification allows 6 ps of DJ. The lock transient at tt, `doc/plots/lock_tt.png`, was
-drawn by `make demo` at 02:47 on 2026-12-23 from its own run of the code of commit 9550247 (the same tt
-figures as the CI run; 1993 s of one core for the transient, exit 0). Tuning curves at tt are in `doc/plots/tuning_tt.png` (from the line before its mux
-replicas were added).
+In the clean-clone CI run above the transistor loop under its co-simulated logic locked at every
+corner. At tt: band 3, G 26, the trim preset 1 (null read as −0.41), CLOSE at 75.6 ns; TRIM stepped
+to 0 and −1 and its late majority reversed at the third decision, the lock flag rose at 267.6 ns,
+and over the 20 judged cycles refr − fb stayed at +0.525 ps, 0.438 trim steps from the skew at
+which `late` flips, DJ 2.18 ps peak-to-peak, power 0.80 mW (3449 s for the bench). At ss: band 1,
+G 40, trim −5 to −6, flag at 211.6 ns, 0.241 steps, DJ 2.73 ps, 0.68 mW (2692 s). At ff: band 5, G
+16, trim 11 to 8, flag at 323.6 ns, 0.067 steps, DJ 1.84 ps, 1.00 mW (4449 s). The specification
+allows 6 ps of DJ. The run is noiseless, so every TRIM decision reads 0 or 3 late samples in 3 and
+the rule that keeps the code nearer one half ties and keeps the code the reversal was read on. The
+lock transient at tt, `doc/plots/lock_tt.png`, was drawn by `tools/plot_lock.py` from the loop run
+at tt of 07:48 (`signoff sim signoff/varclk.toml loop --corner tt` in a clone of commit 12507e6,
+which has the CI run's code for the loop; the same tt figures, 3544 s). Tuning curves at tt are in
+`doc/plots/tuning_tt.png` (from the line before its mux replicas were added).
+
+The logic bench runs its testbench once with each corner's model parameters, loaded at run time,
+126 scenarios in all: bring-up and relock at 400, 450, 500, 550 and 600 MHz, the bring-up code in C
+(`model/bringup.c`, through Verilator DPI) at 400, 500 and 600 MHz, and the design review's cases.
+Two relocks miss the stretch row's 2 µs at 400 MHz (2.48 µs at tt, 2.62 µs at ff) and are listed
+misses (`tests/logic/misses.txt`, and `relock-time` on the pending list).
 
 ## 3. Set-up and the two commands
 

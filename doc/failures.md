@@ -364,14 +364,16 @@ loop --corner tt`).
   SETTLE covers five loop time constants, TRIM_N and LOCK_N are 3, and TRIM keeps the code nearer
   one half at its reversal. In the runs of 07:02 (tt, ss, commit 1e0752f) and 07:10 (ff, commit
   e701a81) the loop locked at every corner with refr − fb 0.438 / 0.241 / 0.067 trim steps from the
-  skew at which late flips. The null from the charge runs lies off the loop's own null (the loop's
+  skew at which late flips, and the clean-clone CI run of 08:30 (commit 04bfee1) gave the same
+  figures. The null from the charge runs lies off the loop's own null (the loop's
   is about −0.48 / −5.79 / +8.06 by its own steps against −0.41 / −6.13 / +9.35), so TRIM took two /
   one / three steps instead of two. The run is noiseless, so each decision reads 0 or 3 late in 3
   and the nearer-half rule ties and keeps the reversal's code; at tt code 0 would have sat 0.375 ps
   from the flip against −1's 0.405 ps. Open: the residual is bounded by where the loop's null falls,
   not by the logic, in a noiseless run.
-- **The loop bench costs 60 / 46 / 74 minutes at tt / ss / ff against 40** (runs of 07:02 and 07:10
-  above: 3623 / 2772 / 4460 s, the transient 3404 / 2558 / 4332 s). Cause: the entry's SETTLE of
+- **The loop bench costs 57 / 45 / 74 minutes at tt / ss / ff against 40** (clean-clone CI run of
+  08:30, commit 04bfee1: 3449 / 2692 / 4449 s, the transient 3224 / 2466 / 4222 s; CI took 4768 s
+  on 8 cores). Cause: the entry's SETTLE of
   four ticks and three-sample decisions with four ticks skipped after each step put the flag at
   211.6 to 323.6 ns, against 139.6 ns with the earlier entry. ff walks three steps because its
   charge runs read the null 1.3 steps high. Open: the cap allows a fourth decision (363.6 ns), and
