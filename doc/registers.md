@@ -193,7 +193,7 @@ checks are listed in the following table.
 | bring-up code bad writes | entry 1, 17 writes out of range, to read-only or unused addresses, or of BAND and TRIM while locked, through the code's API | each returns its error and reaches no bus cycle, no register changed, reg_err low, a good write goes through |
 | override after lock stays locked | after the 500 MHz bring-up, CTRL sets the band, gain and trim overrides, then clears them | codes unchanged, no reg_err, no FLL, lock held 256 ticks each way |
 | relock at 400 to 600 MHz with the reset values | after each bring-up, REF low 2 us with leakage moving vc 40 mV | relock within 2 us of REF's return, same codes, no error, frequency error at ALIGN, lock held |
-| fine kicks under half the exit window at 400 to 600 MHz | the FLL kicks of that bring-up and relock | each fine kick moves the count by less than 8.5 at M = 1024 and 1.5 at M = 128 |
+| fine kicks under half the exit window at 400 to 600 MHz | the FLL kicks of that bring-up and relock | each G = 1 fine kick moves the count by less than 4.5 at M = 1024 and 1.5 at M = 128 (half the exit windows) |
 | 40 ns REF gap in GAINCAL's middle count, in the last FLL count | REF low 40 ns inside the window, shorter than the watchdog | ref_lost not raised, lock, no error, frequency error at ALIGN, G within 2 of the clean bring-up |
 | trim that starts on its null | entry 1 at trim 0 with no leakage, DN offset or arbiter offset | lock with no error, trim within one LSB of 0 |
 | TRIM keeps the code nearer one half | entry 1, late forced to 1 in 3 (or 2 in 3) samples at one code, always late above it and never below | trim ends on that code, either by stopping at the reversal or by stepping back |
