@@ -76,15 +76,14 @@ package varclk_params;
   real OBUF_DELAY;
   real F_TABLE [8][VC_POINTS];
 
-  bit    loaded = 1'b0;
-  string source = "";
+  bit loaded = 1'b0;
 
   localparam int SCALARS = 33;
 
   // One "NAME value" a line, '#' to the end of a line is a comment. Every name must be given
   // exactly once, so a missing, repeated, unknown or garbled entry stops the run.
   function automatic void load(string path);
-    int    file, fields, given;
+    int    file, given;
     string line, name, number, rest;
     bit    seen [string];
     file = $fopen(path, "r");
@@ -99,7 +98,7 @@ package varclk_params;
       name = "";
       number = "";
       rest = "";
-      fields = $sscanf(line, "%s %s %s", name, number, rest);
+      void'($sscanf(line, "%s %s %s", name, number, rest));
       if (name == "") continue;
       if (rest != "" || !is_number(number))
         $fatal(1, "varclk_params: %s: can't read the line of %s", path, name);
@@ -111,7 +110,6 @@ package varclk_params;
     $fclose(file);
     if (given != SCALARS + 8 * VC_POINTS)
       $fatal(1, "varclk_params: %s: %0d entries, not %0d", path, given, SCALARS + 8 * VC_POINTS);
-    source = path;
     loaded = 1'b1;
   endfunction
 

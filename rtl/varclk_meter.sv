@@ -29,9 +29,8 @@ module varclk_meter #(
 
   // The count is read STOP_TICKS after the enable falls, so the div_clk side has stopped and the
   // bus is static when it crosses. A window that saw ref_lost, or a REF gap, is returned as not
-  // valid. A start
-  // that comes while a window is still open first closes it for STOP_TICKS, so that the div_clk
-  // side sees the enable fall and restarts its count.
+  // valid. A start that comes while a window is still open first closes it for STOP_TICKS, so
+  // that the div_clk side sees the enable fall and restarts its count.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count_en  <= 1'b0;

@@ -75,8 +75,6 @@ module varclk_seq (
   localparam logic [1:0] P_VHI     = 2'd3;
 
   localparam logic [15:0] M_SEARCH    = 16'd1024;
-  localparam logic [15:0] M_RELOCK    = 16'd128;
-  localparam logic [15:0] M_APPROACH  = 16'd64;
   localparam logic [10:0] TICKS_CAL   = 11'd1024;
   localparam logic [5:0]  G_FINE      = 6'd1;
   localparam logic [5:0]  G_COARSE    = 6'd8;
@@ -140,14 +138,16 @@ module varclk_seq (
   // ------------------------------------------------------------------
   // Decisions
   // ------------------------------------------------------------------
+  logic [3:0]  fll_order;
   logic [15:0] fll_m;
   logic [15:0] fll_tol;
   logic [16:0] fll_err;
   logic [15:0] fll_abs;
 
-  // A relock counts over M = 64 while it is more than two counts off there, then over M = 128,
-  // because its rounds at M = 128 take longer than the relock allows at 400 MHz
-  assign fll_m    = !calibrated ? M_SEARCH : fll_short ? M_APPROACH : M_RELOCK;
+  // M = 2^fll_order. A relock counts over M = 64 while it is more than two counts off there,
+  // then over M = 128, because its rounds at M = 128 take longer than the relock allows at 400 MHz
+  assign fll_order = !calibrated ? 4'd10 : fll_short ? 4'd6 : 4'd7;
+  assign fll_m     = 16'd1 << fll_order;
   // exit window: M/256 in search (leakage drifts the ring over the long count), M/128 at relock
   assign fll_tol  = calibrated ? fll_m >> 7 : fll_m >> 8;
   assign fll_err  = {1'b0, meter_value} - {1'b0, fll_m};
@@ -163,17 +163,16 @@ module varclk_seq (
   logic [16:0] round_step;
   logic        round_moved;
   logic        overshot;
-  logic [3:0]  now_order;
   logic [15:0] estimate_delta;
   logic [6:0]  estimate_units;
   logic [3:0]  estimate_order;
   logic [23:0] aim_num;
   logic [23:0] aim_den;
   logic [6:0]  aim_units;
+  logic [2:0]  aim_order;
   logic [5:0]  aim_gain;
   logic [3:0]  aim_kicks;
 
-  assign now_order   = !calibrated ? 4'd10 : fll_short ? 4'd6 : 4'd7;
   assign round_step  = kick_up ? {1'b0, meter_value} - {1'b0, count_round}
                                : {1'b0, count_round} - {1'b0, meter_value};
   assign round_moved = fine_units != '0 && !round_step[16] && round_step[15:0] != '0;
@@ -181,7 +180,7 @@ module varclk_seq (
 
   assign estimate_delta  = round_moved ? round_step[15:0] : unit_delta;
   assign estimate_units  = round_moved ? fine_units : unit_count;
-  assign estimate_order  = round_moved ? now_order : unit_order;
+  assign estimate_order  = round_moved ? fll_order : unit_order;
 
   // round(a / b), at most 127
   function automatic logic [6:0] quotient_of(input logic [23:0] a, input logic [23:0] b);
@@ -202,8 +201,8 @@ module varclk_seq (
     aim_num = 24'(fll_abs) * 24'(estimate_units);
     aim_den = 24'(estimate_delta) << 1;
     // counts per unit scale with M, a power of two
-    if (estimate_order > now_order) aim_num = aim_num << (estimate_order - now_order);
-    if (estimate_order < now_order) aim_den = aim_den << (now_order - estimate_order);
+    if (estimate_order > fll_order) aim_num = aim_num << (estimate_order - fll_order);
+    if (estimate_order < fll_order) aim_den = aim_den << (fll_order - estimate_order);
 
     if (overshot)
       aim_units = fine_units > 7'd1 ? fine_units >> 1 : 7'd1;
@@ -216,22 +215,12 @@ module varclk_seq (
     if (aim_units == '0) aim_units = 7'd1;
     if (aim_units > 7'd64) aim_units = 7'd64;
 
-    if (aim_units <= 7'd4) begin
-      aim_gain  = 6'd1;
-      aim_kicks = 4'(aim_units);
-    end else if (aim_units <= 7'd8) begin
-      aim_gain  = 6'd2;
-      aim_kicks = 4'((aim_units + 7'd1) >> 1);
-    end else if (aim_units <= 7'd16) begin
-      aim_gain  = 6'd4;
-      aim_kicks = 4'((aim_units + 7'd2) >> 2);
-    end else if (aim_units <= 7'd32) begin
-      aim_gain  = 6'd8;
-      aim_kicks = 4'((aim_units + 7'd4) >> 3);
-    end else begin
-      aim_gain  = 6'd16;
-      aim_kicks = 4'((aim_units + 7'd8) >> 4);
-    end
+    // the smallest G of 1, 2, 4, 8 or 16 that makes the round four kicks or fewer
+    aim_order = 3'd0;
+    for (int order = 1; order <= 4; order++)
+      if (aim_units > (7'd4 << (order - 1))) aim_order = 3'(order);
+    aim_gain  = 6'd1 << aim_order;
+    aim_kicks = 4'((aim_units + ((7'd1 << aim_order) >> 1)) >> aim_order);
   end
 
   logic        band_fits;
@@ -565,7 +554,7 @@ module varclk_seq (
                   if (meter_valid && round_moved) begin
                     unit_delta  <= round_step[15:0];
                     unit_count  <= fine_units;
-                    unit_order  <= now_order;
+                    unit_order  <= fll_order;
                     unit_valid  <= 1'b1;
                   end
                   if (!meter_valid) begin
