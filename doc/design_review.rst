@@ -133,7 +133,7 @@ L1 to L6 are the lesser findings of the same reading.
        transistor run: the whole top without the logic, started in lock with the settling run's
        codes, at a 1.25 ps step.
      - model rows ``bandwidth_min``, ``bandwidth_max`` and ``model_agreement``
-     - met (clean-clone CI run of 07:57 on 2026-12-24, commit 4d607ea): bandwidth 24.1 to 32.2 MHz
+     - met (clean-clone CI run of 10:36 on 2026-12-24, commit 66c336d): bandwidth 24.1 to 32.2 MHz
        over the corners and 400 to 600 MHz; τ 6.040 / 5.302 / 5.443 ns at tt / ss / ff in the
        transistor run after a 20 ps step against 5.514 / 4.639 / 5.722 ns in the model,
        ``step_error_pct`` 8.71 / 12.50 / 5.13 %
@@ -148,13 +148,12 @@ L1 to L6 are the lesser findings of the same reading.
        behavioural oscillator and dividers fitted at the corner, under the logic, and a transistor
        run started in lock (20 judged cycles and the REF step).
      - CPU a corner in each bench's log, CI time in ``.ci/run``'s log, under 60 min on 8 cores
-     - CI open: the clean-clone CI run of 07:57 on 2026-12-24 (commit 4d607ea) took 4335 s on 8
-       cores (spec 3200 s, faults 1109 s; the loop bench 2350 / 1943 / 2894 s at tt / ss / ff),
+     - CI open: the clean-clone CI run of 10:36 on 2026-12-24 (commit 66c336d) took 4949 s on 8
+       cores (spec 3778 s, faults 1139 s; the loop bench 2557 / 2099 / 3497 s at tt / ss / ff),
        inside CI's 120 minutes and over the 60 the plan aims at and the 30 of the specification.
-       It ended in SIGNOFF FAIL on ``lock`` at ff, where the settling run's flag came after the
-       bench's cap; the cap is raised in the next commit, on which CI has not been run. The
-       settling run stalls ngspice at some steps and runs again at a smaller one (ff: three
-       stalls, about 480 s). ``doc/failures.md``, sections 10 and 11
+       It ended in SIGNOFF OPEN, the loop locked at every corner. The settling run stalls ngspice
+       at some steps and runs again at a smaller one (in that run: tt one stall, ss none, ff
+       three). ``doc/failures.md``, sections 10 and 11
    * - L1
      - Trimmed phase error. A coarse arbiter offset and trim step leave under 1 ps for the rest
        at the worst of 30 seeds.

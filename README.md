@@ -45,15 +45,12 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 ## 2. Results
 
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
-07:57 on 2026-12-24 (`bash .ci/run` in a clean clone of commit 4d607ea beside a copy of shared/,
-empty HOME, 8 cores). That run ended in **SIGNOFF FAIL** with exit 2 after 4335 s (72 minutes,
-against 119 for the whole transistor loop in the run of 16:07 on 2026-12-23): spec 53 of 65 items
-passed (3200 s), goals 1 of 1, faults 6 of 6 caught (1109 s). The one failure off the pending list
-is `lock` at ff: the settling run locked there, but its lock flag came after the bench's cap and the
-run ended before 20 cycles past it, so the judged cycles began before the flag. The cap is raised in
-the commit after that run (`doc/failures.md`, section 11): in a development run at ff the settling
-run then judged the 20 cycles after its flag and the bench printed `locked = 1`; CI has not been
-run on it. Every figure
+10:36 on 2026-12-24 (`bash .ci/run` in a clean clone of commit 66c336d beside a copy of shared/,
+empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** with exit 0 after 4949 s (82 minutes,
+against 119 for the whole transistor loop in the run of 16:07 on 2026-12-23, and over the 60 that
+CI aims at): spec 54 of 65 items passed (3778 s), goals 1 of 1, faults 6 of 6 caught (1139 s), and
+every failing row is on the pending list. The loop bench locked at every corner (2557 / 2099 /
+3497 s at tt / ss / ff). Every figure
 comes from a transistor bench on the schematic, except those of the `logic` and `model` benches,
 which come from the RTL around the real-number model (the model's parameters fitted from block
 runs at the corner), the random jitter, an estimate from simulated sensitivities, and the loop
@@ -61,8 +58,7 @@ bench's `lock` and `loop_trim_residual`, which also rest on its settling run wit
 oscillator and dividers. A pending row's reason is quoted as that run's copy of `signoff/pending`
 gave it.
 
-<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 07:57 -->
-From clean-clone CI run of 07:57: verdict `FAIL`. Each figure is the worst over the corners the row
+From clean-clone CI run of 10:36: verdict `OPEN`. Each figure is the worst over the corners the row
 binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
 their reasons as written there. Stretch rows are printed and gate nothing.
 
@@ -77,7 +73,7 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `phase_error_trimmed` | not measured: the bench does not print it yet | pending: not built yet: the model bench prints no spo_trim_ps. A per-seed servo measurement (each seed at its own lock vc, the pump's DN at all 64 codes, the null where the charge a REF period is zero, the code the model picks) was developed on 2026-12-24 and not landed, because it finds no stable null for 4 / 1 / 8 of 30 seeds at tt / ss / ff (the code-0 charge stays positive down to the PFD's early capture edge at -25 to -40 ps, and at ff two seeds' lines run 1.42 and 1.46 times nominal with no band for 4 GHz), and a seed without a null must fail the bench. Over the other seeds the worst null after the model's code was 2.72 / 5.76 / 4.47 ps and before it 26.24 / 24.66 / 25.77 ps (that stage run alone on the fits of development model runs of 03:21 and 03:30); one code moved the null up to 4.1 ps against 0.8 in the fit |
 | `random_jitter` | 2.132 ps (at most 4) at ss; 3 values from 1.863 to 2.132 | met |
 | `bringup_lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
-| `lock` | 0 (at least 1) at ff; 3 values from 0 to 1, 1 outside | fail |
+| `lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock_typical` | 1 (at least 1) at tt | met |
 | `deterministic_jitter` | 1.823 ps (at most 6) at ss | met |
 | `power` | 0.7978 mW (at most 10) at tt | met |
@@ -132,7 +128,7 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `loop_g_code` | 16 (at least 12, at most 52) at ff; 3 values from 16 to 40 | met |
 | `model_g_min` | 14 (at least 12) at ff; 3 values from 14 to 35 | met |
 | `model_g_max` | 43 (at most 52) at ss; 3 values from 15 to 43 | met |
-| `loop_trim_residual` | 1.248 (at most 0.5) at ss; 3 values from 0.083 to 1.248, 1 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt), clean-clone CI run of 07:18 on 2026-12-24 (commit 95b5300), settling run: TRIM walked -5, -6, -7 and reversed, refr - fb -0.15 ps at -6 and +1.28 ps at -7 (1.43 ps a code against the 0.92 ps of the preparation runs), and the noiseless tie keeps the code the reversal was read on; the behavioural oscillator, fitted to free-running points, locks about 6 mV above the transistor line (vc 0.1742 against 0.1683 V). Proposed: fit the oscillator's offset from an injected transistor run |
+| `loop_trim_residual` | 1.248 (at most 0.5) at ss; 3 values from 0.082 to 1.248, 1 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt, 0.08 at ff), clean-clone CI runs of 07:18 (commit 95b5300, stopped after the loop bench) and 07:57 (commit 4d607ea) on 2026-12-24, settling run: TRIM walked -5, -6, -7 and reversed, refr - fb -0.15 ps at -6 and +1.28 ps at -7 (1.43 ps a code against the 0.92 ps of the preparation runs), and the noiseless tie keeps the code the reversal was read on; the behavioural oscillator, fitted to free-running points, locks about 6 mV above the transistor line (vc 0.1742 against 0.1683 V). Proposed: fit the oscillator's offset from an injected transistor run |
 | `phase_error_untrimmed` (stretch) | not measured: the bench does not print it yet | stretch |
 | `relock` (stretch) | missed on the schematic: 2.624 us (at most 2) at ss; 3 values from 2.564 to 2.624, 3 outside | stretch |
 | `duty_cycle` (stretch) | met on the schematic: 2.734 % (at most 5) at ff; 3 values from 2.061 to 2.734 | stretch |

@@ -739,4 +739,6 @@ bench's step response, unless they name another run.
   the flag (refr − fb +0.19 ps), its transistor run met REF to fb, count and sign, and the bench
   printed `locked = 1` (2823 s). The same CI run took
   4335 s of CI against 7138 s with the whole transistor loop (loop bench 2350 / 1943 / 2894 s at
-  tt / ss / ff against 3919 / 3057 / 4605 s).
+  tt / ss / ff against 3919 / 3057 / 4605 s). The clean-clone CI run of 10:36 on 2026-12-24 (commit 66c336d,
+  with the raised cap) locked at every corner and ended in SIGNOFF OPEN after 4949 s (loop bench
+  2557 / 2099 / 3497 s; ff's settling run stalled three times and ran again at 2 ps).
