@@ -8,6 +8,7 @@ import common
 import model_fit
 import model_noise
 import model_run
+import model_spo
 import relaxation
 from common import BenchError, emit, note
 
@@ -136,6 +137,11 @@ def run(corner):
     worst = relock(results)
     if worst is not None:
         emit("relock_us", worst, "{:.3f}")
+
+    # static phase error under mismatch, before and after the model's trim
+    raw, trimmed = model_spo.run(corner, model, path, lock, pool)
+    emit("spo_raw_ps", raw, "{:.3f}")
+    emit("spo_trim_ps", trimmed, "{:.3f}")
 
     # random jitter, an estimate from simulated sensitivities
     rj, shares, spectrum = model_noise.rj(corner, params, lock, pool=pool)

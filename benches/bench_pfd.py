@@ -33,10 +33,10 @@ PULSE_CYCLES = [dict(skew=0.0)] * 3 + [dict(skew=s) for s in (1e-12, -1e-12, 10e
 PULSE_TAIL = T / 2 + 200e-12
 
 
-def stimulus(cycles, vdd):
-    """cycles: list of dicts {skew, ref: 'edge'|'low'|'high', req1, req0, fine}. Returns the events
-    of ref, fb, sel, selr, the kick requests and kick_fine (time, level at the PFD pin) and REF's
-    edge times."""
+def stimulus(cycles, vdd, fb_pulses=range(-3, 5)):
+    """cycles: list of dicts {skew, ref: 'edge'|'low'|'high', req1, req0, fine}. fb_pulses: the
+    fb periods around each REF edge that are played. Returns the events of ref, fb, sel, selr, the
+    kick requests and kick_fine (time, level at the PFD pin) and REF's edge times."""
     ref_ev, sel_ev, selr_ev, fb_ev, r1_ev, r0_ev, fine_ev = [], [], [], [], [], [], []
     edges = []
     for k, c in enumerate(cycles):
@@ -51,7 +51,7 @@ def stimulus(cycles, vdd):
         if kind != "high":    # div8 saw REF low at the opening
             selr_ev += [(te - HALF_WIN + SELR_LAG, vdd), (te + HALF_WIN + SELR_LAG, 0.0)]
         s = c.get("skew", 0.0)
-        for j in range(-3, 5):
+        for j in fb_pulses:
             tf = te + s + j * TFB
             fb_ev += [(tf, vdd), (tf + TFB / 2, 0.0)]
         # kick requests change in mid-period before this cycle's edge, as the logic does
@@ -61,9 +61,9 @@ def stimulus(cycles, vdd):
     return ref_ev, fb_ev, sel_ev, selr_ev, r1_ev, r0_ev, fine_ev, edges
 
 
-def deck(corner, cycles, tmax, tail=3 * T / 4):
+def deck(corner, cycles, tmax, tail=3 * T / 4, fb_pulses=range(-3, 5)):
     v = corner.vdd
-    ref, fb, sel, selr, r1, r0, fine, edges = stimulus(cycles, v)
+    ref, fb, sel, selr, r1, r0, fine, edges = stimulus(cycles, v, fb_pulses)
     tstop = edges[-1] + tail  # ends in mid-period: a run ending on a sel edge stalled
     same = lambda ev, tr: common.pwl_events(ev, 0.0, tr)      # through two inverters
     inv = lambda ev, tr: common.pwl_events([(t, v - x) for t, x in ev], v, tr)

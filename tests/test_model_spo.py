@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------
+# test_model_spo.py: the static phase error bench's arithmetic
+# ------------------------------------------------------------------
+import pytest
+
+import common
+import model_fit
+import model_spo
+
+SLOPE = 15e-6    # C/s, 15 aC/ps
+
+
+def test_null_from_a_settled_servo():
+    skews = [-14.8e-12, -18.2e-12, -18.8e-12]
+    charges = [SLOPE * (s + 19.2e-12) for s in skews]
+    assert model_spo.servo_null(skews, charges, SLOPE) == pytest.approx(-19.2e-12, abs=1e-15)
+
+
+def test_null_takes_the_guess_where_the_skews_bunch():
+    skews = [-19.11e-12, -19.18e-12]
+    charges = [0.96e-18, -0.37e-18]       # noise: a falling pair
+    null = model_spo.servo_null(skews, charges, SLOPE)
+    assert null == pytest.approx(-19.18e-12 + 0.37e-18 / SLOPE)
+
+
+def test_null_refuses_an_unsettled_servo_or_a_falling_charge():
+    with pytest.raises(common.BenchError):
+        model_spo.servo_null([-10e-12, -22e-12, -27e-12], [202e-18, 72e-18, 35e-18], SLOPE)
+    with pytest.raises(common.BenchError):
+        model_spo.servo_null([-5e-12, 0.0, 5e-12], [50e-18, 0.0, -50e-18], SLOPE)
+    with pytest.raises(common.BenchError):
+        model_spo.servo_null([0.0], [0.0], SLOPE)
+
+
+def flat_params(scale=1.0):
+    params = {}
+    for b in model_fit.BANDS:
+        for v in model_fit.VC_GRID:
+            params[model_fit.table_name(b, v)] = scale * (3.0e9 + 0.25e9 * (7 - b)) * (1 + 1.5 * (v - 0.225))
+    return params
+
+
+def test_seed_lock_follows_a_faster_line_to_a_slower_band():
+    params = flat_params()
+    vcs = (0.228, 0.258)
+    nominal = [1e9, 1.1e9]
+    band0, vc0, _ = model_spo.seed_lock(params, vcs, nominal, nominal)
+    band1, vc1, ratio = model_spo.seed_lock(params, vcs, nominal, [1.2e9, 1.32e9])
+    assert ratio == pytest.approx([1.2, 1.2])
+    assert band1 > band0
+    assert 0.125 <= vc1 <= 0.325
+
+
+def test_start_skew_is_the_model_null():
+    params = {"PFD_RESET": 30e-12, "CP_TAIL": 70e-12}
+    down = [20e-6] * 64
+    assert model_spo.start_skew(params, down, 20e-6) == 0.0
+    down = [19e-6] * 64
+    assert model_spo.start_skew(params, down, 20e-6) == pytest.approx(-5e-12)
