@@ -30,7 +30,8 @@ SCALARS = ["VDD", "VI_I0", "VI_GM", "RBIAS_RATIO", "CP_UNIT_PER_IREF", "CP_VC_SL
            "CP_VC_CENTRE", "CP_DN_OFFSET", "CP_TAIL", "CP_PULSE_GAIN", "CP_LEAKAGE", "LF_C_LOOP",
            "LF_VLO", "LF_VMID", "LF_VHI", "LF_PRESET_TAU", "MUX_REF_SHARE", "MUX_RING_SHARE", "TAP1_SHARE",
            "TAP4_SHARE", "FBD_SHARE", "REPLICA_BUFFER_DELAY", "REPLICA_SKEW", "PFD_DELAY",
-           "PFD_RESET", "PFD_WINDOW", "PFD_LATE_OFFSET", "PFD_FINE_KICK", "PFD_ARBITER_DELAY",
+           "PFD_RESET", "PFD_WINDOW", "PFD_LATE_OFFSET", "PFD_DN_SKEW", "PFD_FINE_KICK",
+           "PFD_ARBITER_DELAY",
            "DIV8_OPEN_DELAY", "DIV8_CLOSE_DELAY", "DIV8_RELEASE_DELAY", "DIV8_CLOCK_DELAY",
            "OBUF_DELAY"]
 
@@ -58,6 +59,7 @@ RANGES = {
     "TAP4_SHARE": (0.1, 2.0), "FBD_SHARE": (0.1, 2.0), "REPLICA_BUFFER_DELAY": (0.0, 1e-10),
     "REPLICA_SKEW": (-1e-11, 1e-11), "PFD_DELAY": (1e-12, 1e-10), "PFD_RESET": (5e-12, 1e-10),
     "PFD_WINDOW": (1e-12, 5e-11), "PFD_LATE_OFFSET": (-5e-12, 5e-12),
+    "PFD_DN_SKEW": (-5e-11, 5e-11),
     "PFD_FINE_KICK": (5e-11, 2e-9), "PFD_ARBITER_DELAY": (1e-12, 2e-10),
     "DIV8_OPEN_DELAY": (1e-12, 1e-10), "DIV8_CLOSE_DELAY": (1e-12, 1e-10),
     "DIV8_RELEASE_DELAY": (1e-12, 1e-10), "DIV8_CLOCK_DELAY": (1e-12, 1e-10),
@@ -601,6 +603,8 @@ def fit(corner, netlist=None, pool=common.pmap):
     flip = bench_pfd.threshold(LATE_SKEWS, lt, 0)
     p["PFD_LATE_OFFSET"] = -flip
     s["PFD_LATE_OFFSET"] = "minus the skew where late turns, 0.25 ps steps [fit_pfd_late]"
+    p["PFD_DN_SKEW"] = 0.0
+    s["PFD_DN_SKEW"] = "by construction: UP's and DN's paths alike; a mismatch seed's is set apart"
     cols_c, edges_c = res["pfd_c"]
     _, iw, dl_c = pfd_decisions(cols_c, edges_c, WINDOW_SKEWS * 2, corner.vdd, 1)
     w_late = bench_pfd.threshold(WINDOW_SKEWS, iw[:half], 1)
@@ -684,8 +688,8 @@ GROUPS = [("supply", ["VDD"]),
           ("line: delays as shares of the half period 1/(2f)",
            ["MUX_REF_SHARE", "MUX_RING_SHARE", "TAP1_SHARE", "TAP4_SHARE", "FBD_SHARE",
             "REPLICA_BUFFER_DELAY", "REPLICA_SKEW"]),
-          ("pfd", ["PFD_DELAY", "PFD_RESET", "PFD_WINDOW", "PFD_LATE_OFFSET", "PFD_FINE_KICK",
-                   "PFD_ARBITER_DELAY"]),
+          ("pfd", ["PFD_DELAY", "PFD_RESET", "PFD_WINDOW", "PFD_LATE_OFFSET", "PFD_DN_SKEW",
+                   "PFD_FINE_KICK", "PFD_ARBITER_DELAY"]),
           ("div8", ["DIV8_OPEN_DELAY", "DIV8_CLOSE_DELAY", "DIV8_RELEASE_DELAY", "DIV8_CLOCK_DELAY"]),
           ("obuf", ["OBUF_DELAY"]),
           ("line: f(vc, band) in Hz", [table_name(b, v) for b in BANDS for v in VC_GRID])]

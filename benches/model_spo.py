@@ -16,18 +16,18 @@ import model_run
 from common import BenchError, note
 
 T = bench_pfd.T
-VC_STEP = 0.015            # the seed's line at the nominal lock vc +- this
-RAW_CYCLES = 3             # REF cycles at code 0
-TRIM_CYCLES = 3            # REF cycles at the picked code, the first one's window holds the change
+CYCLES = 3                 # REF cycles of a servo run, its start and two steps
 SWITCH_AFTER = 0.75 * T    # after the last code-0 cycle's REF edge the code changes
 SERVO_GAIN = 0.85          # of the estimated charge a ps; the charge rose twice as steeply near the flip
 NULL_REACH = 2e-12         # the null lies this near the last cycle's skew
 MIN_SPAN = 1e-12           # skews that span less give no slope of their own
+REPICK_FROM = 4            # codes nearer 0 move the null too little to measure a shift a code
 START_LIMIT = 30e-12       # the servo starts inside the PFD's capture range
 SKEW_LIMIT = 50e-12        # sel opens 60 ps before REF's edge
 EDGE_TAU = 9e-12           # tanh edge: about the 20 ps 10-90 % of bench_pfd's starved edge
 SAMPLE_AT = T / 4          # the skew is sampled this long after REF's edge, when the pump is idle
 HOLD_SAMPLE = 100e-12
+DC_OPTIONS = (".options klu", ".options klu rshunt=1e12", ".options klu noopiter")
 STEP_MAX = "10p"           # at 20 ps some runs stopped on a time step too small
 
 
@@ -60,77 +60,86 @@ def servo_null(skews, charges, slope_guess, reach=NULL_REACH):
 # runs of one seed
 # ------------------------------------------------------------------
 
-def line_ratio(corner, netlist, band, vc0, tag):
-    """f of the line free-running in band at vc0 +- VC_STEP: (vcs, [Hz, Hz])."""
-    vcs = (vc0 - VC_STEP, vc0 + VC_STEP)
-    freqs = bench_loop.free_running(corner, netlist, tag, [(band, v) for v in vcs])
-    if any(f is None for f in freqs) or not freqs[1] > freqs[0]:
-        raise BenchError(f"{tag}: band {band} gave {freqs} Hz at vc {vcs}")
-    return vcs, freqs
+def line_frequency(corner, netlist, band, vc, tag):
+    """f of the line free-running in band at vc (Hz)."""
+    (f,) = bench_loop.free_running(corner, netlist, tag, [(band, vc)])
+    if f is None:
+        raise BenchError(f"{corner.dir}/{tag}: band {band} did not oscillate at vc {vc} V")
+    return f
 
 
-def seed_lock(params, vcs, nominal, seed_freqs):
+def seed_lock(params, ratio):
     """(band, vc) where the seed's line gives F_RING. The fitted f table is scaled by the seed's
-    frequency over the nominal netlist's at two vc points of the nominal band (the same deck, so
-    the deck's own bias cancels), linear in vc and the same in every band; the band is then the
-    logic's pick and vc is read off the scaled table."""
-    ratio = [f / g for f, g in zip(seed_freqs, nominal)]
-    scale = lambda v: ratio[0] + (ratio[1] - ratio[0]) * (v - vcs[0]) / (vcs[1] - vcs[0])
-    table = {(b, v): params[model_fit.table_name(b, v)] * scale(v)
+    frequency over the nominal netlist's at the nominal lock point (the same deck, so the deck's
+    own bias cancels), the same in every band and at every vc; the band is then the logic's pick
+    and vc is read off the scaled table. Over 30 mV of vc the ratio moved 0.7 % (seed 2 at tt)."""
+    table = {(b, v): params[model_fit.table_name(b, v)] * ratio
              for b in model_fit.BANDS for v in model_fit.VC_GRID}
     best = bench_loop.pick_band(table)
     if best is None:
         raise BenchError(f"no band holds {bench_loop.F_RING / 1e9:.1f} GHz with the seed's line "
-                         f"({ratio[0]:.3f} of the nominal frequency)")
+                         f"({ratio:.3f} of the nominal frequency)")
     band = best[0]
     fs = [table[(band, v)] for v in model_fit.VC_GRID]
     if np.any(np.diff(fs) <= 0):
         raise BenchError(f"band {band}: the scaled table is not monotonic in vc")
-    return band, float(np.interp(bench_loop.F_RING, fs, model_fit.VC_GRID)), ratio
+    return band, float(np.interp(bench_loop.F_RING, fs, model_fit.VC_GRID))
 
 
 def dn_table(corner, netlist, vc, gain=model_fit.G_CHARGE):
     """The pump's DN at every trim code -32..31 and UP, at vc and G (A): one operating point a
-    code in one deck of vi, rbias and the pump, the trim bits altered between them. Each point
-    needs gmin stepping, so direct iteration is left out (noopiter)."""
+    point in a deck of vi, rbias and the pump, the inputs altered between them. An operating
+    point fails for a few seeds (seed 4 at tt: one code, and UP after the codes), so the points
+    a deck leaves out run again with the next option set of DC_OPTIONS, as common.bias_ic
+    does; UP comes first."""
     v = corner.vdd
     gl = " ".join(bench_loop.level(x) for x in bench_loop.bits(gain, 6))
-    body = "\n".join([common.supply(), "Vhi hi 0 {vdd}", "Vup up 0 0", f"Vdn dn 0 {v}"]
-                     + [f"Vt{i} t{i} 0 0" for i in range(6)]
-                     + [f"Vvc vc 0 {vc:.6f}",
-                        "Xvi vc il vdd vss vi",
-                        "Xrb il vbp vbn icp vdd vss rbias",
-                        f"Xcp up dn 0 0 0 {gl} t5 t4 t3 t2 t1 t0 icp vc vdd vss cp",
-                        ".options klu noopiter"])
-    steps = []
-    for code in model_fit.TRIMS:
-        for i, b in enumerate(bench_cp.code_bits(code)):
-            steps.append(f"alter Vt{i} dc = {v * b}")
-        steps += ["op", f"echo POINT dn {code}", "print i(Vvc)"]
-    steps += [f"alter Vt{i} dc = 0" for i in range(6)]
-    steps += ["alter Vdn dc = 0", f"alter Vup dc = {v}", "op", "echo POINT up", "print i(Vvc)"]
-    _, log = common.run(corner, "dn_table", body, "\n".join(steps), netlist=netlist)
-    points = model_fit.parse_points(log)
-
-    def one(label):
-        vals = points.get(label)
-        if vals is None or len(vals) != 1:
-            raise BenchError(f"dn table: point {label} has {vals!r}")
-        return vals[0]
+    wanted = [("up", None)] + [(f"dn {c}", c) for c in model_fit.TRIMS]
+    points = {}
+    for k, options in enumerate(DC_OPTIONS):
+        todo = [(label, code) for label, code in wanted if label not in points]
+        if not todo:
+            break
+        steps = []
+        for label, code in todo:
+            bits = bench_cp.code_bits(code or 0)
+            steps += [f"alter Vup dc = {v if code is None else 0}",
+                      f"alter Vdn dc = {0 if code is None else v}"]
+            steps += [f"alter Vt{i} dc = {v * b}" for i, b in enumerate(bits)]
+            steps += ["op", f"echo POINT {label}", "print i(Vvc)"]
+        body = "\n".join([common.supply(), "Vhi hi 0 {vdd}", "Vup up 0 0", "Vdn dn 0 0"]
+                         + [f"Vt{i} t{i} 0 0" for i in range(6)]
+                         + [f"Vvc vc 0 {vc:.6f}",
+                            "Xvi vc il vdd vss vi",
+                            "Xrb il vbp vbn icp vdd vss rbias",
+                            f"Xcp up dn 0 0 0 {gl} t5 t4 t3 t2 t1 t0 icp vc vdd vss cp",
+                            options])
+        tag = f"dn_table{k}"
+        try:
+            _, log = common.run(corner, tag, body, "\n".join(steps), netlist=netlist)
+        except BenchError as e:
+            log = open(os.path.join(corner.dir, tag, "ngspice.log")).read()
+            note(f"{corner.dir}/{tag}: {str(e)[-60:]}")
+        # a point whose operating point failed prints nothing (or an error) after its label
+        for label, values in model_fit.parse_points(log).items():
+            if len(values) == 1:
+                points[label] = values[0]
+    missing = [label for label, _ in wanted if label not in points]
+    if missing:
+        raise BenchError(f"dn table: no operating point for {missing[:4]} with any of {DC_OPTIONS}")
 
     # i(Vvc) is the current the circuit pushes into vc; DN pulls it out
-    return [-one(f"dn {c}") for c in model_fit.TRIMS], one("up")
+    return [-points[f"dn {c}"] for c in model_fit.TRIMS], points["up"]
 
 
-def servo_deck(corner, vc, gain, trim, start, scale):
-    """PFD, pump, vi and rbias with vc held, code 0 for RAW_CYCLES, then `trim` for TRIM_CYCLES.
+def servo_deck(corner, vc, gain, codes, start, scale):
+    """PFD, pump, vi and rbias with vc held, one REF cycle for each trim code of `codes`.
     fb's edge comes from a tanh source whose skew is a node x (ps as volts). The pump's current
     into vc is integrated into x, so each cycle's skew follows the charge of the cycle before
     at SERVO_GAIN of `scale` (C/s), as the loop does; x is sampled into xh SAMPLE_AT after each
-    REF edge, when the pump is idle, and xh sets the next edge. x starts at `start`. The code
-    changes after the last code-0 cycle's charge window, so the first trimmed cycle runs at the
-    code-0 null and its charge steps the skew towards the trimmed one."""
-    cycles = [dict(skew=0.0)] * (RAW_CYCLES + TRIM_CYCLES)
+    REF edge, when the pump is idle, and xh sets the next edge. x starts at `start`. A code
+    changes SWITCH_AFTER the REF edge of the cycle before, after that cycle's charge window."""
+    cycles = [dict(skew=0.0)] * len(codes)
     body, _, tstop, edges = bench_pfd.deck(corner, cycles, 0.0, fb_pulses=())
     t0 = edges[0]
     if not re.search(r"(?m)^Vfb fb_s 0 DC 0", body):
@@ -142,10 +151,15 @@ def servo_deck(corner, vc, gain, trim, start, scale):
     body = re.sub(r"(?m)^Vfb fb_s 0 DC 0.*$", fb, body)
     body = body.replace("Cup up 0 1f\n", "").replace("Cdn dn 0 1f\n", "")
     v = corner.vdd
-    t_switch = edges[RAW_CYCLES - 1] + SWITCH_AFTER
     trim_bits = []
-    for b0, b1 in zip(bench_loop.bits(0, 6), bench_loop.bits(trim & 0x3F, 6)):
-        trim_bits.append(f"PWL(0 {v * b0} {t_switch:.6e} {v * b0} {t_switch + 10e-12:.6e} {v * b1})")
+    for i in range(6):
+        levels = [(0.0, bench_loop.bits(codes[0] & 0x3F, 6)[i])]
+        for k in range(1, len(codes)):
+            b = bench_loop.bits(codes[k] & 0x3F, 6)[i]
+            if b != levels[-1][1]:
+                t = edges[k - 1] + SWITCH_AFTER
+                levels += [(t, levels[-1][1]), (t + 10e-12, b)]
+        trim_bits.append("PWL(" + " ".join(f"{t:.6e} {v * b}" for t, b in levels) + ")")
     gl = " ".join(bench_loop.level(x) for x in bench_loop.bits(gain, 6))
     sample = " ".join(f"{te + SAMPLE_AT + d:.6e} {level}" for te in edges
                       for d, level in ((0, 0), (10e-12, 1), (HOLD_SAMPLE, 1),
@@ -177,10 +191,10 @@ Rh xh xb 1e12
     return body, control, tstop, edges
 
 
-def servo_run(corner, netlist, tag, vc, gain, trim, start, scale):
+def servo_run(corner, netlist, tag, vc, gain, codes, start, scale):
     """The servo's cycles as (pin skew fb - ref, charge into vc over the REF period, late after
-    the cycle), the code-0 cycles and then the trimmed ones after the first."""
-    body, control, tstop, edges = servo_deck(corner, vc, gain, trim, start, scale)
+    the cycle)."""
+    body, control, tstop, edges = servo_deck(corner, vc, gain, codes, start, scale)
     d, _ = common.run(corner, tag, body, control, tstop=tstop, netlist=netlist)
     t, i, ref, fb, late = common.read_wrdata(os.path.join(d, "servo.txt"))
     h = corner.vdd / 2
@@ -197,15 +211,16 @@ def servo_run(corner, netlist, tag, vc, gain, trim, start, scale):
     if any(abs(c[0]) > SKEW_LIMIT for c in cycles):
         raise BenchError(f"{tag}: the skew left the window ("
                          + ", ".join(f"{c[0] * 1e12:+.1f}" for c in cycles) + f" ps) in {d}")
-    return cycles[:RAW_CYCLES], cycles[RAW_CYCLES + 1:]
+    return cycles
 
 
 # ------------------------------------------------------------------
 # the bench's figures
 # ------------------------------------------------------------------
 
-def seed_params(base, down, up, path, seed):
-    """The fitted parameter file with the seed's DN table and DN offset in place."""
+def seed_params(base, down, up, path, seed, tail, dn_skew):
+    """The fitted parameter file with the seed's DN table, DN offset, tail and path offset in
+    place."""
     table = model_fit.trim_table(model_fit.TRIMS, down)
     offset = down[model_fit.TRIMS.index(0)] / up - 1
     lo, hi = model_fit.RANGES["CP_DN_OFFSET"]
@@ -213,38 +228,99 @@ def seed_params(base, down, up, path, seed):
         raise BenchError(f"seed {seed}: DN/UP - 1 at code 0 is {offset:+.3f}, outside {lo} .. {hi}")
     overrides = {model_fit.trim_name(c): table[c] for c in model_fit.TRIMS}
     overrides["CP_DN_OFFSET"] = offset
+    lo, hi = model_fit.RANGES["PFD_DN_SKEW"]
+    if not lo <= dn_skew <= hi:
+        raise BenchError(f"seed {seed}: the path offset {dn_skew * 1e12:+.1f} ps is outside the model's range")
+    overrides["PFD_DN_SKEW"] = dn_skew
+    lo, hi = model_fit.RANGES["CP_TAIL"]
+    if not lo <= tail <= hi:
+        raise BenchError(f"seed {seed}: the tail {tail * 1e12:+.1f} ps is outside the model's range")
+    overrides["CP_TAIL"] = tail
     return model_run.write_overridden(base, overrides, path, f"mismatch seed {seed}, dc")
 
 
-def start_skew(params, down, up):
-    """The code-0 null of the model's pump equations with the seed's DN/UP: UP and DN each
-    conduct for the reset plus the tail, and the skew makes up the difference."""
-    width = params["PFD_RESET"] + params["CP_TAIL"]
-    dn0 = down[model_fit.TRIMS.index(0)]
-    return float(np.clip(width * (dn0 - up) / up, -START_LIMIT, START_LIMIT))
+def model_null(width, dn, up):
+    """The null of the model's equations with DN current dn, UP up and UP's and DN's paths
+    alike: each side conducts for `width` (the reset plus the tail) after the later rise, and
+    the skew makes up the difference of charge on the side that rose first."""
+    return width * (dn / up - 1) if dn >= up else width * (1 - up / dn)
+
+
+def start_skew(width, down, up, code=0, null=None, base=0):
+    """Where the servo starts at `code`: the model's null, or the null measured at code `base`
+    moved by the model's shift from there."""
+    at = lambda c: model_null(width, down[model_fit.TRIMS.index(c)], up)
+    s = at(code) if null is None else null + at(code) - at(base)
+    return float(np.clip(s, -START_LIMIT, START_LIMIT))
+
+
+def seed_width(null_probe, null_zero, down, up, probe):
+    """The reset plus the tail that gives the model the seed's own shift of the null from code 0
+    to code `probe`: the null moves by width (DN(probe) - DN(0)) / UP."""
+    step = (down[model_fit.TRIMS.index(probe)] - down[model_fit.TRIMS.index(0)]) / up
+    width = (null_probe - null_zero) / step
+    if not width > 0:
+        raise BenchError(f"the null moved {(null_probe - null_zero) * 1e12:+.2f} ps from code 0 to "
+                         f"{probe:+d}, against the DN table")
+    return width
+
+
+def model_pick(corner, model, base, params, seed, down, up, width, null_raw, tag):
+    """The code the model's TRIM settles on with the seed's DN table and DN offset, `width` as
+    its reset plus tail, and the path offset that puts its code-0 null at the measured one."""
+    dn_skew = model_null(width, down[model_fit.TRIMS.index(0)], up) - null_raw
+    path = seed_params(base, down, up, os.path.join(corner.dir, f"params_{tag}.txt"), seed,
+                       width - params["PFD_RESET"], dn_skew)
+    values, d = model.run(f"spo_seed{seed}_{tag}", path, "trim")
+    if model_run.number(values, "locked", int) != 1:
+        raise BenchError(f"seed {seed}: the model did not lock with the seed's DN table ({d}/run.log)")
+    return model_run.number(values, "trim", int), model_run.number(values, "trim_err", int), dn_skew
 
 
 def one_seed(corner, model, base, params, seed, lock, nominal):
+    """The seed's nulls at code 0 and at the model's code. Each code is a run of its own from
+    its operating point: after a change of code within a run the pump's DN took several REF
+    cycles to settle. The model first picks with the fitted reset plus tail; where that code's
+    null moved by other than the model's shift, the model picks again with the seed's own
+    (seed_width), as TRIM would walk on, and that code is run too."""
     c = model_fit.tagged(corner, f"spo_seed{seed}")
     netlist = common.mismatch_netlist(corner, seed, path=os.path.join(c.dir, "mismatch.spice"))
-    vcs, freqs = line_ratio(c, netlist, lock["band"], lock["vc"], "free")
-    band, vc, ratio = seed_lock(params, vcs, nominal, freqs)
+    ratio = line_frequency(c, netlist, lock["band"], lock["vc"], "free") / nominal
+    band, vc = seed_lock(params, ratio)
     down, up = dn_table(c, netlist, vc)
-    path = seed_params(base, down, up, os.path.join(c.dir, "params.txt"), seed)
-    values, d = model.run(f"spo_seed{seed}", path, "trim")
-    if model_run.number(values, "locked", int) != 1:
-        raise BenchError(f"seed {seed}: the model did not lock with the seed's DN table ({d}/run.log)")
-    code = model_run.number(values, "trim", int)
-    start = start_skew(params, down, up)
     # the servo's scale from the seed's own UP (the table's G) at the loop's G
-    scale = params["CP_PULSE_GAIN"] * up * lock["g_code"] / model_fit.G_CHARGE
-    raw, trimmed = servo_run(c, netlist, "servo", vc, lock["g_code"], code, start, scale)
-    null_raw = servo_null([x[0] for x in raw], [x[1] for x in raw], scale)
-    null_trim = servo_null([x[0] for x in trimmed], [x[1] for x in trimmed], scale)
-    return {"seed": seed, "band": band, "vc": vc, "ratio": ratio[0], "up": up,
-            "offset": down[model_fit.TRIMS.index(0)] / up - 1, "trim": code,
-            "trim_err": model_run.number(values, "trim_err", int), "start": start,
-            "raw": null_raw, "trimmed": null_trim, "late": trimmed[-1][2]}
+    gain = lock["g_code"]
+    scale = params["CP_PULSE_GAIN"] * up * gain / model_fit.G_CHARGE
+
+    def null_at(code, start):
+        cycles = servo_run(c, netlist, f"servo_{code:+d}", vc, gain, [code] * CYCLES, start, scale)
+        return servo_null([x[0] for x in cycles], [x[1] for x in cycles], scale), cycles[-1][2]
+
+    # code 0
+    width = params["PFD_RESET"] + params["CP_TAIL"]
+    null_raw, late = null_at(0, start_skew(width, down, up))
+
+    # the model's pick, then again with the seed's own shift a code
+    codes = [0]
+    code, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width, null_raw,
+                                         "first")
+    null_trim = null_raw
+    if code != 0:
+        codes.append(code)
+        null_trim, late = null_at(code, start_skew(width, down, up, code, null_raw))
+    if abs(code) >= REPICK_FROM:
+        width = seed_width(null_trim, null_raw, down, up, code)
+        again, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width,
+                                              null_raw, "again")
+        if again != code:
+            code = again
+            codes.append(code)
+            null_trim, late = ((null_raw, late) if code == 0 else
+                               null_at(code, start_skew(width, down, up, code, null_raw)))
+    return {"seed": seed, "band": band, "vc": vc, "ratio": ratio, "up": up,
+            "offset": down[model_fit.TRIMS.index(0)] / up - 1, "dn_skew": dn_skew, "width": width,
+            "codes": codes, "trim": code, "trim_err": trim_err, "raw": null_raw,
+            "trimmed": null_trim, "late": late}
 
 
 def run(corner, model, base, lock, pool):
@@ -253,16 +329,16 @@ def run(corner, model, base, lock, pool):
     started, cpu = time.time(), os.times()
     params = model_run.read_values(base)
     seeds = common.seeds(corner)
-    _, nominal = line_ratio(model_fit.tagged(corner, "spo_nominal"), None, lock["band"], lock["vc"],
-                            "free")
+    nominal = line_frequency(model_fit.tagged(corner, "spo_nominal"), None, lock["band"],
+                             lock["vc"], "free")
     note(f"static phase error: {len(seeds)} seeds, G {lock['g_code']}; the nominal line in band "
-         f"{lock['band']} at vc {lock['vc']:.4f} +- {VC_STEP} V: "
-         + ", ".join(f"{f / 1e9:.4f}" for f in nominal) + " GHz")
+         f"{lock['band']} at vc {lock['vc']:.4f} V: {nominal / 1e9:.4f} GHz")
     results = pool(lambda s: one_seed(corner, model, base, params, s, lock, nominal), seeds)
     for r in results:
         note(f"seed {r['seed']:2d}: line x{r['ratio']:.3f}, band {r['band']} vc {r['vc']:.4f} V, "
              f"UP {r['up'] * 1e6:.2f} uA, DN/UP - 1 {r['offset'] * 100:+.2f} %, null at code 0 "
-             f"{r['raw'] * 1e12:+.2f} ps (start {r['start'] * 1e12:+.1f}), the model's trim "
+             f"{r['raw'] * 1e12:+.2f} ps, codes run {r['codes']}, reset and tail {r['width'] * 1e12:.1f} ps, "
+             f"path offset {r['dn_skew'] * 1e12:+.2f} ps; the model's trim "
              f"{r['trim']:+d}{' (trim_err)' if r['trim_err'] else ''}, null there "
              f"{r['trimmed'] * 1e12:+.2f} ps, late {r['late']}")
     done = os.times()

@@ -40,18 +40,19 @@ module pfd (
   assign ref_gated = ref_in & selr;
   assign fb_gated  = fb & sel;
 
-  // flops, reset pulse, clear at sel's fall, arbiters sampled after it
+  // flops, reset pulse, clear at sel's fall, arbiters sampled after it; PFD_DN_SKEW makes DN's
+  // path that much slower than UP's (a mismatch sample's offset; negative: UP's slower)
   always @(ref_gated or fb_gated or sel or up or dn) begin
     automatic real now = $realtime / FS;
     automatic real skew;
 
     if (ref_gated && !ref_last) begin
-      `AFTER(PFD_DELAY, up, 1'b1)
+      `AFTER(PFD_DELAY + (PFD_DN_SKEW < 0.0 ? -PFD_DN_SKEW : 0.0), up, 1'b1)
       if (!seen_ref) ref_time = now;
       seen_ref = 1'b1;
     end
     if (fb_gated && !fb_last) begin
-      `AFTER(PFD_DELAY, dn, 1'b1)
+      `AFTER(PFD_DELAY + (PFD_DN_SKEW > 0.0 ? PFD_DN_SKEW : 0.0), dn, 1'b1)
       if (!seen_fb) fb_time = now;
       seen_fb = 1'b1;
     end

@@ -68,6 +68,7 @@ package varclk_params;
   real PFD_RESET;
   real PFD_WINDOW;
   real PFD_LATE_OFFSET;
+  real PFD_DN_SKEW;
   real PFD_FINE_KICK;
   real PFD_ARBITER_DELAY;
   real DIV8_OPEN_DELAY;
@@ -80,7 +81,7 @@ package varclk_params;
 
   bit loaded = 1'b0;
 
-  localparam int SCALARS = 34;
+  localparam int SCALARS = 35;
   localparam int TRIM_CODES = 64;
 
   // One "NAME value" a line, '#' to the end of a line is a comment. Every name must be given
@@ -188,6 +189,7 @@ package varclk_params;
       "PFD_RESET":             PFD_RESET = value;
       "PFD_WINDOW":            PFD_WINDOW = value;
       "PFD_LATE_OFFSET":       PFD_LATE_OFFSET = value;
+      "PFD_DN_SKEW":           PFD_DN_SKEW = value;
       "PFD_FINE_KICK":         PFD_FINE_KICK = value;
       "PFD_ARBITER_DELAY":     PFD_ARBITER_DELAY = value;
       "DIV8_OPEN_DELAY":       DIV8_OPEN_DELAY = value;

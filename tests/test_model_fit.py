@@ -177,6 +177,6 @@ def test_every_name_the_model_loads_is_fitted():
     text = open(os.path.join(model_fit.common.ROOT, "model", "varclk_params.sv")).read()
     names = set(re.findall(r'"([A-Z0-9_]+)":\s+\w+ = value', text))
     assert names == set(model_fit.SCALARS)
-    assert len(model_fit.NAMES) == 34 + 64 + 88
+    assert len(model_fit.NAMES) == 35 + 64 + 88
     assert len(set(model_fit.NAMES)) == len(model_fit.NAMES)
     assert len([n for n in model_fit.NAMES if n.startswith("CP_DN_") and n != "CP_DN_OFFSET"]) == 64

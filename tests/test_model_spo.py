@@ -42,18 +42,31 @@ def flat_params(scale=1.0):
 
 def test_seed_lock_follows_a_faster_line_to_a_slower_band():
     params = flat_params()
-    vcs = (0.228, 0.258)
-    nominal = [1e9, 1.1e9]
-    band0, vc0, _ = model_spo.seed_lock(params, vcs, nominal, nominal)
-    band1, vc1, ratio = model_spo.seed_lock(params, vcs, nominal, [1.2e9, 1.32e9])
-    assert ratio == pytest.approx([1.2, 1.2])
+    band0, vc0 = model_spo.seed_lock(params, 1.0)
+    band1, vc1 = model_spo.seed_lock(params, 1.2)
     assert band1 > band0
     assert 0.125 <= vc1 <= 0.325
+    with pytest.raises(common.BenchError):
+        model_spo.seed_lock(params, 3.0)
 
 
 def test_start_skew_is_the_model_null():
-    params = {"PFD_RESET": 30e-12, "CP_TAIL": 70e-12}
     down = [20e-6] * 64
-    assert model_spo.start_skew(params, down, 20e-6) == 0.0
+    assert model_spo.start_skew(100e-12, down, 20e-6) == 0.0
     down = [19e-6] * 64
-    assert model_spo.start_skew(params, down, 20e-6) == pytest.approx(-5e-12)
+    assert model_spo.start_skew(100e-12, down, 20e-6) == pytest.approx(-5e-12 * 20 / 19)
+
+
+def test_model_null_and_the_shift_to_a_code():
+    assert model_spo.model_null(100e-12, 21e-6, 20e-6) == pytest.approx(5e-12)
+    assert model_spo.model_null(100e-12, 20e-6, 21e-6) == pytest.approx(-5e-12)
+    down = [20e-6 + 0.1e-6 * c for c in model_fit.TRIMS]
+    start = model_spo.start_skew(100e-12, down, 20e-6, code=10, null=-12e-12)
+    assert start == pytest.approx(-12e-12 + 5e-12)
+
+
+def test_seed_width_from_the_probe():
+    down = [20e-6 + 0.1e-6 * c for c in model_fit.TRIMS]
+    assert model_spo.seed_width(-8e-12, -12e-12, down, 20e-6, 8) == pytest.approx(100e-12)
+    with pytest.raises(common.BenchError):
+        model_spo.seed_width(-14e-12, -12e-12, down, 20e-6, 8)
