@@ -21,6 +21,8 @@ SWITCH_AFTER = 0.75 * T    # after the last code-0 cycle's REF edge the code cha
 SERVO_GAIN = 0.85          # of the estimated charge a ps; the charge rose twice as steeply near the flip
 NULL_REACH = 2e-12         # the null lies this near the last cycle's skew
 MIN_SPAN = 1e-12           # skews that span less give no slope of their own
+LINE_REACH = 6e-12         # the reach where the last three cycles lie on a line
+LINE_AGREE = 1.35          # slopes of the last two steps within this ratio
 REPICK_FROM = 4            # codes nearer 0 move the null too little to measure a shift a code
 START_LIMIT = 30e-12       # the servo starts inside the PFD's capture range
 SKEW_LIMIT = 50e-12        # sel opens 60 ps before REF's edge
@@ -50,6 +52,10 @@ def servo_null(skews, charges, slope_guess, reach=NULL_REACH):
     if not slope > 0:
         raise BenchError(f"null: the charge does not rise with the skew ({listed})")
     move = -q[-1] / slope
+    # a servo still on its way, with the charge on a line through its last three cycles
+    steps = np.diff(q[-3:]) / np.diff(s[-3:]) if len(s) >= 3 and np.all(np.diff(s[-3:])) else []
+    if len(steps) == 2 and min(steps) > 0 and max(steps) <= LINE_AGREE * min(steps):
+        reach = max(reach, LINE_REACH)
     if abs(move) > reach:
         raise BenchError(f"null: {move * 1e12:+.2f} ps from the last cycle, the servo has not "
                          f"settled ({listed})")
@@ -282,7 +288,7 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
     its operating point: after a change of code within a run the pump's DN took several REF
     cycles to settle. The model first picks with the fitted reset plus tail; where that code's
     null moved by other than the model's shift, the model picks again with the seed's own
-    (seed_width), as TRIM would walk on, and that code is run too."""
+    (seed_width), as TRIM would walk on."""
     c = model_fit.tagged(corner, f"spo_seed{seed}")
     netlist = common.mismatch_netlist(corner, seed, path=os.path.join(c.dir, "mismatch.spice"))
     ratio = line_frequency(c, netlist, lock["band"], lock["vc"], "free") / nominal
@@ -300,23 +306,22 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
     width = params["PFD_RESET"] + params["CP_TAIL"]
     null_raw, late = null_at(0, start_skew(width, down, up))
 
-    # the model's pick, then again with the seed's own shift a code
+    # the model's pick; a far one is made again with the seed's own shift a code, measured at
+    # half that code so that the probe's null stays between the code-0 null and the pick's
     codes = [0]
     code, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width, null_raw,
                                          "first")
+    if abs(code) >= REPICK_FROM:
+        probe = int(code / 2)
+        codes.append(probe)
+        null_probe, _ = null_at(probe, start_skew(width, down, up, probe, null_raw))
+        width = seed_width(null_probe, null_raw, down, up, probe)
+        code, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width,
+                                             null_raw, "again")
     null_trim = null_raw
     if code != 0:
         codes.append(code)
         null_trim, late = null_at(code, start_skew(width, down, up, code, null_raw))
-    if abs(code) >= REPICK_FROM:
-        width = seed_width(null_trim, null_raw, down, up, code)
-        again, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width,
-                                              null_raw, "again")
-        if again != code:
-            code = again
-            codes.append(code)
-            null_trim, late = ((null_raw, late) if code == 0 else
-                               null_at(code, start_skew(width, down, up, code, null_raw)))
     return {"seed": seed, "band": band, "vc": vc, "ratio": ratio, "up": up,
             "offset": down[model_fit.TRIMS.index(0)] / up - 1, "dn_skew": dn_skew, "width": width,
             "codes": codes, "trim": code, "trim_err": trim_err, "raw": null_raw,

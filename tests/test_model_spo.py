@@ -70,3 +70,12 @@ def test_seed_width_from_the_probe():
     assert model_spo.seed_width(-8e-12, -12e-12, down, 20e-6, 8) == pytest.approx(100e-12)
     with pytest.raises(common.BenchError):
         model_spo.seed_width(-14e-12, -12e-12, down, 20e-6, 8)
+
+
+def test_null_reaches_further_along_a_line():
+    skews = [-3.48e-12, -8.92e-12, -11.97e-12]
+    charges = [118.4e-18, 65.8e-18, 40.7e-18]
+    null = model_spo.servo_null(skews, charges, 18e-6)
+    assert -17e-12 < null < -15e-12
+    with pytest.raises(common.BenchError):
+        model_spo.servo_null([-5.36e-12, -15.2e-12, -21.36e-12], [173.4e-18, 107.9e-18, 117.4e-18], 18e-6)
