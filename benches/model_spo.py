@@ -30,7 +30,7 @@ EDGE_TAU = 9e-12           # tanh edge: about the 20 ps 10-90 % of bench_pfd's s
 SAMPLE_AT = T / 4          # the skew is sampled this long after REF's edge, when the pump is idle
 HOLD_SAMPLE = 100e-12
 DC_OPTIONS = (".options klu", ".options klu rshunt=1e12", ".options klu noopiter")
-STEP_MAX = "10p"           # at 20 ps some runs stopped on a time step too small
+STEP_MAX = ("10p", "4p")   # at 20 ps some runs stopped on a time step too small
 
 
 # ------------------------------------------------------------------
@@ -193,15 +193,24 @@ Rh xh xb 1e12
 .ic v(x)={start * 1e12:.6f} v(xh)={start * 1e12:.6f} v(xb)={start * 1e12:.6f}
 .options klu chgtol=1e-17
 """
-    control = f"tran 1p {tstop:.6e} 0 {STEP_MAX}\nwrdata servo.txt i(Vvc) v(ref) v(fb) v(late)"
+    control = f"tran 1p {tstop:.6e} 0 STEP_MAX\nwrdata servo.txt i(Vvc) v(ref) v(fb) v(late)"
     return body, control, tstop, edges
 
 
 def servo_run(corner, netlist, tag, vc, gain, codes, start, scale):
     """The servo's cycles as (pin skew fb - ref, charge into vc over the REF period, late after
-    the cycle)."""
+    the cycle). A run that stops on a time step too small runs again with the next step of
+    STEP_MAX (seed 26 at tt, 40 ps into its run at 10 ps)."""
     body, control, tstop, edges = servo_deck(corner, vc, gain, codes, start, scale)
-    d, _ = common.run(corner, tag, body, control, tstop=tstop, netlist=netlist)
+    for k, step in enumerate(STEP_MAX):
+        try:
+            d, _ = common.run(corner, tag, body, control.replace("STEP_MAX", step), tstop=tstop,
+                              netlist=netlist)
+            break
+        except BenchError as e:
+            if k == len(STEP_MAX) - 1 or "timestep too small" not in str(e).lower():
+                raise
+            note(f"{corner.dir}/{tag}: time step too small at a maximum of {step}, again shorter")
     t, i, ref, fb, late = common.read_wrdata(os.path.join(d, "servo.txt"))
     h = corner.vdd / 2
     r_ref, r_fb = common.crossings(t, ref, h, True), common.crossings(t, fb, h, True)
@@ -315,9 +324,14 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
         probe = int(code / 2)
         codes.append(probe)
         null_probe, _ = null_at(probe, start_skew(width, down, up, probe, null_raw))
-        width = seed_width(null_probe, null_raw, down, up, probe)
-        code, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width,
-                                             null_raw, "again")
+        try:
+            width = seed_width(null_probe, null_raw, down, up, probe)
+        except BenchError as e:
+            # the probe's shift is under the servo's noise: the first pick stands
+            note(f"seed {seed}: {e}; the first pick {code:+d} stands")
+        else:
+            code, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width,
+                                                 null_raw, "again")
     null_trim = null_raw
     if code != 0:
         codes.append(code)
