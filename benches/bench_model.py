@@ -138,16 +138,16 @@ def run(corner):
     if worst is not None:
         emit("relock_us", worst, "{:.3f}")
 
-    # static phase error under mismatch, before and after the model's trim
-    raw, trimmed = model_spo.run(corner, model, path, lock, pool)
-    emit("spo_raw_ps", raw, "{:.3f}")
-    emit("spo_trim_ps", trimmed, "{:.3f}")
-
     # random jitter, an estimate from simulated sensitivities
     rj, shares, spectrum = model_noise.rj(corner, params, lock, pool=pool)
     note("random jitter estimate by source (ps rms): "
          + ", ".join(f"{k} {v:.3f}" for k, v in shares.items()) + f"; spectrum {spectrum}")
     emit("rj_ps", rj, "{:.3f}")
+
+    # static phase error under mismatch, before and after the model's trim
+    raw, trimmed = model_spo.run(corner, model, path, lock, pool)
+    emit("spo_raw_ps", raw, "{:.3f}")
+    emit("spo_trim_ps", trimmed, "{:.3f}")
     if worst is None:
         raise BenchError("relock: the model did not relock in one case (see the notes)")
     note(f"bench model took {time.time() - started:.0f} s at {corner.name}")
