@@ -163,12 +163,13 @@ L1 to L6 are the lesser findings of the same reading.
      - model row ``phase_error_trimmed``, ``cp`` rows ``cp_trim_lsb`` and ``cp_trim_lsb_min``,
        ``logic`` scenario "trim at its rail"
      - cp rows met: largest step 0.790 / 0.800 / 0.779 %, smallest 0.758 / 0.746 / 0.764 % (``cp``
-       tt / ss / ff 01:04 to 01:08). logic met (``logic`` 02:05). Model row not built yet: a
-       per-seed servo measurement at each seed's lock vc (development runs of 03:21 and 03:30 on
-       2026-12-24, not landed) found no null for 4 / 1 / 8 of 30 seeds at tt / ss / ff and,
-       over the others, 2.72 / 5.76 / 4.47 ps after the model's code. Open under mismatch: 5 of 10
-       seeds step the wrong way at the major carry (scratch estimate, tt), and one code moved the
-       null up to 4.1 ps; proposed fix a thermometer-coded trim
+       tt / ss / ff 01:04 to 01:08). logic met (``logic`` 02:05). Model row measured and missed:
+       ``spo_trim_ps`` 21.98 / 5.76 / 50 ps at tt / ss / ff over 30 seeds each at its own lock vc
+       (model bench, development runs of 15:12 on 2026-12-24), 2.72 / 5.76 / 4.47 ps over the
+       seeds with a code-0 null; the seeds with the weakest DN have none inside the PFD's capture
+       range, and a seed without a null counts as 50 ps. Open under mismatch: 5 of 10 seeds step
+       the wrong way at the major carry (scratch estimate, tt), and one code moved the null up to
+       4.1 ps; proposed fix a thermometer-coded trim (DR34)
    * - L2
      - Codes crossing into the line domain could change during an injection, and COUNT could be
        read while it runs.

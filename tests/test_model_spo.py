@@ -79,3 +79,10 @@ def test_null_reaches_further_along_a_line():
     assert -17e-12 < null < -15e-12
     with pytest.raises(common.BenchError):
         model_spo.servo_null([-5.36e-12, -15.2e-12, -21.36e-12], [173.4e-18, 107.9e-18, 117.4e-18], 18e-6)
+
+
+def test_an_unsettled_servo_says_where_its_charge_points():
+    with pytest.raises(model_spo.Unsettled) as e:
+        model_spo.servo_null([-11.52e-12, -19.39e-12, -23.80e-12], [115.7e-18, 64.7e-18, 41.6e-18],
+                             SLOPE)
+    assert -33e-12 < e.value.target < -29e-12

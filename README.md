@@ -195,8 +195,12 @@ line's impulse sensitivity from 32 charge kicks, vi's and rbias's noise common t
 the pump's noise over its measured on-time, through the MDLL's transfer. It is an estimate from
 simulated sensitivities, not the jitter of a noisy transient. `doc/plots/phase_noise.png` shows it
 by source (the model bench at tt in the CI run). `make params` copies the fitted parameters into
-`model/params`, which the logic bench uses. The static phase error under mismatch is not measured
-yet (on the pending list).
+`model/params`, which the logic bench uses. The static phase error under mismatch (`spo_raw_ps`,
+`spo_trim_ps`) runs each of 30 seeds at its own lock vc: the pump's DN at every trim code, the
+null where the pump's charge a REF period is zero found by a servo transient of the PFD and pump,
+and the code that the model's logic picks from the seed's table. A seed whose null the servo
+does not find counts as 50 ps. The row misses at every corner (on the pending list; the trim's
+repair is a later part).
 
 The logic bench runs its testbench once with each corner's model parameters, loaded at run time,
 126 scenarios in all: bring-up and relock at 400, 450, 500, 550 and 600 MHz, the bring-up code in C

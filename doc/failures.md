@@ -601,24 +601,31 @@ bench's step response, unless they name another run.
   logic bench (15:55), while the relocks at tt 400 and 450 MHz that missed before pass. The model
   bench's row `relock` reads 2.60 / 2.62 / 2.56 µs (development runs of 15:42). Open, on the
   pending list with the FLL's half-error rounds as the cause.
-- **The static phase error under mismatch has no null for every seed.** A per-seed servo
-  measurement (on the local branch `spo-servo`, not on main) runs each seed at its own lock vc,
-  takes the pump's DN at all 64 codes, finds the null where the pump's charge a REF period is zero
-  (leakage included) by moving each cycle's fb edge by the previous cycle's charge, and lets the
-  model pick the code from that seed's table with the seed's path offset. At code 0 the charge of 3 to 8
-  seeds a corner stays positive down to the PFD's early capture edge (−25 to −40 ps): seeds 22,
-  24 and 29 at tt, 22 at ss, and 7, 22, 24, 27 and 29 at ff. At ff seeds 8 and 11 have a line 1.42
-  and 1.46 times nominal, and no band holds 4 GHz. Where a null was found, the code-0 nulls reach
-  26.24 / 24.66 / 25.77 ps at tt / ss / ff, and at the model's code 2.72 / 5.76 / 4.47 ps. The
-  per-seed stage ran alone on the fits of development model runs of 03:21 (tt) and 03:30 (ss,
-  ff) on 2026-12-24, because those runs stopped at the bench's time-out or on a seed, at 70 to 80
-  core-seconds a seed. Cause: mismatch spreads the code-0 null as wide as the PFD's early window,
-  and the null's step a code varies up to fivefold between seeds (4.1 ps for one code at ff seed
-  1). A seed without a null must fail the bench, and a failed model bench loses every model row, so
-  the measurement is not landed. Open: the trim's repair (DR32, DR34). An earlier development run
-  stopped at seed 7 at tt, whose charge crossed zero three times near −31 ps, and a pick from the
-  model's equations alone missed the late flip by up to 7.7 ps because the model's PFD had one
-  delay for UP and DN.
+- **The static phase error under mismatch has no null for every seed.** The model bench runs each
+  seed at its own lock vc, takes the pump's DN at all 64 codes, finds the null where the pump's
+  charge a REF period is zero (leakage included) by moving each cycle's fb edge by the previous
+  cycle's charge, and lets the model pick the code from that seed's table with the seed's path
+  offset. At code 0 the charge of 1 to 5 seeds a corner stays positive down to the PFD's early
+  capture edge (−25 to −40 ps), or the servo leaves the window: seeds 22, 24 and 29 at tt, 22 at
+  ss, and 7, 22, 24, 27 and 29 at ff, the seeds with the weakest DN (DN/UP − 1 of −7.7 to −9.9 %).
+  At ff seeds 8 and 11 have a line 1.42 and 1.46 times nominal, and no band holds 4 GHz. A
+  measurement that stopped on such a seed lost every model row, so it was first kept off main.
+  Fix of the bench, not of the design: a servo that has not settled runs on once from where its
+  charge points; a seed without a code-0 null is picked for with no path offset; a seed whose
+  null is still not found counts as 50 ps, where the servo stops, so that the row fails with it.
+  In the development runs of 15:12 on 2026-12-24 (model bench at each corner) the bench printed
+  `spo_trim_ps` 21.98 / 5.76 / 50 and `spo_raw_ps` 50 at tt / ss / ff; over the seeds with a
+  code-0 null the trimmed nulls reach 2.72 / 5.76 / 4.47 ps and the raw ones 26.24 / 24.66 /
+  25.77 ps. Cause: mismatch spreads the code-0 null as wide as the PFD's early window, and the
+  null's step a code varies up to fivefold between seeds (4.1 ps for one code at ff seed 1).
+  Open, on the pending list: the trim's repair (DR32, DR34). An earlier development run stopped
+  at seed 7 at tt, whose charge crossed zero three times near −31 ps, and a pick from the model's
+  equations alone missed the late flip by up to 7.7 ps because the model's PFD had one delay for
+  UP and DN (the model's PFD now has a DN path offset, PFD_DN_SKEW, zero in the fit).
+- **The static phase error's notes quoted ngspice's own error lines** (development run of 14:53
+  at tt: a DN table's operating point that failed and ran again with other options). signoff reads
+  such a line in a bench's output as a run that failed, and lost every model row. Fix: the bench's
+  notes name the failed run's folder and leave ngspice's lines in its log.
 - **A change of trim code within one transient left the pump's DN settling for several REF
   cycles** (the same servo work). Fix there: each code is a run of its own from its operating
   point.

@@ -45,6 +45,18 @@ above). The third was also run at every corner, as its item says.
    over the seeds whose nulls were found: tt 2.72 ps (26 of 30 seeds), ss 5.76 ps (29 of 30),
    ff 4.47 ps (22 of 30), with tt seed 10 from a rerun after its probe's shift was found under
    the servo's noise (the first pick then stands). Kept, and missed at ss and ff.
+4. As 3, landed in the model bench, with three changes for the seeds that gave no figure. A servo
+   that has not settled after its three cycles runs on once from where its last charge points,
+   when that lies inside the PFD's capture range (40 ps). A seed without a code-0 null is picked
+   for with no path offset and no second pick, and its null is measured at that code. A seed
+   whose null is still not found, or that has no lock point, counts as 50 ps, where the servo
+   stops, so that the row fails with it and the bench still prints its other figures. Development
+   runs of 15:12 on 2026-12-24 (`signoff sim signoff/varclk.toml model --corner C --out
+   build/sim_C`, all three corners side by side, a pool of three each), worst |null| after the
+   model's code: tt 21.98 ps (30 of 30 seeds; 2.72 ps over the 27 with a code-0 null), ss 5.76
+   ps (30 of 30), ff 50 ps (25 of 30 found, worst found 23.06 ps). Missed at every corner. The
+   seeds picked for without a path offset land 10.8 to 23.1 ps off (tt 22, 24, 29; ff 24, 27),
+   and the run-on found no further code-0 null. 52 to 62 core-seconds a seed.
 
 ## 3. Reading
 
@@ -55,15 +67,16 @@ in for TRIM's walk on the transistors, which ends where the null crosses the see
 The model's late flip is the fitted one, so the figure leaves out the seed's arbiter offset. The
 late level at the trimmed null is printed for each seed.
 
-The bench finds no null for some seeds, so it fails at every corner for now. The following table
-lists the causes in the runs of attempt 3.
+The seeds that give no null are the seeds with the weakest DN (DN/UP − 1 of −7.7 to −9.9 % at
+code 0). The following table lists them in the runs of attempt 4.
 
 | cause | tt | ss | ff |
 |---|---|---|---|
-| charge at code 0 still positive where the PFD's early side stops seeing fb (-25 to -40 ps) | 22, 24, 29 | 22 | 7, 22, 24, 27, 29 |
+| charge at code 0 still positive where the PFD's early side stops seeing fb (-25 to -40 ps), or the servo left the window | 22, 24, 29 | 22 | 7, 22, 24, 27, 29 |
+| the same at the model's code | | | 7, 22, 29 |
 | the seed's line 1.42 to 1.46 times the nominal frequency, no band holds 4 GHz | | | 8, 11 |
-| servo run stopped on a time step too small | 26 (operating point) | | 16 |
 
 The raw nulls that were found reach 26.24 ps at tt, 24.66 ps at ss and 25.77 ps at ff, so the
 early side of the PFD's window (about 30 ps) is where the untrimmed null of the worst seeds lies.
-The trim's repair (a later issue) must bring the null's spread and the step a code under control.
+The trim's repair (a later issue: a unary trim, DR34, and the replicas, DR32) must bring the
+null's spread and the step a code under control; the row stays pending until then.
