@@ -148,12 +148,14 @@ L1 to L6 are the lesser findings of the same reading.
        behavioural oscillator and dividers fitted at the corner, under the logic, and a transistor
        run started in lock (20 judged cycles and the REF step).
      - CPU a corner in each bench's log, CI time in ``.ci/run``'s log, under 60 min on 8 cores
-     - CI open: the clean-clone CI run of 10:36 on 2026-12-24 (commit 66c336d) took 4949 s on 8
-       cores (spec 3778 s, faults 1139 s; the loop bench 2557 / 2099 / 3497 s at tt / ss / ff),
-       inside CI's 120 minutes and over the 60 the plan aims at and the 30 of the specification.
-       It ended in SIGNOFF OPEN, the loop locked at every corner. The settling run stalls ngspice
-       at some steps and runs again at a smaller one (in that run: tt one stall, ss none, ff
-       three). ``doc/failures.md``, sections 10 and 11
+     - CI open: the clean-clone CI run of 16:19 on 2026-12-24 (commit d6a8c92) took 5807 s on 8
+       cores (spec 3584 s, faults 2188 s; the loop bench 2531 / 2118 / 3317 s and the model bench
+       3348 / 3339 / 3382 s at tt / ss / ff), inside CI's 120 minutes and over the 60 the plan
+       aims at and the 30 of the specification. It ended in SIGNOFF OPEN. The static phase
+       error's 30 seeds (about 55 core-seconds a seed) added half the model bench's time and,
+       through the pump fault that reruns the model bench, about 1050 s of faults. The run of
+       10:36, before them, took 4949 s. The settling run stalls ngspice at some steps and runs
+       again at a smaller one (ff: three stalls). ``doc/failures.md``, sections 10 and 11
    * - L1
      - Trimmed phase error. A coarse arbiter offset and trim step leave under 1 ps for the rest
        at the worst of 30 seeds.
@@ -165,7 +167,7 @@ L1 to L6 are the lesser findings of the same reading.
      - cp rows met: largest step 0.790 / 0.800 / 0.779 %, smallest 0.758 / 0.746 / 0.764 % (``cp``
        tt / ss / ff 01:04 to 01:08). logic met (``logic`` 02:05). Model row measured and missed:
        ``spo_trim_ps`` 21.98 / 5.76 / 50 ps at tt / ss / ff over 30 seeds each at its own lock vc
-       (model bench, development runs of 15:12 on 2026-12-24), 2.72 / 5.76 / 4.47 ps over the
+       (clean-clone CI run of 16:19 on 2026-12-24, commit d6a8c92), 2.72 / 5.76 / 4.47 ps over the
        seeds with a code-0 null; the seeds with the weakest DN have none inside the PFD's capture
        range, and a seed without a null counts as 50 ps. Open under mismatch: 5 of 10 seeds step
        the wrong way at the major carry (scratch estimate, tt), and one code moved the null up to

@@ -45,12 +45,12 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 ## 2. Results
 
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
-10:36 on 2026-12-24 (`bash .ci/run` in a clean clone of commit 66c336d beside a copy of shared/,
-empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** with exit 0 after 4949 s (82 minutes,
-against 119 for the whole transistor loop in the run of 16:07 on 2026-12-23, and over the 60 that
-CI aims at): spec 54 of 65 items passed (3778 s), goals 1 of 1, faults 6 of 6 caught (1139 s), and
-every failing row is on the pending list. The loop bench locked at every corner (2557 / 2099 /
-3497 s at tt / ss / ff). Every figure
+16:19 on 2026-12-24 (`bash .ci/run` in a clean clone of commit d6a8c92 beside a copy of shared/,
+empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** with exit 0 after 5807 s (97 minutes,
+inside CI's 120 and over the 60 that CI aims at): spec 54 of 65 items passed (3584 s), goals 1 of
+1, faults 6 of 6 caught (2188 s), and every failing row is on the pending list. The loop bench
+locked at every corner (2531 / 2118 / 3317 s at tt / ss / ff); the model bench took 3348 / 3339 /
+3382 s, of which the static phase error's 30 seeds took about half. Every figure
 comes from a transistor bench on the schematic, except those of the `logic` and `model` benches,
 which come from the RTL around the real-number model (the model's parameters fitted from block
 runs at the corner), the random jitter, an estimate from simulated sensitivities, and the loop
@@ -58,7 +58,8 @@ bench's `lock` and `loop_trim_residual`, which also rest on its settling run wit
 oscillator and dividers. A pending row's reason is quoted as that run's copy of `signoff/pending`
 gave it.
 
-From clean-clone CI run of 10:36: verdict `OPEN`. Each figure is the worst over the corners the row
+<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 16:19 -->
+From clean-clone CI run of 16:19: verdict `OPEN`. Each figure is the worst over the corners the row
 binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
 their reasons as written there. Stretch rows are printed and gate nothing.
 
@@ -70,7 +71,7 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `gain_flatness` | 15.6572 % (at most 15) at ss; 3 values from 10.96 to 15.657, 1 outside | pending: 15.66 % at ss in band 0 and 14.5 % in band 1 (limit 15; 13.93 % at tt, 10.96 % at ff), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the line's fixed delay bows f(I); four attempts in doc/attempts/gain_flatness.md |
 | `bandwidth_min` | 24.058 MHz (at least 15) at ff; 3 values from 24.058 to 30.617 | met |
 | `bandwidth_max` | 32.194 MHz (at most 40) at ss; 3 values from 26.398 to 32.194 | met |
-| `phase_error_trimmed` | not measured: the bench does not print it yet | pending: not built yet: the model bench prints no spo_trim_ps. A per-seed servo measurement (each seed at its own lock vc, the pump's DN at all 64 codes, the null where the charge a REF period is zero, the code the model picks) was developed on 2026-12-24 and not landed, because it finds no stable null for 4 / 1 / 8 of 30 seeds at tt / ss / ff (the code-0 charge stays positive down to the PFD's early capture edge at -25 to -40 ps, and at ff two seeds' lines run 1.42 and 1.46 times nominal with no band for 4 GHz), and a seed without a null must fail the bench. Over the other seeds the worst null after the model's code was 2.72 / 5.76 / 4.47 ps and before it 26.24 / 24.66 / 25.77 ps (that stage run alone on the fits of development model runs of 03:21 and 03:30); one code moved the null up to 4.1 ps against 0.8 in the fit |
+| `phase_error_trimmed` | 50 ps (at most 4) at ff; 3 values from 5.762 to 50, 3 outside | pending: 21.98 / 5.76 / 50 ps after the model's trim at tt / ss / ff, worst of 30 seeds (limit 4), development runs of 15:12 on 2026-12-24 of the model bench at each corner; over the seeds with a code-0 null 2.72 / 5.76 / 4.47 ps. The seeds with the weakest DN (DN/UP - 1 of -7.7 to -9.9 % at code 0) have no null inside the PFD's capture range at code 0 (tt 22, 24, 29; ss 22; ff 7, 22, 24, 27, 29), and the model's pick without their path offset leaves them 10.8 to 23.1 ps off; at ff seeds 8 and 11 have lines 1.42 and 1.46 times nominal with no band for 4 GHz; a seed without a null counts as 50 ps. Cause: the binary trim's spread and step a code under mismatch (DR32, DR34); four attempts in doc/attempts/phase_error_trimmed.md |
 | `random_jitter` | 2.132 ps (at most 4) at ss; 3 values from 1.863 to 2.132 | met |
 | `bringup_lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
@@ -129,7 +130,7 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `model_g_min` | 14 (at least 12) at ff; 3 values from 14 to 35 | met |
 | `model_g_max` | 43 (at most 52) at ss; 3 values from 15 to 43 | met |
 | `loop_trim_residual` | 1.248 (at most 0.5) at ss; 3 values from 0.082 to 1.248, 1 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt, 0.08 at ff), clean-clone CI runs of 07:18 (commit 95b5300, stopped after the loop bench) and 07:57 (commit 4d607ea) on 2026-12-24, settling run: TRIM walked -5, -6, -7 and reversed, refr - fb -0.15 ps at -6 and +1.28 ps at -7 (1.43 ps a code against the 0.92 ps of the preparation runs), and the noiseless tie keeps the code the reversal was read on; the behavioural oscillator, fitted to free-running points, locks about 6 mV above the transistor line (vc 0.1742 against 0.1683 V). Proposed: fit the oscillator's offset from an injected transistor run |
-| `phase_error_untrimmed` (stretch) | not measured: the bench does not print it yet | stretch |
+| `phase_error_untrimmed` (stretch) | measured on the schematic: 50 ps (no limit) at tt; 3 values from 50 to 50 | stretch |
 | `relock` (stretch) | missed on the schematic: 2.624 us (at most 2) at ss; 3 values from 2.564 to 2.624, 3 outside | stretch |
 | `duty_cycle` (stretch) | met on the schematic: 2.734 % (at most 5) at ff; 3 values from 2.061 to 2.734 | stretch |
 | goal `bandwidth_ratio` | 1.3382 (at most 2) | met |

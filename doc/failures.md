@@ -651,6 +651,18 @@ bench's step response, unless they name another run.
   CI was red on this machine. Open: the loop's
   simulated time (the logic's sequence to CLOSE, the trim's walk, the judged cycles and the step
   response, at 1.25 ps steps) must shrink, or split into runs that go side by side.
+- **The static phase error's seeds brought CI back to 97 minutes** (clean-clone CI run of 16:19 on
+  2026-12-24, commit d6a8c92: 5807 s, spec 3584 s, faults 2188 s, against 4949 s in the run of
+  10:36 before them). The 30 seeds take about 55 core-seconds each at every corner. In the spec
+  they run at the lowest priority beside the loop's transients, at about 0.8 seeds a minute a
+  corner, so the model bench took 3348 to 3382 s, against 1622 s before. The CI run of 15:38
+  (commit 1499fa2) was stopped at 16:19, because the model bench would have passed its time-out of
+  60 minutes. The bench's time-out is now 90 minutes. The pump fault (`cp_unit_short`) reruns the
+  model bench at each corner. In that run the three corners ran one after another, 721 to 737 s
+  each, so the faults took 2188 s against 1139. Open (DR10). Proposed, not built:
+  - start the transistor run with the pump's replica loop settled from an operating point, which
+    saves its 40 ns of PUMP_SETTLE, about a third of that run;
+  - find what stalls the settling run at ff (469 s of retries in the run of 10:36).
 - **A coarser step of the lock run stalls ngspice at ff.** A 2.5 ps maximum step (about 100 steps
   a 4 GHz cycle) costs 40 % less CPU than 1.25 ps. In the development runs of 02:13 (`signoff sim
   signoff/varclk.toml loop` at each corner, 2.5 ps) the loop at tt and ss made the same walk and

@@ -56,7 +56,8 @@ above). The third was also run at every corner, as its item says.
    model's code: tt 21.98 ps (30 of 30 seeds; 2.72 ps over the 27 with a code-0 null), ss 5.76
    ps (30 of 30), ff 50 ps (25 of 30 found, worst found 23.06 ps). Missed at every corner. The
    seeds picked for without a path offset land 10.8 to 23.1 ps off (tt 22, 24, 29; ff 24, 27),
-   and the run-on found no further code-0 null. 52 to 62 core-seconds a seed.
+   and the run-on found no further code-0 null. 52 to 62 core-seconds a seed. The clean-clone CI
+   run of 16:19 on 2026-12-24 (commit d6a8c92) printed the same figures.
 
 ## 3. Reading
 
