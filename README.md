@@ -188,14 +188,14 @@ The model bench (`model`) fits every model parameter at its corner from its own 
 (`benches/model_fit.py`, about 5 minutes on a pool of six, 10 on two), writes them into its run
 folder, and runs the logic's testbench around the real-number model with them. It prints the
 bandwidth from vc's relaxation after a 10 ps REF step at lock, after the logic's own calibration
-at 400, 450, 500, 550 and 600 MHz (24.1 to 32.2 MHz over the corners in the CI run), the calibrated G (14 to 43), the
+at 400, 450, 500, 550 and 600 MHz (24.1 to 32.2 MHz over the corners in the CI run of 16:19), the calibrated G (14 to 43), the
 bring-up code's lock at 400, 500 and 600 MHz, the relock after REF stopped low or high for 2 µs
 (2.56 to 2.62 µs against the stretch row's 2 µs), and the random jitter estimate (1.98 / 2.13 /
-1.86 ps at tt / ss / ff). The estimate comes from `.noise` of a line stage at 20 bias points, the
+1.86 ps at tt / ss / ff, the same run). The estimate comes from `.noise` of a line stage at 20 bias points, the
 line's impulse sensitivity from 32 charge kicks, vi's and rbias's noise common to every stage and
 the pump's noise over its measured on-time, through the MDLL's transfer. It is an estimate from
 simulated sensitivities, not the jitter of a noisy transient. `doc/plots/phase_noise.png` shows it
-by source (the model bench at tt in the CI run). `make params` copies the fitted parameters into
+by source (the model bench at tt in the CI run of 16:19). `make params` copies the fitted parameters into
 `model/params`, which the logic bench uses. The static phase error under mismatch (`spo_raw_ps`,
 `spo_trim_ps`) runs each of 30 seeds at its own lock vc: the pump's DN at every trim code, the
 null where the pump's charge a REF period is zero found by a servo transient of the PFD and pump,
