@@ -185,7 +185,8 @@ reversal was read on. `doc/plots/lock_tt.png` is the settling run at tt of that 
 mux replicas were added).
 
 The model bench (`model`) fits every model parameter at its corner from its own block runs
-(`benches/model_fit.py`, about 5 minutes on a pool of six, 10 on two), writes them into its run
+(`benches/model_fit.py`, 153 s on a pool of six at tt in the development run of 14:53 on
+2026-12-24, alone on the machine), writes them into its run
 folder, and runs the logic's testbench around the real-number model with them. It prints the
 bandwidth from vc's relaxation after a 10 ps REF step at lock, after the logic's own calibration
 at 400, 450, 500, 550 and 600 MHz (24.1 to 32.2 MHz over the corners in the CI run of 16:19), the calibrated G (14 to 43), the
