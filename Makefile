@@ -50,8 +50,14 @@ params:
 	    sed '1,/^$$/d' $(MODEL_RUN)/$$c/params.txt; } > model/params/$$c.txt; \
 	done
 
+# signoff counts each bench as one core and gives each planted fault its share of -j. The benches'
+# simulator processes take the machine's core slots (benches/common.py, VARCLK_CORES), so signoff
+# may start more benches than there are cores: the loop at every corner starts at once, and a
+# fault's three corners run side by side, while about one process a core runs.
+SIGNOFF_JOBS ?= 18
+
 signoff:
-	signoff run signoff/varclk.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/varclk.toml
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

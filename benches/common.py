@@ -1,12 +1,18 @@
 # ----------------------------------------------------------------------
 # common.py: corner, ngspice runs, mismatch and helpers of the benches
 # ----------------------------------------------------------------------
+import contextlib
+import fcntl
+import glob
 import math
 import os
 import random
 import re
 import subprocess
 import sys
+import tempfile
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -56,6 +62,65 @@ def pmap(fn, items, workers=None):
         return list(ex.map(fn, items))
 
 
+# ----------------------------------------------------------------------
+# core slots
+# ----------------------------------------------------------------------
+
+# signoff counts each bench command as one core, but the loop, model and tuning benches run pools
+# of their own, and a planted fault's corners run one after another on a core of their own. Every
+# simulator process therefore takes one of VARCLK_CORES slots (lock files shared by every bench on
+# the machine), so the pools can be wide and the machine still runs about one process a core.
+# The loop bench is the longest chain of runs, so its runs go first: while one of them waits for a
+# slot, no other bench takes a free one.
+CORES = max(1, int(os.environ.get("VARCLK_CORES") or os.cpu_count() or 1))
+SLOTS = os.path.join(tempfile.gettempdir(), f"varclk-cores-{os.getuid()}")
+PRIORITY = False           # set by a bench whose runs go first
+
+
+def _priority_waiting():
+    for path in glob.glob(os.path.join(SLOTS, "wait-*")):
+        pid = os.path.basename(path).split("-")[1]
+        if os.path.exists(f"/proc/{pid}"):
+            return True
+        with contextlib.suppress(OSError):
+            os.remove(path)
+    return False
+
+
+@contextlib.contextmanager
+def core_slot():
+    """Hold one of the machine's CORES slots while a simulator process runs."""
+    os.makedirs(SLOTS, exist_ok=True)
+    flag = None
+    if PRIORITY:
+        flag = os.path.join(SLOTS, f"wait-{os.getpid()}-{threading.get_ident()}")
+        open(flag, "w").close()
+    try:
+        while True:
+            if PRIORITY or not _priority_waiting():
+                for k in range(CORES):
+                    handle = open(os.path.join(SLOTS, f"slot{k}"), "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except OSError:
+                        handle.close()
+                        continue
+                    if flag:
+                        os.remove(flag)
+                        flag = None
+                    try:
+                        yield k
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(0.05 if PRIORITY else 0.25)
+    finally:
+        if flag:
+            with contextlib.suppress(OSError):
+                os.remove(flag)
+
+
 def emit(name, value, fmt="{:.6g}"):
     """Print one figure the way signoff reads it: 'name = number'."""
     if value is None or (isinstance(value, float) and not math.isfinite(value)):
@@ -99,8 +164,9 @@ def run(corner, tag, body, control, tstop=None, netlist=None, timeout=3600):
     with open(path, "w") as f:
         f.write("\n".join(deck))
     try:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
-                           timeout=timeout)
+        with core_slot():
+            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
+                               timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{tag}: ngspice did not finish within {timeout} s")
     log = p.stdout + p.stderr

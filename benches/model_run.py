@@ -30,7 +30,9 @@ class Model:
         command = [self.binary, f"+params={params}", f"+measure={measurement}"]
         command += [f"+{k}={v}" for k, v in args.items()]
         try:
-            done = subprocess.run(command, cwd=d, capture_output=True, text=True, timeout=TIMEOUT)
+            with common.core_slot():
+                done = subprocess.run(command, cwd=d, capture_output=True, text=True,
+                                      timeout=TIMEOUT)
         except subprocess.TimeoutExpired:
             raise BenchError(f"model {tag}: no result within {TIMEOUT} s")
         text = done.stdout + done.stderr

@@ -2,6 +2,7 @@
 # test_common.py: edge crossings, waveform reading, mismatch draw
 # ----------------------------------------------------------------------
 import os
+import threading
 
 import numpy as np
 import pytest
@@ -124,3 +125,43 @@ def test_corner_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(common.BenchError):
         common.Corner()
+
+
+# ---- core slots ----
+
+def test_core_slots_hold_one_process_a_core(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "SLOTS", str(tmp_path))
+    monkeypatch.setattr(common, "CORES", 2)
+    with common.core_slot() as a, common.core_slot() as b:
+        assert {a, b} == {0, 1}
+        started = []
+        worker = threading.Thread(target=lambda: started.append(common.core_slot().__enter__()))
+        worker.start()
+        worker.join(0.6)
+        assert started == []            # both slots held: the third run waits
+    worker.join(2)
+    assert started and started[0] in (0, 1)
+
+
+def test_priority_waiter_goes_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "SLOTS", str(tmp_path))
+    monkeypatch.setattr(common, "CORES", 1)
+    # a live priority waiter (this process) keeps an ordinary run off a free slot
+    (tmp_path / f"wait-{os.getpid()}-1").write_text("")
+    got = []
+    worker = threading.Thread(target=lambda: got.append(common.core_slot().__enter__()))
+    worker.start()
+    worker.join(0.6)
+    assert got == []
+    (tmp_path / f"wait-{os.getpid()}-1").unlink()
+    worker.join(2)
+    assert got == [0]
+
+
+def test_stale_priority_flag_is_removed(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "SLOTS", str(tmp_path))
+    monkeypatch.setattr(common, "CORES", 1)
+    (tmp_path / "wait-999999999-1").write_text("")
+    with common.core_slot() as k:
+        assert k == 0
+    assert not (tmp_path / "wait-999999999-1").exists()
