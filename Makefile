@@ -36,7 +36,7 @@ tests:
 	$(PYTHON) -m pytest -q tests
 
 # params: the logic testbench's model parameters, written by the model bench's fit at each corner
-# (benches/model_fit.py) and copied here. signoff sim exits non-zero when a row is missed; the
+# (benches/model_fit.py) and copied here. No bench reads them but the model bench, which compares. signoff sim exits non-zero when a row is missed; the
 # copy fails only when the bench wrote no parameter file.
 MODEL_RUN := build/signoff/varclk.sim.model/spec/model
 
@@ -46,7 +46,8 @@ params:
 	  signoff sim signoff/varclk.toml model --corner $$c || true; \
 	  [ -f $(MODEL_RUN)/$$c/params.txt ] || { echo "params: the model bench wrote no parameters at $$c"; exit 1; }; \
 	  { sed -n '1,/^$$/p' $(MODEL_RUN)/$$c/params.txt | sed "s/# params.txt:/# $$c.txt:/"; \
-	    echo "# Copied into model/params by make params from the model bench's run at $$c."; echo; \
+	    echo "# Written by make params from the model bench's fit at $$c."; \
+	    echo "# The logic's testbench loads this set, and the model bench prints its drift from a new fit."; echo; \
 	    sed '1,/^$$/d' $(MODEL_RUN)/$$c/params.txt; } > model/params/$$c.txt; \
 	done
 

@@ -16,6 +16,8 @@ REFERENCES = (400e6, 450e6, 500e6, 550e6, 600e6)
 BRINGUP_REFERENCES = (400e6, 500e6, 600e6)
 RELOCK_REFERENCES = (400e6, 600e6)
 BANDWIDTH_STEP_PS = 10.0   # small against the window, so the step is linear
+G_WINDOW = (12, 52)        # the calibrated G's window (DR16)
+COMMITTED = os.path.join(common.ROOT, "model", "params")
 
 # The block runs take a pool of their own (CI sets VARCLK_JOBS to 1 for the other benches),
 # because this bench and the loop are the longest in CI. A planted fault reruns the bench at
@@ -25,6 +27,30 @@ BANDWIDTH_STEP_PS = 10.0   # small against the window, so the step is linear
 # 4396 s in the CI run of 20:34, against 3057 s in that of 16:07 with a pool of two.
 MODEL_JOBS = max(1, int(os.environ.get("VARCLK_MODEL_JOBS", "2")))
 MODEL_NICE = 19
+
+
+class Clock:
+    """Wall and core seconds of the bench's parts: its own threads and every child it waited for
+    (ngspice, Verilator and the model's runs)."""
+
+    def __init__(self):
+        self.parts = []
+        self.mark = self.now()
+
+    @staticmethod
+    def now():
+        t = os.times()
+        return time.time(), t.user + t.system + t.children_user + t.children_system
+
+    def lap(self, part):
+        wall, core = self.now()
+        self.parts.append((part, wall - self.mark[0], core - self.mark[1]))
+        self.mark = (wall, core)
+
+    def table(self):
+        total = (sum(p[1] for p in self.parts), sum(p[2] for p in self.parts))
+        return "; ".join(f"{part} {wall:.0f} s wall, {core:.0f} core-s"
+                         for part, wall, core in self.parts + [("total",) + total])
 
 
 def pool(fn, items):
@@ -70,7 +96,7 @@ def bandwidths(results):
              f"{decay * 1e3:+.3f} mV, residual {rms * 1e6:.2f} uV)")
         if f == 500e6:
             lock = {"band": model_run.number(values, "band", int), "g_code": gain,
-                    "vc": model_run.number(values, "lock_vc"), "f_ref": f}
+                    "vc": model_run.number(values, "lock_vc"), "f_ref": f, "tau": tau}
     return out, lock
 
 
@@ -105,8 +131,25 @@ def relock(results):
     return worst
 
 
+def drift(corner, params):
+    """params_drift_pct against the committed set of the corner, or None (with a note) when that
+    set can't be read. The logic's testbench loads the committed sets, so a stale one is caught
+    here; nothing else of the bench reads them."""
+    path = os.path.join(COMMITTED, f"{corner.name}.txt")
+    try:
+        committed = model_fit.read_params(path)
+        pct, name = model_fit.drift_pct(params, committed)
+    except BenchError as e:
+        note(f"parameter drift not measured: {e}")
+        return None
+    note(f"largest drift from {os.path.relpath(path, common.ROOT)}: {name} {params[name]:.6g} "
+         f"against {committed[name]:.6g} ({pct:.2f} %) over the f tables, the pump unit, the PFD "
+         f"window and the fine kick width")
+    return pct
+
+
 def run(corner):
-    started = time.time()
+    clock = Clock()
     os.nice(MODEL_NICE)
     if not os.path.isdir(corner.dir):
         raise BenchError(f"no run folder {corner.dir}")
@@ -115,11 +158,12 @@ def run(corner):
     params, sources = model_fit.fit(corner, pool=pool)
     path = os.path.join(corner.dir, "params.txt")
     model_fit.write_params(path, params, sources, corner.name)
-    note(f"parameters fitted from this run's block decks into {path} "
-         f"({time.time() - started:.0f} s)")
+    note(f"parameters fitted from this run's block decks into {path}")
+    clock.lap("fit")
     model = model_run.Model(os.path.join(corner.dir, "model"))
     results = run_all(model, path)
-    note(f"the model's {len(results)} runs done ({time.time() - started:.0f} s)")
+    note(f"the model's {len(results)} runs done")
+    clock.lap("model runs")
 
     # bring-up code
     emit("bringup_locked", bringup(results), "{:d}")
@@ -138,16 +182,36 @@ def run(corner):
     if worst is not None:
         emit("relock_us", worst, "{:.3f}")
 
-    # random jitter, an estimate from simulated sensitivities
-    rj, shares, spectrum = model_noise.rj(corner, params, lock, pool=pool)
-    note("random jitter estimate by source (ps rms): "
-         + ", ".join(f"{k} {v:.3f}" for k, v in shares.items()) + f"; spectrum {spectrum}")
-    emit("rj_ps", rj, "{:.3f}")
+    # drift of the committed parameters
+    pct = drift(corner, params)
+    if pct is not None:
+        emit("params_drift_pct", pct, "{:.2f}")
 
-    # static phase error under mismatch, before and after the model's trim
-    raw, trimmed = model_spo.run(corner, model, path, lock, pool)
-    emit("spo_raw_ps", raw, "{:.3f}")
-    emit("spo_trim_ps", trimmed, "{:.3f}")
+    # The noise estimate and the seeds stand on a calibrated loop: with G outside its window
+    # they would measure a loop the logic rejects, so they are left out and their rows fail.
+    outside = {f: g for f, (_, g) in bands.items() if not G_WINDOW[0] <= g <= G_WINDOW[1]}
+    if outside:
+        note("the logic's calibration failed: G "
+             + ", ".join(f"{g} at {f / 1e6:.0f} MHz" for f, g in outside.items())
+             + f" is outside {G_WINDOW[0]} to {G_WINDOW[1]}, so the noise estimate and the static "
+             "phase error are not run on it (rj_ps, spo_raw_ps, spo_trim_ps and spo_unresolved "
+             "not measured)")
+    else:
+        # random jitter, an estimate from simulated sensitivities
+        rj, shares, spectrum = model_noise.rj(corner, params, lock, pool=pool)
+        note("random jitter estimate by source (ps rms): "
+             + ", ".join(f"{k} {v:.3f}" for k, v in shares.items()) + f"; spectrum {spectrum}")
+        emit("rj_ps", rj, "{:.3f}")
+        clock.lap("noise")
+
+        # static phase error under mismatch, before and after the model's trim
+        raw, trimmed, unresolved = model_spo.run(corner, model, path, lock, pool)
+        emit("spo_unresolved", unresolved, "{:d}")
+        if raw is not None:
+            emit("spo_raw_ps", raw, "{:.3f}")
+            emit("spo_trim_ps", trimmed, "{:.3f}")
+        clock.lap("seeds")
+
+    note(f"time by part at {corner.name} on a pool of {MODEL_JOBS}: {clock.table()}")
     if worst is None:
         raise BenchError("relock: the model did not relock in one case (see the notes)")
-    note(f"bench model took {time.time() - started:.0f} s at {corner.name}")

@@ -737,3 +737,32 @@ def read_params(path):
     if missing:
         raise common.BenchError(f"{path}: missing {', '.join(missing[:5])}")
     return out
+
+
+# ------------------------------------------------------------------
+# drift from a committed set
+# ------------------------------------------------------------------
+
+# the entries the logic's decisions rest on: the f tables, the pump unit, the PFD window and the
+# fine kick width
+DRIFT_NAMES = ([table_name(b, v) for b in BANDS for v in VC_GRID]
+               + ["CP_UNIT_PER_IREF", "PFD_WINDOW", "PFD_FINE_KICK"])
+
+
+def drift_pct(fitted, committed, names=DRIFT_NAMES):
+    """(largest |fitted / committed - 1| in %, its name) over `names`; a name missing from either
+    set, or a committed value of zero, fails."""
+    worst = None
+    for name in names:
+        if name not in fitted or name not in committed:
+            raise common.BenchError(f"drift: no {name} in the "
+                                    f"{'fitted' if name not in fitted else 'committed'} set")
+        a, b = float(fitted[name]), float(committed[name])
+        if not (math.isfinite(a) and math.isfinite(b) and b != 0):
+            raise common.BenchError(f"drift: {name} is {a!r} fitted against {b!r} committed")
+        pct = abs(a / b - 1) * 100
+        if worst is None or pct > worst[0]:
+            worst = (pct, name)
+    if worst is None:
+        raise common.BenchError("drift: no entries to compare")
+    return worst

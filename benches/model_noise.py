@@ -176,14 +176,17 @@ def mdll_from_y(f, sy2, t_ref, g, n=N, aliases=ALIASES):
     return (2 * math.pi * n / t_ref) ** 2 * t_ref * p * np.sinc(f * t_ref) ** 2
 
 
-def mdll_from_pump(f, si2, icp, on_time, t_ref, g, n=N, aliases=None):
+def mdll_from_pump(f, si2, icp, pulse_gain, on_time, t_ref, g, n=N, aliases=None):
     """L(f) (1/Hz) at the output from the pump's two-sided current noise si2(f) (A^2/Hz) while it
-    conducts on_time a cycle: P_k = (1/Icp) * (the noise charge in the cycle's conduction) is a
-    timing error at the PFD, so x_k = -c H P_k in the model of mdll_from_y. The aliases reach
-    4 / on_time, past the conduction window's first nulls."""
+    conducts on_time a cycle. The pump moves pulse_gain Icp of charge a second of skew, so
+    P_k = (the noise charge in the cycle's conduction) / (pulse_gain Icp) is a timing error at
+    the PFD, and x_k = -c H P_k in the model of mdll_from_y. The aliases reach 4 / on_time, past
+    the conduction window's first nulls."""
     f = np.asarray(f, float)
     if not (icp > 0 and 0 < on_time < t_ref):
         raise BenchError(f"pump: Icp {icp:.3g} A and on-time {on_time:.3g} s are not usable")
+    if not (math.isfinite(pulse_gain) and pulse_gain > 0):
+        raise BenchError(f"pump: pulse gain {pulse_gain!r} is not usable")
     aliases = aliases or max(ALIASES, int(math.ceil(4 * t_ref / on_time)))
     c = (n - 1) / (2 * n)
     h = loop_h(f, t_ref, g)
@@ -191,7 +194,7 @@ def mdll_from_pump(f, si2, icp, on_time, t_ref, g, n=N, aliases=None):
     for l in range(-aliases, aliases + 1):
         fl = f + l / t_ref
         pp = pp + (on_time * np.sinc(fl * on_time)) ** 2 * si2(fl)
-    pp = pp / (t_ref * icp ** 2)
+    pp = pp / (t_ref * (pulse_gain * icp) ** 2)
     return (2 * math.pi * n / t_ref) ** 2 * t_ref * np.abs(c * h) ** 2 * pp * np.sinc(f * t_ref) ** 2
 
 
@@ -237,10 +240,20 @@ def pump_current(params, vc, g_code):
 
 
 def loop_gain(params, lock):
-    """g = Kvco Icp / C_loop / (N f_ref^2) at the lock point and G."""
+    """g = Kvco Icp CP_PULSE_GAIN / C_loop / (N f_ref^2) at the lock point and G: the charge a
+    second of skew is the pulse gain times the held current."""
     kvco, _ = slope_at(params, lock["band"], lock["vc"])
     icp, _ = pump_current(params, lock["vc"], lock["g_code"])
-    return kvco * icp / need(params, "LF_C_LOOP") / (N * lock["f_ref"] ** 2)
+    return (kvco * icp * need(params, "CP_PULSE_GAIN") / need(params, "LF_C_LOOP")
+            / (N * lock["f_ref"] ** 2))
+
+
+def relaxation_gain(tau, t_ref):
+    """g = 1 - exp(-T_ref / tau): the share of the error taken out a cycle by a loop that relaxes
+    with time constant tau."""
+    if not (math.isfinite(tau) and tau > 0 and t_ref > 0):
+        raise BenchError(f"loop gain: tau {tau!r} s is not a relaxation")
+    return 1 - math.exp(-t_ref / tau)
 
 
 def line_kappa(params, lock):
@@ -460,8 +473,9 @@ def estimate(f_ref, g, ring, bias, pump, n=N):
     if bias is not None:
         kappa, fb, sb = bias
         out["bias"] = mdll_from_y(f, lambda x: kappa ** 2 * log_interp(x, fb, sb) / 2, t_ref, g, n)
-    fp, sp, icp, on_time = pump
-    out["pump"] = mdll_from_pump(f, lambda x: log_interp(x, fp, sp) / 2, icp, on_time, t_ref, g, n)
+    fp, sp, icp, pulse_gain, on_time = pump
+    out["pump"] = mdll_from_pump(f, lambda x: log_interp(x, fp, sp) / 2, icp, pulse_gain, on_time,
+                                 t_ref, g, n)
     return f, out
 
 
@@ -474,18 +488,25 @@ def integrate(f, spectra, f_out):
 
 
 def rj(corner, fit_params, lock, pool=common.pmap):
-    """Random jitter estimate at the corner's lock point: (rj_ps, {source: rms ps}, csv path)."""
-    for key in ("band", "vc", "g_code", "f_ref"):
+    """Random jitter estimate at the corner's lock point: (rj_ps, {source: rms ps}, csv path).
+    lock["tau"] is the relaxation time constant of the bandwidth run at lock["f_ref"], which sets
+    the loop gain."""
+    for key in ("band", "vc", "g_code", "f_ref", "tau"):
         if key not in lock:
             raise BenchError(f"rj: the lock point has no {key}")
     f_ref = float(lock["f_ref"])
     f_out = N * f_ref
     _, f_fit = slope_at(fit_params, lock["band"], lock["vc"])
-    g = loop_gain(fit_params, lock)
+    g = relaxation_gain(float(lock["tau"]), 1 / f_ref)
+    g_fit = loop_gain(fit_params, lock)
+    pulse_gain = need(fit_params, "CP_PULSE_GAIN")
     kappa = line_kappa(fit_params, lock)
     icp, i_ref = pump_current(fit_params, lock["vc"], lock["g_code"])
-    note(f"lock: band {lock['band']}, vc {lock['vc']:.4f} V, G {lock['g_code']}, g {g:.3f}, "
-         f"(I/f) df/dI {kappa:.3f}, Icp {icp * 1e6:.2f} uA")
+    note(f"lock: band {lock['band']}, vc {lock['vc']:.4f} V, G {lock['g_code']}, "
+         f"(I/f) df/dI {kappa:.3f}, Icp {icp * 1e6:.2f} uA, pulse gain {pulse_gain:.4f}")
+    note(f"loop gain g {g:.4f} from the bandwidth run's relaxation at {f_ref / 1e6:.0f} MHz (tau "
+         f"{lock['tau'] * 1e9:.3f} ns), used by the estimate; {g_fit:.4f} from the fit's Kvco, "
+         f"Icp, pulse gain and C_loop")
 
     def kicks_job():
         return kick_run(corner, lock, f_fit)
@@ -515,7 +536,7 @@ def rj(corner, fit_params, lock, pool=common.pmap):
     fb, sb = bias_noise(corner, lock["vc"], gp, gn)
 
     ring = (xi, s, bp, fs, dens)
-    f, spectra = estimate(f_ref, g, ring, (kappa, fb, sb), (fp, sp, icp, on_time))
+    f, spectra = estimate(f_ref, g, ring, (kappa, fb, sb), (fp, sp, icp, pulse_gain, on_time))
     rj_ps, shares, total = integrate(f, spectra, f_out)
     free = ring_sy2(np.array([1e6]), *ring, f_out)[0] * f_out ** 2 / 1e12
     note(f"free-running ring (estimate): L(1 MHz) {10 * math.log10(free):.1f} dBc/Hz")

@@ -25,7 +25,11 @@ LINE_REACH = 6e-12         # the reach where the last three cycles lie on a line
 LINE_AGREE = 1.35          # slopes of the last two steps within this ratio
 REPICK_FROM = 4            # codes nearer 0 move the null too little to measure a shift a code
 START_LIMIT = 30e-12       # the servo starts inside the PFD's capture range
-SKEW_LIMIT = 50e-12        # sel opens 60 ps before REF's edge
+SKEW_LIMIT = 50e-12        # the servo's window: sel opens 60 ps before REF's edge
+LATE_STEP = 0.25e-12       # the fit's own step of the late sweep
+LATE_SPAN = 2              # steps either side of the nominal flip in a seed's first sweep
+LATE_MORE = 4              # steps a further sweep adds past the side the flip lies on
+LATE_REACH = 5e-12         # the model's range of PFD_LATE_OFFSET
 CONTINUE_LIMIT = 40e-12    # the PFD's early capture edge lay at -25 to -40 ps over the seeds
 EDGE_TAU = 9e-12           # tanh edge: about the 20 ps 10-90 % of bench_pfd's starved edge
 SAMPLE_AT = T / 4          # the skew is sampled this long after REF's edge, when the pump is idle
@@ -247,13 +251,65 @@ def servo_run(corner, netlist, tag, vc, gain, codes, start, scale):
     return cycles
 
 
+def late_grid(nominal, lo, hi):
+    """Skews on the fit's LATE_STEP grid from step lo to step hi (inclusive) around the grid
+    point nearest the nominal flip."""
+    centre = round(nominal / LATE_STEP)
+    return [(centre + k) * LATE_STEP for k in range(lo, hi + 1)]
+
+
+def late_threshold(skews, states):
+    """The flip of late from the states at every skew swept (late 0 below the flip): the
+    midpoint of the step where it turns. (None, side) while every state is alike, side -1 when
+    the flip lies below the skews and +1 above; a state that turns back raises."""
+    order = np.argsort(skews)
+    s = [float(skews[i]) for i in order]
+    x = [int(states[i]) for i in order]
+    if len(set(s)) != len(s) or not set(x) <= {0, 1}:
+        raise BenchError(f"late sweep: skews repeated or states garbled ({states})")
+    if all(v == 1 for v in x):
+        return None, -1
+    if all(v == 0 for v in x):
+        return None, 1
+    return bench_pfd.threshold(s, x, 0), 0
+
+
+def late_flip(corner, netlist, nominal):
+    """The skew where the seed's late arbiter turns: the fit's late deck (fit_pfd_late) on the
+    seed's netlist, over a few skews around the nominal flip, then further steps on the side the
+    flip lies on until it turns or lies past LATE_REACH."""
+    c = model_fit.with_netlist(corner, netlist)
+    skews, states = [], []
+    low, high = -LATE_SPAN, LATE_SPAN
+    sweep = late_grid(nominal, low, high)
+    for k in range(int(LATE_REACH / LATE_STEP / LATE_MORE) + 1):
+        cols, edges = model_fit.pfd_run(c, f"late_{k}", [dict(skew=0.0)]
+                                        + [dict(skew=x) for x in sweep], bench_pfd.STEP_LOGIC)
+        lt, _, _ = model_fit.pfd_decisions(cols, edges, sweep, corner.vdd, 1)
+        skews += sweep
+        states += lt
+        flip, side = late_threshold(skews, states)
+        if flip is not None:
+            return flip
+        if max(abs(x - nominal) for x in skews) > LATE_REACH:
+            break
+        if side < 0:
+            sweep = late_grid(nominal, low - LATE_MORE, low - 1)
+            low -= LATE_MORE
+        else:
+            sweep = late_grid(nominal, high + 1, high + LATE_MORE)
+            high += LATE_MORE
+    raise BenchError(f"late never turned over {min(skews) * 1e12:+.2f} to {max(skews) * 1e12:+.2f} "
+                     f"ps")
+
+
 # ------------------------------------------------------------------
 # the bench's figures
 # ------------------------------------------------------------------
 
-def seed_params(base, down, up, path, seed, tail, dn_skew):
-    """The fitted parameter file with the seed's DN table, DN offset, tail and path offset in
-    place."""
+def seed_params(base, down, up, path, seed, tail, dn_skew, late):
+    """The fitted parameter file with the seed's DN table, DN offset, tail, path offset and late
+    flip (the skew where its late arbiter turns) in place."""
     table = model_fit.trim_table(model_fit.TRIMS, down)
     offset = down[model_fit.TRIMS.index(0)] / up - 1
     lo, hi = model_fit.RANGES["CP_DN_OFFSET"]
@@ -269,6 +325,10 @@ def seed_params(base, down, up, path, seed, tail, dn_skew):
     if not lo <= tail <= hi:
         raise BenchError(f"seed {seed}: the tail {tail * 1e12:+.1f} ps is outside the model's range")
     overrides["CP_TAIL"] = tail
+    lo, hi = model_fit.RANGES["PFD_LATE_OFFSET"]
+    if not lo <= -late <= hi:
+        raise BenchError(f"seed {seed}: the late flip {late * 1e12:+.2f} ps is outside the model's range")
+    overrides["PFD_LATE_OFFSET"] = -late
     return model_run.write_overridden(base, overrides, path, f"mismatch seed {seed}, dc")
 
 
@@ -298,12 +358,13 @@ def seed_width(null_probe, null_zero, down, up, probe):
     return width
 
 
-def model_pick(corner, model, base, params, seed, down, up, width, null_raw, tag):
-    """The code the model's TRIM settles on with the seed's DN table and DN offset, `width` as
-    its reset plus tail, and the path offset that puts its code-0 null at the measured one."""
+def model_pick(corner, model, base, params, seed, down, up, width, null_raw, late, tag):
+    """The code the model's TRIM settles on with the seed's DN table, DN offset and late flip,
+    `width` as its reset plus tail, and the path offset that puts its code-0 null at the
+    measured one."""
     dn_skew = model_null(width, down[model_fit.TRIMS.index(0)], up) - null_raw
     path = seed_params(base, down, up, os.path.join(corner.dir, f"params_{tag}.txt"), seed,
-                       width - params["PFD_RESET"], dn_skew)
+                       width - params["PFD_RESET"], dn_skew, late)
     values, d = model.run(f"spo_seed{seed}_{tag}", path, "trim")
     if model_run.number(values, "locked", int) != 1:
         raise BenchError(f"seed {seed}: the model did not lock with the seed's DN table ({d}/run.log)")
@@ -321,7 +382,7 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
     c = model_fit.tagged(corner, f"spo_seed{seed}")
     out = {"seed": seed, "band": None, "vc": None, "ratio": None, "up": None, "offset": None,
            "dn_skew": None, "width": None, "codes": [], "trim": None, "trim_err": 0,
-           "raw": None, "trimmed": None, "late": None, "why": []}
+           "raw": None, "trimmed": None, "late": None, "flip": None, "why": []}
     netlist = common.mismatch_netlist(corner, seed, path=os.path.join(c.dir, "mismatch.spice"))
     try:
         out["ratio"] = line_frequency(c, netlist, lock["band"], lock["vc"], "free") / nominal
@@ -336,6 +397,11 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
         out["why"].append(f"the DN table: {e}")
         return out
     out["up"], out["offset"] = up, down[model_fit.TRIMS.index(0)] / up - 1
+    try:
+        out["flip"] = late_flip(c, netlist, -params["PFD_LATE_OFFSET"])
+    except BenchError as e:
+        out["why"].append(f"the late flip: {e}")
+        return out
     # the servo's scale from the seed's own UP (the table's G) at the loop's G
     gain = lock["g_code"]
     scale = params["CP_PULSE_GAIN"] * up * gain / model_fit.G_CHARGE
@@ -370,7 +436,7 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
     # half that code so that the probe's null stays between the code-0 null and the pick's
     try:
         code, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up, width,
-                                             null_raw, "first")
+                                             null_raw, out["flip"], "first")
     except BenchError as e:
         out["why"].append(f"the model's pick: {e}")
         return out
@@ -385,7 +451,7 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
         else:
             try:
                 code, trim_err, dn_skew = model_pick(c, model, base, params, seed, down, up,
-                                                     width, null_raw, "again")
+                                                     width, null_raw, out["flip"], "again")
             except BenchError as e:
                 note(f"seed {seed}: the second pick failed ({in_words(e)}); the first pick "
                      f"{code:+d} stands")
@@ -404,23 +470,29 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
     return out
 
 
-def counted(null):
-    """|null| in ps as the row counts it: a null the servo did not find counts as SKEW_LIMIT,
-    where the servo stops, so that the row fails with it."""
-    return SKEW_LIMIT * 1e12 if null is None else abs(null) * 1e12
+def worst(results):
+    """(raw, trimmed, unresolved): the worst |null| in ps over the seeds at code 0 and at the
+    model's code, both None unless every seed has both nulls, and the seeds that lack one."""
+    unresolved = [r["seed"] for r in results if r["raw"] is None or r["trimmed"] is None]
+    if unresolved or not results:
+        return None, None, unresolved
+    return (max(abs(r["raw"]) for r in results) * 1e12,
+            max(abs(r["trimmed"]) for r in results) * 1e12, [])
 
 
 def run(corner, model, base, lock, pool):
-    """spo_raw_ps and spo_trim_ps: the worst |null| over the corner's seeds at code 0 and at the
-    code the model picks from each seed's DN table, a seed without a null counted as SKEW_LIMIT.
-    lock: the model's band, G and vc at 500 MHz."""
+    """spo_raw_ps and spo_trim_ps, the worst |null| over the corner's seeds at code 0 and at the
+    code the model picks from each seed's DN table and late flip, when every seed has both nulls
+    (else None), and spo_unresolved, the count of seeds without one. lock: the model's band, G
+    and vc at 500 MHz."""
     started, cpu = time.time(), os.times()
     params = model_run.read_values(base)
     seeds = common.seeds(corner)
     nominal = line_frequency(model_fit.tagged(corner, "spo_nominal"), None, lock["band"],
                              lock["vc"], "free")
     note(f"static phase error: {len(seeds)} seeds, G {lock['g_code']}; the nominal line in band "
-         f"{lock['band']} at vc {lock['vc']:.4f} V: {nominal / 1e9:.4f} GHz")
+         f"{lock['band']} at vc {lock['vc']:.4f} V: {nominal / 1e9:.4f} GHz; the nominal late "
+         f"flip {-params['PFD_LATE_OFFSET'] * 1e12:+.3f} ps")
     results = pool(lambda s: one_seed(corner, model, base, params, s, lock, nominal), seeds)
     ps = lambda x: "none" if x is None else f"{x * 1e12:+.2f} ps"
     for r in results:
@@ -429,25 +501,29 @@ def run(corner, model, base, lock, pool):
                  f"{'; '.join(in_words(w) for w in r['why'])[:600]}")
             continue
         note(f"seed {r['seed']:2d}: line x{r['ratio']:.3f}, band {r['band']} vc {r['vc']:.4f} V, "
-             f"UP {r['up'] * 1e6:.2f} uA, DN/UP - 1 {r['offset'] * 100:+.2f} %, null at code 0 "
-             f"{ps(r['raw'])}, codes run {r['codes']}, reset and tail {r['width'] * 1e12:.1f} ps, "
-             f"path offset {r['dn_skew'] * 1e12:+.2f} ps; the model's trim "
-             f"{r['trim']:+d}{' (trim_err)' if r['trim_err'] else ''}, null there "
+             f"UP {r['up'] * 1e6:.2f} uA, DN/UP - 1 {r['offset'] * 100:+.2f} %, late flip "
+             f"{r['flip'] * 1e12:+.3f} ps (nominal {-params['PFD_LATE_OFFSET'] * 1e12:+.3f} ps), "
+             f"null at code 0 {ps(r['raw'])}, codes run {r['codes']}, reset and tail "
+             f"{r['width'] * 1e12:.1f} ps, path offset {r['dn_skew'] * 1e12:+.2f} ps; the model's "
+             f"trim {r['trim']:+d}{' (trim_err)' if r['trim_err'] else ''}, null there "
              f"{ps(r['trimmed'])}, late {r['late']}")
         for why in r["why"]:
             note(f"seed {r['seed']:2d}: no null found at {in_words(why)[:400]}")
     done = os.times()
     core = (done.children_user + done.children_system + done.user + done.system
             - cpu.children_user - cpu.children_system - cpu.user - cpu.system)
-    lost_raw = [r["seed"] for r in results if r["raw"] is None]
-    lost_trim = [r["seed"] for r in results if r["trimmed"] is None]
-    found = lambda key: [abs(r[key]) * 1e12 for r in results if r[key] is not None]
-    for key, lost, what in (("raw", lost_raw, "before trim"), ("trimmed", lost_trim, "after trim")):
-        best = f"worst found {max(found(key)):.2f} ps" if found(key) else "none found"
-        note(f"static phase error {what}: {len(seeds) - len(lost)} of {len(seeds)} seeds with a "
-             f"null, {best}; seeds without one, counted as {SKEW_LIMIT * 1e12:.0f} ps: "
-             f"{lost or 'none'}")
+    raw, trimmed, unresolved = worst(results)
+    for key, what in (("raw", "before trim"), ("trimmed", "after trim")):
+        found = [abs(r[key]) * 1e12 for r in results if r[key] is not None]
+        lost = [r["seed"] for r in results if r[key] is None]
+        both = [abs(r[key]) * 1e12 for r in results if r["seed"] not in unresolved]
+        note(f"static phase error {what}: {len(found)} of {len(seeds)} seeds with a null, worst "
+             + (f"{max(found):.2f} ps" if found else "none") + f" ({lost or 'none'} without); "
+             f"worst over the {len(both)} resolved seeds "
+             + (f"{max(both):.2f} ps" if both else "none"))
+    if unresolved:
+        note(f"static phase error: {len(unresolved)} of {len(seeds)} seeds unresolved "
+             f"({unresolved}), so spo_raw_ps and spo_trim_ps are not printed")
     note(f"static phase error: {time.time() - started:.0f} s, {core / len(seeds):.1f} core-seconds "
          f"a seed")
-    return (max(counted(r["raw"]) for r in results),
-            max(counted(r["trimmed"]) for r in results))
+    return raw, trimmed, len(unresolved)

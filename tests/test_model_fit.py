@@ -180,3 +180,53 @@ def test_every_name_the_model_loads_is_fitted():
     assert len(model_fit.NAMES) == 35 + 64 + 88
     assert len(set(model_fit.NAMES)) == len(model_fit.NAMES)
     assert len([n for n in model_fit.NAMES if n.startswith("CP_DN_") and n != "CP_DN_OFFSET"]) == 64
+
+
+# drift from a committed set
+
+def test_drift_known_answer_and_worst_in_both_orders():
+    fitted, _ = sample()
+    committed = dict(fitted)
+    assert model_fit.drift_pct(fitted, committed)[0] == 0.0
+    committed["F_BAND2_VC200"] = fitted["F_BAND2_VC200"] / 1.04
+    committed["PFD_WINDOW"] = fitted["PFD_WINDOW"] / 0.88
+    pct, name = model_fit.drift_pct(fitted, committed)
+    assert (name, pct) == ("PFD_WINDOW", pytest.approx(12.0, rel=1e-9))
+    pct, name = model_fit.drift_pct(committed, fitted)
+    assert name == "PFD_WINDOW" and pct == pytest.approx(100 * (1 / 0.88 - 1), rel=1e-9)
+    committed["PFD_WINDOW"] = fitted["PFD_WINDOW"]
+    pct, name = model_fit.drift_pct(fitted, committed)
+    assert name == "F_BAND2_VC200" and pct == pytest.approx(4.0, rel=1e-9)
+
+
+def test_drift_reads_only_the_logic_entries():
+    fitted, _ = sample()
+    committed = dict(fitted)
+    committed["CP_TAIL"] = 3 * fitted["CP_TAIL"]
+    assert model_fit.drift_pct(fitted, committed)[0] == 0.0
+    for name in ("CP_UNIT_PER_IREF", "PFD_FINE_KICK", "F_BAND7_VC350"):
+        assert name in model_fit.DRIFT_NAMES
+
+
+def test_drift_fails_on_a_missing_or_garbled_entry():
+    fitted, _ = sample()
+    committed = dict(fitted)
+    del committed["CP_UNIT_PER_IREF"]
+    with pytest.raises(common.BenchError):
+        model_fit.drift_pct(fitted, committed)
+    committed = dict(fitted, PFD_FINE_KICK=0.0)
+    with pytest.raises(common.BenchError):
+        model_fit.drift_pct(fitted, committed)
+    committed = dict(fitted, PFD_FINE_KICK=float("nan"))
+    with pytest.raises(common.BenchError):
+        model_fit.drift_pct(fitted, committed)
+    with pytest.raises(common.BenchError):
+        model_fit.drift_pct(fitted, fitted, names=[])
+
+
+def test_committed_sets_say_make_params_wrote_them():
+    for corner in ("tt", "ss", "ff"):
+        path = os.path.join(common.ROOT, "model", "params", f"{corner}.txt")
+        head = open(path).read().split("\n\n# supply")[0]
+        assert f"Written by make params from the model bench's fit at {corner}" in head
+        assert set(model_fit.read_params(path)) == set(model_fit.NAMES)

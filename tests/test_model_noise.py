@@ -184,17 +184,41 @@ def test_loop_h_limits():
 
 def test_pump_noise_reaches_the_output_through_c_at_low_offsets():
     si2, icp, on = 1e-23, 13e-6, 100e-12
-    got = mn.mdll_from_pump(np.array([1e5]), lambda x: np.full_like(x, si2), icp, on, T_REF, 0.27)
+    got = mn.mdll_from_pump(np.array([1e5]), lambda x: np.full_like(x, si2), icp, 1.0, on, T_REF,
+                            0.27)
     c = 7 / 16
     expect = (2 * math.pi * F_OUT) ** 2 * T_REF * c ** 2 * si2 * on / icp ** 2
     assert got[0] == pytest.approx(expect, rel=0.03)
 
 
+def test_pump_charge_is_turned_into_time_by_the_pulse_gain():
+    si2, icp, on = 1e-23, 13e-6, 100e-12
+    one = lambda gain: mn.mdll_from_pump(np.array([1e5]), lambda x: np.full_like(x, si2), icp,
+                                         gain, on, T_REF, 0.27)[0]
+    c = 7 / 16
+    expect = (2 * math.pi * F_OUT) ** 2 * T_REF * c ** 2 * si2 * on / (1.12 * icp) ** 2
+    assert one(1.12) == pytest.approx(expect, rel=0.03)
+    assert one(2.0) == pytest.approx(one(1.0) / 4, rel=1e-9)
+    assert one(0.5) > one(1.0)
+    for bad in (0.0, -1.12, float("nan")):
+        with pytest.raises(BenchError):
+            one(bad)
+
+
+def test_relaxation_gain_known_answer():
+    assert mn.relaxation_gain(T_REF / math.log(1 / 0.73), T_REF) == pytest.approx(0.27, rel=1e-9)
+    assert mn.relaxation_gain(10 * T_REF, T_REF) == pytest.approx(1 - math.exp(-0.1), rel=1e-12)
+    assert mn.relaxation_gain(2 * T_REF, T_REF) > mn.relaxation_gain(4 * T_REF, T_REF)
+    for bad in (0.0, -5e-9, float("nan")):
+        with pytest.raises(BenchError):
+            mn.relaxation_gain(bad, T_REF)
+
+
 def test_pump_refuses_an_on_time_beyond_the_cycle():
     with pytest.raises(BenchError):
-        mn.mdll_from_pump(np.array([1e6]), lambda x: x * 0 + 1e-23, 13e-6, 3e-9, T_REF, 0.27)
+        mn.mdll_from_pump(np.array([1e6]), lambda x: x * 0 + 1e-23, 13e-6, 1.0, 3e-9, T_REF, 0.27)
     with pytest.raises(BenchError):
-        mn.mdll_from_pump(np.array([1e6]), lambda x: x * 0 + 1e-23, 0.0, 1e-10, T_REF, 0.27)
+        mn.mdll_from_pump(np.array([1e6]), lambda x: x * 0 + 1e-23, 0.0, 1.0, 1e-10, T_REF, 0.27)
 
 
 # the whole estimate (DR12)
@@ -203,7 +227,7 @@ def inputs():
     x = np.linspace(0, 1, 32, endpoint=False)
     ring = (x, 6e14 * np.sin(2 * math.pi * x) + 1e13, PH, FS, flat_density(7e-24))
     bias = (0.75, FS, np.full(len(FS), 2e-14))
-    pump = (FS, np.full(len(FS), 3e-23), 13e-6, 100e-12)
+    pump = (FS, np.full(len(FS), 3e-23), 13e-6, 1.1, 100e-12)
     return ring, bias, pump
 
 
@@ -223,7 +247,7 @@ def test_removing_the_common_bias_source_lowers_rj():
 
 def params():
     p = {"VI_I0": 1e-4, "VI_GM": 3e-4, "RBIAS_RATIO": 16.0, "CP_UNIT_PER_IREF": 0.04,
-         "LF_C_LOOP": 0.125e-12}
+         "CP_PULSE_GAIN": 1.12, "LF_C_LOOP": 0.125e-12}
     for k in range(11):
         vc = 0.1 + 0.025 * k
         p[f"F_BAND3_VC{round(vc * 1000):03d}"] = 3e9 + 5e9 * vc
@@ -234,7 +258,8 @@ def test_loop_gain_and_line_sensitivity_from_the_fit():
     p = params()
     lock = {"band": 3, "vc": 0.2, "g_code": 32, "f_ref": F_REF}
     icp = 32 * (1e-4 + 3e-4 * 0.2) / 16 * 0.04
-    assert mn.loop_gain(p, lock) == pytest.approx(5e9 * icp / 0.125e-12 / (8 * F_REF ** 2), rel=1e-9)
+    assert mn.loop_gain(p, lock) == pytest.approx(5e9 * icp * 1.12 / 0.125e-12 / (8 * F_REF ** 2),
+                                                  rel=1e-9)
     assert mn.line_kappa(p, lock) == pytest.approx(5e9 / 3e-4 * 1.6e-4 / 4e9, rel=1e-9)
 
 
@@ -245,3 +270,7 @@ def test_fit_without_a_parameter_fails():
         mn.line_kappa(p, {"band": 3, "vc": 0.2, "g_code": 32, "f_ref": F_REF})
     with pytest.raises(BenchError):
         mn.loop_gain(params(), {"band": 5, "vc": 0.2, "g_code": 32, "f_ref": F_REF})
+    p = params()
+    del p["CP_PULSE_GAIN"]
+    with pytest.raises(BenchError):
+        mn.loop_gain(p, {"band": 3, "vc": 0.2, "g_code": 32, "f_ref": F_REF})

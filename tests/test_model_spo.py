@@ -5,6 +5,7 @@ import pytest
 
 import common
 import model_fit
+import model_run
 import model_spo
 
 SLOPE = 15e-6    # C/s, 15 aC/ps
@@ -86,3 +87,63 @@ def test_an_unsettled_servo_says_where_its_charge_points():
         model_spo.servo_null([-11.52e-12, -19.39e-12, -23.80e-12], [115.7e-18, 64.7e-18, 41.6e-18],
                              SLOPE)
     assert -33e-12 < e.value.target < -29e-12
+
+
+# the seed's late flip and the figures over the seeds
+
+def base_file(tmp_path):
+    lines = [f"{model_fit.trim_name(c):<22} 0   # fit" for c in model_fit.TRIMS]
+    lines += ["CP_DN_OFFSET 0", "CP_TAIL 7e-11", "PFD_DN_SKEW 0", "PFD_LATE_OFFSET -2.5e-13",
+              "PFD_RESET 3e-11"]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_the_seed_file_carries_its_own_late_flip(tmp_path):
+    down = [20e-6 * (1 + 0.01 * c) for c in model_fit.TRIMS]
+    path = model_spo.seed_params(base_file(tmp_path), down, 20e-6, str(tmp_path / "seed.txt"), 7,
+                                 60e-12, -1.5e-12, 1.37e-12)
+    values = model_run.read_values(path)
+    assert values["PFD_LATE_OFFSET"] == pytest.approx(-1.37e-12)
+    assert values["PFD_DN_SKEW"] == pytest.approx(-1.5e-12)
+    assert values["CP_TAIL"] == pytest.approx(60e-12)
+    assert values["CP_DN_P10"] == pytest.approx(0.1)
+    with pytest.raises(common.BenchError):
+        model_spo.seed_params(base_file(tmp_path), down, 20e-6, str(tmp_path / "seed.txt"), 7,
+                              60e-12, -1.5e-12, 6e-12)
+
+
+def test_late_threshold_from_a_sweep():
+    skews = [k * 0.25e-12 for k in range(-2, 3)]
+    assert model_spo.late_threshold(skews, [0, 0, 1, 1, 1]) == (pytest.approx(-0.125e-12), 0)
+    assert model_spo.late_threshold(skews[::-1], [1, 1, 1, 0, 0]) == (pytest.approx(-0.125e-12), 0)
+    assert model_spo.late_threshold(skews, [1] * 5) == (None, -1)
+    assert model_spo.late_threshold(skews, [0] * 5) == (None, 1)
+    with pytest.raises(common.BenchError):
+        model_spo.late_threshold(skews, [0, 1, 0, 1, 1])
+    with pytest.raises(common.BenchError):
+        model_spo.late_threshold(skews, [0, 0, 2, 1, 1])
+
+
+def test_late_grid_is_the_fit_step_around_the_nominal_flip():
+    grid = model_spo.late_grid(-0.13e-12, -2, 2)
+    assert grid == pytest.approx([k * 0.25e-12 for k in (-3, -2, -1, 0, 1)])
+    assert model_spo.late_grid(0.0, 3, 6) == pytest.approx([k * 0.25e-12 for k in (3, 4, 5, 6)])
+
+
+def seed(number, raw, trimmed):
+    return {"seed": number, "raw": raw, "trimmed": trimmed}
+
+
+def test_worst_over_seeds_in_both_orders():
+    a, b = seed(1, -3.1e-12, 1.2e-12), seed(2, 2.0e-12, -2.6e-12)
+    for results in ([a, b], [b, a]):
+        raw, trimmed, lost = model_spo.worst(results)
+        assert raw == pytest.approx(3.1) and trimmed == pytest.approx(2.6) and lost == []
+
+
+def test_a_seed_without_a_null_leaves_no_figure():
+    results = [seed(1, -3.1e-12, 1.2e-12), seed(2, None, -2.6e-12), seed(3, 1e-12, None)]
+    assert model_spo.worst(results) == (None, None, [2, 3])
+    assert model_spo.worst([]) == (None, None, [])
