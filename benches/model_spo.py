@@ -406,16 +406,21 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
     gain = lock["g_code"]
     scale = params["CP_PULSE_GAIN"] * up * gain / model_fit.G_CHARGE
 
+    found = {}
+
     def null_at(code, start):
         # a servo that has not settled runs on once from where its last charge points, when
         # that lies inside the PFD's capture range (tt seed 24: -23.8 ps after three cycles,
         # still 6.8 ps from its null)
+        if code in found:
+            return found[code]
         out["codes"].append(code)
         for tag in (f"servo_{code:+d}", f"servo_{code:+d}_on"):
             cycles = servo_run(c, netlist, tag, vc, gain, [code] * CYCLES, start, scale)
             try:
-                return (servo_null([x[0] for x in cycles], [x[1] for x in cycles], scale),
-                        cycles[-1][2])
+                found[code] = (servo_null([x[0] for x in cycles], [x[1] for x in cycles], scale),
+                               cycles[-1][2])
+                return found[code]
             except Unsettled as e:
                 if tag.endswith("_on") or abs(e.target) > CONTINUE_LIMIT:
                     raise
