@@ -131,6 +131,11 @@ def relock(results):
     return worst
 
 
+def outside_window(bands):
+    """{f_ref: G} of the references where the calibrated G lies outside G_WINDOW."""
+    return {f: g for f, (_, g) in bands.items() if not G_WINDOW[0] <= g <= G_WINDOW[1]}
+
+
 def drift(corner, params):
     """params_drift_pct against the committed set of the corner, or None (with a note) when that
     set can't be read. The logic's testbench loads the committed sets, so a stale one is caught
@@ -189,7 +194,7 @@ def run(corner):
 
     # The noise estimate and the seeds stand on a calibrated loop: with G outside its window
     # they would measure a loop the logic rejects, so they are left out and their rows fail.
-    outside = {f: g for f, (_, g) in bands.items() if not G_WINDOW[0] <= g <= G_WINDOW[1]}
+    outside = outside_window(bands)
     if outside:
         note("the logic's calibration failed: G "
              + ", ".join(f"{g} at {f / 1e6:.0f} MHz" for f, g in outside.items())
