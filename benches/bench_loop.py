@@ -747,6 +747,11 @@ def loop_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, top, 
 # they are; the transistor run then starts in lock with its codes. At tt the settling run stalled at 59.55 ns
 # ("timestep too small", as the whole loop did at ff) at 5 and 4 ps and passed it at 3.5 and 3 ps.
 SETTLE_STEPS = (3.5e-12, 3e-12, 2.5e-12, 2e-12, 1.5e-12, 1.25e-12)
+# The first step tried at each process corner is the one that passed in the clean-clone CI runs of
+# 10:36 and 16:19 on 2026-12-24: ff stalled at 3.5, 3 and 2.5 ps and passed at 2 ps (469 s of
+# retries at 10:36, 1236 s in all at 16:19), tt stalled at 3.5 ps and passed at 3 ps, ss passed at
+# 3.5 ps. The steps after it are still tried after a stall.
+SETTLE_FIRST = {"tt": 3e-12, "ss": 3.5e-12, "ff": 2e-12}
 OSC_PORTS = "ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss"
 OSC_OUT = ("tap1", "tap2", "tap3", "tap4", "fbd")
 
@@ -790,10 +795,18 @@ def settle_top(corner, fit):
     return path
 
 
+def settle_steps(process):
+    """SETTLE_STEPS from the process corner's first step (SETTLE_FIRST), all of them for another."""
+    first = SETTLE_FIRST.get(process, SETTLE_STEPS[0])
+    if first not in SETTLE_STEPS:
+        raise BenchError(f"settling run: first step {first} s is not in {SETTLE_STEPS}")
+    return SETTLE_STEPS[SETTLE_STEPS.index(first):]
+
+
 def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit):
     top = settle_top(corner, fit)
     return loop_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, top,
-                    "mdll_settle", SETTLE_STEPS, "settle")
+                    "mdll_settle", settle_steps(common.env("PROCESS")), "settle")
 
 
 # ------------------------------------------------------------------
@@ -801,18 +814,75 @@ def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit
 # ------------------------------------------------------------------
 
 # The whole top with the settling run's codes (band, G, the trim it walked to) from sources instead
-# of the logic: ALIGN as the logic times it, hold released at the lock vc, the pump's
-# replica loop (PUMP_SETTLE) and STEP_SETTLE_TAUS loop time constants, then the LAST cycles judged
-# (the specification's ten reference cycles and more: count, REF to fb, DJ, power), then REF STEP
-# later to the end, whose correction must have the right sign and whose relaxation is the
-# transistors' step (DR9). At a 2.5 ps step the lock run's tau at tt read 6.60 ns against 6.00 at
-# 1.25 ps, so this run keeps 1.25 ps. With five time constants alone vc still drifted 0.08 mV a
-# cycle at the step (ss).
-CYCLE_WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(Vdd)"]
+# of the logic: ALIGN as the logic times it, hold released at the lock vc, STEP_SETTLE_TAUS loop time
+# constants, then the LAST cycles judged (the specification's ten reference cycles and more: count,
+# REF to fb, DJ, power), then REF STEP later to the end, whose correction must have the right sign
+# and whose relaxation is the transistors' step (DR9). At a 2.5 ps step the lock run's tau at tt
+# read 6.60 ns against 6.00 at 1.25 ps, so this run keeps 1.25 ps. With five time constants alone
+# vc still drifted 0.08 mV a cycle at the step (ss), with the pump's replica loop started from
+# the supply ramp.
+CYCLE_WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(Vdd)", "v(xdut.xcp.q)"]
 
 
-def cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close):
-    """mdll with its codes from sources, REF's rising edges at `edges` through 50 Ohm."""
+# The pump's replica loop (its OTA holds q at vc on 50 fF, the dump follower drives 200 fF) took
+# PUMP_SETTLE after the supply ramp. The run starts it, with vi and rbias, from their operating
+# point at the lock vc with the run's G and trim, and keeps PUMP_START of it.
+PUMP_START = 4e-9
+PUMP_DRIVEN = {"vdd", "vss", "vc", "up", "dn", "kick_up", "kick_dn", "hold", "preset1", "preset0"} | \
+    {f"g{i}" for i in range(6)} | {f"t{i}" for i in range(6)}
+PUMP_NODES = ("xcp.q", "xcp.vgn", "xcp.dump", "vbn", "vbp")
+
+
+def op_ic(log, prefix, driven=PUMP_DRIVEN, needed=PUMP_NODES):
+    """.ic lines for every node voltage of an `op` and `print all` log but the `driven` nets, named
+    below `prefix` (the instance in the run's deck)."""
+    values = {}
+    for m in re.finditer(r"^([\w.]+) = ([-+0-9.eE]+)$", log, re.M):
+        name = m.group(1).lower()
+        if name not in driven:
+            values[name] = float(m.group(2))
+    missing = [n for n in needed if n not in values]
+    if missing:
+        raise BenchError(f"pump operating point: no {', '.join(missing)} in the log")
+    if not all(math.isfinite(v) for v in values.values()):
+        raise BenchError("pump operating point: a node voltage is not finite")
+    return "\n".join(f".ic v({prefix}{n})={v:.6g}" for n, v in values.items())
+
+
+def pump_ic(corner, netlist, vc, gcode, trim):
+    """.ic lines for vi, rbias, cp and lf inside mdll (instance xdut) from their operating point
+    at vc with G and trim, the pump idle; None when no option set finds one."""
+    codes = dict(zip([f"g{i}" for i in range(5, -1, -1)], bits(gcode, 6)))
+    codes.update(zip([f"t{i}" for i in range(5, -1, -1)], bits(trim & 0x3F, 6)))
+    body = [common.supply(), f"Vvc vc 0 {vc:.6f}"]
+    body += [f"V{n} {n} 0 " + ("{vdd}" if b else "0") for n, b in codes.items()]
+    body += [f"V{n} {n} 0 0" for n in ("up", "dn", "kick_up", "kick_dn", "hold", "preset1", "preset0")]
+    body += ["Xvi vc iline vdd vss vi",
+             "Xrbias iline vbp vbn icp_ref vdd vss rbias",
+             "Xcp up dn kick_up kick_dn hold g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 icp_ref vc vdd vss cp",
+             "Xlf vc preset1 preset0 vdd vss lf"]
+    for opt in ("", ".options rshunt=1e12", ".options noopiter"):
+        try:
+            _, log = common.run(corner, "pump_op", "\n".join(body + [opt]), "op\nprint all",
+                                netlist=netlist)
+        except BenchError as e:
+            note(f"pump operating point with '{opt}' failed ({str(e)[-60:]})")
+            continue
+        return op_ic(log, "xdut.")
+    return None
+
+
+def step_edge(pump, g):
+    """Index of the REF edge moved by STEP: ALIGN and CLOSE (four edges), `pump` seconds for the
+    pump and vc, then the LAST judged cycles and at least STEP_SETTLE_TAUS loop time constants at g."""
+    if not 0 < g < 1 or not pump >= 0:
+        raise BenchError(f"no step edge for g = {g}, pump settling {pump} s")
+    return 4 + math.ceil(pump / T_REF) + max(LAST, math.ceil(STEP_SETTLE_TAUS / -math.log(1 - g)))
+
+
+def cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close, ic=""):
+    """mdll with its codes from sources, REF's rising edges at `edges` through 50 Ohm, and the
+    initial conditions `ic` (.ic lines) beside vc's."""
     ramp = lambda v: f"PWL(0 0 {T_PWR:.4g} {{{v}*vdd}})"
     ref = bench_align.pwl(bench_align.ref_points(
         [(x - EDGE / 2, x + T_REF / 2 - EDGE / 2) for x in edges], EDGE))
@@ -834,8 +904,10 @@ def cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close):
               "kick_req1 kick_req0 kick_fine rst_n inj_en align late inwin miss div_clk clkout vc vdd "
               "vss mdll",
               f"Bforce vc vss I = {force_gain(corner.vdd)}*(v(vc,vss) - {vc_lock:.6f})/10",
-              f".ic v(vc)={vc_lock:.6f}",
-              ".options method=trap klu"]
+              f".ic v(vc)={vc_lock:.6f}"]
+    if ic:
+        lines.append(ic)
+    lines.append(".options method=trap klu")
     return "\n".join(lines)
 
 
@@ -844,11 +916,15 @@ def cycles_run(corner, netlist, band, vc_lock, gcode, trim, g):
     t0 = T_FIRST
     t_a0 = t0 + 2.5 * T_REF + LOGIC_DELAY       # align falls after three REF falls, inj_en rises
     t_close = t0 + 3.5 * T_REF + LOGIC_DELAY    # hold falls a period later
-    k_step = 4 + math.ceil(PUMP_SETTLE / T_REF + STEP_SETTLE_TAUS / -math.log(1 - g))
+    ic = pump_ic(corner, netlist, vc_lock, gcode, trim)
+    if ic is None:
+        note(f"transistor run: the pump's replica loop starts from the supply ramp and gets "
+             f"{PUMP_SETTLE * 1e9:.0f} ns")
+    k_step = step_edge(PUMP_START if ic else PUMP_SETTLE, g)
     n = k_step + relaxation.FIRST + relaxation.CYCLES + 2
     edges = [t0 + i * T_REF + (STEP if i >= k_step else 0.0) for i in range(n)]
     tstop = round((t0 + (n - 0.5) * T_REF) * 1e12) * 1e-12
-    body = cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close)
+    body = cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close, ic or "")
     control = lambda st: (f"set wr_singlescale\nsave {' '.join(CYCLE_WAVES)}\n"
                           f"tran 1p {round(tstop * 1e12)}p 0 {st:.4g} uic\n"
                           f"wrdata cycles.dat {' '.join(CYCLE_WAVES)}")
@@ -857,7 +933,31 @@ def cycles_run(corner, netlist, band, vc_lock, gcode, trim, g):
     note(f"transistor run: loop closed at {t_close * 1e9:.2f} ns, REF {STEP * 1e12:.0f} ps later from "
          f"{edges[k_step] * 1e9:.2f} ns")
     t, w = read_waves(os.path.join(d, "cycles.dat"), len(CYCLE_WAVES))
+    wave = dict(zip(CYCLE_WAVES, w))
+    change, largest, balance = judged_drift(t, wave["v(vc)"], wave["v(xdut.xcp.q)"], edges, k_step)
+    note(f"transistor run, judged cycles: vc moved {change * 1e6:+.1f} uV (at most {largest * 1e6:.1f} uV a "
+         f"cycle), the pump's replica q - vc {balance[0] * 1e3:+.3f} mV in the first and "
+         f"{balance[1] * 1e3:+.3f} mV in the last")
     return t, w, k_step, edges
+
+
+def judged_drift(t, vc, q, edges, k_step):
+    """vc sampled once in each of the LAST judged cycles before the step: (its change, the largest
+    change in one cycle, (q - vc in the first and in the last)). q is the DN replica's node, which
+    the pump's replica loop holds at vc."""
+    t = check_times(t, "judged drift")
+    vc, q = np.asarray(vc, dtype=float), np.asarray(q, dtype=float)
+    if vc.shape != t.shape or q.shape != t.shape or not np.all(np.isfinite(vc)) or \
+            not np.all(np.isfinite(q)):
+        raise BenchError("judged drift: vc or q garbled")
+    if not LAST <= k_step < len(edges):
+        raise BenchError(f"judged drift: no {LAST} cycles before edge {k_step}")
+    at = np.asarray(edges[k_step - LAST:k_step]) + relaxation.SAMPLE_PHASE * T_REF
+    if at[-1] > t[-1]:
+        raise BenchError("judged drift: the record ends before the step")
+    v = np.interp(at, t, vc)
+    balance = np.interp(at[[0, -1]], t, q - vc)
+    return float(v[-1] - v[0]), float(np.max(np.abs(np.diff(v)))), (float(balance[0]), float(balance[1]))
 
 
 def read_waves(path, n):

@@ -218,6 +218,84 @@ def test_cap_holds_six_decisions_and_one_tick():
     assert bench_loop.t_cap(5) - bench_loop.t_cap(4) == pytest.approx(8e-9, abs=1e-12)
 
 
+def test_step_edge_after_the_pump_the_judged_cycles_and_five_time_constants():
+    # g = 0.27: 5 tau = 15.9 REF periods, fewer than the 20 judged cycles
+    assert bench_loop.step_edge(0.0, 0.27) == 4 + 20
+    assert bench_loop.step_edge(4e-9, 0.27) == 4 + 2 + 20
+    assert bench_loop.step_edge(40e-9, 0.27) == 4 + 20 + 20
+    # g = 0.15: tau = 12.3 ns, 5 tau = 30.8 REF periods, more than the judged cycles
+    assert bench_loop.step_edge(4e-9, 0.15) == 4 + 2 + 31
+    for pump, g in ((4e-9, 0.0), (4e-9, 1.0), (-1e-9, 0.27), (4e-9, float("nan"))):
+        with pytest.raises(BenchError):
+            bench_loop.step_edge(pump, g)
+
+
+def test_judged_drift_of_a_settling_vc_and_a_replica_offset():
+    edges = [0.5e-9 + i * T for i in range(30)]
+    t = np.linspace(0, 62e-9, 6201)
+    vc = 0.2 - 1e-3 * np.exp(-t / 10e-9)            # rising, slower and slower
+    q = vc - 0.5e-3 + 0.2e-3 * (t > 30e-9)
+    change, largest, balance = bench_loop.judged_drift(t, vc, q, edges, 25)
+    at = np.array(edges[5:25]) + 0.4 * T
+    assert change == pytest.approx(1e-3 * (np.exp(-at[0] / 10e-9) - np.exp(-at[-1] / 10e-9)), rel=1e-3)
+    assert change > 0
+    assert largest == pytest.approx(1e-3 * np.exp(-at[0] / 10e-9) * (1 - np.exp(-T / 10e-9)), rel=1e-2)
+    assert balance == pytest.approx((-0.5e-3, -0.3e-3), abs=1e-6)
+    # falling: the change keeps its sign
+    assert bench_loop.judged_drift(t, 2 * 0.2 - vc, q, edges, 25)[0] == pytest.approx(-change, rel=1e-6)
+
+
+def test_judged_drift_refuses_short_records_and_garbled_samples():
+    edges = [0.5e-9 + i * T for i in range(30)]
+    t = np.linspace(0, 62e-9, 6201)
+    vc = np.full_like(t, 0.2)
+    with pytest.raises(BenchError):
+        bench_loop.judged_drift(t, vc, vc, edges, 10)            # fewer than 20 cycles before
+    with pytest.raises(BenchError):
+        bench_loop.judged_drift(t[:2000], vc[:2000], vc[:2000], edges, 25)
+    bad = vc.copy()
+    bad[100] = np.nan
+    with pytest.raises(BenchError):
+        bench_loop.judged_drift(t, bad, vc, edges, 25)
+
+
+def test_settle_steps_start_where_each_corner_passed():
+    steps = bench_loop.SETTLE_STEPS
+    assert bench_loop.settle_steps("ss") == steps
+    assert bench_loop.settle_steps("tt") == steps[1:] and bench_loop.settle_steps("tt")[0] == 3e-12
+    assert bench_loop.settle_steps("ff")[0] == 2e-12 and bench_loop.settle_steps("ff")[-1] == 1.25e-12
+    assert bench_loop.settle_steps("fs") == steps
+
+
+OP_LOG = """Node                                  Voltage
+xcp.q = 1.993550e-01
+xcp.vgn = 1.778770e-01
+xcp.dump = 2.015400e-01
+vbn = 2.869330e-01
+vbp = 4.157760e-01
+vc = 2.000000e-01
+g5 = 7.000000e-01
+vdd#branch = -1.2e-05
+"""
+
+
+def test_op_ic_names_the_nodes_inside_the_top_and_leaves_driven_nets_out():
+    lines = bench_loop.op_ic(OP_LOG, "xdut.").splitlines()
+    assert ".ic v(xdut.xcp.vgn)=0.177877" in lines
+    assert ".ic v(xdut.vbn)=0.286933" in lines
+    assert len(lines) == 5
+    assert not any("v(xdut.vc)" in x or "g5" in x or "branch" in x for x in lines)
+
+
+def test_op_ic_refuses_a_log_without_the_replica_nodes():
+    with pytest.raises(BenchError):
+        bench_loop.op_ic(OP_LOG.replace("xcp.vgn", "xcp.vgx"), "xdut.")
+    with pytest.raises(BenchError):
+        bench_loop.op_ic("", "xdut.")
+    with pytest.raises(BenchError):
+        bench_loop.op_ic(OP_LOG.replace("1.778770e-01", "nan"), "xdut.")
+
+
 # the trim's null
 
 def test_null_code_of_a_linear_charge():
