@@ -826,8 +826,10 @@ CYCLE_WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(
 
 # The pump's replica loop (its OTA holds q at vc on 50 fF, the dump follower drives 200 fF) took
 # PUMP_SETTLE after the supply ramp. The run starts it, with vi and rbias, from their operating
-# point at the lock vc with the run's G and trim, and keeps PUMP_START of it.
-PUMP_START = 4e-9
+# point at the lock vc with the run's G and trim. Then vc's own settling sets the wait: the
+# injected line locks 3 to 4.5 mV below the lock vc of the free-running runs, and vc closes that
+# with the loop's time constant (scratch runs at tt, ss and ff of 01:40 to 02:15 on 2026-12-25),
+# so the judged cycles start STEP_SETTLE_TAUS time constants after CLOSE.
 PUMP_DRIVEN = {"vdd", "vss", "vc", "up", "dn", "kick_up", "kick_dn", "hold", "preset1", "preset0"} | \
     {f"g{i}" for i in range(6)} | {f"t{i}" for i in range(6)}
 PUMP_NODES = ("xcp.q", "xcp.vgn", "xcp.dump", "vbn", "vbp")
@@ -872,12 +874,14 @@ def pump_ic(corner, netlist, vc, gcode, trim):
     return None
 
 
-def step_edge(pump, g):
-    """Index of the REF edge moved by STEP: ALIGN and CLOSE (four edges), `pump` seconds for the
-    pump and vc, then the LAST judged cycles and at least STEP_SETTLE_TAUS loop time constants at g."""
+def step_edge(g, pump=0.0):
+    """Index of the REF edge moved by STEP: ALIGN and CLOSE (four edges), STEP_SETTLE_TAUS loop
+    time constants at g or `pump` seconds for the pump, whichever is longer, then the LAST judged
+    cycles, which also cover STEP_SETTLE_TAUS time constants when g is low."""
     if not 0 < g < 1 or not pump >= 0:
         raise BenchError(f"no step edge for g = {g}, pump settling {pump} s")
-    return 4 + math.ceil(pump / T_REF) + max(LAST, math.ceil(STEP_SETTLE_TAUS / -math.log(1 - g)))
+    taus = math.ceil(STEP_SETTLE_TAUS / -math.log(1 - g))
+    return 4 + max(taus, math.ceil(pump / T_REF)) + max(LAST, taus)
 
 
 def cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close, ic=""):
@@ -920,7 +924,7 @@ def cycles_run(corner, netlist, band, vc_lock, gcode, trim, g):
     if ic is None:
         note(f"transistor run: the pump's replica loop starts from the supply ramp and gets "
              f"{PUMP_SETTLE * 1e9:.0f} ns")
-    k_step = step_edge(PUMP_START if ic else PUMP_SETTLE, g)
+    k_step = step_edge(g, 0.0 if ic else PUMP_SETTLE)
     n = k_step + relaxation.FIRST + relaxation.CYCLES + 2
     edges = [t0 + i * T_REF + (STEP if i >= k_step else 0.0) for i in range(n)]
     tstop = round((t0 + (n - 0.5) * T_REF) * 1e12) * 1e-12

@@ -218,16 +218,16 @@ def test_cap_holds_six_decisions_and_one_tick():
     assert bench_loop.t_cap(5) - bench_loop.t_cap(4) == pytest.approx(8e-9, abs=1e-12)
 
 
-def test_step_edge_after_the_pump_the_judged_cycles_and_five_time_constants():
-    # g = 0.27: 5 tau = 15.9 REF periods, fewer than the 20 judged cycles
-    assert bench_loop.step_edge(0.0, 0.27) == 4 + 20
-    assert bench_loop.step_edge(4e-9, 0.27) == 4 + 2 + 20
-    assert bench_loop.step_edge(40e-9, 0.27) == 4 + 20 + 20
-    # g = 0.15: tau = 12.3 ns, 5 tau = 30.8 REF periods, more than the judged cycles
-    assert bench_loop.step_edge(4e-9, 0.15) == 4 + 2 + 31
-    for pump, g in ((4e-9, 0.0), (4e-9, 1.0), (-1e-9, 0.27), (4e-9, float("nan"))):
+def test_step_edge_after_vc_settles_and_the_judged_cycles():
+    # g = 0.27: 5 tau = 15.9 REF periods after CLOSE, then the 20 judged cycles
+    assert bench_loop.step_edge(0.27) == 4 + 16 + 20
+    # a pump from the supply ramp (40 ns) waits longer than vc
+    assert bench_loop.step_edge(0.27, 40e-9) == 4 + 20 + 20
+    # g = 0.15: tau = 12.3 ns, 5 tau = 30.8 REF periods, before and after the judged cycles' start
+    assert bench_loop.step_edge(0.15) == 4 + 31 + 31
+    for g, pump in ((0.0, 0.0), (1.0, 0.0), (0.27, -1e-9), (float("nan"), 0.0)):
         with pytest.raises(BenchError):
-            bench_loop.step_edge(pump, g)
+            bench_loop.step_edge(g, pump)
 
 
 def test_judged_drift_of_a_settling_vc_and_a_replica_offset():
