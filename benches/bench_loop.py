@@ -83,9 +83,8 @@ AFTER_LOCK = LAST + 2.5
 # ---- REF phase step at lock (DR9) ----
 # The step runs on the whole transistor deck without the logic, beside the lock run: ALIGN, the
 # loop closed at its lock vc with the lock run's band, G and preset trim, then REF STEP later once
-# the pump's replica loop (PUMP_SETTLE) and STEP_SETTLE_TAUS loop time constants have passed. At a
-# 2.5 ps step the lock run's tau at tt read 6.60 ns against 6.00 at 1.25 ps, so the step keeps
-# 1.25 ps. With five time constants alone vc still drifted 0.08 mV a cycle at the step (ss).
+# vc has settled (step_edge) and the judged cycles have passed. At a 2.5 ps step the lock run's tau
+# at tt read 6.60 ns against 6.00 at 1.25 ps, so the step keeps 1.25 ps.
 STEP = 20e-12              # REF later by this much
 STEP_SETTLE_TAUS = 5
 STEP_STEPS = (1.25e-12, 1.2e-12, 1.5e-12)
