@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 
 import numpy as np
@@ -53,12 +54,25 @@ STATUS_BITS = 5
 # The runs before the transient are independent in part (the PFD alone needs no band), so the
 # bench runs up to PREP_JOBS of them side by side for its first few minutes. CI sets VARCLK_JOBS
 # to 1 for the other benches; the loop is the longest bench, so its preparation gets a pool of its own.
+# The survey, the PFD's windows and the model's fit start together (side_by_side) and share the
+# pool's slots, so the bench never runs more than PREP_JOBS decks at once.
 PREP_JOBS = max(1, int(os.environ.get("VARCLK_LOOP_JOBS", "4")))
+PREP_SLOTS = threading.BoundedSemaphore(PREP_JOBS)
 
 
 def prep_map(fn, items):
-    """Map fn over items on the preparation pool, keeping order; the first failure is raised."""
-    return common.pmap(fn, items, PREP_JOBS)
+    """Map fn over items on the preparation pool, keeping order; the first failure is raised.
+    Each call of fn holds a slot, so fn must not call prep_map itself."""
+    def held(x):
+        with PREP_SLOTS:
+            return fn(x)
+    return common.pmap(held, items, PREP_JOBS)
+
+
+def side_by_side(jobs):
+    """Start each job (a function of no argument) at once, on a thread of its own; their runs
+    take the pool's slots through prep_map."""
+    return common.pmap(lambda job: job(), jobs, len(jobs))
 
 
 # ---- entry at CLOSE (DR28, DR40, DR44) ----
@@ -238,17 +252,22 @@ def free_running(corner, netlist, tag, points):
     return out
 
 
+# the band search's count at F_RING (varclk_seq's M_SEARCH): div_clk's edges in 1024 REF periods
+M_SEARCH = 1024
+
+
 def pick_band(f):
-    """f: {(band, vc): Hz or None} at VLO and VHI. The band whose span holds F_RING with the
-    largest margin in frequency (the logic's rule), or None."""
+    """f: {(band, vc): Hz or None} at VLO and VHI. The logic's band search on these points: from
+    band 7 down, the band whose counts at vlo and vhi hold M_SEARCH with the largest margin in
+    counts, the first one found on a tie. Returns (band, margin in counts) or None."""
     best = None
-    for b in range(8):
+    for b in range(7, -1, -1):
         lo_f, hi_f = f.get((b, VLO)), f.get((b, VHI))
         if lo_f is None or hi_f is None:
             continue
-        lo, hi = sorted((lo_f, hi_f))
-        if lo <= F_RING <= hi:
-            margin = min(math.log(F_RING / lo), math.log(hi / F_RING))
+        lo, hi = (M_SEARCH * x / F_RING for x in (lo_f, hi_f))
+        if lo <= M_SEARCH <= hi:
+            margin = min(M_SEARCH - lo, hi - M_SEARCH)
             if best is None or margin > best[1]:
                 best = (b, margin)
     return best
@@ -277,7 +296,8 @@ def find_band_and_vc(corner, netlist, f=None):
     if fhi <= flo:
         raise BenchError(f"band {band}: the frequency does not rise with vc ({flo:.4g}, {fhi:.4g} Hz)")
     vc0 = VLO + (F_RING - flo) / (fhi - flo) * (VHI - VLO)
-    note(f"band {band} (margin {100 * best[1]:.1f} % in frequency), vc estimate {vc0:.4f} V")
+    note(f"band {band} by the logic's band search (margin {best[1]:.1f} of {M_SEARCH} counts), "
+         f"vc estimate {vc0:.4f} V")
     step = 0.015
     vcs = [min(max(vc0 + d, VC_MIN), VC_MAX) for d in (-step, 0.0, step)]
     if len(set(round(v, 6) for v in vcs)) < 3:
@@ -762,11 +782,33 @@ def osc_fit(points):
     return float(f0), float(k1), float(k2), vm
 
 
-def settle_top(corner, fit):
-    """mdll_settle.spice in the run folder: the top with line and div8 replaced by the oscillator,
-    obuf by a resistor (CLKOUT is not judged in this run), and the wire loads of the nets that
-    only line and div8 drove left out."""
+# the oscillator's delays: its parameter and the model's fitted name
+OSC_TIMING = [("mref", "MUX_REF_SHARE"), ("mring", "MUX_RING_SHARE"), ("tap1", "TAP1_SHARE"),
+              ("trep", "REPLICA_BUFFER_DELAY"), ("skew", "REPLICA_SKEW"),
+              ("topen", "DIV8_OPEN_DELAY"), ("tclose", "DIV8_CLOSE_DELAY"),
+              ("tclock", "DIV8_CLOCK_DELAY")]
+
+
+def osc_timing(params):
+    """The oscillator's delay parameters from the model's fit at the corner: {name: value}."""
+    out = {}
+    for name, fitted in OSC_TIMING:
+        value = params.get(fitted)
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"oscillator: the fit gives no {fitted}")
+        out[name] = float(value)
+    return out
+
+
+def settle_top(corner, fit, timing):
+    """mdll_settle.spice in the run folder: the top with line and div8 replaced by the oscillator
+    (f(vc) from the free-running points, the delays of `timing` from the model's fit), obuf by a
+    resistor (CLKOUT is not judged in this run), and the wire loads of the nets that only line
+    and div8 drove left out."""
     f0, k1, k2, vm = fit
+    if sorted(timing) != sorted(name for name, _ in OSC_TIMING):
+        raise BenchError(f"oscillator: delays {sorted(timing)} are not the fitted set")
+    delays = " ".join(f"{name}={timing[name]:.6e}" for name, _ in OSC_TIMING)
     out = ["* mdll_settle.spice: written by benches/bench_loop.py (settle_top) from spice/mdll.spice",
            f"* line and div8 replaced by the oscillator fitted at {corner.name}"]
     for line in open(TOP).read().splitlines():
@@ -782,6 +824,7 @@ def settle_top(corner, fit):
             line = line.replace(" mdll ", " mdll_settle ", 1)
         if t and t[0].lower() == ".ends":
             out.append(f"Xosc {OSC_PORTS} osc f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} vm={vm:.6f}")
+            out.append(f"+ {delays}")
             line = ".ends mdll_settle"
         out.append(line)
     path = os.path.join(corner.dir, "mdll_settle.spice")
@@ -790,8 +833,8 @@ def settle_top(corner, fit):
     return path
 
 
-def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit):
-    top = settle_top(corner, fit)
+def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit, timing):
+    top = settle_top(corner, fit, timing)
     return loop_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, top,
                     "mdll_settle", SETTLE_STEPS, "settle")
 
@@ -1013,7 +1056,8 @@ def judge_settle(corner, t, w, cap):
              f"{e * 1e12:+7.2f} ps, vc {wave['v(vc)'][i]:.4f} V")
     ph = phase_locked(errs)
     flag = flag_high(t, wave["v(o_locked)"], half, t_a, t_b)
-    times = {"t_close": close, "t_lock": t_lock, "t_a": t_a, "t_b": t_b}
+    times = {"t_close": close, "t_lock": t_lock, "t_a": t_a, "t_b": t_b,
+             "vc_mean": vc_at_edges(t, wave["v(vc)"], edges[:-1])}
     return int(ph and flag), ph, times, errs
 
 
@@ -1077,13 +1121,19 @@ def transistor_tau(corner, t, w, edges, k_step):
     return tau
 
 
-def model_params(corner, band, points, vc_lock, s_up, s_dn, gcode, c_skew, path):
-    """The corner's model parameters, fitted near the lock point from this bench's own runs: the
-    lock band's f table within MODEL_FIT_SPAN of vc from the quadratic through the free-running
-    points, and the pump's unit so that the model's UP and DN mean slope at G = 32 is the
-    measured one. The other entries are the corner's committed set (model/params, written by the
-    model bench's generator), because the step's decay is set by Kvco and Icp / C."""
-    base = os.path.join(common.ROOT, "model", "params", f"{corner.name}.txt")
+MODEL_DIR = os.path.join(common.ROOT, "model")
+
+
+def model_params(base, band, points, vc_lock, s_up, s_dn, gcode, c_skew, path):
+    """The model's parameters for the step: the set this bench fitted at its corner (base), with
+    the lock band's f table within MODEL_FIT_SPAN of vc from the quadratic through the
+    free-running points, and the pump's unit so that the model's UP and DN mean slope at G = 32
+    is the measured one, because the step's decay is set by Kvco and Icp / C. A base under the
+    project's model folder is refused: a committed set follows the circuits only when it is
+    written again, so the comparison would not see a change in them."""
+    root = os.path.realpath(MODEL_DIR) + os.sep
+    if os.path.realpath(base).startswith(root):
+        raise BenchError(f"model fit: {base} is a committed parameter set; the loop bench fits its own")
     values = model_run.read_values(base)
     vcs, fs = points
     quad = np.polyfit(vcs, fs, 2)
@@ -1102,18 +1152,16 @@ def model_params(corner, band, points, vc_lock, s_up, s_dn, gcode, c_skew, path)
     overrides["CP_PULSE_GAIN"] = c_skew / (measured * gcode / G_NOM)
     note(f"model near the lock point: band {band} f table at "
          + ", ".join(f"{k[-3:]} mV {v / 1e9:.4f} GHz" for k, v in overrides.items() if k.startswith("F_"))
-         + f"; pump unit x{measured / icp:.4f} of the committed set, pulse gain "
+         + f"; pump unit x{measured / icp:.4f} of the fit's, pulse gain "
          f"{overrides['CP_PULSE_GAIN']:.4f}")
     return model_run.write_overridden(base, overrides, path, "loop bench, near the lock point")
 
 
-def model_tau(corner, band, gcode, trim, vc_lock, points, s_up, s_dn, c_skew):
+def model_tau(corner, model, base, band, gcode, trim, vc_lock, points, s_up, s_dn, c_skew):
     """tau of the model's relaxation after the same REF step, entered at ALIGN with the codes of
-    the transistor run."""
-    folder = os.path.join(corner.dir, "model")
-    params = model_params(corner, band, points, vc_lock, s_up, s_dn, gcode, c_skew,
+    the transistor run, on the bench's own fit (base) with the near-lock entries."""
+    params = model_params(base, band, points, vc_lock, s_up, s_dn, gcode, c_skew,
                           os.path.join(corner.dir, "model_params.txt"))
-    model = model_run.Model(folder)
     values, d = model.run("step", params, "step", fref=f"{F_REF:.6g}", step_ps=f"{STEP * 1e12:.3g}",
                           band=band, gain=gcode, trim=trim, vc=f"{vc_lock:.6f}", out="samples.txt")
     if model_run.number(values, "locked", int) != 1 or \
@@ -1125,6 +1173,53 @@ def model_tau(corner, band, gcode, trim, vc_lock, points, s_up, s_dn, c_skew):
          f"{tau * 1e9:.3f} ns ({relaxation.bandwidth_hz(tau) / 1e6:.2f} MHz), decay "
          f"{a * 1e3:+.3f} mV, fit residual {rms * 1e6:.1f} uV")
     return tau
+
+
+def own_fit(corner, netlist):
+    """The model's fit at the bench's corner on the preparation pool, written into the run folder
+    (fit_params.txt). Returns (parameters, path)."""
+    import model_fit      # model_fit imports this module
+    started = time.time()
+    params, sources = model_fit.fit(corner, netlist, pool=prep_map)
+    path = os.path.join(corner.dir, "fit_params.txt")
+    model_fit.write_params(path, params, sources, corner.name, generator="benches/bench_loop.py",
+                           runs="the loop bench")
+    note(f"model parameters fitted from this run's block decks into {path} "
+         f"({time.time() - started:.0f} s)")
+    return params, path
+
+
+def model_bringup(model, params):
+    """The logic's bring-up in the model at F_REF on the fitted set: (band, G)."""
+    values, d = model.run(f"bringup_{F_REF / 1e6:.0f}", params, "bringup", fref=f"{F_REF:.6g}")
+    if model_run.number(values, "locked", int) != 1:
+        raise BenchError(f"model: the bring-up did not lock at {F_REF / 1e6:.0f} MHz ({d}/run.log)")
+    band, gain = model_run.number(values, "band", int), model_run.number(values, "gain", int)
+    note(f"model's bring-up at {F_REF / 1e6:.0f} MHz: band {band}, G {gain}, trim "
+         f"{values.get('trim')}, lock vc {values.get('lock_vc')} V")
+    return band, gain
+
+
+def vc_at_edges(t, vc, edges):
+    """Mean of vc at the given edge times."""
+    t = check_times(t, "vc")
+    vc = np.asarray(vc, dtype=float)
+    e = np.asarray(edges, dtype=float)
+    if vc.shape != t.shape or not np.all(np.isfinite(vc)) or e.size == 0:
+        raise BenchError("vc: samples garbled or no edges")
+    if e.min() < t[0] or e.max() > t[-1]:
+        raise BenchError("vc: an edge lies outside the record")
+    return float(np.mean(np.interp(e, t, vc)))
+
+
+def judged_vc(corner, t, w, edges, k_step):
+    """The transistor run's mean vc at refr over the LAST cycles it judges (judge_cycles)."""
+    wave = dict(zip(CYCLE_WAVES, w))
+    ref_r = common.crossings(t, wave["v(xdut.refr)"], corner.vdd / 2)
+    k = np.searchsorted(ref_r, edges)
+    if np.any(k >= len(ref_r)):
+        raise BenchError("transistor run: refr has no edge for every REF edge")
+    return vc_at_edges(t, wave["v(vc)"], ref_r[k][k_step - LAST:k_step])
 
 
 def step_error_pct(tau_model, tau_transistor):
@@ -1144,16 +1239,29 @@ def run(corner):
         note(f"DEVELOPMENT RUN on stand-ins for {', '.join(names)}: no figure is printed")
     netlist = netlist_copy(corner, names)
 
-    # band survey and the PFD's null windows side by side
+    # band survey, the PFD's null windows, the model's fit and its build side by side
     jobs = [lambda: band_survey(corner, netlist, prep_map),
-            lambda: pfd_windows(corner, netlist, prep_map)]
-    survey, pfd = prep_map(lambda job: job(), jobs)
+            lambda: pfd_windows(corner, netlist, prep_map),
+            lambda: own_fit(corner, netlist),
+            lambda: prep_map(lambda folder: model_run.Model(folder),
+                             [os.path.join(corner.dir, "model")])[0]]
+    survey, pfd, (fitted, base), model = side_by_side(jobs)
+    note(f"survey, PFD windows and the model's fit ready in {time.time() - t_start:.0f} s")
+    model_band, model_gain = model_bringup(model, base)
+
+    # entry at the band of the logic's search on the survey, beside the model's bring-up
     band, vc_lock, kvco, points = find_band_and_vc(corner, netlist, survey)
+    band_error = abs(band - model_band)
+    note(f"entry band {band} (the logic's band search on this bench's survey), model's bring-up "
+         f"band {model_band} at {F_REF / 1e6:.0f} MHz: entry band error {band_error}")
     s_up, s_dn = pump_slope(corner, netlist, vc_lock)
     gcode, g32 = gain_code(kvco, s_up, s_dn)
     note(f"pump at G = {G_NOM}: {s_up / 1e6:.2f} V/us UP, {s_dn / 1e6:.2f} V/us DN; g(32) = {g32:.4f}")
+    note(f"G {gcode} from this bench's pump and tuning runs, {model_gain} from the model's "
+         f"bring-up (its own calibration)")
     if not names:
         emit("g_code", gcode, "{:d}")
+        emit("entry_band_error", band_error, "{:d}")
     if not 1 <= gcode <= 63:
         raise BenchError(f"G = {gcode} for g = {G_TARGET} is outside 1..63 (cal_err)")
     g = g32 * gcode / G_NOM
@@ -1178,9 +1286,11 @@ def run(corner):
     # run waits for the settling run's trim: at tt the entry's preset (two codes above the walked
     # one) gave refr - fb -1.22 ps and DJ 3.90 ps against 2.18 ps at the walked code.
     fit = osc_fit(points)
+    timing = osc_timing(fitted)
     note(f"oscillator fitted in band {band}: f = {fit[0] / 1e9:.4f} GHz {fit[1] / 1e9:+.3f} GHz/V "
-         f"(vc - {fit[3]:.4f} V) {fit[2] / 1e9:+.2f} GHz/V^2 (vc - {fit[3]:.4f} V)^2")
-    d, (t, w) = settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit)
+         f"(vc - {fit[3]:.4f} V) {fit[2] / 1e9:+.2f} GHz/V^2 (vc - {fit[3]:.4f} V)^2; delays from "
+         f"the model's fit: " + ", ".join(f"{k} {v:.4g}" for k, v in timing.items()))
+    d, (t, w) = settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit, timing)
     settled, ph_a, times, errs = judge_settle(corner, t, w, cap)
     trim_lock = int(np.round(dict(zip(WAVES, w))["trim"][-1]))
     residual = trim_residual(errs, flip, b, c)
@@ -1191,9 +1301,14 @@ def run(corner):
         f.write("".join(f"{k} {v if v is not None else 'none'}\n" for k, v in times.items()))
     jobs = [lambda: cycles_run(corner, netlist, band, vc_lock, gcode, trim_lock, g)]
     if not names:
-        jobs.append(lambda: model_tau(corner, band, gcode, trim_lock, vc_lock, points, s_up, s_dn, c))
+        jobs.append(lambda: model_tau(corner, model, base, band, gcode, trim_lock, vc_lock, points,
+                                      s_up, s_dn, c))
     (t, w, k_step, edges), *tau_model = prep_map(lambda job: job(), jobs)
     ph_b, count_ok, sign_ok, dj, pmw = judge_cycles(corner, t, w, edges, k_step)
+    vc_cycles = judged_vc(corner, t, w, edges, k_step)
+    vc_offset = (times["vc_mean"] - vc_cycles) * 1e3
+    note(f"lock vc: settling run {times['vc_mean']:.4f} V, transistor run {vc_cycles:.4f} V over "
+         f"their judged cycles: {vc_offset:+.2f} mV")
     tau = transistor_tau(corner, t, w, edges, k_step)
     locked = int(settled and ph_b and count_ok and sign_ok)
     note(f"locked: settling run {settled} (flag and REF to fb), transistor run REF to fb {ph_b}, "
@@ -1210,5 +1325,6 @@ def run(corner):
     emit("dj_pp_ps", dj, "{:.3f}")
     emit("power_mw", pmw, "{:.4f}")
     emit("trim_residual", residual, "{:.3f}")
+    emit("settle_vc_offset_mv", vc_offset, "{:.2f}")
     tau_model = tau_model[0]
     emit("step_error_pct", step_error_pct(tau_model, tau), "{:.2f}")

@@ -695,8 +695,10 @@ GROUPS = [("supply", ["VDD"]),
           ("line: f(vc, band) in Hz", [table_name(b, v) for b in BANDS for v in VC_GRID])]
 
 
-def write_params(path, params, sources, corner_name, generator="benches/model_fit.py"):
-    """The parameter file in the format varclk_params.sv's load() reads."""
+def write_params(path, params, sources, corner_name, generator="benches/model_fit.py",
+                 runs="the model bench"):
+    """The parameter file in the format varclk_params.sv's load() reads; `runs` names the bench
+    whose block runs it holds."""
     check(params, sources)
     listed = [n for _, names in GROUPS for n in names]
     if sorted(listed) != sorted(NAMES):
@@ -706,7 +708,7 @@ def write_params(path, params, sources, corner_name, generator="benches/model_fi
             raise common.BenchError(f"{name}: its source is empty or spans lines")
     width = max(len(n) for n in NAMES) + 2
     out = [RULE, f"# {os.path.basename(path)}: varclk model parameters at {corner_name}", RULE, "",
-           f"# Written by {generator} from the block runs of the model bench at {corner_name}.", ""]
+           f"# Written by {generator} from the block runs of {runs} at {corner_name}.", ""]
     for title, names in GROUPS:
         out.append(f"# {title}")
         for name in names:

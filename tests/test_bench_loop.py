@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # test_bench_loop.py: the loop bench's measurements on known signals
 # ----------------------------------------------------------------------
+import os
+
 import numpy as np
 import pytest
 
@@ -165,6 +167,19 @@ def test_band_pick_takes_the_largest_margin():
     f[(3, 0.325)] = 4.05e9
     assert bench_loop.pick_band(f)[0] == 4
     assert bench_loop.pick_band({(0, 0.125): 5e9, (0, 0.325): 6e9}) is None
+
+
+def test_band_pick_is_the_logics_count_margin_not_the_relative_one():
+    # margins of 128 counts in band 2 and 133.1 in band 5; by frequency ratio band 2 would win
+    # (ln 4.55/4 = 0.129 against ln 4.52/4 = 0.122)
+    f = {(2, 0.125): 3.5e9, (2, 0.325): 4.55e9, (5, 0.125): 3.48e9, (5, 0.325): 4.52e9}
+    band, margin = bench_loop.pick_band(f)
+    assert band == 5 and margin == pytest.approx(1024 * 0.52 / 4, rel=1e-9)
+    f[(5, 0.325)] = 4.49e9
+    assert bench_loop.pick_band(f)[0] == 2
+    # a tie keeps the slower band, which the search reaches first
+    tie = {(6, 0.125): 3.5e9, (6, 0.325): 4.5e9, (1, 0.125): 3.5e9, (1, 0.325): 4.5e9}
+    assert bench_loop.pick_band(tie)[0] == 6
 
 
 # the stand-in switch
@@ -338,13 +353,40 @@ def test_osc_fit_recovers_the_quadratic_through_the_free_running_points():
 def test_settle_top_swaps_line_and_div8_for_the_oscillator(tmp_path):
     class Corner:
         name, dir = "tt", str(tmp_path)
-    path = bench_loop.settle_top(Corner(), (4e9, 5.9e9, 0.0, 0.195))
+    timing = dict(mref=0.28, mring=0.15, tap1=0.3, trep=17e-12, skew=2e-12, topen=6.6e-12,
+                  tclose=6.7e-12, tclock=51e-12)
+    path = bench_loop.settle_top(Corner(), (4e9, 5.9e9, 0.0, 0.195), timing)
     text = open(path).read()
     first = [l.split()[0] for l in text.splitlines() if l.strip() and not l.startswith(("*", "+"))]
     assert not {"Xline", "Xdiv8", "Xobuf", "Cw_tap1", "Cw_tap4", "Cw_fbd"} & set(first)
     assert first.count("Xosc") == 1 and "Rclkout" in first and "Xpfd" in first and "Xcp" in first
     assert ".subckt mdll_settle ref band2" in text and ".ends mdll_settle" in text
     assert "f0=4.000000e+09 k1=5.900000e+09" in text
+    assert "+ mref=2.800000e-01 mring=1.500000e-01 tap1=3.000000e-01 trep=1.700000e-11" in text
+    with pytest.raises(BenchError):
+        bench_loop.settle_top(Corner(), (4e9, 5.9e9, 0.0, 0.195), {"mref": 0.28})
+
+
+def test_osc_timing_takes_the_fitted_delays_and_refuses_a_missing_one():
+    params = {"MUX_REF_SHARE": 0.28, "MUX_RING_SHARE": 0.15, "TAP1_SHARE": 0.3,
+              "REPLICA_BUFFER_DELAY": 17e-12, "REPLICA_SKEW": -2e-12, "DIV8_OPEN_DELAY": 6e-12,
+              "DIV8_CLOSE_DELAY": 7e-12, "DIV8_CLOCK_DELAY": 51e-12, "PFD_DELAY": 15e-12}
+    timing = bench_loop.osc_timing(params)
+    assert timing["skew"] == -2e-12 and timing["tclose"] == 7e-12 and timing["mref"] == 0.28
+    assert "PFD_DELAY" not in timing and len(timing) == 8
+    del params["DIV8_CLOCK_DELAY"]
+    with pytest.raises(BenchError):
+        bench_loop.osc_timing(params)
+
+
+# the model's step starts from the bench's own fit
+
+def test_model_params_refuse_a_committed_set(tmp_path):
+    committed = os.path.join(bench_loop.MODEL_DIR, "params", "tt.txt")
+    with pytest.raises(BenchError, match="committed"):
+        bench_loop.model_params(committed, 3, ([0.18, 0.195, 0.21], [3.9e9, 4e9, 4.1e9]), 0.195,
+                                1e8, 1e8, 32, 1e-6, str(tmp_path / "out.txt"))
+    assert not (tmp_path / "out.txt").exists()
 
 
 def test_osc_puts_fb_eight_cycles_after_the_injected_edge(tmp_path):
