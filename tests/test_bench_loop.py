@@ -441,3 +441,74 @@ wrdata osc.dat v(refr) v(fb) v(sel) v(div_clk)
         assert len(f_down) == 1 and f_down[0] > down[0]
     # the first window after ALIGN's release is held by q rather than the window: 0.6 ps apart
     assert 0 < min(lags) and max(lags) < 5e-12 and max(lags[1:]) - min(lags[1:]) < 0.1e-12
+
+
+def osc_edges(folder, params):
+    """The oscillator alone at 4.1 GHz and 500 MHz with the given delays: after ALIGN, refr's
+    rises and the first rise of fb, sel and div_clk after each, and sel's first fall (s)."""
+    import subprocess
+    import common
+    text = " ".join(f"{k}={v}" for k, v in params.items())
+    deck = f"""* osc alone
+.include {bench_loop.OSC}
+Vdd vdd 0 0.7
+Vss vss 0 0
+Vref ref 0 PULSE(0 0.7 0.49n 20p 20p 0.98n 2n)
+Vvc vc 0 0.2
+Vrst rst_n 0 PWL(0 0 1n 0 1.01n 0.7)
+Valign align 0 PWL(0 0 1n 0 1.01n 0.7 5.52n 0.7 5.53n 0)
+Vinj inj_en 0 PWL(0 0 5.52n 0 5.53n 0.7)
+Xosc ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss osc f0=4.1e9 k1=5e9 k2=0 vm=0.2
++ {text}
+Csel sel 0 1f
+Cselr selr 0 1f
+Crefr refr 0 1f
+Cfb fb 0 1f
+Cdiv div_clk 0 1f
+.control
+tran 1p 20n 0 5p uic
+wrdata osc.dat v(ref) v(refr) v(fb) v(sel) v(div_clk)
+.endc
+.end
+"""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
+        f.write(deck)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                       timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    a = np.loadtxt(os.path.join(folder, "osc.dat"))
+    t = a[:, 0]
+    ref, refr, fb, sel, div = (common.crossings(t, a[:, k], 0.35) for k in (1, 3, 5, 7, 9))
+    sel_f = common.crossings(t, a[:, 7], 0.35, rising=False)
+    refr = refr[(refr > 8e-9) & (refr < 17e-9)]
+
+    def one(x, a, b):
+        out = []
+        for r in refr:
+            k = x[(x > r + a) & (x < r + b)]
+            assert len(k) == 1
+            out.append(k[0])
+        return np.array(out)
+    return dict(ref=one(ref, -1e-9, 0.0), refr=refr, fb=one(fb, 1e-9, 3e-9),
+                sel=one(sel, 1e-9, 3e-9), sel_f=one(sel_f, 0.0, 1e-9), div=one(div, 0.0, 2e-9))
+
+
+def test_osc_moves_its_edges_by_the_fitted_delays(tmp_path):
+    """refr, fb, the window and div_clk each move by the change of its own fitted delay, in
+    cycles of the ring where the fit gives a share of T/2."""
+    base = dict(mref=0.28, mring=0.15, tap1=0.3, trep=17e-12, skew=2e-12, topen=6e-12,
+                tclose=7e-12, tclock=50e-12)
+    moved = dict(base, mref=0.48, skew=-3e-12, topen=26e-12, tclose=37e-12, tclock=90e-12)
+    a = osc_edges(str(tmp_path / "a"), base)
+    b = osc_edges(str(tmp_path / "b"), moved)
+    shift = lambda key, ref: float(np.mean((b[key] - b[ref]) - (a[key] - a[ref])))
+    t_ring = 1 / 4.1e9
+    # refr after REF: half the mux share's change, in ring cycles
+    assert shift("refr", "ref") == pytest.approx(0.1 * t_ring, abs=0.3e-12)
+    # fb after refr: the skew's change (the mux's ring share cancels between n5 and fb)
+    assert shift("fb", "refr") == pytest.approx(-5e-12, abs=0.3e-12)
+    # the window opens 20 ps later and closes 30 ps later, div_clk rises 40 ps later
+    assert shift("sel", "refr") == pytest.approx(20e-12, abs=0.5e-12)
+    assert shift("sel_f", "refr") == pytest.approx(30e-12, abs=0.5e-12)
+    assert shift("div", "refr") == pytest.approx(40e-12, abs=0.5e-12)
