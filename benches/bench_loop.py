@@ -1195,8 +1195,7 @@ def model_bringup(model, params):
     if model_run.number(values, "locked", int) != 1:
         raise BenchError(f"model: the bring-up did not lock at {F_REF / 1e6:.0f} MHz ({d}/run.log)")
     band, gain = model_run.number(values, "band", int), model_run.number(values, "gain", int)
-    note(f"model's bring-up at {F_REF / 1e6:.0f} MHz: band {band}, G {gain}, trim "
-         f"{values.get('trim')}, lock vc {values.get('lock_vc')} V")
+    note(f"model's bring-up at {F_REF / 1e6:.0f} MHz: band {band}, G {gain}, trim {values.get('trim')}")
     return band, gain
 
 
