@@ -140,10 +140,14 @@ The whole transistor loop took 40 to 75 minutes a corner, so the loop bench (`lo
 specification's two runs in its place, and each figure names its run. The settling run has line
 and div8 replaced by a behavioural oscillator and dividers (`spice/behavioural/osc.spice`): its
 frequency is a quadratic in vc through the bench's own three free-running points of vi, rbias and
-the line in the lock band, REF is injected in every window, and fb rises at the ring's own 8th
-edge. The PFD, pump, filter, converter and bias are transistors, and the logic is co-simulated. The
+the line in the lock band, and REF is injected in every window. Its delays are those of the model's
+fit at the corner, which the bench runs in its own preparation pool beside the band survey: refr
+lags REF by the mux's REF share and the replica buffer, fb rises at the ring's 8th edge through the
+mux's ring share, the replica buffer and the replica skew, and the window and div_clk follow tap1
+by div8's open, close and clock delays. The PFD, pump, filter, converter and bias are transistors, and the logic is co-simulated. The
 settling run enters the logic at ALIGN through register writes of band, G, a trim preset, SETTLE,
-LOCK_N and TRIM_N, all taken from the bench's own preparation runs at the corner, and sets vc near
+LOCK_N and TRIM_N, all taken from the bench's own preparation runs at the corner (the band by the
+logic's own search, the largest count margin at vlo and vhi, on the bench's survey), and sets vc near
 its lock value in place of the FLL, which the model bench runs. A behavioural source holds vc 10 mV
 below the lock value predicted by the free-running runs while the logic holds the pump, and is
 exactly zero once hold falls. The trim is preset two codes above the null measured from the PFD
@@ -164,9 +168,12 @@ edges in each judged cycle) and a correction of the right sign (DN in the step's
 error shrinking), and gives REF to fb, the DJ, the power and the loop's time constant τ from vc's
 relaxation after the step, one sample a REF cycle with the step's own cycle left out. `locked` needs
 the settling run's flag and REF to fb and the transistor run's REF to fb, count and sign. Beside the
-transistor run the model runs the same step with the same codes, fitted near the lock point from the
-bench's own preparation runs (the lock band's frequency, the pump's held current and its charge a
-second of skew), and the bench prints `step_error_pct`.
+transistor run the model runs the same step with the same codes on the bench's own fit, with the
+entries near the lock point taken from its preparation runs (the lock band's frequency, the pump's
+held current and its charge a second of skew), and the bench prints `step_error_pct`; a committed
+set under `model/` is refused. The bench also runs the model's bring-up at 500 MHz on its fit and
+prints `entry_band_error`, its entry band against the model's, and `settle_vc_offset_mv`, the
+settling run's lock vc against the transistor run's, each the mean at refr over its judged cycles.
 
 In the clean-clone CI run above the loop bench took 2350 / 1943 / 2894 s at tt / ss / ff (the
 whole transistor loop: 3919 / 3057 / 4605 s in the run of 16:07 on 2026-12-23). Settling runs: at tt

@@ -761,3 +761,34 @@ bench's step response, unless they name another run.
   tt / ss / ff against 3919 / 3057 / 4605 s). The clean-clone CI run of 10:36 on 2026-12-24 (commit 66c336d,
   with the raised cap) locked at every corner and ended in SIGNOFF OPEN after 4949 s (loop bench
   2557 / 2099 / 3497 s; ff's settling run stalled three times and ran again at 2 ps).
+- **The settling run locks 6 to 7 mV above the transistor run** (`loop_settle_vc`, limit ±2 mV;
+  loop runs of 01:26 on 2026-12-25, commit bec4c86: +6.33 / +7.32 mV at tt / ss; at ff
+  the transistor run was stopped, below). The
+  oscillator now takes the model's fitted mux and replica shares, the replica skew and div8's
+  delays from the bench's own fit, and the offset did not shrink (+5.1 / +5.9 / +4.6 mV before, at
+  other bands). Cause: the line in the whole top runs 0.47 % faster than in the bench's
+  free-running deck at the same vc (scratch run at tt, about 3.7 mV), and the oscillator locks 1.7
+  to 2.3 mV above its own fit's lock vc, of which the replica skew and the trimmed phase error give
+  about 1 mV. Open, attempts in `doc/attempts/loop_settle_vc.md`. Proposed: free-running points
+  from the whole top with rst_n low.
+- **At the logic's band the model's step at tt is 20.6 % faster than the transistors'**
+  (`step_error_pct`, limit 20; loop run of 01:26 on 2026-12-25 at tt, commit bec4c86: τ 5.116 ns
+  in the model against 6.446 ns, band 4, G 28). The loop bench now enters at the band of the
+  logic's search (4 / 2 / 5 at tt / ss / ff, the model's bring-up picks the same) and runs the
+  model on its own fit; ss gave 7.74 % (4.904 against 5.316 ns), ff no figure. At band 3 and the
+  committed parameter set the CI run of commit 595adea gave 8.71 % at tt. The transistors' g
+  after the step is 0.267 against the bench's 0.275, the model's 0.324. Cause not found; the two
+  changes (band and parameter set) were not run apart.
+- **At band 4 the settling run's trim at tt ended 0.85 steps from its null** (`loop_trim_residual`,
+  limit 0.5, pending; same run). The charge runs put the null at −2.65 and the preset at −1; TRIM
+  walked −1 to −4 and reversed, refr − fb +0.80 ps at −4 against the flip at +0.125 ps, a step
+  0.795 ps. ss gave 0.256 steps (trim −7, null −6.70); at ff the settling run ended at trim 7 (null +9.35),
+  +0.160 ps, about 0.05 steps from the notes, but the bench printed no figure. The
+  closed loop's null lies about 0.85 code below the charge runs' at tt, as at ss before (DR44).
+- **With a preparation pool of one the loop bench at ff ran past signoff's 80 minutes** (loop run
+  of 01:26 on 2026-12-25, commit bec4c86, VARCLK_LOOP_JOBS=1 with three corners side by side on a
+  shared machine). The model's fit, now in the bench's own preparation, ran its 16 decks one at a
+  time: the survey, PFD windows and fit took 1693 / 1962 / 1757 s at ff / ss / tt. ff's settling
+  run then stalled at 3.5, 3 and 2.5 ps (67.59, 59.57 and 78.64 ns) and took 1648 s at 2 ps, so
+  its transistor run was stopped and ff printed no figure (tt 4710 s, ss 4268 s). The design review
+  measured the fit at 153 s on a pool of six at tt (DR45). Open: ff was not run again.
