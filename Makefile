@@ -36,8 +36,9 @@ tests:
 	$(PYTHON) -m pytest -q tests
 
 # params: the logic testbench's model parameters, written by the model bench's fit at each corner
-# (benches/model_fit.py) and copied here. No bench reads them but the model bench, which compares. signoff sim exits non-zero when a row is missed; the
-# copy fails only when the bench wrote no parameter file.
+# (benches/model_fit.py) and copied here. No bench reads them but the model bench, which compares
+# its own fit with them. signoff sim exits non-zero when a row is missed; the copy fails only when
+# the bench wrote no parameter file.
 MODEL_RUN := build/signoff/varclk.sim.model/spec/model
 
 params:

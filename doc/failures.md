@@ -761,3 +761,20 @@ bench's step response, unless they name another run.
   tt / ss / ff against 3919 / 3057 / 4605 s). The clean-clone CI run of 10:36 on 2026-12-24 (commit 66c336d,
   with the raised cap) locked at every corner and ended in SIGNOFF OPEN after 4949 s (loop bench
   2557 / 2099 / 3497 s; ff's settling run stalled three times and ran again at 2 ps).
+- **The loop bench from its own fit and at the logic's band moved two met rows** (development
+  runs of 01:26 to 03:06 on 2026-12-25, `signoff sim signoff/varclk.toml loop --corner ff,ss,tt`
+  on the branch loop-fit, commit bec4c86, kept in the history by a merge that takes none of its
+  changes). The bench ran the model's fit in its own preparation (DR45), entered at the band of
+  the logic's search (4 / 2 / 5 at tt / ss / ff, equal to the model's bring-up band at every
+  corner, DR51) and gave the settling run's oscillator the fitted mux and replica shares, replica
+  skew and div8 delays (DR46). At tt the model's step came out 20.63 % faster than the
+  transistors' (`model_agreement`, limit 20: τ 5.116 against 6.446 ns, band 4, G 28; 8.71 % at
+  band 3 in the CI run of commit 595adea) and the settling run's trim ended 0.848 steps from its
+  flip (`loop_trim_residual`, limit 0.5: TRIM walked −1 to −4 and reversed, refr − fb +0.80 ps
+  against the flip at +0.125 ps, a step 0.795 ps). ss met both (7.74 % and 0.256 steps). The
+  settling run locked +6.33 / +7.32 mV above the transistor run at tt / ss (planned row
+  `loop_settle_vc`, ±2 mV), no nearer than before. With a preparation pool of one on a shared
+  machine the survey, PFD windows and fit took 1693 to 1962 s, and at ff the transistor run was
+  stopped at signoff's 80 minutes. Cause of the step error not found: the band and the parameter
+  set were not run apart. The change is not landed, because a met row must stay met; the
+  attempts are in `doc/attempts/loop_settle_vc.md`.
