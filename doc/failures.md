@@ -379,6 +379,38 @@ loop --corner tt`).
   charge runs read the null 1.3 steps high. Open: the cap allows a fourth decision (363.6 ns), and
   the bench's `minutes` is 100.
 
+- **The transistor run waited 40 ns for the pump's replica loop, but vc sets the wait.** The run
+  now starts the replica loop, vi and rbias from their operating point at the lock vc with the
+  run's G and trim (`pump_ic`: an operating point of vi + rbias + cp + lf, put into the top as
+  initial conditions). In a probe of the first 50 ns at tt (01:28 on 2026-12-25) q − vc was
+  −4.6 mV at CLOSE and within 0.05 mV of its final value four cycles later. vc itself settles from
+  the free-running runs' lock vc to where the injected line locks, 4.0 / 4.4 / 3.4 mV lower at tt /
+  ss / ff, with the loop's time constant, and the judged cycles need it flat: in the same probe vc
+  was still 0.11 mV from its final value 12 cycles after CLOSE, about 0.3 ps of DJ. The step
+  therefore comes five time constants after CLOSE and the 20 judged cycles (`step_edge`, edge 40
+  at g = 0.27 as before), and the run's length is unchanged. The table below compares the
+  transistor run alone, old and new, with the same codes (band, G and the walked trim of the CI
+  run of 16:19 on 2026-12-24: 3 / 26 / −1, 1 / 40 / −7, 5 / 16 / 7), from scratch runs started at
+  01:40 (old) and 02:23 (new, tt and ss) and from `signoff sim signoff/varclk.toml loop --corner
+  ff` of 02:23 (new, ff). Count (8 CLKOUT edges in every judged cycle) and sign were right in
+  every run. Wall times follow the machine's load from other benches, not the deck.
+
+  | Corner | refr − fb, first / last judged (ps) | DJ (ps) | Power (mW) | τ (ns) | vc over the judged cycles (µV) | Wall (s) |
+  |---|---|---|---|---|---|---|
+  | tt old | +0.46 / +0.53 | 2.217 | 0.7978 | 6.040 | +26 | 1883 |
+  | tt new | +0.61 / +0.53 | 2.167 | 0.7978 | 6.040 | −27 | 1433 |
+  | ss old | +1.21 / +1.57 | 1.823 | 0.6766 | 5.302 | +102 | 1725 |
+  | ss new | +1.92 / +1.56 | 1.664 | 0.6766 | 5.305 | −108 | 1268 |
+  | ff old | +0.71 / +0.69 | 1.309 | 0.9994 | 5.443 | −10 | 1916 |
+  | ff new | +0.72 / +0.69 | 1.307 | 0.9994 | 5.444 | −15 | 1514 |
+
+- **The settling run spent its first tries on steps that stall.** Fix: it starts at the step each
+  process corner passed at in the CI runs of 10:36 and 16:19 on 2026-12-24 (tt 3 ps, ss 3.5 ps,
+  ff 2 ps) and keeps the list after it. In the ff run of 02:23 above it passed at 2 ps with no
+  stall (1662 s beside other benches, against 1236 s with three stalls in the CI run of 16:19), and
+  the bench printed `locked = 1`, DJ 1.307 ps, power 0.9994 mW, trim residual 0.082 and
+  `step_error_pct` 5.12 in 3652 s on a preparation pool of one.
+
 ## 9. Logic
 
 The logic's testbench ran with typical parameters only until the model's parameters were loaded at
