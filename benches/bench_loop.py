@@ -1242,7 +1242,7 @@ def step_error_pct(tau_model, tau_transistor):
 
 def run(corner):
     t_start = time.time()
-    common.PRIORITY = True
+    common.PRIORITY = common.HIGH
     names = standins()
     if names:
         note(f"DEVELOPMENT RUN on stand-ins for {', '.join(names)}: no figure is printed")

@@ -156,6 +156,7 @@ def drift(corner, params):
 def run(corner):
     clock = Clock()
     os.nice(MODEL_NICE)
+    common.PRIORITY = common.LOW
     if not os.path.isdir(corner.dir):
         raise BenchError(f"no run folder {corner.dir}")
 

@@ -70,20 +70,25 @@ def pmap(fn, items, workers=None):
 # of their own, and a planted fault's corners run one after another on a core of their own. Every
 # simulator process therefore takes one of VARCLK_CORES slots (lock files shared by every bench on
 # the machine), so the pools can be wide and the machine still runs about one process a core.
-# The loop bench is the longest chain of runs, so its runs go first: while one of them waits for a
-# slot, no other bench takes a free one.
+# Runs go by the bench's priority: the loop bench is the longest chain of runs and goes first, the
+# model bench has the most runs and takes only what nobody else waits for. A waiting run of a
+# higher priority keeps the runs below it off a free slot.
 CORES = max(1, int(os.environ.get("VARCLK_CORES") or os.cpu_count() or 1))
 SLOTS = os.path.join(tempfile.gettempdir(), f"varclk-cores-{os.getuid()}")
-PRIORITY = False           # set by a bench whose runs go first
+HIGH, NORMAL, LOW = 0, 1, 2
+PRIORITY = NORMAL          # set by a bench whose runs go first (HIGH) or last (LOW)
+POLL = {HIGH: 0.05, NORMAL: 0.25, LOW: 0.5}
 
 
-def _priority_waiting():
+def _waiting_above(priority):
+    """True while a live run of a priority above `priority` waits for a slot."""
     for path in glob.glob(os.path.join(SLOTS, "wait-*")):
-        pid = os.path.basename(path).split("-")[1]
-        if os.path.exists(f"/proc/{pid}"):
+        _, level, pid, _ = os.path.basename(path).split("-")
+        if not os.path.exists(f"/proc/{pid}"):
+            with contextlib.suppress(OSError):
+                os.remove(path)
+        elif int(level) < priority:
             return True
-        with contextlib.suppress(OSError):
-            os.remove(path)
     return False
 
 
@@ -91,13 +96,14 @@ def _priority_waiting():
 def core_slot():
     """Hold one of the machine's CORES slots while a simulator process runs."""
     os.makedirs(SLOTS, exist_ok=True)
+    priority = PRIORITY
     flag = None
-    if PRIORITY:
-        flag = os.path.join(SLOTS, f"wait-{os.getpid()}-{threading.get_ident()}")
+    if priority < LOW:
+        flag = os.path.join(SLOTS, f"wait-{priority}-{os.getpid()}-{threading.get_ident()}")
         open(flag, "w").close()
     try:
         while True:
-            if PRIORITY or not _priority_waiting():
+            if not _waiting_above(priority):
                 for k in range(CORES):
                     handle = open(os.path.join(SLOTS, f"slot{k}"), "a")
                     try:
@@ -114,7 +120,7 @@ def core_slot():
                         fcntl.flock(handle, fcntl.LOCK_UN)
                         handle.close()
                     return
-            time.sleep(0.05 if PRIORITY else 0.25)
+            time.sleep(POLL[priority])
     finally:
         if flag:
             with contextlib.suppress(OSError):

@@ -147,13 +147,13 @@ def test_priority_waiter_goes_first(tmp_path, monkeypatch):
     monkeypatch.setattr(common, "SLOTS", str(tmp_path))
     monkeypatch.setattr(common, "CORES", 1)
     # a live priority waiter (this process) keeps an ordinary run off a free slot
-    (tmp_path / f"wait-{os.getpid()}-1").write_text("")
+    (tmp_path / f"wait-0-{os.getpid()}-1").write_text("")
     got = []
     worker = threading.Thread(target=lambda: got.append(common.core_slot().__enter__()))
     worker.start()
     worker.join(0.6)
     assert got == []
-    (tmp_path / f"wait-{os.getpid()}-1").unlink()
+    (tmp_path / f"wait-0-{os.getpid()}-1").unlink()
     worker.join(2)
     assert got == [0]
 
@@ -161,7 +161,25 @@ def test_priority_waiter_goes_first(tmp_path, monkeypatch):
 def test_stale_priority_flag_is_removed(tmp_path, monkeypatch):
     monkeypatch.setattr(common, "SLOTS", str(tmp_path))
     monkeypatch.setattr(common, "CORES", 1)
-    (tmp_path / "wait-999999999-1").write_text("")
+    (tmp_path / "wait-0-999999999-1").write_text("")
     with common.core_slot() as k:
         assert k == 0
-    assert not (tmp_path / "wait-999999999-1").exists()
+    assert not (tmp_path / "wait-0-999999999-1").exists()
+
+
+def test_low_priority_yields_to_ordinary_waiters(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "SLOTS", str(tmp_path))
+    monkeypatch.setattr(common, "CORES", 1)
+    monkeypatch.setattr(common, "PRIORITY", common.LOW)
+    (tmp_path / f"wait-1-{os.getpid()}-1").write_text("")
+    got = []
+    worker = threading.Thread(target=lambda: got.append(common.core_slot().__enter__()))
+    worker.start()
+    worker.join(1.2)
+    assert got == []
+    (tmp_path / f"wait-1-{os.getpid()}-1").unlink()
+    worker.join(2)
+    assert got == [0]
+    # a waiting low-priority run leaves no flag, so it holds back nobody
+    monkeypatch.setattr(common, "PRIORITY", common.NORMAL)
+    assert not common._waiting_above(common.NORMAL)
