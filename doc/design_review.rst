@@ -628,3 +628,101 @@ testbench with the ss and ff parameters, which it now does in every run.
        from those runs. The fit added the pump's tail after a pulse, its DN table by code, and its
        pulse gain (the charge a second of skew over the held current, 1.12 / 1.24 / 1.04)
 
+
+6. Findings on the model bench and the loop bench's two runs
+-------------------------------------------------------------
+
+The model bench, the loop bench and their netlists were read on the landed commit 595adea, with a
+clean-clone CI run of that commit read bench by bench. Each finding was checked against the code
+and that run's logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 25 20 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State
+   * - DR45
+     - The loop bench's model comparison started from the committed parameter file and replaced
+       at most 7 of its 187 entries, so after a circuit change the model's τ followed only
+       through those overrides.
+     - medium
+     - The loop bench runs the model's fit at its corner in its own preparation and starts the
+       comparison from it, with the near-lock overrides on top; no bench of a row reads
+       ``model/params`` except the model bench, which compares its own fit with it.
+     - ``loop`` row ``model_agreement`` from the bench's own fit, a test that the comparison
+       refuses a file under ``model/``; ``model`` row ``model_params_drift``
+     - open. The drift row is met (0.00 % at tt / ss / ff, CIRUN). The loop bench's own fit was
+       built and run on a development branch (runs of 01:26 on 2026-12-25) and not landed, because
+       together with DR51 it moved ``model_agreement`` at tt to 20.63 % (``doc/failures.md``,
+       section 8.3)
+   * - DR46
+     - The settling run's oscillator was fitted, its dividers and mux typed in: it locked 4.6 to
+       5.9 mV above the transistor run at every corner, and ``loop_trim_residual`` (1.248 steps at
+       ss) rests on that offset.
+     - medium
+     - The oscillator and dividers take the fitted mux and replica shares, the replica skew and
+       div8's delays; a row holds the two runs' lock vc within 2 mV.
+     - planned ``loop`` row ``loop_settle_vc``
+     - open: with the fitted delays the development runs of 01:26 gave +6.33 / +7.32 mV at tt /
+       ss (not landed). The line runs 0.47 % faster in the whole top than in the free-running deck
+       (``doc/attempts/loop_settle_vc.md``)
+   * - DR47
+     - The model picked each seed's trim with the nominal late arbiter, whose seed-to-seed σ is
+       0.5 to 0.8 ps, so the trimmed figure was optimistic.
+     - medium
+     - A late-skew sweep on each seed's netlist puts the seed's own flip into its parameters, and
+       a seed whose null is not found is counted in ``spo_unresolved``, never given a figure.
+     - ``model`` rows ``phase_error_trimmed`` and ``phase_error_seeds``, ``tests/test_model_spo.py``
+       (the seed's file carries its flip)
+     - built: the seeds' flips spread σ 0.46 / 0.63 / 0.32 ps at tt / ss / ff (model bench
+       development runs of 01:38, 02:28, 03:01). The rows are pending: 3 / 1 / 7 seeds without a
+       null, so the worst is not printed (CIRUN)
+   * - DR48
+     - The noise estimate's loop gain left out the pulse gain, so g was 12 / 24 / 4 % low and the
+       pump's share off by as much.
+     - low
+     - g from the bench's own 500 MHz relaxation, the pump's charge converted to time with the
+       pulse gain; the log prints both g.
+     - ``model`` row ``random_jitter``, ``tests/test_model_noise.py``
+     - met: g 0.3007 / 0.3258 / 0.2803 from the relaxation against 0.2942 / 0.3220 / 0.2759 from
+       the fit at tt / ss / ff (development runs above); RJCI
+   * - DR49
+     - The line's current is set by mirrors that do not match: the line ran 0.62 to 1.46 times
+       its nominal frequency over 30 seeds, and at ff two seeds have no band for 4 GHz.
+     - high
+     - Size the current-setting pairs for matching and hold range under the 30 seeds.
+     - planned ``mismatch`` bench rows
+     - open: not built yet
+   * - DR50
+     - CI spent its time where no fault is aimed: the pump fault reran the whole model bench with
+       its 30 seeds at three corners one after another, and the pools put 20 to 24 processes on 8
+       cores (a clean-clone run took 145 minutes).
+     - high
+     - Every simulator process takes one of the machine's core slots, the loop's first and the
+       model's last; signoff starts every bench at once (-j 18), so a fault's corners run side by
+       side; the model bench leaves out the noise and the seeds when the calibration fails, so the
+       pump fault stops after the model runs; the settling run starts at each corner's passing
+       step.
+     - CIRUN with the README's table of bench times
+     - CISTATE
+   * - DR51
+     - The loop bench locked on a band the logic never picks (3 at tt, 1 at ss, against the logic's
+       4 and 2).
+     - medium
+     - The loop bench takes the logic's band, or the model's bring-up band, and prints both.
+     - planned ``loop`` row ``loop_entry_band``
+     - open: built with DR45 and run at 01:26 (entry band equal to the model's, 4 / 2 / 5), not
+       landed with it
+   * - DR52
+     - The injection window opens only 30 ps before REF's edge at ss, so an early REF edge moves vc
+       4.6 times as far as a late one, and 40 ps early at 600 MHz loses lock.
+     - high
+     - Open the window earlier, so that REF's edge at lock sits near its middle.
+     - the model's vc step per ps for REF steps of ±40 ps, and sel's rise before REF printed by
+       the loop bench
+     - open: not built yet

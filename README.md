@@ -136,6 +136,10 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | goal `bandwidth_ratio` | 1.3382 (at most 2) | met |
 <!-- /RESULTS -->
 
+<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of CIRUNNAME -->
+BENCHTABLE
+<!-- /BENCH TIMES -->
+
 The whole transistor loop took 40 to 75 minutes a corner, so the loop bench (`loop`) runs the
 specification's two runs in its place, and each figure names its run. The settling run has line
 and div8 replaced by a behavioural oscillator and dividers (`spice/behavioural/osc.spice`): its
@@ -152,57 +156,49 @@ its third decision when the loop's null lies where those runs put it. SETTLE cov
 constants at the bench's own g before TRIM's first sample, and TRIM_N and LOCK_N are 3. The run
 ends 22.5 REF cycles after the lock flag. It gives the lock flag, REF to fb over the 20 cycles after
 it, and the row `loop_trim_residual` (refr − fb at lock against the skew at which `late` flips, in
-trim steps). Its maximum step is 3.5 ps; ngspice stalls it at some steps at fixed times ("timestep
-too small"), so a run that stalls is run again at the next step of a list that ends at 1.25 ps, and
-the log says where it stalled (`doc/failures.md`, section 11).
+trim steps). ngspice stalls it at some maximum steps at fixed times ("timestep too small"), so it
+starts at the step each process corner passed at (3, 3.5 and 2 ps at tt, ss and ff) and a run that
+stalls is run again at the next step of a list that ends at 1.25 ps (`doc/failures.md`, section 11).
 
 The transistor run then starts in lock on the whole top, every block as transistors, with the
 settling run's band, G and trim from sources instead of the logic: ALIGN as the logic times it,
-hold released at the lock vc, the pump's replica loop and five loop time constants, 20 judged
-cycles, then REF 20 ps later to the end, at a 1.25 ps step. It shows the right count (8 CLKOUT
-edges in each judged cycle) and a correction of the right sign (DN in the step's own cycle, and the
-error shrinking), and gives REF to fb, the DJ, the power and the loop's time constant τ from vc's
-relaxation after the step, one sample a REF cycle with the step's own cycle left out. `locked` needs
-the settling run's flag and REF to fb and the transistor run's REF to fb, count and sign. Beside the
-transistor run the model runs the same step with the same codes, fitted near the lock point from the
-bench's own preparation runs (the lock band's frequency, the pump's held current and its charge a
-second of skew), and the bench prints `step_error_pct`.
+hold released at the lock vc, the pump, vi and rbias started from their operating point at that vc,
+five loop time constants, 20 judged cycles, then REF 20 ps later to the end, at a 1.25 ps step. It
+shows the right count (8 CLKOUT edges in each judged cycle) and a correction of the right sign (DN
+in the step's own cycle, and the error shrinking), and gives REF to fb, the DJ, the power and the
+loop's time constant τ from vc's relaxation after the step, one sample a REF cycle with the step's
+own cycle left out. `locked` needs the settling run's flag and REF to fb and the transistor run's
+REF to fb, count and sign. Beside the transistor run the model runs the same step with the same
+codes, fitted near the lock point from the bench's own preparation runs (the lock band's frequency,
+the pump's held current and its charge a second of skew), and the bench prints `step_error_pct`.
+The comparison still starts from the committed parameter set: the bench's own fit (DR45), its entry
+at the logic's band (DR51) and the fitted oscillator delays (DR46) were run on a development branch
+and not landed (`signoff/pending`, `doc/failures.md` section 8.3).
 
-In the clean-clone CI run above the loop bench took 2350 / 1943 / 2894 s at tt / ss / ff (the
-whole transistor loop: 3919 / 3057 / 4605 s in the run of 16:07 on 2026-12-23). Settling runs: at tt
-band 3, G 26, trim preset 1, TRIM stepped to 0 and −1 and reversed, flag at 267.5 ns (as in the
-whole loop), refr − fb +0.25 ps, 0.13 trim steps from the flip of `late`, at a 3 ps step after a
-stall at 3.5 ps (681 s); at ss band 1, G 40, trim −5 to −7, flag at 267.5 ns, 1.248 steps (pending,
-see `signoff/pending`), at 3.5 ps (658 s); at ff band 5, G 16, trim 11 to 7, flag at 379.5 ns, 0.08
-steps, at 2 ps after stalls at 3.5, 3 and 2.5 ps (1236 s). Transistor runs (1.25 ps, about 1020 s
-each): 8 CLKOUT edges in every judged cycle and a correction of the right sign at every corner;
-refr − fb +1.2 to +1.6 ps at ss; DJ 2.22 / 1.82 / 1.31 ps, power 0.798 / 0.677 / 0.999 mW; τ 6.040
-/ 5.302 / 5.443 ns against the model's 5.514 / 4.639 / 5.722 ns, `step_error_pct` 8.71 / 12.50 /
-5.13 %. The specification allows 6 ps of DJ. The runs are noiseless, so every TRIM decision reads 0
-or 3 late samples in 3 and the rule that keeps the code nearer one half ties and keeps the code the
-reversal was read on. `doc/plots/lock_tt.png` is the settling run at tt of that CI run, drawn by
-`tools/plot_lock.py`. Tuning curves at tt are in `doc/plots/tuning_tt.png` (from the line before its
-mux replicas were added).
+LOOPFIGURES
 
 The model bench (`model`) fits every model parameter at its corner from its own block runs
-(`benches/model_fit.py`, 153 s on a pool of six at tt in the development run of 14:53 on
-2026-12-24, alone on the machine), writes them into its run
-folder, and runs the logic's testbench around the real-number model with them. It prints the
-bandwidth from vc's relaxation after a 10 ps REF step at lock, after the logic's own calibration
-at 400, 450, 500, 550 and 600 MHz (24.1 to 32.2 MHz over the corners in the CI run of 16:19), the calibrated G (14 to 43), the
-bring-up code's lock at 400, 500 and 600 MHz, the relock after REF stopped low or high for 2 µs
-(2.56 to 2.62 µs against the stretch row's 2 µs), and the random jitter estimate (1.98 / 2.13 /
-1.86 ps at tt / ss / ff, the same run). The estimate comes from `.noise` of a line stage at 20 bias points, the
-line's impulse sensitivity from 32 charge kicks, vi's and rbias's noise common to every stage and
-the pump's noise over its measured on-time, through the MDLL's transfer. It is an estimate from
-simulated sensitivities, not the jitter of a noisy transient. `doc/plots/phase_noise.png` shows it
-by source (the model bench at tt in the CI run of 16:19). `make params` copies the fitted parameters into
-`model/params`, which the logic bench uses. The static phase error under mismatch (`spo_raw_ps`,
-`spo_trim_ps`) runs each of 30 seeds at its own lock vc: the pump's DN at every trim code, the
-null where the pump's charge a REF period is zero found by a servo transient of the PFD and pump,
-and the code that the model's logic picks from the seed's table. A seed whose null the servo
-does not find counts as 50 ps. The row misses at every corner (on the pending list; the trim's
-repair is a later part).
+(`benches/model_fit.py`), writes them into its run folder, and runs the logic's testbench around
+the real-number model with them. It prints the bandwidth from vc's relaxation after a 10 ps REF
+step at lock, after the logic's own calibration at 400, 450, 500, 550 and 600 MHz, the calibrated
+G, the bring-up code's lock at 400, 500 and 600 MHz, the relock after REF stopped low or high for
+2 µs, and how far its fit lies from the committed set of its corner (`params_drift_pct`, which
+catches a stale `model/params`). When the calibration leaves G outside 12 to 52 at any reference
+the logic raises `cal_err`, so the bench then leaves out the noise estimate and the static phase
+error, whose rows read as not measured; the planted pump fault stops there. The random jitter is
+an estimate from `.noise` of a line stage at 20 bias points, the line's impulse sensitivity from 32
+charge kicks, vi's and rbias's noise common to every stage and the pump's noise over its measured
+on-time, through the MDLL's transfer with the loop gain of the bench's own 500 MHz relaxation. It
+is an estimate from simulated sensitivities, not the jitter of a noisy transient.
+`doc/plots/phase_noise.png` shows it by source. The static phase error under mismatch runs each of
+30 seeds at its own lock vc: the pump's DN at every trim code, the seed's own late flip, the null
+where the pump's charge a REF period is zero found by a servo transient of the PFD and pump, and the
+code that the model's logic picks from the seed's table and flip. A seed whose null is not found is
+counted in `spo_unresolved`, and `spo_raw_ps` and `spo_trim_ps` are printed only when every seed
+resolved. `make params` copies the fitted parameters into `model/params`, which the logic bench
+uses.
+
+MODELFIGURES
 
 The logic bench runs its testbench once with each corner's model parameters, loaded at run time,
 126 scenarios in all: bring-up and relock at 400, 450, 500, 550 and 600 MHz, the bring-up code in C
