@@ -656,7 +656,7 @@ and that run's logs.
        ``model/params`` except the model bench, which compares its own fit with it.
      - ``loop`` row ``model_agreement`` from the bench's own fit, a test that the comparison
        refuses a file under ``model/``; ``model`` row ``model_params_drift``
-     - open. The drift row is met (0.00 % at tt / ss / ff, CIRUN). The loop bench's own fit was
+     - open. The drift row is met (0.00 % at tt / ss / ff, ``model`` development runs of 01:38, 02:28 and 03:01 on 2026-12-25). The loop bench's own fit was
        built and run on a development branch (runs of 01:26 on 2026-12-25) and not landed, because
        together with DR51 it moved ``model_agreement`` at tt to 20.63 % (``doc/failures.md``,
        section 8.3)
@@ -681,7 +681,7 @@ and that run's logs.
        (the seed's file carries its flip)
      - built: the seeds' flips spread σ 0.46 / 0.63 / 0.32 ps at tt / ss / ff (model bench
        development runs of 01:38, 02:28, 03:01). The rows are pending: 3 / 1 / 7 seeds without a
-       null, so the worst is not printed (CIRUN)
+       null, so the worst is not printed (same runs)
    * - DR48
      - The noise estimate's loop gain left out the pulse gain, so g was 12 / 24 / 4 % low and the
        pump's share off by as much.
@@ -690,7 +690,7 @@ and that run's logs.
        pulse gain; the log prints both g.
      - ``model`` row ``random_jitter``, ``tests/test_model_noise.py``
      - met: g 0.3007 / 0.3258 / 0.2803 from the relaxation against 0.2942 / 0.3220 / 0.2759 from
-       the fit at tt / ss / ff (development runs above); RJCI
+       the fit at tt / ss / ff, random jitter 1.983 / 2.148 / 1.866 ps (limit 4), development runs above
    * - DR49
      - The line's current is set by mirrors that do not match: the line ran 0.62 to 1.46 times
        its nominal frequency over 30 seeds, and at ff two seeds have no band for 4 GHz.
@@ -708,8 +708,12 @@ and that run's logs.
        side; the model bench leaves out the noise and the seeds when the calibration fails, so the
        pump fault stops after the model runs; the settling run starts at each corner's passing
        step.
-     - CIRUN with the README's table of bench times
-     - CISTATE
+     - a clean-clone CI run under 60 minutes, with the README's table of bench times
+     - open: the pump fault now stops after the model runs, and the machine runs one process a
+       core, but the benches need about 530 core-minutes at the three corners (the model bench 77
+       to 80 a corner, its seeds 57), more than 8 cores give in 60 minutes. The clean-clone CI run
+       of 03:34 on 2026-12-25 was stopped after duty at ff passed the default 30 minutes while
+       queued for slots; every bench now has at least 60 minutes (``doc/failures.md``, section 11)
    * - DR51
      - The loop bench locked on a band the logic never picks (3 at tt, 1 at ss, against the logic's
        4 and 2).

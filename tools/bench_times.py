@@ -45,7 +45,7 @@ def table(times, run_name):
         rows.append(f"| `{bench}` | " + " | ".join(cell(by.get(c)) if c in by else "" for c in CORNERS)
                     + " |")
     core = sum(c for by in times.values() for _, c in by.values())
-    rows += ["", f"The benches used {core / 60:.0f} core-minutes in all."]
+    rows += ["", f"The benches listed used {core / 60:.0f} core-minutes in all."]
     return "\n".join(rows)
 
 

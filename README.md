@@ -47,16 +47,27 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
 16:19 on 2026-12-24 (`bash .ci/run` in a clean clone of commit d6a8c92 beside a copy of shared/,
 empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** with exit 0 after 5807 s (97 minutes,
-inside CI's 120 and over the 60 that CI aims at): spec 54 of 65 items passed (3584 s), goals 1 of
-1, faults 6 of 6 caught (2188 s), and every failing row is on the pending list. The loop bench
-locked at every corner (2531 / 2118 / 3317 s at tt / ss / ff); the model bench took 3348 / 3339 /
-3382 s, of which the static phase error's 30 seeds took about half. Every figure
-comes from a transistor bench on the schematic, except those of the `logic` and `model` benches,
-which come from the RTL around the real-number model (the model's parameters fitted from block
-runs at the corner), the random jitter, an estimate from simulated sensitivities, and the loop
-bench's `lock` and `loop_trim_residual`, which also rest on its settling run with a behavioural
-oscillator and dividers. A pending row's reason is quoted as that run's copy of `signoff/pending`
-gave it.
+inside CI's 120 and over the 60 that CI must stay under): spec 54 of 65 items passed (3584 s),
+goals 1 of 1, faults 6 of 6 caught (2188 s), and every failing row is on the pending list. Every
+figure comes from a transistor bench on the schematic, except those of the `logic` and `model`
+benches, which come from the RTL around the real-number model (the model's parameters fitted from
+block runs at the corner), the random jitter, an estimate from simulated sensitivities, and the
+loop bench's `lock` and `loop_trim_residual`, which also rest on its settling run with a
+behavioural oscillator and dividers. A pending row's reason is quoted as that run's copy of
+`signoff/pending` gave it.
+
+The model bench has changed since that run, and no clean-clone CI run of the present commit has
+finished yet. Its development runs of 01:38, 02:28 and 03:01 on 2026-12-25 (`signoff sim
+signoff/varclk.toml model` at tt, ss and ff) give the figures in the following table where they
+differ from the CI run's.
+
+| row | figure | tt | ss | ff |
+|---|---|---|---|---|
+| `random_jitter` | `rj_ps`, loop gain from the 500 MHz relaxation (DR48) | 1.983 | 2.148 | 1.866 |
+| `phase_error_seeds` | `spo_unresolved`, seeds without a null (limit 0) | 3 | 1 | 7 |
+| `phase_error_trimmed` | not printed while a seed is unresolved; worst over the resolved seeds, each with its own late flip (DR47) | 2.75 ps | 5.65 ps | 4.47 ps |
+| `phase_error_untrimmed` | not printed; worst over the resolved seeds | 26.24 ps | 24.66 ps | 25.77 ps |
+| `model_params_drift` | `params_drift_pct`, the fit against `model/params` (limit 10) | 0.00 % | 0.00 % | 0.00 % |
 
 <!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 16:19 -->
 From clean-clone CI run of 16:19: verdict `OPEN`. Each figure is the worst over the corners the row
@@ -136,9 +147,36 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | goal `bandwidth_ratio` | 1.3382 (at most 2) | met |
 <!-- /RESULTS -->
 
-<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of CIRUNNAME -->
-BENCHTABLE
+<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 03:34 on 2026-12-25 (stopped at 04:13) -->
+Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 03:34 on 2026-12-25 (stopped at 04:13), from the notes that each command bench writes at its end.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `line` | 20.2 / 6.4 | 28.9 / 6.8 | 23.2 / 5.3 |
+| `tuning` | 20.2 / 10.7 | 27.1 / 12.1 | 25.4 / 8.9 |
+| `duty` | 25.9 / 8.2 | 16.2 / 8.4 |  |
+| `arbiter` | 9.5 / 5.7 | 13.8 / 5.7 | 14.9 / 5.5 |
+| `align` | 13.6 / 7.9 | 11.9 / 8.7 | 13.3 / 10.6 |
+| `ref_stop` | 8.8 / 9.2 | 7.4 / 8.7 | 7.7 / 8.0 |
+| `div8` | 6.0 / 1.6 | 5.9 / 1.6 | 2.6 / 1.7 |
+| `vi` | 6.0 / 0.0 | 3.7 / 0.0 | 0.0 / 0.0 |
+| `cp` | 2.9 / 1.4 | 4.0 / 1.3 | 4.0 / 1.3 |
+| `pfd_logic` | 2.6 / 2.1 | 2.0 / 2.0 | 2.7 / 1.5 |
+| `logic` | 2.5 / 4.9 |  |  |
+| `pfd` | 2.4 / 1.2 | 1.4 / 1.3 | 1.6 / 1.1 |
+| `div8_modes` | 1.5 / 1.1 | 1.9 / 1.1 | 2.4 / 1.1 |
+
+The benches listed used 163 core-minutes in all.
 <!-- /BENCH TIMES -->
+
+That run was stopped before the loop and model benches ended, because duty at ff had passed the
+default time-out of 30 minutes while its runs queued for core slots (every bench now has at least
+60 minutes). Its settling runs took 923 / 823 / 1668 s of one core at tt / ss / ff. The model bench
+alone took 4822 / 4812 / 4637 core-seconds at tt / ss / ff in its development runs of 01:38, 02:28
+and 03:01 (fit 842 to 1144, model runs 87 to 100, noise 141 to 173, seeds 3404 to 3562), and the
+loop bench at ff 3652 s in the development run of 02:23 with a preparation pool of one. The benches
+need about 530 core-minutes at the three corners, so on 8 cores CI cannot yet stay under 60 minutes
+(`ci-time` on the pending list).
 
 The whole transistor loop took 40 to 75 minutes a corner, so the loop bench (`loop`) runs the
 specification's two runs in its place, and each figure names its run. The settling run has line
@@ -175,7 +213,26 @@ The comparison still starts from the committed parameter set: the bench's own fi
 at the logic's band (DR51) and the fitted oscillator delays (DR46) were run on a development branch
 and not landed (`signoff/pending`, `doc/failures.md` section 8.3).
 
-LOOPFIGURES
+The transistor run's start from the pump's operating point was compared with the earlier start
+from the supply ramp in development runs of 01:40 to 03:26 on 2026-12-25, at the codes of the CI
+run of 16:19 (the earlier start's figures are that run's). The following table gives both.
+
+| corner | start | REF to fb, first / last judged cycle | DJ | power | τ |
+|---|---|---|---|---|---|
+| tt | ramp | +0.46 / +0.53 ps | 2.217 ps | 0.7978 mW | 6.040 ns |
+| tt | operating point | +0.61 / +0.53 ps | 2.167 ps | 0.7978 mW | 6.040 ns |
+| ss | ramp | +1.21 / +1.57 ps | 1.823 ps | 0.6766 mW | 5.302 ns |
+| ss | operating point | +1.92 / +1.56 ps | 1.664 ps | 0.6766 mW | 5.305 ns |
+| ff | ramp | +0.71 / +0.69 ps | 1.309 ps | 0.9994 mW | 5.443 ns |
+| ff | operating point | +0.72 / +0.69 ps | 1.307 ps | 0.9994 mW | 5.444 ns |
+
+The REF step still comes at the same edge, because vc, not the pump, sets the wait: the
+free-running points put the lock vc 3.4 to 4.4 mV above where the injected loop locks, and vc
+closes that gap at the loop's own τ. The whole loop bench at ff on this code (development run of
+02:23 to 03:26) locked with DJ 1.307 ps, power 0.9994 mW, `loop_trim_residual` 0.082 and
+`step_error_pct` 5.12 %, its settling run at 2 ps without a stall. `doc/plots/lock_tt.png` is the
+settling run at tt of the CI run of 16:19, drawn by `tools/plot_lock.py`. Tuning curves at tt are
+in `doc/plots/tuning_tt.png` (from the line before its mux replicas were added).
 
 The model bench (`model`) fits every model parameter at its corner from its own block runs
 (`benches/model_fit.py`), writes them into its run folder, and runs the logic's testbench around
@@ -198,7 +255,9 @@ counted in `spo_unresolved`, and `spo_raw_ps` and `spo_trim_ps` are printed only
 resolved. `make params` copies the fitted parameters into `model/params`, which the logic bench
 uses.
 
-MODELFIGURES
+The model bench's figures of its development runs are in the second table of this section.
+`doc/plots/phase_noise.png` is still the estimate of the CI run of 16:19 at tt (1.975 ps, with
+the fit's loop gain), against 1.983 ps with the relaxation's.
 
 The logic bench runs its testbench once with each corner's model parameters, loaded at run time,
 126 scenarios in all: bring-up and relock at 400, 450, 500, 550 and 600 MHz, the bring-up code in C

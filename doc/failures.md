@@ -695,6 +695,20 @@ bench's step response, unless they name another run.
   - start the transistor run with the pump's replica loop settled from an operating point, which
     saves its 40 ns of PUMP_SETTLE, about a third of that run;
   - find what stalls the settling run at ff (469 s of retries in the run of 10:36).
+- **CI still takes more than 60 minutes** (DR50). Every simulator process now takes one of the
+  machine's core slots (`benches/common.py`): the loop bench's runs first, the model bench's only
+  where no other bench waits, so the machine runs one process a core and signoff can start every
+  bench at once (`-j 18`). The planted pump fault no longer reruns the seeds: with G outside 12 to
+  52 the model bench leaves out the noise estimate and the static phase error. The settling run
+  starts at each corner's passing step. The benches' own work stays about 530 core-minutes at the
+  three corners (model bench 4637 to 4822 core-seconds a corner in the development runs of 01:38
+  to 03:01, its 30 seeds 57 core-minutes, the seeds' late sweeps 26 of them), so on 8 cores the
+  spec stage cannot end before about 66 minutes. In the clean-clone CI run of 03:34 on 2026-12-25
+  (stopped at 04:13) the benches queued for slots ran several times their core time (line at ss
+  1735 s for 409 core-seconds) and duty at ff passed the default time-out of 30 minutes, so every
+  bench now has at least 60 minutes and the model bench 100. No clean-clone CI run of this code had ended when these notes were written. Open, on the pending list.
+  The transistor run from the pump's operating point saved no time: vc, not the pump, sets the wait
+  before the step (section 8.3).
 - **A coarser step of the lock run stalls ngspice at ff.** A 2.5 ps maximum step (about 100 steps
   a 4 GHz cycle) costs 40 % less CPU than 1.25 ps. In the development runs of 02:13 (`signoff sim
   signoff/varclk.toml loop` at each corner, 2.5 ps) the loop at tt and ss made the same walk and
