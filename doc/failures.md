@@ -709,6 +709,11 @@ bench's step response, unless they name another run.
   bench now has at least 60 minutes and the model bench 100. No clean-clone CI run of this code had ended when these notes were written. Open, on the pending list.
   The transistor run from the pump's operating point saved no time: vc, not the pump, sets the wait
   before the step (section 8.3).
+- **The planted pump fault still runs the seeds at tt and ff** (clean-clone CI run of 04:27 on
+  2026-12-25). It raises G by a third, which takes ss to 56 and fails `model_g_max` there, but
+  leaves tt at 34 and ff at 20, inside 12 to 52, so the model bench runs the noise estimate and the
+  30 seeds at those two corners and the faults stage lasts about 20 minutes. Proposed: a fault
+  that the calibration can't cover at any corner, or a short bench for the fault's row.
 - **A coarser step of the lock run stalls ngspice at ff.** A 2.5 ps maximum step (about 100 steps
   a 4 GHz cycle) costs 40 % less CPU than 1.25 ps. In the development runs of 02:13 (`signoff sim
   signoff/varclk.toml loop` at each corner, 2.5 ps) the loop at tt and ss made the same walk and
