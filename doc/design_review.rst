@@ -713,7 +713,8 @@ and that run's logs.
        core, but the benches need about 530 core-minutes at the three corners (the model bench 77
        to 80 a corner, its seeds 57), more than 8 cores give in 60 minutes. The clean-clone CI run
        of 03:34 on 2026-12-25 was stopped after duty at ff passed the default 30 minutes while
-       queued for slots; every bench now has at least 60 minutes (``doc/failures.md``, section 11)
+       queued for slots; every bench now has at least 60 minutes (``doc/failures.md``, section 11). The clean-clone CI run of 04:27 took 5573 s, its spec stage 3980 s, and the pump fault
+       still ran the seeds at tt and ff
    * - DR51
      - The loop bench locked on a band the logic never picks (3 at tt, 1 at ss, against the logic's
        4 and 2).

@@ -45,21 +45,21 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 ## 2. Results
 
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
-16:19 on 2026-12-24 (`bash .ci/run` in a clean clone of commit d6a8c92 beside a copy of shared/,
-empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** with exit 0 after 5807 s (97 minutes,
-inside CI's 120 and over the 60 that CI must stay under): spec 54 of 65 items passed (3584 s),
-goals 1 of 1, faults 6 of 6 caught (2188 s), and every failing row is on the pending list. Every
-figure comes from a transistor bench on the schematic, except those of the `logic` and `model`
-benches, which come from the RTL around the real-number model (the model's parameters fitted from
-block runs at the corner), the random jitter, an estimate from simulated sensitivities, and the
-loop bench's `lock` and `loop_trim_residual`, which also rest on its settling run with a
-behavioural oscillator and dividers. A pending row's reason is quoted as that run's copy of
-`signoff/pending` gave it.
+04:27 on 2026-12-25 (`bash .ci/run` in a clean clone of commit 2ad653d beside a copy of shared/, empty HOME, 8 cores).
+That run ended in **SIGNOFF OPEN** after 5573 s (93 minutes, inside CI's 120 and
+over the 60 that CI must stay under): spec 55 of 67 items passed (3980 s), goals 1 of 1; faults 6 of 6 caught (1555 s). Every figure comes from a
+transistor bench on the schematic, except those of the `logic` and `model` benches, which come from
+the RTL around the real-number model (the model's parameters fitted from block runs at the corner),
+the random jitter, an estimate from simulated sensitivities, and the loop bench's `lock` and
+`loop_trim_residual`, which also rest on its settling run with a behavioural oscillator and
+dividers. A pending row's reason is quoted as that run's copy of `signoff/pending` gave it. The
+static phase error's rows read as not measured, because seeds at every corner have no null
+(`phase_error_seeds`); over the resolved seeds the trimmed null reached 2.75 / 5.65 / 4.47 ps at
+tt / ss / ff in the model bench's development runs of 01:38, 02:28 and 03:01.
 
-The model bench has changed since that run, and no clean-clone CI run of the present commit has
-finished yet. Its development runs of 01:38, 02:28 and 03:01 on 2026-12-25 (`signoff sim
-signoff/varclk.toml model` at tt, ss and ff) give the figures in the following table where they
-differ from the CI run's.
+The model bench's development runs of 01:38, 02:28 and 03:01 on 2026-12-25 (`signoff sim
+signoff/varclk.toml model` at tt, ss and ff) give the following figures, which the table of the CI
+run shows only in part.
 
 | row | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -69,8 +69,8 @@ differ from the CI run's.
 | `phase_error_untrimmed` | not printed; worst over the resolved seeds | 26.24 ps | 24.66 ps | 25.77 ps |
 | `model_params_drift` | `params_drift_pct`, the fit against `model/params` (limit 10) | 0.00 % | 0.00 % | 0.00 % |
 
-<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 16:19 -->
-From clean-clone CI run of 16:19: verdict `OPEN`. Each figure is the worst over the corners the row
+<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 04:27 on 2026-12-25 -->
+From clean-clone CI run of 04:27 on 2026-12-25: verdict `OPEN`. Each figure is the worst over the corners the row
 binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
 their reasons as written there. Stretch rows are printed and gate nothing.
 
@@ -82,14 +82,14 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `gain_flatness` | 15.6572 % (at most 15) at ss; 3 values from 10.96 to 15.657, 1 outside | pending: 15.66 % at ss in band 0 and 14.5 % in band 1 (limit 15; 13.93 % at tt, 10.96 % at ff), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the line's fixed delay bows f(I); four attempts in doc/attempts/gain_flatness.md |
 | `bandwidth_min` | 24.058 MHz (at least 15) at ff; 3 values from 24.058 to 30.617 | met |
 | `bandwidth_max` | 32.194 MHz (at most 40) at ss; 3 values from 26.398 to 32.194 | met |
-| `phase_error_trimmed` | 50 ps (at most 4) at ff; 3 values from 5.762 to 50, 3 outside | pending: 21.98 / 5.76 / 50 ps after the model's trim at tt / ss / ff, worst of 30 seeds (limit 4), development runs of 15:12 on 2026-12-24 of the model bench at each corner; over the seeds with a code-0 null 2.72 / 5.76 / 4.47 ps. The seeds with the weakest DN (DN/UP - 1 of -7.7 to -9.9 % at code 0) have no null inside the PFD's capture range at code 0 (tt 22, 24, 29; ss 22; ff 7, 22, 24, 27, 29), and the model's pick without their path offset leaves them 10.8 to 23.1 ps off; at ff seeds 8 and 11 have lines 1.42 and 1.46 times nominal with no band for 4 GHz; a seed without a null counts as 50 ps. Cause: the binary trim's spread and step a code under mismatch (DR32, DR34); four attempts in doc/attempts/phase_error_trimmed.md |
-| `random_jitter` | 2.132 ps (at most 4) at ss; 3 values from 1.863 to 2.132 | met |
+| `phase_error_trimmed` | not measured: the bench does not print it yet | pending: not measured: seeds without a null at every corner (phase_error_seeds), so the bench prints no worst; over the resolved seeds the trimmed null reaches 2.75 / 5.65 / 4.47 ps at tt / ss / ff (limit 4) and the raw one 26.24 / 24.66 / 25.77 ps, with each seed's own late flip (sigma 0.46 / 0.63 / 0.32 ps), model bench development runs of 01:38, 02:28 and 03:01 on 2026-12-25. Cause: the binary trim's spread and step a code under mismatch (DR32, DR34) and the pump's DN/UP spread (DR49); four attempts in doc/attempts/phase_error_trimmed.md |
+| `random_jitter` | 2.148 ps (at most 4) at ss; 3 values from 1.866 to 2.148 | met |
 | `bringup_lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock_typical` | 1 (at least 1) at tt | met |
-| `deterministic_jitter` | 1.823 ps (at most 6) at ss | met |
+| `deterministic_jitter` | 1.664 ps (at most 6) at ss | met |
 | `power` | 0.7978 mW (at most 10) at tt | met |
-| `model_agreement` | 12.5 % (at most 20) at ss; 3 values from 5.13 to 12.5 | met |
+| `model_agreement` | 12.54 % (at most 20) at ss; 3 values from 5.12 to 12.54 | met |
 | `logic_failures` | 0 (at most 0) at tt | met |
 | `logic_scenarios` | 126 (at least 9) at tt | met |
 | `flow_period` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
@@ -140,43 +140,43 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `loop_g_code` | 16 (at least 12, at most 52) at ff; 3 values from 16 to 40 | met |
 | `model_g_min` | 14 (at least 12) at ff; 3 values from 14 to 35 | met |
 | `model_g_max` | 43 (at most 52) at ss; 3 values from 15 to 43 | met |
+| `phase_error_seeds` | 7 (at most 0) at ff; 3 values from 1 to 7, 3 outside | pending: 3 / 1 / 7 seeds at tt / ss / ff without a null at code 0 or at the model's code (limit 0; tt 22, 24, 29; ss 22; ff 7, 8, 11, 22, 24, 27, 29), same runs. The seeds with the weakest DN (DN/UP - 1 of -7.7 to -9.9 % at code 0) have no null inside the PFD's capture range, and at ff seeds 8 and 11 have lines 1.42 and 1.46 times nominal with no band for 4 GHz. Cause: mismatch of the pump's and the line's current-setting pairs (DR49) and the binary trim (DR34); four attempts at finding the nulls in doc/attempts/phase_error_trimmed.md |
+| `model_params_drift` | 0 % (at most 10) at tt; 3 values from 0 to 0 | met |
 | `loop_trim_residual` | 1.248 (at most 0.5) at ss; 3 values from 0.082 to 1.248, 1 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt, 0.08 at ff), clean-clone CI runs of 07:18 (commit 95b5300, stopped after the loop bench) and 07:57 (commit 4d607ea) on 2026-12-24, settling run: TRIM walked -5, -6, -7 and reversed, refr - fb -0.15 ps at -6 and +1.28 ps at -7 (1.43 ps a code against the 0.92 ps of the preparation runs), and the noiseless tie keeps the code the reversal was read on; the behavioural oscillator, fitted to free-running points, locks about 6 mV above the transistor line (vc 0.1742 against 0.1683 V). Proposed: fit the oscillator's offset from an injected transistor run |
-| `phase_error_untrimmed` (stretch) | measured on the schematic: 50 ps (no limit) at tt; 3 values from 50 to 50 | stretch |
+| `phase_error_untrimmed` (stretch) | not measured: the bench does not print it yet | stretch |
 | `relock` (stretch) | missed on the schematic: 2.624 us (at most 2) at ss; 3 values from 2.564 to 2.624, 3 outside | stretch |
 | `duty_cycle` (stretch) | met on the schematic: 2.734 % (at most 5) at ff; 3 values from 2.061 to 2.734 | stretch |
 | goal `bandwidth_ratio` | 1.3382 (at most 2) | met |
 <!-- /RESULTS -->
 
-<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 03:34 on 2026-12-25 (stopped at 04:13) -->
-Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 03:34 on 2026-12-25 (stopped at 04:13), from the notes that each command bench writes at its end.
+<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 04:27 on 2026-12-25 -->
+Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 04:27 on 2026-12-25, from the notes that each command bench writes at its end.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `line` | 20.2 / 6.4 | 28.9 / 6.8 | 23.2 / 5.3 |
-| `tuning` | 20.2 / 10.7 | 27.1 / 12.1 | 25.4 / 8.9 |
-| `duty` | 25.9 / 8.2 | 16.2 / 8.4 |  |
-| `arbiter` | 9.5 / 5.7 | 13.8 / 5.7 | 14.9 / 5.5 |
-| `align` | 13.6 / 7.9 | 11.9 / 8.7 | 13.3 / 10.6 |
-| `ref_stop` | 8.8 / 9.2 | 7.4 / 8.7 | 7.7 / 8.0 |
-| `div8` | 6.0 / 1.6 | 5.9 / 1.6 | 2.6 / 1.7 |
-| `vi` | 6.0 / 0.0 | 3.7 / 0.0 | 0.0 / 0.0 |
-| `cp` | 2.9 / 1.4 | 4.0 / 1.3 | 4.0 / 1.3 |
-| `pfd_logic` | 2.6 / 2.1 | 2.0 / 2.0 | 2.7 / 1.5 |
-| `logic` | 2.5 / 4.9 |  |  |
-| `pfd` | 2.4 / 1.2 | 1.4 / 1.3 | 1.6 / 1.1 |
-| `div8_modes` | 1.5 / 1.1 | 1.9 / 1.1 | 2.4 / 1.1 |
+| `model` | 64.9 / 73.7 | 66.3 / 72.6 | 65.4 / 72.0 |
+| `loop` | 39.4 / 42.1 | 35.2 / 39.1 | 52.5 / 56.0 |
+| `duty` | 24.2 / 7.8 | 24.6 / 7.5 | 19.9 / 8.0 |
+| `tuning` | 16.5 / 8.6 | 24.5 / 10.5 | 21.5 / 7.8 |
+| `line` | 23.2 / 5.0 | 19.3 / 6.1 | 16.9 / 4.5 |
+| `arbiter` | 15.7 / 4.7 | 6.2 / 4.6 | 7.3 / 4.4 |
+| `align` | 12.9 / 7.8 | 7.7 / 7.8 | 12.7 / 10.3 |
+| `ref_stop` | 8.2 / 8.1 | 9.1 / 7.7 | 9.2 / 6.9 |
+| `cp` | 5.1 / 1.5 | 3.9 / 1.5 | 6.0 / 1.4 |
+| `pfd_logic` | 2.6 / 1.5 | 2.5 / 1.6 | 5.3 / 1.4 |
+| `vi` | 5.0 / 0.0 | 2.2 / 0.0 | 2.0 / 0.0 |
+| `div8_modes` | 2.1 / 1.3 | 2.1 / 1.4 | 2.8 / 1.2 |
+| `div8` | 2.2 / 1.7 | 2.6 / 1.8 | 1.2 / 1.7 |
+| `logic` | 2.3 / 4.2 |  |  |
+| `pfd` | 1.6 / 0.9 | 0.9 / 0.8 | 1.9 / 1.0 |
 
-The benches listed used 163 core-minutes in all.
+The benches listed used 509 core-minutes in all.
 <!-- /BENCH TIMES -->
 
-That run was stopped before the loop and model benches ended, because duty at ff had passed the
-default time-out of 30 minutes while its runs queued for core slots (every bench now has at least
-60 minutes). Its settling runs took 923 / 823 / 1668 s of one core at tt / ss / ff. The model bench
-alone took 4822 / 4812 / 4637 core-seconds at tt / ss / ff in its development runs of 01:38, 02:28
-and 03:01 (fit 842 to 1144, model runs 87 to 100, noise 141 to 173, seeds 3404 to 3562), and the
-loop bench at ff 3652 s in the development run of 02:23 with a preparation pool of one. The benches
-need about 530 core-minutes at the three corners, so on 8 cores CI cannot yet stay under 60 minutes
-(`ci-time` on the pending list).
+The benches need more core time than 8 cores give in an hour, so CI does not yet stay under 60
+minutes (`ci-time` on the pending list). An earlier clean-clone CI run of 03:34 was stopped after
+duty at ff passed the default time-out of 30 minutes while its runs queued for core slots; every
+bench now has at least 60 minutes.
 
 The whole transistor loop took 40 to 75 minutes a corner, so the loop bench (`loop`) runs the
 specification's two runs in its place, and each figure names its run. The settling run has line
