@@ -171,10 +171,15 @@ def run(corner, tag, body, control, tstop=None, netlist=None, timeout=3600):
         f.write("\n".join(deck))
     try:
         with core_slot():
+            started = time.time()
             p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
                                timeout=timeout)
+            seconds = time.time() - started
     except subprocess.TimeoutExpired:
         raise BenchError(f"{tag}: ngspice did not finish within {timeout} s")
+    # the run's own seconds in its core slot, for the bench-time tables
+    with open(os.path.join(d, "seconds.txt"), "w") as f:
+        f.write(f"{seconds:.2f}\n")
     log = p.stdout + p.stderr
     with open(os.path.join(d, "ngspice.log"), "w") as f:
         f.write(log)
