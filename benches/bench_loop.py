@@ -812,8 +812,8 @@ def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit
 # the transistor run: every block as transistors, started in lock
 # ------------------------------------------------------------------
 
-# The whole top with the settling run's codes (band, G, the trim it walked to) from sources instead
-# of the logic: ALIGN as the logic times it, hold released at the lock vc, STEP_SETTLE_TAUS loop time
+# The whole top with the entry's band and G, and the code TRIM walks to from the preset, from
+# sources instead of the logic: ALIGN as the logic times it, hold released at the lock vc, STEP_SETTLE_TAUS loop time
 # constants, then the LAST cycles judged (the specification's ten reference cycles and more: count,
 # REF to fb, DJ, power), then REF STEP later to the end, whose correction must have the right sign
 # and whose relaxation is the transistors' step (DR9). At a 2.5 ps step the lock run's tau at tt
@@ -1277,26 +1277,30 @@ def run(corner):
          f"lock vc) while the logic holds the pump; cap {cap * 1e9:.1f} ns")
     note(f"operating point and logic ready in {time.time() - t_start:.0f} s")
 
-    # the settling run (behavioural oscillator and dividers), then the transistor run started in
-    # lock with its codes and, beside it, the model's step with the same codes (DR9). The transistor
-    # run waits for the settling run's trim: at tt the entry's preset (two codes above the walked
-    # one) gave refr - fb -1.22 ps and DJ 3.90 ps against 2.18 ps at the walked code.
+    # The settling run (behavioural oscillator and dividers), the transistor run started in lock
+    # and the model's step (DR9) run side by side. The transistor run and the model take the code
+    # TRIM walks to from the preset when the loop's null lies where the preparation runs put it
+    # (the preset less two): the settling run walked to exactly that code at tt and ss in the
+    # clean-clone CI run of 04:27 on 2026-12-25, and two codes further at ff. Waiting for the
+    # settling run's code put the two transients one after the other, 52 minutes at ff.
     fit = osc_fit(points)
     note(f"oscillator fitted in band {band}: f = {fit[0] / 1e9:.4f} GHz {fit[1] / 1e9:+.3f} GHz/V "
          f"(vc - {fit[3]:.4f} V) {fit[2] / 1e9:+.2f} GHz/V^2 (vc - {fit[3]:.4f} V)^2")
-    d, (t, w) = settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit)
+    trim_run = trim - 2
+    jobs = [lambda: settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit),
+            lambda: cycles_run(corner, netlist, band, vc_lock, gcode, trim_run, g)]
+    if not names:
+        jobs.append(lambda: model_tau(corner, band, gcode, trim_run, vc_lock, points, s_up, s_dn, c))
+    (d, (t, w)), (tc, wc, k_step, edges), *tau_model = prep_map(lambda job: job(), jobs)
     settled, ph_a, times, errs = judge_settle(corner, t, w, cap)
     trim_lock = int(np.round(dict(zip(WAVES, w))["trim"][-1]))
     residual = trim_residual(errs, flip, b, c)
-    note(f"settling run at lock: trim {trim_lock} (entry {trim}), mean refr - fb "
-         f"{np.mean(errs) * 1e12:+.3f} ps, late flips at refr - fb {-flip * 1e12:+.3f} ps, trim step "
-         f"{abs(b / c) * 1e12:.3f} ps")
+    note(f"settling run at lock: trim {trim_lock} (entry {trim}; the transistor run's {trim_run}), "
+         f"mean refr - fb {np.mean(errs) * 1e12:+.3f} ps, late flips at refr - fb "
+         f"{-flip * 1e12:+.3f} ps, trim step {abs(b / c) * 1e12:.3f} ps")
     with open(os.path.join(d, "lock.txt"), "a") as f:
         f.write("".join(f"{k} {v if v is not None else 'none'}\n" for k, v in times.items()))
-    jobs = [lambda: cycles_run(corner, netlist, band, vc_lock, gcode, trim_lock, g)]
-    if not names:
-        jobs.append(lambda: model_tau(corner, band, gcode, trim_lock, vc_lock, points, s_up, s_dn, c))
-    (t, w, k_step, edges), *tau_model = prep_map(lambda job: job(), jobs)
+    t, w = tc, wc
     ph_b, count_ok, sign_ok, dj, pmw = judge_cycles(corner, t, w, edges, k_step)
     tau = transistor_tau(corner, t, w, edges, k_step)
     locked = int(settled and ph_b and count_ok and sign_ok)
