@@ -311,7 +311,9 @@ simulation of the mux and fb paths at ss.
        01:27, and ss 01:32 and ff 01:47 on a scratch copy of the configuration). logic met
        (``logic`` 02:05). Model rows ``model_g_min`` and ``model_g_max`` met: G 24 to 27 / 35 to
        43 / 14 to 15 at tt / ss / ff over 400 to 600 MHz (``model`` 15:42). The planted fault
-       ``cp_unit_short`` (I_ref diode a third too large) takes the slow corner's G above 52
+       ``cp_unit_large`` (I_ref diode of 20 fins in place of 102) takes G below 12 at every
+       corner: 7 / 11 / 4 at tt / ss / ff (``model`` development runs of 08:13 to 08:34 on
+       2026-12-25 on patched copies)
    * - DR17
      - The pump bench ran at twice the real bias, with I_ref at 25 / 20 / 31 µA where rbias
        delivers 9 to 13 µA at tt.

@@ -198,15 +198,20 @@ trim steps). ngspice stalls it at some maximum steps at fixed times ("timestep t
 starts at the step each process corner passed at (3, 3.5 and 2 ps at tt, ss and ff) and a run that
 stalls is run again at the next step of a list that ends at 1.25 ps (`doc/failures.md`, section 11).
 
-The transistor run then starts in lock on the whole top, every block as transistors, with the
-settling run's band, G and trim from sources instead of the logic: ALIGN as the logic times it,
+The transistor run starts in lock on the whole top, every block as transistors, beside the
+settling run, with its entry's band and G and the code TRIM walks to from the preset (the preset
+less two) from sources instead of the logic: ALIGN as the logic times it,
 hold released at the lock vc, the pump, vi and rbias started from their operating point at that vc,
 five loop time constants, 20 judged cycles, then REF 20 ps later to the end, at a 1.25 ps step. It
 shows the right count (8 CLKOUT edges in each judged cycle) and a correction of the right sign (DN
 in the step's own cycle, and the error shrinking), and gives REF to fb, the DJ, the power and the
 loop's time constant τ from vc's relaxation after the step, one sample a REF cycle with the step's
 own cycle left out. `locked` needs the settling run's flag and REF to fb and the transistor run's
-REF to fb, count and sign. Beside the transistor run the model runs the same step with the same
+REF to fb, count and sign. The settling run walked to the transistor run's code at tt and ss in
+the clean-clone CI run of 04:27 on 2026-12-25 and two codes further at ff (7 against 9), where the
+transistor run at code 9 read REF to fb −0.60 ps, DJ 2.631 ps and `step_error_pct` 2.91 % (development
+run of 07:47 on 2026-12-25, `signoff sim signoff/varclk.toml loop --corner ff`, 1370 s wall against
+3150 s in that CI run, which ran the two transients one after the other). Beside the transistor run the model runs the same step with the same
 codes, fitted near the lock point from the bench's own preparation runs (the lock band's frequency,
 the pump's held current and its charge a second of skew), and the bench prints `step_error_pct`.
 The comparison still starts from the committed parameter set: the bench's own fit (DR45), its entry

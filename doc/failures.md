@@ -714,6 +714,25 @@ bench's step response, unless they name another run.
   leaves tt at 34 and ff at 20, inside 12 to 52, so the model bench runs the noise estimate and the
   30 seeds at those two corners and the faults stage lasts about 20 minutes. Proposed: a fault
   that the calibration can't cover at any corner, or a short bench for the fault's row.
+- **The loop bench ran its two transients one after the other** (52 minutes at ff in the
+  clean-clone CI run of 04:27 on 2026-12-25: settling run 1518 s, then the transistor run 1400 s).
+  The transistor run waited for the code the settling run's TRIM walked to. Fix: both runs and the
+  model's step go side by side, and the transistor run and the model take the code TRIM walks to
+  from the preset when the loop's null lies where the preparation runs put it (the preset less
+  two). That run walked to exactly that code at tt and ss, and two codes further at ff (7 against
+  9). The development run of 07:47 at ff gave the bench in 1370 s wall, the transistor run at code
+  9 with REF to fb -0.60 ps, DJ 2.631 ps and `step_error_pct` 2.91 %.
+- **No pump fault of one size leaves the calibration's window at every corner.** The fault
+  `cp_unit_short` (I_ref diode of 136 fins, Iu down by a quarter) failed `model_g_max` only at ss.
+  The calibrated G spans 14 to 43 over the corners, so a fault must move it by about four times
+  either way, and the pump stops following at that size: with the diode at 408 fins the fit's
+  pulse gain fell to 0.32 at ff, and at 16 fins the pump's vc slope left the model's range at ss
+  (model bench development runs of 07:50 to 08:20 on 2026-12-25 on patched copies). At 24 and 20
+  fins ss reads G 11 at 400 and 450 MHz, where the pump's current stops rising with I_ref. Fix: the
+  fault `cp_unit_large` (diode of 20 fins) fails `model_g_min` at every corner, G 7 to 8 / 11 to 14
+  / 4 at tt / ss / ff (development runs of 08:13 to 08:34), so the model bench stops after its
+  model runs at each corner, about 15 core-minutes a corner. The margin at ss is one code, and the
+  model bench is deterministic, so the fault reads the same in CI.
 - **A coarser step of the lock run stalls ngspice at ff.** A 2.5 ps maximum step (about 100 steps
   a 4 GHz cycle) costs 40 % less CPU than 1.25 ps. In the development runs of 02:13 (`signoff sim
   signoff/varclk.toml loop` at each corner, 2.5 ps) the loop at tt and ss made the same walk and
