@@ -7,14 +7,25 @@ import common
 from bench_pfd import sweep_run, threshold
 
 PS = 1e-12
-COARSE = [s * PS for s in range(2, 26, 2)]                      # 2 .. 24 ps
-LATE_SKEWS = [s * PS for s in (-3, -2, -1.5, -1, -0.5, -0.25, 0, 0.25, 0.5, 1, 1.5, 2, 3)]
+
+# The sweeps end a little past the rows' limits (W within 6 to 12 ps, late's flip within 0.5 ps).
+# An edge beyond a sweep leaves its state unchanged over it, so the figure is not printed and its
+# row fails, as it must for an edge past the limit.
+COARSE = [s * PS for s in range(2, 16, 2)]                      # 2 .. 14 ps
+LATE_SKEWS = [s * PS for s in (-1, -0.5, -0.25, 0, 0.25, 0.5, 1)]
 FINE_STEPS = 9                                                  # 0.25 ps apart across 2 ps
 
 
-def fine_skews(edge, sign):
-    """Nine skews 0.25 ps apart across the 2 ps interval centred on a coarse edge, inside first."""
-    return [edge - sign * 1 * PS + sign * i * 0.25 * PS for i in range(FINE_STEPS)]
+def fine_sweep(corner, tag, skews, states):
+    """The window edge from a fine sweep across the coarse interval where the state changes: nine
+    skews 0.25 ps apart. Its two ends are coarse skews whose states are known, so only the seven
+    between them are run."""
+    threshold(skews, states, 1)
+    i = next(k for k in range(1, len(states)) if states[k] != states[k - 1])
+    step = (skews[i] - skews[i - 1]) / (FINE_STEPS - 1)
+    fine = [skews[i - 1] + k * step for k in range(FINE_STEPS)]
+    iw, _ = sweep_run(corner, tag, fine[1:-1])
+    return threshold(fine, [states[i - 1]] + iw + [states[i]], 1)
 
 
 def run(corner):
@@ -24,12 +35,10 @@ def run(corner):
 
     def window():
         """Coarse window edges, then a fine sweep (0.25 ps steps) across each 2 ps interval."""
-        wp = threshold(COARSE, res[0][0], 1)
-        wn = threshold([-s for s in COARSE], res[1][0], 1)
-        fp, fn = fine_skews(wp, 1), fine_skews(wn, -1)
-        fine = common.pmap(lambda job: sweep_run(corner, *job), [("win_pos_f", fp), ("win_neg_f", fn)])
-        out["window_early_ps"] = threshold(fp, fine[0][0], 1) / PS   # REF first (the ring late)
-        out["window_late_ps"] = -threshold(fn, fine[1][0], 1) / PS   # REF after fb
+        jobs = [("win_pos_f", COARSE, res[0][0]), ("win_neg_f", [-s for s in COARSE], res[1][0])]
+        wp, wn = common.pmap(lambda job: fine_sweep(corner, *job), jobs)
+        out["window_early_ps"] = wp / PS     # REF first (the ring late)
+        out["window_late_ps"] = -wn / PS     # REF after fb
 
     def late_offset():
         """late: 0 for fb first (negative skew), 1 for ref first; its flip is the arbiter's offset."""
