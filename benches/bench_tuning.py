@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# bench_tuning.py: vi, rbias and line free-running, 8 bands x 11 vc
+# bench_tuning.py: vi, rbias and line free-running, 8 bands x 9 vc
 # ------------------------------------------------------------------
 # Each transient starts from an operating point in which .ic holds vi's and rbias's nodes at their
 # dc solution at its vc (bias_table) and the line at its static state with sel high: ngspice's own
@@ -8,8 +8,9 @@
 # (rshunt) lets the first time point converge where rbias runs on an ideal current. sel falls at T_START and the ring starts from the edge the mux then
 # passes; selr and REF stay low, each through its source resistance, and the line's outputs carry
 # the gates the top hangs on them (top_loads). The first SKIP_EDGES rising edges of fb are skipped
-# and the frequency is the mean over N_PERIODS periods after them. Each band runs vc from the top
-# down, each run sized from the one before; a run that saw too few periods is rerun longer.
+# and the frequency is the mean over the N_PERIODS periods after them. Each band runs the central
+# vc (0.125 to 0.325 V, where every figure is read) from the top down, each run sized from the one
+# before; a run that saw too few periods is rerun longer.
 # f_low_ghz and f_high_ghz are the ends of the gap-free union of band spans (vc 0.125 to 0.325 V)
 # that holds 4 GHz; the f(vc) table goes to tuning_table.csv in the run folder (tools/plot_tuning.py).
 import math
@@ -22,6 +23,7 @@ import common
 BANDS = list(range(8))
 VC = [round(0.100 + 0.025 * i, 3) for i in range(11)]
 CENTRAL = (0.125, 0.325)
+VC_CENTRAL = [vc for vc in VC if CENTRAL[0] - 1e-9 <= vc <= CENTRAL[1] + 1e-9]
 N_PERIODS = 3
 MARGIN = 0.4              # periods run past the last one needed
 T_START = 0.2e-9          # sel falls here
@@ -124,8 +126,10 @@ def run_line(corner, tag, body, control, tstop, netlist=None):
                           tstop=tstop, netlist=netlist)
 
 
-def ring_freq(corner, tag, body, f_est_ghz, extra_wr=""):
-    """Run the ring, return (f in Hz, folder). Reruns longer when too few periods were seen."""
+def ring_freq(corner, tag, body, f_est_ghz, extra_wr="", periods=None):
+    """Run the ring, return (f in Hz, folder). Reruns longer when too few periods were seen.
+    periods: the frequency is taken over the first `periods` after the skipped edges (else over
+    every period the run saw), so that it does not depend on how long the run was."""
     # the first rising edge of fb comes about one period after sel falls
     tstop = T_START + (1 + SKIP_EDGES + N_PERIODS + MARGIN) / (f_est_ghz * 1e9)
     for attempt in range(3):
@@ -137,6 +141,8 @@ def ring_freq(corner, tag, body, f_est_ghz, extra_wr=""):
         r = common.crossings(t, fb, corner.vdd / 2, True)
         r = r[r > T_START][SKIP_EDGES:]
         if len(r) >= N_PERIODS + 1:
+            if periods:
+                r = r[:periods + 1]
             return (len(r) - 1) / (r[-1] - r[0]), d, w
         tstop = T_START + 1.5 * (tstop - T_START)
         common.note(f"{tag}: {max(len(r) - 1, 0)} periods seen, rerun to {tstop * 1e9:.2f} ns")
@@ -144,15 +150,16 @@ def ring_freq(corner, tag, body, f_est_ghz, extra_wr=""):
                             f"does not oscillate")
 
 
-def band_sweep(args):
-    """One band, vc from the top down: each run is sized from the frequency of the one before."""
+def band_sweep(args, vcs=VC, periods=None):
+    """One band, vc from the top down: each run is sized from the frequency of the one before.
+    periods: as in ring_freq."""
     corner, band, ics = args
     out = []
-    f_est = est_ghz(corner, band, VC[-1])
-    for vc in reversed(VC):
+    f_est = est_ghz(corner, band, vcs[-1])
+    for vc in reversed(vcs):
         f, _, _ = ring_freq(corner, f"b{band}_vc{vc:.3f}",
                             line_body(corner, band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band),
-                                      ref=REF_HELD), f_est)
+                                      ref=REF_HELD), f_est, periods=periods)
         out.append((band, vc, f / 1e9))
         f_est = 0.95 * f / 1e9      # the next vc is 25 mV lower: about 3 % slower
     return out[::-1]
@@ -202,7 +209,7 @@ def gain_dev(table):
     """Worst |gain / band mean - 1| in %, gain = df/dvc between adjacent points of the central 80 %.
     A gain that is not positive fails the bench."""
     worst = 0.0
-    vs = [vc for vc in VC if CENTRAL[0] - 1e-9 <= vc <= CENTRAL[1] + 1e-9]
+    vs = VC_CENTRAL
     for b in BANDS:
         g = [(table[(b, vs[i + 1])] - table[(b, vs[i])]) / (vs[i + 1] - vs[i]) for i in range(len(vs) - 1)]
         if min(g) <= 0:
@@ -310,7 +317,10 @@ def delays(corner, ics, band=3, vc=0.225):
 def run(corner):
     ics = bias_table(corner)
     delays(corner, ics)
-    sweeps = common.pmap(band_sweep, [(corner, b, ics) for b in BANDS], TUNING_JOBS)
+    # The first run of a band is sized from a low estimate and sees more periods than the
+    # others, so every run is read over exactly N_PERIODS.
+    sweeps = common.pmap(lambda args: band_sweep(args, VC_CENTRAL, N_PERIODS),
+                         [(corner, b, ics) for b in BANDS], TUNING_JOBS)
     res = [p for band in sweeps for p in band]
     table = {(b, vc): f for b, vc, f in res}
     path = os.path.join(corner.dir, "tuning_table.csv")
@@ -318,9 +328,9 @@ def run(corner):
         fh.write(f"# tuning at {corner.name}: f in GHz of vi + rbias + line free-running\nband,vc_v,f_ghz\n")
         for b, vc, f in res:
             fh.write(f"{b},{vc:.3f},{f:.5f}\n")
-    common.note("f (GHz) by band (rows) and vc (columns): " + " ".join(f"{v:.3f}" for v in VC))
+    common.note("f (GHz) by band (rows) and vc (columns): " + " ".join(f"{v:.3f}" for v in VC_CENTRAL))
     for b in BANDS:
-        common.note(f"band {b}: " + " ".join(f"{table[(b, vc)]:.3f}" for vc in VC))
+        common.note(f"band {b}: " + " ".join(f"{table[(b, vc)]:.3f}" for vc in VC_CENTRAL))
     common.note(f"table written to {path}")
     sp = spans(table)
     for b in BANDS:
@@ -332,4 +342,4 @@ def run(corner):
     common.emit("f_high_ghz", cov[1])
     common.emit("overlap_min_pct", overlap_min(sp))
     common.emit("gain_dev_pct", gain_dev(table))
-    common.note(f"control range swept: {min(VC)} to {max(VC)} V")
+    common.note(f"control range swept: {min(VC_CENTRAL)} to {max(VC_CENTRAL)} V")
