@@ -9,6 +9,11 @@
 # hold and drops inj_en; the bench does the same at a fixed time (a stimulus standing for the
 # logic) and runs on a little.
 #
+# The band search runs on the align bench's free-running decks (bench_align.free_lines: the PFD's
+# input load in place of the PFD, KLU). They take less than half of this deck's time a nanosecond
+# and gave the same frequencies to the printed 1 MHz at every point that both benches ran in the
+# clean-clone CI run of 04:27 on 2026-12-25. The tuning to 3.2 GHz runs on this bench's own deck.
+#
 # A run fails when miss is high after a window before the stop, is not high after each of the two
 # missed windows, a window before the stop is not closed by the tap or a missed one not by fbd,
 # or the ring stalls (no tap1 edge for 2 ring periods). Runts on n0 (the mux output) and CLKOUT
@@ -164,7 +169,7 @@ def stop_run(corner, f_ghz, band, vc0, f_ring, level):
 
 
 def run(corner):
-    probe = al.Probe(corner)
+    probe = al.FreeProbe(corner)
     picks = {}
     for f in FREQS_GHZ:
         fast, slow = al.search_bands(probe, f * 1e9)
