@@ -4,6 +4,7 @@
 # The line runs free near 4 GHz (sel falls at T_START, selr low, REF at 500 MHz, drivers and loads
 # as in the top, bench_tuning.line_body) and drives obuf into the pad. Each transient starts from
 # vi's and rbias's operating point found alone (the mismatch copy for a seed), held by .ic.
+# The band nearest 4 GHz at vc 0.225 V is found by bisection, as band 0 is the fastest.
 # duty_dev_pct is the worst |duty - 50| of out over the corner's seeds; obuf_power_mw is obuf alone
 # at 4.8 GHz with the edge time of tap4 from the nominal run.
 import os
@@ -17,6 +18,11 @@ T_START = bt.T_START       # sel falls: the ring starts
 T_SETTLE = 1.2e-9         # duty measured after this
 T_RUN = 3.2e-9
 STEP = 1e-12
+# The seeds run at 2 ps, which moved their duty by 0.01 % at most against 1 ps (seeds 1, 2 and 30
+# at tt and ss). At ff vi's node y stalled ngspice ("timestep too small") at 2 and 1.9 ps in two
+# of three seeds, so ff keeps 1 ps. A seed that stalls is run again at 1 ps.
+SEED_STEPS = {"ff": [STEP]}
+SEED_STEPS_DEFAULT = [2e-12, STEP]
 VC_MID = 0.225
 CENTRAL = (0.125, 0.325)
 F_TARGET = 4.0e9
@@ -65,14 +71,29 @@ def edge_time(t, v, vdd, t0):
     return float(np.mean(out))
 
 
-def ring(corner, tag, band, vc, netlist=None, tstop=T_RUN):
+def ring(corner, tag, band, vc, netlist=None, tstop=T_RUN, step=STEP):
     """One ring transient from an operating point held by .ic at vi's and rbias's own solution
     and the line's state with sel high."""
     init = common.bias_ic(corner, vc, netlist, tag=f"{tag}_bias")
     tstop = round(tstop * 1e12) * 1e-12
-    control = f"tran {STEP:.3g} {tstop:.6g}\nwrdata wave.txt v(out) v(tap4)"
+    control = f"tran {step:.3g} {tstop:.6g}\nwrdata wave.txt v(out) v(tap4)"
     d, _ = bt.run_line(corner, tag, body(corner, band, vc, init), control, tstop, netlist=netlist)
     return common.read_wrdata(os.path.join(d, "wave.txt"))
+
+
+def seed_ring(corner, seed, band, vc):
+    """A seed's ring at the first of its corner's SEED_STEPS that does not stall."""
+    net = common.mismatch_netlist(corner, seed)
+    steps = SEED_STEPS.get(corner.name, SEED_STEPS_DEFAULT)
+    for k, step in enumerate(steps):
+        try:
+            return ring(corner, f"seed{seed}" + (f"_s{step * 1e13:.0f}" if k else ""), band, vc,
+                        netlist=net, step=step)
+        except common.BenchError as e:
+            if k == len(steps) - 1 or "timestep too small" not in str(e).lower():
+                raise
+            common.note(f"seed {seed}: stalled at a {step * 1e12:g} ps step, run again at "
+                        f"{steps[k + 1] * 1e12:g} ps")
 
 
 def freq(corner, band, vc):
@@ -85,11 +106,26 @@ def freq(corner, band, vc):
 
 
 def operating_point(corner):
-    bands = list(range(8))
-    fs = common.pmap(lambda b: freq(corner, b, VC_MID), bands)
-    for b, f in zip(bands, fs):
-        common.note(f"band {b}, vc {VC_MID} V: {f / 1e9:.3f} GHz")
-    band, f1 = min(zip(bands, fs), key=lambda x: abs(x[1] - F_TARGET))
+    known = {}
+
+    def f_mid(b):
+        if b not in known:
+            known[b] = freq(corner, b, VC_MID)
+            common.note(f"band {b}, vc {VC_MID} V: {known[b] / 1e9:.3f} GHz")
+        return known[b]
+
+    # the first band slower than F_TARGET, and the one before it
+    lo, hi = 0, 7
+    if f_mid(hi) >= F_TARGET:
+        lo = hi
+    while lo < hi:
+        mid = (lo + hi) // 2
+        if f_mid(mid) < F_TARGET:
+            hi = mid
+        else:
+            lo = mid + 1
+    band = min({max(lo - 1, 0), lo}, key=lambda b: (abs(f_mid(b) - F_TARGET), b))
+    f1 = f_mid(band)
     vc2 = 0.275 if f1 < F_TARGET else 0.175
     f2 = freq(corner, band, vc2)
     common.note(f"band {band}, vc {vc2} V: {f2 / 1e9:.3f} GHz")
@@ -135,8 +171,7 @@ def run(corner):
                 f"{edge * 1e12:.1f} ps")
 
     def seed_run(seed):
-        net = common.mismatch_netlist(corner, seed)
-        ts, o, _ = ring(corner, f"seed{seed}", band, vc, netlist=net)
+        ts, o, _ = seed_ring(corner, seed, band, vc)
         return duty_of(ts, o, corner.vdd / 2, T_SETTLE)
 
     res = common.pmap(seed_run, common.seeds(corner))
