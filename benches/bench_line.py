@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 # rbias runs on an ideal current swept over the span vi gives over vc 0.125 to 0.325 V; the line
 # runs free at each band and current with its drivers and loads as in the top (bench_tuning).
+# Each band runs the currents from the top down, each run sized from the frequency of the one
+# before, and every figure of a run is read over its first bench_tuning.N_PERIODS periods.
 import os
 import re
 
@@ -17,6 +19,9 @@ RB_NODES = ["iline", "vbn", "vbp", "xrb.pc", "xrb.nc", "xrb.pr"]
 MATCH_BANDS = (0, 7)
 MATCH_REF_PERIOD = 0.6e-9
 MATCH_EDGES = 4
+# the next current down runs 5 to 9 % slower (every band and corner, clean-clone CI run of 04:27
+# on 2026-12-25), so its run is sized for 0.85 of the frequency before
+STEP_DOWN = 0.85
 
 
 # ---- measurement ----
@@ -164,17 +169,29 @@ def point(args):
     corner, band, k, i_ua, ic, f_est = args
     body = bt.line_body(corner, band, bias(i_ua), bt.ic_lines(ic, band), ref=bt.REF_HELD)
     f, d, w = bt.ring_freq(corner, f"line_b{band}_i{i_ua:g}", body, f_est,
-                           extra_wr=" i(Vdd) v(xline.n5) v(fbd) v(xline.n0)")
+                           extra_wr=" i(Vdd) v(xline.n5) v(fbd) v(xline.n0)", periods=bt.N_PERIODS)
     t, fb, idd, n5, fbd, n0 = w
     half = corner.vdd / 2
     r = common.crossings(t, fb, half, True)
-    r = r[r > bt.T_START][bt.SKIP_EDGES:]
+    r = r[r > bt.T_START][bt.SKIP_EDGES:][:bt.N_PERIODS + 1]
     m = (t >= r[0]) & (t <= r[-1])
     p_line = -np.trapezoid(idd[m], t[m]) / (r[-1] - r[0]) * corner.vdd
     t0 = r[0] - 1.0 / f
     frac = delay_fraction(t, n5, fbd, half, t0)
     ring_side = edge_delays(t, n5, fb, half, t0) - edge_delays(t, n5, n0, half, t0)
     return band, k, f, p_line, frac, ring_side
+
+
+def band_points(args):
+    """point at every current of one band, from the top down: the first run is sized from the low
+    estimate, each next one from the frequency before."""
+    corner, band, cur, ics = args
+    out = []
+    f_est = bt.est_ghz(corner, band, VC_RANGE[1])
+    for k in reversed(range(N_POINTS)):
+        out.append(point((corner, band, k, cur[k], ics[k], f_est)))
+        f_est = STEP_DOWN * out[-1][2] / 1e9
+    return out[::-1]
 
 
 def open_line(args):
@@ -198,9 +215,8 @@ def open_line(args):
 def run(corner):
     cur = current_range(corner)
     ics, match, rb_power = rbias_dc(corner, cur)
-    jobs = [(corner, b, k, cur[k], ics[k], bt.est_ghz(corner, b, 0.125 + 0.05 * k))
-            for b in bt.BANDS for k in range(N_POINTS)]
-    res = common.pmap(point, jobs)
+    res = [x for band in common.pmap(band_points, [(corner, b, cur, ics) for b in bt.BANDS])
+           for x in band]
     f = {(b, k): x for b, k, x, _, _, _ in res}
     p = {(b, k): x for b, k, _, x, _, _ in res}
     frac = {(b, k): x for b, k, _, _, x, _ in res}
