@@ -31,8 +31,10 @@ MARGIN = 0.125                    # sel's edges at least T/8 from both mux input
 # ALIGN runs and the free-running lines that set them up. A free deck of band 5 at 0.125 V at ff
 # stalled ("timestep too small" on vi's y) at 2 ps, with and without klu and rshunt, and passed
 # at 1.9 and 1.5 ps. A run that stalls is run again with the next step (0.04 % in frequency at
-# most); the last one's failure stands.
+# most); the last one's failure stands. At ff 2 ps stalled 9 of 21 runs (none at tt or ss) and
+# 1.9 ps 1 of 9 in the clean-clone CI run of 04:27 on 2026-12-25, so ff starts at 1.9 ps.
 ALIGN_STEPS = [STEP, 1.9e-12, 1.5e-12]
+CORNER_STEPS = {"ff": ALIGN_STEPS[1:]}
 ALIGN_OPTIONS = ".options method=trap klu"
 FREE_SKIP = 2                     # tap1 rising edges skipped after align's fall
 FREE_PERIODS = 2
@@ -324,17 +326,17 @@ def for_point(ic, k):
     return re.sub(r"v\(([\w.]+)\)", rename, ic, flags=re.I)
 
 
-def stepped(tag, attempt):
-    """attempt(tag, step) at each of ALIGN_STEPS in turn while it stalls."""
-    for k, step in enumerate(ALIGN_STEPS):
+def stepped(tag, attempt, steps=ALIGN_STEPS):
+    """attempt(tag, step) at each of steps in turn while it stalls."""
+    for k, step in enumerate(steps):
         try:
             return attempt(f"{tag}_s{step * 1e13:.0f}" if k else tag, step)
         except common.BenchError as e:
-            if k == len(ALIGN_STEPS) - 1 or "timestep too small" not in str(e).lower():
+            if k == len(steps) - 1 or "timestep too small" not in str(e).lower():
                 raise
             # ngspice's message stays out of the log: signoff reads its words as the bench's own
             common.note(f"{tag}: stalled at a {step * 1e12:g} ps step, run again at "
-                        f"{ALIGN_STEPS[k + 1] * 1e12:g} ps")
+                        f"{steps[k + 1] * 1e12:g} ps")
 
 
 def free_lines(corner, tag, points, tstop):
@@ -372,7 +374,7 @@ def free_lines(corner, tag, points, tstop):
     wr = "wrdata wave.txt " + " ".join(f"v(tap1_{k})" for k in range(len(points)))
     d, _ = stepped(tag, lambda name, step: common.run(
         corner, name, "\n".join(lines), f"tran {step:.3g} {round(tstop * 1e12)}p uic\n{wr}",
-        tstop=tstop))
+        tstop=tstop), CORNER_STEPS.get(corner.name, ALIGN_STEPS))
     wave = common.read_wrdata(os.path.join(d, "wave.txt"))
     t_start = START_ALIGN[-1][0]
     out = []
@@ -549,7 +551,8 @@ def run(corner):
         vc, f = configs[(f_ghz, band)]
         tag = f"align_{f_ghz:g}ghz_b{band}_p{k}_d{d * 1e12:.0f}"
         wave, t_a0, t_ring = stepped(tag, lambda name, step: aligned_run(
-            corner, name, band, vc, f, k, d, step=step, pfd=pfd, options=ALIGN_OPTIONS))
+            corner, name, band, vc, f, k, d, step=step, pfd=pfd, options=ALIGN_OPTIONS),
+            CORNER_STEPS.get(corner.name, ALIGN_STEPS))
         return judge(corner, tag, wave, t_a0, t_ring)
 
     res = common.pmap(one, jobs)
