@@ -20,8 +20,9 @@ T_RUN = 3.2e-9
 STEP = 1e-12
 # The seeds run at 2 ps, which moved their duty by 0.01 % at most against 1 ps (seeds 1, 2 and 30
 # at tt and ss). At ff vi's node y stalled ngspice ("timestep too small") at 2 and 1.9 ps in two
-# of three seeds, so ff keeps 1 ps. A seed that stalls is run again at 1 ps.
-SEED_STEPS = {"ff": [STEP]}
+# of three seeds, so ff runs at 1.5 ps, which passed seeds 1 to 10 within 0.006 % of 1 ps. A seed
+# that stalls is run again at 1 ps.
+SEED_STEPS = {"ff": [1.5e-12, STEP]}
 SEED_STEPS_DEFAULT = [2e-12, STEP]
 VC_MID = 0.225
 CENTRAL = (0.125, 0.325)
