@@ -31,7 +31,7 @@ MARGIN = 0.125                    # sel's edges at least T/8 from both mux input
 # ALIGN runs and the free-running lines that set them up. A free deck of band 5 at 0.125 V at ff
 # stalled ("timestep too small" on vi's y) at 2 ps, with and without klu and rshunt, and passed
 # at 1.9 and 1.5 ps. A run that stalls is run again with the next step (0.04 % in frequency at
-# most); the last one's failure stands. At ff 2 ps stalled 9 of 21 runs (none at tt or ss) and
+# most); the last one's failure stands. At ff 2 ps stalled 9 of 23 runs (none at tt or ss) and
 # 1.9 ps 1 of 9 in the clean-clone CI run of 04:27 on 2026-12-25, so ff starts at 1.9 ps.
 ALIGN_STEPS = [STEP, 1.9e-12, 1.5e-12]
 CORNER_STEPS = {"ff": ALIGN_STEPS[1:]}

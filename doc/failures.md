@@ -607,6 +607,14 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
   window's sides, the late offset) is left unprinted, which fails its row, and the other figures
   are printed. With the patch applied to a copy, `signoff sim signoff/varclk.toml pfd --corner tt`
   (09:13) missed `pfd_reset` at 69.6 ps and printed no window.
+- **Coarser steps stall on vi's node y at ff.** In the clean-clone CI run of 04:27 on 2026-12-25
+  the align bench's 2 ps step stalled ngspice ("timestep too small" on `xvi.y`) in 9 of its 23
+  runs at ff and in none at tt or ss, and each stall was paid up to the time it struck (align took
+  620 core-seconds at ff against 470 at tt). Seed decks of the duty bench from that run stalled at
+  ff on the same node at 2 ps (seeds 1 and 2) and at 1.9 ps (seed 2), and passed at 1.5 ps (seeds
+  1 to 10, duty within 0.006 % of the 1 ps run). Fix: at ff the align bench starts at 1.9 ps (369
+  core-seconds and no stall, development run of 08:22) and the duty bench's seeds run at 1.5 ps,
+  while tt and ss keep 2 ps. The cause inside vi was not looked for.
 
 ## 11. Model
 
