@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_bench_tuning.py: band spans, coverage, overlap, gain, top loads
 # ----------------------------------------------------------------------
+import numpy as np
 import pytest
 
 import bench_tuning as bt
@@ -161,3 +162,22 @@ def test_run_line_raises_other_failures_and_a_second_failure(monkeypatch):
     monkeypatch.setattr(common, "run", fails("Timestep too small; initial timepoint"))
     with pytest.raises(common.BenchError):
         bt.run_line(None, "t", ".options rshunt=1e12", "tran", 1e-9)
+
+
+def test_ring_freq_reads_only_the_first_periods(monkeypatch):
+    # fb's rising edges 200 ps apart for five periods after the skipped one, then 300 ps apart
+    edges = [bt.T_START + 150e-12 + k * 200e-12 for k in range(6)]
+    edges += [edges[-1] + k * 300e-12 for k in range(1, 4)]
+    t = np.arange(0, edges[-1] + 200e-12, 1e-12)
+    fb = np.zeros_like(t)
+    for e in edges:
+        fb[(t >= e) & (t < e + 100e-12)] = 0.7
+
+    class Corner:
+        vdd = 0.7
+    monkeypatch.setattr(bt, "run_line", lambda corner, tag, body, control, tstop: ("d", ""))
+    monkeypatch.setattr(bt.common, "read_wrdata", lambda path: [t, fb])
+    f, _, _ = bt.ring_freq(Corner(), "x", "", 5.0, periods=bt.N_PERIODS)
+    assert f == pytest.approx(5e9, rel=5e-3)
+    f_all, _, _ = bt.ring_freq(Corner(), "x", "", 5.0)
+    assert f_all < 4.5e9
