@@ -30,6 +30,9 @@ LATE_STEP = 0.25e-12       # the fit's own step of the late sweep
 LATE_SPAN = 2              # steps either side of the nominal flip in a seed's first sweep
 LATE_MORE = 4              # steps a further sweep adds past the side the flip lies on
 LATE_REACH = 5e-12         # the model's range of PFD_LATE_OFFSET
+LATE_HALVINGS = 4          # bisection cycles after the code-0 servo: 16 steps around the nominal flip
+LATE_MOVE_AT = 0.6 * T     # late has settled by T/2, where the sweep reads it
+LATE_MOVE_WIDTH = 100e-12
 CONTINUE_LIMIT = 40e-12    # the PFD's early capture edge lay at -25 to -40 ps over the seeds
 EDGE_TAU = 9e-12           # tanh edge: about the 20 ps 10-90 % of bench_pfd's starved edge
 SAMPLE_AT = T / 4          # the skew is sampled this long after REF's edge, when the pump is idle
@@ -160,13 +163,19 @@ def dn_table(corner, netlist, vc, gain=model_fit.G_CHARGE):
     return [-points[f"dn {c}"] for c in model_fit.TRIMS], points["up"]
 
 
-def servo_deck(corner, vc, gain, codes, start, scale):
+def servo_deck(corner, vc, gain, codes, start, scale, late=None):
     """PFD, pump, vi and rbias with vc held, one REF cycle for each trim code of `codes`.
     fb's edge comes from a tanh source whose skew is a node x (ps as volts). The pump's current
     into vc is integrated into x, so each cycle's skew follows the charge of the cycle before
     at SERVO_GAIN of `scale` (C/s), as the loop does; x is sampled into xh SAMPLE_AT after each
     REF edge, when the pump is idle, and xh sets the next edge. x starts at `start`. A code
-    changes SWITCH_AFTER the REF edge of the cycle before, after that cycle's charge window."""
+    changes SWITCH_AFTER the REF edge of the cycle before, after that cycle's charge window.
+    late: (first skew, moves) adds a cycle for the first skew and one after each move (s) in
+    which the skew is a node l instead, moved after each cycle by the move, up while late is 0
+    and down while it is 1: a bisection of late's flip with the last code held."""
+    first, moves = late if late else (0.0, [])
+    codes = list(codes) + [codes[-1]] * (len(moves) + 1 if late else 0)
+    servo_cycles = len(codes) - (len(moves) + 1 if late else 0)
     cycles = [dict(skew=0.0)] * len(codes)
     body, _, tstop, edges = bench_pfd.deck(corner, cycles, 0.0, fb_pulses=())
     t0 = edges[0]
@@ -176,6 +185,15 @@ def servo_deck(corner, vc, gain, codes, start, scale):
     edge = f"({phase} - v(xh)*1e-12)"
     fb = (f"Bfb fb_s 0 V = {{vdd}}*0.5*(tanh({edge}/{EDGE_TAU:.3e}) "
           f"- tanh(({edge} - {bench_pfd.TFB / 2:.6e})/{EDGE_TAU:.3e}))")
+    if late:
+        # the late cycles' fb has ref's own ramp, so that the pin skew is the skew of l: with
+        # the tanh edge it lay 0.6 ps early (tt)
+        edge = f"({phase} - v(l)*1e-12)"
+        ramp = lambda e: f"min(max({e}/{bench_pfd.TR_STARVED:.3e} + 0.5, 0), 1)"
+        fb = (f"Bfb fb_s 0 V = {{vdd}}*(v(servo)*0.5*(tanh({edge.replace('v(l)', 'v(xh)')}"
+              f"/{EDGE_TAU:.3e}) - tanh(({edge.replace('v(l)', 'v(xh)')} - {bench_pfd.TFB / 2:.6e})"
+              f"/{EDGE_TAU:.3e})) + (1 - v(servo))*({ramp(edge)} - "
+              f"{ramp(f'({edge} - {bench_pfd.TFB / 2:.6e})')}))")
     body = re.sub(r"(?m)^Vfb fb_s 0 DC 0.*$", fb, body)
     body = body.replace("Cup up 0 1f\n", "").replace("Cdn dn 0 1f\n", "")
     v = corner.vdd
@@ -215,15 +233,33 @@ Rh xh xb 1e12
 .ic v(x)={start * 1e12:.6f} v(xh)={start * 1e12:.6f} v(xb)={start * 1e12:.6f}
 .options klu chgtol=1e-17
 """
+    if late:
+        # l in ps on 1 pF, moved by a current pulse after each late cycle, its sign from late
+        switch = edges[servo_cycles - 1] + SWITCH_AFTER
+        pulses = []
+        for k, move in enumerate(moves):
+            t = edges[servo_cycles + k] + LATE_MOVE_AT
+            height = move * 1e12 / (LATE_MOVE_WIDTH + 10e-12)
+            pulses += [(t, 0.0), (t + 10e-12, height), (t + 10e-12 + LATE_MOVE_WIDTH, height),
+                       (t + 20e-12 + LATE_MOVE_WIDTH, 0.0)]
+        body += f"""Vservo servo 0 PWL(0 1 {switch:.6e} 1 {switch + 10e-12:.6e} 0)
+Vmove move 0 PWL(0 0 {" ".join(f"{t:.6e} {h:.6e}" for t, h in pulses)})
+Bl 0 l I = 1e-12*v(move)*tanh(({{vdd}}/2 - v(late))/0.01)
+Cl l 0 1p
+Rl l 0 1e12
+.ic v(l)={first * 1e12:.6f}
+"""
     control = f"tran 1p {tstop:.6e} 0 STEP_MAX\nwrdata servo.txt i(Vvc) v(ref) v(fb) v(late)"
     return body, control, tstop, edges
 
 
-def servo_run(corner, netlist, tag, vc, gain, codes, start, scale):
+def servo_run(corner, netlist, tag, vc, gain, codes, start, scale, late=None):
     """The servo's cycles as (pin skew fb - ref, charge into vc over the REF period, late after
-    the cycle). A run that stops on a time step too small runs again with the next step of
-    STEP_MAX (seed 26 at tt, 40 ps into its run at 10 ps)."""
-    body, control, tstop, edges = servo_deck(corner, vc, gain, codes, start, scale)
+    the cycle), and with `late` (servo_deck) the late cycles' (pin skew, late). Either comes back
+    as the BenchError that its cycles gave, so that the late cycles stand when the servo left its
+    window. A run that stops on a time step too small runs again with the next step of STEP_MAX
+    (seed 26 at tt, 40 ps into its run at 10 ps)."""
+    body, control, tstop, edges = servo_deck(corner, vc, gain, codes, start, scale, late)
     for k, step in enumerate(STEP_MAX):
         try:
             d, _ = common.run(corner, tag, body, control.replace("STEP_MAX", step), tstop=tstop,
@@ -233,22 +269,32 @@ def servo_run(corner, netlist, tag, vc, gain, codes, start, scale):
             if k == len(STEP_MAX) - 1 or "timestep too small" not in str(e).lower():
                 raise
             note(f"{corner.dir}/{tag}: time step too small at a maximum of {step}, again shorter")
-    t, i, ref, fb, late = common.read_wrdata(os.path.join(d, "servo.txt"))
-    h = corner.vdd / 2
-    r_ref, r_fb = common.crossings(t, ref, h, True), common.crossings(t, fb, h, True)
-    cycles = []
-    for te in edges:
+
+    def cycle(te):
         near = lambda r: r[(r > te - 100e-12) & (r < te + 100e-12)]
         a, b = near(r_ref), near(r_fb)
         if len(a) != 1 or len(b) != 1:
             raise BenchError(f"{tag}: no single ref and fb edge near {te:.4g} s ({d})")
         m = (t >= te - 0.3 * T) & (t <= te + 0.7 * T)
-        cycles.append((float(b[0] - a[0]), float(np.trapezoid(i[m], t[m])),
-                       bench_pfd.level_after(t, late, te + T / 2, corner.vdd)))
-    if any(abs(c[0]) > SKEW_LIMIT for c in cycles):
-        raise BenchError(f"{tag}: the skew left the window ("
-                         + ", ".join(f"{c[0] * 1e12:+.1f}" for c in cycles) + f" ps) in {d}")
-    return cycles
+        return (float(b[0] - a[0]), float(np.trapezoid(i[m], t[m])),
+                bench_pfd.level_after(t, late_level, te + T / 2, corner.vdd))
+
+    t, i, ref, fb, late_level = common.read_wrdata(os.path.join(d, "servo.txt"))
+    h = corner.vdd / 2
+    r_ref, r_fb = common.crossings(t, ref, h, True), common.crossings(t, fb, h, True)
+    servo_cycles = len(codes)
+    try:
+        decided = [(c[0], c[2]) for c in map(cycle, edges[servo_cycles:])]
+    except BenchError as e:
+        decided = e
+    try:
+        cycles = [cycle(te) for te in edges[:servo_cycles]]
+        if any(abs(c[0]) > SKEW_LIMIT for c in cycles):
+            raise BenchError(f"{tag}: the skew left the window ("
+                             + ", ".join(f"{c[0] * 1e12:+.1f}" for c in cycles) + f" ps) in {d}")
+    except BenchError as e:
+        cycles = e
+    return cycles, decided
 
 
 def late_grid(nominal, lo, hi):
@@ -272,6 +318,31 @@ def late_threshold(skews, states):
     if all(v == 0 for v in x):
         return None, 1
     return bench_pfd.threshold(s, x, 0), 0
+
+
+def late_plan(nominal):
+    """The first skew and the moves of the bisection cycles: the grid point nearest the nominal
+    flip, then half of the remaining span each cycle, down to LATE_STEP."""
+    first = late_grid(nominal, 0, 0)[0]
+    return first, [LATE_STEP * 2 ** k for k in range(LATE_HALVINGS - 2, -1, -1)]
+
+
+def bisected_flip(plan, decided):
+    """The flip from the bisection cycles' (pin skew, late): the skews tried follow from the
+    plan and the states, and every pin skew must lie within a quarter step of its own. None when
+    every state is alike, so the flip lies outside the span."""
+    first, moves = plan
+    if len(decided) != len(moves) + 1:
+        raise BenchError(f"late bisection: {len(decided)} cycles for {len(moves)} moves")
+    skews = [first]
+    for move, (_, state) in zip(moves, decided):
+        skews.append(skews[-1] + (move if state == 0 else -move))
+    pins = [pin for pin, _ in decided]
+    if any(abs(p - x) > LATE_STEP / 4 for p, x in zip(pins, skews)):
+        raise BenchError("late bisection: pin skews " + ", ".join(f"{p * 1e12:+.3f}" for p in pins)
+                         + " ps off the skews tried " + ", ".join(f"{x * 1e12:+.3f}" for x in skews))
+    flip, _ = late_threshold(skews, [state for _, state in decided])
+    return flip
 
 
 def late_flip(corner, netlist, nominal):
@@ -397,18 +468,16 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
         out["why"].append(f"the DN table: {e}")
         return out
     out["up"], out["offset"] = up, down[model_fit.TRIMS.index(0)] / up - 1
-    try:
-        out["flip"] = late_flip(c, netlist, -params["PFD_LATE_OFFSET"])
-    except BenchError as e:
-        out["why"].append(f"the late flip: {e}")
-        return out
     # the servo's scale from the seed's own UP (the table's G) at the loop's G
     gain = lock["g_code"]
     scale = params["CP_PULSE_GAIN"] * up * gain / model_fit.G_CHARGE
+    nominal_flip = -params["PFD_LATE_OFFSET"]
+    plan = late_plan(nominal_flip)
+    decided = []
 
     found = {}
 
-    def null_at(code, start):
+    def null_at(code, start, late=None):
         # a servo that has not settled runs on once from where its last charge points, when
         # that lies inside the PFD's capture range (tt seed 24: -23.8 ps after three cycles,
         # still 6.8 ps from its null)
@@ -416,7 +485,13 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
             return found[code]
         out["codes"].append(code)
         for tag in (f"servo_{code:+d}", f"servo_{code:+d}_on"):
-            cycles = servo_run(c, netlist, tag, vc, gain, [code] * CYCLES, start, scale)
+            cycles, states = servo_run(c, netlist, tag, vc, gain, [code] * CYCLES, start, scale,
+                                       late)
+            if late:
+                decided.append(states)
+                late = None
+            if isinstance(cycles, BenchError):
+                raise cycles
             try:
                 found[code] = (servo_null([x[0] for x in cycles], [x[1] for x in cycles], scale),
                                cycles[-1][2])
@@ -428,12 +503,26 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
                      f"{e.target * 1e12:+.2f} ps")
                 start = e.target
 
-    # code 0
+    # code 0, then late's flip from the cycles after it, or from the fit's late sweep where the
+    # bisection found no flip or its run failed
     width = params["PFD_RESET"] + params["CP_TAIL"]
     try:
-        out["raw"], out["late"] = null_at(0, start_skew(width, down, up))
+        out["raw"], out["late"] = null_at(0, start_skew(width, down, up), plan)
     except BenchError as e:
         out["why"].append(f"code 0: {e}")
+    try:
+        flip = None
+        if decided and not isinstance(decided[0], BenchError):
+            flip = bisected_flip(plan, decided[0])
+        else:
+            note(f"seed {seed}: no late bisection ({in_words(decided[0]) if decided else 'no run'})"
+                 f", the fit's late sweep")
+        if flip is None:
+            flip = late_flip(c, netlist, nominal_flip)
+        out["flip"] = flip
+    except BenchError as e:
+        out["why"].append(f"the late flip: {e}")
+        return out
     null_raw = out["raw"] if out["raw"] is not None else model_null(
         width, down[model_fit.TRIMS.index(0)], up)
 

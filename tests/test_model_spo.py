@@ -147,3 +147,32 @@ def test_a_seed_without_a_null_leaves_no_figure():
     results = [seed(1, -3.1e-12, 1.2e-12), seed(2, None, -2.6e-12), seed(3, 1e-12, None)]
     assert model_spo.worst(results) == (None, None, [2, 3])
     assert model_spo.worst([]) == (None, None, [])
+
+
+# late's flip by bisection after the code-0 servo
+
+PS = 1e-12
+
+
+def test_late_plan_halves_down_to_the_fit_step():
+    first, moves = model_spo.late_plan(-0.13 * PS)
+    assert first == pytest.approx(-0.25 * PS)
+    assert moves == pytest.approx([1.0 * PS, 0.5 * PS, 0.25 * PS])
+    assert model_spo.late_plan(1.1 * PS)[0] == pytest.approx(1.0 * PS)
+
+
+def test_bisected_flip_on_either_side():
+    plan = (0.0, [1.0 * PS, 0.5 * PS, 0.25 * PS])
+    above = [(0.01 * PS, 0), (1.02 * PS, 1), (0.49 * PS, 1), (0.26 * PS, 0)]
+    assert model_spo.bisected_flip(plan, above) == pytest.approx(0.375 * PS)
+    below = [(0.0, 1), (-1.0 * PS, 0), (-0.5 * PS, 0), (-0.25 * PS, 1)]
+    assert model_spo.bisected_flip(plan, below) == pytest.approx(-0.375 * PS)
+
+
+def test_bisected_flip_outside_the_span_or_garbled():
+    plan = (0.0, [1.0 * PS, 0.5 * PS, 0.25 * PS])
+    assert model_spo.bisected_flip(plan, [(0.0, 0), (1.0 * PS, 0), (1.5 * PS, 0), (1.75 * PS, 0)]) is None
+    with pytest.raises(common.BenchError):
+        model_spo.bisected_flip(plan, [(-0.6 * PS, 0), (0.4 * PS, 1), (-0.1 * PS, 1), (-0.35 * PS, 0)])
+    with pytest.raises(common.BenchError):
+        model_spo.bisected_flip(plan, [(0.0, 0), (1.0 * PS, 1)])
