@@ -37,8 +37,10 @@ CONTINUE_LIMIT = 40e-12    # the PFD's early capture edge lay at -25 to -40 ps o
 EDGE_TAU = 9e-12           # tanh edge: about the 20 ps 10-90 % of bench_pfd's starved edge
 SAMPLE_AT = T / 4          # the skew is sampled this long after REF's edge, when the pump is idle
 HOLD_SAMPLE = 100e-12
-DC_OPTIONS = (".options klu", ".options klu rshunt=1e12", ".options klu noopiter")
-STEP_MAX = ("10p", "4p")   # at 20 ps some runs stopped on a time step too small
+# Newton from zero failed at every point of every table tried, so noopiter goes straight to
+# gmin stepping, which gave the same currents to the last digit in 2 s less (tt seed 1)
+DC_OPTIONS = (".options klu noopiter", ".options klu rshunt=1e12", ".options klu")
+STEP_MAX = ("20p", "10p", "4p")   # some runs stop on a time step too small at 20 ps
 
 
 # ------------------------------------------------------------------
@@ -329,16 +331,22 @@ def late_plan(nominal):
 
 def bisected_flip(plan, decided):
     """The flip from the bisection cycles' (pin skew, late): the skews tried follow from the
-    plan and the states, and every pin skew must lie within a quarter step of its own. None when
-    every state is alike, so the flip lies outside the span."""
+    plan and the states. The pin skews must move as the skews tried, within half a step, and lie
+    within a step of them: the PFD's inputs load ref and fb unequally under mismatch, which put
+    the pins up to 0.08 ps off (ss), as in the fit's deck, and the moves came out 7 % short on
+    the time grid at the pins (ff seed 22). None when every state is alike,
+    so the flip lies outside the span."""
     first, moves = plan
+    if isinstance(decided, BenchError):
+        raise decided
     if len(decided) != len(moves) + 1:
         raise BenchError(f"late bisection: {len(decided)} cycles for {len(moves)} moves")
     skews = [first]
     for move, (_, state) in zip(moves, decided):
         skews.append(skews[-1] + (move if state == 0 else -move))
     pins = [pin for pin, _ in decided]
-    if any(abs(p - x) > LATE_STEP / 4 for p, x in zip(pins, skews)):
+    if (any(abs(p - x) > LATE_STEP for p, x in zip(pins, skews))
+            or np.any(np.abs(np.diff(pins) - np.diff(skews)) > LATE_STEP / 2)):
         raise BenchError("late bisection: pin skews " + ", ".join(f"{p * 1e12:+.3f}" for p in pins)
                          + " ps off the skews tried " + ", ".join(f"{x * 1e12:+.3f}" for x in skews))
     flip, _ = late_threshold(skews, [state for _, state in decided])
@@ -510,16 +518,16 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
         out["raw"], out["late"] = null_at(0, start_skew(width, down, up), plan)
     except BenchError as e:
         out["why"].append(f"code 0: {e}")
+    flip = None
     try:
-        flip = None
-        if decided and not isinstance(decided[0], BenchError):
-            flip = bisected_flip(plan, decided[0])
-        else:
-            note(f"seed {seed}: no late bisection ({in_words(decided[0]) if decided else 'no run'})"
-                 f", the fit's late sweep")
+        flip = bisected_flip(plan, decided[0]) if decided else None
         if flip is None:
-            flip = late_flip(c, netlist, nominal_flip)
-        out["flip"] = flip
+            note(f"seed {seed}: late did not turn over the bisection's span, or the run failed; "
+                 f"the fit's late sweep")
+    except BenchError as e:
+        note(f"seed {seed}: {in_words(e)}; the fit's late sweep")
+    try:
+        out["flip"] = flip if flip is not None else late_flip(c, netlist, nominal_flip)
     except BenchError as e:
         out["why"].append(f"the late flip: {e}")
         return out

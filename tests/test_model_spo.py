@@ -172,7 +172,13 @@ def test_bisected_flip_on_either_side():
 def test_bisected_flip_outside_the_span_or_garbled():
     plan = (0.0, [1.0 * PS, 0.5 * PS, 0.25 * PS])
     assert model_spo.bisected_flip(plan, [(0.0, 0), (1.0 * PS, 0), (1.5 * PS, 0), (1.75 * PS, 0)]) is None
+    loaded = [(0.06 * PS, 1), (-0.94 * PS, 0), (-0.43 * PS, 0), (-0.18 * PS, 1)]
+    assert model_spo.bisected_flip(plan, loaded) == pytest.approx(-0.375 * PS)
     with pytest.raises(common.BenchError):
         model_spo.bisected_flip(plan, [(-0.6 * PS, 0), (0.4 * PS, 1), (-0.1 * PS, 1), (-0.35 * PS, 0)])
     with pytest.raises(common.BenchError):
+        model_spo.bisected_flip(plan, [(0.0, 0), (0.2 * PS, 1), (0.1 * PS, 1), (-0.15 * PS, 0)])
+    with pytest.raises(common.BenchError):
         model_spo.bisected_flip(plan, [(0.0, 0), (1.0 * PS, 1)])
+    with pytest.raises(common.BenchError):
+        model_spo.bisected_flip(plan, common.BenchError("servo_+0: no single ref and fb edge"))
