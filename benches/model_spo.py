@@ -37,10 +37,10 @@ CONTINUE_LIMIT = 40e-12    # the PFD's early capture edge lay at -25 to -40 ps o
 EDGE_TAU = 9e-12           # tanh edge: about the 20 ps 10-90 % of bench_pfd's starved edge
 SAMPLE_AT = T / 4          # the skew is sampled this long after REF's edge, when the pump is idle
 HOLD_SAMPLE = 100e-12
-# Newton from zero failed at every point of every table tried, so noopiter goes straight to
-# gmin stepping, which gave the same currents to the last digit in 2 s less (tt seed 1)
+# Newton from zero failed at every point of tt seed 1's table: noopiter goes straight to gmin
+# stepping, which gave the same currents to the last digit in 12.4 s instead of 14.4 s
 DC_OPTIONS = (".options klu noopiter", ".options klu rshunt=1e12", ".options klu")
-STEP_MAX = ("20p", "10p", "4p")   # some runs stop on a time step too small at 20 ps
+STEP_MAX = ("10p", "4p")   # at 20 ps some runs stopped on a time step too small
 
 
 # ------------------------------------------------------------------
@@ -185,17 +185,16 @@ def servo_deck(corner, vc, gain, codes, start, scale, late=None):
         raise BenchError("pfd deck: its fb source changed, the servo cannot replace it")
     phase = f"(time - {t0:.6e} - {T:.6e}*floor((time - {t0:.6e} + {T / 2:.6e})/{T:.6e}))"
     edge = f"({phase} - v(xh)*1e-12)"
-    fb = (f"Bfb fb_s 0 V = {{vdd}}*0.5*(tanh({edge}/{EDGE_TAU:.3e}) "
-          f"- tanh(({edge} - {bench_pfd.TFB / 2:.6e})/{EDGE_TAU:.3e}))")
+    pulse = (f"0.5*(tanh({edge}/{EDGE_TAU:.3e}) "
+             f"- tanh(({edge} - {bench_pfd.TFB / 2:.6e})/{EDGE_TAU:.3e}))")
     if late:
-        # the late cycles' fb has ref's own ramp, so that the pin skew is the skew of l: with
-        # the tanh edge it lay 0.6 ps early (tt)
+        # the late cycles' fb has ref's own ramp, so that the pin skew is l's: with the tanh
+        # edge the pins lay 0.6 ps early (tt seeds 1, 2 and 5)
         edge = f"({phase} - v(l)*1e-12)"
         ramp = lambda e: f"min(max({e}/{bench_pfd.TR_STARVED:.3e} + 0.5, 0), 1)"
-        fb = (f"Bfb fb_s 0 V = {{vdd}}*(v(servo)*0.5*(tanh({edge.replace('v(l)', 'v(xh)')}"
-              f"/{EDGE_TAU:.3e}) - tanh(({edge.replace('v(l)', 'v(xh)')} - {bench_pfd.TFB / 2:.6e})"
-              f"/{EDGE_TAU:.3e})) + (1 - v(servo))*({ramp(edge)} - "
-              f"{ramp(f'({edge} - {bench_pfd.TFB / 2:.6e})')}))")
+        ramped = f"({ramp(edge)} - {ramp(f'({edge} - {bench_pfd.TFB / 2:.6e})')})"
+        pulse = f"(v(servo)*{pulse} + (1 - v(servo))*{ramped})"
+    fb = f"Bfb fb_s 0 V = {{vdd}}*{pulse}"
     body = re.sub(r"(?m)^Vfb fb_s 0 DC 0.*$", fb, body)
     body = body.replace("Cup up 0 1f\n", "").replace("Cdn dn 0 1f\n", "")
     v = corner.vdd
@@ -330,12 +329,11 @@ def late_plan(nominal):
 
 
 def bisected_flip(plan, decided):
-    """The flip from the bisection cycles' (pin skew, late): the skews tried follow from the
-    plan and the states. The pin skews must move as the skews tried, within half a step, and lie
-    within a step of them: the PFD's inputs load ref and fb unequally under mismatch, which put
-    the pins up to 0.08 ps off (ss), as in the fit's deck, and the moves came out 7 % short on
-    the time grid at the pins (ff seed 22). None when every state is alike,
-    so the flip lies outside the span."""
+    """The flip from the bisection cycles' (pin skew, late), None when every state is alike and
+    the flip lies outside the span. The skews tried follow from the plan and the states. The pin
+    skews must move as the skews tried, within half a step, and lie within a step of them: under
+    mismatch the PFD's inputs load ref and fb unequally, which put the pins up to 0.08 ps off
+    (ss), as in the fit's deck, and the pins' time grid made a move 7 % short (ff seed 22)."""
     first, moves = plan
     if isinstance(decided, BenchError):
         raise decided
@@ -493,8 +491,18 @@ def one_seed(corner, model, base, params, seed, lock, nominal):
             return found[code]
         out["codes"].append(code)
         for tag in (f"servo_{code:+d}", f"servo_{code:+d}_on"):
-            cycles, states = servo_run(c, netlist, tag, vc, gain, [code] * CYCLES, start, scale,
-                                       late)
+            try:
+                cycles, states = servo_run(c, netlist, tag, vc, gain, [code] * CYCLES, start,
+                                           scale, late)
+            except BenchError as e:
+                # the deck with the bisection's sources lost its operating point where the
+                # servo's own found one (ff seed 27), so the servo runs again without them
+                if not late:
+                    raise
+                note(f"seed {seed}, code {code:+d}: {in_words(e)}; again without the late cycles")
+                late = None
+                cycles, states = servo_run(c, netlist, tag, vc, gain, [code] * CYCLES, start,
+                                           scale)
             if late:
                 decided.append(states)
                 late = None
