@@ -741,6 +741,16 @@ bench's step response, unless they name another run.
   / 4 at tt / ss / ff (development runs of 08:13 to 08:34), so the model bench stops after its
   model runs at each corner, about 15 core-minutes a corner. The margin at ss is one code, and the
   model bench is deterministic, so the fault reads the same in CI.
+- **Each seed's late flip cost a sweep of its own** (23.5 s, and 19 s more for a second sweep
+  when the flip lay outside the first, of 78 to 111 core-seconds a seed at tt). Fix: the code-0
+  servo run goes on for four cycles that bisect late's flip over +-2 ps about the nominal one, fb
+  taking REF's own 25 ps ramp in those cycles (with the servo's tanh edge the skews came out 0.6 ps
+  early and no flip was found), and the fit's sweep runs only where the bisection finds none or
+  the run loses its operating point (ff seed 27). The DN table tries `noopiter` first. Over 13
+  seeds at tt, ss and ff (development runs of 08:34 to 08:52 on 2026-12-25, `one_seed` against
+  the fitted parameters of the clean-clone CI run of 04:27) every flip, band, lock vc, code and
+  unresolved seed came out the same, the nulls within 0.003 ps, and a seed took 61 to 74
+  core-seconds against 78 to 111 on the old code beside it; ff seed 27 took 90 against 81.
 - **A coarser step of the lock run stalls ngspice at ff.** A 2.5 ps maximum step (about 100 steps
   a 4 GHz cycle) costs 40 % less CPU than 1.25 ps. In the development runs of 02:13 (`signoff sim
   signoff/varclk.toml loop` at each corner, 2.5 ps) the loop at tt and ss made the same walk and
