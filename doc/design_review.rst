@@ -678,7 +678,9 @@ and that run's logs.
        0.5 to 0.8 ps, so the trimmed figure was optimistic.
      - medium
      - A late-skew sweep on each seed's netlist puts the seed's own flip into its parameters, and
-       a seed whose null is not found is counted in ``spo_unresolved``, never given a figure.
+       a seed whose null is not found is counted in ``spo_unresolved``, never given a figure. The
+       sweep is a bisection of four cycles at the end of the seed's code-0 run, with the fit's
+       sweep where the bisection finds no flip.
      - ``model`` rows ``phase_error_trimmed`` and ``phase_error_seeds``, ``tests/test_model_spo.py``
        (the seed's file carries its flip)
      - built: the seeds' flips spread σ 0.46 / 0.63 / 0.32 ps at tt / ss / ff (model bench
