@@ -751,6 +751,12 @@ bench's step response, unless they name another run.
   the fitted parameters of the clean-clone CI run of 04:27) every flip, band, lock vc, code and
   unresolved seed came out the same, the nulls within 0.003 ps, and a seed took 61 to 74
   core-seconds against 78 to 111 on the old code beside it; ff seed 27 took 90 against 81.
+- **The model bench can't be split into `model`, `noise` and `spo` benches.** The locked
+  limits file binds `random_jitter` to `model.rj_ps` and the static phase error's rows to
+  `model.spo_raw_ps` and `model.spo_trim_ps`, so those figures must come from the bench named
+  `model`, and the locked file is held unchanged. The bench keeps its parts, and the planted pump
+  fault (`cp_unit_large`) fails its row after the model runs, before the noise estimate and the
+  seeds.
 - **A coarser step of the lock run stalls ngspice at ff.** A 2.5 ps maximum step (about 100 steps
   a 4 GHz cycle) costs 40 % less CPU than 1.25 ps. In the development runs of 02:13 (`signoff sim
   signoff/varclk.toml loop` at each corner, 2.5 ps) the loop at tt and ss made the same walk and
