@@ -709,16 +709,17 @@ and that run's logs.
      - high
      - Every simulator process takes one of the machine's core slots, the loop's first and the
        model's last; signoff starts every bench at once (-j 18), so a fault's corners run side by
-       side; the model bench leaves out the noise and the seeds when the calibration fails, so the
-       pump fault stops after the model runs; the settling run starts at each corner's passing
-       step.
+       side; the model bench leaves out the noise and the seeds when the calibration fails, and
+       the pump fault (``cp_unit_large``) takes G out of its window at every corner; the loop's
+       settling run, transistor run and model step run side by side; the block benches and the
+       seeds run less. The model bench stays one bench, because the locked limits bind
+       ``random_jitter`` and the static phase error to its figures.
      - a clean-clone CI run under 60 minutes, with the README's table of bench times
-     - open: the pump fault now stops after the model runs, and the machine runs one process a
-       core, but the benches need about 530 core-minutes at the three corners (the model bench 77
-       to 80 a corner, its seeds 57), more than 8 cores give in 60 minutes. The clean-clone CI run
-       of 03:34 on 2026-12-25 was stopped after duty at ff passed the default 30 minutes while
-       queued for slots; every bench now has at least 60 minutes (``doc/failures.md``, section 11). The clean-clone CI run of 04:27 took 5573 s, its spec stage 3980 s, and the pump fault
-       still ran the seeds at tt and ff
+     - open: the clean-clone CI run of 08:53 on 2026-12-25 (commit 75f181d) took 4677 s, its spec
+       stage 3952 s (507 core-minutes, the model bench 215, the loop 147) and its faults 688 s,
+       against 5573, 3980 and 1555 s in that of 04:27. The spec stage is bound by the machine's
+       eight cores, and under that load each run takes 30 to 40 % more CPU than on a quiet
+       machine (``doc/failures.md``, section 11)
    * - DR51
      - The loop bench locked on a band the logic never picks (3 at tt, 1 at ss, against the logic's
        4 and 2).

@@ -45,17 +45,18 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 ## 2. Results
 
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
-04:27 on 2026-12-25 (`bash .ci/run` in a clean clone of commit 2ad653d beside a copy of shared/, empty HOME, 8 cores).
-That run ended in **SIGNOFF OPEN** after 5573 s (93 minutes, inside CI's 120 and
-over the 60 that CI must stay under): spec 55 of 67 items passed (3980 s), goals 1 of 1; faults 6 of 6 caught (1555 s). Every figure comes from a
-transistor bench on the schematic, except those of the `logic` and `model` benches, which come from
-the RTL around the real-number model (the model's parameters fitted from block runs at the corner),
-the random jitter, an estimate from simulated sensitivities, and the loop bench's `lock` and
-`loop_trim_residual`, which also rest on its settling run with a behavioural oscillator and
-dividers. A pending row's reason is quoted as that run's copy of `signoff/pending` gave it. The
-static phase error's rows read as not measured, because seeds at every corner have no null
-(`phase_error_seeds`); over the resolved seeds the trimmed null reached 2.75 / 5.65 / 4.47 ps at
-tt / ss / ff in the model bench's development runs of 01:38, 02:28 and 03:01.
+08:53 on 2026-12-25 (`bash .ci/run` in a clean clone of commit 75f181d beside a copy of shared/,
+empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** after 4677 s (78 minutes, inside CI's 120
+and over the 60 that CI must stay under): spec 55 of 67 items passed (3952 s), goals 1 of 1, faults
+6 of 6 caught (688 s). Every figure comes from a transistor bench on the schematic, except those of
+the `logic` and `model` benches, which come from the RTL around the real-number model (the model's
+parameters fitted from block runs at the corner), the random jitter, an estimate from simulated
+sensitivities, and the loop bench's `lock` and `loop_trim_residual`, which also rest on its
+settling run with a behavioural oscillator and dividers. A pending row's reason is quoted as that
+run's copy of `signoff/pending` gave it. The static phase error's rows read as not measured,
+because seeds at every corner have no null (`phase_error_seeds`). Over the resolved seeds the
+trimmed null reached 2.75 / 5.65 / 4.47 ps at tt / ss / ff in that run, as in the model bench's
+development runs of 01:38, 02:28 and 03:01.
 
 The model bench's development runs of 01:38, 02:28 and 03:01 on 2026-12-25 (`signoff sim
 signoff/varclk.toml model` at tt, ss and ff) give the following figures, which the table of the CI
@@ -69,8 +70,8 @@ run shows only in part.
 | `phase_error_untrimmed` | not printed; worst over the resolved seeds | 26.24 ps | 24.66 ps | 25.77 ps |
 | `model_params_drift` | `params_drift_pct`, the fit against `model/params` (limit 10) | 0.00 % | 0.00 % | 0.00 % |
 
-<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 04:27 on 2026-12-25 -->
-From clean-clone CI run of 04:27 on 2026-12-25: verdict `OPEN`. Each figure is the worst over the corners the row
+<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 08:53 on 2026-12-25 -->
+From clean-clone CI run of 08:53 on 2026-12-25: verdict `OPEN`. Each figure is the worst over the corners the row
 binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
 their reasons as written there. Stretch rows are printed and gate nothing.
 
@@ -89,7 +90,7 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `lock_typical` | 1 (at least 1) at tt | met |
 | `deterministic_jitter` | 1.664 ps (at most 6) at ss | met |
 | `power` | 0.7978 mW (at most 10) at tt | met |
-| `model_agreement` | 12.54 % (at most 20) at ss; 3 values from 5.12 to 12.54 | met |
+| `model_agreement` | 12.54 % (at most 20) at ss; 3 values from 2.91 to 12.54 | met |
 | `logic_failures` | 0 (at most 0) at tt | met |
 | `logic_scenarios` | 126 (at least 9) at tt | met |
 | `flow_period` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
@@ -98,10 +99,10 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `flow_violations` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `vi_slope` | 2.44458 % (at most 5) at ss; 3 values from 0.85519 to 2.4446 | met |
 | `vi_power` | 0.323603 mW (at most 0.4) at ff; 3 values from 0.15375 to 0.3236 | met |
-| `line_slope` | 13.3927 % (at most 7) at ss; 3 values from 8.8086 to 13.393, 3 outside | pending: df/dI 10.51 / 13.39 / 8.81 % at tt / ss / ff (own limit 7), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the line's fixed delay; three attempts in doc/attempts/line_slope.md |
-| `line_unstarved` | 41.2447 % (at most 12) at ss; 3 values from 35.402 to 41.245, 3 outside | pending: 38.7 / 41.2 / 35.4 % of T/2 at tt / ss / ff (own limit 12), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): a 7-gate loop at 5 to 7 GHz; three attempts in doc/attempts/line_unstarved.md |
-| `line_power` | 0.182711 mW (at most 0.5) at ff; 3 values from 0.076456 to 0.18271 | met |
-| `line_match` | -0.306 ps (at least -1, at most 1) at ss; 3 values from -0.306 to -0.261 | met |
+| `line_slope` | 13.3813 % (at most 7) at ss; 3 values from 8.7045 to 13.381, 3 outside | pending: df/dI 10.51 / 13.39 / 8.81 % at tt / ss / ff (own limit 7), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the line's fixed delay; three attempts in doc/attempts/line_slope.md |
+| `line_unstarved` | 41.2679 % (at most 12) at ss; 3 values from 35.41 to 41.268, 3 outside | pending: 38.7 / 41.2 / 35.4 % of T/2 at tt / ss / ff (own limit 12), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): a 7-gate loop at 5 to 7 GHz; three attempts in doc/attempts/line_unstarved.md |
+| `line_power` | 0.182713 mW (at most 0.5) at ff; 3 values from 0.076288 to 0.18271 | met |
+| `line_match` | -0.301 ps (at least -1, at most 1) at ss; 3 values from -0.301 to -0.258 | met |
 | `line_fbd_early` | 0.4947 (at least 0.45) at ss; 3 values from 0.4947 to 0.5009 | met |
 | `line_fbd_late` | 0.549 (at most 0.65) at ss; 3 values from 0.5405 to 0.549 | met |
 | `rbias_match` | 1.66773 % (at most 3) at tt; 3 values from 0.49767 to 1.6677 | met |
@@ -130,13 +131,13 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `obuf_power` | 0.4928 mW (at most 0.8) at ss; 3 values from 0.4803 to 0.4928 | met |
 | `div8_modes` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `align_first_window` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| `align_sel_n5` | 15.84 % (at least 12.5) at ss; 3 values from 15.84 to 21.83 | met |
+| `align_sel_n5` | 15.84 % (at least 12.5) at ss; 3 values from 15.84 to 21.84 | met |
 | `align_sel_ref` | 19.77 % (at least 12.5) at ss; 3 values from 19.77 to 23.52 | met |
 | `align_fbd_close` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_runs` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_runts` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| `ref_stop_vc_miss` | 30.4865 mV (at most 7.5) at ff; 3 values from 12.747 to 30.486, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
-| `ref_stop_vc_hold` | 63.149 mV (at most 15) at ff; 3 values from 29.162 to 63.149, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): two missed windows of DN before the logic holds; same fix |
+| `ref_stop_vc_miss` | 30.4854 mV (at most 7.5) at ff; 3 values from 12.747 to 30.485, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
+| `ref_stop_vc_hold` | 63.1378 mV (at most 15) at ff; 3 values from 29.163 to 63.138, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): two missed windows of DN before the logic holds; same fix |
 | `loop_g_code` | 16 (at least 12, at most 52) at ff; 3 values from 16 to 40 | met |
 | `model_g_min` | 14 (at least 12) at ff; 3 values from 14 to 35 | met |
 | `model_g_max` | 43 (at most 52) at ss; 3 values from 15 to 43 | met |
@@ -145,38 +146,40 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `loop_trim_residual` | 1.248 (at most 0.5) at ss; 3 values from 0.082 to 1.248, 1 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt, 0.08 at ff), clean-clone CI runs of 07:18 (commit 95b5300, stopped after the loop bench) and 07:57 (commit 4d607ea) on 2026-12-24, settling run: TRIM walked -5, -6, -7 and reversed, refr - fb -0.15 ps at -6 and +1.28 ps at -7 (1.43 ps a code against the 0.92 ps of the preparation runs), and the noiseless tie keeps the code the reversal was read on; the behavioural oscillator, fitted to free-running points, locks about 6 mV above the transistor line (vc 0.1742 against 0.1683 V). Proposed: fit the oscillator's offset from an injected transistor run |
 | `phase_error_untrimmed` (stretch) | not measured: the bench does not print it yet | stretch |
 | `relock` (stretch) | missed on the schematic: 2.624 us (at most 2) at ss; 3 values from 2.564 to 2.624, 3 outside | stretch |
-| `duty_cycle` (stretch) | met on the schematic: 2.734 % (at most 5) at ff; 3 values from 2.061 to 2.734 | stretch |
+| `duty_cycle` (stretch) | met on the schematic: 2.731 % (at most 5) at ff; 3 values from 2.065 to 2.731 | stretch |
 | goal `bandwidth_ratio` | 1.3382 (at most 2) | met |
 <!-- /RESULTS -->
 
-<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 04:27 on 2026-12-25 -->
-Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 04:27 on 2026-12-25, from the notes that each command bench writes at its end.
+<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 08:53 on 2026-12-25 -->
+Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 08:53 on 2026-12-25, from the notes that each command bench writes at its end.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `model` | 64.9 / 73.7 | 66.3 / 72.6 | 65.4 / 72.0 |
-| `loop` | 39.4 / 42.1 | 35.2 / 39.1 | 52.5 / 56.0 |
-| `duty` | 24.2 / 7.8 | 24.6 / 7.5 | 19.9 / 8.0 |
-| `tuning` | 16.5 / 8.6 | 24.5 / 10.5 | 21.5 / 7.8 |
-| `line` | 23.2 / 5.0 | 19.3 / 6.1 | 16.9 / 4.5 |
-| `arbiter` | 15.7 / 4.7 | 6.2 / 4.6 | 7.3 / 4.4 |
-| `align` | 12.9 / 7.8 | 7.7 / 7.8 | 12.7 / 10.3 |
-| `ref_stop` | 8.2 / 8.1 | 9.1 / 7.7 | 9.2 / 6.9 |
-| `cp` | 5.1 / 1.5 | 3.9 / 1.5 | 6.0 / 1.4 |
-| `pfd_logic` | 2.6 / 1.5 | 2.5 / 1.6 | 5.3 / 1.4 |
-| `vi` | 5.0 / 0.0 | 2.2 / 0.0 | 2.0 / 0.0 |
-| `div8_modes` | 2.1 / 1.3 | 2.1 / 1.4 | 2.8 / 1.2 |
-| `div8` | 2.2 / 1.7 | 2.6 / 1.8 | 1.2 / 1.7 |
-| `logic` | 2.3 / 4.2 |  |  |
-| `pfd` | 1.6 / 0.9 | 0.9 / 0.8 | 1.9 / 1.0 |
+| `model` | 65.2 / 71.1 | 64.3 / 68.1 | 65.8 / 75.8 |
+| `loop` | 26.6 / 43.5 | 26.6 / 41.4 | 34.2 / 62.0 |
+| `line` | 29.6 / 4.7 | 30.4 / 5.3 | 27.2 / 4.3 |
+| `duty` | 30.2 / 5.2 | 24.8 / 4.9 | 29.0 / 6.3 |
+| `tuning` | 29.1 / 7.6 | 27.4 / 9.1 | 24.7 / 6.8 |
+| `arbiter` | 12.0 / 3.1 | 11.4 / 3.2 | 15.1 / 2.9 |
+| `align` | 10.6 / 9.2 | 11.1 / 10.9 | 10.1 / 9.2 |
+| `ref_stop` | 6.9 / 8.9 | 6.3 / 8.1 | 8.5 / 8.8 |
+| `cp` | 7.3 / 1.8 | 6.6 / 1.4 | 5.3 / 1.7 |
+| `div8` | 2.6 / 1.9 | 3.3 / 1.9 | 4.0 / 2.1 |
+| `pfd_logic` | 1.9 / 1.8 | 3.1 / 1.5 | 2.1 / 1.5 |
+| `pfd` | 1.2 / 1.0 | 1.6 / 0.9 | 3.1 / 0.9 |
+| `div8_modes` | 1.2 / 1.3 | 2.0 / 1.3 | 3.0 / 1.4 |
+| `vi` | 0.0 / 0.0 | 2.1 / 0.0 | 2.1 / 0.0 |
+| `logic` | 2.0 / 3.8 |  |  |
 
-The benches listed used 509 core-minutes in all.
+The benches listed used 507 core-minutes in all.
 <!-- /BENCH TIMES -->
 
-The benches need more core time than 8 cores give in an hour, so CI does not yet stay under 60
-minutes (`ci-time` on the pending list). An earlier clean-clone CI run of 03:34 was stopped after
-duty at ff passed the default time-out of 30 minutes while its runs queued for core slots; every
-bench now has at least 60 minutes.
+CI does not yet stay under 60 minutes (`ci-time` on the pending list). The spec stage keeps the
+machine's eight cores busy (507 core-minutes in 3952 s), and under that load each run takes 30 to
+40 % more CPU than on a quiet machine, so the stage ends when its work is done. The model bench runs
+last, on the cores the other benches leave, so its wall time is the stage's. The planted pump fault
+stops the model bench after its model runs at every corner, and the faults took 688 s against 1555 s
+in the clean-clone CI run of 04:27.
 
 The whole transistor loop took 40 to 75 minutes a corner, so the loop bench (`loop`) runs the
 specification's two runs in its place, and each figure names its run. The settling run has line
@@ -207,11 +210,11 @@ shows the right count (8 CLKOUT edges in each judged cycle) and a correction of 
 in the step's own cycle, and the error shrinking), and gives REF to fb, the DJ, the power and the
 loop's time constant τ from vc's relaxation after the step, one sample a REF cycle with the step's
 own cycle left out. `locked` needs the settling run's flag and REF to fb and the transistor run's
-REF to fb, count and sign. The settling run walked to the transistor run's code at tt and ss in
-the clean-clone CI run of 04:27 on 2026-12-25 and two codes further at ff (7 against 9), where the
-transistor run at code 9 read REF to fb −0.60 ps, DJ 2.631 ps and `step_error_pct` 2.91 % (development
-run of 07:47 on 2026-12-25, `signoff sim signoff/varclk.toml loop --corner ff`, 1370 s wall against
-3150 s in that CI run, which ran the two transients one after the other). Beside the transistor run the model runs the same step with the same
+REF to fb, count and sign. In the clean-clone CI run of 08:53 on 2026-12-25 the settling run walked
+to the transistor run's code at tt and ss and two codes further at ff (7 against 9), where the
+transistor run at code 9 read REF to fb −0.60 ps, DJ 2.631 ps and `step_error_pct` 2.91 %. The loop
+bench took 26.6 / 26.6 / 34.2 minutes at tt / ss / ff there, against 39.4 / 35.2 / 52.5 in the
+clean-clone CI run of 04:27, which ran the two transients one after the other. Beside the transistor run the model runs the same step with the same
 codes, fitted near the lock point from the bench's own preparation runs (the lock band's frequency,
 the pump's held current and its charge a second of skew), and the bench prints `step_error_pct`.
 The comparison still starts from the committed parameter set: the bench's own fit (DR45), its entry

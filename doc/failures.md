@@ -757,6 +757,16 @@ bench's step response, unless they name another run.
   `model`, and the locked file is held unchanged. The bench keeps its parts, and the planted pump
   fault (`cp_unit_large`) fails its row after the model runs, before the noise estimate and the
   seeds.
+- **The cuts measured on a quiet machine did not shorten the spec stage** (clean-clone CI run of
+  08:53 on 2026-12-25, commit 75f181d: 4677 s, spec 3952 s, faults 688 s). The loop bench took 26.6
+  to 34.2 minutes a corner against 35.2 to 52.5, and the faults stage 688 s against 1555 s, but
+  the spec stage took 3952 s against 3980. Its benches used 507 core-minutes against 509, because
+  under a load of eight each run took 30 to 40 % more CPU than on a quiet machine: a seed 88 to 112
+  core-seconds against 61 to 74, the loop at ff 3723 against 2772 core-seconds, align 9.2 to 10.9
+  core-minutes a corner against 6.2 to 7.6. Eight copies of one servo deck side by side took 1.17
+  times as long as one alone (scratch run of 10:14 on 2026-12-25, not a bench), so eight slots still give the most
+  work an hour. Open: the spec stage must lose about 120 core-minutes, most from the 30 seeds (151
+  core-minutes at the three corners) and the loop's transients.
 - **A coarser step of the lock run stalls ngspice at ff.** A 2.5 ps maximum step (about 100 steps
   a 4 GHz cycle) costs 40 % less CPU than 1.25 ps. In the development runs of 02:13 (`signoff sim
   signoff/varclk.toml loop` at each corner, 2.5 ps) the loop at tt and ss made the same walk and
