@@ -212,9 +212,9 @@ loop's time constant τ from vc's relaxation after the step, one sample a REF cy
 own cycle left out. `locked` needs the settling run's flag and REF to fb and the transistor run's
 REF to fb, count and sign. In the clean-clone CI run of 08:53 on 2026-12-25 the settling run walked
 to the transistor run's code at tt and ss and two codes further at ff (7 against 9), where the
-transistor run at code 9 read REF to fb −0.60 ps, DJ 2.631 ps and `step_error_pct` 2.91 %. The loop
-bench took 26.6 / 26.6 / 34.2 minutes at tt / ss / ff there, against 39.4 / 35.2 / 52.5 in the
-clean-clone CI run of 04:27, which ran the two transients one after the other. Beside the transistor run the model runs the same step with the same
+transistor run at code 9 read REF to fb −0.60 ps, DJ 2.631 ps and `step_error_pct` 2.91 %. The two
+transients now run side by side, so the loop bench's wall time (the table of bench times above) is
+the longer of the two and no longer their sum. Beside the transistor run the model runs the same step with the same
 codes, fitted near the lock point from the bench's own preparation runs (the lock band's frequency,
 the pump's held current and its charge a second of skew), and the bench prints `step_error_pct`.
 The comparison still starts from the committed parameter set: the bench's own fit (DR45), its entry
