@@ -54,13 +54,12 @@ parameters fitted from block runs at the corner), the random jitter, an estimate
 sensitivities, and the loop bench's `lock` and `loop_trim_residual`, which also rest on its
 settling run with a behavioural oscillator and dividers. A pending row's reason is quoted as that
 run's copy of `signoff/pending` gave it. The static phase error's rows read as not measured,
-because seeds at every corner have no null (`phase_error_seeds`). Over the resolved seeds the
-trimmed null reached 2.75 / 5.65 / 4.47 ps at tt / ss / ff in that run, as in the model bench's
-development runs of 01:38, 02:28 and 03:01.
+because seeds at every corner have no null (`phase_error_seeds`); the worst over the resolved
+seeds is in the next table.
 
-The model bench's development runs of 01:38, 02:28 and 03:01 on 2026-12-25 (`signoff sim
-signoff/varclk.toml model` at tt, ss and ff) give the following figures, which the table of the CI
-run shows only in part.
+The model bench gave the following figures at each corner in that CI run, where the table of
+results shows only the worst or nothing (the same figures as its development runs of 01:38, 02:28
+and 03:01).
 
 | row | figure | tt | ss | ff |
 |---|---|---|---|---|
