@@ -174,8 +174,9 @@ The benches listed used 507 core-minutes in all.
 <!-- /BENCH TIMES -->
 
 CI does not yet stay under 60 minutes (`ci-time` on the pending list). The spec stage keeps the
-machine's eight cores busy (507 core-minutes in 3952 s), and under that load each run takes 30 to
-40 % more CPU than on a quiet machine, so the stage ends when its work is done. The model bench runs
+machine's eight cores busy (507 core-minutes in 3952 s), so the stage ends when its work is done.
+Each run took 30 to 50 % more CPU there than on the same machine quiet earlier that morning, partly
+because the machine itself ran slower at that time (`doc/attempts/ci_time.md`). The model bench runs
 last, on the cores the other benches leave, so its wall time is the stage's. The planted pump fault
 stops the model bench after its model runs at every corner, and the faults took 688 s against 1555 s
 in the clean-clone CI run of 04:27.

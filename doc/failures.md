@@ -761,7 +761,9 @@ bench's step response, unless they name another run.
   08:53 on 2026-12-25, commit 75f181d: 4677 s, spec 3952 s, faults 688 s). The loop bench took 26.6
   to 34.2 minutes a corner against 35.2 to 52.5, and the faults stage 688 s against 1555 s, but
   the spec stage took 3952 s against 3980. Its benches used 507 core-minutes against 509, because
-  under a load of eight each run took 30 to 40 % more CPU than on a quiet machine: a seed 88 to 112
+  each run took 30 to 40 % more CPU than on the machine quiet that morning, partly under the load
+  of eight and partly because the machine itself ran slower then (one deck alone took 10.48 s at
+  07:40 and 15.54 s at 10:17, `doc/attempts/ci_time.md`): a seed 88 to 112
   core-seconds against 61 to 74, the loop at ff 3723 against 2772 core-seconds, align 9.2 to 10.9
   core-minutes a corner against 6.2 to 7.6. Eight copies of one servo deck side by side took 1.17
   times as long as one alone (scratch run of 10:14 on 2026-12-25, not a bench), so eight slots still give the most

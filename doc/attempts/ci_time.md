@@ -35,7 +35,15 @@ of shared/, empty HOME, this machine's 8 cores) after each attempt.
    to 50 % more CPU than on a quiet machine (a servo run of the seeds 20 to 25 s against 10.5 to
    23.6 s), so its benches still used 507 core-minutes.
 
-## 3. What is left
+## 3. The machine's own speed
+
+The machine's speed changed during the day. One servo deck of seed 1 at tt (code -2) took 10.48 s
+alone at 07:40 on 2026-12-25 and 15.54 s alone at 10:17, and the nominal line's free-running deck
+5.56 s and 7.62 s (scratch runs, not benches, with nothing else running). The CI run of 08:53 fell
+in the slow part, so part of its 30 to 50 % more CPU a run is the machine's and not the load's, and
+its time is not a fair measure of the work that attempt 2 removed.
+
+## 4. What is left
 
 The spec stage must lose about 120 core-minutes. In the run of 08:53 the model bench used 215
 (its 30 seeds 151 over the three corners, its fit 51), the loop 147 (its transistor runs at a
