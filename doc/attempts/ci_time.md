@@ -19,6 +19,7 @@ of shared/, empty HOME, this machine's 8 cores) after each attempt.
 | 16:07 on 2026-12-24 | 2430ce3 | 7138 s | 5192 s | 1917 s | not noted |
 | 04:27 on 2026-12-25 | 2ad653d | 5573 s | 3980 s | 1555 s | 509 |
 | 08:53 on 2026-12-25 | 75f181d | 4677 s | 3952 s | 688 s | 507 |
+| 10:18 on 2026-12-25 | e74c625 | 5066 s | 4301 s | 716 s | 554 |
 
 ## 2. Attempts
 
@@ -41,7 +42,10 @@ The machine's speed changed during the day. One servo deck of seed 1 at tt (code
 alone at 07:40 on 2026-12-25 and 15.54 s alone at 10:17, and the nominal line's free-running deck
 5.56 s and 7.62 s (scratch runs, not benches, with nothing else running). The CI run of 08:53 fell
 in the slow part, so part of its 30 to 50 % more CPU a run is the machine's and not the load's, and
-its time is not a fair measure of the work that attempt 2 removed.
+its time is not a fair measure of the work that attempt 2 removed. The run of 10:18 had the same
+benches (its commits after 75f181d change documents only) and gave the same 139 figures, in 5066 s,
+with its loop preparation runs about 1.5 times as long as in the run of 08:53 (null_pfd at tt
+148 s against 95 s).
 
 ## 4. What is left
 
