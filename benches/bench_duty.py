@@ -11,6 +11,7 @@ import os
 
 import numpy as np
 
+import bench_align
 import bench_tuning as bt
 import common
 
@@ -85,16 +86,9 @@ def ring(corner, tag, band, vc, netlist=None, tstop=T_RUN, step=STEP):
 def seed_ring(corner, seed, band, vc):
     """A seed's ring at the first of its corner's SEED_STEPS that does not stall."""
     net = common.mismatch_netlist(corner, seed)
-    steps = SEED_STEPS.get(corner.name, SEED_STEPS_DEFAULT)
-    for k, step in enumerate(steps):
-        try:
-            return ring(corner, f"seed{seed}" + (f"_s{step * 1e13:.0f}" if k else ""), band, vc,
-                        netlist=net, step=step)
-        except common.BenchError as e:
-            if k == len(steps) - 1 or "timestep too small" not in str(e).lower():
-                raise
-            common.note(f"seed {seed}: stalled at a {step * 1e12:g} ps step, run again at "
-                        f"{steps[k + 1] * 1e12:g} ps")
+    return bench_align.stepped(f"seed{seed}", lambda name, step: ring(
+        corner, name, band, vc, netlist=net, step=step),
+        SEED_STEPS.get(corner.name, SEED_STEPS_DEFAULT))
 
 
 def freq(corner, band, vc):
