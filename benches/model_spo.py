@@ -38,8 +38,10 @@ EDGE_TAU = 9e-12           # tanh edge: about the 20 ps 10-90 % of bench_pfd's s
 SAMPLE_AT = T / 4          # the skew is sampled this long after REF's edge, when the pump is idle
 HOLD_SAMPLE = 100e-12
 # Newton from zero failed at every point of tt seed 1's table: noopiter goes straight to gmin
-# stepping, which gave the same currents to the last digit in 12.4 s instead of 14.4 s
-DC_OPTIONS = (".options klu noopiter", ".options klu rshunt=1e12", ".options klu")
+# stepping, which gave the same currents to the last digit in 12.4 s instead of 14.4 s. Without
+# gshunt the gmin steps of some ff tables crawled: ff seeds 5 and 24 took 124 and 113 thousand
+# iterations, and 54 and 44 thousand with it, the currents the same within 1e-4.
+DC_OPTIONS = (".options klu noopiter gshunt=1e-12", ".options klu rshunt=1e12", ".options klu")
 STEP_MAX = ("10p", "4p")   # at 20 ps some runs stopped on a time step too small
 
 

@@ -884,3 +884,27 @@ bench's step response, unless they name another run.
   stopped at signoff's 80 minutes. Cause of the step error not found: the band and the parameter
   set were not run apart. The change is not landed, because a met row must stay met; the
   attempts are in `doc/attempts/loop_settle_vc.md`.
+- **The static phase error's seeds could not be cut to half their core time with the same
+  results.** In the clean-clone CI run of 10:18 on 2026-12-25 a seed took 87 / 83 / 102
+  core-seconds of ngspice at tt / ss / ff: its servo runs 61 / 58 / 61, its DN table 18 / 17 / 27
+  and its free-running line 8. A servo run spends 90 % of its time evaluating devices, and half of
+  its time points lie within 150 ps of REF's edges at about 1 ps (tt seed 1 at code 0: 12 443
+  iterations, 3372 points). Every setting that removed points moved a null by more than 0.1 ps:
+  chgtol 1e-16 (41 % fewer iterations, code-0 nulls moved up to 0.37 ps and ff seed 30's null at
+  code −8 by 0.81 ps), a maximum step of 20 ps (9 % fewer, that null 0.10 ps) or 40 ps (stalled at
+  tt seed 22), and two servo cycles instead of three after code 0 (13 of the CI run's 143 such runs
+  more than 0.1 ps off, up to 0.37 ps). A 4 ps step of the free-running line moved the lock vc by
+  up to 1.24 mV, and a window of its last 1 ns alone by 0.22 mV. Each of the DN table's 65
+  operating points takes 200 to 2100 Newton iterations of gmin stepping. A DC sweep of the code,
+  Newton starting from the code before, fell back to gmin stepping at every point, and `itl2` and
+  `gminfactor` made the count erratic (`itl2` 10 took tt seed 2 from 26 904 to 73 688). Fix: the
+  table's first pass adds `gshunt` 1e-12. The currents stay within 1e-5 at tt and ss and 2e-4 at
+  ff, the iterations of tt and ss within 3 %, and ff seeds 5 and 24 fell from 124 and 113 to 54 and
+  44 thousand.
+  The decks of ff seeds 9, 20, 24 and 27 that carry the late bisection still lose their operating
+  point in the PFD, with or without `gshunt`. These figures come from scratch runs of 13:10 to
+  14:03 on the CI run's decks (not benches). In the development runs of 13:43 to 13:59 on
+  2026-12-25 (`one_seed` against the CI run's fits, the old and the new code side by side on 13
+  seeds at tt, ss and ff, and the new code alone on 8 more) every band, lock vc, code, flip and
+  unresolved seed came out the same, the nulls within 0.07 ps, at 0.98 to 1.03 times the old
+  iterations. Open: a seed still takes about 95 % of its former core time at tt and ss.
