@@ -22,6 +22,9 @@ MATCH_EDGES = 4
 # the next current down runs 5 to 9 % slower (every band and corner, clean-clone CI run of 04:27
 # on 2026-12-25), so its run is sized for 0.85 of the frequency before
 STEP_DOWN = 0.85
+# The points step with their band's period (bench_tuning.band_steps), except in MATCH_BANDS:
+# fb - n0 goes into match_ps to a hundredth of a picosecond, and a band's currents keep one step
+# so that its df/dI is not tilted, so those bands stay at 1 ps.
 
 
 # ---- measurement ----
@@ -168,8 +171,10 @@ def point(args):
     fb's rise minus n0's rise after each n5 rise."""
     corner, band, k, i_ua, ic, f_est = args
     body = bt.line_body(corner, band, bias(i_ua), bt.ic_lines(ic, band), ref=bt.REF_HELD)
+    steps = (bt.STEP,) if band in MATCH_BANDS else bt.band_steps(band)
     f, d, w = bt.ring_freq(corner, f"line_b{band}_i{i_ua:g}", body, f_est,
-                           extra_wr=" i(Vdd) v(xline.n5) v(fbd) v(xline.n0)", periods=bt.N_PERIODS)
+                           extra_wr=" i(Vdd) v(xline.n5) v(fbd) v(xline.n0)", periods=bt.N_PERIODS,
+                           steps=steps)
     t, fb, idd, n5, fbd, n0 = w
     half = corner.vdd / 2
     r = common.crossings(t, fb, half, True)

@@ -181,3 +181,39 @@ def test_ring_freq_reads_only_the_first_periods(monkeypatch):
     assert f == pytest.approx(5e9, rel=5e-3)
     f_all, _, _ = bt.ring_freq(Corner(), "x", "", 5.0)
     assert f_all < 4.5e9
+
+
+# steps
+
+def test_band_steps_scale_with_the_period_and_fall_back_to_1ps():
+    assert bt.band_steps(0) == (bt.STEP,)
+    assert bt.band_steps(7) == pytest.approx((2.4e-12, bt.STEP))
+    firsts = [bt.band_steps(b)[0] for b in bt.BANDS]
+    assert all(b > a for a, b in zip(firsts, firsts[1:]))
+
+
+def test_run_stepped_repeats_a_stall_at_the_next_step(monkeypatch):
+    calls = []
+
+    def fake_run_line(corner, tag, body, control, tstop):
+        calls.append((tag, control))
+        if len(calls) == 1:
+            raise common.BenchError("x: ngspice failed: doAnalyses: TRAN:  Timestep too small")
+        return "d", ""
+    monkeypatch.setattr(bt, "run_line", fake_run_line)
+    assert bt.run_stepped(None, "p", "", lambda s: f"tran {s:.3g}", 1e-9, (2e-12, 1e-12)) == ("d", "")
+    assert calls == [("p", "tran 2e-12"), ("p_s10", "tran 1e-12")]
+
+
+def test_run_stepped_raises_other_failures_and_the_last_stall(monkeypatch):
+    def fails(message):
+        def fake_run_line(corner, tag, body, control, tstop):
+            raise common.BenchError(message)
+        return fake_run_line
+
+    monkeypatch.setattr(bt, "run_line", fails("no convergence"))
+    with pytest.raises(common.BenchError):
+        bt.run_stepped(None, "p", "", lambda s: "tran", 1e-9, (2e-12, 1e-12))
+    monkeypatch.setattr(bt, "run_line", fails("timestep too small"))
+    with pytest.raises(common.BenchError):
+        bt.run_stepped(None, "p", "", lambda s: "tran", 1e-9, (2e-12, 1e-12))
