@@ -224,16 +224,16 @@ class Probe:
 
 def first_true(test, lo, hi):
     """Smallest k in lo..hi for which test(k) holds, test being false then true along k;
-    None when it holds nowhere."""
-    if not test(hi):
-        return None
-    while lo < hi:
-        mid = (lo + hi) // 2
+    None when it holds nowhere. hi is tested only when every k below it fails: at vc 0.125 V it is
+    band 7, the longest probe."""
+    end = hi + 1
+    while lo < end:
+        mid = (lo + end) // 2
         if test(mid):
-            hi = mid
+            end = mid
         else:
             lo = mid + 1
-    return lo
+    return lo if lo <= hi else None
 
 
 def search_bands(probe, f, n_bands=8):
@@ -411,11 +411,19 @@ def free_freqs(corner, points, f_low):
 
 class FreeProbe(Probe):
     """Probe on free_lines decks. The fast end is sized for 0.9 of the lowest frequency sought and
-    the slow end for 1.6 times lower (a band's span is 1.43:1 by design, vi)."""
+    the slow end for 1.6 times lower (a band's span is 1.43:1 by design, vi), or for the fastest
+    probe already run that cannot be faster than this one (a slower band, or the same band at a
+    lower vc): a probe runs only as long as the band it bounds it needs."""
 
     def measure(self, band, i):
         f_low = 0.9 * min(FREQS_GHZ) * 1e9 / (1.6 if i == 0 else 1.0)
-        return free_freqs(self.corner, [(band, VC_SPAN[i])], f_low)[0]
+        return free_freqs(self.corner, [(band, VC_SPAN[i])], max([f_low] + self.bounds(band, i)))[0]
+
+    def bounds(self, band, i):
+        """Frequencies already measured that are at most that of (band, i)."""
+        with self.lock:
+            return [slot[1] for (b, j), slot in self.known.items()
+                    if slot[1] is not None and b >= band and j <= i and (b, j) != (band, i)]
 
 
 def tune_all(corner, targets, spans):

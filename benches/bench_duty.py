@@ -92,7 +92,11 @@ def seed_ring(corner, seed, band, vc):
 
 
 def freq(corner, band, vc):
-    t, out, tap4 = ring(corner, f"op_b{band}_vc{vc:.3f}", band, vc, tstop=2.4e-9)
+    # a frequency alone, so the seeds' steps: 2 ps reads about 0.07 % low, and vc moves by about
+    # +0.5 mV
+    steps = SEED_STEPS.get(corner.name, SEED_STEPS_DEFAULT)
+    t, out, tap4 = bench_align.stepped(f"op_b{band}_vc{vc:.3f}", lambda name, step: ring(
+        corner, name, band, vc, tstop=2.4e-9, step=step), steps)
     r = common.crossings(t, tap4, corner.vdd / 2, True)
     r = r[r > 0.8e-9]
     if len(r) < 3:
@@ -109,16 +113,16 @@ def operating_point(corner):
             common.note(f"band {b}, vc {VC_MID} V: {known[b] / 1e9:.3f} GHz")
         return known[b]
 
-    # the first band slower than F_TARGET, and the one before it
-    lo, hi = 0, 7
-    if f_mid(hi) >= F_TARGET:
-        lo = hi
-    while lo < hi:
-        mid = (lo + hi) // 2
+    # the first band slower than F_TARGET (8: none), and the one before it; band 7, the longest
+    # run, is run only when the bisection reaches it
+    lo, end = 0, 8
+    while lo < end:
+        mid = (lo + end) // 2
         if f_mid(mid) < F_TARGET:
-            hi = mid
+            end = mid
         else:
             lo = mid + 1
+    lo = min(lo, 7)
     band = min({max(lo - 1, 0), lo}, key=lambda b: (abs(f_mid(b) - F_TARGET), b))
     f1 = f_mid(band)
     vc2 = 0.275 if f1 < F_TARGET else 0.175

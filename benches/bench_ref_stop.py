@@ -32,6 +32,10 @@ SETTLE = 0.2e-9             # run on after hold rises
 # the four runs at tt, with trap, gear and klu alike, while 0.8, 1.5 and 2 ps passed the same
 # point. A run that stalls is run again with the next step; the last one's failure stands.
 STEPS = [2e-12, 1.5e-12, 0.8e-12]
+# At tt and ss the runs start at 3 ps, which took 31 % less CPU than 2 ps and moved vc over a
+# missed window by +0.04 mV and from the stop to hold by +0.04 mV (REF stopped low, tt, scratch
+# runs of 13:20). At ff 3 ps stalled on vi's node y 3.3 ns into the run, so ff starts at 2 ps.
+CORNER_STEPS = {"tt": [3e-12] + STEPS, "ss": [3e-12] + STEPS}
 
 
 def runts(t, v, vdd, min_width):
@@ -112,14 +116,15 @@ def stop_run(corner, f_ghz, band, vc0, f_ring, level):
     hold = [(0.0, 1), (t_close, 1), (t_close + al.EDGE, 0), (t_hold, 0), (t_hold + al.EDGE, 1)]
     tag = f"stop_{f_ghz:g}ghz_{level}"
     sig = ["sel", "tap1", "fbd", "miss", "vc", "xline.n0", "clkout"]
-    for k, step in enumerate(STEPS):
+    steps = CORNER_STEPS.get(corner.name, STEPS)
+    for k, step in enumerate(steps):
         try:
             t, sel, tap1, fbd, miss, vc, n0, clkout = al.sim(
                 corner, f"{tag}_s{step * 1e13:.0f}", band, vc0, tstop, al.KICKS + pulses,
                 align_pts, inj_pts, sig, pump=dict(gain=GAIN, hold=hold), step=step)
             break
         except common.BenchError as e:
-            if k == len(STEPS) - 1 or "timestep too small" not in str(e).lower():
+            if k == len(steps) - 1 or "timestep too small" not in str(e).lower():
                 raise
             common.note(f"{tag}: stalled at a {step * 1e12:g} ps step ({str(e)[-120:]}), next step")
     h = corner.vdd / 2

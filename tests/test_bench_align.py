@@ -129,6 +129,23 @@ def test_free_probe_sizes_slow_end_longer(monkeypatch):
     assert len(calls) == len({tuple(c) for c in calls})          # each point once
 
 
+def test_free_probe_sized_by_the_probes_that_bound_it(monkeypatch):
+    sizes = []
+
+    def free(corner, points, f_low):
+        sizes.append(f_low)
+        band, vc = points[0]
+        return [SPANS[band][0 if vc == bench_align.VC_SPAN[0] else 1]]
+    monkeypatch.setattr(bench_align, "free_freqs", free)
+    monkeypatch.setattr(common, "note", lambda text: None)
+    probe = bench_align.FreeProbe(None)
+    low = 0.9 * min(bench_align.FREQS_GHZ) * 1e9
+    for band, i in [(3, 0), (2, 0), (4, 0), (3, 1), (5, 1)]:
+        probe(band, i)
+    # (2, 0) and (3, 1) run no faster than (3, 0); nothing bounds (4, 0) or (5, 1)
+    assert sizes == pytest.approx([low / 1.6, SPANS[3][0], low / 1.6, SPANS[3][0], low])
+
+
 def test_tune_all_secant_to_tolerance(monkeypatch):
     calls = []
     monkeypatch.setattr(bench_align, "free_freqs", fake_free(SPANS, calls))
