@@ -32,9 +32,10 @@ SETTLE = 0.2e-9             # run on after hold rises
 # the four runs at tt, with trap, gear and klu alike, while 0.8, 1.5 and 2 ps passed the same
 # point. A run that stalls is run again with the next step; the last one's failure stands.
 STEPS = [2e-12, 1.5e-12, 0.8e-12]
-# At tt and ss the runs start at 3 ps, which took 31 % less CPU than 2 ps and moved vc over a
-# missed window by +0.04 mV and from the stop to hold by +0.04 mV (REF stopped low, tt, scratch
-# runs of 13:20). At ff 3 ps stalled on vi's node y 3.3 ns into the run, so ff starts at 2 ps.
+# At tt and ss the runs start at 3 ps, which took 31 % less CPU than 2 ps (REF stopped low, tt)
+# and moved vc_miss_mv by +0.04 / -0.00 mV and vc_hold_mv by -0.21 / -0.28 mV at tt / ss (runs of
+# 13:26 and 13:33 on 2026-12-25 against the clean-clone CI run of 10:18). At ff 3 ps stalled on
+# vi's node y 3.3 ns into the run, so ff starts at 2 ps.
 CORNER_STEPS = {"tt": [3e-12] + STEPS, "ss": [3e-12] + STEPS}
 
 

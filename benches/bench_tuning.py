@@ -29,11 +29,13 @@ MARGIN = 0.4              # periods run past the last one needed
 T_START = 0.2e-9          # sel falls here
 SKIP_EDGES = 1
 STEP = 1e-12
-# A frequency read at a maximum step s runs low by about 13 % x (s / T)^2 (band 3 at 0.225 V, tt:
-# 0.07 % at 2 ps, 0.19 % at 3 ps against 1 ps), and a step held while the period changes across a
-# band tilts its gain: 2 ps in every band raised gain_dev_pct from 13.93 to 14.30 % at tt. So each
-# band steps in proportion to its period, band 0 (the worst gain and f_high at every corner) at
-# 1 ps as before and band 7 at 2.4 ps. A run that stalls is run again at 1 ps.
+# A frequency read at a maximum step s runs low by about 13 % x (s / T)^2 (band 3 at 0.225 V, tt,
+# scratch runs of 13:07 on 2026-12-25: 0.07 % at 2 ps and 0.19 % at 3 ps against 1 ps, and 5 ps
+# stalled), and a step held while the period changes across a
+# band tilts its gain: 2 ps in every band raised gain_dev_pct from 13.93 to 14.30 % at tt (run of
+# 13:10 on 2026-12-25). So each band steps in proportion to its period, band 0 (the worst gain and
+# f_high at every corner) at 1 ps as before and band 7 at 2.4 ps. A run that stalls is run again
+# at 1 ps.
 BAND_STEP_SCALE = 0.2
 
 

@@ -495,7 +495,8 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
   devices each tuning point costs about twice as much, and a 2 ps step would halve it, but vi's
   node y aborts on "timestep too small" at 2 and 3 ps, with trap and with gear. Fix: the step
   stays, and the bench's edges, periods and margins were cut instead (5.3 / 8.3 / 11.5 s a point in
-  band 0 / 3 / 7, scratch runs at tt).
+  band 0 / 3 / 7, scratch runs at tt). Bands 1 to 7 have since moved to longer steps with a retry
+  at 1 ps (the last note of this section).
 - **The first line bench under signoff stopped at ss on "Timestep too small; initial timepoint:
   trouble with node iline"** (band 5, 103.8 µA) once the runs started from an operating point,
   rbias then hanging on the ideal current source. A 2 fF shunt on iline or itl4 = 100 did not help.
@@ -615,6 +616,32 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
   1 to 10, duty within 0.006 % of the 1 ps run). Fix: at ff the align bench starts at 1.9 ps (369
   core-seconds and no stall, development run of 08:22) and the duty bench's seeds run at 1.5 ps,
   while tt and ss keep 2 ps. The cause inside vi was not looked for.
+- **Open: the six block benches take more than 65 % of their earlier core time.** In the
+  clean-clone CI run of 10:18 on 2026-12-25 align, tuning, ref_stop, duty, line and arbiter took
+  2502 / 2686 / 2446 core-seconds at tt / ss / ff. Each run is bound by its maximum time step, and
+  device evaluation takes about 87 % of its CPU, so the cuts are longer steps where a figure allows
+  them and fewer or shorter runs:
+  the tuning and line benches step each band with its period (band 0 at 1 ps, band 7 at 2.4 ps,
+  the line's bands 0 and 7 at 1 ps for match_ps), the tuning bench no longer runs its delays deck
+  (no figure reads it), the band searches of align, ref_stop and duty reach the slowest band only
+  when they need it, each probe runs as long as the probes that bound it need, duty's operating
+  point runs at the seeds' step, and ref_stop's two stop runs start at 3 ps at tt and ss. These
+  attempts failed:
+  - 2 ps in every tuning band read band 0's top 0.23 % low and raised gain_dev_pct from 13.93 to
+    14.30 % at tt (run of 13:10), because the error of a fixed step grows with the frequency
+    across a band.
+  - 3 ps stalled ngspice on vi's node y in an ALIGN run (tt, 9.9 ns into it), in duty seeds 9 and
+    19 (tt) and in the stop run with REF stopped low at ff (3.3 ns), so align and duty keep their
+    steps and ref_stop keeps 2 ps at ff. At 2.4 ps the tuning point of band 7 at 0.125 V stalled
+    once at tt and ran again at 1 ps.
+  - Duty seeds stopped at 2.4 or 2.6 ns left a seed at tt with fewer than four rising edges after
+    1.2 ns, and at 3.0 ns with three periods, so the seeds keep 3.2 ns.
+  - Read over two periods in place of three, the tuning points moved gain_dev_pct by +0.11 / +0.02
+    / -0.34 points at tt / ss / ff (waveforms of the CI run of 10:18), so three stay.
+  - The arbiter's sweeps with fb played one period either side of each window, in place of all
+    eight periods of REF, took 16 % less CPU with the same states in the coarse sweep at tt, but
+    the late sweep then stalled at REF's last fall (16.01 ns, tt), so the arbiter bench is
+    unchanged.
 
 ## 11. Model
 
