@@ -640,8 +640,30 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
     / -0.34 points at tt / ss / ff (waveforms of the CI run of 10:18), so three stay.
   - The arbiter's sweeps with fb played one period either side of each window, in place of all
     eight periods of REF, took 16 % less CPU with the same states in the coarse sweep at tt, but
-    the late sweep then stalled at REF's last fall (16.01 ns, tt), so the arbiter bench is
     unchanged.
+
+  The table gives each bench's core-seconds in the CI run of 10:18 and in the runs of this change
+  (13:15 to 13:50 on 2026-12-25, beside other work), its accepted time points against the CI
+  run's, and the figures that moved. The machine ran the decks that both runs share in 0.71 to
+  0.93 of the CI run's time, so the time points are the fairer measure. The tuning run of 13:15
+  still held the delays deck (12.9 s), which is left out here. The other benches and corners were
+  not run: their runs waited for the machine's core slots from 13:51 until this note was written.
+
+  | Bench | Corner | CI run (s) | This change (s) | Time points | Figures moved |
+  |---|---|---|---|---|---|
+  | tuning | tt | 517 | 301 | 62 % | overlap_min_pct 32.19 to 32.11 |
+  | align | tt | 528 | 398 | 91 % | sel_ref_margin_pct 21.96 to 21.95 |
+  | ref_stop | tt | 523 | 334 | 70 % | vc_miss_mv 21.71 to 21.75, vc_hold_mv 44.46 to 44.25 |
+  | ref_stop | ss | 506 | 296 | 69 % | vc_miss_mv 12.7472 to 12.7465, vc_hold_mv 29.16 to 28.88 |
+  | ref_stop | ff | 480 | 370 | 100 % | none |
+  | duty | tt | 343 | 249 | 89 % | duty_dev_pct 2.065 to 2.055, obuf_power_mw 0.4865 to 0.4863 |
+  | line | tt | 329 | 211 | 70 % | power_mw 0.10344 to 0.10301 |
+  | line | ss | 367 | 212 | 70 % | power_mw 0.07629 to 0.07640 |
+
+  At tt the six benches come to about 80 % of the CI run's core time at its speed (arbiter
+  unchanged), short of 65 %. Most of the rest is in runs whose step is held: the six ALIGN runs
+  (317 s at tt), the 30 duty seeds (273 s) and the stop runs at ff stall on vi's node y at 3 ps,
+  and the arbiter's five sweeps stalled with a quieter fb.
 
 ## 11. Model
 
