@@ -619,7 +619,7 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
 - **Open: the six block benches take more than 65 % of their earlier core time.** In the
   clean-clone CI run of 10:18 on 2026-12-25 align, tuning, ref_stop, duty, line and arbiter took
   2502 / 2686 / 2446 core-seconds at tt / ss / ff. Each run is bound by its maximum time step, and
-  device evaluation takes about 87 % of its CPU, so the cuts are longer steps where a figure allows
+  device evaluation takes 87 to 92 % of its CPU, so the cuts are longer steps where a figure allows
   them and fewer or shorter runs:
   the tuning and line benches step each band with its period (band 0 at 1 ps, band 7 at 2.4 ps,
   the line's bands 0 and 7 at 1 ps for match_ps), the tuning bench no longer runs its delays deck
@@ -640,12 +640,13 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
     / -0.34 points at tt / ss / ff (waveforms of the CI run of 10:18), so three stay.
   - The arbiter's sweeps with fb played one period either side of each window, in place of all
     eight periods of REF, took 16 % less CPU with the same states in the coarse sweep at tt, but
+    the late sweep then stalled at REF's last fall (16.01 ns, tt), so the arbiter bench is
     unchanged.
 
   The table gives each bench's core-seconds in the CI run of 10:18 and in the runs of this change
-  (13:15 to 13:50 on 2026-12-25, beside other work), its accepted time points against the CI
+  (13:14 to 13:50 on 2026-12-25, beside other work), its accepted time points against the CI
   run's, and the figures that moved. The machine ran the decks that both runs share in 0.71 to
-  0.93 of the CI run's time, so the time points are the fairer measure. The tuning run of 13:15
+  0.93 of the CI run's time, so the time points are the fairer measure. The tuning run of 13:14
   still held the delays deck (12.9 s), which is left out here. The other benches and corners were
   not run: their runs waited for the machine's core slots from 13:51 until this note was written.
 
