@@ -413,7 +413,7 @@ class FreeProbe(Probe):
     """Probe on free_lines decks. The fast end is sized for 0.9 of the lowest frequency sought and
     the slow end for 1.6 times lower (a band's span is 1.43:1 by design, vi), or for the fastest
     probe already run that cannot be faster than this one (a slower band, or the same band at a
-    lower vc): a probe runs only as long as the band it bounds it needs."""
+    lower vc), whichever is faster."""
 
     def measure(self, band, i):
         f_low = 0.9 * min(FREQS_GHZ) * 1e9 / (1.6 if i == 0 else 1.0)

@@ -31,11 +31,10 @@ SKIP_EDGES = 1
 STEP = 1e-12
 # A frequency read at a maximum step s runs low by about 13 % x (s / T)^2 (band 3 at 0.225 V, tt,
 # scratch runs of 13:07 on 2026-12-25: 0.07 % at 2 ps and 0.19 % at 3 ps against 1 ps, and 5 ps
-# stalled), and a step held while the period changes across a
-# band tilts its gain: 2 ps in every band raised gain_dev_pct from 13.93 to 14.30 % at tt (run of
-# 13:10 on 2026-12-25). So each band steps in proportion to its period, band 0 (the worst gain and
-# f_high at every corner) at 1 ps as before and band 7 at 2.4 ps. A run that stalls is run again
-# at 1 ps.
+# stalled), and one step held while the period changes across a band tilts its gain: 2 ps in
+# every band raised gain_dev_pct from 13.93 to 14.30 % at tt (run of 13:10 on 2026-12-25). So
+# each band steps in proportion to its period, band 0 (the worst gain and f_high at every corner)
+# at 1 ps as before and band 7 at 2.4 ps. A run that stalls is run again at 1 ps.
 BAND_STEP_SCALE = 0.2
 
 
@@ -349,9 +348,8 @@ def run(corner):
     ics = bias_table(corner)
     # The first run of a band is sized from a low estimate and sees more periods than the
     # others, so every run is read over exactly N_PERIODS.
-    sweeps = common.pmap(lambda args: band_sweep(args, VC_CENTRAL, N_PERIODS,
-                                                      band_steps(args[1])),
-                         [(corner, b, ics) for b in BANDS], TUNING_JOBS)
+    sweep = lambda args: band_sweep(args, VC_CENTRAL, N_PERIODS, band_steps(args[1]))
+    sweeps = common.pmap(sweep, [(corner, b, ics) for b in BANDS], TUNING_JOBS)
     res = [p for band in sweeps for p in band]
     table = {(b, vc): f for b, vc, f in res}
     path = os.path.join(corner.dir, "tuning_table.csv")
