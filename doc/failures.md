@@ -647,8 +647,11 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
   (13:14 to 13:50 on 2026-12-25, beside other work), its accepted time points against the CI
   run's, and the figures that moved. The machine ran the decks that both runs share in 0.71 to
   0.93 of the CI run's time, so the time points are the fairer measure. The tuning run of 13:14
-  still held the delays deck (12.9 s), which is left out here. The other benches and corners were
-  not run: their runs waited for the machine's core slots from 13:51 until this note was written.
+  still held the delays deck (12.9 s), which is left out here. The other benches and corners
+  (tuning at ss and ff, align and duty at ss and ff, line at ff) were not run: from 13:51 to 15:01
+  their runs got a core slot only now and then (align at ss ran 4 decks, tuning at tt 33), because
+  runs of the loop bench elsewhere on the machine waited at the higher priority for the three
+  slots they were given, and a run waiting above them keeps normal runs off every free slot.
 
   | Bench | Corner | CI run (s) | This change (s) | Time points | Figures moved |
   |---|---|---|---|---|---|
