@@ -495,7 +495,8 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
   devices each tuning point costs about twice as much, and a 2 ps step would halve it, but vi's
   node y aborts on "timestep too small" at 2 and 3 ps, with trap and with gear. Fix: the step
   stays, and the bench's edges, periods and margins were cut instead (5.3 / 8.3 / 11.5 s a point in
-  band 0 / 3 / 7, scratch runs at tt).
+  band 0 / 3 / 7, scratch runs at tt). Bands 1 to 7 have since moved to longer steps with a retry
+  at 1 ps (the last note of this section).
 - **The first line bench under signoff stopped at ss on "Timestep too small; initial timepoint:
   trouble with node iline"** (band 5, 103.8 µA) once the runs started from an operating point,
   rbias then hanging on the ideal current source. A 2 fF shunt on iline or itl4 = 100 did not help.
@@ -615,6 +616,58 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
   1 to 10, duty within 0.006 % of the 1 ps run). Fix: at ff the align bench starts at 1.9 ps (369
   core-seconds and no stall, development run of 08:22) and the duty bench's seeds run at 1.5 ps,
   while tt and ss keep 2 ps. The cause inside vi was not looked for.
+- **Open: the six block benches take more than 65 % of their earlier core time.** In the
+  clean-clone CI run of 10:18 on 2026-12-25 align, tuning, ref_stop, duty, line and arbiter took
+  2502 / 2686 / 2446 core-seconds at tt / ss / ff. Each run is bound by its maximum time step, and
+  device evaluation takes 87 to 92 % of its CPU, so the cuts are longer steps where a figure allows
+  them and fewer or shorter runs:
+  the tuning and line benches step each band with its period (band 0 at 1 ps, band 7 at 2.4 ps,
+  the line's bands 0 and 7 at 1 ps for match_ps), the tuning bench no longer runs its delays deck
+  (no figure reads it), the band searches of align, ref_stop and duty reach the slowest band only
+  when they need it, each probe runs as long as the probes that bound it need, duty's operating
+  point runs at the seeds' step, and ref_stop's two stop runs start at 3 ps at tt and ss. These
+  attempts failed:
+  - 2 ps in every tuning band read band 0's top 0.23 % low and raised gain_dev_pct from 13.93 to
+    14.30 % at tt (run of 13:10), because the error of a fixed step grows with the frequency
+    across a band.
+  - 3 ps stalled ngspice on vi's node y in an ALIGN run (tt, 9.9 ns into it), in duty seeds 9 and
+    19 (tt) and in the stop run with REF stopped low at ff (3.3 ns), so align and duty keep their
+    steps and ref_stop keeps 2 ps at ff. At 2.4 ps the tuning point of band 7 at 0.125 V stalled
+    once at tt and ran again at 1 ps.
+  - Duty seeds stopped at 2.4 or 2.6 ns left a seed at tt with fewer than four rising edges after
+    1.2 ns, and at 3.0 ns with three periods, so the seeds keep 3.2 ns.
+  - Read over two periods in place of three, the tuning points moved gain_dev_pct by +0.11 / +0.02
+    / -0.34 points at tt / ss / ff (waveforms of the CI run of 10:18), so three stay.
+  - The arbiter's sweeps with fb played one period either side of each window, in place of all
+    eight periods of REF, took 16 % less CPU with the same states in the coarse sweep at tt, but
+    the late sweep then stalled at REF's last fall (16.01 ns, tt), so the arbiter bench is
+    unchanged.
+
+  The table gives each bench's core-seconds in the CI run of 10:18 and in the runs of this change
+  (13:14 to 13:50 on 2026-12-25, beside other work), its accepted time points against the CI
+  run's, and the figures that moved. The machine ran the decks that both runs share in 0.71 to
+  0.93 of the CI run's time, so the time points are the fairer measure. The tuning run of 13:14
+  still held the delays deck (12.9 s), which is left out here. The other benches and corners
+  (tuning at ss and ff, align and duty at ss and ff, line at ff) were not run: from 13:51 to 15:01
+  their runs got a core slot only now and then (align at ss ran 4 decks, tuning at tt 33), because
+  runs of the loop bench elsewhere on the machine waited at the higher priority for the three
+  slots they were given, and a run waiting above them keeps normal runs off every free slot.
+
+  | Bench | Corner | CI run (s) | This change (s) | Time points | Figures moved |
+  |---|---|---|---|---|---|
+  | tuning | tt | 517 | 301 | 62 % | overlap_min_pct 32.19 to 32.11 |
+  | align | tt | 528 | 398 | 91 % | sel_ref_margin_pct 21.96 to 21.95 |
+  | ref_stop | tt | 523 | 334 | 70 % | vc_miss_mv 21.71 to 21.75, vc_hold_mv 44.46 to 44.25 |
+  | ref_stop | ss | 506 | 296 | 69 % | vc_miss_mv 12.7472 to 12.7465, vc_hold_mv 29.16 to 28.88 |
+  | ref_stop | ff | 480 | 370 | 100 % | none |
+  | duty | tt | 343 | 249 | 89 % | duty_dev_pct 2.065 to 2.055, obuf_power_mw 0.4865 to 0.4863 |
+  | line | tt | 329 | 211 | 70 % | power_mw 0.10344 to 0.10301 |
+  | line | ss | 367 | 212 | 70 % | power_mw 0.07629 to 0.07640 |
+
+  At tt the six benches come to about 80 % of the CI run's core time at its speed (arbiter
+  unchanged), short of 65 %. Most of the rest is in runs whose step is held: the six ALIGN runs
+  (317 s at tt), the 30 duty seeds (273 s) and the stop runs at ff stall on vi's node y at 3 ps,
+  and the arbiter's five sweeps stalled with a quieter fb.
 
 ## 11. Model
 
