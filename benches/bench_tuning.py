@@ -126,15 +126,16 @@ def run_line(corner, tag, body, control, tstop, netlist=None):
                           tstop=tstop, netlist=netlist)
 
 
-def ring_freq(corner, tag, body, f_est_ghz, extra_wr="", periods=None):
+def ring_freq(corner, tag, body, f_est_ghz, extra_wr="", periods=None, step=STEP):
     """Run the ring, return (f in Hz, folder). Reruns longer when too few periods were seen.
     periods: the frequency is taken over the first `periods` after the skipped edges (else over
-    every period the run saw), so that it does not depend on how long the run was."""
+    every period the run saw), so that it does not depend on how long the run was.
+    step: the transient's step, which is also its largest."""
     # the first rising edge of fb comes about one period after sel falls
     tstop = T_START + (1 + SKIP_EDGES + N_PERIODS + MARGIN) / (f_est_ghz * 1e9)
     for attempt in range(3):
         tstop = whole_10ps(tstop)
-        control = f"tran {STEP:.3g} {tstop:.5g}\nwrdata wave.txt v(fb){extra_wr}"
+        control = f"tran {step:.3g} {tstop:.5g}\nwrdata wave.txt v(fb){extra_wr}"
         d, _ = run_line(corner, tag, body, control, tstop)
         w = common.read_wrdata(os.path.join(d, "wave.txt"))
         t, fb = w[0], w[1]
@@ -150,17 +151,21 @@ def ring_freq(corner, tag, body, f_est_ghz, extra_wr="", periods=None):
                             f"does not oscillate")
 
 
-def band_sweep(args, vcs=VC, periods=None):
+def band_sweep(args, vcs=VC, periods=None, step=STEP):
     """One band, vc from the top down: each run is sized from the frequency of the one before.
-    periods: as in ring_freq."""
+    periods: as in ring_freq. step: the transient's step, or a function that gives it from the
+    frequency (Hz) of the run before (None for the band's first run)."""
     corner, band, ics = args
     out = []
     f_est = est_ghz(corner, band, vcs[-1])
+    f_before = None
     for vc in reversed(vcs):
         f, _, _ = ring_freq(corner, f"b{band}_vc{vc:.3f}",
                             line_body(corner, band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band),
-                                      ref=REF_HELD), f_est, periods=periods)
+                                      ref=REF_HELD), f_est, periods=periods,
+                            step=step(f_before) if callable(step) else step)
         out.append((band, vc, f / 1e9))
+        f_before = f
         f_est = 0.95 * f / 1e9      # the next vc is 25 mV lower: about 3 % slower
     return out[::-1]
 

@@ -25,6 +25,13 @@ CHARGE_TRIMS = bench_loop.NULL_TRIMS
 VMID = bench_cp.VMID
 CENTRAL = (0.125, 0.325)
 
+# Band sweep steps: a band's first run takes the tuning bench's 1 ps, and each later run the
+# longest step of BAND_STEPS that leaves BAND_PERIOD_STEPS steps in a period of the run before
+# (every step divides the 10 ps grid of the runs' ends). The period error of the step grows with
+# its square: at 2 ps f read 0.06 % low at 4.5 GHz and 0.24 % low at 7.4 GHz (tt).
+BAND_STEPS = (2e-12, 1.25e-12)
+BAND_PERIOD_STEPS = 105
+
 # names in the order of model/varclk_params.sv
 SCALARS = ["VDD", "VI_I0", "VI_GM", "RBIAS_RATIO", "CP_UNIT_PER_IREF", "CP_VC_SLOPE",
            "CP_VC_CENTRE", "CP_DN_OFFSET", "CP_TAIL", "CP_PULSE_GAIN", "CP_LEAKAGE", "LF_C_LOOP",
@@ -228,6 +235,15 @@ def with_netlist(corner, netlist):
     return c
 
 
+def band_step(f_before):
+    """Step of a band sweep's run after one at f_before (Hz); 1 ps for a band's first run."""
+    if f_before is not None:
+        for step in BAND_STEPS:
+            if step * f_before * BAND_PERIOD_STEPS <= 1:
+                return step
+    return bench_tuning.STEP
+
+
 def run_pump_dc(corner, vc):
     """The pump at G = 32 from one deck of operating points: DN at every trim code at vc, UP at vc,
     the current into vc in hold, UP at the levels of the grid with vi's input held at VMID, and
@@ -363,8 +379,12 @@ def line_fit_shares(delays, f, t, fb, n5, n0, fbd, vdd):
 
 
 PFD_EXTRA = " v(ref) v(fb) v(sel)"
-LATE_SKEWS = [k * 0.25e-12 for k in range(-5, 6)]
+LATE_SKEWS = [k * 0.25e-12 for k in range(-3, 4)]
 WINDOW_SKEWS = [k * 1e-12 for k in range(5, 14)]
+
+# a warm-up, a quiet cycle, then the fine-kick cycles of the pfd_logic bench's run
+FINE_CYCLES = [dict(skew=0.0), dict(), dict(fine=1), dict(fine=1, req1=1), dict(fine=1, req1=1),
+               dict(fine=1, req0=1), dict(fine=1, req0=1)]
 
 
 def pfd_run(corner, tag, cycles, tmax):
@@ -375,6 +395,19 @@ def pfd_run(corner, tag, cycles, tmax):
         raise common.BenchError("pfd deck: its wrdata line changed, the input pins are not written")
     d, _ = common.run(corner, tag, body, control, tstop=tstop)
     return common.read_wrdata(os.path.join(d, "wave.txt")), edges
+
+
+def fine_run(corner):
+    """The fine UP pulse (kick_fine with req1, from REF edge 3) and the fine DN pulse (with req0,
+    from edge 5): (UP width, DN width) in s."""
+    body, control, tstop, edges = bench_pfd.deck(corner, FINE_CYCLES, bench_pfd.STEP_LOGIC)
+    d, _ = common.run(corner, "fit_pfd_fine", body, control, tstop=tstop)
+    t, up, dn, late, inwin, miss, kup, kdn, pdd = common.read_wrdata(os.path.join(d, "wave.txt"))
+    half = bench_pfd.T / 2
+    fu, fd = bench_pfd_logic.fine_pulses(t, kup, kdn, corner.vdd / 2,
+                                         (edges[2] + half, edges[4] + half),
+                                         (edges[4] + half, edges[6] + half))
+    return bench_pfd.width(fu), bench_pfd.width(fd)
 
 
 def pfd_pulse_fit(cols, edges, vdd, k=1):
@@ -500,7 +533,7 @@ def fit(corner, netlist=None, pool=common.pmap):
     ics = bench_tuning.bias_table(sub)
 
     # longest first, so that the pool ends together
-    jobs = [("pfd_c", None), ("pfd_logic", None), ("pfd_b", None)] + [("band", b) for b in BANDS] + [
+    jobs = [("pfd_c", None), ("pfd_b", None), ("pfd_fine", None)] + [("band", b) for b in BANDS] + [
         ("pfd_a", None), ("div8", None), ("line", None), ("presets", None), ("vi", None),
         ("obuf", None)]
     cycles_a = [dict(skew=0.0), dict(skew=0.0), dict(skew=1e-12)]
@@ -509,7 +542,7 @@ def fit(corner, netlist=None, pool=common.pmap):
     def one(job):
         kind, arg = job
         if kind == "band":
-            return bench_tuning.band_sweep((tagged(c, f"fit_band{arg}"), arg, ics))
+            return bench_tuning.band_sweep((tagged(c, f"fit_band{arg}"), arg, ics), step=band_step)
         if kind == "pfd_a":
             return pfd_run(c, "fit_pfd_pulse", cycles_a, bench_loop.NULL_STEP)
         if kind == "pfd_b":
@@ -519,8 +552,8 @@ def fit(corner, netlist=None, pool=common.pmap):
             skews = WINDOW_SKEWS + [-s for s in WINDOW_SKEWS]
             return pfd_run(c, "fit_pfd_window", [dict(skew=0.0)] + [dict(skew=s) for s in skews],
                            bench_pfd.STEP_LOGIC)
-        if kind == "pfd_logic":
-            return bench_pfd_logic.logic_run(tagged(c, "fit_pfd_logic"))
+        if kind == "pfd_fine":
+            return fine_run(c)
         if kind == "line":
             return run_line(tagged(c, "fit_line"), ics)
         if kind == "div8":
@@ -602,7 +635,8 @@ def fit(corner, netlist=None, pool=common.pmap):
     lt, _, dl_b = pfd_decisions(cols_b, edges_b, LATE_SKEWS, corner.vdd, 1)
     flip = bench_pfd.threshold(LATE_SKEWS, lt, 0)
     p["PFD_LATE_OFFSET"] = -flip
-    s["PFD_LATE_OFFSET"] = "minus the skew where late turns, 0.25 ps steps [fit_pfd_late]"
+    s["PFD_LATE_OFFSET"] = (f"minus the skew where late turns, 0.25 ps steps over +-"
+                            f"{LATE_SKEWS[-1] * 1e12:g} ps [fit_pfd_late]")
     p["PFD_DN_SKEW"] = 0.0
     s["PFD_DN_SKEW"] = "by construction: UP's and DN's paths alike; a mismatch seed's is set apart"
     cols_c, edges_c = res["pfd_c"]
@@ -616,9 +650,8 @@ def fit(corner, netlist=None, pool=common.pmap):
         raise common.BenchError("pfd: late and inwin never changed after sel fell")
     p["PFD_ARBITER_DELAY"] = float(np.mean(dl_b + dl_c))
     s["PFD_ARBITER_DELAY"] = "sel fall to a change of late or inwin, mean [fit_pfd_late, fit_pfd_window]"
-    fine = res["pfd_logic"]
-    p["PFD_FINE_KICK"] = 0.5 * (fine["fine_kick_ns"] + fine["fine_kick_min_ns"]) * 1e-9
-    s["PFD_FINE_KICK"] = "fine kick width, mean of UP and DN [fit_pfd_logic/logic]"
+    p["PFD_FINE_KICK"] = float(np.mean(res["pfd_fine"]))
+    s["PFD_FINE_KICK"] = "fine kick width, mean of UP and DN [fit_pfd_fine]"
 
     # pump tail from the charge runs
     intercept, b_step = line_fit(CHARGE_TRIMS, q0, "charge")
