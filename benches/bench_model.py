@@ -21,12 +21,17 @@ COMMITTED = os.path.join(common.ROOT, "model", "params")
 
 # The block runs take a pool of their own (CI sets VARCLK_JOBS to 1 for the other benches),
 # because this bench and the loop are the longest in CI. A planted fault reruns the bench at
-# its three corners side by side after the spec, when nothing else runs, so CI gives it a wide
-# pool; the bench takes the lowest priority so that beside the loop's transients (the longest
-# commands) it runs on the cores they leave. At a priority of 5 beside them, the loop at ss took
-# 4396 s in the CI run of 20:34, against 3057 s in that of 16:07 with a pool of two.
+# its three corners side by side after the spec, so CI gives it a wide pool; the bench takes the
+# lowest nice level so that beside the loop's transients (the longest commands) it runs on the
+# cores they leave. At a nice level of 5 beside them, the loop at ss took 4396 s in the CI run of
+# 20:34, against 3057 s in that of 16:07 with a pool of two.
 MODEL_JOBS = max(1, int(os.environ.get("VARCLK_MODEL_JOBS", "2")))
 MODEL_NICE = 19
+
+# Core slots at the normal priority, so the loop's runs still go first. At the lowest priority the
+# planted pump fault's runs waited behind those of the other faults: in the CI run of 10:18 its
+# first run ended 174 s into the faults stage, and its bench at 715 s closed the stage.
+MODEL_PRIORITY = common.NORMAL
 
 
 class Clock:
@@ -156,7 +161,7 @@ def drift(corner, params):
 def run(corner):
     clock = Clock()
     os.nice(MODEL_NICE)
-    common.PRIORITY = common.LOW
+    common.PRIORITY = MODEL_PRIORITY
     if not os.path.isdir(corner.dir):
         raise BenchError(f"no run folder {corner.dir}")
 
