@@ -28,9 +28,13 @@ CENTRAL = (0.125, 0.325)
 # Band sweep steps: a band's first run takes the tuning bench's 1 ps, and each later run the
 # longest step of BAND_STEPS that leaves BAND_PERIOD_STEPS steps in a period of the run before
 # (every step divides the 10 ps grid of the runs' ends). The period error of the step grows with
-# its square: at 2 ps f read 0.06 % low at 4.5 GHz and 0.24 % low at 7.4 GHz (tt).
+# its square: at 2 ps f read 0.06 % low at 4.5 GHz and 0.24 % low at 7.4 GHz (tt, run of 13:16).
 BAND_STEPS = (2e-12, 1.25e-12)
 BAND_PERIOD_STEPS = 105
+
+# The runs next to F_RING keep 1 ps, because the lock vc interpolated between them sets the pump's
+# dc and charge runs. A lock vc 0.4 mV higher moved CP_LEAKAGE, a few pA in hold, by 21 % (tt).
+LOCK_F_BEFORE = (3.9e9, 4.6e9)
 
 # names in the order of model/varclk_params.sv
 SCALARS = ["VDD", "VI_I0", "VI_GM", "RBIAS_RATIO", "CP_UNIT_PER_IREF", "CP_VC_SLOPE",
@@ -237,7 +241,7 @@ def with_netlist(corner, netlist):
 
 def band_step(f_before):
     """Step of a band sweep's run after one at f_before (Hz); 1 ps for a band's first run."""
-    if f_before is not None:
+    if f_before is not None and not LOCK_F_BEFORE[0] <= f_before <= LOCK_F_BEFORE[1]:
         for step in BAND_STEPS:
             if step * f_before * BAND_PERIOD_STEPS <= 1:
                 return step

@@ -111,6 +111,9 @@ def test_lock_band_picks_the_band_with_the_most_margin():
 def test_band_step_keeps_its_steps_a_period():
     assert model_fit.band_step(None) == 1e-12
     assert model_fit.band_step(2.3e9) == 2e-12
+    assert model_fit.band_step(3.8e9) == 2e-12
+    assert model_fit.band_step(4.0e9) == 1e-12
+    assert model_fit.band_step(4.5e9) == 1e-12
     assert model_fit.band_step(4.7e9) == 2e-12
     assert model_fit.band_step(4.9e9) == 1.25e-12
     assert model_fit.band_step(7.5e9) == 1.25e-12
