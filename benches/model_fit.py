@@ -546,7 +546,16 @@ def fit(corner, netlist=None, pool=common.pmap):
     def one(job):
         kind, arg = job
         if kind == "band":
-            return bench_tuning.band_sweep((tagged(c, f"fit_band{arg}"), arg, ics), step=band_step)
+            args = (tagged(c, f"fit_band{arg}"), arg, ics)
+            try:
+                return bench_tuning.band_sweep(args, step=band_step)
+            except common.BenchError as e:
+                if "timestep too small" not in str(e).lower():
+                    raise
+                # b5_vc0.300 at ff stopped 0.26 ns after sel fell at a step of 2 ps
+                common.note(f"band {arg}: run {str(e).split(':')[0]} stopped on its step, so the band "
+                            f"runs again at {bench_tuning.STEP * 1e12:g} ps")
+                return bench_tuning.band_sweep(args, step=bench_tuning.STEP)
         if kind == "pfd_a":
             return pfd_run(c, "fit_pfd_pulse", cycles_a, bench_loop.NULL_STEP)
         if kind == "pfd_b":
