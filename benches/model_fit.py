@@ -25,12 +25,12 @@ CHARGE_TRIMS = bench_loop.NULL_TRIMS
 VMID = bench_cp.VMID
 CENTRAL = (0.125, 0.325)
 
-# Band sweep steps: a band's first run takes the tuning bench's 1 ps, and each later run 1.25 ps
-# where a period of the run before holds BAND_PERIOD_STEPS of them (1.25 ps divides the 10 ps grid
-# of the runs' ends). At 2 ps f read 0.06 % low at 4.5 GHz and 0.24 % low at 7.4 GHz (tt, run of
-# 13:16), a run took about as many timepoints as at 1.25 ps, and three bands of eight stopped on
-# vi at ff (run of 14:33).
-BAND_STEP = 1.25e-12
+# Band sweep steps: a band's first run takes the tuning bench's 1 ps, and each later run the
+# longest step of BAND_STEPS that leaves BAND_PERIOD_STEPS steps in a period of the run before
+# (every step divides the 10 ps grid of the runs' ends). The period error of the step grows with
+# its square: at 2 ps f read 0.06 % low at 4.5 GHz and 0.24 % low at 7.4 GHz (tt, run of 13:16).
+# At tt band 7 took 13 734 timepoints at 2 ps and 20 358 at 1.25 ps, against 24 774 at 1 ps.
+BAND_STEPS = (2e-12, 1.25e-12)
 BAND_PERIOD_STEPS = 105
 
 # The runs next to F_RING keep 1 ps, because the lock vc interpolated between them sets the pump's
@@ -242,9 +242,10 @@ def with_netlist(corner, netlist):
 
 def band_step(f_before):
     """Step of a band sweep's run after one at f_before (Hz); 1 ps for a band's first run."""
-    if (f_before is not None and not LOCK_F_BEFORE[0] <= f_before <= LOCK_F_BEFORE[1]
-            and BAND_STEP * f_before * BAND_PERIOD_STEPS <= 1):
-        return BAND_STEP
+    if f_before is not None and not LOCK_F_BEFORE[0] <= f_before <= LOCK_F_BEFORE[1]:
+        for step in BAND_STEPS:
+            if step * f_before * BAND_PERIOD_STEPS <= 1:
+                return step
     return bench_tuning.STEP
 
 
@@ -552,7 +553,7 @@ def fit(corner, netlist=None, pool=common.pmap):
             except common.BenchError as e:
                 if "timestep too small" not in str(e).lower():
                     raise
-                # b5_vc0.300 at ff stopped on vi 0.26 ns after sel fell, at 2 ps (run of 14:20)
+                # three bands of eight stopped on vi at 2 ps at ff (run of 14:33)
                 common.note(f"band {arg}: run {str(e).split(':')[0]} stopped on its step, so "
                             f"the band runs again at {bench_tuning.STEP * 1e12:g} ps")
                 return bench_tuning.band_sweep(args, step=bench_tuning.STEP)

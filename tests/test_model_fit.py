@@ -110,14 +110,16 @@ def test_lock_band_picks_the_band_with_the_most_margin():
 
 def test_band_step_keeps_its_steps_a_period():
     assert model_fit.band_step(None) == 1e-12
-    assert model_fit.band_step(2.3e9) == 1.25e-12
-    assert model_fit.band_step(3.8e9) == 1.25e-12
+    assert model_fit.band_step(2.3e9) == 2e-12
+    assert model_fit.band_step(3.8e9) == 2e-12
     assert model_fit.band_step(4.0e9) == 1e-12
     assert model_fit.band_step(4.5e9) == 1e-12
-    assert model_fit.band_step(4.7e9) == 1.25e-12
+    assert model_fit.band_step(4.7e9) == 2e-12
+    assert model_fit.band_step(4.9e9) == 1.25e-12
     assert model_fit.band_step(7.5e9) == 1.25e-12
-    assert model_fit.band_step(7.7e9) == 1e-12
-    assert model_fit.band_step(7.5e9) * 7.5e9 * model_fit.BAND_PERIOD_STEPS <= 1
+    assert model_fit.band_step(9.1e9) == 1e-12
+    for f in (2.3e9, 4.9e9, 7.5e9):
+        assert model_fit.band_step(f) * f * model_fit.BAND_PERIOD_STEPS <= 1
 
 
 def test_pump_points_need_every_point():
