@@ -884,3 +884,37 @@ bench's step response, unless they name another run.
   stopped at signoff's 80 minutes. Cause of the step error not found: the band and the parameter
   set were not run apart. The change is not landed, because a met row must stay met; the
   attempts are in `doc/attempts/loop_settle_vc.md`.
+- **The model bench's fit and noise estimate took 1355 s of runs a corner, and the pump fault's
+  bench closed the faults stage** (clean-clone CI run of 10:18, at tt: the 88 band runs 658 s at
+  1 ps, the kick run 159 s, the charge runs 123 s, the pfd_logic bench's twenty-cycle run read for
+  the fine kick alone 105 s, the window and late sweeps 89 and 81 s). In the faults stage the
+  bench's runs took core slots at the lowest priority, so its first run ended 174 s into the stage
+  behind the other faults' runs, and the bench ended at 715 s. Fix: after a band's first run at
+  1 ps, its runs take 2 or 1.25 ps where a period of the run before holds 105 steps, except the
+  runs next to 4 GHz, and a band whose run stops on its step runs again at 1 ps. The fine kick
+  comes from seven PFD cycles, the late sweep covers ±0.75 ps in seven skews (the flip sits at
+  −0.125 ps at every corner), the kick run takes 1.25 ps (200 steps a ring period), and the
+  bench's slots take the normal priority, behind the loop bench's. On this machine the fit at tt
+  took 724 core-seconds against 902 for the fit before (development runs of 14:02 and 14:23, each
+  on a pool of two), because the band runs keep their operating point and still take 101 814
+  timepoints against 145 152. In the development runs of 14:02 (tt), 14:11 (ss) and 14:33 (ff)
+  the parameters differ from the CI run's by at most 0.092 % in the f tables and 0.01 %
+  elsewhere, and every figure keeps its state. The calibrated G moved one code at ss (35 and 43
+  to 36 and 44) and at ff (g_max 15 to 16), and bw_min moved −2.0 / +0.7 / +2.9 % at tt / ss /
+  ff. Open: the fit and the noise estimate take about 80 % of their core time, not 60 %, and the
+  faults stage stays bound by the machine's throughput (about 600 s, estimated from the CI run's
+  core-seconds).
+- **A 2 ps step in every band run read the fast bands up to 0.24 % low** (model bench at tt, run
+  of 13:16: 0.06 % at 4.5 GHz, 0.24 % at 7.4 GHz, against the f tables' bound of 0.2 %). The lock
+  vc then rose 0.4 mV, and the pump's hold current, −2.05 pA and near ngspice's absolute tolerance
+  of 1 pA, moved 21 % with it. Fix: the step follows the frequency as above, and the runs next to
+  4 GHz, between which the lock vc is interpolated, keep 1 ps. With 2 ps three bands of eight
+  stopped on vi's node y at ff (run of 14:33) and ran again at 1 ps. A step of 1.25 ps alone
+  stopped none but left 123 986 timepoints at tt (run of 14:53), so 2 ps stays.
+- **One dc sweep of the trim code did not make the pump's dc deck faster** (scratch runs at tt,
+  13:17 to 13:24). Every code still went through dynamic gmin stepping (45 733 iterations for
+  the 64 codes, 35.5 s against 39.1 s), with the iteration limits at 1000 the sweep took 258 s,
+  and the hold current that followed it moved 11 %. The deck keeps one operating point a code.
+- **The PFD sweeps stopped with fb pulsed only around REF's edge** (window sweep at tt with three
+  fb pulses a cycle in place of eight, scratch run of 13:54: timestep too small on kick_fine's
+  source at 16.7 ns). The fit's sweeps keep the pfd bench's fb pulses.
