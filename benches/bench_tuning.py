@@ -181,15 +181,19 @@ def ring_freq(corner, tag, body, f_est_ghz, extra_wr="", periods=None, steps=(ST
 
 def band_sweep(args, vcs=VC, periods=None, steps=(STEP,)):
     """One band, vc from the top down: each run is sized from the frequency of the one before.
-    periods and steps: as in ring_freq."""
+    periods and steps: as in ring_freq; steps may also be a function that gives them from the
+    frequency (Hz) of the run before (None for the band's first run)."""
     corner, band, ics = args
     out = []
     f_est = est_ghz(corner, band, vcs[-1])
+    f_before = None
     for vc in reversed(vcs):
         f, _, _ = ring_freq(corner, f"b{band}_vc{vc:.3f}",
                             line_body(corner, band, vi_bias(vc), ic_lines(ics[round(vc, 3)], band),
-                                      ref=REF_HELD), f_est, periods=periods, steps=steps)
+                                      ref=REF_HELD), f_est, periods=periods,
+                            steps=steps(f_before) if callable(steps) else steps)
         out.append((band, vc, f / 1e9))
+        f_before = f
         f_est = 0.95 * f / 1e9      # the next vc is 25 mV lower: about 3 % slower
     return out[::-1]
 

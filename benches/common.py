@@ -70,9 +70,9 @@ def pmap(fn, items, workers=None):
 # of their own, and a planted fault's corners run one after another on a core of their own. Every
 # simulator process therefore takes one of VARCLK_CORES slots (lock files shared by every bench on
 # the machine), so the pools can be wide and the machine still runs about one process a core.
-# Runs go by the bench's priority: the loop bench is the longest chain of runs and goes first, the
-# model bench has the most runs and takes only what nobody else waits for. A waiting run of a
-# higher priority keeps the runs below it off a free slot.
+# Runs go by the bench's priority: the loop bench is the longest chain of runs and goes first, and
+# every other bench takes the normal priority. A waiting run of a higher priority keeps the runs
+# below it off a free slot, so every bench of one CI run must see the same VARCLK_CORES.
 CORES = max(1, int(os.environ.get("VARCLK_CORES") or os.cpu_count() or 1))
 SLOTS = os.path.join(tempfile.gettempdir(), f"varclk-cores-{os.getuid()}")
 HIGH, NORMAL, LOW = 0, 1, 2

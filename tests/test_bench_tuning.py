@@ -217,3 +217,20 @@ def test_run_stepped_raises_other_failures_and_the_last_stall(monkeypatch):
     monkeypatch.setattr(bt, "run_line", fails("timestep too small"))
     with pytest.raises(common.BenchError):
         bt.run_stepped(None, "p", "", lambda s: "tran", 1e-9, (2e-12, 1e-12))
+
+
+def test_band_sweep_takes_steps_from_the_run_before(monkeypatch):
+    seen = []
+
+    def fake_ring_freq(corner, tag, body, f_est, periods=None, steps=None):
+        seen.append((tag, steps))
+        return 4e9 + len(seen) * 1e8, "d", None
+    monkeypatch.setattr(bt, "ring_freq", fake_ring_freq)
+    monkeypatch.setattr(bt, "line_body", lambda *a, **k: "")
+    monkeypatch.setattr(bt, "ic_lines", lambda *a, **k: "")
+    ics = {0.3: None, 0.325: None}
+    corner = type("Corner", (), {"name": "tt"})()
+    out = bt.band_sweep((corner, 2, ics), [0.3, 0.325], 3, lambda f: (1e-12,) if f is None else (f * 1e-21,))
+    assert [s for _, s in seen] == [(1e-12,), (pytest.approx(4.1e-12),)]
+    assert [t for t, _ in seen] == ["b2_vc0.325", "b2_vc0.300"]
+    assert out == [(2, 0.3, pytest.approx(4.2)), (2, 0.325, pytest.approx(4.1))]
