@@ -84,10 +84,14 @@ AFTER_LOCK = LAST + 2.5
 # The step runs on the whole transistor deck without the logic, beside the lock run: ALIGN, the
 # loop closed at its lock vc with the lock run's band, G and preset trim, then REF STEP later once
 # vc has settled (step_edge) and the judged cycles have passed. At a 2.5 ps step the lock run's tau
-# at tt read 6.60 ns against 6.00 at 1.25 ps, so the step keeps 1.25 ps.
+# at tt read 6.60 ns against 6.00 at 1.25 ps. The tt deck of the clean-clone CI run of 10:18 on
+# 2026-12-25 at 1.5 ps instead of 1.25 gave tau 5.916 against 6.040 ns, DJ 2.132 against 2.167 ps and
+# the same power, count and sign in 73610 time points against 88280, so the run starts at 1.5 ps.
 STEP = 20e-12              # REF later by this much
-STEP_SETTLE_TAUS = 5
-STEP_STEPS = (1.25e-12, 1.2e-12, 1.5e-12)
+# The run starts at the top's own lock vc (top_start), about 0.6 mV from where it settles instead
+# of 4 mV, so three time constants leave vc as near its lock value at the judged cycles as five did.
+STEP_SETTLE_TAUS = 3
+STEP_STEPS = (1.5e-12, 1.25e-12, 1.2e-12)
 LOGIC_DELAY = 20e-12       # align's fall after REF's fall, as the logic's flops give it
 MODEL_FIT_SPAN = 0.05      # grid points of the lock band's f table replaced within this of vc
 
@@ -229,12 +233,7 @@ def free_running(corner, netlist, tag, points):
     d, _ = common.run(corner, tag, "\n".join(body), control, tstop=FREE_T, netlist=netlist)
     cols = common.read_wrdata(os.path.join(d, "free.dat"))
     t = cols[0]
-    out = []
-    for k in range(len(points)):
-        c = common.crossings(t, cols[1 + k], corner.vdd / 2)
-        c = c[c >= FREE_FROM]
-        out.append((len(c) - 1) / (c[-1] - c[0]) if len(c) >= 3 else None)
-    return out
+    return [free_frequency(t, cols[1 + k], corner.vdd / 2, FREE_FROM) for k in range(len(points))]
 
 
 def pick_band(f):
@@ -253,17 +252,20 @@ def pick_band(f):
     return best
 
 
+# One line a deck: in one deck of eight lines each time point iterates until the slowest line
+# converges, so the survey took 262 core-seconds at tt (two decks, CI run of 10:18 on 2026-12-25)
+# where one line alone takes about 9. The time steps are the same, every point at the 2 ps maximum.
 def band_survey(corner, netlist, pool=common.pmap):
     """Frequency of every band at VLO and VHI: {(band, vc): Hz or None}."""
     pts = [(b, v) for b in range(8) for v in (VLO, VHI)]
-    halves = [pts[:8], pts[8:]]
-    res = pool(lambda i: free_running(corner, netlist, f"free_bands{i}", halves[i]), [0, 1])
-    return dict(zip(pts, res[0] + res[1]))
+    res = pool(lambda p: free_running(corner, netlist, f"free_band{p[0]}_{'lo' if p[1] == VLO else 'hi'}",
+                                      [p])[0], pts)
+    return dict(zip(pts, res))
 
 
-def find_band_and_vc(corner, netlist, f=None):
+def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
     """(band, lock vc, Kvco) from the band survey f (run here when None) and three vc points."""
-    f = band_survey(corner, netlist) if f is None else f
+    f = band_survey(corner, netlist, pool) if f is None else f
     for b in range(8):
         lo, hi = f[(b, VLO)], f[(b, VHI)]
         note(f"band {b}: " + (f"{lo / 1e9:.3f}" if lo else "below 1") + " GHz at vlo, "
@@ -281,7 +283,7 @@ def find_band_and_vc(corner, netlist, f=None):
     vcs = [min(max(vc0 + d, VC_MIN), VC_MAX) for d in (-step, 0.0, step)]
     if len(set(round(v, 6) for v in vcs)) < 3:
         raise BenchError(f"the vc estimate {vc0:.4f} V leaves no room for three points")
-    fs = free_running(corner, netlist, "free_vc", [(band, v) for v in vcs])
+    fs = pool(lambda k: free_running(corner, netlist, f"free_vc{k}", [(band, vcs[k])])[0], range(3))
     if any(x is None for x in fs):
         raise BenchError(f"band {band} did not oscillate at vc {vcs}")
     for v, fv in zip(vcs, fs):
@@ -813,19 +815,18 @@ def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit
 # ------------------------------------------------------------------
 
 # The whole top with the entry's band and G, and the code TRIM walks to from the preset, from
-# sources instead of the logic: ALIGN as the logic times it, hold released at the lock vc, STEP_SETTLE_TAUS loop time
-# constants, then the LAST cycles judged (the specification's ten reference cycles and more: count,
+# sources instead of the logic: ALIGN as the logic times it, hold released at the top's own lock vc
+# (top_start), STEP_SETTLE_TAUS loop time constants, then the LAST cycles judged (the specification's ten reference cycles and more: count,
 # REF to fb, DJ, power), then REF STEP later to the end, whose correction must have the right sign
-# and whose relaxation is the transistors' step (DR9). At a 2.5 ps step the lock run's tau at tt
-# read 6.60 ns against 6.00 at 1.25 ps, so this run keeps 1.25 ps. With five time constants alone
-# vc still drifted 0.08 mV a cycle at the step (ss), with the pump's replica loop started from
-# the supply ramp.
+# and whose relaxation is the transistors' step (DR9). The run ends with the relaxation's last
+# sample. With five time constants alone vc still drifted 0.08 mV a cycle at the step (ss), with
+# the pump's replica loop started from the supply ramp.
 CYCLE_WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(Vdd)", "v(xdut.xcp.q)"]
 
 
 # The pump's replica loop (its OTA holds q at vc on 50 fF, the dump follower drives 200 fF) took
 # PUMP_SETTLE after the supply ramp. The run starts it, with vi and rbias, from their operating
-# point at the lock vc with the run's G and trim. Then vc's own settling sets the wait: the
+# point at the run's starting vc with its G and trim. Then vc's own settling sets the wait: the
 # injected line locks 3 to 4.5 mV below the lock vc of the free-running runs, and vc closes that
 # with the loop's time constant (scratch runs at tt, ss and ff of 01:40 to 02:15 on 2026-12-25),
 # so the judged cycles start STEP_SETTLE_TAUS time constants after CLOSE.
@@ -883,51 +884,104 @@ def step_edge(g, pump=0.0):
     return 4 + max(taus, math.ceil(pump / T_REF)) + max(LAST, taus)
 
 
-def cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close, ic=""):
+def cycles_deck(corner, band, vc, gcode, trim, edges, t_a0, t_close, ic=""):
     """mdll with its codes from sources, REF's rising edges at `edges` through 50 Ohm, and the
-    initial conditions `ic` (.ic lines) beside vc's."""
+    initial conditions `ic` (.ic lines) beside vc's. With edges None the ring runs free: REF
+    low, rst_n low (sel low) and hold high, so vc stays forced to `vc`."""
+    free = edges is None
     ramp = lambda v: f"PWL(0 0 {T_PWR:.4g} {{{v}*vdd}})"
-    ref = bench_align.pwl(bench_align.ref_points(
-        [(x - EDGE / 2, x + T_REF / 2 - EDGE / 2) for x in edges], EDGE))
+    if free:
+        ref = "0"
+    else:
+        ref = bench_align.pwl(bench_align.ref_points(
+            [(x - EDGE / 2, x + T_REF / 2 - EDGE / 2) for x in edges], EDGE))
     lines = [f".include {TOP}",
              f"Vdd vdd 0 {ramp(1)}", "Vss vss 0 0",
              f"Vref ref_src 0 {ref}", f"Rref ref_src ref {bench_align.R_SOURCE:g}"]
     codes = dict(zip(["band2", "band1", "band0"], bits(band, 3)))
     codes.update(zip([f"g{i}" for i in range(5, -1, -1)], bits(gcode, 6)))
     codes.update(zip([f"t{i}" for i in range(5, -1, -1)], bits(trim & 0x3F, 6)))
-    codes.update(preset1=0, preset0=0, kick_req1=0, kick_req0=0, kick_fine=0, rst_n=1)
+    codes.update(preset1=0, preset0=0, kick_req1=0, kick_req0=0, kick_fine=0, rst_n=int(not free))
     lines += [f"V{n} {n} 0 {ramp(b)}" for n, b in codes.items()]
     e = EDGE
-    lines += [f"Vhold hold 0 PWL(0 0 {T_PWR:.4g} {{vdd}} {t_close:.6g} {{vdd}} {t_close + e:.6g} 0)",
-              f"Valign align 0 PWL(0 0 {T_PWR:.4g} {{vdd}} {t_a0:.6g} {{vdd}} {t_a0 + e:.6g} 0)",
-              f"Vinj inj_en 0 PWL(0 0 {t_a0:.6g} 0 {t_a0 + e:.6g} {{vdd}})",
-              # the logic's inputs as they load the loop: a buffer's input each
+    if free:
+        lines += [f"Vhold hold 0 {ramp(1)}", "Valign align 0 0", "Vinj inj_en 0 0"]
+    else:
+        lines += [f"Vhold hold 0 PWL(0 0 {T_PWR:.4g} {{vdd}} {t_close:.6g} {{vdd}} {t_close + e:.6g} 0)",
+                  f"Valign align 0 PWL(0 0 {T_PWR:.4g} {{vdd}} {t_a0:.6g} {{vdd}} {t_a0 + e:.6g} 0)",
+                  f"Vinj inj_en 0 PWL(0 0 {t_a0:.6g} 0 {t_a0 + e:.6g} {{vdd}})"]
+    lines += [# the logic's inputs as they load the loop: a buffer's input each
               "Clate late vss 0.5f", "Cinwin inwin vss 0.5f", "Cmiss miss vss 0.5f", "Cdiv div_clk vss 0.5f",
               "Xdut ref band2 band1 band0 g5 g4 g3 g2 g1 g0 t5 t4 t3 t2 t1 t0 hold preset1 preset0 "
               "kick_req1 kick_req0 kick_fine rst_n inj_en align late inwin miss div_clk clkout vc vdd "
               "vss mdll",
-              f"Bforce vc vss I = {force_gain(corner.vdd)}*(v(vc,vss) - {vc_lock:.6f})/10",
-              f".ic v(vc)={vc_lock:.6f}"]
+              f"Bforce vc vss I = {force_gain(corner.vdd)}*(v(vc,vss) - {vc:.6f})/10",
+              f".ic v(vc)={vc:.6f}"]
     if ic:
         lines.append(ic)
     lines.append(".options method=trap klu")
     return "\n".join(lines)
 
 
-def cycles_run(corner, netlist, band, vc_lock, gcode, trim, g):
-    """The transistor run started in lock. Returns (t, waves, REF edge index of the step)."""
+# ---- starting vc of the transistor run ----
+# The line in the whole top runs faster than in the free-running decks of vi, rbias and the line
+# alone, and the injected loop locks below the lock vc of those runs (4.0 / 4.5 / 3.9 mV at tt / ss
+# / ff in the clean-clone CI run of 10:18 on 2026-12-25). The transistor run therefore starts at
+# the vc where the free-running top itself gives F_RING, read at the lock vc over TOP_FREE_T and
+# moved by Kvco. In a scratch run of the top at tt (band 3, 0.1876 V, 13:13 on 2026-12-25) the ring
+# ran at 4.0201 GHz, 3.41 mV of vc, which leaves 0.6 mV of the 4.0 to the injection.
+TOP_FREE_FROM = 1.5e-9
+TOP_FREE_T = 3.0e-9
+TOP_FREE_STEP = 2e-12
+
+
+def top_start(corner, netlist, band, vc_lock, kvco, gcode):
+    """The transistor run's starting vc: the lock vc less the free-running top's frequency error
+    over Kvco. Returns (vc, the top's frequency in Hz)."""
+    body = cycles_deck(corner, band, vc_lock, gcode, 0, None, None, None)
+    control = f"tran 1p {TOP_FREE_T:.4g} 0 {TOP_FREE_STEP:.3g} uic\nwrdata top.dat v(clkout)"
+    d, _ = common.run(corner, "free_top", body, control, tstop=TOP_FREE_T, netlist=netlist)
+    t, clk = common.read_wrdata(os.path.join(d, "top.dat"))
+    f_top = free_frequency(t, clk, corner.vdd / 2, TOP_FREE_FROM)
+    if f_top is None:
+        raise BenchError(f"the free-running top did not oscillate in band {band} at vc {vc_lock:.4f} V")
+    return top_vc(vc_lock, kvco, f_top), f_top
+
+
+def free_frequency(t, v, level, t_from):
+    """Mean frequency of v's rising crossings of `level` after t_from, or None below three."""
+    c = common.crossings(t, v, level)
+    c = c[c >= t_from]
+    return (len(c) - 1) / (c[-1] - c[0]) if len(c) >= 3 else None
+
+
+def top_vc(vc_lock, kvco, f_top):
+    """The vc where the top runs at F_RING, from its frequency f_top at vc_lock and Kvco. Raises
+    when the correction is more than 20 mV, outside the span the quadratic of Kvco holds."""
+    if not (kvco > 0 and f_top > 0 and math.isfinite(vc_lock)):
+        raise BenchError(f"top's starting vc: Kvco {kvco:.4g} Hz/V, f {f_top:.4g} Hz")
+    shift = (f_top - F_RING) / kvco
+    if abs(shift) > 0.02:
+        raise BenchError(f"the free-running top runs at {f_top / 1e9:.4f} GHz, {shift * 1e3:+.1f} mV of vc "
+                         "from the free-running runs' lock vc")
+    return vc_lock - shift
+
+
+def cycles_run(corner, netlist, band, vc_start, gcode, trim, g):
+    """The transistor run started in lock at vc_start (top_start). Returns (t, waves, REF edge
+    index of the step, REF edges)."""
     t0 = T_FIRST
     t_a0 = t0 + 2.5 * T_REF + LOGIC_DELAY       # align falls after three REF falls, inj_en rises
     t_close = t0 + 3.5 * T_REF + LOGIC_DELAY    # hold falls a period later
-    ic = pump_ic(corner, netlist, vc_lock, gcode, trim)
+    ic = pump_ic(corner, netlist, vc_start, gcode, trim)
     if ic is None:
         note(f"transistor run: the pump's replica loop starts from the supply ramp and gets "
              f"{PUMP_SETTLE * 1e9:.0f} ns")
     k_step = step_edge(g, 0.0 if ic else PUMP_SETTLE)
-    n = k_step + relaxation.FIRST + relaxation.CYCLES + 2
+    n = k_step + relaxation.FIRST + relaxation.CYCLES
     edges = [t0 + i * T_REF + (STEP if i >= k_step else 0.0) for i in range(n)]
     tstop = round((t0 + (n - 0.5) * T_REF) * 1e12) * 1e-12
-    body = cycles_deck(corner, band, vc_lock, gcode, trim, edges, t_a0, t_close, ic or "")
+    body = cycles_deck(corner, band, vc_start, gcode, trim, edges, t_a0, t_close, ic or "")
     control = lambda st: (f"set wr_singlescale\nsave {' '.join(CYCLE_WAVES)}\n"
                           f"tran 1p {round(tstop * 1e12)}p 0 {st:.4g} uic\n"
                           f"wrdata cycles.dat {' '.join(CYCLE_WAVES)}")
@@ -1248,12 +1302,13 @@ def run(corner):
         note(f"DEVELOPMENT RUN on stand-ins for {', '.join(names)}: no figure is printed")
     netlist = netlist_copy(corner, names)
 
-    # band survey and the PFD's null windows side by side
-    jobs = [lambda: band_survey(corner, netlist, prep_map),
-            lambda: pfd_windows(corner, netlist, prep_map)]
-    survey, pfd = prep_map(lambda job: job(), jobs)
-    band, vc_lock, kvco, points = find_band_and_vc(corner, netlist, survey)
-    s_up, s_dn = pump_slope(corner, netlist, vc_lock)
+    # band, lock vc and the pump's slope beside the PFD's null windows
+    def band_and_pump():
+        found = find_band_and_vc(corner, netlist, pool=prep_map)
+        return found, pump_slope(corner, netlist, found[1])
+
+    jobs = [band_and_pump, lambda: pfd_windows(corner, netlist, prep_map)]
+    ((band, vc_lock, kvco, points), (s_up, s_dn)), pfd = prep_map(lambda job: job(), jobs)
     gcode, g32 = gain_code(kvco, s_up, s_dn)
     note(f"pump at G = {G_NOM}: {s_up / 1e6:.2f} V/us UP, {s_dn / 1e6:.2f} V/us DN; g(32) = {g32:.4f}")
     if not names:
@@ -1264,7 +1319,12 @@ def run(corner):
     note(f"G = {gcode}: g = {g:.3f}, tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
     settle = settle_ticks(g)
     cap = t_cap(settle)
-    null, trim, b, c, flip = trim_null(corner, netlist, vc_lock, gcode, pfd, prep_map)
+    # the trim's null and the free-running top side by side
+    jobs = [lambda: trim_null(corner, netlist, vc_lock, gcode, pfd, prep_map),
+            lambda: top_start(corner, netlist, band, vc_lock, kvco, gcode)]
+    (null, trim, b, c, flip), (vc_top, f_top) = prep_map(lambda job: job(), jobs)
+    note(f"free-running top at {vc_lock:.4f} V: {f_top / 1e9:.4f} GHz, so the transistor run starts "
+         f"at {vc_top:.4f} V")
     writes = register_writes(band, gcode, trim, settle)
     so = compile_logic(corner, writes)
     # The bench stands in for the FLL (the model bench runs it) by setting vc: it starts 10 mV
@@ -1288,7 +1348,7 @@ def run(corner):
          f"(vc - {fit[3]:.4f} V) {fit[2] / 1e9:+.2f} GHz/V^2 (vc - {fit[3]:.4f} V)^2")
     trim_run = trim - 2
     jobs = [lambda: settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit),
-            lambda: cycles_run(corner, netlist, band, vc_lock, gcode, trim_run, g)]
+            lambda: cycles_run(corner, netlist, band, vc_top, gcode, trim_run, g)]
     if not names:
         jobs.append(lambda: model_tau(corner, band, gcode, trim_run, vc_lock, points, s_up, s_dn, c))
     (d, (t, w)), (tc, wc, k_step, edges), *tau_model = prep_map(lambda job: job(), jobs)

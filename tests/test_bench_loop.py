@@ -219,12 +219,12 @@ def test_cap_holds_six_decisions_and_one_tick():
 
 
 def test_step_edge_after_vc_settles_and_the_judged_cycles():
-    # g = 0.27: 5 tau = 15.9 REF periods after CLOSE, then the 20 judged cycles
-    assert bench_loop.step_edge(0.27) == 4 + 16 + 20
+    # g = 0.27: 3 tau = 9.5 REF periods after CLOSE, then the 20 judged cycles
+    assert bench_loop.step_edge(0.27) == 4 + 10 + 20
     # a pump from the supply ramp (40 ns) waits longer than vc
     assert bench_loop.step_edge(0.27, 40e-9) == 4 + 20 + 20
-    # g = 0.15: tau = 12.3 ns, 5 tau = 30.8 REF periods, before and after the judged cycles' start
-    assert bench_loop.step_edge(0.15) == 4 + 31 + 31
+    # g = 0.1: tau = 19.0 ns, 3 tau = 28.5 REF periods, before and after the judged cycles' start
+    assert bench_loop.step_edge(0.1) == 4 + 29 + 29
     for g, pump in ((0.0, 0.0), (1.0, 0.0), (0.27, -1e-9), (float("nan"), 0.0)):
         with pytest.raises(BenchError):
             bench_loop.step_edge(g, pump)
@@ -477,3 +477,25 @@ wrdata osc.dat v(refr) v(fb) v(sel) v(div_clk)
         assert len(f_down) == 1 and f_down[0] > down[0]
     # the first window after ALIGN's release is held by q rather than the window: 0.6 ps apart
     assert 0 < min(lags) and max(lags) < 5e-12 and max(lags[1:]) - min(lags[1:]) < 0.1e-12
+
+
+def test_top_vc_moves_the_lock_vc_by_the_tops_frequency_error():
+    # 20 MHz fast at 5.9 GHz/V: 3.39 mV lower; 20 MHz slow: 3.39 mV higher
+    assert bench_loop.top_vc(0.1876, 5.9e9, 4.020e9) == pytest.approx(0.1876 - 3.390e-3, abs=1e-6)
+    assert bench_loop.top_vc(0.1876, 5.9e9, 3.980e9) == pytest.approx(0.1876 + 3.390e-3, abs=1e-6)
+    assert bench_loop.top_vc(0.2, 5e9, 4.0e9) == pytest.approx(0.2, abs=1e-12)
+
+
+def test_top_vc_refuses_a_far_frequency_and_garbled_input():
+    for vc, kvco, f in ((0.19, 5.9e9, 4.2e9), (0.19, 0.0, 4.02e9), (0.19, 5.9e9, float("nan")),
+                        (float("nan"), 5.9e9, 4.02e9), (0.19, -5.9e9, 4.02e9)):
+        with pytest.raises(BenchError):
+            bench_loop.top_vc(vc, kvco, f)
+
+
+def test_free_frequency_counts_rising_crossings_after_the_start():
+    t = np.linspace(0, 4e-9, 40001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * 4.02e9 * t)
+    assert bench_loop.free_frequency(t, v, 0.35, 1.5e-9) == pytest.approx(4.02e9, rel=1e-4)
+    # a ring that stopped: fewer than three crossings after the start
+    assert bench_loop.free_frequency(t, np.where(t < 1e-9, v, 0.0), 0.35, 1.5e-9) is None
