@@ -88,8 +88,10 @@ AFTER_LOCK = LAST + 2.5
 # 2026-12-25 at 1.5 ps instead of 1.25 gave tau 5.916 against 6.040 ns, DJ 2.132 against 2.167 ps and
 # the same power, count and sign in 73610 time points against 88280, so the run starts at 1.5 ps.
 STEP = 20e-12              # REF later by this much
-# The run starts at the top's own lock vc (top_start), about 0.6 mV from where it settles instead
-# of 4 mV, so three time constants leave vc as near its lock value at the judged cycles as five did.
+# The run starts at the top's own lock vc (top_start), so three time constants do. At tt (the
+# codes of the clean-clone CI run of 10:18 on 2026-12-25, 1.25 ps, scratch run of 13:21) vc then
+# moved 54 uV over the judged cycles against 20 uV after five from the free-running runs' lock vc,
+# with DJ 2.165 against 2.167 ps and tau 6.041 against 6.040 ns.
 STEP_SETTLE_TAUS = 3
 STEP_STEPS = (1.5e-12, 1.25e-12, 1.2e-12)
 LOGIC_DELAY = 20e-12       # align's fall after REF's fall, as the logic's flops give it
