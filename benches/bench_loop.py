@@ -254,9 +254,9 @@ def pick_band(f):
     return best
 
 
-# One line a deck: in one deck of eight lines each time point iterates until the slowest line
-# converges, so the survey took 262 core-seconds at tt (two decks, CI run of 10:18 on 2026-12-25)
-# where one line alone takes about 9. The time steps are the same, every point at the 2 ps maximum.
+# One line a deck: in a deck of eight lines every time point iterates until the slowest line has
+# converged. At ff the survey took 281 core-seconds in two decks (clean-clone CI run of 10:18 on
+# 2026-12-25) and 114 in sixteen (development run of 13:48), every time point at the 2 ps maximum.
 def band_survey(corner, netlist, pool=common.pmap):
     """Frequency of every band at VLO and VHI: {(band, vc): Hz or None}."""
     pts = [(b, v) for b in range(8) for v in (VLO, VHI)]
@@ -817,12 +817,13 @@ def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit
 # ------------------------------------------------------------------
 
 # The whole top with the entry's band and G, and the code TRIM walks to from the preset, from
-# sources instead of the logic: ALIGN as the logic times it, hold released at the top's own lock vc
-# (top_start), STEP_SETTLE_TAUS loop time constants, then the LAST cycles judged (the specification's ten reference cycles and more: count,
-# REF to fb, DJ, power), then REF STEP later to the end, whose correction must have the right sign
-# and whose relaxation is the transistors' step (DR9). The run ends with the relaxation's last
-# sample. With five time constants alone vc still drifted 0.08 mV a cycle at the step (ss), with
-# the pump's replica loop started from the supply ramp.
+# sources instead of the logic: ALIGN as the logic times it, hold released at the top's own lock
+# vc (top_start), STEP_SETTLE_TAUS loop time constants, then the LAST cycles judged (the
+# specification's ten reference cycles and more: count, REF to fb, DJ, power), then REF STEP later
+# to the end, whose correction must have the right sign and whose relaxation is the transistors'
+# step (DR9). The run ends with the relaxation's last sample. With five time constants alone vc
+# still drifted 0.08 mV a cycle at the step (ss), with the pump's replica loop started from the
+# supply ramp.
 CYCLE_WAVES = ["v(ref)", "v(xdut.refr)", "v(xdut.fb)", "v(clkout)", "v(vc)", "i(Vdd)", "v(xdut.xcp.q)"]
 
 
@@ -940,6 +941,7 @@ TOP_FREE_STEP = 2e-12
 def top_start(corner, netlist, band, vc_lock, kvco, gcode):
     """The transistor run's starting vc: the lock vc less the free-running top's frequency error
     over Kvco. Returns (vc, the top's frequency in Hz)."""
+    # trim 0: the pump is held
     body = cycles_deck(corner, band, vc_lock, gcode, 0, None, None, None)
     control = f"tran 1p {TOP_FREE_T:.4g} 0 {TOP_FREE_STEP:.3g} uic\nwrdata top.dat v(clkout)"
     d, _ = common.run(corner, "free_top", body, control, tstop=TOP_FREE_T, netlist=netlist)

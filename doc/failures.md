@@ -410,6 +410,16 @@ loop --corner tt`).
   stall (1662 s beside other benches, against 1236 s with three stalls in the CI run of 16:19), and
   the bench printed `locked = 1`, DJ 1.307 ps, power 0.9994 mW, trim residual 0.082 and
   `step_error_pct` 5.12 in 3652 s on a preparation pool of one.
+- **The settling run at ff still stalls above 2 ps** (open). The ff deck of the clean-clone CI run
+  of 10:18 on 2026-12-25, run again at a 3 ps step (development runs of 13:11 to 13:27), stopped on
+  "timestep too small" at 72.467 ns, 33 ps before a rise of REF, after a singular-matrix warning on
+  the PFD's node n1u. The step at the stop was an eighth of ngspice's minimum step, so Newton had
+  failed at the minimum step itself. With `rshunt=1e12` the same deck stopped at the same phase
+  two REF periods later (76.467 ns), after singular-matrix warnings on the internal drain node of
+  the PFD's transistor NM244 (a slave keeper of a kick flop), an OSDI node that rshunt does not
+  reach. With `gmin=1e-10` it stopped at 72.467 ns again. The tt deck at 4 ps with rshunt stopped
+  at 74.62 ns, where sel falls at a window's close. The settling run keeps its steps (tt 3 ps,
+  ss 3.5 ps, ff 2 ps).
 
 ## 9. Logic
 
