@@ -86,7 +86,9 @@ AFTER_LOCK = LAST + 2.5
 # vc has settled (step_edge) and the judged cycles have passed. At a 2.5 ps step the lock run's tau
 # at tt read 6.60 ns against 6.00 at 1.25 ps. The tt deck of the clean-clone CI run of 10:18 on
 # 2026-12-25 at 1.5 ps instead of 1.25 gave tau 5.916 against 6.040 ns, DJ 2.132 against 2.167 ps and
-# the same power, count and sign in 73610 time points against 88280, so the run starts at 1.5 ps.
+# the same power, count and sign in 73610 time points against 88280, so tt starts at 1.5 ps. At ff
+# the bench at 1.5 ps (development run of 13:46) read tau 4.892 ns against 5.555 at 1.25 ps, and
+# `step_error_pct` 16.98 against 2.91 %, so every other corner keeps 1.25 ps.
 STEP = 20e-12              # REF later by this much
 # The run starts at the top's own lock vc (top_start), so three time constants do. At tt (the
 # codes of the clean-clone CI run of 10:18 on 2026-12-25, 1.25 ps, scratch run of 13:21) vc then
@@ -94,6 +96,7 @@ STEP = 20e-12              # REF later by this much
 # with DJ 2.165 against 2.167 ps and tau 6.041 against 6.040 ns.
 STEP_SETTLE_TAUS = 3
 STEP_STEPS = (1.5e-12, 1.25e-12, 1.2e-12)
+STEP_FIRST = {"tt": 1.5e-12}
 LOGIC_DELAY = 20e-12       # align's fall after REF's fall, as the logic's flops give it
 MODEL_FIT_SPAN = 0.05      # grid points of the lock band's f table replaced within this of vc
 
@@ -971,6 +974,14 @@ def top_vc(vc_lock, kvco, f_top):
     return vc_lock - shift
 
 
+def cycles_steps(process):
+    """STEP_STEPS from the process corner's first step (STEP_FIRST, 1.25 ps for another)."""
+    first = STEP_FIRST.get(process, 1.25e-12)
+    if first not in STEP_STEPS:
+        raise BenchError(f"transistor run: first step {first} s is not in {STEP_STEPS}")
+    return STEP_STEPS[STEP_STEPS.index(first):]
+
+
 def cycles_run(corner, netlist, band, vc_start, gcode, trim, g):
     """The transistor run started in lock at vc_start (top_start). Returns (t, waves, REF edge
     index of the step, REF edges)."""
@@ -990,7 +1001,7 @@ def cycles_run(corner, netlist, band, vc_start, gcode, trim, g):
                           f"tran 1p {round(tstop * 1e12)}p 0 {st:.4g} uic\n"
                           f"wrdata cycles.dat {' '.join(CYCLE_WAVES)}")
     d, _ = stepped_run(corner, "transistor run", lambda st: f"cycles_s{st * 1e14:.0f}", body,
-                          control, STEP_STEPS, netlist, tstop)
+                          control, cycles_steps(common.env("PROCESS")), netlist, tstop)
     note(f"transistor run: loop closed at {t_close * 1e9:.2f} ns, REF {STEP * 1e12:.0f} ps later from "
          f"{edges[k_step] * 1e9:.2f} ns")
     t, w = read_waves(os.path.join(d, "cycles.dat"), len(CYCLE_WAVES))

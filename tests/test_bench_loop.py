@@ -499,3 +499,10 @@ def test_free_frequency_counts_rising_crossings_after_the_start():
     assert bench_loop.free_frequency(t, v, 0.35, 1.5e-9) == pytest.approx(4.02e9, rel=1e-4)
     # a ring that stopped: fewer than three crossings after the start
     assert bench_loop.free_frequency(t, np.where(t < 1e-9, v, 0.0), 0.35, 1.5e-9) is None
+
+
+def test_cycles_steps_start_at_1_5_ps_at_tt_alone():
+    assert bench_loop.cycles_steps("tt") == (1.5e-12, 1.25e-12, 1.2e-12)
+    assert bench_loop.cycles_steps("ff") == (1.25e-12, 1.2e-12)
+    assert bench_loop.cycles_steps("ss") == (1.25e-12, 1.2e-12)
+    assert bench_loop.cycles_steps("fs") == (1.25e-12, 1.2e-12)
