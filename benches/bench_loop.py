@@ -257,15 +257,16 @@ def pick_band(f):
     return best
 
 
-# One line a deck: in a deck of eight lines every time point iterates until the slowest line has
-# converged. At ff the survey took 281 core-seconds in two decks (clean-clone CI run of 10:18 on
-# 2026-12-25) and 114 in sixteen (development run of 13:48), every time point at the 2 ps maximum.
+# Eight lines a deck. One line a deck cost less (114 against 281 core-seconds at ff, development
+# run of 13:46 on 2026-12-25) but moved the lock vc by 0.1 mV, and with it every deck after it:
+# the settling run at tt then stalled at 3 ps (78.63 ns), where the same run of the clean-clone CI
+# run of 10:18 had passed.
 def band_survey(corner, netlist, pool=common.pmap):
     """Frequency of every band at VLO and VHI: {(band, vc): Hz or None}."""
     pts = [(b, v) for b in range(8) for v in (VLO, VHI)]
-    res = pool(lambda p: free_running(corner, netlist, f"free_band{p[0]}_{'lo' if p[1] == VLO else 'hi'}",
-                                      [p])[0], pts)
-    return dict(zip(pts, res))
+    halves = [pts[:8], pts[8:]]
+    res = pool(lambda i: free_running(corner, netlist, f"free_bands{i}", halves[i]), [0, 1])
+    return dict(zip(pts, res[0] + res[1]))
 
 
 def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
@@ -288,7 +289,7 @@ def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
     vcs = [min(max(vc0 + d, VC_MIN), VC_MAX) for d in (-step, 0.0, step)]
     if len(set(round(v, 6) for v in vcs)) < 3:
         raise BenchError(f"the vc estimate {vc0:.4f} V leaves no room for three points")
-    fs = pool(lambda k: free_running(corner, netlist, f"free_vc{k}", [(band, vcs[k])])[0], range(3))
+    fs = free_running(corner, netlist, "free_vc", [(band, v) for v in vcs])
     if any(x is None for x in fs):
         raise BenchError(f"band {band} did not oscillate at vc {vcs}")
     for v, fv in zip(vcs, fs):
