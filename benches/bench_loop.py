@@ -87,7 +87,7 @@ AFTER_LOCK = LAST + 2.5
 # at tt read 6.60 ns against 6.00 at 1.25 ps. The tt deck of the clean-clone CI run of 10:18 on
 # 2026-12-25 at 1.5 ps instead of 1.25 gave tau 5.916 against 6.040 ns, DJ 2.132 against 2.167 ps and
 # the same power, count and sign in 73610 time points against 88280, so tt starts at 1.5 ps. At ff
-# the bench at 1.5 ps (development run of 13:46) read tau 4.892 ns against 5.555 at 1.25 ps, and
+# the bench at 1.5 ps (development run of 13:47) read tau 4.892 ns against 5.555 at 1.25 ps, and
 # `step_error_pct` 16.98 against 2.91 %, so every other corner keeps 1.25 ps.
 STEP = 20e-12              # REF later by this much
 # The run starts at the top's own lock vc (top_start), so three time constants do. At tt (the
@@ -258,7 +258,7 @@ def pick_band(f):
 
 
 # Eight lines a deck. One line a deck cost less (114 against 281 core-seconds at ff, development
-# run of 13:46 on 2026-12-25) but moved the lock vc by 0.1 mV, and with it every deck after it:
+# run of 13:47 on 2026-12-25) but moved the lock vc by 0.1 mV, and with it every deck after it:
 # the settling run at tt then stalled at 3 ps (78.63 ns), where the same run of the clean-clone CI
 # run of 10:18 had passed.
 def band_survey(corner, netlist, pool=common.pmap):

@@ -411,11 +411,17 @@ loop --corner tt`).
   the bench printed `locked = 1`, DJ 1.307 ps, power 0.9994 mW, trim residual 0.082 and
   `step_error_pct` 5.12 in 3652 s on a preparation pool of one.
 - **A 1.5 ps step moved the transistor run's step response at ff.** The bench with the transistor
-  run at 1.5 ps instead of 1.25 (development run of 13:46, `signoff sim signoff/varclk.toml loop
-  --corner ff`, commit 11d7f28) read tau 4.892 ns against 5.555 ns in the clean-clone CI run of
+  run at 1.5 ps instead of 1.25 (development run of 13:47, `signoff sim signoff/varclk.toml loop
+  --corner ff`, commit 79d2604) read tau 4.892 ns against 5.555 ns in the clean-clone CI run of
   10:18 on 2026-12-25, with a fit residual of 14.0 against 6.4 uV, and `step_error_pct` 16.98
   against 2.91 %. At tt the same change moved tau by 2 % (5.916 against 6.040 ns on the CI run's
   deck). Fix: 1.5 ps at tt alone, 1.25 ps at every other corner.
+- **A cheaper band survey made the settling run at tt stall.** With one line a deck the survey and
+  the three vc points took 114 and 21 core-seconds at ff against 281 and 27 (development run of
+  13:47), and moved the lock vc by 0.1 mV. In the run at tt of 13:51 every deck after them changed
+  with it, and the settling run stalled at 3 ps at 78.63 ns after 414 s, where the deck of the
+  clean-clone CI run of 10:18 had passed at 3 ps. Fix: the survey and the vc points keep their
+  decks of eight and three lines.
 - **The settling run at ff still stalls above 2 ps** (open). The ff deck of the clean-clone CI run
   of 10:18 on 2026-12-25, run again at a 3 ps step (development runs of 13:11 to 13:27), stopped on
   "timestep too small" at 72.467 ns, 33 ps before a rise of REF, after a singular-matrix warning on
