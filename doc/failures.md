@@ -415,7 +415,8 @@ loop --corner tt`).
   --corner ff`, commit 79d2604) read tau 4.892 ns against 5.555 ns in the clean-clone CI run of
   10:18 on 2026-12-25, with a fit residual of 14.0 against 6.4 uV, and `step_error_pct` 16.98
   against 2.91 %. At tt the same change moved tau by 2 % (5.916 against 6.040 ns on the CI run's
-  deck). Fix: 1.5 ps at tt alone, 1.25 ps at every other corner.
+  deck). Fix: 1.5 ps at tt alone, 1.25 ps at every other corner. At ff the transistor run at
+  1.25 ps from the top's lock vc (development run of 14:40) read tau 5.554 ns and DJ 2.631 ps again.
 - **A cheaper band survey made the settling run at tt stall.** With one line a deck the survey and
   the three vc points took 114 and 21 core-seconds at ff against 281 and 27 (development run of
   13:47), and moved the lock vc by 0.1 mV. In the run at tt of 13:51 every deck after them changed
