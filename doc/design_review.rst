@@ -658,7 +658,8 @@ and that run's logs.
        ``model/params`` except the model bench, which compares its own fit with it.
      - ``loop`` row ``model_agreement`` from the bench's own fit, a test that the comparison
        refuses a file under ``model/``; ``model`` row ``model_params_drift``
-     - open. The drift row is met (0.00 % at tt / ss / ff, ``model`` development runs of 01:38, 02:28 and 03:01 on 2026-12-25). The loop bench's own fit was
+     - open. The drift row is met (0.09 / 0.08 / 0.09 % at tt / ss / ff, clean-clone CI run of
+       15:26 on 2026-12-25, commit 21e8e9f). The loop bench's own fit was
        built and run on a development branch (runs of 01:26 on 2026-12-25) and not landed, because
        together with DR51 it moved ``model_agreement`` at tt to 20.63 % (``doc/failures.md``,
        section 8.3)
@@ -685,7 +686,8 @@ and that run's logs.
        (the seed's file carries its flip)
      - built: the seeds' flips spread σ 0.46 / 0.63 / 0.32 ps at tt / ss / ff (model bench
        development runs of 01:38, 02:28, 03:01). The rows are pending: 3 / 1 / 7 seeds without a
-       null, so the worst is not printed (same runs)
+       null, so the worst is not printed (same runs, and the clean-clone CI run of 15:26 on
+       2026-12-25, whose resolved seeds reach 2.72 / 5.65 / 4.04 ps after trim)
    * - DR48
      - The noise estimate's loop gain left out the pulse gain, so g was 12 / 24 / 4 % low and the
        pump's share off by as much.
@@ -694,7 +696,8 @@ and that run's logs.
        pulse gain; the log prints both g.
      - ``model`` row ``random_jitter``, ``tests/test_model_noise.py``
      - met: g 0.3007 / 0.3258 / 0.2803 from the relaxation against 0.2942 / 0.3220 / 0.2759 from
-       the fit at tt / ss / ff, random jitter 1.983 / 2.148 / 1.866 ps (limit 4), development runs above
+       the fit at tt / ss / ff, random jitter 1.982 / 2.152 / 1.870 ps (limit 4), clean-clone CI run
+       of 15:26 on 2026-12-25
    * - DR49
      - The line's current is set by mirrors that do not match: the line ran 0.62 to 1.46 times
        its nominal frequency over 30 seeds, and at ff two seeds have no band for 4 GHz.
@@ -707,19 +710,20 @@ and that run's logs.
        its 30 seeds at three corners one after another, and the pools put 20 to 24 processes on 8
        cores (a clean-clone run took 145 minutes).
      - high
-     - Every simulator process takes one of the machine's core slots, the loop's first and the
-       model's last; signoff starts every bench at once (-j 18), so a fault's corners run side by
-       side; the model bench leaves out the noise and the seeds when the calibration fails, and
-       the pump fault (``cp_unit_large``) takes G out of its window at every corner; the loop's
-       settling run, transistor run and model step run side by side; the block benches and the
-       seeds run less. The model bench stays one bench, because the locked limits bind
+     - Every simulator process takes one of the machine's core slots, the loop's first; signoff
+       starts every bench at once (-j 18), so a fault's corners run side by side; the model bench
+       leaves out the noise and the seeds when the calibration fails, and the pump fault
+       (``cp_unit_large``) takes G out of its window at every corner; the loop's settling run,
+       transistor run and model step run side by side, and the transistor run starts at the top's
+       own lock vc; frequency runs step with the ring's period; the block benches, the model's fit
+       and the seeds run less. The model bench stays one bench, because the locked limits bind
        ``random_jitter`` and the static phase error to its figures.
      - a clean-clone CI run under 60 minutes, with the README's table of bench times
-     - open: the clean-clone CI run of 08:53 on 2026-12-25 (commit 75f181d) took 4677 s, its spec
-       stage 3952 s (507 core-minutes, the model bench 215, the loop 147) and its faults 688 s,
-       against 5573, 3980 and 1555 s in that of 04:27. The spec stage is bound by the machine's
-       eight cores, and under that load each run takes 30 to 40 % more CPU than on a quiet
-       machine (``doc/failures.md``, section 11)
+     - open: the clean-clone CI run of 15:26 on 2026-12-25 (commit 21e8e9f) took 3523 s, its spec
+       stage 3033 s (385 core-minutes of simulator runs, the model bench 158 with its seeds 110,
+       the loop 122) and its faults 456 s, against 5066, 4301 and 716 s in that of 10:18. The
+       margin of 77 s is smaller than the machine's own change of speed over a day
+       (``doc/attempts/ci_time.md``)
    * - DR51
      - The loop bench locked on a band the logic never picks (3 at tt, 1 at ss, against the logic's
        4 and 2).

@@ -45,51 +45,49 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 ## 2. Results
 
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
-08:53 on 2026-12-25 (`bash .ci/run` in a clean clone of commit 75f181d beside a copy of shared/,
-empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** after 4677 s (78 minutes, inside CI's 120
-and over the 60 that CI must stay under): spec 55 of 67 items passed (3952 s), goals 1 of 1, faults
-6 of 6 caught (688 s). Every figure comes from a transistor bench on the schematic, except those of
-the `logic` and `model` benches, which come from the RTL around the real-number model (the model's
-parameters fitted from block runs at the corner), the random jitter, an estimate from simulated
-sensitivities, and the loop bench's `lock` and `loop_trim_residual`, which also rest on its
-settling run with a behavioural oscillator and dividers. A pending row's reason is quoted as that
-run's copy of `signoff/pending` gave it. The static phase error's rows read as not measured,
-because seeds at every corner have no null (`phase_error_seeds`); the worst over the resolved
-seeds is in the next table.
+15:26 on 2026-12-25 (`bash .ci/run` in a clean clone of commit 21e8e9f beside a copy of shared/,
+empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** after 3523 s (59 minutes): spec 55 of 67
+items passed (3033 s), goals 1 of 1, faults 6 of 6 caught (456 s). Every figure comes from a
+transistor bench on the schematic, except those of the `logic` and `model` benches, which come from
+the RTL around the real-number model (the model's parameters fitted from block runs at the corner),
+the random jitter, an estimate from simulated sensitivities, and the loop bench's `lock` and
+`loop_trim_residual`, which also rest on its settling run with a behavioural oscillator and
+dividers. A pending row's reason is quoted as that run's copy of `signoff/pending` gave it. The
+static phase error's rows read as not measured, because seeds at every corner have no null
+(`phase_error_seeds`); the worst over the resolved seeds is in the next table.
 
 The model bench gave the following figures at each corner in that CI run, where the table of
-results shows only the worst or nothing (the same figures as its development runs of 01:38, 02:28
-and 03:01).
+results shows only the worst or nothing.
 
 | row | figure | tt | ss | ff |
 |---|---|---|---|---|
-| `random_jitter` | `rj_ps`, loop gain from the 500 MHz relaxation (DR48) | 1.983 | 2.148 | 1.866 |
+| `random_jitter` | `rj_ps`, loop gain from the 500 MHz relaxation (DR48) | 1.982 | 2.152 | 1.870 |
 | `phase_error_seeds` | `spo_unresolved`, seeds without a null (limit 0) | 3 | 1 | 7 |
-| `phase_error_trimmed` | not printed while a seed is unresolved; worst over the resolved seeds, each with its own late flip (DR47) | 2.75 ps | 5.65 ps | 4.47 ps |
-| `phase_error_untrimmed` | not printed; worst over the resolved seeds | 26.24 ps | 24.66 ps | 25.77 ps |
-| `model_params_drift` | `params_drift_pct`, the fit against `model/params` (limit 10) | 0.00 % | 0.00 % | 0.00 % |
+| `phase_error_trimmed` | not printed while a seed is unresolved; worst over the resolved seeds, each with its own late flip (DR47) | 2.72 ps | 5.65 ps | 4.04 ps |
+| `phase_error_untrimmed` | not printed; worst over the resolved seeds | 26.23 ps | 24.63 ps | 25.77 ps |
+| `model_params_drift` | `params_drift_pct`, the fit against `model/params` (limit 10) | 0.09 % | 0.08 % | 0.09 % |
 
-<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 08:53 on 2026-12-25 -->
-From clean-clone CI run of 08:53 on 2026-12-25: verdict `OPEN`. Each figure is the worst over the corners the row
+<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 15:26 on 2026-12-25 -->
+From clean-clone CI run of 15:26 on 2026-12-25: verdict `OPEN`. Each figure is the worst over the corners the row
 binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
 their reasons as written there. Stretch rows are printed and gate nothing.
 
 | row | result | state |
 |---|---|---|
-| `range_low` | 2.90506 GHz (at most 3.2) at ff; 3 values from 1.8881 to 2.9051 | met |
+| `range_low` | 2.90506 GHz (at most 3.2) at ff; 3 values from 1.8877 to 2.9051 | met |
 | `range_high` | 5.68415 GHz (at least 4.8) at ss; 3 values from 5.6841 to 8.8927 | met |
-| `band_overlap` | 29.813 % (at least 10) at ff; 3 values from 29.813 to 36.943 | met |
+| `band_overlap` | 29.7126 % (at least 10) at ff; 3 values from 29.713 to 36.884 | met |
 | `gain_flatness` | 15.6572 % (at most 15) at ss; 3 values from 10.96 to 15.657, 1 outside | pending: 15.66 % at ss in band 0 and 14.5 % in band 1 (limit 15; 13.93 % at tt, 10.96 % at ff), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the line's fixed delay bows f(I); four attempts in doc/attempts/gain_flatness.md |
-| `bandwidth_min` | 24.058 MHz (at least 15) at ff; 3 values from 24.058 to 30.617 | met |
-| `bandwidth_max` | 32.194 MHz (at most 40) at ss; 3 values from 26.398 to 32.194 | met |
-| `phase_error_trimmed` | not measured: the bench does not print it yet | pending: not measured: seeds without a null at every corner (phase_error_seeds), so the bench prints no worst; over the resolved seeds the trimmed null reaches 2.75 / 5.65 / 4.47 ps at tt / ss / ff (limit 4) and the raw one 26.24 / 24.66 / 25.77 ps, with each seed's own late flip (sigma 0.46 / 0.63 / 0.32 ps), model bench development runs of 01:38, 02:28 and 03:01 on 2026-12-25. Cause: the binary trim's spread and step a code under mismatch (DR32, DR34) and the pump's DN/UP spread (DR49); four attempts in doc/attempts/phase_error_trimmed.md |
-| `random_jitter` | 2.148 ps (at most 4) at ss; 3 values from 1.866 to 2.148 | met |
+| `bandwidth_min` | 23.999 MHz (at least 15) at ff; 3 values from 23.999 to 30.829 | met |
+| `bandwidth_max` | 32.307 MHz (at most 40) at ss; 3 values from 26.275 to 32.307 | met |
+| `phase_error_trimmed` | not measured: the bench does not print it yet | pending: not measured: seeds without a null at every corner (phase_error_seeds), so the bench prints no worst; over the resolved seeds the trimmed null reaches 2.75 / 5.65 / 4.47 ps at tt / ss / ff (limit 4) and the raw one 26.24 / 24.66 / 25.77 ps, with each seed's own late flip (sigma 0.46 / 0.63 / 0.32 ps), model bench development runs of 01:38, 02:28 and 03:01 on 2026-12-25, and the same in the clean-clone CI run of 08:53 on 2026-12-25 (commit 75f181d), whose seeds find the late flip by bisection. Cause: the binary trim's spread and step a code under mismatch (DR32, DR34) and the pump's DN/UP spread (DR49); four attempts in doc/attempts/phase_error_trimmed.md |
+| `random_jitter` | 2.152 ps (at most 4) at ss; 3 values from 1.87 to 2.152 | met |
 | `bringup_lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock_typical` | 1 (at least 1) at tt | met |
-| `deterministic_jitter` | 1.664 ps (at most 6) at ss | met |
-| `power` | 0.7978 mW (at most 10) at tt | met |
-| `model_agreement` | 12.54 % (at most 20) at ss; 3 values from 2.91 to 12.54 | met |
+| `deterministic_jitter` | 1.642 ps (at most 6) at ss | met |
+| `power` | 0.7979 mW (at most 10) at tt | met |
+| `model_agreement` | 12.51 % (at most 20) at ss; 3 values from 2.93 to 12.51 | met |
 | `logic_failures` | 0 (at most 0) at tt | met |
 | `logic_scenarios` | 126 (at least 9) at tt | met |
 | `flow_period` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
@@ -98,9 +96,9 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `flow_violations` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `vi_slope` | 2.44458 % (at most 5) at ss; 3 values from 0.85519 to 2.4446 | met |
 | `vi_power` | 0.323603 mW (at most 0.4) at ff; 3 values from 0.15375 to 0.3236 | met |
-| `line_slope` | 13.3813 % (at most 7) at ss; 3 values from 8.7045 to 13.381, 3 outside | pending: df/dI 10.51 / 13.39 / 8.81 % at tt / ss / ff (own limit 7), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the line's fixed delay; three attempts in doc/attempts/line_slope.md |
-| `line_unstarved` | 41.2679 % (at most 12) at ss; 3 values from 35.41 to 41.268, 3 outside | pending: 38.7 / 41.2 / 35.4 % of T/2 at tt / ss / ff (own limit 12), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): a 7-gate loop at 5 to 7 GHz; three attempts in doc/attempts/line_unstarved.md |
-| `line_power` | 0.182713 mW (at most 0.5) at ff; 3 values from 0.076288 to 0.18271 | met |
+| `line_slope` | 13.3813 % (at most 7) at ss; 3 values from 8.7045 to 13.381, 3 outside | pending: df/dI 10.54 / 13.38 / 8.70 % at tt / ss / ff (own limit 7), clean-clone CI run of 08:53 on 2026-12-25 (commit 75f181d; 10.51 / 13.39 / 8.81 % before the bench read each run over its first three periods): the line's fixed delay; three attempts in doc/attempts/line_slope.md |
+| `line_unstarved` | 41.2679 % (at most 12) at ss; 3 values from 35.41 to 41.268, 3 outside | pending: 38.8 / 41.3 / 35.4 % of T/2 at tt / ss / ff (own limit 12), clean-clone CI run of 08:53 on 2026-12-25 (commit 75f181d): a 7-gate loop at 5 to 7 GHz; three attempts in doc/attempts/line_unstarved.md |
+| `line_power` | 0.182269 mW (at most 0.5) at ff; 3 values from 0.076401 to 0.18227 | met |
 | `line_match` | -0.301 ps (at least -1, at most 1) at ss; 3 values from -0.301 to -0.258 | met |
 | `line_fbd_early` | 0.4947 (at least 0.45) at ss; 3 values from 0.4947 to 0.5009 | met |
 | `line_fbd_late` | 0.549 (at most 0.65) at ss; 3 values from 0.5405 to 0.549 | met |
@@ -127,59 +125,59 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `cp_power` | 34.8225 uW (at most 60) at ff; 3 values from 17.367 to 34.822 | met |
 | `lf_preset` | 4.14474 mV (at most 10) at ff; 3 values from 2.1766 to 4.1447 | met |
 | `div8_count` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| `obuf_power` | 0.4928 mW (at most 0.8) at ss; 3 values from 0.4803 to 0.4928 | met |
+| `obuf_power` | 0.4929 mW (at most 0.8) at ss; 3 values from 0.4803 to 0.4929 | met |
 | `div8_modes` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `align_first_window` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `align_sel_n5` | 15.84 % (at least 12.5) at ss; 3 values from 15.84 to 21.84 | met |
-| `align_sel_ref` | 19.77 % (at least 12.5) at ss; 3 values from 19.77 to 23.52 | met |
+| `align_sel_ref` | 19.75 % (at least 12.5) at ss; 3 values from 19.75 to 23.52 | met |
 | `align_fbd_close` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_runs` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_runts` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
-| `ref_stop_vc_miss` | 30.4854 mV (at most 7.5) at ff; 3 values from 12.747 to 30.485, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
-| `ref_stop_vc_hold` | 63.1378 mV (at most 15) at ff; 3 values from 29.163 to 63.138, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): two missed windows of DN before the logic holds; same fix |
+| `ref_stop_vc_miss` | 30.4854 mV (at most 7.5) at ff; 3 values from 12.746 to 30.485, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
+| `ref_stop_vc_hold` | 63.1378 mV (at most 15) at ff; 3 values from 28.878 to 63.138, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): two missed windows of DN before the logic holds; same fix |
 | `loop_g_code` | 16 (at least 12, at most 52) at ff; 3 values from 16 to 40 | met |
-| `model_g_min` | 14 (at least 12) at ff; 3 values from 14 to 35 | met |
-| `model_g_max` | 43 (at most 52) at ss; 3 values from 15 to 43 | met |
-| `phase_error_seeds` | 7 (at most 0) at ff; 3 values from 1 to 7, 3 outside | pending: 3 / 1 / 7 seeds at tt / ss / ff without a null at code 0 or at the model's code (limit 0; tt 22, 24, 29; ss 22; ff 7, 8, 11, 22, 24, 27, 29), same runs. The seeds with the weakest DN (DN/UP - 1 of -7.7 to -9.9 % at code 0) have no null inside the PFD's capture range, and at ff seeds 8 and 11 have lines 1.42 and 1.46 times nominal with no band for 4 GHz. Cause: mismatch of the pump's and the line's current-setting pairs (DR49) and the binary trim (DR34); four attempts at finding the nulls in doc/attempts/phase_error_trimmed.md |
-| `model_params_drift` | 0 % (at most 10) at tt; 3 values from 0 to 0 | met |
+| `model_g_min` | 14 (at least 12) at ff; 3 values from 14 to 36 | met |
+| `model_g_max` | 44 (at most 52) at ss; 3 values from 15 to 44 | met |
+| `phase_error_seeds` | 7 (at most 0) at ff; 3 values from 1 to 7, 3 outside | pending: 3 / 1 / 7 seeds at tt / ss / ff without a null at code 0 or at the model's code (limit 0; tt 22, 24, 29; ss 22; ff 7, 8, 11, 22, 24, 27, 29), same runs and clean-clone CI run of 08:53 on 2026-12-25. The seeds with the weakest DN (DN/UP - 1 of -7.7 to -9.9 % at code 0) have no null inside the PFD's capture range, and at ff seeds 8 and 11 have lines 1.42 and 1.46 times nominal with no band for 4 GHz. Cause: mismatch of the pump's and the line's current-setting pairs (DR49) and the binary trim (DR34); four attempts at finding the nulls in doc/attempts/phase_error_trimmed.md |
+| `model_params_drift` | 0.09 % (at most 10) at tt; 3 values from 0.08 to 0.09 | met |
 | `loop_trim_residual` | 1.248 (at most 0.5) at ss; 3 values from 0.082 to 1.248, 1 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt, 0.08 at ff), clean-clone CI runs of 07:18 (commit 95b5300, stopped after the loop bench) and 07:57 (commit 4d607ea) on 2026-12-24, settling run: TRIM walked -5, -6, -7 and reversed, refr - fb -0.15 ps at -6 and +1.28 ps at -7 (1.43 ps a code against the 0.92 ps of the preparation runs), and the noiseless tie keeps the code the reversal was read on; the behavioural oscillator, fitted to free-running points, locks about 6 mV above the transistor line (vc 0.1742 against 0.1683 V). Proposed: fit the oscillator's offset from an injected transistor run |
 | `phase_error_untrimmed` (stretch) | not measured: the bench does not print it yet | stretch |
-| `relock` (stretch) | missed on the schematic: 2.624 us (at most 2) at ss; 3 values from 2.564 to 2.624, 3 outside | stretch |
-| `duty_cycle` (stretch) | met on the schematic: 2.731 % (at most 5) at ff; 3 values from 2.065 to 2.731 | stretch |
-| goal `bandwidth_ratio` | 1.3382 (at most 2) | met |
+| `relock` (stretch) | missed on the schematic: 2.624 us (at most 2) at ss; 3 values from 2.584 to 2.624, 3 outside | stretch |
+| `duty_cycle` (stretch) | met on the schematic: 2.727 % (at most 5) at ff; 3 values from 2.055 to 2.727 | stretch |
+| goal `bandwidth_ratio` | 1.3462 (at most 2) | met |
 <!-- /RESULTS -->
 
-<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 08:53 on 2026-12-25 -->
-Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 08:53 on 2026-12-25, from the notes that each command bench writes at its end.
+<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 15:26 on 2026-12-25 -->
+Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 15:26 on 2026-12-25, from the notes that each command bench writes at its end.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `model` | 65.2 / 71.1 | 64.3 / 68.1 | 65.8 / 75.8 |
-| `loop` | 26.6 / 43.5 | 26.6 / 41.4 | 34.2 / 62.0 |
-| `line` | 29.6 / 4.7 | 30.4 / 5.3 | 27.2 / 4.3 |
-| `duty` | 30.2 / 5.2 | 24.8 / 4.9 | 29.0 / 6.3 |
-| `tuning` | 29.1 / 7.6 | 27.4 / 9.1 | 24.7 / 6.8 |
-| `arbiter` | 12.0 / 3.1 | 11.4 / 3.2 | 15.1 / 2.9 |
-| `align` | 10.6 / 9.2 | 11.1 / 10.9 | 10.1 / 9.2 |
-| `ref_stop` | 6.9 / 8.9 | 6.3 / 8.1 | 8.5 / 8.8 |
-| `cp` | 7.3 / 1.8 | 6.6 / 1.4 | 5.3 / 1.7 |
-| `div8` | 2.6 / 1.9 | 3.3 / 1.9 | 4.0 / 2.1 |
-| `pfd_logic` | 1.9 / 1.8 | 3.1 / 1.5 | 2.1 / 1.5 |
-| `pfd` | 1.2 / 1.0 | 1.6 / 0.9 | 3.1 / 0.9 |
-| `div8_modes` | 1.2 / 1.3 | 2.0 / 1.3 | 3.0 / 1.4 |
-| `vi` | 0.0 / 0.0 | 2.1 / 0.0 | 2.1 / 0.0 |
-| `logic` | 2.0 / 3.8 |  |  |
+| `model` | 50.5 / 56.2 | 43.9 / 53.1 | 49.9 / 59.6 |
+| `tuning` | 25.2 / 4.9 | 27.7 / 6.0 | 33.3 / 6.4 |
+| `duty` | 30.3 / 4.2 | 29.9 / 4.0 | 29.5 / 5.2 |
+| `line` | 29.1 / 3.1 | 30.3 / 3.8 | 27.9 / 3.8 |
+| `loop` | 18.7 / 34.4 | 20.4 / 34.5 | 29.1 / 50.1 |
+| `arbiter` | 13.4 / 3.0 | 11.1 / 3.0 | 18.1 / 3.0 |
+| `align` | 8.3 / 6.2 | 8.7 / 7.3 | 9.0 / 6.3 |
+| `cp` | 8.1 / 1.4 | 4.2 / 1.3 | 6.0 / 1.4 |
+| `ref_stop` | 7.3 / 4.8 | 7.1 / 4.6 | 7.0 / 6.4 |
+| `pfd` | 7.1 / 1.0 | 1.1 / 0.9 | 1.1 / 0.9 |
+| `div8` | 3.3 / 1.8 | 2.1 / 1.8 | 2.6 / 1.8 |
+| `div8_modes` | 3.1 / 1.1 | 2.0 / 1.2 | 1.5 / 1.1 |
+| `pfd_logic` | 1.6 / 1.4 | 1.6 / 1.5 | 2.7 / 1.4 |
+| `logic` | 2.0 / 3.9 |  |  |
+| `vi` | 0.0 / 0.0 | 1.6 / 0.0 | 0.0 / 0.0 |
 
-The benches listed used 507 core-minutes in all.
+The benches listed used 398 core-minutes in all.
 <!-- /BENCH TIMES -->
 
-CI does not yet stay under 60 minutes (`ci-time` on the pending list). The spec stage keeps the
-machine's eight cores busy (507 core-minutes in 3952 s), so the stage ends when its work is done.
-Each run took 30 to 50 % more CPU there than on the same machine quiet earlier that morning, partly
-because the machine itself ran slower at that time (`doc/attempts/ci_time.md`). The model bench runs
-last, on the cores the other benches leave, so its wall time is the stage's. The planted pump fault
-stops the model bench after its model runs at every corner, and the faults took 688 s against 1555 s
-in the clean-clone CI run of 04:27.
+The clean-clone CI run of 15:26 on 2026-12-25 (commit 21e8e9f) took 3523 s on 8 cores: the spec
+stage 3033 s and the faults 456 s. The spec stage keeps the machine's eight cores busy (385
+core-minutes of simulator runs), so it ends when its work is done. Every bench takes the normal
+priority for its core slots but the loop bench, whose runs go first, and the loop bench ended 29
+minutes into the stage. The model bench's 30 static phase error seeds at each corner (110
+core-minutes) close the stage. The margin under 60 minutes is smaller than the machine's own
+change of speed over a day (`ci-time` on the pending list, `doc/attempts/ci_time.md`).
 
 The whole transistor loop took 40 to 75 minutes a corner, so the loop bench (`loop`) runs the
 specification's two runs in its place, and each figure names its run. The settling run has line
@@ -204,17 +202,19 @@ stalls is run again at the next step of a list that ends at 1.25 ps (`doc/failur
 The transistor run starts in lock on the whole top, every block as transistors, beside the
 settling run, with its entry's band and G and the code TRIM walks to from the preset (the preset
 less two) from sources instead of the logic: ALIGN as the logic times it,
-hold released at the lock vc, the pump, vi and rbias started from their operating point at that vc,
-five loop time constants, 20 judged cycles, then REF 20 ps later to the end, at a 1.25 ps step. It
+hold released at the vc where the free-running top itself runs at 4 GHz (a short run of the whole
+top with the pump held, read at the lock vc and moved by Kvco), the pump, vi and rbias started from
+their operating point at that vc, three loop time constants, 20 judged cycles, then REF 20 ps later
+to the relaxation's last sample, at a 1.5 ps step at tt and 1.25 ps at ss and ff. It
 shows the right count (8 CLKOUT edges in each judged cycle) and a correction of the right sign (DN
 in the step's own cycle, and the error shrinking), and gives REF to fb, the DJ, the power and the
 loop's time constant τ from vc's relaxation after the step, one sample a REF cycle with the step's
 own cycle left out. `locked` needs the settling run's flag and REF to fb and the transistor run's
-REF to fb, count and sign. In the clean-clone CI run of 08:53 on 2026-12-25 the settling run walked
+REF to fb, count and sign. In the clean-clone CI run of 15:26 on 2026-12-25 the settling run walked
 to the transistor run's code at tt and ss and two codes further at ff (7 against 9), where the
-transistor run at code 9 read REF to fb −0.60 ps, DJ 2.631 ps and `step_error_pct` 2.91 %. The two
-transients now run side by side, so the loop bench's wall time (the table of bench times above) is
-the longer of the two and no longer their sum. Beside the transistor run the model runs the same step with the same
+transistor run at code 9 read REF to fb −0.60 ps, DJ 2.631 ps and `step_error_pct` 2.93 %. The two
+transients run side by side, so the loop bench's wall time (the table of bench times above) is the
+longer of the two. Beside the transistor run the model runs the same step with the same
 codes, fitted near the lock point from the bench's own preparation runs (the lock band's frequency,
 the pump's held current and its charge a second of skew), and the bench prints `step_error_pct`.
 The comparison still starts from the committed parameter set: the bench's own fit (DR45), its entry
@@ -263,9 +263,8 @@ counted in `spo_unresolved`, and `spo_raw_ps` and `spo_trim_ps` are printed only
 resolved. `make params` copies the fitted parameters into `model/params`, which the logic bench
 uses.
 
-The model bench's figures of its development runs are in the second table of this section.
-`doc/plots/phase_noise.png` is still the estimate of the CI run of 16:19 at tt (1.975 ps, with
-the fit's loop gain), against 1.983 ps with the relaxation's.
+`doc/plots/phase_noise.png` is the estimate at tt of the clean-clone CI run of 15:26 on 2026-12-25
+(1.982 ps), drawn by `tools/plot_phase_noise.py` from that run's model bench.
 
 The logic bench runs its testbench once with each corner's model parameters, loaded at run time,
 126 scenarios in all: bring-up and relock at 400, 450, 500, 550 and 600 MHz, the bring-up code in C

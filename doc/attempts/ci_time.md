@@ -20,6 +20,7 @@ of shared/, empty HOME, this machine's 8 cores) after each attempt.
 | 04:27 on 2026-12-25 | 2ad653d | 5573 s | 3980 s | 1555 s | 509 |
 | 08:53 on 2026-12-25 | 75f181d | 4677 s | 3952 s | 688 s | 507 |
 | 10:18 on 2026-12-25 | e74c625 | 5066 s | 4301 s | 716 s | 554 |
+| 15:26 on 2026-12-25 | 21e8e9f | 3523 s | 3033 s | 456 s | 398 |
 
 ## 2. Attempts
 
@@ -36,6 +37,25 @@ of shared/, empty HOME, this machine's 8 cores) after each attempt.
    to 50 % more CPU than on a quiet machine (a servo run of the seeds 20 to 25 s against 10.5 to
    23.6 s), so its benches still used 507 core-minutes.
 
+3. Steps that follow the ring, and a shorter transistor run. Frequency runs of the tuning, line
+   and model benches step with the band's period (1 ps in band 0 up to 2.4 ps in band 7 in the
+   tuning bench, 2 or 1.25 ps after a band's first run in the model's fit, 1 ps next to 4 GHz and
+   after a stall). The band searches of the align, ref_stop and duty benches probe the slowest
+   band only when they reach it, and ref_stop's stop runs take 3 ps at tt and ss. The model's fine
+   kick and late sweep run shorter, its kick run takes 1.25 ps, and the model bench's runs take
+   the normal priority, so a planted fault's runs no longer wait behind the other faults'. The
+   loop's transistor run starts at the vc where the free-running top runs at 4 GHz, waits three
+   time constants and ends at the relaxation's last sample (47 REF edges against 55), at 1.5 ps
+   at tt. The seeds' DN table adds gshunt, which only helps some ff seeds. Result: the run of
+   15:26, with every row in its former state and the figures within 1.3 % (the DJ at ss 1.642
+   against 1.664 ps) but the model's (G one code higher at ss, bw_min −2.0 to +0.7 %). Its loop
+   bench ended 29 minutes into the spec stage, and the last 14 minutes ran the model bench's seeds
+   alone. The machine ran faster than at 10:18. The unchanged settling decks took 0.70 to 0.74 of
+   their time then, and the unchanged block benches (arbiter, div8, pfd_logic, cp, div8_modes,
+   pfd) 0.72 to 0.83 of theirs, against 0.62 to 0.68 for the tuning, line, ref_stop and loop
+   benches and the fit's band runs. So of the 28 % fewer core-minutes about 8 points are the
+   changes' and the rest the machine's.
+
 ## 3. The machine's own speed
 
 The machine's speed changed during the day. One servo deck of seed 1 at tt (code -2) took 10.48 s
@@ -49,9 +69,16 @@ with its loop preparation runs about 1.5 times as long as in the run of 08:53 (n
 
 ## 4. What is left
 
-The spec stage must lose about 120 core-minutes. In the run of 08:53 the model bench used 215
-(its 30 seeds 151 over the three corners, its fit 51), the loop 147 (its transistor runs at a
-1.25 ps step and its settling runs, ff's at 2 ps because coarser steps stall on vi's node y), and
-the block benches and the logic 145. Eight copies of one servo deck side by side took 1.17 times as
-long as one alone (scratch run of 10:14 on 2026-12-25, not a bench), so fewer slots would not do
-more work an hour.
+The run of 15:26 ended 77 s under the hour, less than the machine's own change of speed over a
+day, so CI is not yet shown to stay under 60 minutes. The CI run of the same benches before
+attempt 3 took 4220 s on the machine that judged the landing of commit 4eeefdf, 0.83 of the run
+of 10:18 here, so on that machine this one would take about an hour. Its simulator runs took 385 core-minutes in
+the spec stage. The 30 seeds at each corner took 110 of them. Every setting that removed time
+points from their servo runs moved a null by more than 0.1 ps (chgtol, the maximum step, fewer
+servo cycles), and the DN table's operating points fall back to gmin stepping however they are
+ordered (a dc sweep of the code in Gray order still stepped gmin at each point and stopped at the
+tenth on vi's node y, scratch run of 16:27 on 2026-12-25). The loop's settling runs took 47.5
+core-minutes. Their length is set by the entry (DR40, DR44), and at ff every step above 2 ps
+stalls. At ff TRIM walked four codes instead of two, because the preparation's null sits about 1.9
+codes above the loop's, and a preset on the loop's own null would shorten that run by about a
+quarter.
