@@ -19,12 +19,12 @@ BANDWIDTH_STEP_PS = 10.0   # small against the window, so the step is linear
 G_WINDOW = (12, 52)        # the calibrated G's window (DR16)
 COMMITTED = os.path.join(common.ROOT, "model", "params")
 
-# The block runs take a pool of their own (CI sets VARCLK_JOBS to 1 for the other benches),
-# because this bench and the loop are the longest in CI. A planted fault reruns the bench at
-# its three corners side by side after the spec, so CI gives it a wide pool; the bench takes the
-# lowest nice level so that beside the loop's transients (the longest commands) it runs on the
-# cores they leave. At a nice level of 5 beside them, the loop at ss took 4396 s in the CI run of
-# 20:34, against 3057 s in that of 16:07 with a pool of two.
+# The block runs take a pool of their own (CI sets VARCLK_JOBS for the other benches), because
+# this bench and the loop are the longest in CI. A planted fault reruns the bench at its three
+# corners side by side after the spec, so CI gives it a wide pool; the bench runs at nice 19 so
+# that beside the loop's transients (the longest commands) it runs on the cores they leave. At
+# nice 5 beside them, the loop at ss took 4396 s in the CI run of 20:34, against 3057 s in that
+# of 16:07 with a pool of two.
 MODEL_JOBS = max(1, int(os.environ.get("VARCLK_MODEL_JOBS", "2")))
 MODEL_NICE = 19
 
