@@ -988,8 +988,8 @@ bench's step response, unless they name another run.
   run of 16:27 on 2026-12-25 on tt seed 1's deck of the clean-clone CI run of 15:26, trim bits
   from B sources of one swept code, one bit changing a point). Every point still went through
   dynamic gmin stepping, and the sweep stopped at its tenth point on vi's node y ("timestep too
-  small"). Cause: a trim bit's inverters and steering pair swing rail to rail, so Newton does not
-  converge from the code before. The table keeps one operating point a code.
+  small"). The cause was not traced (a trim bit's inverters and steering pair swing rail to rail
+  between points). The table keeps one operating point a code.
 - **The model bench's fit and noise estimate took 1355 s of runs a corner, and the pump fault's
   bench closed the faults stage** (clean-clone CI run of 10:18, at tt: the 88 band runs 658 s at
   1 ps, the kick run 159 s, the charge runs 123 s, the pfd_logic bench's twenty-cycle run read for

@@ -75,9 +75,9 @@ attempt 3 took 4220 s on the machine that judged the landing of commit 4eeefdf, 
 of 10:18 here, so on that machine this one would take about an hour. Its simulator runs took 385 core-minutes in
 the spec stage. The 30 seeds at each corner took 110 of them. Every setting that removed time
 points from their servo runs moved a null by more than 0.1 ps (chgtol, the maximum step, fewer
-servo cycles), and the DN table's operating points fall back to gmin stepping however they are
-ordered (a dc sweep of the code in Gray order still stepped gmin at each point and stopped at the
-tenth on vi's node y, scratch run of 16:27 on 2026-12-25). The loop's settling runs took 47.5
+servo cycles), and the DN table's operating points fell back to gmin stepping in a dc sweep of
+the code in binary order and in Gray order (the Gray sweep stopped at its tenth point on vi's node
+y, scratch run of 16:27 on 2026-12-25). The loop's settling runs took 47.5
 core-minutes. Their length is set by the entry (DR40, DR44), and at ff every step above 2 ps
 stalls. At ff TRIM walked four codes instead of two, because the preparation's null sits about 1.9
 codes above the loop's, and a preset on the loop's own null would shorten that run by about a
