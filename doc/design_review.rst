@@ -721,8 +721,8 @@ and that run's logs.
      - a clean-clone CI run under 60 minutes, with the README's table of bench times
      - open: the clean-clone CI run of 15:26 on 2026-12-25 (commit 21e8e9f) took 3523 s, its spec
        stage 3033 s (385 core-minutes of simulator runs, the model bench 158 with its seeds 110,
-       the loop 122) and its faults 456 s, against 5066, 4301 and 716 s in that of 10:18. The
-       margin of 77 s is smaller than the machine's own change of speed over a day
+       the loop 122) and its faults 456 s, against 5066, 4301 and 716 s in that of 10:18. The run
+       of 16:40 of the same benches took 3787 s, so the hour is not held on a slower machine
        (``doc/attempts/ci_time.md``)
    * - DR51
      - The loop bench locked on a band the logic never picks (3 at tt, 1 at ss, against the logic's

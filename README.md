@@ -176,8 +176,9 @@ stage 3033 s and the faults 456 s. The spec stage keeps the machine's eight core
 core-minutes of simulator runs), so it ends when its work is done. Every bench takes the normal
 priority for its core slots but the loop bench, whose runs go first, and the loop bench ended 29
 minutes into the stage. The model bench's 30 static phase error seeds at each corner (110
-core-minutes) close the stage. The margin under 60 minutes is smaller than the machine's own
-change of speed over a day (`ci-time` on the pending list, `doc/attempts/ci_time.md`).
+core-minutes) close the stage. The same benches took 3787 s in the clean-clone CI run of 16:40,
+on the machine running slower, so CI does not yet stay under 60 minutes (`ci-time` on the pending
+list, `doc/attempts/ci_time.md`).
 
 The whole transistor loop took 40 to 75 minutes a corner, so the loop bench (`loop`) runs the
 specification's two runs in its place, and each figure names its run. The settling run has line

@@ -21,6 +21,7 @@ of shared/, empty HOME, this machine's 8 cores) after each attempt.
 | 08:53 on 2026-12-25 | 75f181d | 4677 s | 3952 s | 688 s | 507 |
 | 10:18 on 2026-12-25 | e74c625 | 5066 s | 4301 s | 716 s | 554 |
 | 15:26 on 2026-12-25 | 21e8e9f | 3523 s | 3033 s | 456 s | 398 |
+| 16:40 on 2026-12-25 | 90b2a4a | 3787 s | 3260 s | 485 s | 415 (simulator runs) |
 
 ## 2. Attempts
 
@@ -70,7 +71,9 @@ with its loop preparation runs about 1.5 times as long as in the run of 08:53 (n
 ## 4. What is left
 
 The run of 15:26 ended 77 s under the hour, less than the machine's own change of speed over a
-day, so CI is not yet shown to stay under 60 minutes. The CI run of the same benches before
+day, so CI is not yet shown to stay under 60 minutes. The run of 16:40 had the same benches (its
+commits after 21e8e9f change documents and a comment) and took 3787 s, 187 s over the hour, with
+its settling decks 1.15 to 1.21 times as long as at 15:26. The CI run of the same benches before
 attempt 3 took 4220 s on the machine that judged the landing of commit 4eeefdf, 0.83 of the run
 of 10:18 here, so on that machine this one would take about an hour. Its simulator runs took 385 core-minutes in
 the spec stage. The 30 seeds at each corner took 110 of them. Every setting that removed time
