@@ -38,10 +38,14 @@ STEP = 1e-12
 BAND_STEP_SCALE = 0.2
 
 
+def with_fallback(step):
+    """step, then STEP for a run that stalls on a longer one."""
+    return (step, STEP) if step > STEP else (step,)
+
+
 def band_steps(band):
     """Maximum time steps of a band's frequency runs, tried in turn while ngspice stalls."""
-    step = round(STEP * (1 + BAND_STEP_SCALE * band) * 1e13) * 1e-13
-    return (step, STEP) if step > STEP else (STEP,)
+    return with_fallback(round(STEP * (1 + BAND_STEP_SCALE * band) * 1e13) * 1e-13)
 
 
 # The bench is among the first commands signoff starts, and the loop at ff waits for its slot, so

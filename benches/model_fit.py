@@ -252,8 +252,7 @@ def band_step(f_before):
 def band_steps(f_before):
     """band_step and then 1 ps: a run that stalls on the longer step runs again at 1 ps (three
     bands of eight stopped on vi at 2 ps at ff in the run of 14:33 on 2026-12-25)."""
-    step = band_step(f_before)
-    return (step, bench_tuning.STEP) if step > bench_tuning.STEP else (step,)
+    return bench_tuning.with_fallback(band_step(f_before))
 
 
 def run_pump_dc(corner, vc):
