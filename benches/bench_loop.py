@@ -802,12 +802,16 @@ def settle_top(corner, fit):
     return path
 
 
+def steps_from(first, steps, what):
+    """steps from `first` on, the order in which a stalled run tries them."""
+    if first not in steps:
+        raise BenchError(f"{what}: first step {first} s is not in {steps}")
+    return steps[steps.index(first):]
+
+
 def settle_steps(process):
     """SETTLE_STEPS from the process corner's first step (SETTLE_FIRST), all of them for another."""
-    first = SETTLE_FIRST.get(process, SETTLE_STEPS[0])
-    if first not in SETTLE_STEPS:
-        raise BenchError(f"settling run: first step {first} s is not in {SETTLE_STEPS}")
-    return SETTLE_STEPS[SETTLE_STEPS.index(first):]
+    return steps_from(SETTLE_FIRST.get(process, SETTLE_STEPS[0]), SETTLE_STEPS, "settling run")
 
 
 def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit):
@@ -977,10 +981,7 @@ def top_vc(vc_lock, kvco, f_top):
 
 def cycles_steps(process):
     """STEP_STEPS from the process corner's first step (STEP_FIRST, 1.25 ps for another)."""
-    first = STEP_FIRST.get(process, 1.25e-12)
-    if first not in STEP_STEPS:
-        raise BenchError(f"transistor run: first step {first} s is not in {STEP_STEPS}")
-    return STEP_STEPS[STEP_STEPS.index(first):]
+    return steps_from(STEP_FIRST.get(process, 1.25e-12), STEP_STEPS, "transistor run")
 
 
 def cycles_run(corner, netlist, band, vc_start, gcode, trim, g):
