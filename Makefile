@@ -37,14 +37,14 @@ tests:
 
 # params: the logic testbench's model parameters, written by the model bench's fit at each corner
 # (benches/model_fit.py) and copied here. No bench reads them but the model bench, which compares
-# its own fit with them. signoff sim exits non-zero when a row is missed; the copy fails only when
-# the bench wrote no parameter file.
+# its own fit with them. The three corners run side by side in one signoff sim, which exits
+# non-zero when a row is missed; the copy fails only when the bench wrote no parameter file.
 MODEL_RUN := build/signoff/varclk.sim.model/spec/model
 
 params:
+	@rm -f $(MODEL_RUN)/{tt,ss,ff}/params.txt
+	@signoff sim signoff/varclk.toml model --corner tt,ss,ff || true
 	@for c in tt ss ff; do \
-	  rm -f $(MODEL_RUN)/$$c/params.txt; \
-	  signoff sim signoff/varclk.toml model --corner $$c || true; \
 	  [ -f $(MODEL_RUN)/$$c/params.txt ] || { echo "params: the model bench wrote no parameters at $$c"; exit 1; }; \
 	  { sed -n '1,/^$$/p' $(MODEL_RUN)/$$c/params.txt | sed "s/# params.txt:/# $$c.txt:/"; \
 	    echo "# Written by make params from the model bench's fit at $$c."; \

@@ -545,8 +545,8 @@ def fit(corner, netlist=None, pool=common.pmap):
 
     # longest first, so that the pool ends together
     jobs = [("pfd_c", None), ("pfd_b", None), ("pfd_fine", None)] + [("band", b) for b in BANDS] + [
-        ("pfd_a", None), ("div8", None), ("line", None), ("presets", None), ("vi", None),
-        ("obuf", None)]
+        ("pfd_a", None), ("pfd_sweep", None), ("div8", None), ("line", None), ("presets", None),
+        ("vi", None), ("obuf", None)]
     cycles_a = [dict(skew=0.0), dict(skew=0.0), dict(skew=1e-12)]
     half = len(WINDOW_SKEWS)
 
@@ -566,6 +566,8 @@ def fit(corner, netlist=None, pool=common.pmap):
                            bench_pfd.STEP_LOGIC)
         if kind == "pfd_fine":
             return fine_run(c)
+        if kind == "pfd_sweep":
+            return bench_loop.sweep_windows(c, None, tag="fit_pfd_sweep")
         if kind == "line":
             return run_line(tagged(c, "fit_line"), ics)
         if kind == "div8":
@@ -608,13 +610,21 @@ def fit(corner, netlist=None, pool=common.pmap):
 
     # pump at the lock vc, and its charge with replayed PFD windows
     pfd_a = res["pfd_a"]
-    # the dc deck shares the pool with the charge runs
+    # the dc deck and the skew sweep share the pool with the charge runs
     dc = {}
 
+    def side(x, fn):
+        if x == "dc":
+            return run_pump_dc(c, vc_lock)
+        if x == "sweep":
+            return bench_loop.sweep_charge(tagged(c, "fit_sweep"), netlist, res["pfd_sweep"],
+                                           vc_lock, G_CHARGE, 0)
+        return fn(x)
+
     def joint(fn, items):
-        out = pool(lambda x: run_pump_dc(c, vc_lock) if x == "dc" else fn(x), ["dc"] + list(items))
-        dc["points"] = out[0]
-        return out[1:]
+        out = pool(lambda x: side(x, fn), ["dc", "sweep"] + list(items))
+        dc["points"], dc["sweep"] = out[0], out[1]
+        return out[2:]
 
     q0, q1 = bench_loop.pump_charges(tagged(c, "fit_charge"), netlist, pfd_a[0], pfd_a[1],
                                      vc_lock, G_CHARGE, pool=joint)
@@ -673,10 +683,14 @@ def fit(corner, netlist=None, pool=common.pmap):
     p["CP_TAIL"] = tail
     s["CP_TAIL"] = (f"{-b_step * 1e18:.2f} aC a trim step over {c_skew * 1e6:.2f} aC/ps at G = 32, "
                     f"trims {CHARGE_TRIMS}, less the reset [fit_charge, fit_pump_dc, fit_pfd_pulse]")
-    p["CP_PULSE_GAIN"] = c_skew / up
-    s["CP_PULSE_GAIN"] = (f"{c_skew * 1e6:.2f} aC/ps of skew at G = 32 over the held UP current "
-                          f"{up * 1e6:.2f} uA [fit_charge, fit_pump_dc]")
-    common.note(f"model fit: charge {b_step * 1e18:.3f} aC a trim step, {c_skew * 1e6:.3f} aC/ps, "
+    # the charge a second of skew over +-10 ps (DR53), over the mean of UP and DN held at code 0
+    c_sweep = dc["sweep"]
+    held = 0.5 * (up + down[TRIMS.index(0)])
+    p["CP_PULSE_GAIN"] = c_sweep / held
+    s["CP_PULSE_GAIN"] = (f"{c_sweep * 1e6:.2f} aC/ps of skew over +-10 ps at G = 32, code 0, over "
+                          f"the mean held UP and DN {held * 1e6:.2f} uA [fit_sweep, fit_pump_dc]")
+    common.note(f"model fit: charge {b_step * 1e18:.3f} aC a trim step, {c_skew * 1e6:.3f} aC/ps "
+                f"from 0 to 1 ps, {c_sweep * 1e6:.3f} aC/ps over +-10 ps, "
                 f"DN step {dn_slope * 100:.4f} %, reset {reset * 1e12:.2f} ps, tail {tail * 1e12:.1f} ps")
 
     # filter presets
@@ -740,8 +754,10 @@ GROUPS = [("supply", ["VDD"]),
           ("line: f(vc, band) in Hz", [table_name(b, v) for b in BANDS for v in VC_GRID])]
 
 
-def write_params(path, params, sources, corner_name, generator="benches/model_fit.py"):
-    """The parameter file in the format varclk_params.sv's load() reads."""
+def write_params(path, params, sources, corner_name, generator="benches/model_fit.py",
+                 runs="the model bench"):
+    """The parameter file in the format varclk_params.sv's load() reads; `runs` names the bench
+    whose block runs it holds."""
     check(params, sources)
     listed = [n for _, names in GROUPS for n in names]
     if sorted(listed) != sorted(NAMES):
@@ -751,7 +767,7 @@ def write_params(path, params, sources, corner_name, generator="benches/model_fi
             raise common.BenchError(f"{name}: its source is empty or spans lines")
     width = max(len(n) for n in NAMES) + 2
     out = [RULE, f"# {os.path.basename(path)}: varclk model parameters at {corner_name}", RULE, "",
-           f"# Written by {generator} from the block runs of the model bench at {corner_name}.", ""]
+           f"# Written by {generator} from the block runs of {runs} at {corner_name}.", ""]
     for title, names in GROUPS:
         out.append(f"# {title}")
         for name in names:

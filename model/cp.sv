@@ -26,8 +26,8 @@ module cp (
   cp_side dn_side (.on(dn_on), .kick(kick_dn), .hold(hold), .tail(dn_tail), .kicked(dn_kick));
 
   // Icp = G*I_u*(1 + k*(vc - vmid)), I_u following I_ref; DN = Icp*(1 + d(t))*(1 + offset).
-  // A PFD pulse delivers CP_PULSE_GAIN times the held current per second of skew (the charge
-  // runs against the dc deck), a kick the held current.
+  // A PFD pulse delivers CP_PULSE_GAIN times the held current per second of skew (a sweep of
+  // +-10 ps against the dc deck), a kick the held current.
   always @(up_on or dn_on or up_tail or dn_tail or up_kick or dn_kick or hold or gain or trim
            or icp_ref or vc) begin
     automatic real unit = icp_ref * CP_UNIT_PER_IREF;
