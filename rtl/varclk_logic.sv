@@ -131,6 +131,7 @@ module varclk_logic (
   logic [15:0] status;
   logic [15:0] count_last;
   logic        locked_s;
+  logic [5:0]  trim_code;
 
   // the lock flag is cleared by ref_lost from the div_clk domain
   varclk_sync u_locked (.clk(clk_div4), .rst_n(rst_n), .d(locked), .q(locked_s));
@@ -146,7 +147,7 @@ module varclk_logic (
     .count_last      (count_last),
     .band_used       (band),
     .gain_used       (gain),
-    .trim_used       (trim),
+    .trim_used       (trim_code),
     .locked          (locked_s),
     .run             (run),
     .entry           (entry),
@@ -176,7 +177,7 @@ module varclk_logic (
   logic [3:0] state;
   logic [2:0] seq_band;
   logic [5:0] seq_gain, seq_trim;
-  logic       seq_hold, seq_inj_en, seq_align, seq_div_rst_n, seq_locked;
+  logic       seq_dither, seq_hold, seq_inj_en, seq_align, seq_div_rst_n, seq_locked;
   logic [1:0] seq_preset, seq_kick_req;
   logic       seq_kick_fine;
   logic       calibrated, band_err, cal_err, trim_err, lock_err, lor_seen;
@@ -207,6 +208,7 @@ module varclk_logic (
     .band        (seq_band),
     .gain        (seq_gain),
     .trim        (seq_trim),
+    .dither      (seq_dither),
     .hold        (seq_hold),
     .preset      (seq_preset),
     .kick_req    (seq_kick_req),
@@ -232,18 +234,28 @@ module varclk_logic (
   // ------------------------------------------------------------------
   // Output flops with manual overrides
   // ------------------------------------------------------------------
-  logic       hold_q, inj_en_q;
+  logic       hold_q, inj_en_q, dither_q;
   logic [1:0] kick_req_q;
-  logic [5:0] trim_target;
+  logic [5:0] trim_target, trim_next;
 
   assign trim_target = override_trim ? trim_reg : seq_trim;
 
   // A held loop takes a new trim at once; a closed one steps it one LSB a tick.
+  always_comb begin
+    if (hold_q || trim_target == trim_code)
+      trim_next = trim_target;
+    else if ($signed(trim_target) > $signed(trim_code))
+      trim_next = trim_code + 6'd1;
+    else
+      trim_next = trim_code - 6'd1;
+  end
+
   always_ff @(posedge clk_div4 or negedge rst_n) begin
     if (!rst_n) begin
       band       <= 3'd7;
       gain       <= 6'd32;
-      trim       <= '0;
+      trim_code  <= '0;
+      dither_q   <= 1'b0;
       hold_q     <= 1'b1;
       preset     <= 2'd2;
       kick_req_q <= '0;
@@ -254,6 +266,7 @@ module varclk_logic (
     end else begin
       band       <= override_band ? band_reg : seq_band;
       gain       <= override_gain ? gain_reg : seq_gain;
+      trim_code  <= trim_next;
       hold_q     <= override_hold ? hold_value : seq_hold;
       preset     <= override_preset ? preset_value : seq_preset;
       kick_req_q <= seq_kick_req;
@@ -261,13 +274,29 @@ module varclk_logic (
       div_rst_n  <= seq_div_rst_n;
       inj_en_q   <= override_inj ? inj_value : seq_inj_en;
       align      <= seq_align;
-      if (hold_q || trim_target == trim)
-        trim <= trim_target;
-      else if ($signed(trim_target) > $signed(trim))
-        trim <= trim + 6'd1;
-      else
-        trim <= trim - 6'd1;
+      // the dither waits until the code in use is the sequencer's lower code
+      dither_q   <= seq_dither && !override_trim && trim_next == seq_trim;
     end
+  end
+
+  // ------------------------------------------------------------------
+  // Trim output: the tick's code, dithered a REF period at a time
+  // ------------------------------------------------------------------
+  // The trim pins are clocked by REF's fall, so the dither can alternate trim_code and
+  // trim_code + 1 every REF period and the pump sees their mean. At the fall that raises
+  // clk_div4 they load the code that trim_code takes at that edge, as a clk_div4 flop would.
+  logic tick_fall;
+  assign tick_fall = ref_phase == 2'b01;
+
+  always_ff @(negedge ref_clk or negedge por_n) begin
+    if (!por_n)
+      trim <= '0;
+    else if (tick_fall)
+      trim <= trim_next;
+    else if (dither_q && !ref_phase[0])
+      trim <= trim_code + 6'd1;
+    else
+      trim <= trim_code;
   end
 
   // A loss of reference acts after the REF/4 flops, because REF/4 stops with REF.

@@ -34,6 +34,7 @@ module varclk_seq (
   output logic [2:0]  band,
   output logic [5:0]  gain,
   output logic [5:0]  trim,
+  output logic        dither,
   output logic        hold,
   output logic [1:0]  preset,
   output logic [1:0]  kick_req,
@@ -87,7 +88,8 @@ module varclk_seq (
   localparam logic [6:0]  TRIM_LIMIT  = 7'd127;
   // A step reaches the pump one tick after its decision (the trim output register), and late_s
   // lags late by two ticks (the synchroniser), so TRIM skips four ticks: the next decision's
-  // sample is taken two ticks (about 2.5 loop time constants) after the step took effect.
+  // sample is taken two ticks (about 2.5 loop time constants) after the step took effect. The
+  // half-step decision and the lock qualification skip as many after their own code changes.
   localparam logic [2:0]  TRIM_SKIP   = 3'd4;
 
   // ------------------------------------------------------------------
@@ -129,7 +131,6 @@ module varclk_seq (
   logic [2:0]  skip;
   logic        have_dir;
   logic        prev_down;
-  logic [6:0]  lean_prev;
   logic [6:0]  decisions;
   logic [7:0]  qualified;
   logic [10:0] watch;
@@ -246,12 +247,13 @@ module varclk_seq (
   logic [5:0] lates_now;
   logic [6:0] lates_twice;
   logic       late_major;
-  logic [6:0] lean_now;
 
   assign lates_now   = lates + {5'd0, late_s};
   assign lates_twice = {lates_now, 1'b0};
   assign late_major  = lates_twice > {1'b0, trim_n};
-  assign lean_now    = late_major ? lates_twice - {1'b0, trim_n} : {1'b0, trim_n} - lates_twice;
+
+  // TRIM step 2: the output stage alternates trim and trim + 1 a REF period
+  assign dither = state == S_TRIM && step == 4'd2;
 
   // a relock settles for an eighth of SETTLE
   logic [15:0] relock_settle;
@@ -335,7 +337,6 @@ module varclk_seq (
       skip        <= '0;
       have_dir    <= 1'b0;
       prev_down   <= 1'b0;
-      lean_prev   <= '0;
       decisions   <= '0;
       qualified   <= '0;
       watch       <= '0;
@@ -769,50 +770,55 @@ module varclk_seq (
             end
           end
 
-          // ---- trim: bang-bang on the late majority, then lock qualification
+          // ---- trim: bang-bang on the late majority, a half-step decision, lock qualification
           S_TRIM: begin
-            if (step == '0) begin
+            if (step == 4'd0 || step == 4'd2) begin
               if (skip != '0)
                 skip <= skip - 3'd1;
               else if (samples + 6'd1 < trim_n) begin
                 samples <= samples + 6'd1;
                 lates   <= lates_now;
               end else begin
-                samples   <= '0;
-                lates     <= '0;
-                skip      <= TRIM_SKIP;
-                decisions <= decisions + 7'd1;
-                lean_prev <= lean_now;
-                if (decisions == TRIM_LIMIT) begin
-                  lock_err <= 1'b1;
-                  state    <= S_RESET;
-                  step     <= '0;
-                end else if (have_dir && prev_down != late_major) begin
-                  // Reversal: keep the code whose late fraction was nearer one half. A tie keeps
-                  // the code the reversal was read on.
-                  if (lean_prev < lean_now)
-                    trim <= prev_down ? trim + 6'd1 : trim - 6'd1;
-                  else
-                    skip <= '0;
+                samples <= '0;
+                lates   <= '0;
+                skip    <= TRIM_SKIP;
+                if (step == 4'd2) begin
+                  // Half-step decision on the two codes' mean: late puts the null below the
+                  // mean, so the lower code is kept; otherwise the upper one.
+                  if (!late_major)
+                    trim <= trim + 6'd1;
                   trim_done <= 1'b1;
                   step      <= 4'd1;
                 end else begin
-                  have_dir  <= 1'b1;
-                  prev_down <= late_major;
-                  if (late_major) begin
-                    if (trim == 6'b100000) begin
-                      trim_err  <= 1'b1;
-                      trim_done <= 1'b1;
-                      step      <= 4'd1;
-                    end else
+                  decisions <= decisions + 7'd1;
+                  if (decisions == TRIM_LIMIT) begin
+                    lock_err <= 1'b1;
+                    state    <= S_RESET;
+                    step     <= '0;
+                  end else if (have_dir && prev_down != late_major) begin
+                    // Reversal: the null lies between this code and the one before. The trim
+                    // holds the lower of the two while the output dithers up to the other.
+                    if (!prev_down)
                       trim <= trim - 6'd1;
+                    step <= 4'd2;
                   end else begin
-                    if (trim == 6'b011111) begin
-                      trim_err  <= 1'b1;
-                      trim_done <= 1'b1;
-                      step      <= 4'd1;
-                    end else
-                      trim <= trim + 6'd1;
+                    have_dir  <= 1'b1;
+                    prev_down <= late_major;
+                    if (late_major) begin
+                      if (trim == 6'b100000) begin
+                        trim_err  <= 1'b1;
+                        trim_done <= 1'b1;
+                        step      <= 4'd1;
+                      end else
+                        trim <= trim - 6'd1;
+                    end else begin
+                      if (trim == 6'b011111) begin
+                        trim_err  <= 1'b1;
+                        trim_done <= 1'b1;
+                        step      <= 4'd1;
+                      end else
+                        trim <= trim + 6'd1;
+                    end
                   end
                 end
               end

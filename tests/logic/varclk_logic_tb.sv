@@ -776,9 +776,12 @@ module varclk_logic_tb;
       wait_state(S_LOCKED, 4 * ENTRY_LOCK_N + 64, reached);
       check(reached, "no lock after the late majority reversed");
       if (reached) begin
+        // The reversal is read at the held code, or one LSB on if a decision sampled the forced
+        // late. The plant's null lies far back, so the half-step decision then keeps the upper
+        // code of the two, the held code or the one back towards the null.
         further = direction * ($signed(trim) - $signed(trim_held));
-        check(further == 0 || further == 1,
-              $sformatf("trim moved %0d LSB after the release, not 0 or 1", further));
+        check(further == 0 || further == -1,
+              $sformatf("trim moved %0d LSB after the release, not 0 or -1", further));
         check(locked_at - t_release >= 4.0 * ref_period * ENTRY_LOCK_N,
               $sformatf("LOCKED entered %0.1f ticks from the release, under LOCK_N",
                         (locked_at - t_release) / (4.0 * ref_period)));
@@ -1090,11 +1093,22 @@ module varclk_logic_tb;
   int fraction_late = 0;
   bit fraction_on = 1'b0;
 
+  // late samples in three at a code
+  function automatic int lates_at(input int code);
+    if (code > fraction_code) return 3;
+    if (code < fraction_code) return 0;
+    return fraction_late;
+  endfunction
+
+  // While the trim dithers, late takes the mean of the two codes' fractions, rounded up to
+  // whole samples in three.
   always @(negedge clk_div4) if (fraction_on) begin
+    automatic int code = $signed(dut.trim_code);
     late_phase = (late_phase + 1) % 3;
-    if ($signed(trim) > fraction_code) late_value = 1'b1;
-    else if ($signed(trim) < fraction_code) late_value = 1'b0;
-    else late_value = late_phase < fraction_late;
+    if (dut.dither_q)
+      late_value = 2 * late_phase < lates_at(code) + lates_at(code + 1);
+    else
+      late_value = late_phase < lates_at(code);
   end
 
   task automatic trim_nearer_half(input int late_in_three);
@@ -1103,7 +1117,8 @@ module varclk_logic_tb;
 
     // One late in three at the middle code makes it the reversal's code, and it is nearer one
     // half than the code above it. Two in three step on to a code with none late, which is
-    // farther, so TRIM steps back. Either way the trim ends on the middle code.
+    // farther. The dither's mean then reads two in three late or one in three, so the half-step
+    // decision keeps the middle code either way.
     fraction_code = $signed(trim_500) + (late_in_three == 2 ? 1 : 0);
     fraction_late = late_in_three;
     trim_500 = 6'(fraction_code + 2);
@@ -1119,6 +1134,45 @@ module varclk_logic_tb;
     fraction_on = 1'b0;
     trim_500 = trim_saved;
     end_scenario();
+  endtask
+
+  // The null placed between two codes: no leakage and no arbiter offset, so late turns at zero
+  // skew, and a DN offset that puts DN/UP at the null's fraction of the way between the two
+  // codes' ratios. The locked skew is linear in DN/UP, so the null sits that fraction of a step
+  // above the lower code. TRIM must end on the nearer code from either side.
+  task automatic trim_between_codes(input string label, input real null_code, input int start);
+    bit reached;
+    int below = $rtoi($floor(null_code));
+    real fraction = null_code - below;
+    int nearer = fraction < 0.5 ? below : below + 1;
+    real leakage = CP_LEAKAGE;
+    real offset = CP_DN_OFFSET;
+    real late_offset = PFD_LATE_OFFSET;
+    real skew_ps;
+    logic [5:0] trim_saved = trim_500;
+    CP_LEAKAGE = 0.0;
+    PFD_LATE_OFFSET = 0.0;
+    CP_DN_OFFSET = 1.0 / (1.0 + CP_DN[below] + fraction * (CP_DN[below + 1] - CP_DN[below])) - 1.0;
+    trim_500 = 6'(start);
+    enter_at_align($sformatf("TRIM ends on the nearer code (null %s, trim from %0d)", label, start),
+                   1'b0, reached);
+    wait_state(S_LOCKED, RELOCK_TICKS, reached);
+    check(reached, "no lock");
+    check($signed(trim) == nearer,
+          $sformatf("trim ended at %0d, not %0d, nearer the null at %0.2f", $signed(trim), nearer,
+                    null_code));
+    check(status[9:6] == 4'd0, $sformatf("error flags %b", status[9:6]));
+    if (reached) begin
+      ticks(32);
+      skew_ps = (u_plant.u_pfd.fb_time - u_plant.u_pfd.ref_time) * 1.0e12;
+      note($sformatf("trim %0d to %0d, %0.2f step from the null, fb - refr %0.3f ps at lock",
+                     start, $signed(trim), $signed(trim) - null_code, skew_ps));
+    end
+    end_scenario();
+    trim_500 = trim_saved;
+    CP_LEAKAGE = leakage;
+    CP_DN_OFFSET = offset;
+    PFD_LATE_OFFSET = late_offset;
   endtask
 
   task automatic ref_step_at_lock();
@@ -1245,6 +1299,14 @@ module varclk_logic_tb;
       trim_on_null();
       trim_nearer_half(1);
       trim_nearer_half(2);
+      trim_between_codes("a quarter step above code 0", 0.25, 3);
+      trim_between_codes("a quarter step above code 0", 0.25, -3);
+      trim_between_codes("three quarters of a step above code 0", 0.75, 3);
+      trim_between_codes("three quarters of a step above code 0", 0.75, -3);
+      trim_between_codes("a quarter step below code 0", -0.25, 3);
+      trim_between_codes("a quarter step below code 0", -0.25, -3);
+      trim_between_codes("three quarters of a step below code 0", -0.75, 3);
+      trim_between_codes("three quarters of a step below code 0", -0.75, -3);
     end
     if (only == "" || only == "lol") loss_of_lock();
     if (only == "" || only == "lor") begin
