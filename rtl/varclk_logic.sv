@@ -280,11 +280,15 @@ module varclk_logic (
   end
 
   // ------------------------------------------------------------------
-  // Trim output: the tick's code, dithered a REF period at a time
+  // Trim output: the tick's code, dithered while clk_div4 is low
   // ------------------------------------------------------------------
-  // The trim pins are clocked by REF's fall, so the dither can alternate trim_code and
-  // trim_code + 1 every REF period and the pump sees their mean. At the fall that raises
-  // clk_div4 they load the code that trim_code takes at that edge, as a clk_div4 flop would.
+  // The trim pins are clocked by REF's fall. At the fall that raises clk_div4 they load the code
+  // that trim_code takes at that edge, as a clk_div4 flop would. While dithering they hold
+  // trim_code + 1 for the two REF periods that clk_div4 is low, so the pump sees the two codes'
+  // mean. TRIM samples the late of the tick's last REF edge, which follows one edge at the upper
+  // code and two at the lower, where the ripple of the loop's skew crosses its mean. One code a
+  // REF period would put the lower code before every sampled edge and read the skew low by up
+  // to a sixth of a step, because the loop corrects a third to a half of its error each cycle.
   logic tick_fall;
   assign tick_fall = ref_phase == 2'b01;
 
@@ -293,7 +297,7 @@ module varclk_logic (
       trim <= '0;
     else if (tick_fall)
       trim <= trim_next;
-    else if (dither_q && !ref_phase[0])
+    else if (dither_q && ref_phase[1] == ref_phase[0])
       trim <= trim_code + 6'd1;
     else
       trim <= trim_code;
