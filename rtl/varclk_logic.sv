@@ -288,7 +288,7 @@ module varclk_logic (
   // mean. TRIM samples the late of the tick's last REF edge, which follows one edge at the upper
   // code and two at the lower, where the ripple of the loop's skew crosses its mean. One code a
   // REF period would put the lower code before every sampled edge and read the skew low by up
-  // to a sixth of a step, because the loop corrects a third to a half of its error each cycle.
+  // to a sixth of a step, because the loop corrects a fifth to a half of its error each cycle.
   logic tick_fall;
   assign tick_fall = ref_phase == 2'b01;
 

@@ -472,12 +472,39 @@ which now runs every scenario with the tt, ss and ff parameters, unless it names
   loop time constants (the loop bench writes it from its own g), and at the reversal TRIM keeps the
   code of the two whose late fraction was nearer one half, with a tie kept on the code the reversal
   was read on.
+- **TRIM could not resolve half a step in a noiseless run (DR56).** Every majority of three read 0
+  or 3 late, so the late-fraction rule of DR44 always tied and kept the code on which the reversal
+  was read, and the residual lay anywhere from 0 to 1 step. Fix: at the reversal the sequencer holds
+  the lower of the two codes and the trim pins dither between it and the one above, now clocked by
+  REF's fall (the REF/4 divider's own state gives the REF-rate phase). One more majority after
+  TRIM_SKIP keeps the lower code if it reads late and the upper one otherwise. In the logic bench of
+  22:25 on 2026-12-25 eight cases with the null a quarter and three quarters of a step above and
+  below code 0, entered from three codes above and below, end on the nearer code at tt, ss and ff.
+- **One code a REF period read the skew off the dither's mean.** The logic samples late once a
+  tick, always from the tick's last REF edge, so with the codes alternating every REF period that
+  edge always followed the lower code. The loop corrects a fraction g of its skew each cycle, so the
+  sampled skew sat g / (2 (2 - g)) of a step below the mean. Scratch sweeps of the plant model at
+  22:14 on 2026-12-25, not a bench, entered at ALIGN at 500 MHz with the null moved from 0.30 to
+  0.70 of a step in 0.02 steps by the DN offset, from three codes above and below. They put the
+  decision's turn at 0.41, 0.43 to 0.47 and 0.32 to 0.33 of a step at tt, ss and ff, so g was
+  about 0.3, 0.2 and 0.5, and the residual reached 0.58, 0.56 and 0.68 step. Fix: the upper code
+  for the two REF periods of a tick while `clk_div4` is low, so that the sampled edge follows one
+  edge at each code since the last change, which leaves g² / (2 (1 + (1 - g)²)) of a step. The
+  same sweeps (22:17) turned at 0.51, 0.47 to 0.49 and 0.59, with the residual at most 0.50, 0.52
+  and 0.58 step. Open at ff. No
+  fixed pattern of two codes puts the sampled skew on the mean for every g, because the code just
+  before the sampled edge weighs more as g grows, so a null within 0.09 step of the midpoint at ff
+  ends up to 0.58 step from its code in a noiseless run.
 - **Relock took more than 2 µs with the reset values (DR38).** Fix: a relock settles for an eighth
   of SETTLE, LOCK_N resets to 16, and the relock FLL counts over M = 64 until it is within two
   counts, then over M = 128. Open: after REF low 2 µs with 63 mV of drift (40 mV of leakage and 25
   mV of DN in the two missed windows, DR33) the relock takes 2.48 µs at tt and 2.62 µs at ff at
   400 MHz, 0.87 to 1.87 µs at every other corner and reference. The half-error rounds take four to
-  six counts from 12 counts off at M = 128. The DR33 fix removes the missed windows' DN.
+  six counts from 12 counts off at M = 128. The DR33 fix removes the missed windows' DN. Since the
+  half-step trim (DR56) the bring-ups end on trim 0 where they ended on -1, and in the logic bench
+  of 22:25 on 2026-12-25 the relocks at 400 MHz took 2.30, 2.62 and 2.58 µs at tt, ss and ff,
+  while those at ss 450 and 500 MHz took 1.71 and 1.70 µs. The same testbench built from commit
+  2adeeb4 (run of 22:08) gave 1.64 µs at tt, so tt's relock FLL is now one count longer.
 
 ## 10. Benches and simulator
 

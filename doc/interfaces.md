@@ -75,7 +75,7 @@ The table lists every signal between the blocks, the logic and the pins.
 | `inwin` | `pfd` | logic | 1 when \|refr − fb\| < W in the last window (level, holds) |
 | `miss` | `pfd` | logic | 1 when a window closed with no REF rising edge, REF stopped high included (level, holds until the next window); sampled on div_clk's rising edge with no synchroniser |
 | `g[5:0]` | logic `gain` | `cp` | pump gain code G, 1 to 63, Icp = G·I_u with I_u proportional to I_line (section 5) |
-| `t[5:0]` | logic `trim` | `cp` | DN trim t, two's complement −32 to 31, DN = Icp·(1 + t/128) |
+| `t[5:0]` | logic `trim` | `cp` | DN trim t, two's complement −32 to 31, DN = Icp·(1 + t/128); during TRIM's half-step decision it alternates two adjacent codes every two REF periods |
 | `hold` | logic | `cp` | 1 parks both pump currents and blocks the kicks, so vc holds |
 | `preset[1:0]` | logic | `lf` | 0 releases vc, 1 ties it to vlo 0.125 V, 2 to vmid 0.225 V, 3 to vhi 0.325 V |
 | `rst_n` | logic `div_rst_n` | `div8` | 0 clears the count and holds sel and selr low with no clock running |
@@ -107,6 +107,7 @@ edge, in mid-period, away from the injection.
 | inj_en | retimed in div8 so that no window is cut |
 | PFD clear | both PFD flops are cleared at sel's fall, so a missing edge gives at most one short pulse |
 | kicks | each rising edge of a kick request gives one pulse from the first refr rising edge after it, to the next refr rising edge (one REF period) or, with kick_fine high, to q1 delayed by the PFD's RC (0.25 to 0.6 ns); kick_req and kick_fine change in mid-period |
+| late timing | late settles within half a REF period of REF's rising edge, so the clk_div4 flop at REF's fall takes the decision of the tick's last REF edge, which TRIM's half-step dither relies on |
 | miss timing | miss changes at the window's close (with div_clk's fall in the model) and must be stable at div_clk's next rising edge, where the logic samples it |
 | PFD window W | 6 to 12 ps on each side of the null, judged per side |
 

@@ -5,7 +5,9 @@
 The control logic (`rtl/varclk_logic.sv` and the modules below it) brings the loop up, keeps it locked
 and recovers it after a loss of lock or of reference. It runs on `clk_div4`, REF divided by 4 from
 REF's falling edge, so every code and control output changes in the middle of a REF period, away
-from the injected rising edge. A second clock domain runs on `div_clk` (the ring divided by 8). It
+from the injected rising edge. The trim pins are clocked by REF's falling edge itself, so that TRIM
+can dither them within a tick, and outside that dither they change only at the fall that raises
+`clk_div4`. A second clock domain runs on `div_clk` (the ring divided by 8). It
 holds the frequency counter, the `miss` qualifier, the watchdog and the sticky `ref_lost` flag.
 Signals cross between the domains through two-flop synchronisers, and the count crosses only after
 its window has closed and the counter has stopped.
@@ -32,7 +34,7 @@ The ports of `varclk_logic` are listed below. Levels are active high unless the 
 | clk_div4 | out | 1 | REF/4, the clock of the register port |
 | band | out | 3 | line band, 0 fastest, 7 slowest |
 | gain | out | 6 | pump gain code G |
-| trim | out | 6 | pump DN trim t, two's complement |
+| trim | out | 6 | pump DN trim t, two's complement; two codes alternate within each tick during TRIM's half-step decision |
 | hold | out | 1 | parks the pump and blocks kicks |
 | preset | out | 2 | loop filter preset: 0 released, 1 vlo, 2 vmid, 3 vhi |
 | kick_req | out | 2 | kick request to the PFD, [1] UP, [0] DN; one pulse per rising edge |
@@ -63,7 +65,7 @@ given in the following table.
 | 1 | STATUS | RO | 0x0000 | section 4 | sequencer state, lock and error flags |
 | 2 | BAND | RW | 7 | 0 to 7 | band for override or entry 1; reads the band in use |
 | 3 | GAIN | RW | 32 | 1 to 63 | G for override or entry 1; reads the G in use |
-| 4 | TRIM | RW | 0 | -32 to 31 | trim for override or entry 1; reads the trim in use |
+| 4 | TRIM | RW | 0 | -32 to 31 | trim for override or entry 1; reads the trim in use (the lower code while TRIM dithers) |
 | 5 | CAL_TARGET | RW | 2212 | 1 to 65535 | g_target x 8192 (2212 serves 500 MHz) |
 | 6 | COUNT | RO | 0 | | last valid div_clk count |
 | 7 | SETTLE | RW | 64 | 1 to 65535 | SETTLE length in clk_div4 ticks |
@@ -129,7 +131,7 @@ over a window of M REF cycles, so a count of M means the ring runs at exactly 8 
 | ALIGN | 1 | 0, then 1 | released | align for 1 tick (three REF falls reach div8 while it is high); align falls and inj_en rises together; hold stays a tick longer | CLOSE |
 | CLOSE | 0 | 1 | released | loop closed | SETTLE |
 | SETTLE | 0 | 1 | released | waits SETTLE ticks at a first lock, an eighth of SETTLE (at least one tick) at a relock | TRIM |
-| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); a step reaches the pump one tick after its decision and late is synchronised over two ticks, so the four ticks after a step are not sampled; at the first reversal of the majority it keeps the code of the two around the reversal whose late fraction was nearer one half (a tie keeps the code the reversal was read on, a step back is followed by four unsampled ticks), or it stops at a rail (trim_err); then LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
+| TRIM | 0 | 1 | released | late majority over TRIM_N samples steps the trim one LSB (late: -1); a step reaches the pump one tick after its decision and late is synchronised over two ticks, so the four ticks after a step are not sampled; at the first reversal of the majority a half-step decision picks one of the two codes around it (described below), or it stops at a rail (trim_err); then four unsampled ticks and LOCK_N consecutive inwin samples within 4 x LOCK_N + 64 ticks | LOCKED; RESET with lock_err |
 | LOCKED | 0 | 1 | released | lock flag high; loss of lock when inwin fails 4 of the last 8 samples | FLL; BAND at the third loss |
 
 A fine round is sized in units of one short kick at G = 1. The counts per unit come from the last
@@ -140,6 +142,18 @@ before, and one that did not move the count the right way takes twice as many, b
 drift the count faster than one unit moves it. With no measurement yet a round is one unit. A round
 is at most four kicks, of G = 1, 2, 4, 8 or 16, because each kick takes two ticks. GAINCAL and the
 coarse kick use full kicks, because a one-period kick at G moves the count by exactly g(G) x M.
+
+TRIM ends on a half-step decision. At the first reversal of the late majority the sequencer holds
+the lower of the two codes around it, and the trim pins dither between that code and the one above.
+They hold the upper code for the two REF periods of each tick while `clk_div4` is low and the lower
+code for the two while it is high, so the pump sees the two codes' mean. After four unsampled ticks
+one more majority of TRIM_N samples reads the loop at that mean. A late majority keeps the lower
+code and any other keeps the upper one, so the trim ends on the code nearer the null. The late that
+the logic samples comes from the last REF edge of each tick, which follows one edge at each code
+since the last change, where the ripple of the loop's skew at the dither's rate crosses its mean.
+With TRIM_N = 3 the half-step decision comes seven ticks after the reversal and lock qualification
+samples from the twelfth tick. The half-step decision does not count towards TRIM's limit on
+decisions, and TRIM reads the lower code while the pins dither.
 
 After a relock the trim is kept, so TRIM goes straight to lock qualification. SETTLE must cover at
 least five loop time constants, so that TRIM's first decision reads the settled loop. Band and G change only
@@ -203,7 +217,8 @@ checks are listed in the following table.
 | fine kicks under half the exit window at 400 to 600 MHz | the FLL kicks of that bring-up and relock | each G = 1 fine kick moves the count by less than 4.5 at M = 1024 and 1.5 at M = 128 (half the exit windows) |
 | 40 ns REF gap in GAINCAL's middle count, in the last FLL count | REF low 40 ns inside the window, shorter than the watchdog | ref_lost not raised, lock, no error, frequency error at ALIGN, G within 2 of the clean bring-up |
 | trim that starts on its null | entry 1 at trim 0 with no leakage, DN offset or arbiter offset | lock with no error, trim within one LSB of 0 |
-| TRIM keeps the code nearer one half | entry 1, late forced to 1 in 3 (or 2 in 3) samples at one code, always late above it and never below | trim ends on that code, either by stopping at the reversal or by stepping back |
+| TRIM keeps the code nearer one half | entry 1, late forced to 1 in 3 (or 2 in 3) samples at one code, always late above it and never below; while the trim dithers, late in the mean of the two codes' fractions (2 in 3, or 1 in 3) | trim ends on that code, the half-step decision keeping it from either side of the reversal |
+| TRIM ends on the nearer code | entry 1 with no leakage and no arbiter offset, a DN offset that puts the null a quarter or three quarters of a step above or below code 0, trim from 3 or -3 (eight cases) | lock with no error, trim on the code nearer the null |
 | no valid band | 8 x REF 30 % above the fastest entry of the line's table, then 30 % below the slowest | band_err, held in RESET, no FLL; raised again after clear |
 | calibration that can't succeed | CAL_TARGET 65535, then 1 | cal_err for G above 63 and below 1, G not clamped, loop never closed |
 | trim at its rail | entry 1, late held high | trim_err, trim saturated at -32 |
@@ -216,7 +231,7 @@ checks are listed in the following table.
 | REF lost in GAINCAL | REF low 1 us during the middle count | back to BAND, lock with G within 2 of the clean bring-up |
 | 20 ps REF step at lock | entry 1, one REF edge 20 ps late | no loss of lock in 256 ticks |
 | writes and overrides while locked | entry 1, 14 bad writes, good writes, G and trim overrides | reg_err and nothing changed for each bad write, lock kept, overrides applied and released |
-| TRIM waits for the late majority to reverse | entry 1, late held towards mid-range for 8 decisions while the plant's inwin is high from TRIM's start, then released | TRIM kept and flag low while late is held, one LSB a decision, LOCKED no sooner than LOCK_N ticks after the release, lock held |
+| TRIM waits for the late majority to reverse | entry 1, late held towards mid-range for 8 decisions while the plant's inwin is high from TRIM's start, then released | TRIM kept and flag low while late is held, one LSB a decision, the trim ending on the held code or one LSB back towards the plant's null, LOCKED no sooner than LOCK_N ticks after the release, lock held |
 | trim preset off the null with inwin high | entry 1, trim 6 LSB off the bring-up's code, late and inwin from the plant | inwin high at TRIM's start, trim moved 5 to 7 LSB towards the null (it ends within one LSB of the bring-up's code), LOCKED no sooner than LOCK_N ticks after the last step, no error, lock held |
 
 Monitors run through every scenario: hold stays high from ALIGN's entry until a tick after align

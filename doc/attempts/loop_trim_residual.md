@@ -1,0 +1,44 @@
+<!-- ------------------------------------------------------------------
+     loop_trim_residual.md: attempts on the loop_trim_residual row
+     ------------------------------------------------------------------ -->
+
+# loop_trim_residual: attempts
+
+The row `loop_trim_residual` holds the mean refr − fb at lock in the loop bench's settling run,
+taken from the skew at which late flips, to half a trim step at tt, ss and ff. It is on the
+pending list at 1.248 steps at ss (clean-clone CI runs of 07:18 and 07:57 on 2026-12-24), and a
+development run at the logic's band read 0.848 steps at tt.
+
+## 1. Cause
+
+TRIM took its majority of three late samples, and in a noiseless run each majority reads 0 or 3
+late. The rule of DR44, which kept the code of the two around the reversal whose late fraction was
+nearer one half, therefore always tied and kept the code on which the reversal was read. The
+residual was anywhere from 0 to 1 step, and more where a step is uneven (DR56).
+
+## 2. Attempts
+
+Each attempt changed the logic only. The loop bench was not run for them here. Each was measured
+in the plant model with the logic testbench's case "TRIM ends on the nearer code", entered at ALIGN
+at 500 MHz with no leakage and no arbiter offset, and a DN offset that moved the null from 0.30 to
+0.70 of a step above code 0 in 0.02 steps, from three codes above and from three below (scratch
+sweeps, not a bench). The table gives the null position at which the decision turned from the
+lower code to the upper and the largest residual at tt / ss / ff.
+
+| Attempt | Change | Run | Turn | Largest residual |
+|---|---|---|---|---|
+| 1 | at the reversal the trim pins alternate the two codes every REF period; one more majority after TRIM_SKIP keeps the lower code if late, else the upper | 22:14 on 2026-12-25, commit b47347a | 0.41 / 0.43 to 0.47 / 0.32 to 0.33 | 0.58 / 0.56 / 0.68 |
+| 2 | as 1, with the upper code for the two REF periods of each tick while `clk_div4` is low | 22:17 on 2026-12-25, commit daf12a6 | 0.51 / 0.47 to 0.49 / 0.59 | 0.50 / 0.52 / 0.58 |
+
+Attempt 1 read the skew low because late is sampled once a tick from the tick's last REF edge,
+which then always followed the lower code. With the loop correcting a fraction g of its skew each
+cycle, the sampled skew sits g / (2 (2 − g)) of a step off the mean. Attempt 2 puts one edge at
+each code between the last change and the sampled edge, which leaves g² / (2 (1 + (1 − g)²)). The
+turns of attempt 1 give g of about 0.3, 0.2 and 0.5 at tt, ss and ff. Attempt 2 is kept.
+
+## 3. Reading
+
+In a noiseless run the half-step decision resolves the null to within 0.01 to 0.03 step of the
+midpoint at tt and ss and 0.09 at ff in the model, so the row can still miss by that much when
+the loop's null falls that close to the middle of a step. The loop bench's own residual with
+attempt 2 is not measured yet.
