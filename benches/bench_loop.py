@@ -246,14 +246,31 @@ def free_running(corner, netlist, tag, points):
     return [free_frequency(t, cols[1 + k], corner.vdd / 2, FREE_FROM) for k in range(len(points))]
 
 
+def pick_band(f):
+    """f: {(band, vc): Hz or None} at VLO and VHI. The band whose span holds F_RING with the
+    largest margin in frequency, or None. The loop bench enters here: at the band of the logic's
+    own search (logic_band) the model missed the transistors' step at ss (DR51, DR53)."""
+    best = None
+    for b in range(8):
+        lo_f, hi_f = f.get((b, VLO)), f.get((b, VHI))
+        if lo_f is None or hi_f is None:
+            continue
+        lo, hi = sorted((lo_f, hi_f))
+        if lo <= F_RING <= hi:
+            margin = min(math.log(F_RING / lo), math.log(hi / F_RING))
+            if best is None or margin > best[1]:
+                best = (b, margin)
+    return best
+
+
 # the band search's count at F_RING (varclk_seq's M_SEARCH): div_clk's edges in 1024 REF periods
 M_SEARCH = 1024
 
 
-def pick_band(f):
-    """f: {(band, vc): Hz or None} at VLO and VHI. The logic's band search on these points: from
-    band 7 down, the band whose counts at vlo and vhi hold M_SEARCH with the largest margin in
-    counts, the first one found on a tie. Returns (band, margin in counts) or None."""
+def logic_band(f):
+    """The logic's band search on the points f: from band 7 down, the band whose counts at vlo
+    and vhi hold M_SEARCH with the largest margin in counts, the first one found on a tie.
+    Returns (band, margin in counts) or None."""
     best = None
     for b in range(7, -1, -1):
         lo_f, hi_f = f.get((b, VLO)), f.get((b, VHI))
@@ -280,7 +297,8 @@ def band_survey(corner, netlist, pool=common.pmap):
 
 
 def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
-    """(band, lock vc, Kvco) from the band survey f (run here when None) and three vc points."""
+    """(band, lock vc, Kvco, the three vc points and their frequencies, the logic's band) from
+    the band survey f (run here when None) and three vc points."""
     f = band_survey(corner, netlist, pool) if f is None else f
     for b in range(8):
         lo, hi = f[(b, VLO)], f[(b, VHI)]
@@ -294,8 +312,10 @@ def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
     if fhi <= flo:
         raise BenchError(f"band {band}: the frequency does not rise with vc ({flo:.4g}, {fhi:.4g} Hz)")
     vc0 = VLO + (F_RING - flo) / (fhi - flo) * (VHI - VLO)
-    note(f"band {band} by the logic's band search (margin {best[1]:.1f} of {M_SEARCH} counts), "
-         f"vc estimate {vc0:.4f} V")
+    searched = logic_band(f)
+    note(f"band {band} (margin {100 * best[1]:.1f} % in frequency), vc estimate {vc0:.4f} V; the "
+         f"logic's band search picks band "
+         + (f"{searched[0]} (margin {searched[1]:.1f} of {M_SEARCH} counts)" if searched else "none"))
     step = 0.015
     vcs = [min(max(vc0 + d, VC_MIN), VC_MAX) for d in (-step, 0.0, step)]
     if len(set(round(v, 6) for v in vcs)) < 3:
@@ -307,7 +327,7 @@ def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
         note(f"band {band}: {fv / 1e9:.4f} GHz at vc {v:.4f} V")
     vc_lock, kvco = lock_point(vcs, fs)
     note(f"lock vc {vc_lock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V ({kvco / F_RING:.3f} /V of f)")
-    return band, vc_lock, kvco, (vcs, fs)
+    return band, vc_lock, kvco, (vcs, fs), (searched[0] if searched else None)
 
 
 def lock_point(vcs, fs):
@@ -437,15 +457,23 @@ def trim_preset(null, b, c):
 
 
 def trim_residual(errors, skew_flip, b, c):
-    """Distance in trim steps of the mean refr - fb from the flip of `late`. errors: refr - fb
-    (REF minus fb) over the judged cycles; skew_flip: fb minus REF where late turns; b, c: the
-    charge a trim step and a second of skew (null_code), so a step is |b / c| of skew."""
+    """Distance in trim steps of the mean refr - fb from the flip of `late`, a step taken from the
+    charge runs. errors: refr - fb (REF minus fb) over the judged cycles; skew_flip: fb minus REF
+    where late turns; b, c: the charge a trim step and a second of skew (null_code), so a step is
+    |b / c| of skew."""
+    if not (math.isfinite(b) and math.isfinite(c)) or b == 0 or c == 0:
+        raise BenchError(f"trim residual: {b} C a step, {c} C/s")
+    return residual_steps(errors, skew_flip, abs(b / c))
+
+
+def residual_steps(errors, skew_flip, step):
+    """Distance of the mean refr - fb from the flip of `late`, in trim steps of `step` seconds."""
     e = np.asarray(errors, dtype=float)
     if e.ndim != 1 or e.size == 0 or not np.all(np.isfinite(e)):
         raise BenchError("trim residual: no phase errors")
-    if not (math.isfinite(skew_flip) and math.isfinite(b) and math.isfinite(c)) or b == 0 or c == 0:
-        raise BenchError(f"trim residual: flip {skew_flip}, {b} C a step, {c} C/s")
-    return float(abs(np.mean(e) + skew_flip) / abs(b / c))
+    if not (math.isfinite(skew_flip) and math.isfinite(step)) or not step > 0:
+        raise BenchError(f"trim residual: flip {skew_flip}, step {step}")
+    return float(abs(np.mean(e) + skew_flip) / step)
 
 
 def pfd_windows(corner, netlist, pool=common.pmap):
@@ -1237,6 +1265,47 @@ def flag_high(t, flag, level, t_a, t_b):
     return int(np.all(flag[m] > level))
 
 
+# REF cycles read at the code next to the end code, at the end of the stretch TRIM held it
+STEP_CYCLES = 5
+
+
+def held_errors(t, trims, ref_r, fb_r, code, n=STEP_CYCLES):
+    """refr - fb at the last n REF edges of the longest stretch in which the trim pins held
+    `code`, the edge just before the stretch's end left out, and the stretch's end; None when no
+    stretch holds 2n + 2 edges (too short to have settled)."""
+    t = check_times(t, "trim code")
+    trims = np.asarray(trims)
+    if trims.shape != t.shape:
+        raise BenchError("trim code: samples garbled")
+    held = np.concatenate(([False], trims == code, [False])).astype(int)
+    starts = np.where(np.diff(held) == 1)[0]
+    ends = np.where(np.diff(held) == -1)[0] - 1
+    if len(starts) == 0:
+        return None
+    k = int(np.argmax(t[ends] - t[starts]))
+    r = np.asarray(ref_r)[(np.asarray(ref_r) > t[starts[k]]) & (np.asarray(ref_r) < t[ends[k]])]
+    if len(r) < 2 * n + 2:
+        return None
+    return phase_errors(r[-(n + 1):-1], fb_r), float(t[ends[k]])
+
+
+def loop_step(t, trims, ref_r, fb_r, code, errors):
+    """The trim step as the loop itself moves refr - fb: the mean at the code next to `code`
+    that TRIM held last (the other code of its reversal, held before the half-step decision),
+    less the mean `errors` at `code`. Returns (step in s, the neighbouring code)."""
+    found = []
+    for other in (code - 1, code + 1):
+        held = held_errors(t, trims, ref_r, fb_r, other)
+        if held is not None:
+            found.append((held[1], abs(float(np.mean(held[0])) - float(np.mean(errors))), other))
+    if not found:
+        raise BenchError(f"trim step: the settling run held neither {code - 1} nor {code + 1} long enough")
+    _, step, other = max(found)
+    if not step > 0:
+        raise BenchError(f"trim step: codes {code} and {other} give the same refr - fb")
+    return step, other
+
+
 def judge_settle(corner, t, w, cap):
     """The settling run: the logic's walk, its lock flag and REF to fb over the LAST cycles after
     it. Returns (flag and phase held, phase held, times, refr - fb of the judged cycles)."""
@@ -1356,8 +1425,9 @@ def model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim, 
     the lock band's f table within MODEL_FIT_SPAN of vc from the quadratic through the
     free-running points moved by f_shift (the whole top's own offset, top_start), the pump's unit
     so that the model's UP and DN mean at G = 32 is the held current measured at vc_lock, and the
-    pulse gain so that the model's charge a second of skew at this G and trim is the swept one
-    (c_sweep), because the step's decay is set by Kvco and that charge over C. A base under the
+    pulse gain so that the model's charge a second of skew at this G and at the trim the model
+    runs at (`trim`) is the swept one (c_sweep), because the step's decay is set by Kvco and that
+    charge over C. A base under the
     project's model folder is refused: a committed set follows the circuits only when it is
     written again, so the comparison would not see a change in them."""
     import model_fit      # model_fit imports this module
@@ -1392,20 +1462,22 @@ def model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim, 
     return model_run.write_overridden(base, overrides, path, "loop bench, near the lock point")
 
 
-def model_tau(corner, model, params, band, gcode, trim, vc_lock):
+def model_tau(corner, model, params, band, gcode, trim, vc_lock, tag="step"):
     """tau of the model's relaxation after the same REF step, entered at ALIGN with the codes of
-    the transistor run, on the parameter file `params` (model_params)."""
-    values, d = model.run("step", params, "step", fref=f"{F_REF:.6g}", step_ps=f"{STEP * 1e12:.3g}",
+    the transistor run, on the parameter file `params` (model_params). Returns tau and the trim
+    the model's own TRIM ended on."""
+    values, d = model.run(tag, params, "step", fref=f"{F_REF:.6g}", step_ps=f"{STEP * 1e12:.3g}",
                           band=band, gain=gcode, trim=trim, vc=f"{vc_lock:.6f}", out="samples.txt")
     if model_run.number(values, "locked", int) != 1 or \
             model_run.number(values, "locked_after_step", int) != 1:
         raise BenchError(f"model: no lock, or lock lost by the step ({d}/run.log)")
     k, _, v = model_run.read_samples(os.path.join(d, "samples.txt"))
     tau, v_end, a, rms = relaxation.time_constant(k, v, T_REF)
-    note(f"model: locked at trim {values.get('trim')}, vc {values.get('lock_vc')} V; tau "
+    trim_model = model_run.number(values, "trim", int)
+    note(f"model: locked at trim {trim_model}, vc {values.get('lock_vc')} V; tau "
          f"{tau * 1e9:.3f} ns ({relaxation.bandwidth_hz(tau) / 1e6:.2f} MHz), decay "
          f"{a * 1e3:+.3f} mV, fit residual {rms * 1e6:.1f} uV")
-    return tau
+    return tau, trim_model
 
 
 def loop_gain(tau):
@@ -1438,6 +1510,15 @@ def model_bringup(model, params):
     note(f"model's bring-up at {F_REF / 1e6:.0f} MHz: band {band}, G {gain}, trim "
          f"{values.get('trim')}, lock vc {values.get('lock_vc')} V")
     return band, gain
+
+
+def settle_step(corner, t, w, code, errors):
+    """loop_step on the settling run's record."""
+    wave = dict(zip(WAVES, w))
+    half = corner.vdd / 2
+    trims = np.round(wave["trim"]).astype(int)
+    return loop_step(t, trims, common.crossings(t, wave["v(xdut.refr)"], half),
+                     common.crossings(t, wave["v(xdut.fb)"], half), code, errors)
 
 
 def end_band(corner, w):
@@ -1507,22 +1588,21 @@ def run(corner):
             lambda: sweep_windows(corner, netlist),
             lambda: own_fit(corner, netlist),
             lambda: model_run.Model(os.path.join(corner.dir, "model"))]
-    ((band, vc_lock, kvco, points), (s_up, s_dn)), pfd, sweep, (fitted, base), model = \
+    ((band, vc_lock, kvco, points, band_logic), (s_up, s_dn)), pfd, sweep, (fitted, base), model = \
         side_by_side(jobs)
     note(f"survey, pump, PFD windows and the model's fit ready in {time.time() - t_start:.0f} s")
 
-    # entry at the band of the logic's search on the survey, beside the model's bring-up
+    # the entry band beside the logic's search on the survey and the model's bring-up
     model_band, model_gain = model_bringup(model, base)
-    band_error = abs(band - model_band)
-    note(f"entry band {band} (the logic's band search on this bench's survey), model's bring-up "
-         f"band {model_band} at {F_REF / 1e6:.0f} MHz: entry band error {band_error}")
+    note(f"entry band {band} (largest margin in frequency); the logic's band search on this "
+         f"bench's survey gives {band_logic}, the model's bring-up at {F_REF / 1e6:.0f} MHz "
+         f"{model_band}")
     gcode, g32 = gain_code(kvco, s_up, s_dn)
     note(f"pump at G = {G_NOM}: {s_up / 1e6:.2f} V/us UP, {s_dn / 1e6:.2f} V/us DN; g(32) = {g32:.4f}")
     note(f"G {gcode} from this bench's pump and tuning runs, {model_gain} from the model's "
          f"bring-up (its own calibration)")
     if not names:
         emit("g_code", gcode, "{:d}")
-        emit("entry_band_error", band_error, "{:d}")
     if not 1 <= gcode <= 63:
         raise BenchError(f"G = {gcode} for g = {G_TARGET} is outside 1..63 (cal_err)")
     g = g32 * gcode / G_NOM
@@ -1562,10 +1642,15 @@ def run(corner):
     settled, ph_a, times, errs = judge_settle(corner, t, w, cap)
     trim_lock = int(np.round(dict(zip(WAVES, w))["trim"][-1]))
     band_lock = end_band(corner, w)
-    residual = trim_residual(errs, flip, b, c)
+    # The residual is counted in the step the loop itself takes between the end code and the
+    # other code of the reversal: the charge runs' step at code 0 misstated it by up to half at
+    # ss (DR56), where the binary trim's steps are uneven.
+    step_loop, other = settle_step(corner, t, w, trim_lock, errs)
+    residual = residual_steps(errs, flip, step_loop)
     note(f"settling run at lock: band {band_lock}, trim {trim_lock} (entry {trim}), mean refr - fb "
-         f"{np.mean(errs) * 1e12:+.3f} ps, late flips at refr - fb {-flip * 1e12:+.3f} ps, trim "
-         f"step {abs(b / c) * 1e12:.3f} ps")
+         f"{np.mean(errs) * 1e12:+.3f} ps, late flips at refr - fb {-flip * 1e12:+.3f} ps; trim step "
+         f"{step_loop * 1e12:.3f} ps from code {other} in this run ({abs(b / c) * 1e12:.3f} ps in the "
+         f"charge runs, where the residual would read {trim_residual(errs, flip, b, c):.3f})")
     with open(os.path.join(d, "lock.txt"), "a") as f:
         f.write("".join(f"{k} {v if v is not None else 'none'}\n" for k, v in times.items()))
 
@@ -1573,9 +1658,21 @@ def run(corner):
     # against skew at those codes, and then the model's step on the bench's own fit (DR45, DR53).
     def model_step():
         c_sweep = sweep_charge(corner, netlist, sweep, vc_top, gcode, trim_lock)
+        path = os.path.join(corner.dir, "model_params.txt")
         params = model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim_lock,
-                              c_sweep, os.path.join(corner.dir, "model_params.txt"))
-        return model_tau(corner, model, params, band, gcode, trim_lock, vc_top)
+                              c_sweep, path)
+        tau_m, trim_m = model_tau(corner, model, params, band, gcode, trim_lock, vc_top)
+        if trim_m != trim_lock:
+            # The model's own TRIM walks to its own null, whose DN differs from the transistors'
+            # at their code, so the pulse gain is taken again at the model's code: the charge a
+            # second of skew at the operating point stays the swept one.
+            note(f"model: its TRIM ended on {trim_m} against the transistors' {trim_lock}; pulse "
+                 f"gain taken again at code {trim_m}")
+            params = model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim_m,
+                                  c_sweep, path)
+            tau_m, _ = model_tau(corner, model, params, band, gcode, trim_lock, vc_top,
+                                 tag="step_at_model_trim")
+        return tau_m
 
     jobs = [lambda: cycles_run(corner, netlist, band_lock, vc_top, gcode, trim_lock, g)]
     if not names:

@@ -170,17 +170,19 @@ def test_band_pick_takes_the_largest_margin():
     assert bench_loop.pick_band({(0, 0.125): 5e9, (0, 0.325): 6e9}) is None
 
 
-def test_band_pick_is_the_logics_count_margin_not_the_relative_one():
-    # margins of 128 counts in band 2 and 133.1 in band 5; by frequency ratio band 2 would win
+def test_logic_band_is_the_count_margin_not_the_relative_one():
+    # margins of 128 counts in band 2 and 133.1 in band 5; by frequency ratio band 2 wins
     # (ln 4.55/4 = 0.129 against ln 4.52/4 = 0.122)
     f = {(2, 0.125): 3.5e9, (2, 0.325): 4.55e9, (5, 0.125): 3.48e9, (5, 0.325): 4.52e9}
-    band, margin = bench_loop.pick_band(f)
+    band, margin = bench_loop.logic_band(f)
     assert band == 5 and margin == pytest.approx(1024 * 0.52 / 4, rel=1e-9)
-    f[(5, 0.325)] = 4.49e9
     assert bench_loop.pick_band(f)[0] == 2
+    f[(5, 0.325)] = 4.49e9
+    assert bench_loop.logic_band(f)[0] == 2
     # a tie keeps the slower band, which the search reaches first
     tie = {(6, 0.125): 3.5e9, (6, 0.325): 4.5e9, (1, 0.125): 3.5e9, (1, 0.325): 4.5e9}
-    assert bench_loop.pick_band(tie)[0] == 6
+    assert bench_loop.logic_band(tie)[0] == 6
+    assert bench_loop.logic_band({(0, 0.125): 5e9, (0, 0.325): 6e9}) is None
 
 
 # the stand-in switch
@@ -535,11 +537,11 @@ def test_deck_codes_read_back_and_refuse_a_missing_file(tmp_path):
         bench_loop.deck_codes(str(tmp_path))
 
 
-def test_osc_puts_fb_eight_cycles_after_the_injected_edge(tmp_path):
-    """The oscillator alone at 4.1 GHz, REF at 500 MHz: after ALIGN every window holds REF's edge,
-    fb rises 8 ring cycles after refr's previous edge (and the ring's lag of a few ps behind the
-    injection, the same each window), sel closes after both edges and fb falls after sel."""
-    deck = f"""* osc alone
+def osc_deck(params, tstop, vectors):
+    """The oscillator alone at 4.1 GHz with REF at 500 MHz, ALIGN released at 5.52 ns, its delay
+    parameters `params` (the subcircuit's defaults where empty), writing `vectors` to osc.dat."""
+    extra = "\n+ " + " ".join(f"{k}={v}" for k, v in params.items()) if params else ""
+    return f"""* osc alone
 .include {bench_loop.OSC}
 Vdd vdd 0 0.7
 Vss vss 0 0
@@ -548,18 +550,25 @@ Vvc vc 0 0.2
 Vrst rst_n 0 PWL(0 0 1n 0 1.01n 0.7)
 Valign align 0 PWL(0 0 1n 0 1.01n 0.7 5.52n 0.7 5.53n 0)
 Vinj inj_en 0 PWL(0 0 5.52n 0 5.53n 0.7)
-Xosc ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss osc f0=4.1e9 k1=5e9 k2=0 vm=0.2
+Xosc ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss osc f0=4.1e9 k1=5e9 k2=0 vm=0.2{extra}
 Csel sel 0 1f
 Cselr selr 0 1f
 Crefr refr 0 1f
 Cfb fb 0 1f
 Cdiv div_clk 0 1f
 .control
-tran 1p 30n 0 5p uic
-wrdata osc.dat v(refr) v(fb) v(sel) v(div_clk)
+tran 1p {tstop} 0 5p uic
+wrdata osc.dat {vectors}
 .endc
 .end
 """
+
+
+def test_osc_puts_fb_eight_cycles_after_the_injected_edge(tmp_path):
+    """The oscillator alone at 4.1 GHz, REF at 500 MHz: after ALIGN every window holds REF's edge,
+    fb rises 8 ring cycles after refr's previous edge (and the ring's lag of a few ps behind the
+    injection, the same each window), sel closes after both edges and fb falls after sel."""
+    deck = osc_deck({}, "30n", "v(refr) v(fb) v(sel) v(div_clk)")
     (tmp_path / "deck.sp").write_text(deck)
     import subprocess
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -622,29 +631,7 @@ def osc_edges(folder, params):
     rises and the first rise of fb, sel and div_clk after each, and sel's first fall (s)."""
     import subprocess
     import common
-    text = " ".join(f"{k}={v}" for k, v in params.items())
-    deck = f"""* osc alone
-.include {bench_loop.OSC}
-Vdd vdd 0 0.7
-Vss vss 0 0
-Vref ref 0 PULSE(0 0.7 0.49n 20p 20p 0.98n 2n)
-Vvc vc 0 0.2
-Vrst rst_n 0 PWL(0 0 1n 0 1.01n 0.7)
-Valign align 0 PWL(0 0 1n 0 1.01n 0.7 5.52n 0.7 5.53n 0)
-Vinj inj_en 0 PWL(0 0 5.52n 0 5.53n 0.7)
-Xosc ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss osc f0=4.1e9 k1=5e9 k2=0 vm=0.2
-+ {text}
-Csel sel 0 1f
-Cselr selr 0 1f
-Crefr refr 0 1f
-Cfb fb 0 1f
-Cdiv div_clk 0 1f
-.control
-tran 1p 20n 0 5p uic
-wrdata osc.dat v(ref) v(refr) v(fb) v(sel) v(div_clk)
-.endc
-.end
-"""
+    deck = osc_deck(params, "20n", "v(ref) v(refr) v(fb) v(sel) v(div_clk)")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "deck.sp"), "w") as f:
         f.write(deck)
@@ -686,3 +673,46 @@ def test_osc_moves_its_edges_by_the_fitted_delays(tmp_path):
     assert shift("sel", "refr") == pytest.approx(20e-12, abs=0.5e-12)
     assert shift("sel_f", "refr") == pytest.approx(30e-12, abs=0.5e-12)
     assert shift("div", "refr") == pytest.approx(40e-12, abs=0.5e-12)
+
+
+def held_codes(t, stretches):
+    """Trim pins from (start, end, code) stretches; between 160 and 188 ns the pins dither
+    between the two codes of `dither` two REF periods a code."""
+    trims = np.zeros(t.shape, dtype=int)
+    for start, end, code in stretches:
+        trims[(t >= start) & (t < end)] = code
+    return trims
+
+
+def test_loop_step_reads_the_other_code_of_the_reversal():
+    # refr - fb sits at +1.2 ps on 7, -0.2 ps on 8 and -1.6 ps on 9
+    period = 2e-9
+    t = np.arange(0, 300) * 0.5e-9
+    ref_r = np.arange(1, 75) * period
+    skew = {6: 2.6e-12, 7: 1.2e-12, 8: -0.2e-12, 9: -1.6e-12, 10: -3e-12}
+    errors = [-0.2e-12] * 5
+    dither = [(160e-9 + k * 4e-9, 162e-9 + k * 4e-9, 7) for k in range(7)] + \
+        [(162e-9 + k * 4e-9, 164e-9 + k * 4e-9, 8) for k in range(7)]
+    # down from 10 to 7, reversal on 7, ends on 8: the other code is 7, held last
+    down = held_codes(t, [(0, 40e-9, 10), (40e-9, 100e-9, 9), (100e-9, 160e-9, 7)] + dither
+                      + [(188e-9, 1, 8)])
+    # up from 6 to 9, then dither 8 and 9: the other code is 9
+    up = held_codes(t, [(0, 40e-9, 6), (40e-9, 100e-9, 7), (100e-9, 160e-9, 9)]
+                    + [(a, b, 9 if c == 7 else 8) for a, b, c in dither] + [(188e-9, 1, 8)])
+    for trims, other_code in ((down, 7), (up, 9)):
+        code_at = lambda x: int(trims[np.searchsorted(t, x) - 1])
+        fb_r = np.array([r - skew[code_at(r)] for r in ref_r])
+        step, other = bench_loop.loop_step(t, trims, ref_r, fb_r, 8, errors)
+        assert other == other_code and step == pytest.approx(1.4e-12)
+    assert bench_loop.residual_steps([-0.2e-12], 0.125e-12, 1.4e-12) == pytest.approx(0.075 / 1.4)
+    assert bench_loop.residual_steps([-0.2e-12], 0.125e-12, 0.7e-12) == pytest.approx(0.075 / 0.7)
+
+
+def test_loop_step_refuses_a_run_that_never_held_a_neighbour():
+    t = np.arange(0, 100) * 0.5e-9
+    trims = np.full(t.shape, 8)
+    ref_r = np.arange(1, 25) * 2e-9
+    with pytest.raises(BenchError):
+        bench_loop.loop_step(t, trims, ref_r, ref_r + 0.1e-12, 8, [-0.1e-12])
+    with pytest.raises(BenchError):
+        bench_loop.residual_steps([-0.1e-12], 0.125e-12, 0.0)

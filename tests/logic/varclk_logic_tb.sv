@@ -1062,6 +1062,15 @@ module varclk_logic_tb;
 
   // The trim exactly on its null: no leakage, no DN offset and no arbiter offset, trim 0. The
   // odd TRIM_N leaves no tie, so TRIM ends and locks.
+  // the trim cases' bring-up code and pump and arbiter parameters, put back
+  task automatic restore_trim_case(input logic [5:0] trim_saved, input real leakage,
+                                   input real offset, input real late_offset);
+    trim_500 = trim_saved;
+    CP_LEAKAGE = leakage;
+    CP_DN_OFFSET = offset;
+    PFD_LATE_OFFSET = late_offset;
+  endtask
+
   task automatic trim_on_null();
     bit reached;
     real leakage = CP_LEAKAGE;
@@ -1080,10 +1089,7 @@ module varclk_logic_tb;
           $sformatf("trim ended at %0d, not within one LSB of its null 0", $signed(trim)));
     note($sformatf("trim 0 to %0d, %0d decisions", $signed(trim), dut.u_seq.decisions));
     end_scenario();
-    trim_500 = trim_saved;
-    CP_LEAKAGE = leakage;
-    CP_DN_OFFSET = offset;
-    PFD_LATE_OFFSET = late_offset;
+    restore_trim_case(trim_saved, leakage, offset, late_offset);
   endtask
 
   // late forced as a fraction of its samples by trim code: TRIM must end on the code of the two
@@ -1169,10 +1175,7 @@ module varclk_logic_tb;
                      start, $signed(trim), $signed(trim) - null_code, skew_ps));
     end
     end_scenario();
-    trim_500 = trim_saved;
-    CP_LEAKAGE = leakage;
-    CP_DN_OFFSET = offset;
-    PFD_LATE_OFFSET = late_offset;
+    restore_trim_case(trim_saved, leakage, offset, late_offset);
   endtask
 
   task automatic ref_step_at_lock();
