@@ -40,5 +40,28 @@ turns of attempt 1 give g of about 0.3, 0.2 and 0.5 at tt, ss and ff. Attempt 2 
 
 In a noiseless run the half-step decision resolves the null to within 0.01 to 0.03 step of the
 midpoint at tt and ss and 0.09 at ff in the model, so the row can still miss by that much when
-the loop's null falls that close to the middle of a step. The loop bench's own residual with
-attempt 2 is not measured yet.
+the loop's null falls that close to the middle of a step.
+
+## 4. On transistors
+
+The loop bench ran with attempt 2 in its settling run. Until then the residual was counted in the
+step of the charge runs (the pump's charge a trim step over its charge a second of skew, from
+codes −8, 0 and +8 at 0 and 1 ps). That step misses the binary trim's uneven steps, which the
+review had found 1.43 against 0.92 ps at ss (DR56), so the bench now counts the residual in the
+step that the settling run itself shows between its end code and the other code of the reversal
+(the mean refr − fb at the end of the stretch that TRIM held that code, before its half-step
+decision), and prints the other figure in its log. The table gives both, at tt / ss / ff.
+
+| Run | Bands | End code, other code | Step in the run | Residual in the run's step | Residual in the charge runs' step |
+|---|---|---|---|---|---|
+| development run of 22:34 on 2026-12-25 (commit 342189f; the run's-step figures read from its records at 23:39) | 4 / 2 / 5 | −3, −4 / −6, −7 / 8, 7 | 0.592 / 1.121 / 0.257 ps | 0.197 / 0.556 / 1.126 | 0.146 / 0.792 / 0.382 |
+| development run of 23:40 on 2026-12-25 | 3 / 1 / 5 | RUN3_CODES | RUN3_STEP | RUN3_RES | RUN3_CHG |
+
+At ff the two codes are 7 and 8, the trim's major carry, and the loop's step between them is 0.26
+ps, a third of the charge runs' mean step. TRIM read late at 8 (refr − fb −0.164 ps) and early at
+7 (+0.093 ps), and its half-step decision at their mean (about −0.04 ps) read early, so in the
+closed loop late turns between −0.164 and −0.04 ps, 0.17 to 0.29 ps from the +0.125 ps of the PFD
+bench that the residual is counted from. The figure's reference, as large as that step, sets the
+ff residual, not the trim's choice. At ss the null lay 0.06 step from the middle of the step,
+inside the half-step decision's bias. The row stays pending.
+
