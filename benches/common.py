@@ -172,9 +172,14 @@ def run(corner, tag, body, control, tstop=None, netlist=None, timeout=3600):
     try:
         with core_slot():
             started = time.time()
-            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
-                               timeout=timeout)
-            seconds = time.time() - started
+            # start and end in the bench's log, so that a run can be followed while it lasts
+            note(f"run {tag} started")
+            try:
+                p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True,
+                                   timeout=timeout)
+            finally:
+                seconds = time.time() - started
+                note(f"run {tag} ended after {seconds:.0f} s")
     except subprocess.TimeoutExpired:
         raise BenchError(f"{tag}: ngspice did not finish within {timeout} s")
     # the run's own seconds in its core slot, for the bench-time tables

@@ -183,3 +183,38 @@ def test_low_priority_yields_to_ordinary_waiters(tmp_path, monkeypatch):
     # a waiting low-priority run leaves no flag, so it holds back nobody
     monkeypatch.setattr(common, "PRIORITY", common.NORMAL)
     assert not common._waiting_above(common.NORMAL)
+
+
+# ---- run notes ----
+
+class FakeCorner:
+    name = "tt"
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def __init__(self, folder):
+        self.dir = str(folder)
+
+
+def test_run_notes_its_start_and_end(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(common, "SLOTS", str(tmp_path / "slots"))
+    monkeypatch.setattr(common, "CORES", 1)
+    done = lambda *a, **k: common.subprocess.CompletedProcess(a, 0, common.DONE + "\n", "")
+    monkeypatch.setattr(common.subprocess, "run", done)
+    common.run(FakeCorner(tmp_path), "pulse", "R1 a 0 1k", "op")
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "# run pulse started"
+    assert out[1].startswith("# run pulse ended after ") and out[1].endswith(" s")
+    assert (tmp_path / "pulse" / "seconds.txt").exists()
+
+
+def test_run_notes_its_end_when_ngspice_times_out(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(common, "SLOTS", str(tmp_path / "slots"))
+    monkeypatch.setattr(common, "CORES", 1)
+
+    def late(*a, **k):
+        raise common.subprocess.TimeoutExpired(a, 1)
+    monkeypatch.setattr(common.subprocess, "run", late)
+    with pytest.raises(common.BenchError):
+        common.run(FakeCorner(tmp_path), "pulse", "R1 a 0 1k", "op", timeout=1)
+    assert capsys.readouterr().out.splitlines()[-1].startswith("# run pulse ended after ")
