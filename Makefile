@@ -18,9 +18,25 @@ netlist/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym tools/netlist.py
 DEMO_RUN := build/signoff/varclk.sim.loop/spec/loop/tt
 DEMO_FIGURES := locked phase_locked dj_pp_ps power_mw g_code
 
+# the bench's progress notes: each simulator run's start and end, the transients' steps, its time
+PROGRESS := ^\# (run [^ ]+ (started|ended)|.* of one core at a |.*stalled|operating point and logic ready|bench [a-z_0-9]+ took|bench time:)
+
+# sim_followed BENCH,CORNER: signoff sim, with the progress notes of the bench's command log shown
+# while it runs, because signoff sim prints nothing but its table, at the end. Its exit code is left
+# in status, and its own output follows the notes.
+define sim_followed
+rm -f build/signoff/varclk.sim.$(1)/spec/$(1)/$(2)/command.log; mkdir -p build; \
+signoff sim signoff/varclk.toml $(1) --corner $(2) > build/sim_$(1)_$(2).txt 2>&1 & sim=$$!; \
+tail -n +1 -F --pid=$$sim build/signoff/varclk.sim.$(1)/spec/$(1)/$(2)/command.log 2>/dev/null | \
+  grep --line-buffered -E '$(PROGRESS)' | \
+  while IFS= read -r line; do echo "$$(date +%H:%M:%S)  $(1) $(2): $${line#\# }"; done; \
+status=0; wait $$sim || status=$$?; cat build/sim_$(1)_$(2).txt
+endef
+
 demo:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r tools/requirements-plots.txt
-	@rm -f $(DEMO_RUN)/command.log; status=0; signoff sim signoff/varclk.toml loop --corner tt || status=$$?; \
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check \
+	  --root-user-action=ignore -r tools/requirements-plots.txt
+	@$(call sim_followed,loop,tt); \
 	for f in $(DEMO_FIGURES); do \
 	  grep -q "^$$f = " $(DEMO_RUN)/command.log 2>/dev/null || \
 	    { echo "demo: the loop bench printed no $$f (signoff exit $$status): see $(DEMO_RUN)/command.log"; exit 1; }; \
