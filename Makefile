@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,netlist/%.spice,$(SCH))
 
-.PHONY: netlists demo test signoff pending tests plots params
+.PHONY: netlists demo test signoff pending tests plots params loop-steps
 
 netlists: $(NETLISTS)
 
@@ -67,6 +67,27 @@ params:
 	    echo "# The logic's testbench loads this set, and the model bench prints its drift from a new fit."; echo; \
 	    sed '1,/^$$/d' $(MODEL_RUN)/$$c/params.txt; } > model/params/$$c.txt; \
 	done
+
+# loop-steps: the loop bench's transistor run at every corner rerun at maximum steps of 1.25, 1.0
+# and 0.75 ps, and the table doc/attempts/loop_steps.md (outside CI). LOOP_RUNS holds the bench's
+# corner folders (those of a CI run are build/signoff/varclk/spec/loop). A corner without its
+# transistor run gets the loop bench first, in an output folder of its own, because signoff sim
+# empties its output folder and one folder takes one run at a time.
+LOOP_RUNS ?= build/signoff/varclk.sim.loop/spec/loop
+LOOP_STEPS := build/loop_steps
+CORNERS := tt ss ff
+
+loop-steps:
+	@mkdir -p $(LOOP_STEPS); runs=""; \
+	for c in $(CORNERS); do \
+	  if ls $(LOOP_RUNS)/$$c/cycles_s*/cycles.json >/dev/null 2>&1; then runs="$$runs $(LOOP_RUNS)/$$c"; continue; fi; \
+	  echo "loop-steps: no transistor run at $$c in $(LOOP_RUNS), so the loop bench runs first ($(LOOP_STEPS)/bench_$$c)"; \
+	  signoff sim signoff/varclk.toml loop --corner $$c --out $(LOOP_STEPS)/bench_$$c \
+	    > $(LOOP_STEPS)/bench_$$c.txt 2>&1 & \
+	  runs="$$runs $(LOOP_STEPS)/bench_$$c/spec/loop/$$c"; \
+	done; \
+	wait; \
+	$(PYTHON) tools/loop_steps.py --out $(LOOP_STEPS) --doc doc/attempts/loop_steps.md $$runs
 
 # signoff counts each bench as one core and gives each planted fault its share of -j. The benches'
 # simulator processes take the machine's core slots (benches/common.py, VARCLK_CORES), so signoff
