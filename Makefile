@@ -72,8 +72,10 @@ params:
 # and 0.75 ps, and the table doc/attempts/loop_steps.md (outside CI). LOOP_RUNS holds the bench's
 # corner folders (those of a CI run are build/signoff/varclk/spec/loop). A corner without its
 # transistor run gets the loop bench first, in an output folder of its own, because signoff sim
-# empties its output folder and one folder takes one run at a time.
+# empties its output folder and one folder takes one run at a time. LOOP_CIRCUITS names the runs'
+# circuits where LOOP_RUNS holds copies of the bench's folders, whose decks include the copies.
 LOOP_RUNS ?= build/signoff/varclk.sim.loop/spec/loop
+LOOP_CIRCUITS ?=
 LOOP_STEPS := build/loop_steps
 CORNERS := tt ss ff
 
@@ -87,7 +89,8 @@ loop-steps:
 	  runs="$$runs $(LOOP_STEPS)/bench_$$c/spec/loop/$$c"; \
 	done; \
 	wait; \
-	$(PYTHON) tools/loop_steps.py --out $(LOOP_STEPS) --doc doc/attempts/loop_steps.md $$runs
+	$(PYTHON) tools/loop_steps.py --out $(LOOP_STEPS) --doc doc/attempts/loop_steps.md \
+	  $(if $(LOOP_CIRCUITS),--circuits "$(LOOP_CIRCUITS)") $$runs
 
 # signoff counts each bench as one core and gives each planted fault its share of -j. The benches'
 # simulator processes take the machine's core slots (benches/common.py, VARCLK_CORES), so signoff

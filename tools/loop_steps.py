@@ -333,7 +333,7 @@ def spreads(records):
     return lines
 
 
-def document(sources, records, generated, commit):
+def document(sources, records, generated, commit, circuits=None):
     runs = sorted(records, key=lambda r: (-r.step, corner_order(r.corner)))
     reruns = [r for r in records if not r.own]
     when = (f"Its reruns started from {clock(min(r.started for r in reruns))} to "
@@ -358,10 +358,11 @@ def document(sources, records, generated, commit):
     for s in sorted(sources, key=lambda s: corner_order(s.info["corner"])):
         i = s.info
         top = top_of(s.deck)
+        origin = circuits or ("commit " + commit_of(top) if top else "top not found in the deck")
         out.append(f"| {i['corner']} | {i['vdd']:.4g} | {i['band']} | {i['gcode']} | {i['trim']} | "
                    f"{i['vc_start']:.4f} | {i['step'] * 1e12:.2f} | "
                    f"{clock(os.path.getmtime(os.path.join(s.folder, 'cycles.dat')))} | "
-                   f"{'commit ' + commit_of(top) if top else 'top not found in the deck'} |")
+                   f"{origin} |")
     out += ["", "## 2. Figures against the step", "",
             "The following table gives every run. REF to fb is the mean and the largest of refr - fb "
             "over the judged cycles. CPU time is ngspice's own for a rerun, and for the bench's own run "
@@ -395,6 +396,8 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", metavar="CORNER_RUN")
     parser.add_argument("--out", default=os.path.join("build", "loop_steps"))
     parser.add_argument("--doc", default=os.path.join("doc", "attempts", "loop_steps.md"))
+    parser.add_argument("--circuits", help="where the runs' circuits come from, for copies of the "
+                        "bench's folders (default: the commit of the tree holding the deck's top)")
     args = parser.parse_args(argv)
     commit = commit_of(ROOT)
 
@@ -425,7 +428,7 @@ def main(argv=None):
               + (record.failure or f"tau {record.tau * 1e9:.3f} ns, DJ {record.dj:.3f} ps, "
                  f"power {record.power:.4f} mW, CPU {record.cpu:.0f} s"), flush=True)
 
-    text = document(sources, own + records, time.time(), commit)
+    text = document(sources, own + records, time.time(), commit, args.circuits)
     os.makedirs(os.path.dirname(os.path.abspath(args.doc)), exist_ok=True)
     with open(args.doc, "w") as f:
         f.write(text)
