@@ -336,8 +336,10 @@ def spreads(records):
 def document(sources, records, generated, commit, circuits=None):
     runs = sorted(records, key=lambda r: (-r.step, corner_order(r.corner)))
     reruns = [r for r in records if not r.own]
-    when = (f"Its reruns started from {clock(min(r.started for r in reruns))} to "
-            f"{clock(max(r.started for r in reruns))}" if reruns else "It made no rerun")
+    first, last = (clock(min(r.started for r in reruns)), clock(max(r.started for r in reruns))) \
+        if reruns else (None, None)
+    when = ("It made no rerun" if not reruns else f"Its reruns started at {first}" if first == last
+            else f"Its reruns started from {first} to {last}")
     out = ["<!-- ------------------------------------------------------------------",
            "     loop_steps.md: transistor run against its time step",
            "     ------------------------------------------------------------------ -->", "",
