@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,netlist/%.spice,$(SCH))
 
-.PHONY: netlists demo test signoff pending tests plots params
+.PHONY: netlists demo test signoff pending tests plots params loop-steps
 
 netlists: $(NETLISTS)
 
@@ -18,9 +18,25 @@ netlist/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym tools/netlist.py
 DEMO_RUN := build/signoff/varclk.sim.loop/spec/loop/tt
 DEMO_FIGURES := locked phase_locked dj_pp_ps power_mw g_code
 
+# the bench's progress notes: each simulator run's start and end, the transients' steps, its time
+PROGRESS := ^\# (run [^ ]+ (started|ended)|.* of one core at a |.*stalled|operating point and logic ready|bench [a-z_0-9]+ took|bench time:)
+
+# sim_followed BENCH,CORNER: signoff sim, with the progress notes of the bench's command log shown
+# while it runs, because signoff sim prints nothing but its table, at the end. Its exit code is left
+# in status, and its own output follows the notes.
+define sim_followed
+rm -f build/signoff/varclk.sim.$(1)/spec/$(1)/$(2)/command.log; mkdir -p build; \
+signoff sim signoff/varclk.toml $(1) --corner $(2) > build/sim_$(1)_$(2).txt 2>&1 & sim=$$!; \
+tail -n +1 -F --pid=$$sim build/signoff/varclk.sim.$(1)/spec/$(1)/$(2)/command.log 2>/dev/null | \
+  grep --line-buffered -E '$(PROGRESS)' | \
+  while IFS= read -r line; do echo "$$(date +%H:%M:%S)  $(1) $(2): $${line#\# }"; done; \
+status=0; wait $$sim || status=$$?; cat build/sim_$(1)_$(2).txt
+endef
+
 demo:
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r tools/requirements-plots.txt
-	@rm -f $(DEMO_RUN)/command.log; status=0; signoff sim signoff/varclk.toml loop --corner tt || status=$$?; \
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check \
+	  --root-user-action=ignore -r tools/requirements-plots.txt
+	@$(call sim_followed,loop,tt); \
 	for f in $(DEMO_FIGURES); do \
 	  grep -q "^$$f = " $(DEMO_RUN)/command.log 2>/dev/null || \
 	    { echo "demo: the loop bench printed no $$f (signoff exit $$status): see $(DEMO_RUN)/command.log"; exit 1; }; \
@@ -51,6 +67,30 @@ params:
 	    echo "# The logic's testbench loads this set, and the model bench prints its drift from a new fit."; echo; \
 	    sed '1,/^$$/d' $(MODEL_RUN)/$$c/params.txt; } > model/params/$$c.txt; \
 	done
+
+# loop-steps: the loop bench's transistor run at every corner rerun at maximum steps of 1.25, 1.0
+# and 0.75 ps, and the table doc/attempts/loop_steps.md (outside CI). LOOP_RUNS holds the bench's
+# corner folders (those of a CI run are build/signoff/varclk/spec/loop). A corner without its
+# transistor run gets the loop bench first, in an output folder of its own, because signoff sim
+# empties its output folder and one folder takes one run at a time. LOOP_CIRCUITS names the runs'
+# circuits where LOOP_RUNS holds copies of the bench's folders, whose decks include the copies.
+LOOP_RUNS ?= build/signoff/varclk.sim.loop/spec/loop
+LOOP_CIRCUITS ?=
+LOOP_STEPS := build/loop_steps
+CORNERS := tt ss ff
+
+loop-steps:
+	@mkdir -p $(LOOP_STEPS); runs=""; \
+	for c in $(CORNERS); do \
+	  if ls $(LOOP_RUNS)/$$c/cycles_s*/cycles.json >/dev/null 2>&1; then runs="$$runs $(LOOP_RUNS)/$$c"; continue; fi; \
+	  echo "loop-steps: no transistor run at $$c in $(LOOP_RUNS), so the loop bench runs first ($(LOOP_STEPS)/bench_$$c)"; \
+	  signoff sim signoff/varclk.toml loop --corner $$c --out $(LOOP_STEPS)/bench_$$c \
+	    > $(LOOP_STEPS)/bench_$$c.txt 2>&1 & \
+	  runs="$$runs $(LOOP_STEPS)/bench_$$c/spec/loop/$$c"; \
+	done; \
+	wait; \
+	$(PYTHON) tools/loop_steps.py --out $(LOOP_STEPS) --doc doc/attempts/loop_steps.md \
+	  $(if $(LOOP_CIRCUITS),--circuits "$(LOOP_CIRCUITS)") $$runs
 
 # signoff counts each bench as one core and gives each planted fault its share of -j. The benches'
 # simulator processes take the machine's core slots (benches/common.py, VARCLK_CORES), so signoff
