@@ -850,10 +850,11 @@ def loop_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, top, 
 # ("timestep too small", as the whole loop did at ff) at 5 and 4 ps and passed it at 3.5 and 3 ps.
 SETTLE_STEPS = (3.5e-12, 3e-12, 2.5e-12, 2e-12, 1.5e-12, 1.25e-12)
 # The first step tried at each process corner is the one that passed in the clean-clone CI runs of
-# 10:36 and 16:19 on 2026-12-24: ff stalled at 3.5, 3 and 2.5 ps and passed at 2 ps (469 s of
-# retries at 10:36, 1236 s in all at 16:19), tt stalled at 3.5 ps and passed at 3 ps, ss passed at
-# 3.5 ps. The steps after it are still tried after a stall.
-SETTLE_FIRST = {"tt": 3e-12, "ss": 3.5e-12, "ff": 2e-12}
+# 10:36 and 16:19 on 2026-12-24 (ss 3.5 ps, ff 2 ps after stalls at 3.5, 3 and 2.5 ps), and at tt
+# the one that passed in the development runs of 22:34 and 23:40 on 2026-12-25, where the settling
+# run with the half-step trim stalled at 3 ps (154.61 and 164.61 ns) and passed at 2.5 ps. The
+# steps after it are still tried after a stall.
+SETTLE_FIRST = {"tt": 2.5e-12, "ss": 3.5e-12, "ff": 2e-12}
 OSC_PORTS = "ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss"
 OSC_OUT = ("tap1", "tap2", "tap3", "tap4", "fbd")
 
@@ -1162,7 +1163,10 @@ def read_waves(path, n):
     """wrdata with one time column: (t, [n columns])."""
     if not os.path.exists(path):
         raise BenchError(f"no waveform file {path}")
-    a = np.loadtxt(path)
+    try:
+        a = np.loadtxt(path)
+    except ValueError as e:
+        raise BenchError(f"waveform file {path} is garbled ({e})")
     if a.ndim != 2 or a.shape[1] != n + 1 or a.shape[0] < 100:
         raise BenchError(f"waveform file {path} is not {n} vectors over time")
     return a[:, 0], [a[:, 1 + k] for k in range(n)]

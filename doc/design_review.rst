@@ -788,7 +788,11 @@ of that commit and the pump simulated at one crossing. The loop bench runs named
      - Every corner at 1.25 ps, and ``make loop-steps`` reruns the transistor run's own deck at
        1.25, 1.0 and 0.75 ps and tables τ, DJ, power and CPU time.
      - ``tests/test_bench_loop.py`` (1.25 ps at every corner), ``doc/attempts/loop_steps.md``
-     - STEPS_DR54
+     - met: every corner runs at 1.25 ps. The table of ``make loop-steps`` (reruns of the development
+       run of 22:34 on 2026-12-25, at the logic's bands) gives τ 5.931 / 6.003 / 6.044 ns at tt,
+       5.102 / 5.106 / 5.102 ns at ss and 5.344 / 5.409 / 5.435 ns at ff at 1.25 / 1.0 / 0.75 ps, DJ
+       within 4.3 % and power within 0.07 %. τ rises by 1.9 % at tt and 1.7 % at ff towards the finer
+       steps, which the 20 % of ``model_agreement`` and the 5 % of ``loop_gain_match`` must hold
    * - DR55
      - The pump's dump follower lets go at large trim codes: at ss −20 °C, 0.665 V, R and C
        −20 %, G 63, dump sits 11 to 134 mV below vc at code +31 and 64 to 162 mV above it at −32.

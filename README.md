@@ -209,7 +209,7 @@ first sample, and TRIM_N and LOCK_N are 3. The run ends 22.5 REF cycles after th
 gives the lock flag, REF to fb over the 20 cycles after it, the row `loop_trim_residual` (refr − fb
 at lock against the skew at which `late` flips, in trim steps) and its lock vc. ngspice stalls it
 at some maximum steps at fixed times ("timestep too small"), so it starts at the step each process
-corner passed at (3, 3.5 and 2 ps at tt, ss and ff) and a run that stalls is run again at the next
+corner passed at (2.5, 3.5 and 2 ps at tt, ss and ff) and a run that stalls is run again at the next
 step of a list that ends at 1.25 ps (`doc/failures.md`, section 11).
 
 The transistor run then starts in lock on the whole top, every block as transistors, with the

@@ -24,9 +24,10 @@ not scale with G.
 At ss the transistors' loop is faster than both the model and the block estimate, by 16 to 20 %,
 at both bands that the bench has entered in (table below). That share is not in the pump's charge,
 whose fb-first half (the side the relaxation passes through) is the smaller one at ss (14.81
-against 17.44 aC/ps at code −6, G 43). The cause is not found. The injection's share of the
-correction (DR52: the window opens 28 to 35 ps before REF's edge at ss) and the transistor run's
-own time step (DR54, `make loop-steps`) are the next things to separate.
+against 17.44 aC/ps at code −6, G 43). The transistor run's time step is not the cause: its
+deck rerun at 1.0 and 0.75 ps read τ 5.106 and 5.102 ns against 5.102 ns at 1.25 ps
+(`doc/attempts/loop_steps.md`). The cause is not found. The injection's share of the correction
+(DR52: the window opens 28 to 35 ps before REF's edge at ss) is the next thing to separate.
 
 ## 2. Attempts
 
