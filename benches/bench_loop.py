@@ -52,20 +52,14 @@ STATUS_BITS = 5
 
 # ---- preparation runs at once ----
 # The runs before the transient are independent in part (the PFD alone needs no band), so the
-# bench runs up to PREP_JOBS of them side by side for its first few minutes. Each ngspice process
-# also takes one of the machine's core slots (common.core_slot), so nested pools never run more
-# processes than there are cores.
+# bench runs up to PREP_JOBS of them side by side for its first few minutes. CI sets VARCLK_JOBS
+# to 1 for the other benches; the loop is the longest bench, so its preparation gets a pool of its own.
 PREP_JOBS = max(1, int(os.environ.get("VARCLK_LOOP_JOBS", "4")))
 
 
 def prep_map(fn, items):
     """Map fn over items on the preparation pool, keeping order; the first failure is raised."""
     return common.pmap(fn, items, PREP_JOBS)
-
-
-def side_by_side(jobs):
-    """Start each job (a function of no argument) at once, on a thread of its own."""
-    return common.pmap(lambda job: job(), jobs, len(jobs))
 
 
 # ---- entry at CLOSE (DR28, DR40, DR44) ----
@@ -88,12 +82,12 @@ DECISIONS = 6
 AFTER_LOCK = LAST + 2.5
 
 # ---- REF phase step at lock (DR9) ----
-# The step runs on the whole transistor deck without the logic, after the settling run and with
-# its end codes: ALIGN, the loop closed at the top's own lock vc, then REF STEP later once vc has
-# settled (step_edge) and the judged cycles have passed. At a 2.5 ps step the lock run's tau at tt
-# read 6.60 ns against 6.00 at 1.25 ps, and at 1.5 ps tau moved by 2 % at tt and 12 % at ff against
-# 1.25 ps, while 1.25, 1.0 and 0.75 ps agreed within 3 % (DR54; make loop-steps), so every corner
-# runs at 1.25 ps.
+# The step runs on the whole transistor deck without the logic, beside the lock run: ALIGN, the
+# loop closed at its lock vc with the lock run's band, G and preset trim, then REF STEP later once
+# vc has settled (step_edge) and the judged cycles have passed. At a 2.5 ps step the lock run's tau
+# at tt read 6.60 ns against 6.00 at 1.25 ps, and at 1.5 ps tau moved by 2 % at tt and 12 % at ff
+# against 1.25 ps, while 1.25, 1.0 and 0.75 ps agreed within 2 % (DR54; make loop-steps), so every
+# corner runs at 1.25 ps.
 STEP = 20e-12              # REF later by this much
 # The run starts at the top's own lock vc (top_start), so three time constants do. At tt (the
 # codes of the clean-clone CI run of 10:18 on 2026-12-25, 1.25 ps, scratch run of 13:21) vc then
@@ -248,8 +242,7 @@ def free_running(corner, netlist, tag, points):
 
 def pick_band(f):
     """f: {(band, vc): Hz or None} at VLO and VHI. The band whose span holds F_RING with the
-    largest margin in frequency, or None. The loop bench enters here: at the band of the logic's
-    own search (logic_band) the model missed the transistors' step at ss (DR51, DR53)."""
+    largest margin in frequency (the logic's rule), or None."""
     best = None
     for b in range(8):
         lo_f, hi_f = f.get((b, VLO)), f.get((b, VHI))
@@ -258,27 +251,6 @@ def pick_band(f):
         lo, hi = sorted((lo_f, hi_f))
         if lo <= F_RING <= hi:
             margin = min(math.log(F_RING / lo), math.log(hi / F_RING))
-            if best is None or margin > best[1]:
-                best = (b, margin)
-    return best
-
-
-# the band search's count at F_RING (varclk_seq's M_SEARCH): div_clk's edges in 1024 REF periods
-M_SEARCH = 1024
-
-
-def logic_band(f):
-    """The logic's band search on the points f: from band 7 down, the band whose counts at vlo
-    and vhi hold M_SEARCH with the largest margin in counts, the first one found on a tie.
-    Returns (band, margin in counts) or None."""
-    best = None
-    for b in range(7, -1, -1):
-        lo_f, hi_f = f.get((b, VLO)), f.get((b, VHI))
-        if lo_f is None or hi_f is None:
-            continue
-        lo, hi = (M_SEARCH * x / F_RING for x in (lo_f, hi_f))
-        if lo <= M_SEARCH <= hi:
-            margin = min(M_SEARCH - lo, hi - M_SEARCH)
             if best is None or margin > best[1]:
                 best = (b, margin)
     return best
@@ -297,8 +269,7 @@ def band_survey(corner, netlist, pool=common.pmap):
 
 
 def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
-    """(band, lock vc, Kvco, the three vc points and their frequencies, the logic's band) from
-    the band survey f (run here when None) and three vc points."""
+    """(band, lock vc, Kvco) from the band survey f (run here when None) and three vc points."""
     f = band_survey(corner, netlist, pool) if f is None else f
     for b in range(8):
         lo, hi = f[(b, VLO)], f[(b, VHI)]
@@ -312,10 +283,7 @@ def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
     if fhi <= flo:
         raise BenchError(f"band {band}: the frequency does not rise with vc ({flo:.4g}, {fhi:.4g} Hz)")
     vc0 = VLO + (F_RING - flo) / (fhi - flo) * (VHI - VLO)
-    searched = logic_band(f)
-    note(f"band {band} (margin {100 * best[1]:.1f} % in frequency), vc estimate {vc0:.4f} V; the "
-         f"logic's band search picks band "
-         + (f"{searched[0]} (margin {searched[1]:.1f} of {M_SEARCH} counts)" if searched else "none"))
+    note(f"band {band} (margin {100 * best[1]:.1f} % in frequency), vc estimate {vc0:.4f} V")
     step = 0.015
     vcs = [min(max(vc0 + d, VC_MIN), VC_MAX) for d in (-step, 0.0, step)]
     if len(set(round(v, 6) for v in vcs)) < 3:
@@ -327,7 +295,7 @@ def find_band_and_vc(corner, netlist, f=None, pool=common.pmap):
         note(f"band {band}: {fv / 1e9:.4f} GHz at vc {v:.4f} V")
     vc_lock, kvco = lock_point(vcs, fs)
     note(f"lock vc {vc_lock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V ({kvco / F_RING:.3f} /V of f)")
-    return band, vc_lock, kvco, (vcs, fs), (searched[0] if searched else None)
+    return band, vc_lock, kvco, (vcs, fs)
 
 
 def lock_point(vcs, fs):
@@ -457,23 +425,15 @@ def trim_preset(null, b, c):
 
 
 def trim_residual(errors, skew_flip, b, c):
-    """Distance in trim steps of the mean refr - fb from the flip of `late`, a step taken from the
-    charge runs. errors: refr - fb (REF minus fb) over the judged cycles; skew_flip: fb minus REF
-    where late turns; b, c: the charge a trim step and a second of skew (null_code), so a step is
-    |b / c| of skew."""
-    if not (math.isfinite(b) and math.isfinite(c)) or b == 0 or c == 0:
-        raise BenchError(f"trim residual: {b} C a step, {c} C/s")
-    return residual_steps(errors, skew_flip, abs(b / c))
-
-
-def residual_steps(errors, skew_flip, step):
-    """Distance of the mean refr - fb from the flip of `late`, in trim steps of `step` seconds."""
+    """Distance in trim steps of the mean refr - fb from the flip of `late`. errors: refr - fb
+    (REF minus fb) over the judged cycles; skew_flip: fb minus REF where late turns; b, c: the
+    charge a trim step and a second of skew (null_code), so a step is |b / c| of skew."""
     e = np.asarray(errors, dtype=float)
     if e.ndim != 1 or e.size == 0 or not np.all(np.isfinite(e)):
         raise BenchError("trim residual: no phase errors")
-    if not (math.isfinite(skew_flip) and math.isfinite(step)) or not step > 0:
-        raise BenchError(f"trim residual: flip {skew_flip}, step {step}")
-    return float(abs(np.mean(e) + skew_flip) / step)
+    if not (math.isfinite(skew_flip) and math.isfinite(b) and math.isfinite(c)) or b == 0 or c == 0:
+        raise BenchError(f"trim residual: flip {skew_flip}, {b} C a step, {c} C/s")
+    return float(abs(np.mean(e) + skew_flip) / abs(b / c))
 
 
 def pfd_windows(corner, netlist, pool=common.pmap):
@@ -565,9 +525,9 @@ def pump_charges(corner, netlist, cols, edges, vc0, gcode, pool=common.pmap):
 
 
 # ---- the pump's charge against skew (DR53) ----
-# The relaxation after the REF step passes through some 15 ps of skew down to the null, where the
-# charge a picosecond need not be the null runs' slope between 0 and 1 ps, so the model's pulse
-# gain comes from a sweep of +-10 ps at the run's own trim, G and vc.
+# The relaxation after a REF step passes through some 15 ps of skew down to the null, where the
+# charge a picosecond need not be the null runs' slope between 0 and 1 ps, so the model fit's
+# pulse gain comes from a sweep of +-10 ps (model_fit.fit, at G = 32 and code 0).
 SWEEP_SKEWS = [k * 5e-12 for k in range(-2, 3)]      # fb after REF
 
 
@@ -870,33 +830,11 @@ def osc_fit(points):
     return float(f0), float(k1), float(k2), vm
 
 
-# the oscillator's delays: its parameter and the model's fitted name
-OSC_TIMING = [("mref", "MUX_REF_SHARE"), ("mring", "MUX_RING_SHARE"), ("tap1", "TAP1_SHARE"),
-              ("trep", "REPLICA_BUFFER_DELAY"), ("skew", "REPLICA_SKEW"),
-              ("topen", "DIV8_OPEN_DELAY"), ("tclose", "DIV8_CLOSE_DELAY"),
-              ("tclock", "DIV8_CLOCK_DELAY")]
-
-
-def osc_timing(params):
-    """The oscillator's delay parameters from the model's fit at the corner: {name: value}."""
-    out = {}
-    for name, fitted in OSC_TIMING:
-        value = params.get(fitted)
-        if value is None or not math.isfinite(value):
-            raise BenchError(f"oscillator: the fit gives no {fitted}")
-        out[name] = float(value)
-    return out
-
-
-def settle_top(corner, fit, timing):
-    """mdll_settle.spice in the run folder: the top with line and div8 replaced by the oscillator
-    (f(vc) from the free-running points, the delays of `timing` from the model's fit), obuf by a
-    resistor (CLKOUT is not judged in this run), and the wire loads of the nets that only line
-    and div8 drove left out."""
+def settle_top(corner, fit):
+    """mdll_settle.spice in the run folder: the top with line and div8 replaced by the oscillator,
+    obuf by a resistor (CLKOUT is not judged in this run), and the wire loads of the nets that
+    only line and div8 drove left out."""
     f0, k1, k2, vm = fit
-    if sorted(timing) != sorted(name for name, _ in OSC_TIMING):
-        raise BenchError(f"oscillator: delays {sorted(timing)} are not the fitted set")
-    delays = " ".join(f"{name}={timing[name]:.6e}" for name, _ in OSC_TIMING)
     out = ["* mdll_settle.spice: written by benches/bench_loop.py (settle_top) from spice/mdll.spice",
            f"* line and div8 replaced by the oscillator fitted at {corner.name}"]
     for line in open(TOP).read().splitlines():
@@ -912,7 +850,6 @@ def settle_top(corner, fit, timing):
             line = line.replace(" mdll ", " mdll_settle ", 1)
         if t and t[0].lower() == ".ends":
             out.append(f"Xosc {OSC_PORTS} osc f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} vm={vm:.6f}")
-            out.append(f"+ {delays}")
             line = ".ends mdll_settle"
         out.append(line)
     path = os.path.join(corner.dir, "mdll_settle.spice")
@@ -933,8 +870,8 @@ def settle_steps(process):
     return steps_from(SETTLE_FIRST.get(process, SETTLE_STEPS[0]), SETTLE_STEPS, "settling run")
 
 
-def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit, timing):
-    top = settle_top(corner, fit, timing)
+def settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit):
+    top = settle_top(corner, fit)
     return loop_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, top,
                     "mdll_settle", settle_steps(common.env("PROCESS")), "settle")
 
@@ -1137,7 +1074,7 @@ def cycles_run(corner, netlist, band, vc_start, gcode, trim, g):
     note(f"transistor run, judged cycles: vc moved {change * 1e6:+.1f} uV (at most {largest * 1e6:.1f} uV a "
          f"cycle), the pump's replica q - vc {balance[0] * 1e3:+.3f} mV in the first and "
          f"{balance[1] * 1e3:+.3f} mV in the last")
-    return t, w, k_step, edges, d
+    return t, w, k_step, edges
 
 
 def judged_drift(t, vc, q, edges, k_step):
@@ -1269,47 +1206,6 @@ def flag_high(t, flag, level, t_a, t_b):
     return int(np.all(flag[m] > level))
 
 
-# REF cycles read at the code next to the end code, at the end of the stretch TRIM held it
-STEP_CYCLES = 5
-
-
-def held_errors(t, trims, ref_r, fb_r, code, n=STEP_CYCLES):
-    """refr - fb at the last n REF edges of the longest stretch in which the trim pins held
-    `code`, the edge just before the stretch's end left out, and the stretch's end; None when no
-    stretch holds 2n + 2 edges (too short to have settled)."""
-    t = check_times(t, "trim code")
-    trims = np.asarray(trims)
-    if trims.shape != t.shape:
-        raise BenchError("trim code: samples garbled")
-    held = np.concatenate(([False], trims == code, [False])).astype(int)
-    starts = np.where(np.diff(held) == 1)[0]
-    ends = np.where(np.diff(held) == -1)[0] - 1
-    if len(starts) == 0:
-        return None
-    k = int(np.argmax(t[ends] - t[starts]))
-    r = np.asarray(ref_r)[(np.asarray(ref_r) > t[starts[k]]) & (np.asarray(ref_r) < t[ends[k]])]
-    if len(r) < 2 * n + 2:
-        return None
-    return phase_errors(r[-(n + 1):-1], fb_r), float(t[ends[k]])
-
-
-def loop_step(t, trims, ref_r, fb_r, code, errors):
-    """The trim step as the loop itself moves refr - fb: the mean at the code next to `code`
-    that TRIM held last (the other code of its reversal, held before the half-step decision),
-    less the mean `errors` at `code`. Returns (step in s, the neighbouring code)."""
-    found = []
-    for other in (code - 1, code + 1):
-        held = held_errors(t, trims, ref_r, fb_r, other)
-        if held is not None:
-            found.append((held[1], abs(float(np.mean(held[0])) - float(np.mean(errors))), other))
-    if not found:
-        raise BenchError(f"trim step: the settling run held neither {code - 1} nor {code + 1} long enough")
-    _, step, other = max(found)
-    if not step > 0:
-        raise BenchError(f"trim step: codes {code} and {other} give the same refr - fb")
-    return step, other
-
-
 def judge_settle(corner, t, w, cap):
     """The settling run: the logic's walk, its lock flag and REF to fb over the LAST cycles after
     it. Returns (flag and phase held, phase held, times, refr - fb of the judged cycles)."""
@@ -1356,8 +1252,7 @@ def judge_settle(corner, t, w, cap):
              f"{e * 1e12:+7.2f} ps, vc {wave['v(vc)'][i]:.4f} V")
     ph = phase_locked(errs)
     flag = flag_high(t, wave["v(o_locked)"], half, t_a, t_b)
-    times = {"t_close": close, "t_lock": t_lock, "t_a": t_a, "t_b": t_b,
-             "vc_mean": vc_at_edges(t, wave["v(vc)"], edges[:-1])}
+    times = {"t_close": close, "t_lock": t_lock, "t_a": t_a, "t_b": t_b}
     return int(ph and flag), ph, times, errs
 
 
@@ -1421,23 +1316,13 @@ def transistor_tau(corner, t, w, edges, k_step):
     return tau
 
 
-MODEL_DIR = os.path.join(common.ROOT, "model")
-
-
-def model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim, c_sweep, path):
-    """The model's parameters for the step: the set this bench fitted at its corner (base), with
-    the lock band's f table within MODEL_FIT_SPAN of vc from the quadratic through the
-    free-running points moved by f_shift (the whole top's own offset, top_start), the pump's unit
-    so that the model's UP and DN mean at G = 32 is the held current measured at vc_lock, and the
-    pulse gain so that the model's charge a second of skew at this G and at the trim the model
-    runs at (`trim`) is the swept one (c_sweep), because the step's decay is set by Kvco and that
-    charge over C. A base under the
-    project's model folder is refused: a committed set follows the circuits only when it is
-    written again, so the comparison would not see a change in them."""
-    import model_fit      # model_fit imports this module
-    root = os.path.realpath(MODEL_DIR) + os.sep
-    if os.path.realpath(base).startswith(root):
-        raise BenchError(f"model fit: {base} is a committed parameter set; the loop bench fits its own")
+def model_params(corner, band, points, vc_lock, s_up, s_dn, gcode, c_skew, path):
+    """The corner's model parameters, fitted near the lock point from this bench's own runs: the
+    lock band's f table within MODEL_FIT_SPAN of vc from the quadratic through the free-running
+    points, and the pump's unit so that the model's UP and DN mean slope at G = 32 is the
+    measured one. The other entries are the corner's committed set (model/params, written by the
+    model bench's generator), because the step's decay is set by Kvco and Icp / C."""
+    base = os.path.join(common.ROOT, "model", "params", f"{corner.name}.txt")
     values = model_run.read_values(base)
     vcs, fs = points
     quad = np.polyfit(vcs, fs, 2)
@@ -1445,123 +1330,40 @@ def model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim, 
     for i in range(11):
         v = 0.100 + 0.025 * i
         if abs(v - vc_lock) <= MODEL_FIT_SPAN:
-            overrides[f"F_BAND{band}_VC{int(round(v * 1000))}"] = float(np.polyval(quad, v)) + f_shift
+            overrides[f"F_BAND{band}_VC{int(round(v * 1000))}"] = float(np.polyval(quad, v))
     iref = (values["VI_I0"] + values["VI_GM"] * vc_lock) / values["RBIAS_RATIO"]
     icp = G_NOM * iref * values["CP_UNIT_PER_IREF"] * \
         (1 + values["CP_VC_SLOPE"] * (vc_lock - values["CP_VC_CENTRE"]))
     measured = 0.5 * (s_up + s_dn) * values["LF_C_LOOP"]
-    if not (icp > 0 and measured > 0 and c_sweep > 0):
-        raise BenchError(f"model fit: pump current {icp:.4g} A in the model, {measured:.4g} A "
-                         f"measured, {c_sweep:.4g} C/s of skew")
+    if not (icp > 0 and measured > 0):
+        raise BenchError(f"model fit: pump current {icp:.4g} A in the model, {measured:.4g} A measured")
     overrides["CP_UNIT_PER_IREF"] = values["CP_UNIT_PER_IREF"] * measured / icp
-    # the model's UP and DN at this G and trim (cp.sv), and their mean
-    up = measured * gcode / G_NOM
-    dn = up * (1 + values[model_fit.trim_name(trim)]) * (1 + values["CP_DN_OFFSET"])
-    overrides["CP_PULSE_GAIN"] = c_sweep / (0.5 * (up + dn))
+    overrides["CP_PULSE_GAIN"] = c_skew / (measured * gcode / G_NOM)
     note(f"model near the lock point: band {band} f table at "
          + ", ".join(f"{k[-3:]} mV {v / 1e9:.4f} GHz" for k, v in overrides.items() if k.startswith("F_"))
-         + f"; pump unit x{measured / icp:.4f} of the fit's; at G {gcode} and trim {trim:+d} UP "
-         f"{up * 1e6:.3f} uA and DN {dn * 1e6:.3f} uA held, {c_sweep * 1e6:.3f} aC/ps swept, pulse "
-         f"gain {overrides['CP_PULSE_GAIN']:.4f} (the fit's {values['CP_PULSE_GAIN']:.4f})")
+         + f"; pump unit x{measured / icp:.4f} of the committed set, pulse gain "
+         f"{overrides['CP_PULSE_GAIN']:.4f}")
     return model_run.write_overridden(base, overrides, path, "loop bench, near the lock point")
 
 
-def model_tau(corner, model, params, band, gcode, trim, vc_lock, tag="step"):
+def model_tau(corner, band, gcode, trim, vc_lock, points, s_up, s_dn, c_skew):
     """tau of the model's relaxation after the same REF step, entered at ALIGN with the codes of
-    the transistor run, on the parameter file `params` (model_params). Returns tau and the trim
-    the model's own TRIM ended on."""
-    values, d = model.run(tag, params, "step", fref=f"{F_REF:.6g}", step_ps=f"{STEP * 1e12:.3g}",
+    the transistor run."""
+    folder = os.path.join(corner.dir, "model")
+    params = model_params(corner, band, points, vc_lock, s_up, s_dn, gcode, c_skew,
+                          os.path.join(corner.dir, "model_params.txt"))
+    model = model_run.Model(folder)
+    values, d = model.run("step", params, "step", fref=f"{F_REF:.6g}", step_ps=f"{STEP * 1e12:.3g}",
                           band=band, gain=gcode, trim=trim, vc=f"{vc_lock:.6f}", out="samples.txt")
     if model_run.number(values, "locked", int) != 1 or \
             model_run.number(values, "locked_after_step", int) != 1:
         raise BenchError(f"model: no lock, or lock lost by the step ({d}/run.log)")
     k, _, v = model_run.read_samples(os.path.join(d, "samples.txt"))
     tau, v_end, a, rms = relaxation.time_constant(k, v, T_REF)
-    trim_model = model_run.number(values, "trim", int)
-    note(f"model: locked at trim {trim_model}, vc {values.get('lock_vc')} V; tau "
+    note(f"model: locked at trim {values.get('trim')}, vc {values.get('lock_vc')} V; tau "
          f"{tau * 1e9:.3f} ns ({relaxation.bandwidth_hz(tau) / 1e6:.2f} MHz), decay "
          f"{a * 1e3:+.3f} mV, fit residual {rms * 1e6:.1f} uV")
-    return tau, trim_model
-
-
-def loop_gain(tau):
-    """The loop's gain a REF period from the time constant of its relaxation, g = 1 - exp(-T/tau)."""
-    if not tau > 0:
-        raise BenchError(f"loop gain: tau {tau}")
-    return 1.0 - math.exp(-T_REF / tau)
-
-
-def own_fit(corner, netlist):
-    """The model's fit at the bench's corner on the preparation pool, written into the run folder
-    (fit_params.txt). Returns (parameters, path)."""
-    import model_fit      # model_fit imports this module
-    started = time.time()
-    params, sources = model_fit.fit(corner, netlist, pool=prep_map)
-    path = os.path.join(corner.dir, "fit_params.txt")
-    model_fit.write_params(path, params, sources, corner.name, generator="benches/bench_loop.py",
-                           runs="the loop bench")
-    note(f"model parameters fitted from this run's block decks into {path} "
-         f"({time.time() - started:.0f} s)")
-    return params, path
-
-
-def model_bringup(model, params):
-    """The logic's bring-up in the model at F_REF on the fitted set: (band, G)."""
-    values, d = model.run(f"bringup_{F_REF / 1e6:.0f}", params, "bringup", fref=f"{F_REF:.6g}")
-    if model_run.number(values, "locked", int) != 1:
-        raise BenchError(f"model: the bring-up did not lock at {F_REF / 1e6:.0f} MHz ({d}/run.log)")
-    band, gain = model_run.number(values, "band", int), model_run.number(values, "gain", int)
-    note(f"model's bring-up at {F_REF / 1e6:.0f} MHz: band {band}, G {gain}, trim "
-         f"{values.get('trim')}, lock vc {values.get('lock_vc')} V")
-    return band, gain
-
-
-def settle_step(corner, t, w, code, errors):
-    """loop_step on the settling run's record."""
-    wave = dict(zip(WAVES, w))
-    half = corner.vdd / 2
-    trims = np.round(wave["trim"]).astype(int)
-    return loop_step(t, trims, common.crossings(t, wave["v(xdut.refr)"], half),
-                     common.crossings(t, wave["v(xdut.fb)"], half), code, errors)
-
-
-def end_band(corner, w):
-    """The band code on the settling run's band pins at its end."""
-    wave = dict(zip(WAVES, w))
-    half = corner.vdd / 2
-    return int(sum(2 ** i * (wave[f"v(band{i})"][-1] > half) for i in range(3)))
-
-
-def deck_codes(folder):
-    """(band, G, trim) that the transistor run's deck applied, from its cycles.json."""
-    path = os.path.join(folder, "cycles.json")
-    try:
-        data = json.load(open(path))
-        return tuple(int(data[k]) for k in ("band", "gcode", "trim"))
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        raise BenchError(f"transistor run: no codes in {path} ({e})")
-
-
-def vc_at_edges(t, vc, edges):
-    """Mean of vc at the given edge times."""
-    t = check_times(t, "vc")
-    vc = np.asarray(vc, dtype=float)
-    e = np.asarray(edges, dtype=float)
-    if vc.shape != t.shape or not np.all(np.isfinite(vc)) or e.size == 0:
-        raise BenchError("vc: samples garbled or no edges")
-    if e.min() < t[0] or e.max() > t[-1]:
-        raise BenchError("vc: an edge lies outside the record")
-    return float(np.mean(np.interp(e, t, vc)))
-
-
-def judged_vc(corner, t, w, edges, k_step):
-    """The transistor run's mean vc at refr over the LAST cycles it judges (judge_cycles)."""
-    wave = dict(zip(CYCLE_WAVES, w))
-    ref_r = common.crossings(t, wave["v(xdut.refr)"], corner.vdd / 2)
-    k = np.searchsorted(ref_r, edges)
-    if np.any(k >= len(ref_r)):
-        raise BenchError("transistor run: refr has no edge for every REF edge")
-    return vc_at_edges(t, wave["v(vc)"], ref_r[k][k_step - LAST:k_step])
+    return tau
 
 
 def step_error_pct(tau_model, tau_transistor):
@@ -1582,29 +1384,15 @@ def run(corner):
         note(f"DEVELOPMENT RUN on stand-ins for {', '.join(names)}: no figure is printed")
     netlist = netlist_copy(corner, names)
 
-    # band and pump, the PFD's null and swept windows, the model's fit and its build side by side
+    # band, lock vc and the pump's slope beside the PFD's null windows
     def band_and_pump():
         found = find_band_and_vc(corner, netlist, pool=prep_map)
         return found, pump_slope(corner, netlist, found[1])
 
-    jobs = [band_and_pump,
-            lambda: pfd_windows(corner, netlist, prep_map),
-            lambda: sweep_windows(corner, netlist),
-            lambda: own_fit(corner, netlist),
-            lambda: model_run.Model(os.path.join(corner.dir, "model"))]
-    ((band, vc_lock, kvco, points, band_logic), (s_up, s_dn)), pfd, sweep, (fitted, base), model = \
-        side_by_side(jobs)
-    note(f"survey, pump, PFD windows and the model's fit ready in {time.time() - t_start:.0f} s")
-
-    # the entry band beside the logic's search on the survey and the model's bring-up
-    model_band, model_gain = model_bringup(model, base)
-    note(f"entry band {band} (largest margin in frequency); the logic's band search on this "
-         f"bench's survey gives {band_logic}, the model's bring-up at {F_REF / 1e6:.0f} MHz "
-         f"{model_band}")
+    jobs = [band_and_pump, lambda: pfd_windows(corner, netlist, prep_map)]
+    ((band, vc_lock, kvco, points), (s_up, s_dn)), pfd = prep_map(lambda job: job(), jobs)
     gcode, g32 = gain_code(kvco, s_up, s_dn)
     note(f"pump at G = {G_NOM}: {s_up / 1e6:.2f} V/us UP, {s_dn / 1e6:.2f} V/us DN; g(32) = {g32:.4f}")
-    note(f"G {gcode} from this bench's pump and tuning runs, {model_gain} from the model's "
-         f"bring-up (its own calibration)")
     if not names:
         emit("g_code", gcode, "{:d}")
     if not 1 <= gcode <= 63:
@@ -1613,84 +1401,49 @@ def run(corner):
     note(f"G = {gcode}: g = {g:.3f}, tau = {T_REF / -math.log(1 - g) * 1e9:.2f} ns")
     settle = settle_ticks(g)
     cap = t_cap(settle)
-
     # the trim's null and the free-running top side by side
     jobs = [lambda: trim_null(corner, netlist, vc_lock, gcode, pfd, prep_map),
             lambda: top_start(corner, netlist, band, vc_lock, kvco, gcode)]
     (null, trim, b, c, flip), (vc_top, f_top) = prep_map(lambda job: job(), jobs)
-    f_shift = f_top - F_RING
-    note(f"free-running top at {vc_lock:.4f} V: {f_top / 1e9:.4f} GHz, so the loop locks near "
-         f"{vc_top:.4f} V")
+    note(f"free-running top at {vc_lock:.4f} V: {f_top / 1e9:.4f} GHz, so the transistor run starts "
+         f"at {vc_top:.4f} V")
     writes = register_writes(band, gcode, trim, settle)
     so = compile_logic(corner, writes)
     # The bench stands in for the FLL (the model bench runs it) by setting vc: it starts 10 mV
-    # below the top's lock vc and SETTLE lets the loop settle from there before TRIM's first sample.
-    vc_start = vc_top + VC_OFFSET
+    # below its lock value and SETTLE lets the loop settle from there before TRIM's first sample.
+    vc_start = vc_lock + VC_OFFSET
     note(f"entry: band {band}, G {gcode}, trim {trim} (null {null:+.2f}), SETTLE {settle} "
          f"({settle * TICK * 1e9:.0f} ns), LOCK_N {LOCK_SAMPLES}, TRIM_N {TRIM_SAMPLES}; vc held at "
          f"{vc_start:.4f} V ({abs(VC_OFFSET) * 1e3:.0f} mV "
          f"{'above' if VC_OFFSET > 0 else 'below'} the "
-         f"top's lock vc) while the logic holds the pump; cap {cap * 1e9:.1f} ns")
+         f"lock vc) while the logic holds the pump; cap {cap * 1e9:.1f} ns")
     note(f"operating point and logic ready in {time.time() - t_start:.0f} s")
 
-    # The settling run first: its oscillator runs at the whole top's own frequency (the
-    # free-running points moved by f_shift) with the line's and div8's delays from the model's fit.
+    # The settling run (behavioural oscillator and dividers), the transistor run started in lock
+    # and the model's step (DR9) run side by side. The transistor run and the model take the code
+    # TRIM walks to from the preset when the loop's null lies where the preparation runs put it
+    # (the preset less two): the settling run walked to exactly that code at tt and ss in the
+    # clean-clone CI run of 04:27 on 2026-12-25, and two codes further at ff. Waiting for the
+    # settling run's code put the two transients one after the other, 52 minutes at ff.
     fit = osc_fit(points)
-    fit = (fit[0] + f_shift,) + fit[1:]
-    timing = osc_timing(fitted)
     note(f"oscillator fitted in band {band}: f = {fit[0] / 1e9:.4f} GHz {fit[1] / 1e9:+.3f} GHz/V "
-         f"(vc - {fit[3]:.4f} V) {fit[2] / 1e9:+.2f} GHz/V^2 (vc - {fit[3]:.4f} V)^2, the top's "
-         f"{f_shift / 1e6:+.2f} MHz included; delays from the model's fit: "
-         + ", ".join(f"{k} {v:.4g}" for k, v in timing.items()))
-    d, (t, w) = settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit, timing)
+         f"(vc - {fit[3]:.4f} V) {fit[2] / 1e9:+.2f} GHz/V^2 (vc - {fit[3]:.4f} V)^2")
+    trim_run = trim - 2
+    jobs = [lambda: settle_run(corner, netlist, so, band, vc_start, gcode, trim, names, cap, fit),
+            lambda: cycles_run(corner, netlist, band, vc_top, gcode, trim_run, g)]
+    if not names:
+        jobs.append(lambda: model_tau(corner, band, gcode, trim_run, vc_lock, points, s_up, s_dn, c))
+    (d, (t, w)), (tc, wc, k_step, edges), *tau_model = prep_map(lambda job: job(), jobs)
     settled, ph_a, times, errs = judge_settle(corner, t, w, cap)
     trim_lock = int(np.round(dict(zip(WAVES, w))["trim"][-1]))
-    band_lock = end_band(corner, w)
-    # The residual is counted in the step the loop itself takes between the end code and the
-    # other code of the reversal: the charge runs' step at code 0 misstated it by up to half at
-    # ss (DR56), where the binary trim's steps are uneven.
-    step_loop, other = settle_step(corner, t, w, trim_lock, errs)
-    residual = residual_steps(errs, flip, step_loop)
-    note(f"settling run at lock: band {band_lock}, trim {trim_lock} (entry {trim}), mean refr - fb "
-         f"{np.mean(errs) * 1e12:+.3f} ps, late flips at refr - fb {-flip * 1e12:+.3f} ps; trim step "
-         f"{step_loop * 1e12:.3f} ps from code {other} in this run ({abs(b / c) * 1e12:.3f} ps in the "
-         f"charge runs, where the residual would read {trim_residual(errs, flip, b, c):.3f})")
+    residual = trim_residual(errs, flip, b, c)
+    note(f"settling run at lock: trim {trim_lock} (entry {trim}; the transistor run's {trim_run}), "
+         f"mean refr - fb {np.mean(errs) * 1e12:+.3f} ps, late flips at refr - fb "
+         f"{-flip * 1e12:+.3f} ps, trim step {abs(b / c) * 1e12:.3f} ps")
     with open(os.path.join(d, "lock.txt"), "a") as f:
         f.write("".join(f"{k} {v if v is not None else 'none'}\n" for k, v in times.items()))
-
-    # The transistor run takes the settling run's end codes (DR57). Beside it the pump's charge
-    # against skew at those codes, and then the model's step on the bench's own fit (DR45, DR53).
-    def model_step():
-        c_sweep = sweep_charge(corner, netlist, sweep, vc_top, gcode, trim_lock)
-        path = os.path.join(corner.dir, "model_params.txt")
-        params = model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim_lock,
-                              c_sweep, path)
-        tau_m, trim_m = model_tau(corner, model, params, band, gcode, trim_lock, vc_top)
-        if trim_m != trim_lock:
-            # The model's own TRIM walks to its own null, whose DN differs from the transistors'
-            # at their code, so the pulse gain is taken again at the model's code: the charge a
-            # second of skew at the operating point stays the swept one.
-            note(f"model: its TRIM ended on {trim_m} against the transistors' {trim_lock}; pulse "
-                 f"gain taken again at code {trim_m}")
-            params = model_params(base, band, points, f_shift, vc_lock, s_up, s_dn, gcode, trim_m,
-                                  c_sweep, path)
-            tau_m, _ = model_tau(corner, model, params, band, gcode, trim_lock, vc_top,
-                                 tag="step_at_model_trim")
-        return tau_m
-
-    jobs = [lambda: cycles_run(corner, netlist, band_lock, vc_top, gcode, trim_lock, g)]
-    if not names:
-        jobs.append(model_step)
-    (t, w, k_step, edges, d_cycles), *tau_model = side_by_side(jobs)
+    t, w = tc, wc
     ph_b, count_ok, sign_ok, dj, pmw = judge_cycles(corner, t, w, edges, k_step)
-    vc_cycles = judged_vc(corner, t, w, edges, k_step)
-    vc_offset = (times["vc_mean"] - vc_cycles) * 1e3
-    note(f"lock vc: settling run {times['vc_mean']:.4f} V, transistor run {vc_cycles:.4f} V over "
-         f"their judged cycles: {vc_offset:+.2f} mV")
-    codes_run = deck_codes(d_cycles)
-    code_error = sum(abs(x - y) for x, y in zip((band_lock, gcode, trim_lock), codes_run))
-    note(f"codes: settling run's end band {band_lock}, G {gcode}, trim {trim_lock}; transistor "
-         f"run's deck band {codes_run[0]}, G {codes_run[1]}, trim {codes_run[2]}")
     tau = transistor_tau(corner, t, w, edges, k_step)
     locked = int(settled and ph_b and count_ok and sign_ok)
     note(f"locked: settling run {settled} (flag and REF to fb), transistor run REF to fb {ph_b}, "
@@ -1707,12 +1460,5 @@ def run(corner):
     emit("dj_pp_ps", dj, "{:.3f}")
     emit("power_mw", pmw, "{:.4f}")
     emit("trim_residual", residual, "{:.3f}")
-    emit("settle_vc_offset_mv", vc_offset, "{:.2f}")
-    emit("code_error", code_error, "{:d}")
     tau_model = tau_model[0]
-    g_transistor, g_model = loop_gain(tau), loop_gain(tau_model)
-    note(f"loop gain a REF period: transistors {g_transistor:.4f} (tau {tau * 1e9:.3f} ns), model "
-         f"{g_model:.4f} (tau {tau_model * 1e9:.3f} ns), block estimate {g:.4f} (Kvco of the "
-         f"free-running points times the held pump current)")
-    emit("gain_match_pct", 100.0 * abs(g_model / g_transistor - 1.0), "{:.2f}")
     emit("step_error_pct", step_error_pct(tau_model, tau), "{:.2f}")

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------
 # test_bench_loop.py: the loop bench's measurements on known signals
 # ----------------------------------------------------------------------
-import math
-import os
-
 import numpy as np
 import pytest
 
@@ -169,21 +166,6 @@ def test_band_pick_takes_the_largest_margin():
     f[(3, 0.325)] = 4.05e9
     assert bench_loop.pick_band(f)[0] == 4
     assert bench_loop.pick_band({(0, 0.125): 5e9, (0, 0.325): 6e9}) is None
-
-
-def test_logic_band_is_the_count_margin_not_the_relative_one():
-    # margins of 128 counts in band 2 and 133.1 in band 5; by frequency ratio band 2 wins
-    # (ln 4.55/4 = 0.129 against ln 4.52/4 = 0.122)
-    f = {(2, 0.125): 3.5e9, (2, 0.325): 4.55e9, (5, 0.125): 3.48e9, (5, 0.325): 4.52e9}
-    band, margin = bench_loop.logic_band(f)
-    assert band == 5 and margin == pytest.approx(1024 * 0.52 / 4, rel=1e-9)
-    assert bench_loop.pick_band(f)[0] == 2
-    f[(5, 0.325)] = 4.49e9
-    assert bench_loop.logic_band(f)[0] == 2
-    # a tie keeps the slower band, which the search reaches first
-    tie = {(6, 0.125): 3.5e9, (6, 0.325): 4.5e9, (1, 0.125): 3.5e9, (1, 0.325): 4.5e9}
-    assert bench_loop.logic_band(tie)[0] == 6
-    assert bench_loop.logic_band({(0, 0.125): 5e9, (0, 0.325): 6e9}) is None
 
 
 # the stand-in switch
@@ -435,114 +417,20 @@ def test_osc_fit_recovers_the_quadratic_through_the_free_running_points():
 def test_settle_top_swaps_line_and_div8_for_the_oscillator(tmp_path):
     class Corner:
         name, dir = "tt", str(tmp_path)
-    timing = dict(mref=0.28, mring=0.15, tap1=0.3, trep=17e-12, skew=2e-12, topen=6.6e-12,
-                  tclose=6.7e-12, tclock=51e-12)
-    path = bench_loop.settle_top(Corner(), (4e9, 5.9e9, 0.0, 0.195), timing)
+    path = bench_loop.settle_top(Corner(), (4e9, 5.9e9, 0.0, 0.195))
     text = open(path).read()
     first = [l.split()[0] for l in text.splitlines() if l.strip() and not l.startswith(("*", "+"))]
     assert not {"Xline", "Xdiv8", "Xobuf", "Cw_tap1", "Cw_tap4", "Cw_fbd"} & set(first)
     assert first.count("Xosc") == 1 and "Rclkout" in first and "Xpfd" in first and "Xcp" in first
     assert ".subckt mdll_settle ref band2" in text and ".ends mdll_settle" in text
     assert "f0=4.000000e+09 k1=5.900000e+09" in text
-    assert "+ mref=2.800000e-01 mring=1.500000e-01 tap1=3.000000e-01 trep=1.700000e-11" in text
-    with pytest.raises(BenchError):
-        bench_loop.settle_top(Corner(), (4e9, 5.9e9, 0.0, 0.195), {"mref": 0.28})
 
 
-def test_osc_timing_takes_the_fitted_delays_and_refuses_a_missing_one():
-    params = {"MUX_REF_SHARE": 0.28, "MUX_RING_SHARE": 0.15, "TAP1_SHARE": 0.3,
-              "REPLICA_BUFFER_DELAY": 17e-12, "REPLICA_SKEW": -2e-12, "DIV8_OPEN_DELAY": 6e-12,
-              "DIV8_CLOSE_DELAY": 7e-12, "DIV8_CLOCK_DELAY": 51e-12, "PFD_DELAY": 15e-12}
-    timing = bench_loop.osc_timing(params)
-    assert timing["skew"] == -2e-12 and timing["tclose"] == 7e-12 and timing["mref"] == 0.28
-    assert "PFD_DELAY" not in timing and len(timing) == 8
-    del params["DIV8_CLOCK_DELAY"]
-    with pytest.raises(BenchError):
-        bench_loop.osc_timing(params)
-
-
-# the model's step starts from the bench's own fit
-
-def test_model_params_refuse_a_committed_set(tmp_path):
-    committed = os.path.join(bench_loop.MODEL_DIR, "params", "tt.txt")
-    with pytest.raises(BenchError, match="committed"):
-        bench_loop.model_params(committed, 3, ([0.18, 0.195, 0.21], [3.9e9, 4e9, 4.1e9]), 0.0,
-                                0.195, 1e8, 1e8, 32, 0, 1e-6, str(tmp_path / "out.txt"))
-    assert not (tmp_path / "out.txt").exists()
-
-
-def test_model_params_pulse_gain_holds_the_swept_charge_at_the_runs_codes(tmp_path):
-    import model_run
-    base = tmp_path / "fit.txt"
-    base.write_text(open(os.path.join(bench_loop.MODEL_DIR, "params", "tt.txt")).read())
-    values = model_run.read_values(str(base))
-    points = ([0.18, 0.195, 0.21], [3.9e9, 4.0e9, 4.1e9])
-    s_up, s_dn = 150e6, 170e6                  # V/s at G = 32
-    measured = 0.5 * (s_up + s_dn) * values["LF_C_LOOP"]
-    for gcode, trim in ((28, 0), (20, -9), (40, 7)):
-        out = tmp_path / f"out{gcode}.txt"
-        up = measured * gcode / 32
-        dn = up * (1 + values[f"CP_DN_{'M' if trim < 0 else 'P'}{abs(trim)}"]) * (1 + values["CP_DN_OFFSET"])
-        c_sweep = 1.07 * 0.5 * (up + dn)
-        bench_loop.model_params(str(base), 4, points, 12e6, 0.195, s_up, s_dn, gcode, trim, c_sweep,
-                                str(out))
-        got = model_run.read_values(str(out))
-        assert got["CP_PULSE_GAIN"] == pytest.approx(1.07, rel=1e-5)
-        # the f table near vc carries the top's offset: 4 GHz + 12 MHz at 0.2 V's neighbour
-        quad = np.polyfit(*points, 2)
-        assert got["F_BAND4_VC200"] == pytest.approx(np.polyval(quad, 0.2) + 12e6, rel=1e-5)
-        assert got["F_BAND4_VC300"] == values["F_BAND4_VC300"]
-    with pytest.raises(BenchError):
-        bench_loop.model_params(str(base), 4, points, 0.0, 0.195, s_up, s_dn, 28, 0, -1e-6,
-                                str(tmp_path / "bad.txt"))
-
-
-def test_skew_slope_reads_the_charge_a_second_and_its_halves():
-    skews = bench_loop.SWEEP_SKEWS
-    q = [3e-18 + 17e-6 * x for x in skews]
-    slope, early, late = bench_loop.skew_slope(skews, q)
-    assert slope == pytest.approx(17e-6) and early == pytest.approx(17e-6) and late == pytest.approx(17e-6)
-    # steeper when fb is late than when fb is first, in either order of the samples
-    bent = [17e-6 * x if x < 0 else 20e-6 * x for x in skews]
-    for order in (1, -1):
-        slope, early, late = bench_loop.skew_slope(skews[::order], bent[::order])
-        assert early == pytest.approx(17e-6) and late == pytest.approx(20e-6)
-        assert 17e-6 < slope < 20e-6
-
-
-def test_skew_slope_refuses_garbled_or_backward_charges():
-    skews = bench_loop.SWEEP_SKEWS
-    with pytest.raises(BenchError):
-        bench_loop.skew_slope(skews, [-17e-6 * x for x in skews])
-    with pytest.raises(BenchError):
-        bench_loop.skew_slope(skews, [float("nan")] * len(skews))
-    with pytest.raises(BenchError):
-        bench_loop.skew_slope(skews, [1e-18, 2e-18])
-
-
-def test_loop_gain_from_tau():
-    assert bench_loop.loop_gain(2e-9 / -math.log(1 - 0.27)) == pytest.approx(0.27)
-    assert bench_loop.loop_gain(6.446e-9) == pytest.approx(0.26675, abs=1e-4)
-    with pytest.raises(BenchError):
-        bench_loop.loop_gain(0.0)
-
-
-def test_deck_codes_read_back_and_refuse_a_missing_file(tmp_path):
-    import json
-    (tmp_path / "cycles.json").write_text(json.dumps({"band": 4, "gcode": 28, "trim": -3}))
-    assert bench_loop.deck_codes(str(tmp_path)) == (4, 28, -3)
-    with pytest.raises(BenchError):
-        bench_loop.deck_codes(str(tmp_path / "none"))
-    (tmp_path / "cycles.json").write_text("{garbled")
-    with pytest.raises(BenchError):
-        bench_loop.deck_codes(str(tmp_path))
-
-
-def osc_deck(params, tstop, vectors):
-    """The oscillator alone at 4.1 GHz with REF at 500 MHz, ALIGN released at 5.52 ns, its delay
-    parameters `params` (the subcircuit's defaults where empty), writing `vectors` to osc.dat."""
-    extra = "\n+ " + " ".join(f"{k}={v}" for k, v in params.items()) if params else ""
-    return f"""* osc alone
+def test_osc_puts_fb_eight_cycles_after_the_injected_edge(tmp_path):
+    """The oscillator alone at 4.1 GHz, REF at 500 MHz: after ALIGN every window holds REF's edge,
+    fb rises 8 ring cycles after refr's previous edge (and the ring's lag of a few ps behind the
+    injection, the same each window), sel closes after both edges and fb falls after sel."""
+    deck = f"""* osc alone
 .include {bench_loop.OSC}
 Vdd vdd 0 0.7
 Vss vss 0 0
@@ -551,25 +439,18 @@ Vvc vc 0 0.2
 Vrst rst_n 0 PWL(0 0 1n 0 1.01n 0.7)
 Valign align 0 PWL(0 0 1n 0 1.01n 0.7 5.52n 0.7 5.53n 0)
 Vinj inj_en 0 PWL(0 0 5.52n 0 5.53n 0.7)
-Xosc ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss osc f0=4.1e9 k1=5e9 k2=0 vm=0.2{extra}
+Xosc ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss osc f0=4.1e9 k1=5e9 k2=0 vm=0.2
 Csel sel 0 1f
 Cselr selr 0 1f
 Crefr refr 0 1f
 Cfb fb 0 1f
 Cdiv div_clk 0 1f
 .control
-tran 1p {tstop} 0 5p uic
-wrdata osc.dat {vectors}
+tran 1p 30n 0 5p uic
+wrdata osc.dat v(refr) v(fb) v(sel) v(div_clk)
 .endc
 .end
 """
-
-
-def test_osc_puts_fb_eight_cycles_after_the_injected_edge(tmp_path):
-    """The oscillator alone at 4.1 GHz, REF at 500 MHz: after ALIGN every window holds REF's edge,
-    fb rises 8 ring cycles after refr's previous edge (and the ring's lag of a few ps behind the
-    injection, the same each window), sel closes after both edges and fb falls after sel."""
-    deck = osc_deck({}, "30n", "v(refr) v(fb) v(sel) v(div_clk)")
     (tmp_path / "deck.sp").write_text(deck)
     import subprocess
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -627,96 +508,27 @@ def test_cycles_steps_start_at_1_25_ps_at_every_corner():
         assert max(bench_loop.cycles_steps(process)) <= 1.25e-12
 
 
-def osc_edges(folder, params):
-    """The oscillator alone at 4.1 GHz and 500 MHz with the given delays: after ALIGN, refr's
-    rises and the first rise of fb, sel and div_clk after each, and sel's first fall (s)."""
-    import subprocess
-    import common
-    deck = osc_deck(params, "20n", "v(ref) v(refr) v(fb) v(sel) v(div_clk)")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                       timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
-    a = np.loadtxt(os.path.join(folder, "osc.dat"))
-    t = a[:, 0]
-    ref, refr, fb, sel, div = (common.crossings(t, a[:, k], 0.35) for k in (1, 3, 5, 7, 9))
-    sel_f = common.crossings(t, a[:, 7], 0.35, rising=False)
-    refr = refr[(refr > 8e-9) & (refr < 17e-9)]
-
-    def one(x, a, b):
-        out = []
-        for r in refr:
-            k = x[(x > r + a) & (x < r + b)]
-            assert len(k) == 1
-            out.append(k[0])
-        return np.array(out)
-    return dict(ref=one(ref, -1e-9, 0.0), refr=refr, fb=one(fb, 1e-9, 3e-9),
-                sel=one(sel, 1e-9, 3e-9), sel_f=one(sel_f, 0.0, 1e-9), div=one(div, 0.0, 2e-9))
+def test_skew_slope_reads_the_charge_a_second_and_its_halves():
+    skews = bench_loop.SWEEP_SKEWS
+    q = [3e-18 + 17e-6 * x for x in skews]
+    slope, early, late = bench_loop.skew_slope(skews, q)
+    assert slope == pytest.approx(17e-6) and early == pytest.approx(17e-6) and late == pytest.approx(17e-6)
+    # steeper when fb is late than when fb is first, in either order of the samples
+    bent = [17e-6 * x if x < 0 else 20e-6 * x for x in skews]
+    for order in (1, -1):
+        slope, early, late = bench_loop.skew_slope(skews[::order], bent[::order])
+        assert early == pytest.approx(17e-6) and late == pytest.approx(20e-6)
+        assert 17e-6 < slope < 20e-6
 
 
-def test_osc_moves_its_edges_by_the_fitted_delays(tmp_path):
-    """refr, fb, the window and div_clk each move by the change of its own fitted delay, in
-    cycles of the ring where the fit gives a share of T/2."""
-    base = dict(mref=0.28, mring=0.15, tap1=0.3, trep=17e-12, skew=2e-12, topen=6e-12,
-                tclose=7e-12, tclock=50e-12)
-    moved = dict(base, mref=0.48, skew=-3e-12, topen=26e-12, tclose=37e-12, tclock=90e-12)
-    a = osc_edges(str(tmp_path / "a"), base)
-    b = osc_edges(str(tmp_path / "b"), moved)
-    shift = lambda key, ref: float(np.mean((b[key] - b[ref]) - (a[key] - a[ref])))
-    t_ring = 1 / 4.1e9
-    # refr after REF: half the mux share's change, in ring cycles
-    assert shift("refr", "ref") == pytest.approx(0.1 * t_ring, abs=0.3e-12)
-    # fb after refr: the skew's change (the mux's ring share cancels between n5 and fb)
-    assert shift("fb", "refr") == pytest.approx(-5e-12, abs=0.3e-12)
-    # the window opens 20 ps later and closes 30 ps later, div_clk rises 40 ps later
-    assert shift("sel", "refr") == pytest.approx(20e-12, abs=0.5e-12)
-    assert shift("sel_f", "refr") == pytest.approx(30e-12, abs=0.5e-12)
-    assert shift("div", "refr") == pytest.approx(40e-12, abs=0.5e-12)
-
-
-def held_codes(t, stretches):
-    """Trim pins from (start, end, code) stretches; between 160 and 188 ns the pins dither
-    between the two codes of `dither` two REF periods a code."""
-    trims = np.zeros(t.shape, dtype=int)
-    for start, end, code in stretches:
-        trims[(t >= start) & (t < end)] = code
-    return trims
-
-
-def test_loop_step_reads_the_other_code_of_the_reversal():
-    # refr - fb sits at +1.2 ps on 7, -0.2 ps on 8 and -1.6 ps on 9
-    period = 2e-9
-    t = np.arange(0, 300) * 0.5e-9
-    ref_r = np.arange(1, 75) * period
-    skew = {6: 2.6e-12, 7: 1.2e-12, 8: -0.2e-12, 9: -1.6e-12, 10: -3e-12}
-    errors = [-0.2e-12] * 5
-    dither = [(160e-9 + k * 4e-9, 162e-9 + k * 4e-9, 7) for k in range(7)] + \
-        [(162e-9 + k * 4e-9, 164e-9 + k * 4e-9, 8) for k in range(7)]
-    # down from 10 to 7, reversal on 7, ends on 8: the other code is 7, held last
-    down = held_codes(t, [(0, 40e-9, 10), (40e-9, 100e-9, 9), (100e-9, 160e-9, 7)] + dither
-                      + [(188e-9, 1, 8)])
-    # up from 6 to 9, then dither 8 and 9: the other code is 9
-    up = held_codes(t, [(0, 40e-9, 6), (40e-9, 100e-9, 7), (100e-9, 160e-9, 9)]
-                    + [(a, b, 9 if c == 7 else 8) for a, b, c in dither] + [(188e-9, 1, 8)])
-    for trims, other_code in ((down, 7), (up, 9)):
-        code_at = lambda x: int(trims[np.searchsorted(t, x) - 1])
-        fb_r = np.array([r - skew[code_at(r)] for r in ref_r])
-        step, other = bench_loop.loop_step(t, trims, ref_r, fb_r, 8, errors)
-        assert other == other_code and step == pytest.approx(1.4e-12)
-    assert bench_loop.residual_steps([-0.2e-12], 0.125e-12, 1.4e-12) == pytest.approx(0.075 / 1.4)
-    assert bench_loop.residual_steps([-0.2e-12], 0.125e-12, 0.7e-12) == pytest.approx(0.075 / 0.7)
-
-
-def test_loop_step_refuses_a_run_that_never_held_a_neighbour():
-    t = np.arange(0, 100) * 0.5e-9
-    trims = np.full(t.shape, 8)
-    ref_r = np.arange(1, 25) * 2e-9
+def test_skew_slope_refuses_garbled_or_backward_charges():
+    skews = bench_loop.SWEEP_SKEWS
     with pytest.raises(BenchError):
-        bench_loop.loop_step(t, trims, ref_r, ref_r + 0.1e-12, 8, [-0.1e-12])
+        bench_loop.skew_slope(skews, [-17e-6 * x for x in skews])
     with pytest.raises(BenchError):
-        bench_loop.residual_steps([-0.1e-12], 0.125e-12, 0.0)
+        bench_loop.skew_slope(skews, [float("nan")] * len(skews))
+    with pytest.raises(BenchError):
+        bench_loop.skew_slope(skews, [1e-18, 2e-18])
 
 
 def test_read_waves_refuses_a_garbled_file(tmp_path):

@@ -4,19 +4,8 @@
 * Only the injected ring from ALIGN on is modelled, with REF in every window. A missed window and
 * the free-running ring (inj_en low) are not, so the loop bench fails a settling run whose PFD
 * raises miss after CLOSE. The band pins are not taken: f0, k1, k2 and vm are fitted in the band
-* the bench writes, and the line's and div8's delays come from the model's fit at the corner
-* (shares of the half period, and seconds).
+* the bench writes.
 .subckt osc ref vc inj_en align rst_n sel selr refr fb div_clk vdd vss f0=4e9 k1=5e9 k2=0 vm=0.225
-+ mref=0.28 mring=0.15 tap1=0.3 trep=17p skew=2p topen=6.6p tclose=6.7p tclock=51p
-* phases in cycles of the ring. psi and phi count from refr's rise, and the ring's own edges from
-* n0's injected edge, which leaves the mux trep before refr.
-.param inj    = {trep*f0}
-.param prefr  = {mref/2 + trep*f0}
-.param popen  = {7.5 + tap1/2 + topen*f0 - inj}
-.param pclose = {tap1/2 + tclose*f0 - inj}
-.param pn5    = {8 - mring/2 - inj}
-.param pfb    = {pn5 + mring/2 + (trep + skew)*f0}
-.param pdiv   = {4 + tap1/2 + tclock*f0 - inj}
 * levels and smooth steps
 .func lv(x) {0.5*(1 + tanh((x - 0.5*v(vdd,vss))/0.01))}
 .func st(x, w) {0.5*(1 + tanh(x/w))}
@@ -25,20 +14,18 @@
 * frequency in GHz, held to the fit's span
 Bf fr vss V = ({f0} + {k1}*min(max(v(vc,vss) - {vm}, -0.06), 0.06)
 + + {k2}*pow(min(max(v(vc,vss) - {vm}, -0.06), 0.06), 2))*1e-9
-* refr: REF through the mux's REF path and its replica, prefr cycles after REF's rise. xi counts
-* the cycles since REF rose and is cleared while REF is low.
-Cxi xi vss 1p
-Bxi vss xi I = 1e-3*v(fr,vss)*lv(v(ref,vss)) - 0.5*v(xi,vss)*(1 - lv(v(ref,vss)))
-Brefr refr_i vss V = v(vdd,vss)*st(v(xi,vss) - {prefr}, 0.01)
+* REF through the receiver and the mux's REF-side replica
+Brefr refr_i vss V = v(vdd,vss)*st(v(ref,vss) - 0.5*v(vdd,vss), 0.1*v(vdd,vss))
 * ring held to REF: align or rst_n low, and after that until REF's next rise, as div8 releases there
 Bhr hr vss V = or2(lv(v(align,vss)), 1 - lv(v(rst_n,vss)))
 Cq q vss 10f
 Bq vss q I = 0.005*(v(hr,vss)*(1 - v(q,vss)) - lv(v(refr,vss))*(1 - v(hr,vss))*v(q,vss))
-* window from tap1's fall in the eighth cycle, div8's open delay later, to tap1's rise after the
-* injected edge, its close delay later. The close needs REF high because psi's own reset, with
-* REF low, passes through the same range.
-Bw w vss V = st(v(phi,vss) - {popen}, 0.01)
-Bcl cl vss V = lv(v(refr,vss))*st(v(psi,vss) - {pclose}, 0.01)*st(4 - v(psi,vss), 0.01)
+* window from 0.35 cycle before the ring's 8th edge to 0.35 cycle after REF's edge. Opened at 7.75,
+* REF came 30 ps after sel at the bench's entry 10 mV below lock, while the PFD's seen flop was still
+* in its reset, and miss rose. The close needs REF high because psi's own reset, with REF low, passes
+* through the same range.
+Bw w vss V = st(v(phi,vss) - 7.65, 0.01)
+Bcl cl vss V = lv(v(refr,vss))*st(v(psi,vss) - 0.35, 0.01)*st(4 - v(psi,vss), 0.01)
 * half a cycle after REF's edge fb falls and phi is set to psi. fb must outlast sel, because falling
 * with sel it cleared the PFD's arbiters before the late flop sampled them (late 1 at every skew).
 Bhc hc vss V = lv(v(refr,vss))*st(v(psi,vss) - 0.5, 0.01)*st(4 - v(psi,vss), 0.01)
@@ -54,16 +41,10 @@ Bsel sel_i vss V = v(vdd,vss)*or2(lv(v(align,vss)), v(w,vss)*(1 - v(cl,vss))*lv(
 Crlo rlo vss 10f
 Brlo vss rlo I = 0.005*(1 - lv(v(sel,vss)))*(v(vdd,vss) - v(refr,vss) - v(rlo,vss))
 Bselr selr_i vss V = v(sel,vss)*lv(v(rlo,vss))
-* fb: n5's eighth rise (pn5) through the replica of the mux's ring path, mring/2 cycles, trep and
-* skew later.
-* fb's edge must be as fast as refr's because both come from one buffer design. At twice refr's
-* edge time, late flipped 1.4 ps from the 50 % crossings.
-Bfb fb_i vss V = v(vdd,vss)*st(v(phi,vss) - {pfb}, 0.008)*(1 - v(hc,vss))
-* div_clk: tap1's rise at the count of 4, div8's clock delay later, and low from the same point
-* after the injected edge. The fall is taken from psi because phi's reset sweeps back through
-* the high span.
-Bdc dc vss V = lv(v(refr,vss))*st(v(psi,vss) - {pdiv - 4}, 0.01)*st(4 - v(psi,vss), 0.01)
-Bdiv div_i vss V = v(vdd,vss)*st(v(phi,vss) - {pdiv}, 0.02)*(1 - v(dc,vss))*(1 - v(q,vss))
+* fb and div_clk. fb's edge must be as fast as refr's because both come from one buffer design.
+* At twice refr's edge time, late flipped 1.4 ps from the 50 % crossings.
+Bfb fb_i vss V = v(vdd,vss)*st(v(phi,vss) - 8, 0.008)*(1 - v(hc,vss))
+Bdiv div_i vss V = v(vdd,vss)*st(v(phi,vss) - 4.5, 0.02)*(1 - v(q,vss))
 * output RC of about 5 ps. Driven straight from the sources, the loop deck took 26 Newton iterations
 * a time point against 2.5.
 Rrefr refr_i refr 1k
