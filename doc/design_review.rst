@@ -658,11 +658,12 @@ and that run's logs.
        ``model/params`` except the model bench, which compares its own fit with it.
      - ``loop`` row ``model_agreement`` from the bench's own fit, a test that the comparison
        refuses a file under ``model/``; ``model`` row ``model_params_drift``
-     - met: the loop bench fits the model at its corner in its own preparation (``fit_params.txt``
-       in its run folder) and starts the comparison from it, and ``model_params`` refuses a set
-       under ``model/`` (``tests/test_bench_loop.py``, test_model_params_refuse_a_committed_set).
-       The drift row is met (0.09 / 0.08 / 0.09 % at tt / ss / ff, model bench development run of
-       22:34 on 2026-12-25, whose fit ``make params`` wrote into ``model/params``). CI_RUN_DR45
+     - open. The drift row is met (0.00 % at every corner in the clean-clone CI run of 00:18 on
+       2026-12-26 against the set that ``make params`` wrote from the model bench's development
+       run of 22:34 on 2026-12-25). The loop bench's own fit, with a test that its comparison
+       refuses a set under ``model/``, is built (commit 084bc7f) and was run in the development
+       runs of 22:34 and 23:40 and the clean-clone CI run of 00:18 on 2026-12-26, and is not on
+       main: with it the model's step at ss missed ``model_agreement`` (24.85 %, DR53)
    * - DR46
      - The settling run's oscillator was fitted, its dividers and mux typed in: it locked 4.6 to
        5.9 mV above the transistor run at every corner, and ``loop_trim_residual`` (1.248 steps at
@@ -671,11 +672,12 @@ and that run's logs.
      - The oscillator and dividers take the fitted mux and replica shares, the replica skew and
        div8's delays; a row holds the two runs' lock vc within 2 mV.
      - planned ``loop`` row ``loop_settle_vc``
-     - open: ``loop_settle_vc`` is on main and pending. With the fitted delays and the whole top's
-       own frequency offset the settling run locked +2.69 / +3.11 / +2.32 mV above the transistor
-       run at tt / ss / ff (development run of 22:34 on 2026-12-25, at the logic's bands), against
-       +6.33 / +7.32 mV with the fitted delays alone (01:26) and +5.1 / +5.9 / +4.6 mV before
-       (``doc/attempts/loop_settle_vc.md``). CI_RUN_DR46
+     - open: built with DR45 (commit 084bc7f, not on main). With the fitted delays and the whole
+       top's own frequency offset the settling run locked +2.69 / +3.11 / +2.32 mV above the
+       transistor run at tt / ss / ff (development run of 22:34 on 2026-12-25, at the logic's
+       bands) and +2.34 / +2.65 mV at tt / ss at bands 3 / 1 (clean-clone CI run of 00:18 on
+       2026-12-26), against +6.33 / +7.32 mV with the fitted delays alone and +5.1 / +5.9 / +4.6
+       mV before (``doc/attempts/loop_settle_vc.md``)
    * - DR47
      - The model picked each seed's trim with the nominal late arbiter, whose seed-to-seed σ is
        0.5 to 0.8 ps, so the trimmed figure was optimistic.
@@ -732,12 +734,12 @@ and that run's logs.
      - medium
      - The loop bench takes the logic's band, or the model's bring-up band, and prints both.
      - planned ``loop`` row ``loop_entry_band``
-     - open: the bench prints the logic's band on its survey and the model's bring-up band beside
-       its entry. At the logic's bands (4 / 2 / 5, equal to the model's at every corner) the
-       model's step at ss read ``step_error_pct`` 18.75 % with the pulse gain of the transistors'
-       code and 21.8 % with that of the model's own code (development run of 22:34 on 2026-12-25),
-       where the bench's own band keeps ``model_agreement`` met, so the bench still enters at the
-       largest margin in frequency (``doc/attempts/loop_gain_match.md``, DR53)
+     - open: built with DR45 (commit 084bc7f), where the bench printed the logic's band on its
+       survey and the model's bring-up band beside its entry (4 / 2 / 5 at tt / ss / ff, equal at
+       every corner). At the logic's bands the model's step at ss read ``step_error_pct`` 18.75 %
+       with the pulse gain of the transistors' code and 21.8 % with that of the model's own code
+       (development run of 22:34 on 2026-12-25), and 24.85 % at the bench's own band 1 (CI run of
+       00:18 on 2026-12-26), so none of it is on main (``doc/attempts/loop_gain_match.md``, DR53)
    * - DR52
      - The injection window opens only 30 ps before REF's edge at ss, so an early REF edge moves vc
        4.6 times as far as a late one, and 40 ps early at 600 MHz loses lock.
@@ -770,17 +772,21 @@ of that commit and the pump simulated at one crossing. The loop bench runs named
        band 4), and its pulse gain was the pump's charge slope between 0 and 1 ps of skew, applied
        to every picosecond the relaxation passes through.
      - high
-     - The pulse gain comes from the pump's charge swept over ±10 ps of skew at the run's code, G
-       and vc, taken at the code the model's TRIM ends on; the model fit takes the same sweep at
-       G = 32 and code 0. The bench prints the transistors', the model's and the block
-       estimate's g.
-     - ``loop`` row ``loop_gain_match`` (the model's g within 5 % of the transistors'),
+     - The model fit takes the pulse gain from the pump's charge swept over ±10 ps of skew at G =
+       32 and code 0. The loop bench on its own fit takes it at the run's code, G and vc, at the
+       code the model's TRIM ends on, and prints the transistors', the model's and the block
+       estimate's g (built, not on main).
+     - planned ``loop`` row ``loop_gain_match`` (the model's g within 5 % of the transistors'),
        ``model_agreement``; ``tests/test_bench_loop.py`` (the swept slope and its halves, the pulse
        gain at the run's codes)
-     - open: at the logic's bands the model's g was within 3.84 / 0.08 % of the transistors' at
-       tt / ff and 13.30 % off at ss (22:34), where the transistors' loop runs 16 to 20 % faster
-       than the block estimate at both bands; cause not found
-       (``doc/attempts/loop_gain_match.md``). CI_RUN_DR53
+     - open: built with DR45 (commit 084bc7f, not on main). At the logic's bands the model's g
+       was within 3.84 / 0.08 % of the transistors' at tt / ff and 13.30 % off at ss (development
+       run of 22:34 on 2026-12-25); at the bench's own bands 2.60 % at tt and 16.80 % at ss
+       (clean-clone CI run of 00:18 on 2026-12-26). The transistors' loop at ss runs 16 to 20 %
+       faster than the block estimate at both bands, not from the time step; cause not found
+       (``doc/attempts/loop_gain_match.md``). The model fit on main takes its pulse gain from the
+       sweep at G = 32 and code 0 (1.052 / 1.097 / 1.024 at tt / ss / ff); the loop bench on main
+       still overrides it with the slope between 0 and 1 ps
    * - DR54
      - The transistor run's τ was not shown to converge in the time step: at ff 1.5 ps read
        4.892 ns against 5.555 ns at 1.25 ps, and tt ran at 1.5 ps.
@@ -807,22 +813,22 @@ of that commit and the pump simulated at one crossing. The loop bench runs named
      - medium
      - TRIM ends on a half-step decision: the trim pins dither between the two codes around the
        reversal, two REF periods a code, for one more majority, and the code on the side that it
-       reads is kept. The loop bench counts the residual in the settling run's own step between
-       those two codes.
+       reads is kept.
      - ``logic`` scenarios with the null a quarter and three quarters of a step above and below a
        code at every corner, ``loop`` row ``loop_trim_residual``
-     - open: the logic cases pass (``logic`` 22:30: 0 failures in 150 scenarios, 3 listed misses).
-       In the loop bench at the logic's bands (22:34) the residual read 0.197 / 0.556 / 1.126 in the
-       run's own steps (0.146 / 0.792 / 0.382 in the charge runs'); at ff the two codes sit at the
-       trim's major carry, 0.26 ps apart, and the closed loop's flip lies 0.17 to 0.29 ps from the
-       PFD bench's (``doc/attempts/loop_trim_residual.md``). CI_RUN_DR56
+     - open: the logic cases pass (``logic`` 22:30 on 2026-12-25: 0 failures in 150 scenarios, 3
+       listed misses). In the loop bench of commit 084bc7f the residual read 0.146 / 0.792 / 0.382
+       charge-run steps at the logic's bands (22:34) and 0.992 / 0.041 / 0.382 at bands 3 / 1 / 5
+       (CI run of 00:18 on 2026-12-26). The closed loop's own late flip, read from TRIM's
+       decisions, lies 0.17 to 0.9 ps from the PFD bench's that the residual is counted from, as
+       large as a step (``doc/attempts/loop_trim_residual.md``)
    * - DR57
      - At ff the transistor run was judged at code 9 while the settling run ended at 7, and the DJ
        doubles over two codes.
      - medium
      - The transistor run starts after the settling run, from its end codes, and the bench reads
        the codes back from the transistor run's deck.
-     - ``loop`` row ``loop_code_match``
-     - met: equal codes at every corner (22:34: −3, −6 and 8; DJ at ff 1.877 ps at code 8).
-       CI_RUN_DR57
-
+     - planned ``loop`` row ``loop_code_match``
+     - open: built with DR45 (commit 084bc7f, not on main), where the codes were equal at every
+       corner (22:34: −3, −6 and 8; DJ at ff 1.877 ps at code 8). On main the transistor run still
+       takes the preset less two beside the settling run

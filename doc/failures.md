@@ -443,24 +443,27 @@ loop --corner tt`).
   and ff decks then passed (scratch reruns of 22:28).
 - **The settling run's oscillator ran at the free-running deck's frequency, 0.4 to 0.5 % below the
   whole top's.** With the fitted delays alone it locked 6.3 to 7.3 mV above the transistor run
-  (01:26). Fix: the oscillator's frequency is moved by the free-running top's own offset at the
-  lock vc (+19.08 / +21.27 / +16.53 MHz at tt / ss / ff), and the settling run starts 10 mV below
-  the top's lock vc. In the development run of 22:34 the offset fell to +2.69 / +3.11 / +2.32 mV
-  (limit 2; `doc/attempts/loop_settle_vc.md`, open).
-- **At the logic's band the model's step missed the transistors' at ss** (DR51, DR53). The loop
-  bench on its own fit entered at the logic's bands (4 / 2 / 5) with the pulse gain swept over
-  ±10 ps (development run of 22:34): the model's g was within 3.84 and 0.08 % of the transistors'
-  at tt and ff, and 13.30 % short at ss, `step_error_pct` 18.75 %. Taken at the model's own code,
-  as it must be for the model to carry the swept charge a picosecond, the ss figure is 21.8 %,
-  over the specification's 20 %. The transistors' loop at ss runs 16 to 20 % faster than the
-  blocks predict at both bands; the cause is not found (`doc/attempts/loop_gain_match.md`). Fix:
-  none yet. The bench enters at the largest margin in frequency, where the row was met, and prints
-  the logic's band beside its entry.
-- **The own fit and the serial runs lengthen the loop bench.** The model's fit in the preparation
-  put the operating point and logic at 647 to 674 s against about 230 s, and the transistor run now
-  waits for the settling run's end codes (DR57): the bench took 3585 / 2637 / 3746 s wall and 4517
-  / 3638 / 4811 core-seconds at tt / ss / ff (22:34, beside the model bench). Its limit is 110
-  minutes.
+  (01:26). Fix, in the loop bench of commit 084bc7f, which is not on main (below): the
+  oscillator's frequency is moved by the free-running top's own offset at the lock vc (+19.08 /
+  +21.27 / +16.53 MHz at tt / ss / ff), and the settling run starts 10 mV below the top's lock vc.
+  In the development run of 22:34 the offset fell to +2.69 / +3.11 / +2.32 mV (limit 2;
+  `doc/attempts/loop_settle_vc.md`, open).
+- **The model's step missed the transistors' at ss, at both bands** (DR51, DR53). The loop bench
+  on its own fit with the pulse gain swept over ±10 ps (commit 084bc7f) met `model_agreement` at tt
+  and ff (4.40 and 0.10 % at the logic's bands in the development run of 22:34, 3.21 % at tt at
+  band 3 in the clean-clone CI run of 00:18 on 2026-12-26), and missed it at ss: 18.75 % at band 2
+  with the pulse gain of the transistors' code, 21.8 % with that of the model's own code, and
+  24.85 % at band 1 (transistor τ 4.919 ns, the model's 6.142 ns, CI run of 00:18, which stopped
+  on it). The transistors' loop at ss runs 16 to 20 % faster than the blocks predict, and not
+  because of the time step (`doc/attempts/loop_steps.md`); the cause is not found
+  (`doc/attempts/loop_gain_match.md`). Fix: none yet. The loop bench on main keeps the committed
+  parameter set with its near-lock entries and the slope between 0 and 1 ps, where the row is met,
+  and takes from that work the half-step trim's cap, 1.25 ps at every corner, 2.5 ps first for
+  the settling run at tt and the transistor run's `cycles.json`.
+- **The own fit and the serial runs lengthened the loop bench** (commit 084bc7f). The model's fit
+  in the preparation put the operating point and logic at 647 to 674 s against about 230 s, and
+  the transistor run waited for the settling run's end codes (DR57): the bench took 3585 / 2637 /
+  3746 s wall and 4517 / 3638 / 4811 core-seconds at tt / ss / ff (22:34, beside the model bench).
 
 ## 9. Logic
 

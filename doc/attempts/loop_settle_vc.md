@@ -6,7 +6,9 @@
 
 The planned row `loop_settle_vc` holds the loop bench's settling run to the transistor run: the
 settling run's lock vc less the transistor run's, each the mean of vc at refr over its 20 judged
-cycles, must lie within ±2 mV at every corner. The settling run replaces line and div8 by the
+cycles, must lie within ±2 mV at every corner. The row and the bench's own fit are built (commit
+084bc7f) but not on main, because the model's step at ss missed `model_agreement` with them
+(`doc/attempts/loop_gain_match.md`). The settling run replaces line and div8 by the
 behavioural oscillator and dividers of `spice/behavioural/osc.spice`, whose f(vc) is a quadratic
 through the bench's three free-running points of vi, rbias and the line in the lock band, moved
 by the whole top's own offset since attempt 2. The transistor run starts from the vc where the
@@ -39,15 +41,14 @@ and `settle_vc_offset_mv` at tt / ss / ff.
 | 0 | none: window at 7.65 cycles, close 0.35 cycle after refr, div_clk at 4.5 cycles, fb 8 cycles after refr | CI run of commit 595adea | 0.1887 / 0.1836 V, +5.1 | 0.1742 / 0.1683 V, +5.9 | 0.2068 / 0.2022 V, +4.6 |
 | 1 (not landed) | the model's fitted mux and replica shares, replica skew and div8's open, close and clock delays; refr lags REF by the mux's REF share and the replica buffer; entry at the logic's band (4 / 2 / 5) | 01:26 to 03:06, commit bec4c86 | 0.2464 / 0.2401 V, +6.33 | 0.2605 / 0.2531 V, +7.32 | 0.2073 V / none: the transistor run was stopped at signoff's 80-minute limit |
 | 2 | as 1, and the oscillator's frequency moved by the whole top's own offset (the free-running top with the pump held, at the lock vc: +19.08 / +21.27 / +16.53 MHz), the settling run started 10 mV below the top's lock vc; the transistor run after the settling run, at its end codes | development run of 22:34 on 2026-12-25, commit 342189f | 0.2424 / 0.2397 V, +2.69 | 0.2559 / 0.2528 V, +3.11 | 0.2043 V / 0.2020 V, +2.32 |
-| 3 | as 2, entered at the band of the largest margin in frequency (3 / 1 / 5) | development run of 23:40 on 2026-12-25 | RUN3_TT | RUN3_SS | RUN3_FF |
+| 3 | as 2, entered at the band of the largest margin in frequency (3 / 1 / 5) | clean-clone CI run of 00:18 on 2026-12-26 (commit 084bc7f), stopped after the loop's ss and tt runs | 0.1857 / 0.1833 V, +2.34 | 0.1707 / 0.1680 V, +2.65 | not finished |
 
 Attempts 0 and 3 were at bands 3 / 1 / 5, attempts 1 and 2 at the bands of the logic's search.
 Attempt 2 removed the top's offset (cause 1) and left 2.3 to 3.1 mV, cause 2.
 
 ## 3. Reading
 
-The row is on main since attempt 3, pending at its best figure. The oscillator still locks 2.3 to
-3.1 mV above the transistor line, about 0.6 % of frequency. Its delays are the model fit's, taken
+The oscillator still locks 2.3 to 3.1 mV above the transistor line, about 0.6 % of frequency. Its delays are the model fit's, taken
 at band 3 and vc 0.225 V (`fit_line`), while the loop locks in bands 1 to 5 at 0.20 to 0.26 V, so
 the mux's and replica's shares of T/2 at the lock point are not the ones the oscillator uses.
 

@@ -44,24 +44,29 @@ the loop's null falls that close to the middle of a step.
 
 ## 4. On transistors
 
-The loop bench ran with attempt 2 in its settling run. Until then the residual was counted in the
-step of the charge runs (the pump's charge a trim step over its charge a second of skew, from
+The loop bench with its own fit (commit 084bc7f, not on main; `doc/attempts/loop_gain_match.md`)
+ran with attempt 2 in its settling run. Until then the residual was counted in the step of the
+charge runs (the pump's charge a trim step over its charge a second of skew, from
 codes −8, 0 and +8 at 0 and 1 ps). That step misses the binary trim's uneven steps, which the
-review had found 1.43 against 0.92 ps at ss (DR56), so the bench now counts the residual in the
+review had found 1.43 against 0.92 ps at ss (DR56), so that bench counts the residual in the
 step that the settling run itself shows between its end code and the other code of the reversal
 (the mean refr − fb at the end of the stretch that TRIM held that code, before its half-step
-decision), and prints the other figure in its log. The table gives both, at tt / ss / ff.
+decision), and prints the other figure in its log. The loop bench on main still counts it in the
+charge runs' step. The table gives both, at tt / ss / ff.
 
 | Run | Bands | End code, other code | Step in the run | Residual in the run's step | Residual in the charge runs' step |
 |---|---|---|---|---|---|
 | development run of 22:34 on 2026-12-25 (commit 342189f; the run's-step figures read from its records at 23:39) | 4 / 2 / 5 | −3, −4 / −6, −7 / 8, 7 | 0.592 / 1.121 / 0.257 ps | 0.197 / 0.556 / 1.126 | 0.146 / 0.792 / 0.382 |
-| development run of 23:40 on 2026-12-25 | 3 / 1 / 5 | RUN3_CODES | RUN3_STEP | RUN3_RES | RUN3_CHG |
+| clean-clone CI run of 00:18 on 2026-12-26 (commit 084bc7f), stopped after the loop's ss and tt runs | 3 / 1 / 5 | 0, −1 / −6, −7 / 8, 7 | 0.833 / 1.161 / 0.259 ps | 1.089 / 0.033 / 1.126 | 0.992 / 0.041 / 0.382 |
 
 At ff the two codes are 7 and 8, the trim's major carry, and the loop's step between them is 0.26
 ps, a third of the charge runs' mean step. TRIM read late at 8 (refr − fb −0.164 ps) and early at
 7 (+0.093 ps), and its half-step decision at their mean (about −0.04 ps) read early, so in the
 closed loop late turns between −0.164 and −0.04 ps, 0.17 to 0.29 ps from the +0.125 ps of the PFD
 bench that the residual is counted from. The figure's reference, as large as that step, sets the
-ff residual, not the trim's choice. At ss the null lay 0.06 step from the middle of the step,
-inside the half-step decision's bias. The row stays pending.
+ff residual, not the trim's choice. At tt at band 3 TRIM read late at code 0 (−0.782 ps) and
+early at −1 (+0.051 ps), and its half-step decision read early, so there late turns between
+−0.782 and about −0.37 ps, 0.5 to 0.9 ps from the PFD bench's flip, and the figure of 1.09 steps
+again comes from the reference. The residual needs the closed loop's own flip as its reference,
+for example from the half-step decisions themselves. The row stays pending.
 
