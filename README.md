@@ -56,6 +56,14 @@ dividers. A pending row's reason is quoted as that run's copy of `signoff/pendin
 static phase error's rows read as not measured, because seeds at every corner have no null
 (`phase_error_seeds`); the worst over the resolved seeds is in the next table.
 
+The loop and model benches changed after that run (the half-step trim, 1.25 ps at tt, the pulse
+gain from the pump's skew sweep). In the clean-clone CI run of 01:20 on 2026-12-26 (commit 1a9b92b,
+still running its static phase error seeds when this was written) the loop bench read, at tt / ss
+/ ff, `locked` 1, DJ 2.165 / 1.642 / 2.631 ps, power 0.7978 mW at tt, `step_error_pct` 8.87 /
+12.52 / 2.92 % and `loop_trim_residual` 1.339 / 0.304 / 1.004, and the model bench the bandwidth
+25.47 to 26.87 / 26.72 to 27.80 / 24.23 to 25.92 MHz, G 24 to 27 / 36 to 44 / 14 to 15, the
+random jitter 1.981 / 2.144 / 1.885 ps and the drift 0.00 %.
+
 The model bench gave the following figures at each corner in that CI run, where the table of
 results shows only the worst or nothing.
 
