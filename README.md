@@ -58,7 +58,8 @@ static phase error's rows read as not measured, because seeds at every corner ha
 
 The loop and model benches changed after that run (the half-step trim, 1.25 ps at tt, the pulse
 gain from the pump's skew sweep). In the clean-clone CI run of 01:20 on 2026-12-26 (commit 1a9b92b,
-still running its static phase error seeds when this was written) the loop bench read, at tt / ss
+whose spec stage failed on `logic_failures`, two relocks over 2 µs that are now listed misses, and
+whose faults stage was still running when this was written) the loop bench read, at tt / ss
 / ff, `locked` 1, DJ 2.165 / 1.642 / 2.631 ps, power 0.7978 mW at tt, `step_error_pct` 8.87 /
 12.52 / 2.92 % and `loop_trim_residual` 1.339 / 0.304 / 1.004, and the model bench the bandwidth
 25.47 to 26.87 / 26.72 to 27.80 / 24.23 to 25.92 MHz, G 24 to 27 / 36 to 44 / 14 to 15, the
