@@ -190,9 +190,7 @@ def run(corner, tag, body, control, tstop=None, netlist=None, timeout=3600):
         f.write(log)
     # A "singular matrix" warning inside gmin stepping that source stepping then resolves is not a
     # failure: the run is judged by its errors, aborts and by reaching its end (DONE, tstop).
-    bad = [l for l in log.splitlines()
-           if re.search(r"(?i)\berror\b|aborted|timestep too small|no convergence", l)
-           and "is not an error" not in l]
+    bad = error_lines(log)
     if p.returncode != 0 or DONE not in log or bad:
         raise BenchError(f"{tag}: ngspice failed (exit {p.returncode}) in {d}: "
                          + "; ".join(bad[:3] or log.splitlines()[-3:]))
@@ -204,6 +202,13 @@ def run(corner, tag, body, control, tstop=None, netlist=None, timeout=3600):
         if t[-1] < tstop * 0.999:
             raise BenchError(f"{tag}: the transient stopped at {t[-1]:.4g} s of {tstop:.4g} s")
     return d, log
+
+
+def error_lines(log):
+    """ngspice's lines that fail a run: errors, aborts, stalls and lost convergence."""
+    return [l for l in log.splitlines()
+            if re.search(r"(?i)\berror\b|aborted|timestep too small|no convergence", l)
+            and "is not an error" not in l]
 
 
 def measures(log):

@@ -178,9 +178,7 @@ def rerun(source, step, out):
     with open(os.path.join(d, "seconds.txt"), "w") as f:
         f.write(f"{record.cpu:.2f}\n")
     text = open(os.path.join(d, "ngspice.log"), errors="replace").read()
-    bad = [l for l in text.splitlines()
-           if re.search(r"(?i)\berror\b|aborted|timestep too small|no convergence", l)
-           and "is not an error" not in l]
+    bad = common.error_lines(text)
     stall = stall_time(text)
     if timed_out:
         record.failure = f"did not finish within {TIMEOUT} s"
@@ -197,11 +195,8 @@ def rerun(source, step, out):
 # ----------------------------------------------------------------------
 
 def read_cycles(path):
-    """cycles.dat as the bench reads it; text that is no table of numbers fails as well."""
-    try:
-        return bench_loop.read_waves(path, len(bench_loop.CYCLE_WAVES))
-    except ValueError as e:
-        raise BenchError(f"{path} is garbled: {e}")
+    """cycles.dat as the bench reads it (read_waves fails on text that is no table of numbers)."""
+    return bench_loop.read_waves(path, len(bench_loop.CYCLE_WAVES))
 
 
 def judged_errors(corner, t, w, edges, k_step):
