@@ -747,7 +747,9 @@ and that run's logs.
      - Open the window earlier, so that REF's edge at lock sits near its middle.
      - the model's vc step per ps for REF steps of ±40 ps, and sel's rise before REF printed by
        the loop bench
-     - open: not built yet
+     - open: not built yet. The built window already fails ``lock`` at ss: entered through entry 1
+       from the vmid preset, in the band that the band search picks, the loop does not lock
+       (``doc/failures.md``, section 8.3)
 
 
 7. Findings on the CI-time work and the loop bench's own fit

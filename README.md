@@ -156,6 +156,12 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | goal `bandwidth_ratio` | 1.3462 (at most 2) | met |
 <!-- /RESULTS -->
 
+The row `lock` holds while REF's edge comes no more than about 30 ps before the ring's at ss, as
+from a vc near the lock point, where the loop bench starts. At ss the loop fails to lock when it is
+entered through entry 1 with vc released from the vmid preset in the band that the band search
+picks, because REF's edge then comes before the injection window opens (`window` on the pending
+list).
+
 <!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 15:26 on 2026-12-25 -->
 Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 15:26 on 2026-12-25, from the notes that each command bench writes at its end.
 

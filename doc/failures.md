@@ -149,6 +149,13 @@ finding of the design review is named by its number (DR1 to DR44, listed in
   (0.15 to 0.22 mA) came out below the plan, and the pump's Icp/I_ref was sized for the plan's
   I_ref. Fix: about ×2.4 loop gain per code (C_loop 0.125 pF and a pump unit about 1.2× larger),
   and a G outside 1 to 63 is `cal_err`, never clamped.
+- **Open: the pump and filter miss their budgets at the crossings of the specification's ranges.**
+  At ss −20 °C, with R and C +20 % and with R and C −20 %, and at ff 110 °C with R and C −20 %,
+  vhi lies beyond ±10 mV of 0.325 V, and at ff 110 °C the leakage on vc passes 0.2 nA at 0.735 V
+  and at 0.665 V. No binding row follows, because the band search's span still covers 3.2 to
+  4.8 GHz with overlap to spare. The case comes from runs that the project does not keep, so no
+  figure of it is given here. Cause: not traced yet. Fix to make: the repair, with the cp bench's
+  rows at the crossings (`cp-crossing` on the pending list).
 
 ## 6. Select counter (div8)
 
@@ -464,6 +471,20 @@ loop --corner tt`).
   in the preparation put the operating point and logic at 647 to 674 s against about 230 s, and
   the transistor run waited for the settling run's end codes (DR57): the bench took 3585 / 2637 /
   3746 s wall and 4517 / 3638 / 4811 core-seconds at tt / ss / ff (22:34, beside the model bench).
+- **Open: at ss the loop fails to lock when it is entered through entry 1 from the vmid preset**
+  (DR52). The case: ss, REF at 500 MHz from a 100 Ω source with 20 ps edges, CLKOUT into the
+  150 fF pad, the whole top on transistors from a supply ramp with the logic co-simulated; after
+  reset, writes of BAND, GAIN and TRIM with the codes that the logic's own bring-up picks at ss and
+  500 MHz, then CTRL with run and entry 1, so vc is released at ALIGN from the vmid preset that
+  reset holds. At vmid the ring runs slow of 8 × REF in that band, so REF's edge comes before the
+  injection window opens. After CLOSE the PFD pumps DN each cycle, vc falls until no window holds
+  both edges, and the ring stays near 7 × REF: no lock. At tt and ff the same entry locks, and at
+  ss the loop locks from a vc near its lock point. Cause: the window opens only about 30 ps before
+  REF's edge at ss (DR52), and a missed window pumps DN (`ref_stop_vc_miss`). The loop bench starts
+  vc 10 mV below its lock value, inside the capture range on the slow side, so it never met this
+  case. The case comes from runs that the project does not keep, so no figure of it is given here.
+  Fix to make: the earlier window (`window` on the pending list), with the missed window's DN
+  cleared (`ref_stop_vc_miss`).
 
 ## 9. Logic
 

@@ -86,7 +86,7 @@ CTRL holds the fields below. Bit 2 is a command and always reads 0.
 | bits | name | description |
 |---|---|---|
 | 0 | run | 1 starts the sequencer; 0 returns it to RESET |
-| 1 | entry | 0 full bring-up from BAND; 1 enter at ALIGN with BAND, GAIN and TRIM |
+| 1 | entry | 0 full bring-up from BAND; 1 enter at ALIGN with BAND, GAIN and TRIM. This skips the FLL and releases vc from the vmid preset, so the loop locks only where the ring at vmid runs close to 8 x REF; at ss, in the band that the band search picks, it fails to lock (`window` on the pending list) |
 | 2 | clear | writing 1 clears the sticky errors, reg_err, the LOL count and the loss record |
 | 3 | override_band | band output from BAND; setting it loads BAND with the band in use |
 | 4 | override_gain | gain output from GAIN; setting it loads GAIN with the G in use |
