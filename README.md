@@ -45,9 +45,9 @@ The blocks' ports and the signals between them are in `doc/interfaces.md`, the r
 ## 2. Results
 
 The table below was written by `tools/results_table.py` from the report of the clean-clone CI run of
-15:26 on 2026-12-25 (`bash .ci/run` in a clean clone of commit 21e8e9f beside a copy of shared/,
-empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** after 3523 s (59 minutes): spec 55 of 67
-items passed (3033 s), goals 1 of 1, faults 6 of 6 caught (456 s). Every figure comes from a
+13:11 on 2026-12-26 (`bash .ci/run` in a clean clone of commit cdfcf04 beside a copy of shared/,
+empty HOME, 8 cores). That run ended in **SIGNOFF OPEN** after 4798 s (80 minutes): spec 55 of 67
+items passed (4086 s), goals 1 of 1, faults 6 of 6 caught (644 s). Every figure comes from a
 transistor bench on the schematic, except those of the `logic` and `model` benches, which come from
 the RTL around the real-number model (the model's parameters fitted from block runs at the corner),
 the random jitter, an estimate from simulated sensitivities, and the loop bench's `lock` and
@@ -56,28 +56,26 @@ dividers. A pending row's reason is quoted as that run's copy of `signoff/pendin
 static phase error's rows read as not measured, because seeds at every corner have no null
 (`phase_error_seeds`); the worst over the resolved seeds is in the next table.
 
-The loop and model benches changed after that run (the half-step trim, 1.25 ps at tt, the pulse
-gain from the pump's skew sweep). In the clean-clone CI run of 01:20 on 2026-12-26 (commit 1a9b92b,
-whose spec stage failed on `logic_failures`, two relocks over 2 µs that are now listed misses, and
-whose faults stage was still running when this was written) the loop bench read, at tt / ss
-/ ff, `locked` 1, DJ 2.165 / 1.642 / 2.631 ps, power 0.7978 mW at tt, `step_error_pct` 8.87 /
-12.52 / 2.92 % and `loop_trim_residual` 1.339 / 0.304 / 1.004, and the model bench the bandwidth
-25.47 to 26.87 / 26.72 to 27.80 / 24.23 to 25.92 MHz, G 24 to 27 / 36 to 44 / 14 to 15, the
-random jitter 1.981 / 2.144 / 1.885 ps and the drift 0.00 %.
+In that run the loop bench read, at tt / ss / ff, `locked` 1, DJ 2.165 / 1.642 / 2.631 ps, power
+0.7978 / 0.6766 / 0.9992 mW, `step_error_pct` 8.87 / 12.52 / 2.92 % and `loop_trim_residual`
+1.339 / 0.304 / 1.004, and the model bench the bandwidth 25.47 to 26.87 / 26.72 to 27.80 / 24.23
+to 25.92 MHz and G 24 to 27 / 36 to 44 / 14 to 15. The logic bench read 0 failures in 150
+scenarios with 5 listed misses, and noted that two listed misses now pass (tt: relock at 400 MHz,
+ss: relock at 450 MHz); they stay on `tests/logic/misses.txt`.
 
 The model bench gave the following figures at each corner in that CI run, where the table of
 results shows only the worst or nothing.
 
 | row | figure | tt | ss | ff |
 |---|---|---|---|---|
-| `random_jitter` | `rj_ps`, loop gain from the 500 MHz relaxation (DR48) | 1.982 | 2.152 | 1.870 |
-| `phase_error_seeds` | `spo_unresolved`, seeds without a null (limit 0) | 3 | 1 | 7 |
-| `phase_error_trimmed` | not printed while a seed is unresolved; worst over the resolved seeds, each with its own late flip (DR47) | 2.72 ps | 5.65 ps | 4.04 ps |
-| `phase_error_untrimmed` | not printed; worst over the resolved seeds | 26.23 ps | 24.63 ps | 25.77 ps |
-| `model_params_drift` | `params_drift_pct`, the fit against `model/params` (limit 10) | 0.09 % | 0.08 % | 0.09 % |
+| `random_jitter` | `rj_ps`, loop gain from the 500 MHz relaxation (DR48) | 1.981 | 2.144 | 1.885 |
+| `phase_error_seeds` | `spo_unresolved`, seeds without a null (limit 0) | 3 | 1 | 8 |
+| `phase_error_trimmed` | not printed while a seed is unresolved; worst over the resolved seeds, each with its own late flip (DR47) | 4.01 ps | 5.70 ps | 3.73 ps |
+| `phase_error_untrimmed` | not printed; worst over the resolved seeds | 26.24 ps | 24.56 ps | 25.77 ps |
+| `model_params_drift` | `params_drift_pct`, the fit against `model/params` (limit 10) | 0.00 % | 0.00 % | 0.00 % |
 
-<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 15:26 on 2026-12-25 -->
-From clean-clone CI run of 15:26 on 2026-12-25: verdict `OPEN`. Each figure is the worst over the corners the row
+<!-- RESULTS: written by tools/results_table.py from the report of the clean-clone CI run of 13:11 on 2026-12-26 -->
+From clean-clone CI run of 13:11 on 2026-12-26: verdict `OPEN`. Each figure is the worst over the corners the row
 binds (tt, ss, ff unless the row names fewer). Pending rows are on `signoff/pending`, with
 their reasons as written there. Stretch rows are printed and gate nothing.
 
@@ -87,18 +85,18 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `range_high` | 5.68415 GHz (at least 4.8) at ss; 3 values from 5.6841 to 8.8927 | met |
 | `band_overlap` | 29.7126 % (at least 10) at ff; 3 values from 29.713 to 36.884 | met |
 | `gain_flatness` | 15.6572 % (at most 15) at ss; 3 values from 10.96 to 15.657, 1 outside | pending: 15.66 % at ss in band 0 and 14.5 % in band 1 (limit 15; 13.93 % at tt, 10.96 % at ff), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the line's fixed delay bows f(I); four attempts in doc/attempts/gain_flatness.md |
-| `bandwidth_min` | 23.999 MHz (at least 15) at ff; 3 values from 23.999 to 30.829 | met |
-| `bandwidth_max` | 32.307 MHz (at most 40) at ss; 3 values from 26.275 to 32.307 | met |
-| `phase_error_trimmed` | not measured: the bench does not print it yet | pending: not measured: seeds without a null at every corner (phase_error_seeds), so the bench prints no worst; over the resolved seeds the trimmed null reaches 2.75 / 5.65 / 4.47 ps at tt / ss / ff (limit 4) and the raw one 26.24 / 24.66 / 25.77 ps, with each seed's own late flip (sigma 0.46 / 0.63 / 0.32 ps), model bench development runs of 01:38, 02:28 and 03:01 on 2026-12-25, and the same in the clean-clone CI run of 08:53 on 2026-12-25 (commit 75f181d), whose seeds find the late flip by bisection. Cause: the binary trim's spread and step a code under mismatch (DR32, DR34) and the pump's DN/UP spread (DR49); four attempts in doc/attempts/phase_error_trimmed.md |
-| `random_jitter` | 2.152 ps (at most 4) at ss; 3 values from 1.87 to 2.152 | met |
+| `bandwidth_min` | 24.232 MHz (at least 15) at ff; 3 values from 24.232 to 26.724 | met |
+| `bandwidth_max` | 27.802 MHz (at most 40) at ss; 3 values from 25.917 to 27.802 | met |
+| `phase_error_trimmed` | not measured: the bench does not print it yet | pending: not measured: seeds without a null at every corner (phase_error_seeds), so the bench prints no worst; over the resolved seeds the trimmed null reaches 4.01 / 5.70 / 3.73 ps at tt / ss / ff (limit 4) and the raw one 26.24 / 24.56 / 25.77 ps, each seed with its own late flip and the model's code picked by the half-step trim, model bench development run of 22:34 on 2026-12-25 (2.72 / 5.65 / 4.04 ps in the clean-clone CI run of 15:26 on 2026-12-25, commit 21e8e9f, before the half-step trim and the swept pulse gain). Cause: the binary trim's spread and step a code under mismatch (DR32, DR34) and the pump's DN/UP spread (DR49); four attempts in doc/attempts/phase_error_trimmed.md |
+| `random_jitter` | 2.144 ps (at most 4) at ss; 3 values from 1.885 to 2.144 | met |
 | `bringup_lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock` | 1 (at least 1) at tt; 3 values from 1 to 1 | met |
 | `lock_typical` | 1 (at least 1) at tt | met |
 | `deterministic_jitter` | 1.642 ps (at most 6) at ss | met |
-| `power` | 0.7979 mW (at most 10) at tt | met |
-| `model_agreement` | 12.51 % (at most 20) at ss; 3 values from 2.93 to 12.51 | met |
+| `power` | 0.7978 mW (at most 10) at tt | met |
+| `model_agreement` | 12.52 % (at most 20) at ss; 3 values from 2.92 to 12.52 | met |
 | `logic_failures` | 0 (at most 0) at tt | met |
-| `logic_scenarios` | 126 (at least 9) at tt | met |
+| `logic_scenarios` | 150 (at least 9) at tt | met |
 | `flow_period` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `flow_setup_slack` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
 | `flow_hold_slack` | not measured: its bench is not built yet | pending: not built yet: the logic's OpenROAD flow is a later part |
@@ -143,55 +141,56 @@ their reasons as written there. Stretch rows are printed and gate nothing.
 | `ref_stop_runs` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_runts` | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
 | `ref_stop_vc_miss` | 30.4854 mV (at most 7.5) at ff; 3 values from 12.746 to 30.485, 3 outside | pending: 21.7 / 12.7 / 30.5 mV a missed window at tt / ss / ff (own limit 7.5), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): the PFD pumps DN from fb's edge until fbd closes the window, about 0.7 T; fix proposed, not built: clear the DN flop a fixed delay (about 40 ps) after fb when no REF edge came |
-| `ref_stop_vc_hold` | 63.1378 mV (at most 15) at ff; 3 values from 28.878 to 63.138, 3 outside | pending: 44.5 / 29.2 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 08:30 on 2026-12-23 (commit 04bfee1; the same figures as the runs of 01:56, 18:44 and 03:47): two missed windows of DN before the logic holds; same fix |
+| `ref_stop_vc_hold` | 63.1378 mV (at most 15) at ff; 3 values from 28.878 to 63.138, 3 outside | pending: 44.2 / 28.9 / 63.1 mV from REF's stop to hold at tt / ss / ff (own limit 15, DR11), clean-clone CI run of 15:26 on 2026-12-25 (commit 21e8e9f; 44.5 / 29.2 / 63.1 mV in that of 08:30 on 2026-12-23, before the stop runs took 3 ps at tt and ss): two missed windows of DN before the logic holds; same fix |
 | `loop_g_code` | 16 (at least 12, at most 52) at ff; 3 values from 16 to 40 | met |
 | `model_g_min` | 14 (at least 12) at ff; 3 values from 14 to 36 | met |
 | `model_g_max` | 44 (at most 52) at ss; 3 values from 15 to 44 | met |
-| `phase_error_seeds` | 7 (at most 0) at ff; 3 values from 1 to 7, 3 outside | pending: 3 / 1 / 7 seeds at tt / ss / ff without a null at code 0 or at the model's code (limit 0; tt 22, 24, 29; ss 22; ff 7, 8, 11, 22, 24, 27, 29), same runs and clean-clone CI run of 08:53 on 2026-12-25. The seeds with the weakest DN (DN/UP - 1 of -7.7 to -9.9 % at code 0) have no null inside the PFD's capture range, and at ff seeds 8 and 11 have lines 1.42 and 1.46 times nominal with no band for 4 GHz. Cause: mismatch of the pump's and the line's current-setting pairs (DR49) and the binary trim (DR34); four attempts at finding the nulls in doc/attempts/phase_error_trimmed.md |
-| `model_params_drift` | 0.09 % (at most 10) at tt; 3 values from 0.08 to 0.09 | met |
-| `loop_trim_residual` | 1.248 (at most 0.5) at ss; 3 values from 0.082 to 1.248, 1 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt, 0.08 at ff), clean-clone CI runs of 07:18 (commit 95b5300, stopped after the loop bench) and 07:57 (commit 4d607ea) on 2026-12-24, settling run: TRIM walked -5, -6, -7 and reversed, refr - fb -0.15 ps at -6 and +1.28 ps at -7 (1.43 ps a code against the 0.92 ps of the preparation runs), and the noiseless tie keeps the code the reversal was read on; the behavioural oscillator, fitted to free-running points, locks about 6 mV above the transistor line (vc 0.1742 against 0.1683 V). Proposed: fit the oscillator's offset from an injected transistor run |
+| `phase_error_seeds` | 8 (at most 0) at ff; 3 values from 1 to 8, 3 outside | pending: 3 / 1 / 8 seeds at tt / ss / ff without a null at code 0 or at the model's code (limit 0; tt 22, 24, 29; ss 22; ff 3, 7, 8, 11, 22, 24, 27, 29), model bench development run of 22:34 on 2026-12-25 (3 / 1 / 7 in the clean-clone CI runs of 08:53 and 15:26). The seeds with the weakest DN (DN/UP - 1 of -7.7 to -9.9 % at code 0) have no null inside the PFD's capture range, and at ff seeds 8 and 11 have lines 1.42 and 1.46 times nominal with no band for 4 GHz. Cause: mismatch of the pump's and the line's current-setting pairs (DR49) and the binary trim (DR34); four attempts at finding the nulls in doc/attempts/phase_error_trimmed.md |
+| `model_params_drift` | 0 % (at most 10) at tt; 3 values from 0 to 0 | met |
+| `loop_trim_residual` | 1.339 (at most 0.5) at tt; 3 values from 0.304 to 1.339, 2 outside | pending: 1.248 trim steps at ss (limit 0.5; 0.13 at tt, 0.08 at ff), clean-clone CI runs of 07:18 (commit 95b5300, stopped after the loop bench) and 07:57 (commit 4d607ea) on 2026-12-24, settling run, before TRIM ended on its half-step decision (DR56). With it, the loop bench's own fit read 0.146 / 0.792 / 0.382 charge-run steps at tt / ss / ff at the logic's bands (development run of 22:34 on 2026-12-25) and 0.992 / 0.041 / 0.382 at the bands 3 / 1 / 5 (clean-clone CI run of 00:18 on 2026-12-26), so the decision still ends on the farther code at some corners: in the run's own step the code's distance is 1.09 at tt there, and at ff the two codes sit at the trim's major carry, 0.26 ps apart, where the closed loop's late flip lies 0.17 to 0.29 ps from the PFD bench's; the decision's bias is analysed in doc/attempts/loop_trim_residual.md |
 | `phase_error_untrimmed` (stretch) | not measured: the bench does not print it yet | stretch |
-| `relock` (stretch) | missed on the schematic: 2.624 us (at most 2) at ss; 3 values from 2.584 to 2.624, 3 outside | stretch |
+| `relock` (stretch) | missed on the schematic: 2.584 us (at most 2) at ff; 3 values from 2.104 to 2.584, 3 outside | stretch |
 | `duty_cycle` (stretch) | met on the schematic: 2.727 % (at most 5) at ff; 3 values from 2.055 to 2.727 | stretch |
-| goal `bandwidth_ratio` | 1.3462 (at most 2) | met |
+| goal `bandwidth_ratio` | 1.1473 (at most 2) | met |
 <!-- /RESULTS -->
 
-The row `lock` holds while REF's edge comes no more than about 30 ps before the ring's at ss, as
-from a vc near the lock point, where the loop bench starts. At ss the loop fails to lock when it is
+The row `lock` holds while REF's edge comes no more than about 30 ps before the ring's at ss (DR52),
+as from a vc near the lock point, where the loop bench starts. At ss the loop fails to lock when it is
 entered through entry 1 with vc released from the vmid preset in the band that the band search
 picks, because REF's edge then comes before the injection window opens (`window` on the pending
 list).
 
-<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 15:26 on 2026-12-25 -->
-Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 15:26 on 2026-12-25, from the notes that each command bench writes at its end.
+<!-- BENCH TIMES: written by tools/bench_times.py from the clean-clone CI run of 13:11 on 2026-12-26 -->
+Wall and core minutes of each bench a corner (wall / core) in the clean-clone CI run of 13:11 on 2026-12-26, from the notes that each command bench writes at its end.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `model` | 50.5 / 56.2 | 43.9 / 53.1 | 49.9 / 59.6 |
-| `tuning` | 25.2 / 4.9 | 27.7 / 6.0 | 33.3 / 6.4 |
-| `duty` | 30.3 / 4.2 | 29.9 / 4.0 | 29.5 / 5.2 |
-| `line` | 29.1 / 3.1 | 30.3 / 3.8 | 27.9 / 3.8 |
-| `loop` | 18.7 / 34.4 | 20.4 / 34.5 | 29.1 / 50.1 |
-| `arbiter` | 13.4 / 3.0 | 11.1 / 3.0 | 18.1 / 3.0 |
-| `align` | 8.3 / 6.2 | 8.7 / 7.3 | 9.0 / 6.3 |
-| `cp` | 8.1 / 1.4 | 4.2 / 1.3 | 6.0 / 1.4 |
-| `ref_stop` | 7.3 / 4.8 | 7.1 / 4.6 | 7.0 / 6.4 |
-| `pfd` | 7.1 / 1.0 | 1.1 / 0.9 | 1.1 / 0.9 |
-| `div8` | 3.3 / 1.8 | 2.1 / 1.8 | 2.6 / 1.8 |
-| `div8_modes` | 3.1 / 1.1 | 2.0 / 1.2 | 1.5 / 1.1 |
-| `pfd_logic` | 1.6 / 1.4 | 1.6 / 1.5 | 2.7 / 1.4 |
-| `logic` | 2.0 / 3.9 |  |  |
-| `vi` | 0.0 / 0.0 | 1.6 / 0.0 | 0.0 / 0.0 |
+| `model` | 68.0 / 70.2 | 65.4 / 65.8 | 68.1 / 74.2 |
+| `line` | 39.7 / 4.2 | 46.2 / 4.7 | 41.5 / 4.3 |
+| `loop` | 31.2 / 58.5 | 27.5 / 51.9 | 42.8 / 72.6 |
+| `duty` | 40.8 / 5.1 | 40.6 / 5.1 | 40.4 / 6.4 |
+| `tuning` | 37.9 / 6.3 | 39.0 / 7.2 | 37.8 / 7.7 |
+| `pfd` | 17.8 / 1.5 | 3.8 / 1.1 | 10.1 / 1.2 |
+| `arbiter` | 11.1 / 3.7 | 17.1 / 3.8 | 14.2 / 3.5 |
+| `align` | 13.1 / 7.8 | 12.2 / 9.7 | 11.6 / 8.6 |
+| `ref_stop` | 8.6 / 6.8 | 7.3 / 6.1 | 9.2 / 8.9 |
+| `cp` | 3.5 / 1.6 | 7.2 / 1.7 | 5.3 / 1.5 |
+| `div8` | 3.0 / 1.8 | 4.6 / 1.9 | 2.6 / 2.0 |
+| `pfd_logic` | 3.8 / 1.4 | 2.3 / 1.6 | 3.1 / 1.5 |
+| `logic` | 3.0 / 5.5 |  |  |
+| `div8_modes` | 2.1 / 1.3 | 1.2 / 1.2 | 2.8 / 2.0 |
+| `vi` | 0.0 / 0.0 | 2.5 / 0.0 | 2.6 / 0.0 |
 
-The benches listed used 398 core-minutes in all.
+The benches listed used 532 core-minutes in all.
 <!-- /BENCH TIMES -->
 
-The clean-clone CI run of 15:26 on 2026-12-25 (commit 21e8e9f) took 3523 s on 8 cores: the spec
-stage 3033 s and the faults 456 s. The spec stage keeps the machine's eight cores busy (385
-core-minutes of simulator runs), so it ends when its work is done. Every bench takes the normal
-priority for its core slots but the loop bench, whose runs go first, and the loop bench ended 29
-minutes into the stage. The model bench's 30 static phase error seeds at each corner (110
-core-minutes) close the stage. The same benches took 3787 s in the clean-clone CI run of 16:40,
+The clean-clone CI run of 13:11 on 2026-12-26 (commit cdfcf04), whose bench times are above, took
+4798 s on 8 cores: the spec stage 4086 s and the faults 644 s. The clean-clone CI run of 15:26 on
+2026-12-25 (commit 21e8e9f) took 3523 s: the spec stage 3033 s and the faults 456 s. In that run
+the spec stage kept the machine's eight cores busy (385 core-minutes of simulator runs), so it
+ended when its work was done. Every bench takes the normal priority for its core slots but the loop
+bench, whose runs go first, and the loop bench ended 29 minutes into that stage. The model bench's
+30 static phase error seeds at each corner (110 core-minutes) closed it. The same benches took 3787 s in the clean-clone CI run of 16:40,
 on the machine running slower, so CI does not yet stay under 60 minutes (`ci-time` on the pending
 list, `doc/attempts/ci_time.md`).
 

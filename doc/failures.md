@@ -476,7 +476,7 @@ loop --corner tt`).
   150 fF pad, the whole top on transistors from a supply ramp with the logic co-simulated; after
   reset, writes of BAND, GAIN and TRIM with the codes that the logic's own bring-up picks at ss and
   500 MHz, then CTRL with run and entry 1, so vc is released at ALIGN from the vmid preset that
-  reset holds. At vmid the ring runs slow of 8 × REF in that band, so REF's edge comes before the
+  reset holds. At vmid the ring runs slower than 8 × REF in that band, so REF's edge comes before the
   injection window opens. After CLOSE the PFD pumps DN each cycle, vc falls until no window holds
   both edges, and the ring stays near 7 × REF: no lock. At tt and ff the same entry locks, and at
   ss the loop locks from a vc near its lock point. Cause: the window opens only about 30 ps before
