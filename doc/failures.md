@@ -472,17 +472,17 @@ loop --corner tt`).
   the transistor run waited for the settling run's end codes (DR57): the bench took 3585 / 2637 /
   3746 s wall and 4517 / 3638 / 4811 core-seconds at tt / ss / ff (22:34, beside the model bench).
 - **Open: at ss the loop fails to lock when it is entered through entry 1 from the vmid preset**
-  (DR52). The case: ss, REF at 500 MHz from a 100 Ω source with 20 ps edges, CLKOUT into the
-  150 fF pad, the whole top on transistors from a supply ramp with the logic co-simulated; after
-  reset, writes of BAND, GAIN and TRIM with the codes that the logic's own bring-up picks at ss and
-  500 MHz, then CTRL with run and entry 1, so vc is released at ALIGN from the vmid preset that
-  reset holds. At vmid the ring runs slower than 8 × REF in that band, so REF's edge comes before the
-  injection window opens. After CLOSE the PFD pumps DN each cycle, vc falls until no window holds
-  both edges, and the ring stays near 7 × REF: no lock. At tt and ff the same entry locks, and at
-  ss the loop locks from a vc near its lock point. Cause: the window opens only about 30 ps before
-  REF's edge at ss (DR52), and a missed window pumps DN (`ref_stop_vc_miss`). The loop bench starts
-  vc 10 mV below its lock value, inside the capture range on the slow side, so it never met this
-  case. The case comes from runs that the project does not keep, so no figure of it is given here.
+  (DR52). The failing case runs at ss with REF at 500 MHz from a 100 Ω source with 20 ps edges,
+  CLKOUT into the 150 fF pad, and the whole top on transistors from a supply ramp with the logic
+  co-simulated. After reset, BAND, GAIN and TRIM are written with the codes that the logic's own
+  bring-up picks at ss and 500 MHz, then CTRL with run and entry 1, so vc is released at ALIGN
+  from the vmid preset that reset holds. At vmid the ring runs slower than 8 × REF in that band,
+  so REF's edge comes before the injection window opens. After CLOSE the PFD pumps DN each cycle,
+  vc falls until no window holds both edges, and the ring stays near 7 × REF without locking. At
+  tt and ff the same entry locks, and at ss the loop locks from a vc near its lock point. Cause:
+  the window opens only about 30 ps before REF's edge at ss (DR52), and a missed window pumps DN
+  (`ref_stop_vc_miss`). The loop bench starts vc 10 mV below its lock value, inside the capture
+  range on the slow side, so it never met this case. The case comes from runs that the project does not keep, so no figure of it is given here.
   Fix to make: the earlier window (`window` on the pending list), with the missed window's DN
   cleared (`ref_stop_vc_miss`).
 

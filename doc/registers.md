@@ -1,3 +1,7 @@
+<!-- ------------------------------------------------------------------
+     registers.md: logic ports, registers and sequencer
+     ------------------------------------------------------------------ -->
+
 # varclk control logic: ports and registers
 
 ## 1. Design
